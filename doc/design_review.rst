@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below is a fault shown by a worked case.
+The second table holds the cases of a later review of the same plan, each
+checked here by the shortest run that would show it, or marked as belonging to
+a part not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff the filter poles rise to 39 MHz and the reference spur reaches
+       -35.4 dBc at fu = 3 MHz. No pole can be claimed at the control node,
+       where the diode's pole lies above 1 GHz.
+     - serious
+     - Both filter poles near 21 MHz at tt, fu near 2.7 MHz, gain trim
+       within 15%.
+     - reference_spur at every corner (loop bench, transistor run). Filter
+       poles from an AC run of the filter into the control diode.
+   * - R2
+     - An integral step of 125 kHz a cycle puts the integral zero above the
+       crossover. Phase margin falls to 10 to 19 degrees and the loop
+       limit-cycles near 8 MHz.
+     - serious
+     - Two gears, 1/32 LSB a cycle while acquiring and 1/4096 LSB in lock.
+     - The RTL unit test (both step sizes, exact counts). Bandwidth and phase
+       margin for every N are model rows, not built yet.
+   * - R3
+     - A binary DAC is not monotonic with 15 mV of threshold mismatch on
+       every device, so its mid-code step can turn negative.
+     - serious
+     - Unary DAC of 127 separate unit devices, each with its own switch,
+       thermometer coded. Proportional trim from repeated units.
+     - dac_min_step over mismatch seeds (mismatch bench, not built yet). The
+       DAC's smallest nominal step is printed by the oscillator and loop
+       benches.
+   * - R4
+     - The integral lock point sits where the sampler's aperture meets the
+       latch's set edge, 20 to 45 ps from the mid-period point at odd M.
+     - serious
+     - fb and mid retimed by identical flops on one ring edge. The sampler is
+       clocked through a replica of the detector's set path.
+     - systematic_phase_error at N = 30 (odd M) on every corner. The divider
+       bench prints the mid-to-fb interval for every M.
+   * - R5
+     - A binary band search on the count's sign can end on a band whose DAC
+       range stops short of the target.
+     - serious
+     - Check the candidate and its neighbour with the DAC near both ends.
+       The osc bench drives the control from the DAC at codes 0 and full
+       scale.
+     - range and band_overlap with the DAC as control (osc bench). The band
+       search is logic not built yet.
+   * - R6
+     - The restart rule cannot tell pull-in from a wrong multiple, and a
+       start that never locks was not counted.
+     - serious
+     - Restart only on a count miss of more than W/8 or after 8192 cycles.
+       A cold start fails unless locked at N times the reference.
+     - cold_start_failures (model, not built yet) and the logic bench cases.
+   * - R7
+     - A negative systematic error can cancel mismatch, and a lost mismatch
+       seed shrinks the 3 sigma figure.
+     - serious
+     - Systematic error as a magnitude, mismatch as its own 3 sigma, summed
+       in the goal. A seed with no decision point fails.
+     - Unit tests of the measurement code (signs, both orders of a worst,
+       garbled input).
+   * - R8
+     - With cfactor 0.8 at ff the lowest band lands near 4.1 to 4.3 GHz.
+     - serious
+     - The tt range is set from ring runs at ss and ff with cfactor applied.
+     - range_low at ff and range_high at ss (osc bench).
+   * - R9
+     - The whole transistor loop takes 20 to 150 minutes a corner.
+     - serious
+     - Split form in CI. The whole loop is a make target with its cost
+       recorded.
+     - The loop bench's run names on every figure. make loop-full, recorded
+       in the datasheet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix or rule
+     - Covered by
+   * - C1
+     - A band step in lock leaves the DAC at its rail, so the output jumps by
+       a band spacing, and the proportional path holds it with a phase offset
+       of over 1 ns for most of a millisecond while lock stays asserted.
+     - not built yet
+     - With each band step the DAC code moves by the measured band spacing,
+       lock is cleared and the fast gear runs until lock qualifies again.
+       Loss of lock also tests the early share.
+     - The integrator's band step and the lock detector are logic not built
+       yet. Listed in signoff/pending.
+   * - C2
+     - The three corners cancel the bias current's spread, so the range can
+       fail at slow and cold with R +20% and at fast and hot with R -20%.
+     - see the datasheet
+     - Ring range checked with the real bias at the crossings.
+     - The osc bench run at the crossings, recorded in the datasheet.
+   * - C3
+     - A band search that tests the DAC near both ends leaves a gap between
+       neighbouring bands, so a target there is rejected by both.
+     - not built yet
+     - Keep the band whose mid-code frequency is nearest N times the
+       reference, and report failure only when the target lies outside the
+       whole range by more than the count error.
+     - The loop bench already chooses its band this way. The band search is
+       logic not built yet.
+   * - C4
+     - The transistor divider and its retiming are held to no row at any N
+       but 30, while the ring period changes with N.
+     - see the divider bench
+     - Simulate the prescaler and divider for all eight M at the matching
+       ring frequency at every corner.
+     - divider bench, rows divider_failures and retime_margin in
+       signoff/onadcclock.toml.

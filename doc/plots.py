@@ -1,0 +1,61 @@
+"""Writes the datasheet's plots (doc/*.png) from the oscillator and loop benches' run folders."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from onadcclock import spice  # noqa: E402
+
+
+def tuning(table, out):
+    data = np.genfromtxt(table, delimiter=",", names=True)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for band, low, high in zip(data["band"], data["f_code0_ghz"], data["f_full_ghz"]):
+        axes.plot([band, band], [low, high], color="tab:blue", linewidth=3)
+    axes.axhspan(4.0, 7.5, color="tab:green", alpha=0.12, label="4.0 to 7.5 GHz")
+    axes.set_xlabel("band code")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("ring tuning, DAC code 0 to 127, tt (schematic)")
+    axes.legend(loc="upper left")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def lock(folder, out):
+    phase = np.loadtxt(Path(folder) / "phase_error.txt", ndmin=2)
+    wave = spice.read_table(Path(folder) / "settling" / "settling_wave.txt", ["ref", "fb", "mid", "ctrl", "code", "early", "phase"])
+    summary = json.loads((Path(folder) / "loop_summary.json").read_text())
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.8), dpi=100, sharex=True)
+    top.plot(phase[:, 0] * 1e9, phase[:, 1] * 1e12, ".", markersize=2)
+    top.set_ylabel("phase error (ps)")
+    top.set_title(f"settling run at {summary['corner']}, N = 30 (schematic and fitted ring)")
+    top.grid(alpha=0.3)
+    bottom.plot(wave["time"] * 1e9, wave["code"], linewidth=0.8)
+    bottom.set_ylabel("DAC code")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", default=str(ROOT / "build" / "runs" / "tt"), help="run folder of the osc and loop benches at tt")
+    arguments = parser.parse_args()
+    runs = Path(arguments.runs)
+    tuning(runs / "osc_table.csv", ROOT / "doc" / "tuning.png")
+    lock(runs, ROOT / "doc" / "lock.png")
+
+
+if __name__ == "__main__":
+    main()

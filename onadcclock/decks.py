@@ -1,0 +1,126 @@
+"""Pieces of the bench decks: code lines, the reference driver, the forward path."""
+
+from pathlib import Path
+
+import numpy as np
+
+DAC_UNITS = 127
+BANDS = 32
+EDGE = 20e-12
+
+REFERENCE_DRIVER = """.subckt refdriver vdd vss in out
+Nn1 mid in vss vss nmos_lvt l=20n nfin=2
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
+Nn2 out mid vss vss nmos_lvt l=20n nfin=4
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
+cmid mid vss {cwire}
+.ends refdriver
+"""
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def level_sources(names, levels, supply="vdd"):
+    """Static code lines held at a rail by the bench."""
+    lines = []
+    for name, level in zip(names, levels):
+        lines.append(f"v{name} {name} 0 {{{supply}}}" if level else f"v{name} {name} 0 0")
+    return lines
+
+
+def band_lines(band):
+    return level_sources([f"band{index}" for index in range(5)], bits(band, 5))
+
+
+def divide_lines(ratio):
+    if ratio % 2 or not 16 <= ratio <= 30:
+        raise ValueError(f"N = {ratio} is not an even ratio from 16 to 30")
+    return level_sources(["m0", "m1", "m2"], bits(ratio // 2 - 8, 3))
+
+
+def trim_lines(trim, enable=1):
+    return level_sources([f"trim{index}" for index in range(6)] + ["enable"], bits(trim, 6) + [enable])
+
+
+def code_lines(code):
+    if not 0 <= code <= DAC_UNITS:
+        raise ValueError(f"DAC code {code} outside 0 to {DAC_UNITS}")
+    return level_sources([f"t{index}" for index in range(DAC_UNITS)], [int(code > index) for index in range(DAC_UNITS)])
+
+
+def code_ports():
+    return " ".join(f"t{index}" for index in range(DAC_UNITS))
+
+
+def pwl_clock(rising, period, stop, vdd, name="refsource"):
+    """A clock with 20 ps edges from a list of rising-edge times, high for half of each period."""
+    points = [(0.0, 0.0)]
+    for edge in rising:
+        fall = edge + period / 2
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, 1.0), (fall - EDGE / 2, 1.0), (fall + EDGE / 2, 0.0)]
+    points = [(time, level) for time, level in points if time <= stop]
+    text = " ".join(f"{time:.6e} {vdd * level:g}" for time, level in points)
+    return f"v{name} {name} 0 pwl({text})"
+
+
+def reference_edges(start, period, count, step_at=None, stepped_period=None):
+    """Rising edges of the reference, with an optional change of period at a given edge."""
+    times, now = [], start
+    for index in range(count):
+        times.append(now)
+        now += stepped_period if step_at is not None and index >= step_at else period
+    return np.asarray(times)
+
+
+def forward_netlist(band, code, ratio=30, dividers=True):
+    """Bias, DAC, ring, prescaler, divider and buffer, with the DAC as the ring's control."""
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 nbias pbias bias",
+        f"xdac vdd 0 nbias {code_ports()} ctrl dac",
+        "xoscillator vdd 0 ctrl band0 band1 band2 band3 band4 phase1 phase2 phase3 oscillator",
+        "xbuffer vdd 0 phase3 clk_out buffer",
+        "cload clk_out 0 20f",
+        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "phase1", "phase2", "phase3")],
+        *band_lines(band),
+        *divide_lines(ratio),
+        *code_lines(code),
+    ]
+    if dividers:
+        lines += [
+            "xprescaler vdd 0 phase1 prescaled prescaledb prescaler",
+            "xdivider vdd 0 prescaled phase2 m0 m1 m2 fb mid divider",
+            "cfb fb 0 2f",
+            "cmid mid 0 2f",
+            *[f"c{net} {net} 0 {{cwire}}" for net in ("prescaled", "prescaledb")],
+        ]
+    return lines
+
+
+def run_forward(corner, band, code, stop, save, where, step=1e-12, name="forward"):
+    """A transient of the forward path started from its operating point.
+
+    The dividers' dynamic nodes have no operating point, so the rest of the path is
+    solved without them and the transient starts from that state with uic, the
+    dividers' nodes at 0 V and the ring kicked."""
+    from onadcclock import spice
+
+    where = Path(where)
+    state = spice.operating_point("\n".join([f"{name} operating point", *forward_netlist(band, code, dividers=False)]),
+                                  f"{name}_op", where, corner)
+    kick = {"phase1": 0.0, "phase2": corner.vdd, "phase3": 0.0}
+    lines = [
+        f"{name} band {band} code {code}",
+        *forward_netlist(band, code),
+        *spice.ic_lines({**{node: value for node, value in state.items() if node not in kick}, **kick}),
+        ".options method=trap",
+        f".tran {step:g} {stop:g} 0 {step:g} uic",
+        ".control",
+        "run",
+        f"wrdata {name}_wave.txt {' '.join(f'v({net})' for net in save)}",
+        ".endc",
+    ]
+    spice.run("\n".join(lines), name, where, corner)
+    return spice.read_table(where / f"{name}_wave.txt", save)

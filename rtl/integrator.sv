@@ -1,0 +1,64 @@
+module integrator #(
+  parameter int unsigned ACQUIRE_STEP = 128,
+  parameter int unsigned LOCK_STEP = 1
+) (
+  input  logic         fb,
+  input  logic         rst_n,
+  input  logic         early,
+  input  logic         fine,
+  input  logic [6:0]   preset,
+  output logic [6:0]   dac_code,
+  output logic [126:0] thermometer
+);
+
+  localparam int FRACTION = 12;
+  localparam int WIDTH = 7 + FRACTION;
+  localparam logic [WIDTH:0] TOP = {1'b0, 7'd127, {FRACTION{1'b0}}};
+
+  logic [WIDTH-1:0] accumulator;
+  logic [FRACTION-1:0] residue;
+
+  // accumulator step with saturation
+  logic [WIDTH:0] step;
+  logic [WIDTH:0] raised;
+  logic [WIDTH:0] lowered;
+  logic [WIDTH-1:0] accumulator_next;
+
+  assign step = fine ? (WIDTH + 1)'(LOCK_STEP) : (WIDTH + 1)'(ACQUIRE_STEP);
+  assign raised = {1'b0, accumulator} + step;
+  assign lowered = {1'b0, accumulator} - step;
+
+  assign accumulator_next = early ? (raised > TOP ? TOP[WIDTH-1:0] : raised[WIDTH-1:0])
+                                 : (lowered[WIDTH] ? '0 : lowered[WIDTH-1:0]);
+
+  // first-order delta-sigma
+  logic [FRACTION:0] sum;
+  logic [7:0] code_wide;
+  logic [6:0] code_next;
+  logic [126:0] thermometer_next;
+
+  assign sum = {1'b0, residue} + {1'b0, accumulator[FRACTION-1:0]};
+  assign code_wide = {1'b0, accumulator[WIDTH-1:FRACTION]} + 8'(sum[FRACTION]);
+  assign code_next = code_wide[7] ? 7'd127 : code_wide[6:0];
+
+  always_comb
+    for (int i = 0; i < 127; i++)
+      thermometer_next[i] = code_next > 7'(i);
+
+  // The preset is loaded asynchronously, so it must be held steady while rst_n is low.
+  always_ff @(posedge fb or negedge rst_n) begin
+    if (!rst_n) begin
+      accumulator <= {preset, {FRACTION{1'b0}}};
+      residue <= '0;
+      dac_code <= preset;
+      for (int i = 0; i < 127; i++)
+        thermometer[i] <= preset > 7'(i);
+    end else begin
+      accumulator <= accumulator_next;
+      residue <= sum[FRACTION-1:0];
+      dac_code <= code_next;
+      thermometer <= thermometer_next;
+    end
+  end
+
+endmodule

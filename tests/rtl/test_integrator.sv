@@ -1,0 +1,314 @@
+`timescale 1ns/1ps
+
+module test_integrator;
+
+  localparam int ONE = 4096;
+  localparam int TOP = 127 * ONE;
+  localparam int ACQUIRE = 128;
+  localparam int LOCK = 1;
+
+  logic fb = 1'b0;
+  logic rst_n;
+  logic early = 1'b0;
+  logic fine = 1'b0;
+  logic [6:0] preset = 7'd37;
+  logic [6:0] dac_code;
+  logic [126:0] thermometer;
+
+  logic hold_rst_n;
+  logic hold_early = 1'b0;
+  logic hold_fine = 1'b0;
+  logic [6:0] hold_preset = 7'd10;
+  logic [6:0] hold_code;
+  logic [126:0] hold_thermometer;
+
+  int passed = 0;
+  int failed = 0;
+  bit watching = 1'b0;
+  int bad_outputs = 0;
+  int watched = 0;
+  logic [31:0] lfsr = 32'h1d2c3b4a;
+
+  always #2 fb = ~fb;
+
+  integrator dut (
+    .fb(fb),
+    .rst_n(rst_n),
+    .early(early),
+    .fine(fine),
+    .preset(preset),
+    .dac_code(dac_code),
+    .thermometer(thermometer)
+  );
+
+  // step 1/4 LSB while acquiring, none in lock, so the accumulator can be parked
+  integrator #(
+    .ACQUIRE_STEP(1024),
+    .LOCK_STEP(0)
+  ) hold (
+    .fb(fb),
+    .rst_n(hold_rst_n),
+    .early(hold_early),
+    .fine(hold_fine),
+    .preset(hold_preset),
+    .dac_code(hold_code),
+    .thermometer(hold_thermometer)
+  );
+
+  function automatic bit outputs_ok(logic [6:0] code, logic [126:0] bits);
+    if ($isunknown(code) || $isunknown(bits))
+      return 1'b0;
+    for (int i = 0; i < 127; i++)
+      if (bits[i] !== (code > i))
+        return 1'b0;
+    for (int i = 0; i < 126; i++)
+      if (bits[i + 1] && !bits[i])
+        return 1'b0;
+    return $countones(bits) == code;
+  endfunction
+
+  // output watch on every cycle
+  always @(negedge fb)
+    if (watching) begin
+      watched++;
+      if (!outputs_ok(dac_code, thermometer) || !outputs_ok(hold_code, hold_thermometer))
+        bad_outputs++;
+    end
+
+  task automatic check(string name, bit ok, string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS %s: %s", name, detail);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  task automatic cycle(bit up);
+    @(negedge fb);
+    early = up;
+    @(posedge fb);
+    #0.1;
+  endtask
+
+  task automatic cycles(int count, bit up);
+    repeat (count) cycle(up);
+  endtask
+
+  // Sum the code over a window of alternating early and late cycles, after a
+  // short settling, so the accumulator ends where it began. A window of a whole
+  // number of modulator periods makes the sum exact.
+  task automatic dither_sum(int window, output longint total);
+    for (int k = 0; k < 4; k++)
+      cycle(k % 2 == 0);
+    total = 0;
+    for (int k = 0; k < window; k++) begin
+      @(negedge fb);
+      total += dac_code;
+      early = k % 2 == 0;
+      @(posedge fb);
+    end
+  endtask
+
+  task automatic reset_main(logic [6:0] code);
+    @(negedge fb);
+    preset = code;
+    #0.5 rst_n = 1'b0;
+    @(posedge fb);
+    #0.5 rst_n = 1'b1;
+  endtask
+
+  task automatic gear_test(string name, bit lock_gear, int step, int window, int ramp);
+    longint base_sum;
+    longint raised_sum;
+    longint lowered_sum;
+    longint expected;
+    logic [18:0] peak;
+
+    fine = lock_gear;
+    reset_main(7'd40);
+    early = 1'b0;
+    dither_sum(window, base_sum);
+    cycles(ramp, 1'b1);
+    peak = dut.accumulator;
+    dither_sum(window, raised_sum);
+    cycles(ramp, 1'b0);
+    dither_sum(window, lowered_sum);
+    expected = longint'(window) * 40 + longint'(window) * step / (2 * ONE);
+    check({name, " base"}, base_sum == expected,
+          $sformatf("code sum %0d over %0d cycles, expected %0d", base_sum, window, expected));
+    check({name, " up"}, peak == 41 * ONE && raised_sum - base_sum == window,
+          $sformatf("%0d early cycles: accumulator %0d/4096, average code up by %0d/%0d",
+                    ramp, peak, raised_sum - base_sum, window));
+    check({name, " down"}, base_sum == lowered_sum,
+          $sformatf("%0d late cycles: average code down by %0d/%0d", ramp, raised_sum - lowered_sum, window));
+  endtask
+
+  task automatic park_test(logic [6:0] base, int quarters);
+    int codes[4];
+    int high;
+    longint total;
+    int fraction;
+
+    fraction = quarters * ONE / 4;
+    @(negedge fb);
+    hold_fine = 1'b0;
+    hold_preset = base;
+    hold_early = 1'b1;
+    #0.5 hold_rst_n = 1'b0;
+    #0.5 hold_rst_n = 1'b1;
+    repeat (quarters) @(posedge fb);
+    @(negedge fb);
+    hold_fine = 1'b1;
+    repeat (8) @(posedge fb);
+
+    high = 0;
+    foreach (codes[k]) begin
+      @(negedge fb);
+      codes[k] = hold_code;
+      if (hold_code == base + 1)
+        high++;
+      else if (hold_code != base)
+        high = -100;
+    end
+    check($sformatf("delta-sigma %0d+%0d/4", base, quarters), high == quarters,
+          $sformatf("accumulator %0d/4096, codes %0d %0d %0d %0d", hold.accumulator,
+                    codes[0], codes[1], codes[2], codes[3]));
+
+    total = 0;
+    repeat (ONE) begin
+      @(negedge fb);
+      total += hold_code;
+    end
+    check($sformatf("delta-sigma %0d+%0d/4 mean", base, quarters),
+          total == longint'(base) * ONE + fraction,
+          $sformatf("code sum %0d over 4096 cycles, expected %0d", total,
+                    longint'(base) * ONE + fraction));
+  endtask
+
+  // The code sum over any window equals the accumulator sum over the window one
+  // cycle earlier, corrected by the residue at both ends.
+  task automatic tracking_test(string name, bit lock_gear, int count);
+    longint codes;
+    longint states;
+    int first_residue;
+    int mismatches;
+
+    fine = lock_gear;
+    reset_main(7'd64);
+    @(negedge fb);
+    first_residue = dut.residue;
+    codes = 0;
+    states = 0;
+    repeat (count) begin
+      states += dut.accumulator;
+      lfsr = {lfsr[30:0], lfsr[31] ^ lfsr[21] ^ lfsr[1] ^ lfsr[0]};
+      early = lfsr[0];
+      @(negedge fb);
+      codes += dac_code;
+    end
+    check(name, codes * ONE == states + first_residue - dut.residue,
+          $sformatf("%0d random cycles, code sum %0d, accumulator sum %0d/4096",
+                    count, codes, states + first_residue - dut.residue));
+  endtask
+
+  task automatic rail_test();
+    logic [18:0] held;
+    int off_rail;
+
+    fine = 1'b0;
+    reset_main(7'd120);
+    cycles(8 * 32 + 40, 1'b1);
+    held = dut.accumulator;
+    off_rail = 0;
+    repeat (64) begin
+      cycle(1'b1);
+      if (dac_code != 127 || thermometer != '1 || dut.accumulator != TOP)
+        off_rail++;
+    end
+    cycle(1'b0);
+    check("top rail", held == TOP && off_rail == 0 && dut.accumulator == TOP - ACQUIRE,
+          $sformatf("accumulator %0d/4096 held for 64 early cycles, %0d/4096 after one late",
+                    held, dut.accumulator));
+
+    reset_main(7'd5);
+    cycles(5 * 32 + 40, 1'b0);
+    held = dut.accumulator;
+    off_rail = 0;
+    repeat (64) begin
+      cycle(1'b0);
+      if (dac_code != 0 || thermometer != '0 || dut.accumulator != 0)
+        off_rail++;
+    end
+    cycle(1'b1);
+    check("bottom rail", held == 0 && off_rail == 0 && dut.accumulator == ACQUIRE,
+          $sformatf("accumulator %0d held for 64 late cycles, %0d/4096 after one early",
+                    held, dut.accumulator));
+
+    fine = 1'b1;
+    reset_main(7'd0);
+    cycles(16, 1'b0);
+    cycle(1'b1);
+    check("bottom rail lock gear", dut.accumulator == LOCK,
+          $sformatf("accumulator %0d/4096 after 16 late and one early", dut.accumulator));
+  endtask
+
+  task automatic reset_test(logic [6:0] code);
+    bit ok;
+
+    @(negedge fb);
+    preset = code;
+    #0.5 rst_n = 1'b0;
+    #0.5;
+    ok = outputs_ok(dac_code, thermometer) && dac_code == code
+         && dut.accumulator == code * ONE && dut.residue == 0;
+    check($sformatf("reset preset %0d", code), ok,
+          $sformatf("code %0d, thermometer ones %0d, no unknown bits %0d", dac_code,
+                    $countones(thermometer), !$isunknown(thermometer)));
+    @(negedge fb);
+    rst_n = 1'b1;
+  endtask
+
+  initial begin
+    rst_n = 1'b0;
+    hold_rst_n = 1'b0;
+    #1;
+    check("reset from power-up", outputs_ok(dac_code, thermometer) && dac_code == 37
+          && outputs_ok(hold_code, hold_thermometer) && hold_code == 10,
+          $sformatf("codes %0d and %0d before any clock edge", dac_code, hold_code));
+    rst_n = 1'b1;
+    hold_rst_n = 1'b1;
+    watching = 1'b1;
+
+    // reset mid-run, between clock edges
+    cycles(50, 1'b1);
+    reset_test(7'd99);
+    cycles(50, 1'b0);
+    reset_test(7'd0);
+    reset_test(7'd127);
+
+    gear_test("acquire gear", 1'b0, ACQUIRE, 1024, 32);
+    gear_test("lock gear", 1'b1, LOCK, 8192, 4096);
+
+    park_test(7'd10, 1);
+    park_test(7'd10, 3);
+    park_test(7'd126, 3);
+    park_test(7'd0, 2);
+
+    tracking_test("tracking acquire gear", 1'b0, 3000);
+    tracking_test("tracking lock gear", 1'b1, 3000);
+
+    rail_test();
+
+    watching = 1'b0;
+    check("thermometer monotonic", bad_outputs == 0 && watched > 0,
+          $sformatf("%0d of %0d cycles with a bad or unknown output", bad_outputs, watched));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,93 @@
+# onadcclock datasheet
+
+onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 MHz reference. This sheet gives the frequency plan, the ports, the measured figures and what is not built yet. Every figure names the run that made it and says whether it comes from the schematic (transistor netlists with 0.15 fF wire load on every net, no layout) or the model. The loop model is not built yet, so no figure here comes from it.
+
+## Frequency plan
+
+| Quantity | Value |
+|---|---|
+| Reference | 250 MHz, period 4 ns |
+| Divide ratio | N = 2M, M = 8 to 15 (code M - 8 on m2..m0) |
+| Output | 4.0 to 7.5 GHz in 500 MHz steps |
+| Ring design range at tt | 3.19 to 9.65 GHz (osc bench, tt, schematic) |
+| Bands | 32, band code 0 to 31, frequency rises with the code |
+| Integral DAC | 127 unary units of 189 nA into the control node, above a 210 uA standing current |
+| Mid-period edge | M ring periods after the feedback edge, both retimed on the same rising edge of phase2 |
+
+## Ports of the loop (pll)
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V ±5% |
+| ref | in | 250 MHz reference |
+| band0..band4 | in | band code |
+| m0..m2 | in | divide code, M = 8 + code |
+| enable | in | proportional path on |
+| trim0..trim5 | in | proportional current, about 0.67 uA a step at tt |
+| t0..t126 | in | thermometer code of the integral DAC, from the integrator |
+| early, earlyb | out | sampler decision to the integrator |
+| fb, mid | out | feedback and mid-period edges |
+| ctrl | analog | ring control node |
+| clk_out | out | sampling clock into 20 fF |
+
+The band, trim and divide codes are set by the testbench for now. The register block that will hold them is not built yet, so there is no register map.
+
+## Start-up
+
+The sequencer and band search are not built yet. The loop benches start from preset codes: the band whose mid-code frequency lies nearest N times the reference, the DAC code interpolated for that frequency, the trim for a 2.7 MHz proportional crossover, and the control node precharged.
+
+## Tuning (osc bench, schematic)
+
+| Corner | Lowest band at code 0 (GHz) | Highest band at full scale (GHz) | Worst overlap of adjacent bands | Largest DAC step (MHz) |
+|---|---|---|---|---|
+OSC_TABLE
+
+![tuning](tuning.png)
+
+## Divider (block test decks and divider bench, schematic)
+
+Every M from 8 to 15 was run at its matching ring frequency. At every corner below the count was exactly N, mid followed fb by exactly M ring periods (within 0.6 ps), and no divide ratio failed.
+
+| Corner | Smallest setup or hold margin of the catch and retiming flops (ps) | Power at M = 15 (uW) |
+|---|---|---|
+| tt | 31.5 | 17.4 |
+| ss | 41.6 | 16.1 |
+| ff | 25.0 | 20.7 |
+| slow and cold | 36.1 | 14.0 |
+| fast and hot | 31.6 | 18.9 |
+
+## Detector and sampler (block test decks, schematic)
+
+The decision point is the reference-minus-mid offset at which the sampler's decision flips, found by bisection to 0.1 ps with the proportional path's switches as the load on q and qb.
+
+| Corner | Pulse width (ps) | Decision point (ps) | Decision time (ps) |
+|---|---|---|---|
+| tt | 42.1 | -3.2 | 36 to 48 |
+| ss | 57.6 | -4.5 | 48 to 65 |
+| ff | 32.2 | -2.8 | 27 to 37 |
+| slow and cold | 45.5 | -2.8 | 43 to 58 |
+| fast and hot | 43.7 | -3.7 | 34 to 46 |
+
+## Loop (loop bench, split form)
+
+The settling run uses a behavioural ring and dividers fitted at the corner to the transistor ring (frequency against control voltage in the chosen band) and to the transistor divider (fb delay and the fb-to-mid interval). The detector, sampler, proportional path, filter, DAC and bias are transistors, and the integrator runs in Icarus through d_cosim. It starts with the reference 150 ps early, steps the reference frequency by 1000 ppm after 100 cycles, changes to the lock gear after 200 cycles and ends after 300. The transistor run then places fourteen reference cycles on the whole transistor loop from the settling run's end state, moves the reference 20 ps earlier after nine of them, and measures the count, the sign of the correction, the spur and the power.
+
+LOOP_TABLE
+
+![lock](lock.png)
+
+## Whole transistor loop (make loop-full)
+
+LOOP_FULL
+
+## Power
+
+POWER
+
+## Jitter, spur and area
+
+Jitter is a model row and is not estimated yet. The reference spur at each corner is in the loop table above. Area is not estimated yet, since nothing is drawn.
+
+## Wire load
+
+The study with every wire load doubled has not been run yet.

@@ -1,0 +1,29 @@
+# Design failures
+
+Each failure met while building the blocks and benches, with its cause and fix.
+Open items stay in signoff/pending.
+
+## Blocks
+
+| Block | Symptom | Cause | Fix |
+|---|---|---|---|
+| oscillator | Each band tuned over only 2.5% with the DAC. | Small 4-fin inverters in series with the starving devices set the stage delay, so the control current hardly mattered. | 96-fin slvt inverters, so the starving devices set the delay. Span is now 10 to 16% a band at tt. |
+| oscillator | One band spanned 26% and the top two bands were 1% apart. | The fastest bands had too little load, so the ring ran near its intrinsic speed. | A fixed 24 fF a stage and band capacitors scaled to it. |
+| oscillator | Span of 3 to 11 MHz a DAC step, against the plan's 4 MHz. | 32 binary capacitor bands give steps of 2 to 7% from bottom to top, so the DAC's span must exceed 8% of the frequency, and 127 units then step 6 MHz or more near 7.5 GHz. | Not fixed. Listed in signoff/pending for the jitter budget. |
+| bias, filter | ngspice stopped with "device already exists". | Device names are case-insensitive, so a designed capacitor `Cnbias` clashed with the wire load `cnbias`. | Designed capacitors carry names of their own. |
+| proportional | Ip reached only 35.7 uA at trim 63. | The steering switches dropped 0.1 to 0.2 V at 36 uA and pushed the PMOS source near triode. | Wider switches (PMOS 8 fins, NMOS 4 fins) and 8-fin mirrors. Ip now reaches 39 uA at tt and 33 uA at ss. |
+| proportional | Up and down currents differ by -4% at trim 3 and up to +9% at trim 63 at ss. | The copy mirror's drain follows the sink diode, not the control node. | Best match placed near trim 16 with a 100 nm sink diode. The rest is left, and the integral path absorbs the offset. |
+| proportional | -44 nA net output with enable low while q toggles. | The floating source and sink nodes pump charge through the dump switches. | Not fixed. Small against the DAC's 180 nA step. |
+| divider | Retiming setup margin of 13.5 ps at M = 14 at tt, headed for a one-period slip at ss. | The prescaler toggles on the falling ring edge, so its data reached the retiming flop just before the rising sampling edge. | The data is first caught on the falling ring edge, then fb and mid are retimed by identical flops on the same rising edge. The worst margin is now 25 ps (ff). |
+| divider, prescaler | The operating point fails even for one flop at SS and -40 C. | Dynamic TSPC nodes float at DC. | Benches solve the operating point without the dividers and start the transient with uic from it, the dividers' nodes at 0 V. |
+| integrator | ngspice hung at full CPU in co-simulation. | The Icarus bridge of d_cosim keeps only the first 32-bit word of a port. | The thermometer leaves the cosim wrapper in four words. |
+| integrator | Every code change arrived 1 ns late. | d_cosim's own output delay defaults to 1 ns, as the XSPICE bridges do. | delay=10p on the model, and every bridge delay set explicitly. |
+| integrator | The preset could load as unknown when reset is asserted at time 0. | The thermometer preset came from a separate combinational block. | The preset is decoded inside the reset branch. |
+
+## Benches
+
+| Bench | Symptom | Cause | Fix |
+|---|---|---|---|
+| loop | "Timestep too small" at a reference edge about 50 ns into the settling run. | The XSPICE d_osc oscillator, driven by a moving control voltage, schedules edges that the analog solver cannot meet. | The behavioural oscillator is an analog phase integrator of the fitted frequency, from which fb and mid are made. |
+| loop | "Timestep too small" when a DAC code changed at a 5 ps step. | 127 code lines with 20 ps edges switched together beside the detector's edges. | The code lines rise and fall in 100 ps, as from logic drivers. |
+| loop | "Timestep too small" within the first 40 ps with a 10 or 20 ps maximum step. | The transistor detector, sampler and proportional path need small steps at their edges, and trap and gear integration both fail there. | The settling run keeps a 5 ps maximum step. |
