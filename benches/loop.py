@@ -22,29 +22,30 @@ WORKERS = 3
 
 # settling run, in reference cycles
 DISPLACEMENT = 150e-12
-STEP_AT = 100
-STEP_PPM = 1000
-FINE_AT = 200
-CYCLES = 300
+STEP_AT = 60
+STEP_PPM = 500
+FINE_AT = 120
+CYCLES = 220
 LOCK_WINDOW = 100
 LOCK_SPREAD = 20e-12
+EARLY_SHARE = (0.25, 0.75)
 
 # ngspice can stop on a time step too small where XSPICE events meet transistor edges; a smaller maximum step gets past it
 SETTLING_STEPS = (5e-12, 3.5e-12, 2.5e-12)
 
 # transistor cycles
-WARMUP = 5e-9
+WARMUP = 6e-9
 CYCLES_IN_LOCK = 9
-NUDGE = 20e-12
+NUDGE = 100e-12
 CYCLES_AFTER_NUDGE = 5
 STEPS_A_RING_CYCLE = 200
 
 BANDWIDTH = 2.7e6
 
 
-def ring_point(corner, band, code, where, stop=3e-9):
+def ring_point(corner, band, code, where, stop=7e-9):
     wave = decks.run_forward(corner, band, code, stop, ["phase2", "ctrl"], Path(where) / f"band{band}_code{code}", name="ring")
-    late = wave["time"] >= stop / 3
+    late = wave["time"] >= decks.RING_SETTLE
     rising = measure.edges(wave["time"][late], wave["phase2"][late], corner.vdd / 2)
     return measure.frequency(rising), float(wave["ctrl"][late].mean())
 
@@ -72,7 +73,10 @@ def choose_band(corner, where, target):
 
 
 def divider_timing(corner, band, code, where):
-    """fb and mid against the ring edge that retimes them, the count and the edge rate, from a transistor run."""
+    """fb and mid against the ring edges that retime them, the count and the edge rate, from a transistor run.
+
+    Each delay is taken from the ring edge just before the output edge, so the ring's slow start
+    does not enter the fitted interval from fb to mid."""
     stop = 3.5 * PERIOD
     save = ["phase2", "fb", "mid", "clk_out"]
     wave = decks.run_forward(corner, band, code, stop, save, Path(where) / "divider_timing", step=0.5e-12, name="divider")
@@ -84,26 +88,29 @@ def divider_timing(corner, band, code, where):
     if fb.size < 2 or mid.size < 1:
         raise measure.MeasureError("the transistor divider made fewer than two fb edges and one mid edge")
     count = measure.counts(ring, fb)
-    ring_period = 1 / measure.frequency(ring[ring > fb[0]])
     fb_delay = float(np.mean([edge - ring[ring < edge][-1] for edge in fb]))
+    mid_delay = float(np.mean([edge - ring[ring < edge][-1] for edge in mid]))
     first_mid = mid[mid > fb[0]][0]
-    interval = first_mid - fb[0]
+    periods = int(np.sum((ring > fb[0] - fb_delay + 1e-13) & (ring < first_mid - mid_delay + 1e-13)))
     low, high = 0.1 * corner.vdd, 0.9 * corner.vdd
     rise = measure.edges(time, wave["fb"], high)[0] - measure.edges(time, wave["fb"], low)[0]
-    return {"count": [int(value) for value in count], "ring_period": ring_period, "fb_delay": fb_delay,
-            "interval": interval, "interval_periods": interval / ring_period, "edge": abs(rise) / 0.8}
+    return {"count": [int(value) for value in count], "fb_delay": fb_delay, "mid_delay": mid_delay,
+            "interval_periods": periods, "edge": abs(rise) / 0.8}
 
 
-def dc_currents(corner, where, trim):
-    """DAC step and proportional current per trim unit, from operating points."""
+def dc_currents(corner, where, trim, volts):
+    """DAC step and proportional current per trim unit, from operating points, into the control node's voltage.
+
+    The DAC's standing current moves by about 1 uA over 40 mV of output voltage, which is
+    20 MHz of ring frequency, so it is taken at the voltage the ring's control node sits at."""
     lines = [
         "dac and proportional currents",
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 nbias pbias bias",
         f"xdac vdd 0 nbias {decks.code_ports()} sense dac",
-        "vsense sense 0 0.4",
+        f"vsense sense 0 {volts:.5f}",
         "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional",
-        "vpout pout 0 0.4",
+        f"vpout pout 0 {volts:.5f}",
         "vq q 0 {vdd}",
         "vqb qb 0 0",
         *decks.trim_lines(trim),
@@ -204,21 +211,25 @@ def phase_lines(fit, timing, edges_ref, vdd):
 
     The node phase holds only the ring's phase less N times the reference's, in ring cycles,
     so it stays small and keeps its precision over the whole run. The fitted frequency is
-    a straight-line interpolation of the transistor ring's measured points against v(ctrl)."""
+    a straight-line interpolation of the transistor ring's measured points against the current
+    into the control node, which sets the ring's current. A fit against the node's voltage
+    would turn a millivolt of difference between the stand-in and the ring into 100 MHz."""
     step_time = edges_ref[STEP_AT]
     first, second = RATIO / PERIOD, RATIO / (edges_ref[STEP_AT + 1] - edges_ref[STEP_AT])
     points = sorted(fit)
     slope_low = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
     slope_high = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-    wide = [(points[0][0] - 0.2, points[0][1] - 0.2 * slope_low), *points, (points[-1][0] + 0.2, points[-1][1] + 0.2 * slope_high)]
-    table = ", ".join(f"{volts:.6f}, {hertz / 1e9:.6f}" for volts, hertz in wide)
+    reach = points[-1][0] - points[0][0]
+    wide = [(points[0][0] - reach, points[0][1] - reach * slope_low), *points,
+            (points[-1][0] + reach, points[-1][1] + reach * slope_high)]
+    table = ", ".join(f"{amps * 1e6:.5f}, {hertz / 1e9:.6f}" for amps, hertz in wide)
     nominal = f"(time < {step_time:.6e} ? {first / 1e9:.9f} : {second / 1e9:.9f})"
     ramp = f"(time < {step_time:.6e} ? {first:.9e}*time : {first * step_time:.9e} + {second:.9e}*(time - {step_time:.6e}))"
     steep = 2.2 / (2 * math.pi * REFERENCE * timing["edge"])
     fb_cycles = timing["fb_delay"] * first
     mid_cycles = RATIO // 2 + timing["mid_delay"] * first
     return [
-        f"bphase 0 phase i=pwl(v(ctrl), {table}) - {nominal}",
+        f"bphase 0 phase i=pwl(i(vsense)*1e6, {table}) - {nominal}",
         "cphase phase 0 1e-9",
         "rphase phase 0 1e15",
         f"bfb fb 0 v={vdd:g}/2*(1 + tanh({steep:.3f}*sin(2*pi*({ramp} + v(phase) - {fb_cycles:.6f})/{RATIO})))",
@@ -244,7 +255,8 @@ def settling_deck(corner, fit, preset, trim, ctrl0, timing, vvp, edges_ref, stop
         "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional",
         "xfilter pout ctrl 0 filter",
         f"xdac vdd 0 nbias {decks.code_ports()} ctrl dac",
-        "xcontrol vdd 0 ctrl standin_drain control_standin",
+        "vsense ctrl ctrlsense 0",
+        "xcontrol vdd 0 ctrlsense standin_drain control_standin",
         *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "q", "qb", "pout", "ctrl", "early", "earlyb", "ref", "fb", "mid")],
         *decks.trim_lines(trim),
         *phase_lines(fit, timing, edges_ref, vdd),
@@ -252,7 +264,7 @@ def settling_deck(corner, fit, preset, trim, ctrl0, timing, vvp, edges_ref, stop
         f"vfine fine 0 pwl(0 0 {edges_ref[FINE_AT] - PERIOD / 4:.4e} 0 {edges_ref[FINE_AT] - PERIOD / 4 + 20e-12:.4e} {vdd:g})",
         *integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd),
         f".nodeset v(q)=0 v(qb)={vdd:g} v(early)=0 v(earlyb)={vdd:g}",
-        f".ic v(phase)=0 v(ctrl)={ctrl0:.5f} v(pout)={ctrl0:.5f} " + " ".join(f"v(xfilter.{net})={ctrl0:.5f}" for net in filter_nodes()),
+        f".ic v(phase)=0 v(ctrl)={ctrl0:.5f} v(ctrlsense)={ctrl0:.5f} v(pout)={ctrl0:.5f} " + " ".join(f"v(xfilter.{net})={ctrl0:.5f}" for net in filter_nodes()),
         ".options method=trap",
         f".tran {tmax:g} {stop:g} 0 {tmax:g}",
         ".control",
@@ -300,9 +312,12 @@ def lock_figures(corner, wave, stepped):
     ref_in_window = int(np.sum(ref >= window_start))
     spread = float(window.max() - window.min())
     frequency_error = measure.frequency(fb[fb >= window_start]) / (1 / stepped) - 1
-    locked = spread <= LOCK_SPREAD and abs(fb_in_window - ref_in_window) <= 1 and abs(frequency_error) < 1e-4
+    decisions = np.interp(fb[fb >= window_start], time, wave["early"]) > half
+    early_share = float(np.mean(decisions))
+    locked = (spread <= LOCK_SPREAD and abs(fb_in_window - ref_in_window) <= 1 and abs(frequency_error) < 1e-4
+              and EARLY_SHARE[0] <= early_share <= EARLY_SHARE[1])
     return {"at": at, "errors": errors, "systematic": float(np.mean(window)), "spread": spread,
-            "locked": locked, "frequency_error": frequency_error}
+            "locked": locked, "frequency_error": frequency_error, "early_share": early_share}
 
 
 def transistor_netlist(corner, band, trim, code, ref_edges, stop, partial=False):
@@ -372,9 +387,10 @@ def transistor_run(corner, where, band, trim, code, end_state, end_names, system
     spice.run(transistor_deck(corner, band, trim, code, state, [], WARMUP, tmax, vvp), "first_pass", where, corner, minutes=30)
     wave = spice.read_table(where / "transistor_wave.txt", ["ref", "fb", "mid", "ctrl", "ring", "out", "supply", "q"])
     mid = measure.edges(wave["time"], wave["mid"], corner.vdd / 2)
-    if mid.size < 1:
-        raise measure.MeasureError("no mid edge in the first pass on transistors")
-    start = mid[0] + systematic
+    if mid.size < 2:
+        raise measure.MeasureError("fewer than two mid edges in the first pass on transistors")
+    # the divider starts from an arbitrary state, so its last mid edge fixes the reference's phase
+    start = mid[-1] - math.floor((mid[-1] - 0.3e-9) / PERIOD) * PERIOD + systematic
     edges_ref = np.array([start + index * PERIOD - (NUDGE if index >= CYCLES_IN_LOCK else 0.0)
                           for index in range(CYCLES_IN_LOCK + CYCLES_AFTER_NUDGE + 1)])
     stop = float(edges_ref[-1] + PERIOD / 2)
@@ -390,7 +406,7 @@ def transistor_figures(corner, wave, edges_ref):
     out = measure.edges(time, wave["out"], half)
     fb_inside = fb[(fb > edges_ref[1]) & (fb < edges_ref[-1])]
     count = measure.counts(ring, fb_inside)
-    steady = (edges_ref[2], edges_ref[CYCLES_IN_LOCK])
+    steady = (edges_ref[3], edges_ref[CYCLES_IN_LOCK])
     spur = measure.spur_dbc(out[(out >= steady[0]) & (out <= steady[1])], REFERENCE)
     power = measure.power_mw(time, wave["supply"], corner.vdd, *steady)
     before = ring[(ring >= edges_ref[CYCLES_IN_LOCK - 3]) & (ring < edges_ref[CYCLES_IN_LOCK])]
@@ -416,14 +432,15 @@ def main():
         raise SystemExit(f"band {band} spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz, which misses the target")
     preset = int(round(np.interp(target, frequencies, codes)))
     ctrl0 = float(np.interp(preset, codes, [volts for _, volts in points]))
-    fit = sorted((volts, hertz) for hertz, volts in points)
     lsb_hz = (frequencies[-1] - frequencies[0]) / decks.DAC_UNITS
 
     timing = divider_timing(corner, band, preset, where)
-    timing["mid_delay"] = timing["fb_delay"] + timing["interval"] - (RATIO // 2) * timing["ring_period"]
+    if timing["interval_periods"] != RATIO // 2:
+        raise SystemExit(f"the transistor divider puts mid {timing['interval_periods']} ring periods after fb, not {RATIO // 2}")
 
     trim = 16
-    currents = dc_currents(corner, where, trim)
+    currents = dc_currents(corner, where, trim, ctrl0)
+    fit = [(currents["standing"] + code * currents["dac_lsb"], hertz) for code, hertz in zip(codes, frequencies)]
     gain_hz_per_amp = lsb_hz / currents["dac_lsb"]
     ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2
     wanted = BANDWIDTH * math.pi * RATIO / gain_hz_per_amp
@@ -467,7 +484,7 @@ def main():
     print(f"settling_spread_ps = {settled['spread'] * 1e12:.3f}")
     print(f"correction_mhz = {cycles['correction'] / 1e6:.3f}")
     print(f"ring_ghz = {cycles['frequency'] / 1e9:.4f}")
-    print(f"mid_interval_periods = {timing['interval_periods']:.4f}")
+    print(f"mid_interval_periods = {timing['interval_periods']}")
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.3f}")
 
 

@@ -48,7 +48,7 @@ def main():
     frequencies = [hertz for hertz, _ in points]
     preset = int(round(np.interp(target, frequencies, codes)))
     ctrl0 = float(np.interp(preset, codes, [volts for _, volts in points]))
-    currents = loop.dc_currents(corner, where, 16)
+    currents = loop.dc_currents(corner, where, 16, ctrl0)
     gain = (frequencies[-1] - frequencies[0]) / decks.DAC_UNITS / currents["dac_lsb"]
     trim = max(1, min(63, int(round(loop.BANDWIDTH * np.pi * loop.RATIO / gain / ((currents["ip_up"] + currents["ip_down"]) / 2)))))
 
@@ -64,9 +64,10 @@ def main():
     spice.run(first, "first_pass", where, corner, minutes=30)
     wave = spice.read_table(where / "transistor_wave.txt", ["ref", "fb", "mid", "ctrl", "ring", "out", "supply", "q"])
     mid = measure.edges(wave["time"], wave["mid"], corner.vdd / 2)
-    if mid.size < 1:
-        raise measure.MeasureError("no mid edge in the first pass on transistors")
-    edges_ref = decks.reference_edges(mid[0] - loop.DISPLACEMENT, loop.PERIOD, arguments.cycles + 1)
+    if mid.size < 2:
+        raise measure.MeasureError("fewer than two mid edges in the first pass on transistors")
+    start = mid[-1] - np.floor((mid[-1] - 0.3e-9) / loop.PERIOD) * loop.PERIOD
+    edges_ref = decks.reference_edges(start - loop.DISPLACEMENT, loop.PERIOD, arguments.cycles + 1)
     stop = float(edges_ref[-1] + loop.PERIOD / 2)
     deck = loop.transistor_deck(corner, band, trim, preset, state, edges_ref, stop, tmax, vvp)
     deck = deck.replace(".options method=trap", ".options method=trap acct")

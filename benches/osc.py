@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from onadcclock import decks, measure, spice  # noqa: E402
 
 WORKERS = 3
-STOP = 3.0e-9
-SETTLE = 1.0e-9
+STOP = 7.0e-9
+SETTLE = decks.RING_SETTLE
 
 
 def ring_frequency(corner, band, code, where):

@@ -107,7 +107,9 @@ Second review
        a band spacing, and the proportional path holds it with a phase offset
        of over 1 ns for most of a millisecond while lock stays asserted.
      - not built yet
-     - With each band step the DAC code moves by the measured band spacing,
+     - The case holds. Band steps at tt are 1.9 to 5.2% of the frequency,
+       and 240 to 330 MHz near 7.5 GHz (osc bench), at or past the proportional
+       path's reach. With each band step the DAC code moves by the measured band spacing,
        lock is cleared and the fast gear runs until lock qualifies again.
        Loss of lock also tests the early share.
      - The integrator's band step and the lock detector are logic not built
@@ -115,9 +117,15 @@ Second review
    * - C2
      - The three corners cancel the bias current's spread, so the range can
        fail at slow and cold with R +20% and at fast and hot with R -20%.
-     - see the datasheet
-     - Ring range checked with the real bias at the crossings.
-     - The osc bench run at the crossings, recorded in the datasheet.
+     - still open
+     - The case holds. With the real bias and DAC, the osc bench gives
+       1.76 to 6.18 GHz at slow and cold (SS, -40 C, 0.665 V, passives
+       +20%) and 5.87 to 14.27 GHz at fast and hot (FF, 125 C, 0.665 V,
+       passives -20%), against 3.19 to 9.65 GHz at tt. The bias unit current
+       runs from 6.7 to 14.8 uA over the two. A coarse trim of the standing
+       current, set by the band search, is the planned fix.
+     - The osc bench run at both crossings outside CI (recorded in the
+       datasheet). Listed in signoff/pending.
    * - C3
      - A band search that tests the DAC near both ends leaves a gap between
        neighbouring bands, so a target there is rejected by both.
@@ -130,8 +138,11 @@ Second review
    * - C4
      - The transistor divider and its retiming are held to no row at any N
        but 30, while the ring period changes with N.
-     - see the divider bench
-     - Simulate the prescaler and divider for all eight M at the matching
-       ring frequency at every corner.
-     - divider bench, rows divider_failures and retime_margin in
+     - fixed
+     - The case held: retiming once on the rising ring edge left 13.5 ps of
+       setup at M = 14 at tt. The divider now catches its data on the
+       falling ring edge and retimes fb and mid on the rising one, which
+       leaves 25 ps or more at every corner and both crossings.
+     - The divider bench runs all eight M at the matching ring frequency at
+       every corner, held by the rows divider_count and retime_margin of
        signoff/onadcclock.toml.

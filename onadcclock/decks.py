@@ -7,6 +7,8 @@ import numpy as np
 DAC_UNITS = 127
 BANDS = 32
 EDGE = 20e-12
+# the ring's frequency still rises by 2% over the first 5 ns after its start from the operating point
+RING_SETTLE = 5e-9
 
 REFERENCE_DRIVER = """.subckt refdriver vdd vss in out
 Nn1 mid in vss vss nmos_lvt l=20n nfin=2

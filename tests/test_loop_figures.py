@@ -24,11 +24,12 @@ def clock(time, rising, high):
     return 0.7 * np.clip(value, 0, 1)
 
 
-def settling_wave(offset, drift=0.0, cycles=30):
+def settling_wave(offset, drift=0.0, cycles=30, early_every=2):
     time = np.arange(0, cycles * 4e-9, STEP)
     fb = np.arange(cycles) * 4e-9 + 0.3e-9
     ref = fb + 2e-9 + offset + drift * np.arange(cycles)
-    return {"time": time, "ref": clock(time, ref, 2e-9), "fb": clock(time, fb, 1.8e-9)}
+    decided = [edge + 2.05e-9 for index, edge in enumerate(fb) if index % early_every == 0]
+    return {"time": time, "ref": clock(time, ref, 2e-9), "fb": clock(time, fb, 1.8e-9), "early": clock(time, decided, 3.9e-9)}
 
 
 @pytest.fixture(autouse=True)
@@ -40,6 +41,7 @@ def short_window(monkeypatch):
 def test_lock_figures_sign_of_offset(offset):
     found = loop.lock_figures(CORNER, settling_wave(offset), 4e-9)
     assert found["systematic"] == pytest.approx(offset, abs=0.05e-12)
+    assert found["early_share"] == pytest.approx(0.5, abs=0.1)
     assert found["locked"]
 
 
@@ -51,6 +53,15 @@ def test_lock_figures_drift_is_not_lock():
 
 def test_lock_figures_wrong_frequency_is_not_lock():
     found = loop.lock_figures(CORNER, settling_wave(0.0), 4e-9 * (1 + 1e-3))
+    assert not found["locked"]
+
+
+def test_lock_figures_one_sided_decisions_are_not_lock():
+    found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=1), 4e-9)
+    assert found["early_share"] == pytest.approx(1.0)
+    assert not found["locked"]
+    found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=1000), 4e-9)
+    assert found["early_share"] <= 0.1
     assert not found["locked"]
 
 

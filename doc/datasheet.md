@@ -40,7 +40,13 @@ The sequencer and band search are not built yet. The loop benches start from pre
 
 | Corner | Lowest band at code 0 (GHz) | Highest band at full scale (GHz) | Worst overlap of adjacent bands | Largest DAC step (MHz) |
 |---|---|---|---|---|
-OSC_TABLE
+| tt | 3.19 | 9.65 | 37.7% | 4.5 |
+| ss | 2.76 | 7.64 | 27.2% | 4.2 |
+| ff | 3.86 | 11.39 | 39.6% | 5.5 |
+| slow and cold (SS, -40 C, 0.665 V, passives +20%), outside CI | 1.76 | 6.18 | 29.1% | 2.7 |
+| fast and hot (FF, 125 C, 0.665 V, passives -20%), outside CI | 5.87 | 14.27 | 29.1% | 5.7 |
+
+The range holds at the three sign-off corners. It fails at both crossings, because the constant-gm bias current that feeds the ring moves from 6.7 uA (slow and cold) to 14.8 uA (fast and hot) against 10.2 uA at tt. That case stays open in signoff/pending. The largest DAC step exceeds the 4 MHz of the plan in the top bands, which matters for the delta-sigma part of the jitter budget once the model exists.
 
 ![tuning](tuning.png)
 
@@ -78,7 +84,7 @@ LOOP_TABLE
 
 ## Whole transistor loop (make loop-full)
 
-LOOP_FULL
+`make loop-full` ran once at tt, outside CI, with 681 transistors (the whole pll) and the integrator in Icarus. It simulated 100 reference cycles (402 ns) at a 2.67 ps maximum step (50 steps a ring cycle at 7.5 GHz) in 45.7 CPU minutes on one core, from preset codes with the reference displaced by 150 ps. The integrator ran in its lock gear throughout, so only the proportional path acted. The phase error (reference minus fb minus M ring periods) went from -1019 ps to +795 ps and held there within 3.6 ps over the last 20 cycles: the loop held frequency, but the preset DAC code was taken from ring runs that had not settled (see doc/failures.md), so the proportional path carried a frequency error of about 100 MHz. The run was made before that fix and has not been repeated. At this cost a corner of the whole form with the settling sequence of the split form (220 cycles at 200 steps a ring cycle) would take several hours, so the split form stays in CI.
 
 ## Power
 

@@ -27,3 +27,9 @@ Open items stay in signoff/pending.
 | loop | "Timestep too small" at a reference edge about 50 ns into the settling run. | The XSPICE d_osc oscillator, driven by a moving control voltage, schedules edges that the analog solver cannot meet. | The behavioural oscillator is an analog phase integrator of the fitted frequency, from which fb and mid are made. |
 | loop | "Timestep too small" when a DAC code changed at a 5 ps step. | 127 code lines with 20 ps edges switched together beside the detector's edges. | The code lines rise and fall in 100 ps, as from logic drivers. |
 | loop | "Timestep too small" within the first 40 ps with a 10 or 20 ps maximum step. | The transistor detector, sampler and proportional path need small steps at their edges, and trap and gear integration both fail there. | The settling run keeps a 5 ps maximum step. |
+| loop | The settling run held a static phase error of 765 ps and the integrator could not remove it before the lock gear. | The behavioural ring was fitted against the control node's voltage, where the ring's gain is about 110 GHz/V, so a millivolt between the stand-in and the ring moved it by 100 MHz. | The fit is against the current into the control node, sensed by a 0 V source in front of the stand-in. |
+| loop | A static phase error of 300 to 400 ps remained at tt and ss. | The DAC's standing current was taken at 0.4 V, while the control node sits near 0.36 V, where the DAC gives 3 uA (1.4%) more, which is about 70 MHz. | The DAC and proportional currents are taken at the control node's measured voltage. |
+| loop | The run was called locked with a static error of 765 ps. | The lock test looked only at the spread of the phase error and the count. | The lock test also needs the integrator's early share in the window between 25% and 75%, as the lock detector of the plan does. |
+| loop | The transistor run's reference was placed against a mid edge that the divider made while starting up. | The divider starts from an arbitrary state, so its first period is irregular. | The reference is placed from the last mid edge of a 6 ns first pass. |
+| loop, osc | The ring ran 2% faster in closed-loop runs than the fit and the preset code said. | The ring's frequency keeps rising for about 5 ns after its start from the operating point, and the ring runs measured from 1 ns on. | Ring runs last 7 ns and measure from 5 ns on. |
+| loop | The fitted fb-to-mid interval could be off by tens of ps. | It was computed from a mean ring period taken while the ring was still settling. | fb and mid delays are each taken from the ring edge just before them, and the interval is a count of ring edges. |
