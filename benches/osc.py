@@ -12,10 +12,11 @@ from onadcclock import decks, measure, spice  # noqa: E402
 WORKERS = 3
 STOP = 7.0e-9
 SETTLE = decks.RING_SETTLE
+STEP = 2e-12
 
 
 def ring_frequency(corner, band, code, where):
-    wave = decks.run_forward(corner, band, code, STOP, ["phase1", "ctrl"], Path(where) / f"band{band}_code{code}", name="osc")
+    wave = decks.run_forward(corner, band, code, STOP, ["phase1", "ctrl"], Path(where) / f"band{band}_code{code}", step=STEP, name="osc")
     late = wave["time"] >= SETTLE
     rising = measure.edges(wave["time"][late], wave["phase1"][late], corner.vdd / 2)
     return measure.frequency(rising), float(wave["ctrl"][late].mean())
