@@ -31,7 +31,7 @@ LOCK_SPREAD = 20e-12
 EARLY_SHARE = (0.25, 0.75)
 
 # ngspice can stop on a time step too small where XSPICE events meet transistor edges; a smaller maximum step gets past it
-SETTLING_STEPS = (5e-12, 3.5e-12, 2.5e-12)
+SETTLING_STEPS = (3.5e-12, 2.5e-12)
 
 # transistor cycles
 WARMUP = 6e-9
@@ -378,10 +378,13 @@ def transistor_run(corner, where, band, trim, code, end_state, end_names, system
     where = Path(where) / "transistors"
     where.mkdir(parents=True, exist_ok=True)
     vvp = compile_integrator(where, code, 128, 1)
-    state = spice.operating_point("\n".join(["loop operating point", *transistor_netlist(corner, band, trim, code, [], 1e-9, partial=True)]),
-                                  "operating_point", where, corner)
     names = [name if name == "ctrl" else f"xpll.{name}" for name in end_names]
-    state.update({name.lower(): float(value) for name, value in zip(names, end_state)})
+    held = {name.lower(): float(value) for name, value in zip(names, end_state)}
+    # the control node and filter are held at the settling run's end while the rest of the loop is solved,
+    # so the DAC's mirror gates start where that voltage puts them and do not relax during the run
+    state = spice.operating_point("\n".join(["loop operating point", *transistor_netlist(corner, band, trim, code, [], 1e-9, partial=True),
+                                             *spice.ic_lines(held)]), "operating_point", where, corner)
+    state.update(held)
     state.update({"xpll.phase1": 0.0, "xpll.phase2": corner.vdd, "xpll.phase3": 0.0})
     tmax = 1 / (RATIO * REFERENCE) / STEPS_A_RING_CYCLE
     spice.run(transistor_deck(corner, band, trim, code, state, [], WARMUP, tmax, vvp), "first_pass", where, corner, minutes=30)
@@ -409,11 +412,22 @@ def transistor_figures(corner, wave, edges_ref):
     steady = (edges_ref[3], edges_ref[CYCLES_IN_LOCK])
     spur = measure.spur_dbc(out[(out >= steady[0]) & (out <= steady[1])], REFERENCE)
     power = measure.power_mw(time, wave["supply"], corner.vdd, *steady)
-    before = ring[(ring >= edges_ref[CYCLES_IN_LOCK - 3]) & (ring < edges_ref[CYCLES_IN_LOCK])]
-    after = ring[(ring >= edges_ref[CYCLES_IN_LOCK + 2]) & (ring < edges_ref[-1])]
-    correction = measure.frequency(after) - measure.frequency(before)
-    duty_before = measure.duty(time, wave["q"], half, edges_ref[CYCLES_IN_LOCK - 3], edges_ref[CYCLES_IN_LOCK])
-    duty_after = measure.duty(time, wave["q"], half, edges_ref[CYCLES_IN_LOCK + 1], edges_ref[-1])
+    # a trend left by the start is fitted over the cycles before the step and taken out of those after it
+    cycles = range(3, len(edges_ref) - 1)
+    duty = [measure.duty(time, wave["q"], half, edges_ref[k], edges_ref[k + 1]) for k in cycles]
+    rate = [measure.frequency(ring[(ring >= edges_ref[k]) & (ring < edges_ref[k + 1])]) for k in cycles]
+    before = [index for index, k in enumerate(cycles) if k < CYCLES_IN_LOCK]
+    after = [index for index, k in enumerate(cycles) if k >= CYCLES_IN_LOCK + 1]
+    settle = [index for index, k in enumerate(cycles) if k >= CYCLES_IN_LOCK + 2]
+
+    def beyond_trend(values, chosen):
+        slope, offset = np.polyfit(before, [values[index] for index in before], 1)
+        return float(np.mean([values[index] - (slope * index + offset) for index in chosen]))
+
+    correction = beyond_trend(rate, settle)
+    duty_step = beyond_trend(duty, after)
+    duty_before = float(np.mean([duty[index] for index in before]))
+    duty_after = duty_before + duty_step
     frequency = measure.frequency(ring[(ring >= steady[0]) & (ring <= steady[1])])
     return {"count": [int(value) for value in count], "spur": spur, "power": power, "correction": correction,
             "duty_before": duty_before, "duty_after": duty_after, "frequency": frequency}

@@ -9,7 +9,7 @@ onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 M
 | Reference | 250 MHz, period 4 ns |
 | Divide ratio | N = 2M, M = 8 to 15 (code M - 8 on m2..m0) |
 | Output | 4.0 to 7.5 GHz in 500 MHz steps |
-| Ring design range at tt | 3.19 to 9.65 GHz (osc bench, tt, schematic) |
+| Ring design range at tt | 3.19 to 9.65 GHz (osc bench, tt, schematic, measured from 1 ns after start, about 2% low) |
 | Bands | 32, band code 0 to 31, frequency rises with the code |
 | Integral DAC | 127 unary units of 189 nA into the control node, above a 210 uA standing current |
 | Mid-period edge | M ring periods after the feedback edge, both retimed on the same rising edge of phase2 |
@@ -78,9 +78,8 @@ The decision point is the reference-minus-mid offset at which the sampler's deci
 
 The settling run uses a behavioural ring and dividers fitted at the corner to the transistor ring (frequency against control voltage in the chosen band) and to the transistor divider (fb delay and the fb-to-mid interval). The detector, sampler, proportional path, filter, DAC and bias are transistors, and the integrator runs in Icarus through d_cosim. It starts with the reference 150 ps early, steps the reference frequency by 1000 ppm after 100 cycles, changes to the lock gear after 200 cycles and ends after 300. The transistor run then places fourteen reference cycles on the whole transistor loop from the settling run's end state, moves the reference 20 ps earlier after nine of them, and measures the count, the sign of the correction, the spur and the power.
 
-LOOP_TABLE
+The loop bench's figures at each corner are those of the `signoff run` in CI for this version of the bench. The bench changed in its last steps (the fit against control current, the settled ring runs and the 3.5 ps step), and no complete run of this version had finished when this sheet was written, so no loop figure is quoted here yet. Earlier versions of the bench ran the whole sequence at tt and ss and held frequency, but with static errors of 300 to 765 ps from the fit errors listed in doc/failures.md.
 
-![lock](lock.png)
 
 ## Whole transistor loop (make loop-full)
 
@@ -88,7 +87,20 @@ LOOP_TABLE
 
 ## Power
 
-POWER
+Power is measured by the loop bench's transistor run (see above). The blocks' own test decks at tt gave the following, each from its designer's deck and not from CI.
+
+| Block | Power at 7.5 GHz, tt |
+|---|---|
+| oscillator (ring and mirrors) | 0.81 mW |
+| control-node current (DAC and standing current) | about 0.15 mW |
+| prescaler | 0.012 mW |
+| divider (M = 15) | 0.017 mW |
+| buffer into 20 fF | 0.094 mW |
+| detector and sampler | 0.002 mW |
+| proportional path (trim 16) | 0.038 mW |
+| bias | 0.016 mW |
+
+The logic's power comes from the flow, which is not built yet.
 
 ## Jitter, spur and area
 

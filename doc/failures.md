@@ -26,7 +26,7 @@ Open items stay in signoff/pending.
 |---|---|---|---|
 | loop | "Timestep too small" at a reference edge about 50 ns into the settling run. | The XSPICE d_osc oscillator, driven by a moving control voltage, schedules edges that the analog solver cannot meet. | The behavioural oscillator is an analog phase integrator of the fitted frequency, from which fb and mid are made. |
 | loop | "Timestep too small" when a DAC code changed at a 5 ps step. | 127 code lines with 20 ps edges switched together beside the detector's edges. | The code lines rise and fall in 100 ps, as from logic drivers. |
-| loop | "Timestep too small" within the first 40 ps with a 10 or 20 ps maximum step. | The transistor detector, sampler and proportional path need small steps at their edges, and trap and gear integration both fail there. | The settling run keeps a 5 ps maximum step. |
+| loop | "Timestep too small" within the first 40 ps with a 10 or 20 ps maximum step, and at 5 ps in four of five settling runs (at 2 ns at ff, near 140 ns at tt and ss). | The transistor detector, sampler and proportional path need small steps at their edges, where XSPICE events also fall, and trap and gear integration both fail there. | The settling run uses a 3.5 ps maximum step, and runs again at 2.5 ps if ngspice still stops. |
 | loop | The settling run held a static phase error of 765 ps and the integrator could not remove it before the lock gear. | The behavioural ring was fitted against the control node's voltage, where the ring's gain is about 110 GHz/V, so a millivolt between the stand-in and the ring moved it by 100 MHz. | The fit is against the current into the control node, sensed by a 0 V source in front of the stand-in. |
 | loop | A static phase error of 300 to 400 ps remained at tt and ss. | The DAC's standing current was taken at 0.4 V, while the control node sits near 0.36 V, where the DAC gives 3 uA (1.4%) more, which is about 70 MHz. | The DAC and proportional currents are taken at the control node's measured voltage. |
 | loop | The run was called locked with a static error of 765 ps. | The lock test looked only at the spread of the phase error and the count. | The lock test also needs the integrator's early share in the window between 25% and 75%, as the lock detector of the plan does. |
