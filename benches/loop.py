@@ -101,8 +101,8 @@ def divider_timing(corner, band, code, where):
 def dc_currents(corner, where, trim, volts):
     """DAC step and proportional current per trim unit, from operating points, into the control node's voltage.
 
-    The DAC's standing current moves by about 1 uA over 40 mV of output voltage, which is
-    20 MHz of ring frequency, so it is taken at the voltage the ring's control node sits at."""
+    At tt the DAC's standing current is 2.9 uA higher at 0.362 V than at 0.4 V, which is about
+    70 MHz of ring frequency, so it is taken at the voltage the ring's control node sits at."""
     lines = [
         "dac and proportional currents",
         "vsupply vdd 0 {vdd}",
@@ -380,8 +380,8 @@ def transistor_run(corner, where, band, trim, code, end_state, end_names, system
     vvp = compile_integrator(where, code, 128, 1)
     names = [name if name == "ctrl" else f"xpll.{name}" for name in end_names]
     held = {name.lower(): float(value) for name, value in zip(names, end_state)}
-    # the control node and filter are held at the settling run's end while the rest of the loop is solved,
-    # so the DAC's mirror gates start where that voltage puts them and do not relax during the run
+    # the control node and filter are held at the settling run's end while the rest of the loop is solved;
+    # the ring still drifts by about 1.5% over its first 5 ns, so figures are taken from the fourth cycle on
     state = spice.operating_point("\n".join(["loop operating point", *transistor_netlist(corner, band, trim, code, [], 1e-9, partial=True),
                                              *spice.ic_lines(held)]), "operating_point", where, corner)
     state.update(held)
