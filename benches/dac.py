@@ -10,15 +10,18 @@ from onadcclock import decks, measure, spice  # noqa: E402
 
 
 def deck(corner):
+    # the ring's devices on ctrl load the DAC with the ring side held at mid-rail, because a
+    # chain of 128 operating points through the ring's balance point fails to converge at some codes
     lines = [
         "dac at every code",
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 nbias pbias bias",
         f"xdac vdd 0 nbias {decks.code_ports()} dacout dac",
         "vsense dacout ctrl 0",
-        "xoscillator vdd 0 ctrl band0 band1 band2 band3 band4 phase1 phase2 phase3 oscillator",
-        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "dacout", "phase1", "phase2", "phase3")],
-        *decks.band_lines(16),
+        decks.control_standin(),
+        "vdrain standin_drain 0 {vdd/2}",
+        "xcontrol vdd 0 ctrl standin_drain control_standin",
+        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "dacout")],
         *decks.code_lines(0),
         ".options reltol=1e-6 abstol=1e-14",
         ".control",
@@ -51,7 +54,7 @@ def main():
     found = spice.values(text)
     currents = [found[name] for name in names]
     relative, lsb = steps(currents)
-    print(f"# schematic, DAC bench at {corner.name}: every code into the oscillator's control node, band 16")
+    print(f"# schematic, DAC bench at {corner.name}: every code into the oscillator's devices on its control node")
     print(f"dac_zero_ua = {currents[0] * 1e6:.3f}")
     print(f"dac_full_scale_ua = {(currents[-1] - currents[0]) * 1e6:.3f}")
     print(f"dac_lsb_na = {lsb * 1e9:.2f}")

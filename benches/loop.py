@@ -24,14 +24,21 @@ WORKERS = 3
 DISPLACEMENT = 150e-12
 STEP_AT = 60
 STEP_PPM = 500
-FINE_AT = 120
-CYCLES = 220
+CYCLES = 240
 LOCK_WINDOW = 100
+QUALIFY_WINDOW = 40
+# the lock gear starts with the lock window
+FINE_AT = CYCLES - LOCK_WINDOW
 LOCK_SPREAD = 20e-12
 EARLY_SHARE = (0.25, 0.75)
 
-# ngspice can stop on a time step too small where XSPICE events meet transistor edges; a smaller maximum step gets past it
-SETTLING_STEPS = (3.5e-12, 2.5e-12)
+# The current into the stand-in is sensed across 1 ohm (0.25 mV, about 0.1 LSB). A 0 V source between
+# the two capacitive nodes rang at +-1.3 A under trap integration and ran the phase away.
+SENSE = 1.0
+FREQUENCY_RAMP = 1e-9
+
+# ngspice can stop with a time step too small at a fast edge (the sampler's decision at ff); the run is repeated at the next maximum step
+SETTLING_STEPS = (3.5e-12, 3.0e-12, 2.5e-12, 2.0e-12)
 
 # transistor cycles
 WARMUP = 6e-9
@@ -139,39 +146,8 @@ def dc_currents(corner, where, trim, volts):
     return {"dac_lsb": lsb, "standing": found["dac_zero"], "ip_up": found["up"] / trim, "ip_down": -found["down"] / trim}
 
 
-def subcircuit(name):
-    text = (ROOT / "blocks" / f"{name}.sp").read_text()
-    body = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)^\.ends", text)
-    if not body:
-        raise spice.SimulationError(f"blocks/{name}.sp holds no .subckt {name}")
-    lines = re.sub(r"\n\+", " ", body[1]).split("\n")
-    return lines[0].split(), lines[1:]
-
-
-def control_standin():
-    """The oscillator's devices on ctrl, whose gates load it, with the ring side held at mid-rail.
-
-    The behavioural oscillator stands in for the ring, so these keep the control node's
-    transistor load (the diode sets the node's voltage, the mirrors its capacitance)."""
-    ports, lines = subcircuit("oscillator")
-    kept = []
-    for line in lines:
-        words = line.split("$")[0].split()
-        if not words or words[0][0].lower() not in "nc":
-            continue
-        if words[0][0].lower() == "n" and len(words) >= 6 and words[2] == "ctrl":
-            drain, source, bulk = (net if net in ("ctrl", "vdd", "vss") else "standin_drain" if index == 0 else "vss"
-                                   for index, net in enumerate((words[1], words[3], words[4])))
-            kept.append(" ".join([words[0], drain, "ctrl", source, bulk, *words[5:]]))
-        elif words[0][0].lower() == "c" and "ctrl" in words[1:3]:
-            kept.append(" ".join(words))
-    if not any(line.split()[1] == "ctrl" and line.split()[0][0].lower() == "n" for line in kept):
-        raise spice.SimulationError("blocks/oscillator.sp has no diode-connected device on ctrl")
-    return "\n".join([".subckt control_standin vdd vss ctrl standin_drain", *kept, ".ends control_standin"])
-
-
 def filter_nodes():
-    ports, lines = subcircuit("filter")
+    ports, lines = decks.subcircuit("filter")
     nets = {word for line in lines for word in line.split("$")[0].split()[1:3] if line[:1].lower() in "rc"}
     return sorted(nets - {"vss", "0", *ports})
 
@@ -223,13 +199,17 @@ def phase_lines(fit, timing, edges_ref, vdd):
     wide = [(points[0][0] - reach, points[0][1] - reach * slope_low), *points,
             (points[-1][0] + reach, points[-1][1] + reach * slope_high)]
     table = ", ".join(f"{amps * 1e6:.5f}, {hertz / 1e9:.6f}" for amps, hertz in wide)
-    nominal = f"(time < {step_time:.6e} ? {first / 1e9:.9f} : {second / 1e9:.9f})"
-    ramp = f"(time < {step_time:.6e} ? {first:.9e}*time : {first * step_time:.9e} + {second:.9e}*(time - {step_time:.6e}))"
+    # the nominal frequency moves to the stepped one over 1 ns, so no source jumps at the step
+    change, later = second - first, step_time + FREQUENCY_RAMP
+    nominal = (f"({first / 1e9:.9f} + {change / 1e9:.9f}*min(max((time - {step_time:.6e})/{FREQUENCY_RAMP:g}, 0), 1))")
+    into = f"(time - {step_time:.6e})"
+    ramp = (f"({first:.9e}*time + {change:.9e}*(time < {step_time:.6e} ? 0 : (time < {later:.6e} ? "
+            f"{into}*{into}/{2 * FREQUENCY_RAMP:g} : time - {step_time + FREQUENCY_RAMP / 2:.6e})))")
     steep = 2.2 / (2 * math.pi * REFERENCE * timing["edge"])
     fb_cycles = timing["fb_delay"] * first
     mid_cycles = RATIO // 2 + timing["mid_delay"] * first
     return [
-        f"bphase 0 phase i=pwl(i(vsense)*1e6, {table}) - {nominal}",
+        f"bphase 0 phase i=pwl((v(ctrl) - v(ctrlsense))*{1e6 / SENSE:g}, {table}) - {nominal}",
         "cphase phase 0 1e-9",
         "rphase phase 0 1e15",
         f"bfb fb 0 v={vdd:g}/2*(1 + tanh({steep:.3f}*sin(2*pi*({ramp} + v(phase) - {fb_cycles:.6f})/{RATIO})))",
@@ -246,7 +226,7 @@ def settling_deck(corner, fit, preset, trim, ctrl0, timing, vvp, edges_ref, stop
         "vsupply vdd 0 {vdd}",
         "vdrain standin_drain 0 {vdd/2}",
         decks.REFERENCE_DRIVER,
-        control_standin(),
+        decks.control_standin(),
         decks.pwl_clock(edges_ref, PERIOD, stop, vdd),
         "xrefdriver vdd 0 refsource ref refdriver",
         "xbias vdd 0 nbias pbias bias",
@@ -255,7 +235,7 @@ def settling_deck(corner, fit, preset, trim, ctrl0, timing, vvp, edges_ref, stop
         "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional",
         "xfilter pout ctrl 0 filter",
         f"xdac vdd 0 nbias {decks.code_ports()} ctrl dac",
-        "vsense ctrl ctrlsense 0",
+        f"rsense ctrl ctrlsense {SENSE:g}",
         "xcontrol vdd 0 ctrlsense standin_drain control_standin",
         *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "q", "qb", "pout", "ctrl", "early", "earlyb", "ref", "fb", "mid")],
         *decks.trim_lines(trim),
@@ -288,7 +268,7 @@ def settling_run(corner, where, fit, preset, trim, ctrl0, timing, acquire, lock)
     for attempt, tmax in enumerate(SETTLING_STEPS):
         deck = settling_deck(corner, fit, preset, trim, ctrl0, timing, vvp, edges_ref, stop, tmax=tmax)
         try:
-            spice.run(deck, "settling", where, corner, minutes=60)
+            spice.run(deck, "settling", where, corner, minutes=100)
             break
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or attempt == len(SETTLING_STEPS) - 1:
@@ -300,24 +280,40 @@ def settling_run(corner, where, fit, preset, trim, ctrl0, timing, acquire, lock)
 
 
 def lock_figures(corner, wave, stepped):
-    """Phase error at the detector's inputs, its settling and the lock window."""
+    """Phase error at the detector's inputs, its settling and the lock window.
+
+    Lock is qualified as the lock detector of the plan does it, on the count and on the
+    early share over the cycles before the change to the lock gear. The lock window
+    after the change must then hold the count, the frequency and a small spread."""
     half = corner.vdd / 2
     time = wave["time"]
     ref = measure.edges(time, wave["ref"], half)
     fb = measure.edges(time, wave["fb"], half)
     at, errors = measure.phase_errors(ref, fb)
+    if errors.size < LOCK_WINDOW + QUALIFY_WINDOW:
+        raise measure.MeasureError(f"{errors.size} phase errors, fewer than the {LOCK_WINDOW + QUALIFY_WINDOW} cycles of the two windows")
     window = errors[-LOCK_WINDOW:]
     window_start = at[-LOCK_WINDOW]
-    fb_in_window = int(np.sum(fb >= window_start))
-    ref_in_window = int(np.sum(ref >= window_start))
+    qualify_start = at[-(LOCK_WINDOW + QUALIFY_WINDOW)]
+
+    def counted(edges, start, stop):
+        return int(np.sum((edges >= start) & (edges < stop)))
+
+    def share(start, stop):
+        chosen = fb[(fb >= start) & (fb < stop)]
+        return float(np.mean(np.interp(chosen, time, wave["early"]) > half))
+
+    end = time[-1] + 1.0
+    qualify_counts = abs(counted(fb, qualify_start, window_start) - counted(ref, qualify_start, window_start)) <= 1
+    window_counts = abs(counted(fb, window_start, end) - counted(ref, window_start, end)) <= 1
     spread = float(window.max() - window.min())
     frequency_error = measure.frequency(fb[fb >= window_start]) / (1 / stepped) - 1
-    decisions = np.interp(fb[fb >= window_start], time, wave["early"]) > half
-    early_share = float(np.mean(decisions))
-    locked = (spread <= LOCK_SPREAD and abs(fb_in_window - ref_in_window) <= 1 and abs(frequency_error) < 1e-4
-              and EARLY_SHARE[0] <= early_share <= EARLY_SHARE[1])
+    early_share = share(qualify_start, window_start)
+    qualified = qualify_counts and EARLY_SHARE[0] <= early_share <= EARLY_SHARE[1]
+    held = window_counts and spread <= LOCK_SPREAD and abs(frequency_error) < 1e-4
     return {"at": at, "errors": errors, "systematic": float(np.mean(window)), "spread": spread,
-            "locked": locked, "frequency_error": frequency_error, "early_share": early_share}
+            "locked": qualified and held, "qualified": qualified, "held": held, "frequency_error": frequency_error,
+            "early_share": early_share, "early_share_in_lock": share(window_start, end)}
 
 
 def transistor_netlist(corner, band, trim, code, ref_edges, stop, partial=False):
@@ -496,6 +492,8 @@ def main():
     print(f"power_mw = {cycles['power']:.3f}")
     print("# further figures from the same runs")
     print(f"settling_spread_ps = {settled['spread'] * 1e12:.3f}")
+    print(f"early_share_before_lock_gear = {settled['early_share']:.3f}")
+    print(f"early_share_in_lock_gear = {settled['early_share_in_lock']:.3f}")
     print(f"correction_mhz = {cycles['correction'] / 1e6:.3f}")
     print(f"ring_ghz = {cycles['frequency'] / 1e9:.4f}")
     print(f"mid_interval_periods = {timing['interval_periods']}")

@@ -34,7 +34,10 @@ First review
        limit-cycles near 8 MHz.
      - serious
      - Two gears, 1/32 LSB a cycle while acquiring and 1/4096 LSB in lock.
-     - The RTL unit test (both step sizes, exact counts). Bandwidth and phase
+       The lock gear starts from the middle of the last swing of the
+       acquiring limit cycle.
+     - The RTL unit test (both step sizes, exact counts, the entry to the
+       lock gear). The loop bench's lock window in the lock gear. Bandwidth and phase
        margin for every N are model rows, not built yet.
    * - R3
      - A binary DAC is not monotonic with 15 mV of threshold mismatch on

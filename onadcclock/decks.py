@@ -1,8 +1,11 @@
 """Pieces of the bench decks: code lines, the reference driver, the forward path."""
 
+import re
 from pathlib import Path
 
 import numpy as np
+
+from onadcclock import spice
 
 DAC_UNITS = 127
 BANDS = 32
@@ -107,8 +110,6 @@ def run_forward(corner, band, code, stop, save, where, step=1e-12, name="forward
     The dividers' dynamic nodes have no operating point, so the rest of the path is
     solved without them and the transient starts from that state with uic, the
     dividers' nodes at 0 V and the ring kicked."""
-    from onadcclock import spice
-
     where = Path(where)
     state = spice.operating_point("\n".join([f"{name} operating point", *forward_netlist(band, code, dividers=False)]),
                                   f"{name}_op", where, corner)
@@ -126,3 +127,34 @@ def run_forward(corner, band, code, stop, save, where, step=1e-12, name="forward
     ]
     spice.run("\n".join(lines), name, where, corner)
     return spice.read_table(where / f"{name}_wave.txt", save)
+
+
+def subcircuit(name):
+    text = (spice.ROOT / "blocks" / f"{name}.sp").read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)^\.ends", text)
+    if not body:
+        raise spice.SimulationError(f"blocks/{name}.sp holds no .subckt {name}")
+    lines = re.sub(r"\n\+", " ", body[1]).split("\n")
+    return lines[0].split(), lines[1:]
+
+
+def control_standin():
+    """The oscillator's devices on ctrl, whose gates load it, with the ring side held at mid-rail.
+
+    The behavioural oscillator stands in for the ring, so these keep the control node's
+    transistor load (the diode sets the node's voltage, the mirrors its capacitance)."""
+    ports, lines = subcircuit("oscillator")
+    kept = []
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0][0].lower() not in "nc":
+            continue
+        if words[0][0].lower() == "n" and len(words) >= 6 and words[2] == "ctrl":
+            drain, source, bulk = (net if net in ("ctrl", "vdd", "vss") else "standin_drain" if index == 0 else "vss"
+                                   for index, net in enumerate((words[1], words[3], words[4])))
+            kept.append(" ".join([words[0], drain, "ctrl", source, bulk, *words[5:]]))
+        elif words[0][0].lower() == "c" and "ctrl" in words[1:3]:
+            kept.append(" ".join(words))
+    if not any(line.split()[1] == "ctrl" and line.split()[0][0].lower() == "n" for line in kept):
+        raise spice.SimulationError("blocks/oscillator.sp has no diode-connected device on ctrl")
+    return "\n".join([".subckt control_standin vdd vss ctrl standin_drain", *kept, ".ends control_standin"])

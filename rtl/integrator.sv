@@ -31,6 +31,30 @@ module integrator #(
   assign accumulator_next = early ? (raised > TOP ? TOP[WIDTH-1:0] : raised[WIDTH-1:0])
                                  : (lowered[WIDTH] ? '0 : lowered[WIDTH-1:0]);
 
+  // Entering the lock gear, the accumulator is moved to the middle of the last
+  // swing of the acquiring limit cycle. Left where the switch caught it, up to
+  // half a swing of frequency would be held by the proportional path as a phase
+  // error that the lock gear takes up to a thousand cycles to remove.
+  localparam logic [WIDTH:0] SWING_LIMIT = {1'b0, 7'd2, {FRACTION{1'b0}}};
+  localparam int QUIET_LIMIT = 64;
+
+  logic rising;
+  logic have_peak;
+  logic have_trough;
+  logic was_fine;
+  logic [6:0] quiet;
+  logic [WIDTH-1:0] peak;
+  logic [WIDTH-1:0] trough;
+  logic [WIDTH:0] swing;
+  logic [WIDTH:0] middle;
+  logic centre;
+  logic [WIDTH-1:0] accumulator_entry;
+
+  assign swing = {1'b0, peak} - {1'b0, trough};
+  assign middle = ({1'b0, peak} + {1'b0, trough}) >> 1;
+  assign centre = fine && !was_fine && have_peak && have_trough && !swing[WIDTH] && swing <= SWING_LIMIT;
+  assign accumulator_entry = centre ? middle[WIDTH-1:0] : accumulator_next;
+
   // first-order delta-sigma
   logic [FRACTION:0] sum;
   logic [7:0] code_wide;
@@ -49,12 +73,39 @@ module integrator #(
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n) begin
       accumulator <= {preset, {FRACTION{1'b0}}};
+      rising <= 1'b0;
+      have_peak <= 1'b0;
+      have_trough <= 1'b0;
+      was_fine <= 1'b1;
+      quiet <= '0;
+      peak <= '0;
+      trough <= '0;
       residue <= '0;
       dac_code <= preset;
       for (int i = 0; i < 127; i++)
         thermometer[i] <= preset > 7'(i);
     end else begin
-      accumulator <= accumulator_next;
+      accumulator <= accumulator_entry;
+      was_fine <= fine;
+      rising <= early;
+
+      // turning points while acquiring, forgotten after a long run one way
+      if (fine || quiet == 7'(QUIET_LIMIT)) begin
+        have_peak <= 1'b0;
+        have_trough <= 1'b0;
+        quiet <= '0;
+      end else if (rising && !early) begin
+        peak <= accumulator;
+        have_peak <= 1'b1;
+        quiet <= '0;
+      end else if (!rising && early) begin
+        trough <= accumulator;
+        have_trough <= 1'b1;
+        quiet <= '0;
+      end else begin
+        quiet <= quiet + 7'd1;
+      end
+
       residue <= sum[FRACTION-1:0];
       dac_code <= code_next;
       thermometer <= thermometer_next;

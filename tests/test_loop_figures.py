@@ -24,17 +24,20 @@ def clock(time, rising, high):
     return 0.7 * np.clip(value, 0, 1)
 
 
-def settling_wave(offset, drift=0.0, cycles=30, early_every=2):
+def settling_wave(offset, drift=0.0, cycles=30, early_every=2, early_every_in_lock=None):
     time = np.arange(0, cycles * 4e-9, STEP)
     fb = np.arange(cycles) * 4e-9 + 0.3e-9
     ref = fb + 2e-9 + offset + drift * np.arange(cycles)
-    decided = [edge + 2.05e-9 for index, edge in enumerate(fb) if index % early_every == 0]
+    in_lock = cycles - loop.LOCK_WINDOW
+    decided = [edge + 2.05e-9 for index, edge in enumerate(fb)
+               if index % (early_every if index < in_lock or early_every_in_lock is None else early_every_in_lock) == 0]
     return {"time": time, "ref": clock(time, ref, 2e-9), "fb": clock(time, fb, 1.8e-9), "early": clock(time, decided, 3.9e-9)}
 
 
 @pytest.fixture(autouse=True)
 def short_window(monkeypatch):
     monkeypatch.setattr(loop, "LOCK_WINDOW", 10)
+    monkeypatch.setattr(loop, "QUALIFY_WINDOW", 10)
 
 
 @pytest.mark.parametrize("offset", [7e-12, -12e-12])
@@ -63,6 +66,22 @@ def test_lock_figures_one_sided_decisions_are_not_lock():
     found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=1000), 4e-9)
     assert found["early_share"] <= 0.1
     assert not found["locked"]
+
+
+def test_lock_figures_qualify_before_the_lock_gear():
+    found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=2, early_every_in_lock=1), 4e-9)
+    assert found["early_share"] == pytest.approx(0.5, abs=0.1)
+    assert found["early_share_in_lock"] == pytest.approx(1.0, abs=0.1)
+    assert found["locked"]
+    found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=1, early_every_in_lock=2), 4e-9)
+    assert found["early_share"] == pytest.approx(1.0)
+    assert found["early_share_in_lock"] == pytest.approx(0.5, abs=0.1)
+    assert not found["locked"]
+
+
+def test_lock_figures_need_both_windows():
+    with pytest.raises(MeasureError):
+        loop.lock_figures(CORNER, settling_wave(0.0, cycles=15), 4e-9)
 
 
 def test_lock_figures_need_edges():

@@ -254,6 +254,30 @@ module test_integrator;
           $sformatf("accumulator %0d/4096 after 16 late and one early", dut.accumulator));
   endtask
 
+  // Entering the lock gear from a limit cycle of rise and fall steps, the
+  // accumulator must land on the middle of the last swing.
+  task automatic switch_test(string name, int rise, int fall, int stop_after, int expected);
+    fine = 1'b0;
+    reset_main(7'd40);
+    repeat (3) begin
+      cycles(rise, 1'b1);
+      cycles(fall, 1'b0);
+    end
+    cycles(stop_after, 1'b1);
+    @(negedge fb);
+    fine = 1'b1;
+    early = 1'b1;
+    @(posedge fb);
+    #0.1;
+    check(name, dut.accumulator == expected,
+          $sformatf("accumulator %0d/4096 on entering the lock gear, expected %0d/4096",
+                    dut.accumulator, expected));
+    cycle(1'b1);
+    check({name, " then lock steps"}, dut.accumulator == expected + LOCK,
+          $sformatf("accumulator %0d/4096 one early cycle later", dut.accumulator));
+    fine = 1'b0;
+  endtask
+
   task automatic reset_test(logic [6:0] code);
     bit ok;
 
@@ -300,6 +324,16 @@ module test_integrator;
     tracking_test("tracking lock gear", 1'b1, 3000);
 
     rail_test();
+
+    // swing from 40 up 6 steps and back: middle at 40 + 3 steps, from the top or the bottom
+    switch_test("lock gear entry at the top", 6, 6, 6, 40 * ONE + 3 * ACQUIRE);
+    switch_test("lock gear entry at the bottom", 6, 6, 0, 40 * ONE + 3 * ACQUIRE);
+    // drifting swing: last peak at 40 + 11 steps, last trough at 40 + 6 steps
+    switch_test("lock gear entry on a drift", 7, 5, 3, 40 * ONE + 17 * ACQUIRE / 2);
+    // a swing of 70 steps, wider than 2 LSB, is a slew, so the accumulator is left where it is
+    switch_test("lock gear entry on a slew", 80, 70, 2, 40 * ONE + 32 * ACQUIRE + LOCK);
+    // turning points older than 64 cycles are forgotten, so a swing followed by a rise of 70 is not used
+    switch_test("lock gear entry after a long rise", 6, 6, 70, 40 * ONE + 70 * ACQUIRE + LOCK);
 
     watching = 1'b0;
     check("thermometer monotonic", bad_outputs == 0 && watched > 0,

@@ -26,16 +26,16 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the runs named
 | Lowest band at DAC code 0 | 3.19 GHz | 4.0 GHz or less | osc bench | schematic |
 | Highest band at DAC full scale | 9.65 GHz | 7.5 GHz or more | osc bench | schematic |
 | Worst overlap of adjacent bands | 37.7% | 10% or more | osc bench | schematic |
-| Lock from the preset start | in the CI run of this version | held | loop bench, settling and transistor runs | schematic, settling run with fitted behavioural ring and dividers |
-| Divide ratio counted on transistors | in the CI run of this version | 30 | loop bench, transistor run | schematic |
-| Systematic phase error | in the CI run of this version | 15 ps or less with mismatch | loop bench, settling run | schematic, fitted behavioural ring and dividers |
-| Reference spur | in the CI run of this version | -35 dBc or less | loop bench, transistor run | schematic |
-| Power at 7.5 GHz, 20 fF load | in the CI run of this version | 16 mW or less | loop bench, transistor run | schematic, logic excluded |
+| Lock from the preset start | held (also at ss and ff) | held | loop bench, settling and transistor runs | schematic, settling run with fitted behavioural ring and dividers |
+| Divide ratio counted on transistors | 30 | 30 | loop bench, transistor run | schematic |
+| Systematic phase error | 1.97 ps | 15 ps or less | loop bench, settling run | schematic, fitted behavioural ring and dividers |
+| Reference spur | -46.4 dBc (-37.8 dBc at ff) | -35 dBc or less | loop bench, transistor run | schematic |
+| Power at 7.5 GHz, 20 fF load | 1.17 mW | 16 mW or less | loop bench, transistor run | schematic, logic excluded |
 | Divider: count, mid interval and retiming, every M | 0 failures, 31.5 ps worst margin | own rows | divider bench | schematic |
 | DAC smallest step without mismatch | 0.997 LSB of 189 nA | 0.1 LSB with mismatch | dac bench | schematic |
 | Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
 
-The loop bench changed in its last steps, and no complete run of this version had finished when this table was written, so its figures are those that CI prints for this version. Figures at ss and ff are in the datasheet ([doc/datasheet.md](doc/datasheet.md)). The range figures come from an earlier run of the oscillator bench that measured from 1 ns after the ring's start, about 2% low (see doc/failures.md).
+The loop figures are from a hand run of this version of the loop bench at tt outside `signoff` (ss and ff in the datasheet, [doc/datasheet.md](doc/datasheet.md)); CI prints the same figures in its `signoff run`. The range figures come from an earlier run of the oscillator bench that measured from 1 ns after the ring's start, about 2% low (see doc/failures.md).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. The project is not signed off yet: every row still missed or not built is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
 

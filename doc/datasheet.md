@@ -74,12 +74,38 @@ The decision point is the reference-minus-mid offset at which the sampler's deci
 | slow and cold | 45.5 | -2.8 | 43 to 58 |
 | fast and hot | 43.7 | -3.7 | 34 to 46 |
 
+## Integrator
+
+| Parameter | Value |
+|---|---|
+| Clock | fb, once a reference period |
+| Accumulator | 7 integer and 12 fraction bits, saturating at codes 0 and 127 |
+| Acquiring gear | 1/32 LSB a cycle |
+| Lock gear | 1/4096 LSB a cycle |
+| Entry to the lock gear | the middle of the last swing of the acquiring limit cycle, when both turning points lie within 2 LSB and 64 cycles |
+| Output | first-order delta-sigma to the 127-line thermometer code |
+
+The lock gear is selected by the fine input, which the loop bench drives for now. Without the entry rule, the change of gear froze the accumulator up to a quarter LSB from the centre of the limit cycle, and the proportional path held that frequency error as a phase error of about 10 ps for up to a thousand cycles.
+
 ## Loop (loop bench, split form)
 
-The settling run uses a behavioural ring and dividers fitted at the corner to the transistor ring (frequency against control voltage in the chosen band) and to the transistor divider (fb delay and the fb-to-mid interval). The detector, sampler, proportional path, filter, DAC and bias are transistors, and the integrator runs in Icarus through d_cosim. It starts with the reference 150 ps early, steps the reference frequency by 1000 ppm after 100 cycles, changes to the lock gear after 200 cycles and ends after 300. The transistor run then places fourteen reference cycles on the whole transistor loop from the settling run's end state, moves the reference 20 ps earlier after nine of them, and measures the count, the sign of the correction, the spur and the power.
+The settling run uses a behavioural ring and dividers fitted at the corner to the transistor ring (frequency against the current into the control node, in the chosen band) and to the transistor divider (fb and mid delays from the ring edge before them, and the fb-to-mid interval as a count of ring edges). The detector, sampler, proportional path, filter, DAC and bias are transistors, and the integrator runs in Icarus through d_cosim. The run starts with preset codes, the control node precharged and the reference 150 ps early. It steps the reference frequency by 500 ppm after 60 cycles, changes to the lock gear after 140 cycles and ends after 240. Lock is qualified on the count and on an early share of 25% to 75% over the 40 cycles before the change of gear, and is held when the next 100 cycles keep the count, a frequency error under 100 ppm and a phase error spread of 20 ps or less. The transistor run then places fourteen reference cycles on the whole transistor loop from the settling run's end state, moves the reference 100 ps earlier after nine of them, and measures the count, the sign of the correction beyond the trend of the first cycles, the spur and the power.
 
-The loop bench's figures at each corner are those of the `signoff run` in CI for this version of the bench. The bench changed in its last steps (the fit against control current, the settled ring runs and the 3.5 ps step), and no complete run of this version had finished when this sheet was written, so no loop figure is quoted here yet. Earlier versions of the bench ran the whole sequence at tt and ss and held frequency, but with static errors of 300 to 765 ps from the fit errors listed in doc/failures.md.
+Figures of the loop bench (schematic; settling run with the fitted behavioural ring and dividers, transistor run on transistors alone), from hand runs of this version of the bench outside `signoff`: tt and ss at the 3.5 ps settling step, ff at 3.0 ps after the 3.5 ps attempt stopped (see doc/failures.md). CI prints the same figures in its `signoff run`.
 
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Locked (qualified, held, counted, right sign) | 1 | 1 | 1 | 1 |
+| Divide ratio counted on transistors | 30 | 30 | 30 | 30 |
+| Systematic phase error, mean of the lock window | 1.97 ps | 3.11 ps | 0.70 ps | 15 ps |
+| Phase error spread in the lock window | 7.76 ps | 5.23 ps | 5.33 ps | 20 ps (bench) |
+| Early share before / in the lock gear | 0.40 / 0.70 | 0.40 / 0.55 | 0.45 / 0.55 | 0.25 to 0.75 before |
+| Reference spur | -46.4 dBc | -55.5 dBc | -37.8 dBc | -35 dBc |
+| Power at 7.5 GHz, 20 fF load, logic excluded | 1.17 mW | 0.92 mW | 1.36 mW | 16 mW at tt |
+| Correction after the 100 ps step | 10.8 MHz | 6.5 MHz | 24.0 MHz | above zero |
+| Ring frequency, transistor run | 7.5016 GHz | 7.5101 GHz | 7.4945 GHz | 7.5 GHz |
+| fb-to-mid interval | 15 periods | 15 periods | 15 periods | 15 |
+| DAC step in the chosen band | 7.30 MHz | 4.16 MHz | 6.99 MHz | |
 
 ## Whole transistor loop (make loop-full)
 
