@@ -28,14 +28,14 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the runs named
 | Worst overlap of adjacent bands | 37.7% | 10% or more | osc bench | schematic |
 | Lock from the preset start | held (also at ss and ff) | held | loop bench, settling and transistor runs | schematic, settling run with fitted behavioural ring and dividers |
 | Divide ratio counted on transistors | 30 | 30 | loop bench, transistor run | schematic |
-| Systematic phase error | 1.97 ps | 15 ps or less | loop bench, settling run | schematic, fitted behavioural ring and dividers |
+| Systematic phase error | 1.96 ps | 15 ps or less | loop bench, settling run | schematic, fitted behavioural ring and dividers |
 | Reference spur | -46.4 dBc (-37.8 dBc at ff) | -35 dBc or less | loop bench, transistor run | schematic |
 | Power at 7.5 GHz, 20 fF load | 1.17 mW | 16 mW or less | loop bench, transistor run | schematic, logic excluded |
 | Divider: count, mid interval and retiming, every M | 0 failures, 31.5 ps worst margin | own rows | divider bench | schematic |
-| DAC smallest step without mismatch | 0.997 LSB of 189 nA | 0.1 LSB with mismatch | dac bench | schematic |
+| DAC smallest step without mismatch | 0.997 LSB of 188 nA | 0.1 LSB with mismatch | dac bench | schematic |
 | Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
 
-The loop figures are from a hand run of this version of the loop bench at tt outside `signoff` (ss and ff in the datasheet, [doc/datasheet.md](doc/datasheet.md)); CI prints the same figures in its `signoff run`. The range figures come from an earlier run of the oscillator bench that measured from 1 ns after the ring's start, about 2% low (see doc/failures.md).
+The loop and DAC figures are from the `signoff run` of this version on a clean clone on 2026-12-22 (ss and ff in the datasheet, [doc/datasheet.md](doc/datasheet.md)). The range figures come from an earlier run of the oscillator bench that measured from 1 ns after the ring's start, about 2% low (see doc/failures.md).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. The project is not signed off yet: every row still missed or not built is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -49,7 +49,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures (about 40 minutes). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures (about an hour). |
 | `make test` | What CI runs: unit tests, the RTL test, the co-simulation smoke test, the DAC generator check, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |

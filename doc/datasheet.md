@@ -91,13 +91,13 @@ The lock gear is selected by the fine input, which the loop bench drives for now
 
 The settling run uses a behavioural ring and dividers fitted at the corner to the transistor ring (frequency against the current into the control node, in the chosen band) and to the transistor divider (fb and mid delays from the ring edge before them, and the fb-to-mid interval as a count of ring edges). The detector, sampler, proportional path, filter, DAC and bias are transistors, and the integrator runs in Icarus through d_cosim. The run starts with preset codes, the control node precharged and the reference 150 ps early. It steps the reference frequency by 500 ppm after 60 cycles, changes to the lock gear after 140 cycles and ends after 240. Lock is qualified on the count and on an early share of 25% to 75% over the 40 cycles before the change of gear, and is held when the next 100 cycles keep the count, a frequency error under 100 ppm and a phase error spread of 20 ps or less. The transistor run then places fourteen reference cycles on the whole transistor loop from the settling run's end state, moves the reference 100 ps earlier after nine of them, and measures the count, the sign of the correction beyond the trend of the first cycles, the spur and the power.
 
-Figures of the loop bench (schematic; settling run with the fitted behavioural ring and dividers, transistor run on transistors alone), from hand runs of this version of the bench outside `signoff`: tt and ss at the 3.5 ps settling step, ff at 3.0 ps after the 3.5 ps attempt stopped (see doc/failures.md). CI prints the same figures in its `signoff run`.
+Figures of the loop bench (schematic; settling run with the fitted behavioural ring and dividers, transistor run on transistors alone), from the `signoff run` of this version on a clean clone on 2026-12-22: tt and ss at the 3.5 ps settling step, ff at 3.0 ps after the 3.5 ps attempt stopped at 86 ns (see doc/failures.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Locked (qualified, held, counted, right sign) | 1 | 1 | 1 | 1 |
 | Divide ratio counted on transistors | 30 | 30 | 30 | 30 |
-| Systematic phase error, mean of the lock window | 1.97 ps | 3.11 ps | 0.70 ps | 15 ps |
+| Systematic phase error, mean of the lock window | 1.96 ps | 3.11 ps | 0.69 ps | 15 ps |
 | Phase error spread in the lock window | 7.76 ps | 5.23 ps | 5.33 ps | 20 ps (bench) |
 | Early share before / in the lock gear | 0.40 / 0.70 | 0.40 / 0.55 | 0.45 / 0.55 | 0.25 to 0.75 before |
 | Reference spur | -46.4 dBc | -55.5 dBc | -37.8 dBc | -35 dBc |
@@ -106,6 +106,10 @@ Figures of the loop bench (schematic; settling run with the fitted behavioural r
 | Ring frequency, transistor run | 7.5016 GHz | 7.5101 GHz | 7.4945 GHz | 7.5 GHz |
 | fb-to-mid interval | 15 periods | 15 periods | 15 periods | 15 |
 | DAC step in the chosen band | 7.30 MHz | 4.16 MHz | 6.99 MHz | |
+
+![lock](lock.png)
+
+Phase error at the detector and DAC code in the settling run at tt, from the same `signoff run` (plot made by `doc/plots.py`, whose `lock` function reads the run folder). The reference starts 150 ps early, steps by 500 ppm at 240 ns, and the lock gear starts at 560 ns.
 
 ## Whole transistor loop (make loop-full)
 

@@ -35,5 +35,5 @@ Open items stay in signoff/pending.
 | loop, osc | The ring ran 2% faster in closed-loop runs than the fit and the preset code said. | The ring's frequency keeps rising for about 5 ns after its start from the operating point, and the ring runs measured from 1 ns on. | Ring runs last 7 ns and measure from 5 ns on. |
 | loop | The fitted fb-to-mid interval could be off by tens of ps. | It was computed from a mean ring period taken while the ring was still settling. | fb and mid delays are each taken from the ring edge just before them, and the interval is a count of ring edges. |
 | loop | The settling run at ff stopped with "Timestep too small" at 2.5, 3.0 and 3.5 ps maximum steps, at times from 0.5 to 486 ns, with gear integration too. | The control current was sensed by a 0 V source between two capacitive nodes. After a rejected step its branch current rang at +-1.3 A, a mode that trap integration leaves undamped, and the behavioural phase, which integrates the fitted frequency of that current, ran away. | The current is sensed across 1 ohm, which drops 0.25 mV (about 0.1 LSB of the DAC). The ff deck that had failed at 0.5 ns then ran past 520 ns at 3.0 ps. |
-| loop | With the 1 ohm sense the ff settling run still stopped with "Timestep too small": at 86 ns with a 3.5 ps maximum step and at 490 ns with 2.5 ps, and the same with gear integration or itl4 = 100. | On ff devices at -40 C, Newton fails at every step down to the smallest where the sampler decides, or, in a test deck with no XSPICE device, at an edge of the reference driver. The failing point moves with any change to the deck (step, DAC line edges, co-simulation delay), so it is a rare alignment of a step with a fast edge. Test decks of the first 200 ns were run: itl4 = 400, gmin = 1e-10, xtrtol = 7 and gidlmod = 0 (in a copy of the models) still stopped; reltol = 1e-4, cshunt = 0.01 fF and igcmod = 0 (in a copy of the models) got through, but reltol = 1e-4 stopped at 222 ns in the whole run. The cause inside the solver or the models was not found. | The settling run is repeated at 3.5, 3.0, 2.5 and 2.0 ps maximum steps until one finishes. At ff the whole bench finished at 3.0 ps and, in a separate run, at 2.0 ps, locked both times, with systematic phase errors of 0.70 and 0.42 ps. |
+| loop | With the 1 ohm sense the ff settling run still stopped with "Timestep too small": at 86 ns with a 3.5 ps maximum step and at 490 ns with 2.5 ps, and the same with gear integration or itl4 = 100. | On ff devices at -40 C, Newton fails at every step down to the smallest where the sampler decides, or, in a test deck with no XSPICE device, at an edge of the reference driver. The failing point moves with any change to the deck (step, DAC line edges, co-simulation delay), so it is a rare alignment of a step with a fast edge. Test decks of the first 200 ns were run: itl4 = 400, gmin = 1e-10, xtrtol = 7 and gidlmod = 0 (in a copy of the models) still stopped; reltol = 1e-4, cshunt = 0.01 fF and igcmod = 0 (in a copy of the models) got through, but reltol = 1e-4 stopped at 222 ns in the whole run. The cause inside the solver or the models was not found. | The settling run is repeated at 3.5, 3.0, 2.5 and 2.0 ps maximum steps until one finishes. In hand runs at ff the whole bench finished at 3.0 ps and, in a separate run, at 2.0 ps, locked both times, with systematic phase errors of 0.70 and 0.42 ps; the CI run of 2026-12-22 stopped at 86 ns at 3.5 ps and finished at 3.0 ps. |
 | loop | CI found the loop unlocked at all three corners. Runs of the same version at tt and ss outside CI held the phase error within 17 ps over the lock window, but the integrator's early share there was 98% (tt) and 0% (ss), so the lock test failed. | The change to the lock gear froze the accumulator wherever the acquiring limit cycle had it, up to a quarter LSB from its centre. The proportional path then held that frequency error as a static phase error of -10 ps (tt) and +6 ps (ss), and at 1/4096 LSB a cycle the lock gear needs hundreds of cycles to remove it, so the early share stayed one-sided through the 100-cycle window. | The integrator enters the lock gear at the middle of the last swing of the limit cycle. The bench qualifies lock as the plan's lock detector does, on the count and the early share over the 40 cycles before the gear change, and then requires the count, the frequency and a spread of 20 ps or less over the 100 cycles after it. The early share in the lock gear is printed as a further figure. |
