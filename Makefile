@@ -49,7 +49,8 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
-	signoff run $(CONFIG)
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: setup dac-check unit rtl-test cosim-test signoff
 	@echo "signoff/pending:"; cat signoff/pending

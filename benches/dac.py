@@ -1,6 +1,7 @@
-"""DAC bench: output current at every code into the oscillator's control node."""
+"""DAC bench: every code into the filter's Rsecond and the oscillator's control devices, at two coarse-trim settings."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -8,30 +9,38 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from onadcclock import decks, measure, spice  # noqa: E402
 
+SETTINGS = (decks.NOMINAL_SETTING, decks.SETTINGS - 1)
 
-def deck(corner):
-    # the ring's devices on ctrl load the DAC with the ring side held at mid-rail, because a
-    # chain of 128 operating points through the ring's balance point fails to converge at some codes
+
+def deck(corner, setting):
+    # the ring's devices on ctrl load the DAC with the ring side held at mid-rail, because the ring's
+    # balance point fails to converge at some codes. the code lines follow one swept level, so each
+    # code starts from the last code's solution.
     lines = [
-        "dac at every code",
+        f"dac at every code, setting {setting}",
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 nbias pbias bias",
-        f"xdac vdd 0 nbias {decks.code_ports()} dacout dac",
-        "vsense dacout ctrl 0",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} ctrl unitsense dac",
+        "vsense unitsense middle 0",
+        "xfilter pout middle ctrl 0 filter",
         decks.control_standin(),
         "vdrain standin_drain 0 {vdd/2}",
         "xcontrol vdd 0 ctrl standin_drain control_standin",
-        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "dacout")],
-        *decks.code_lines(0),
-        ".options reltol=1e-6 abstol=1e-14",
+        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "middle", "pout")],
+        *decks.coarse_lines(setting),
+        "vcode code 0 0",
+        *[f"bt{index} t{index} 0 v = v(code) > {index + 0.5} ? {corner.vdd} : 0" for index in range(decks.DAC_UNITS)],
+        ".options reltol=1e-6 abstol=1e-14 itl1=500 itl2=500",
         ".control",
+        f"dc vcode 0 {decks.DAC_UNITS} 1",
+        f"wrdata dac_setting{setting}.txt i(vsense) v(ctrl) v(middle)",
+        f"alter vcode dc={decks.DAC_UNITS}",
         "op",
-        "let code0 = i(vsense)",
-        "print code0",
+        f"let unit_vsd = v(vdd) - v(xdac.drain{decks.DAC_UNITS - 1})",
+        f"let unit_vdssat = @n.xdac.nsource{decks.DAC_UNITS - 1}[vdssat]",
+        "print unit_vsd unit_vdssat",
+        ".endc",
     ]
-    for code in range(1, decks.DAC_UNITS + 1):
-        lines += [f"alter vt{code - 1} dc={corner.vdd}", "op", f"let code{code} = i(vsense)", f"print code{code}"]
-    lines.append(".endc")
     return "\n".join(lines)
 
 
@@ -47,19 +56,40 @@ def steps(currents):
     return step / mean, mean
 
 
+def sweep(corner, setting, where):
+    text = spice.run(deck(corner, setting), f"dac_setting{setting}", where, corner, want=["unit_vsd", "unit_vdssat"])
+    table = spice.read_table(Path(where) / f"dac_setting{setting}.txt", ["units", "ctrl", "middle"])
+    return every_code(table, setting), decks.headroom_from(spice.values(text))
+
+
+def every_code(table, setting):
+    """The sweep's table, checked to hold each code from 0 to full scale once with finite values."""
+    codes = np.asarray(table["time"], dtype=float)
+    if codes.size != decks.DAC_UNITS + 1 or not np.allclose(codes, np.arange(decks.DAC_UNITS + 1)):
+        raise measure.MeasureError(f"the DAC sweep at setting {setting} did not reach every code")
+    if not all(np.all(np.isfinite(table[name])) for name in ("units", "ctrl", "middle")):
+        raise measure.MeasureError(f"the DAC sweep at setting {setting} holds a value that is not finite")
+    return table
+
+
 def main():
     corner, where = spice.corner(), spice.folder() / "dac"
-    names = [f"code{code}" for code in range(decks.DAC_UNITS + 1)]
-    text = spice.run(deck(corner), "dac", where, corner, want=names)
-    found = spice.values(text)
-    currents = [found[name] for name in names]
-    relative, lsb = steps(currents)
-    print(f"# schematic, DAC bench at {corner.name}: every code into the oscillator's devices on its control node")
-    print(f"dac_zero_ua = {currents[0] * 1e6:.3f}")
-    print(f"dac_full_scale_ua = {(currents[-1] - currents[0]) * 1e6:.3f}")
-    print(f"dac_lsb_na = {lsb * 1e9:.2f}")
-    print(f"dac_smallest_step_lsb = {relative.min():.4f}")
-    print(f"dac_largest_step_lsb = {relative.max():.4f}")
+    with ThreadPoolExecutor(len(SETTINGS)) as pool:
+        results = dict(zip(SETTINGS, pool.map(lambda setting: sweep(corner, setting, where), SETTINGS)))
+    print(f"# schematic, DAC bench at {corner.name}: every code through Rsecond into the oscillator's control devices, "
+          f"coarse-trim settings {SETTINGS[0]} and {SETTINGS[1]}")
+    smallest = []
+    for setting, (table, headroom) in results.items():
+        currents = table["units"]
+        relative, lsb = steps(currents)
+        smallest.append(relative.min())
+        print(f"dac_full_scale_ua_setting{setting} = {(currents[-1] - currents[0]) * 1e6:.3f}")
+        print(f"dac_lsb_na_setting{setting} = {lsb * 1e9:.2f}")
+        print(f"dac_largest_step_lsb_setting{setting} = {relative.max():.4f}")
+        print(f"dac_ctrl_v_setting{setting} = {table['ctrl'][0]:.4f}")
+        print(f"dac_middle_full_v_setting{setting} = {table['middle'][-1]:.4f}")
+        print(f"dac_unit_headroom_mv_setting{setting} = {headroom * 1e3:.1f}")
+    print(f"dac_smallest_step_lsb = {min(smallest):.4f}")
 
 
 if __name__ == "__main__":

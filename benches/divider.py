@@ -1,7 +1,8 @@
-"""Prescaler and divider on transistors at every divide ratio."""
+"""Prescaler and divider on transistors, clocked from two ring phases, over divide ratio and ring frequency."""
 
 import argparse
 import concurrent.futures
+import math
 import sys
 from pathlib import Path
 
@@ -14,44 +15,98 @@ from onadcclock import measure, spice  # noqa: E402
 
 REFERENCE_HZ = 250e6
 RATIOS = range(8, 16)
-SETTLE = 5e-9
-PERIODS = 3
-HIGH_MIN = 100e-12
+# the coarse-trim search visits up to 9.5 GHz, and the sweep runs 20% beyond it
+TOP_HZ = 11.5e9
+BETWEEN_HZ = (8.5e9, 9.5e9, 10.5e9)
+
+STEPS = 30
+# ngspice now and then stops with a time step too small on steps over 2.5 ps, most often at
+# ff; such a point runs once more on steps of 2.5 ps at most
+FINER_STEP = 2.5e-12
+RAMP = 50e-12
+SETTLE_CYCLES = 10
+# the divider starts from its all-zero state and its first fb edge comes 15 to 18 ring
+# cycles after the supply ramp, so a run lasts 20 cycles and the fb periods after them
+FIRST_EDGE_CYCLES = 20
+FB_PERIODS = 1
+
+# phase2 rises two thirds of a ring period after phase1, as in the three-stage ring
+LAG = 2 / 3
+LAG_TOLERANCE = 0.02
+# the ring's phases take about a fifth of a period from 20 to 80%; the drivers and their
+# load shape that edge, and the sources' own edges are short
+SOURCE_EDGE = 0.1
+# the band capacitance on a ring phase grows with the period, so the bench load does too
+LOAD_PER_PERIOD = 0.09e-15 / 1e-12
+
 INTERVAL_TOLERANCE = 0.05
+HIGH_MIN = 100e-12
 # the retiming flops resolve within 9 ps of their clock edge at every corner
 MARGIN_MIN = 15e-12
 
 # retiming stages inside the divider, each with its clock and data inputs
-STAGES = (("catch", "ringn", ("fbd", "midd")), ("retime", "ring", ("fbc", "midc")))
-PROBES = ("ringn", "fbd", "midd", "fbc", "midc")
+STAGES = (("catch", "xdivider.catchclock", ("xdivider.fbd", "xdivider.midd")),
+          ("retime", "xdivider.retimeclock", ("xdivider.fbc", "xdivider.midc")))
+PROBES = ("phase1", "phase2", "fb", "mid", "xdivider.catchclock", "xdivider.retimeclock", "xdivider.fbd",
+          "xdivider.midd", "xdivider.fbc", "xdivider.midc")
 MARGINS = [f"{stage}_{side}_ps" for stage, _, _ in STAGES for side in ("setup", "hold")]
-RAMP = 50e-12
 
 
-def ring_period(ratio):
-    return 1.0 / (2 * ratio * REFERENCE_HZ)
+def points():
+    """(ratio, ring frequency): each ratio at its own frequency and at the top, the odd and even ratio in between."""
+    own = [(ratio, 2 * ratio * REFERENCE_HZ) for ratio in RATIOS]
+    between = [(15, frequency) for frequency in BETWEEN_HZ] + [(14, 9.5e9)]
+    top = [(ratio, TOP_HZ) for ratio in RATIOS]
+    return own + between + top
 
 
-def deck(ratio, lag=0.0):
-    period = ring_period(ratio)
-    edge = 20e-12
-    stop = SETTLE + (PERIODS + 1.2) / REFERENCE_HZ
+def point_name(ratio, frequency):
+    return f"m{ratio}_{round(frequency / 1e6)}mhz"
+
+
+def window(ratio, frequency):
+    """Start of the measured stretch and end of the run, in seconds."""
+    period = 1 / frequency
+    return 2 * RAMP + SETTLE_CYCLES * period, 2 * RAMP + (FIRST_EDGE_CYCLES + FB_PERIODS * 2 * ratio + 2) * period
+
+
+def phase_source(name, lag, period):
+    edge = SOURCE_EDGE * period
+    delay = 2 * RAMP + lag * period
+    return f"""v{name}source {name}source 0 pulse(0 {{vdd}} {delay:.6e} {edge:.4e} {edge:.4e} {period / 2 - edge:.6e} {period:.6e})
+N{name}invp {name}n {name}source vdd vdd pmos_lvt l=20n nfin=3 $ fanout near 3 into the driver
+N{name}invn {name}n {name}source 0 0 nmos_lvt l=20n nfin=3 $ fanout near 3 into the driver
+N{name}drivep {name} {name}n vdd vdd pmos_lvt l=20n nfin=8 $ sets the edge with the load, the block's own load small beside it
+N{name}driven {name} {name}n 0 0 nmos_lvt l=20n nfin=8 $ sets the edge with the load, the block's own load small beside it
+c{name}n {name}n 0 {{cwire}}
+c{name} {name} 0 {{cwire}}
+c{name}band {name} 0 {LOAD_PER_PERIOD * period:.4e}
+"""
+
+
+def step(frequency, finer=False):
+    return min(1 / frequency / STEPS, FINER_STEP) if finer else 1 / frequency / STEPS
+
+
+def deck(ratio, frequency, finer=False):
+    period = 1 / frequency
+    start, stop = window(ratio, frequency)
     code = ratio - 8
     bits = [(code >> k) & 1 for k in range(3)]
-    return f"""divider bench, m = {ratio}
-.options method=trap
+    return f"""divider bench, m = {ratio}, ring at {frequency / 1e9:.3f} ghz
+* 0.1 ff on every node makes the ff runs stop less often, and moves the tt margins by under
+* 3 ps against 0.01 ff
+.options method=trap cshunt=1e-16
 vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})
 vdivider vdd_divider 0 pwl(0 0 {RAMP} {{vdd}})
-vsource source 0 pulse(0 {{vdd}} {2 * RAMP} {edge} {edge} {period / 2 - edge} {period})
 
-* two inverters give the clock real edges and a source impedance
-Nsrc1p phasen source vdd vdd pmos_lvt l=20n nfin=2
-Nsrc1n phasen source 0 0 nmos_lvt l=20n nfin=2
-Nsrc2p phase phasen vdd vdd pmos_lvt l=20n nfin=3
-Nsrc2n phase phasen 0 0 nmos_lvt l=20n nfin=3
-{retiming_clock(lag, period, edge)}
-xprescaler vdd 0 phase prescaled prescaledb prescaler
-xdivider vdd_divider 0 prescaled ring m0 m1 m2 fb mid divider
+* ring phases, each through two inverters into a ring-like load
+{phase_source("phase1", 0, period)}
+{phase_source("phase2", LAG, period)}
+xprescaler vdd 0 phase1 prescaled prescaledb prescaler
+xdivider vdd_divider 0 prescaled phase2 m0 m1 m2 fb mid divider
+cprescaled prescaled 0 {{cwire}}
+cprescaledb prescaledb 0 {{cwire}}
 vm0 m0 0 {{{bits[0]}*vdd}}
 vm1 m1 0 {{{bits[1]}*vdd}}
 vm2 m2 0 {{{bits[2]}*vdd}}
@@ -63,25 +118,12 @@ Nmidloadp midload mid vdd vdd pmos_lvt l=20n nfin=2
 Nmidloadn midload mid 0 0 nmos_lvt l=20n nfin=2
 
 * dynamic flop nodes float at dc, so the run starts from a supply ramp, not an operating point
-.tran 0.5p {stop} 0 1p uic
-.meas tran supply_current avg i(vdivider) from={SETTLE} to={stop}
-.meas tran end_level find v(fb) at={stop - 1e-12}
+.tran {step(frequency, finer):.4e} {stop:.6e} 0 {step(frequency, finer):.4e} uic
+.meas tran supply_current avg i(vdivider) from={start:.6e} to={stop:.6e}
 .control
 run
-wrdata waveforms_m{ratio}.txt v(ring) v(fb) v(mid) {" ".join(f"v(xdivider.{node})" for node in PROBES)}
+wrdata waveforms.txt {" ".join(f"v({node})" for node in PROBES)}
 .endc
-"""
-
-
-def retiming_clock(lag, period, edge):
-    """The divider's ring input: the prescaler's clock itself, or a copy delayed by a share of the period."""
-    if not lag:
-        return "vring ring phase 0\n"
-    return f"""vlate late 0 pulse(0 {{vdd}} {2 * RAMP + lag * period} {edge} {edge} {period / 2 - edge} {period})
-Nlate1p laten late vdd vdd pmos_lvt l=20n nfin=2
-Nlate1n laten late 0 0 nmos_lvt l=20n nfin=2
-Nlate2p ring laten vdd vdd pmos_lvt l=20n nfin=3
-Nlate2n ring laten 0 0 nmos_lvt l=20n nfin=3
 """
 
 
@@ -89,56 +131,119 @@ def transitions(time, wave, level):
     return np.sort(np.concatenate([measure.edges(time, wave, level, "rise"), measure.edges(time, wave, level, "fall")]))
 
 
-def simulate(ratio, corner, where, lag=0.0):
-    name = f"divider_m{ratio}"
-    text = spice.run(deck(ratio, lag), name, where, corner, want=["supply_current", "end_level"])
-    found = spice.values(text)
-    table = spice.read_table(where / f"waveforms_m{ratio}.txt", ["ring", "fb", "mid", *PROBES])
-    time = table["time"]
-    level = corner.vdd / 2
-    ring = measure.edges(time, table["ring"], level, "rise")
-    fb = measure.edges(time, table["fb"], level, "rise")
-    fb = fb[fb > SETTLE]
-    mid = measure.edges(time, table["mid"], level, "rise")
-    if len(fb) < PERIODS + 1:
-        raise spice.SimulationError(f"{name}: {len(fb)} fb edges after start-up, {PERIODS + 1} needed")
-    period = np.mean(np.diff(ring))
+def setup_hold(clock, data, start, stop):
+    """Shortest setup and hold of the data transitions in [start, stop] against the sampling clock edges."""
+    clock, data = np.sort(np.asarray(clock, float)), np.asarray(data, float)
+    if not (np.all(np.isfinite(clock)) and np.all(np.isfinite(data))):
+        raise measure.MeasureError("a clock edge or data transition is not a number")
+    inside = data[(data >= start) & (data <= stop)]
+    if inside.size == 0:
+        raise measure.MeasureError("no data transition inside the window")
+    if clock.size < 3 or clock[0] > start or clock[-1] < stop:
+        raise measure.MeasureError("the clock edges do not cover the window")
+    first = np.searchsorted(clock, start, side="right") - 1
+    last = np.searchsorted(clock, stop, side="left")
+    gaps = np.diff(clock[first:last + 1])
+    if gaps.size == 0 or gaps.max() > 1.5 * np.median(gaps):
+        raise measure.MeasureError("a clock edge is missing inside the window")
+    after = np.searchsorted(clock, inside, side="right")
+    return float(np.min(clock[after] - inside)), float(np.min(inside - clock[after - 1]))
 
-    count = int(max(measure.counts(ring, fb), key=lambda value: abs(value - 2 * ratio)))
 
+def count_and_interval(ring, fb, mid):
+    """Ring edges in each fb period, and each mid edge's distance after fb in mean ring periods."""
+    ring, fb, mid = (np.asarray(edges, float) for edges in (ring, fb, mid))
+    if not all(np.all(np.isfinite(edges)) for edges in (ring, fb, mid)):
+        raise measure.MeasureError("an edge time is not a number")
+    if fb.size < 2:
+        raise measure.MeasureError(f"{fb.size} fb edges, two or more are needed")
+    counts = measure.counts(ring, fb)
+    inside = ring[(ring >= fb[0]) & (ring <= fb[-1])]
+    if inside.size < 3:
+        raise measure.MeasureError("too few ring edges between the fb edges")
+    period = np.mean(np.diff(inside))
     intervals = []
-    for start, stop in zip(fb[:-1], fb[1:]):
-        inside = mid[(mid > start) & (mid < stop)]
-        if len(inside) != 1:
-            raise spice.SimulationError(f"{name}: {len(inside)} mid edges in one fb period")
-        intervals.append(inside[0] - start)
-    interval = max(intervals, key=lambda value: abs(value / period - ratio))
+    for begin, end in zip(fb[:-1], fb[1:]):
+        found = mid[(mid > begin) & (mid < end)]
+        if found.size != 1:
+            raise measure.MeasureError(f"{found.size} mid edges in one fb period")
+        intervals.append((found[0] - begin) / period)
+    return counts, np.asarray(intervals)
 
-    highs = []
-    for wave in ("fb", "mid"):
-        up = measure.edges(time, table[wave], level, "rise")
-        down = measure.edges(time, table[wave], level, "fall")
-        highs += [down[down > edge][0] - edge for edge in up[up > SETTLE] if np.any(down > edge)]
+
+def passes(ratio, counts, intervals):
+    return bool(np.all(counts == 2 * ratio) and np.all(np.abs(intervals - ratio) <= INTERVAL_TOLERANCE))
+
+
+def worst_point(results, keys):
+    """(value, point, key) of the smallest figure among keys over every point."""
+    found = [(results[name][key], name, key) for name in results for key in keys]
+    if not found:
+        raise measure.MeasureError("no figures to pick the worst of")
+    if any(not isinstance(value, (int, float)) or math.isnan(value) for value, _, _ in found):
+        raise measure.MeasureError("a figure to pick the worst of is not a number")
+    return min(found, key=lambda item: item[0])
+
+
+def high_times(time, wave, level, start):
+    up = measure.edges(time, wave, level, "rise")
+    down = measure.edges(time, wave, level, "fall")
+    return [down[down > edge][0] - edge for edge in up[up > start] if np.any(down > edge)]
+
+
+def simulate(ratio, frequency, corner, where):
+    name = point_name(ratio, frequency)
+    where = Path(where) / name
+    start, stop = window(ratio, frequency)
+    finer = False
+    try:
+        text = spice.run(deck(ratio, frequency), name, where, corner, want=["supply_current"])
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        finer = True
+        text = spice.run(deck(ratio, frequency, finer), name, where, corner, want=["supply_current"])
+    found = spice.values(text)
+    table = spice.read_table(where / "waveforms.txt", list(PROBES))
+    time = table["time"]
+    if time[-1] < stop - 1e-12:
+        raise spice.SimulationError(f"{name}: the transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    level = corner.vdd / 2
+
+    low = measure.edges(time, table["phase1"], 0.2 * corner.vdd, "rise")
+    high = measure.edges(time, table["phase1"], 0.8 * corner.vdd, "rise")
+    low = low[low > start]
+    edge_share = np.median([high[high > moment][0] - moment for moment in low if np.any(high > moment)]) * frequency
+    phase1 = measure.edges(time, table["phase1"], level, "rise")
+    ring = measure.edges(time, table["phase2"], level, "rise")
+    lag = np.median([(edge - phase1[phase1 < edge][-1]) * frequency for edge in ring if np.any(phase1 < edge)])
+    fb = measure.edges(time, table["fb"], level, "rise")
+    fb = fb[fb > start][:FB_PERIODS + 1]
+    mid = measure.edges(time, table["mid"], level, "rise")
+    if fb.size < FB_PERIODS + 1:
+        raise spice.SimulationError(f"{name}: {fb.size} fb edges between {SETTLE_CYCLES} ring cycles and the end of the run, "
+                                    f"{FB_PERIODS + 1} needed")
+    counts, intervals = count_and_interval(ring, fb, mid)
 
     margins = {}
     for stage, clock, inputs in STAGES:
         edges = measure.edges(time, table[clock], level, "rise")
-        setup = hold = np.inf
-        for wave in inputs:
-            for moment in transitions(time, table[wave], level):
-                if moment < SETTLE or moment > edges[-1]:
-                    continue
-                setup = min(setup, edges[edges > moment][0] - moment)
-                hold = min(hold, moment - edges[edges <= moment][-1])
-        if not np.isfinite(setup):
-            raise spice.SimulationError(f"{name}: no {stage} input transition found")
-        margins[f"{stage}_setup_ps"] = setup * 1e12
-        margins[f"{stage}_hold_ps"] = hold * 1e12
+        pairs = [setup_hold(edges, transitions(time, table[wave], level), start, fb[-1]) for wave in inputs]
+        margins[f"{stage}_setup_ps"] = min(setup for setup, _ in pairs) * 1e12
+        margins[f"{stage}_hold_ps"] = min(hold for _, hold in pairs) * 1e12
 
+    highs = high_times(time, table["fb"], level, start) + high_times(time, table["mid"], level, start)
+    if not highs:
+        raise spice.SimulationError(f"{name}: no whole fb or mid pulse after the settling cycles")
     return {
-        "count": count,
-        "periods": interval / period,
-        "interval_ps": interval * 1e12,
+        "ratio": ratio,
+        "frequency": frequency,
+        "finer": finer,
+        "lag": lag,
+        "edge_share": edge_share,
+        "count": int(max(counts, key=lambda value: abs(value - 2 * ratio))),
+        "periods": float(max(intervals, key=lambda value: abs(value - ratio))),
+        "passed": passes(ratio, counts, intervals),
         **margins,
         "high_ps": min(highs) * 1e12,
         "power_uw": -found["supply_current"] * corner.vdd * 1e6,
@@ -147,37 +252,51 @@ def simulate(ratio, corner, where, lag=0.0):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ring-lag", type=float, default=0.0,
-                        help="delay of the divider's ring clock behind the prescaler's clock, as a share of the ring period")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     arguments = parser.parse_args()
 
     corner = spice.corner()
     where = spice.folder() / "divider"
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {ratio: pool.submit(simulate, ratio, corner, where, arguments.ring_lag) for ratio in RATIOS}
-            results = {ratio: job.result() for ratio, job in jobs.items()}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            jobs = {point_name(*point): pool.submit(simulate, *point, corner, where) for point in points()}
+            results = {name: job.result() for name, job in jobs.items()}
     except (spice.SimulationError, measure.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
 
+    print(f"# schematic: prescaler and divider on transistors at {corner.name}, ring phases from two sources "
+          f"through inverters, {STEPS} steps a ring cycle, {FB_PERIODS} fb period after the first fb edge")
+    finer = [name for name, result in results.items() if result["finer"]]
+    print(f"# run again on steps of {FINER_STEP * 1e12:g} ps at most: {', '.join(finer) or 'none'}")
     failures = 0
-    for ratio, result in results.items():
-        print(f"count_m{ratio} = {result['count']}")
-        print(f"mid_interval_periods_m{ratio} = {result['periods']:.2f}")
-        print(f"mid_interval_ps_m{ratio} = {result['interval_ps']:.1f}")
+    for name, result in results.items():
+        print(f"ring_lag_periods_{name} = {result['lag']:.3f}")
+        print(f"count_{name} = {result['count']}")
+        print(f"mid_interval_periods_{name} = {result['periods']:.3f}")
         for key in MARGINS:
-            print(f"{key}_m{ratio} = {result[key]:.1f}")
-        print(f"high_time_ps_m{ratio} = {result['high_ps']:.1f}")
-        print(f"divider_power_uw_m{ratio} = {result['power_uw']:.1f}")
-        failed = (result["count"] != 2 * ratio or abs(result["periods"] - ratio) > INTERVAL_TOLERANCE
+            print(f"{key}_{name} = {result[key]:.1f}")
+        print(f"high_time_ps_{name} = {result['high_ps']:.1f}")
+        print(f"divider_power_uw_{name} = {result['power_uw']:.1f}")
+        failed = (not result["passed"] or abs(result["lag"] - LAG) > LAG_TOLERANCE
                   or result["high_ps"] < HIGH_MIN * 1e12
                   or min(result[key] for key in MARGINS) < MARGIN_MIN * 1e12)
         failures += failed
 
+    shares = [result["edge_share"] for result in results.values()]
+    print(f"ring_edge_share_min = {min(shares):.3f}")
+    print(f"ring_edge_share_max = {max(shares):.3f}")
     for key in MARGINS:
-        print(f"{key} = {min(result[key] for result in results.values()):.1f}")
-    print(f"retime_margin_ps = {min(result[key] for result in results.values() for key in MARGINS):.1f}")
+        value, name, _ = worst_point(results, [key])
+        print(f"# {key} worst at {name}")
+        print(f"{key} = {value:.1f}")
+    value, name, key = worst_point(results, MARGINS)
+    print(f"# retime margin worst at {name}, {key[:-3].replace('_', ' ')}")
+    print(f"retime_margin_worst_ratio = {results[name]['ratio']}")
+    print(f"retime_margin_worst_ghz = {results[name]['frequency'] / 1e9:.3f}")
+    print(f"retime_margin_ps = {value:.1f}")
+    print(f"divider_points = {len(results)}")
+    print(f"divider_finer_runs = {len(finer)}")
     print(f"divider_failures = {failures}")
     return 0
 

@@ -3,22 +3,35 @@ then reference cycles on transistors alone from its final state."""
 
 import json
 import math
+import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from onadcclock import decks, measure, spice  # noqa: E402
+import detector  # noqa: E402
+from onadcclock import decks, measure, spice, tuning  # noqa: E402
 
 ROOT = spice.ROOT
 RATIO = 30
 REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
-WORKERS = 3
+WORKERS = int(os.environ.get("ONADCCLOCK_WORKERS", 3))
+
+# ring runs from the forward path's operating point, about 50 steps a cycle at the top of the range
+RING_STEP = 2e-12
+RING_STOP = 7e-9
+CODES = [0, 32, 64, 96, decks.DAC_UNITS]
+
+# divider timing on transistors, steps a ring cycle
+DIVIDER_STEPS = 100
 
 # settling run, in reference cycles
 DISPLACEMENT = 150e-12
@@ -31,102 +44,205 @@ QUALIFY_WINDOW = 40
 FINE_AT = CYCLES - LOCK_WINDOW
 LOCK_SPREAD = 20e-12
 EARLY_SHARE = (0.25, 0.75)
+SETTLING_STEP = 3.5e-12
+
+# A 0.01 fF shunt on every node gets the ASAP7 decks through "Timestep too small" at the
+# sampler's decision (seen at ff, -40 C), where no maximum step alone was reliable.
+SHUNT = ".options cshunt=1e-17"
 
 # The current into the stand-in is sensed across 1 ohm (0.25 mV, about 0.1 LSB). A 0 V source between
 # the two capacitive nodes rang at +-1.3 A under trap integration and ran the phase away.
 SENSE = 1.0
 FREQUENCY_RAMP = 1e-9
 
-# ngspice can stop with a time step too small at a fast edge (the sampler's decision at ff); the run is repeated at the next maximum step
-SETTLING_STEPS = (3.5e-12, 3.0e-12, 2.5e-12, 2.0e-12)
+# lock point against the detector bench's decision point: limit-cycle mean, divider fit and bisection
+LOCK_POINT_BOUND = 3e-12
 
 # transistor cycles
 WARMUP = 6e-9
 CYCLES_IN_LOCK = 9
 NUDGE = 100e-12
 CYCLES_AFTER_NUDGE = 5
-STEPS_A_RING_CYCLE = 200
+STEPS_A_RING_CYCLE = 100
+# The twins sit a little late of the lock point, so their decisions are late and the nudge must flip them.
+PLACE_LATE = 10e-12
+DUTY_START_BOUND = 0.0125
+DUTY_STEP_BAND = (0.8, 1.2)
+CORRECTION_BAND = (0.7, 1.3)
+# sidebands on a grid of a quarter of the reference, fitted together over whole periods
+SIDEBAND_GRID = REFERENCE / 4
+SIDEBAND_LIMIT = -45.0
 
 BANDWIDTH = 2.7e6
 
 
-def ring_point(corner, band, code, where, stop=7e-9):
-    wave = decks.run_forward(corner, band, code, stop, ["phase2", "ctrl"], Path(where) / f"band{band}_code{code}", name="ring")
-    late = wave["time"] >= decks.RING_SETTLE
+class Stages:
+    """CPU and wall time of the bench's stages, ngspice children included."""
+
+    def __init__(self):
+        self.rows, self.lock = [], threading.Lock()
+
+    def __call__(self, name):
+        stages = self
+
+        class Stage:
+            def __enter__(self):
+                self.start = (resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF), os.times().elapsed)
+
+            def __exit__(self, *_):
+                children, own, wall = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF), os.times().elapsed
+                cpu = sum(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+                          for after, before in ((children, self.start[0]), (own, self.start[1])))
+                with stages.lock:
+                    stages.rows.append((name, cpu / 60, (wall - self.start[2]) / 60))
+
+        return Stage()
+
+
+class Ring:
+    """Ring frequency, control voltage and current through Rsecond at (setting, band, code), each point run once.
+
+    The filter's middle node starts from the operating point with the ring still, and in oscillation
+    the control node sits a few mV lower, so Csecond discharges into it for tens of ns and the ring
+    runs up to 0.5% fast at 5 to 7 ns. The current through Rsecond is measured in the same window,
+    so the frequency is known against the current that the ring actually gets."""
+
+    def __init__(self, corner, where):
+        self.corner, self.where, self.seen, self.lock = corner, Path(where), {}, threading.Lock()
+        self.rsecond = filter_values(corner)["rsecond"]
+
+    def point(self, setting, band, code):
+        key = (setting, band, code)
+        with self.lock:
+            if key in self.seen:
+                return self.seen[key]
+        wave = decks.run_forward(self.corner, band, code, RING_STOP, ["phase2", "ctrl", "middle"], self.where / f"setting{setting}_band{band}_code{code}",
+                                 step=RING_STEP, name="ring", setting=setting)
+        found = ring_figures(self.corner, wave, self.rsecond)
+        with self.lock:
+            self.seen[key] = found
+        return found
+
+    def frequency(self, setting, band, code):
+        return self.point(setting, band, code)[0]
+
+    def many(self, keys):
+        with ThreadPoolExecutor(WORKERS) as pool:
+            return list(pool.map(lambda key: self.point(*key), keys))
+
+
+def ring_figures(corner, wave, rsecond):
+    """Frequency, mean control voltage and mean current through Rsecond from the ring's settle time on."""
+    start, stop = decks.RING_SETTLE, float(wave["time"][-1])
+    if stop - start < 1e-9:
+        raise measure.MeasureError(f"the ring run ends {stop * 1e9:.2f} ns in, too soon after its settle time")
+    late = wave["time"] >= start
     rising = measure.edges(wave["time"][late], wave["phase2"][late], corner.vdd / 2)
-    return measure.frequency(rising), float(wave["ctrl"][late].mean())
+    drop = measure.average(wave["time"], wave["middle"] - wave["ctrl"], start, stop)
+    return measure.frequency(rising), measure.average(wave["time"], wave["ctrl"], start, stop), drop / rsecond
 
 
-def choose_band(corner, where, target):
-    """Band whose mid-code frequency lies nearest the target: bisection, then its neighbours."""
-    middle = decks.DAC_UNITS // 2 + 1
-    seen = {}
-
-    def frequency(band):
-        if band not in seen:
-            seen[band] = ring_point(corner, band, middle, where)[0]
-        return seen[band]
-
-    low, high = 0, decks.BANDS - 1
-    while high - low > 1:
-        band = (low + high) // 2
-        if frequency(band) < target:
-            low = band
-        else:
-            high = band
-    with ThreadPoolExecutor(WORKERS) as pool:
-        list(pool.map(frequency, [band for band in (low - 1, low, high, high + 1) if 0 <= band < decks.BANDS]))
-    return min(seen, key=lambda band: abs(seen[band] - target)), seen
-
-
-def divider_timing(corner, band, code, where):
+def divider_timing(corner, setting, band, code, ring_hz, where):
     """fb and mid against the ring edges that retime them, the count and the edge rate, from a transistor run.
 
     Each delay is taken from the ring edge just before the output edge, so the ring's slow start
     does not enter the fitted interval from fb to mid."""
     stop = 3.5 * PERIOD
-    save = ["phase2", "fb", "mid", "clk_out"]
-    wave = decks.run_forward(corner, band, code, stop, save, Path(where) / "divider_timing", step=0.5e-12, name="divider")
+    save = ["phase2", "fb", "mid"]
+    step = 1 / ring_hz / DIVIDER_STEPS
+    wave = decks.run_forward(corner, band, code, stop, save, Path(where) / "divider_timing", step=step, name="divider", setting=setting)
+    return timing_figures(corner, wave)
+
+
+def timing_figures(corner, wave):
+    """Delays of fb and mid from the ring edges that retime them, the count, the fb-to-mid interval and fb's edge.
+
+    The divider starts from an arbitrary state while the ring is still settling, so its first
+    period is skipped, and the interval is counted between the retiming ring edges of the last
+    fb and the mid after it."""
     time, half = wave["time"], corner.vdd / 2
     ring = measure.edges(time, wave["phase2"], half)
     fb = measure.edges(time, wave["fb"], half)
     mid = measure.edges(time, wave["mid"], half)
-    fb, mid = fb[fb > PERIOD / 2], mid[mid > PERIOD / 2]
-    if fb.size < 2 or mid.size < 1:
-        raise measure.MeasureError("the transistor divider made fewer than two fb edges and one mid edge")
+    fb, mid = fb[fb > PERIOD], mid[mid > PERIOD]
+    paired = [edge for edge in fb if np.any(mid > edge)]
+    if fb.size < 2 or not paired or ring.size == 0 or ring[0] >= min(fb[0], mid[0] if mid.size else fb[0]):
+        raise measure.MeasureError("the transistor divider made fewer than two fb edges and a mid edge after them past its first period")
     count = measure.counts(ring, fb)
-    fb_delay = float(np.mean([edge - ring[ring < edge][-1] for edge in fb]))
-    mid_delay = float(np.mean([edge - ring[ring < edge][-1] for edge in mid]))
-    first_mid = mid[mid > fb[0]][0]
-    periods = int(np.sum((ring > fb[0] - fb_delay + 1e-13) & (ring < first_mid - mid_delay + 1e-13)))
+
+    def retiming(edge):
+        return ring[ring < edge][-1]
+
+    fb_delay = float(np.mean([edge - retiming(edge) for edge in fb]))
+    mid_delay = float(np.mean([edge - retiming(edge) for edge in mid]))
+    last = paired[-1]
+    after = mid[mid > last][0]
+    periods = int(np.sum((ring > retiming(last)) & (ring <= retiming(after))))
     low, high = 0.1 * corner.vdd, 0.9 * corner.vdd
-    rise = measure.edges(time, wave["fb"], high)[0] - measure.edges(time, wave["fb"], low)[0]
+    rise = measure.edges(time, wave["fb"], high)[-1] - measure.edges(time, wave["fb"], low)[-1]
     return {"count": [int(value) for value in count], "fb_delay": fb_delay, "mid_delay": mid_delay,
             "interval_periods": periods, "edge": abs(rise) / 0.8}
 
 
-def dc_currents(corner, where, trim, volts):
-    """DAC step and proportional current per trim unit, from operating points, into the control node's voltage.
+def standin_currents(corner, where, setting, codes):
+    """The DAC into the control stand-in at each code: the node's voltage, the standing current and the units' current.
 
-    At tt the DAC's standing current is 2.9 uA higher at 0.362 V than at 0.4 V, which is about
-    70 MHz of ring frequency, so it is taken at the voltage the ring's control node sits at."""
+    The stand-in's devices sit at their balance point, and its control node runs about 12 mV above the
+    oscillating ring's at one current, which moves the standing current by several LSB; the settling
+    run's stand-in therefore gets its currents from these operating points, not from the ring's."""
+    lines = [
+        "dac into the control stand-in",
+        "vsupply vdd 0 {vdd}",
+        "vdrain standin_drain 0 {vdd/2}",
+        decks.control_standin(),
+        "xbias vdd 0 nbias pbias bias",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} standing units dac",
+        "vstanding standing ctrl 0",
+        "vunits units ctrl 0",
+        "xcontrol vdd 0 ctrl standin_drain control_standin",
+        *decks.coarse_lines(setting),
+        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl")],
+        *decks.code_lines(0),
+        ".control",
+    ]
+    reached = 0
+    for code in sorted(codes):
+        lines += [f"alter vt{index} dc={corner.vdd}" for index in range(reached, code)]
+        reached = max(reached, code)
+        lines += ["op", f"let ctrl_{code} = v(ctrl)", f"let standing_{code} = i(vstanding)", f"let units_{code} = i(vunits)",
+                  f"print ctrl_{code}", f"print standing_{code}", f"print units_{code}"]
+    lines.append(".endc")
+    want = [f"{name}_{code}" for code in codes for name in ("ctrl", "standing", "units")]
+    found = spice.values(spice.run("\n".join(lines), "standin", Path(where) / "currents", corner, want=want))
+    table = {code: (found[f"ctrl_{code}"], found[f"standing_{code}"], found[f"units_{code}"]) for code in codes}
+    if any(standing <= 0 or units < -1e-9 for _, standing, units in table.values()):
+        raise measure.MeasureError(f"a DAC current into the stand-in has the wrong sign: {table}")
+    return table
+
+
+def dc_currents(corner, where, setting, trim, volts):
+    """DAC unit step and proportional current per trim unit, from operating points at the control node's voltage."""
     lines = [
         "dac and proportional currents",
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 nbias pbias bias",
-        f"xdac vdd 0 nbias {decks.code_ports()} sense dac",
-        f"vsense sense 0 {volts:.5f}",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} standing units dac",
+        f"vstanding standing 0 {volts:.5f}",
+        f"vunits units 0 {volts:.5f}",
         "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional",
         f"vpout pout 0 {volts:.5f}",
         "vq q 0 {vdd}",
         "vqb qb 0 0",
         *decks.trim_lines(trim),
+        *decks.coarse_lines(setting),
         *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias")],
         *decks.code_lines(0),
         ".control",
         "op",
-        "let dac_zero = i(vsense)",
+        "let dac_standing = i(vstanding)",
+        "let dac_zero = i(vunits)",
         "let up = i(vpout)",
+        "print dac_standing",
         "print dac_zero",
         "print up",
         "alter vq dc=0",
@@ -136,20 +252,43 @@ def dc_currents(corner, where, trim, volts):
         "print down",
         *[f"alter vt{index} dc={corner.vdd}" for index in range(decks.DAC_UNITS)],
         "op",
-        "let dac_full = i(vsense)",
+        "let dac_full = i(vunits)",
         "print dac_full",
         ".endc",
     ]
-    text = spice.run("\n".join(lines), "currents", Path(where) / "currents", corner, want=["dac_zero", "dac_full", "up", "down"])
-    found = spice.values(text)
+    text = spice.run("\n".join(lines), "currents", Path(where) / "currents", corner, want=["dac_standing", "dac_zero", "dac_full", "up", "down"])
+    return current_figures(spice.values(text), trim)
+
+
+def current_figures(found, trim):
+    """Currents into the loop's nodes, positive when they raise the ring's frequency.
+
+    A source's current in ngspice is positive flowing into its positive node from the circuit, so
+    a DAC or an up current that charges the node reads positive and a down current negative."""
     lsb = (found["dac_full"] - found["dac_zero"]) / decks.DAC_UNITS
-    return {"dac_lsb": lsb, "standing": found["dac_zero"], "ip_up": found["up"] / trim, "ip_down": -found["down"] / trim}
+    currents = {"dac_lsb": lsb, "standing": found["dac_standing"], "ip_up": found["up"] / trim, "ip_down": -found["down"] / trim}
+    for name, value in currents.items():
+        if not value > 0:
+            raise measure.MeasureError(f"{name} is {value:.4g} A, not a current into the control node of the right sign")
+    return currents
 
 
-def filter_nodes():
-    ports, lines = decks.subcircuit("filter")
-    nets = {word for line in lines for word in line.split("$")[0].split()[1:3] if line[:1].lower() in "rc"}
-    return sorted(nets - {"vss", "0", *ports})
+def ring_fit(points, table, codes):
+    """Fitted points (current into the stand-in, ring frequency held at DC) at each code, the gain and the excess.
+
+    The ring runs start with Csecond charged for the still ring, so at 5 to 7 ns it gets more current
+    through Rsecond than the units give at DC; that excess, times the gain from the sweep, is taken off."""
+    measured = [amps for _, _, amps in points]
+    gain = (points[-1][0] - points[0][0]) / (measured[-1] - measured[0])
+    if not gain > 0:
+        raise measure.MeasureError("the ring's frequency does not rise with its current")
+    fit = []
+    for (hertz, _, amps), code in zip(points, codes):
+        _, standing, units = table[code]
+        fit.append((standing + units, hertz - gain * (amps - units)))
+    if any(later[0] <= earlier[0] or later[1] <= earlier[1] for earlier, later in zip(fit, fit[1:])):
+        raise measure.MeasureError(f"the fitted current or frequency does not rise with the code: {fit}")
+    return fit, gain
 
 
 def compile_integrator(where, preset, acquire, lock):
@@ -182,6 +321,37 @@ def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, v
     ]
 
 
+def half_code_lines(code, fb_digital, vdd):
+    """The DAC held at code + 1/2: units below code on, unit `code` toggled on every fb edge.
+
+    This is the integrator's first-order delta-sigma output at a code fraction of one half, which
+    over the few cycles of the run the lock gear (1/4096 LSB a cycle) does not move."""
+    if not 0 <= code < decks.DAC_UNITS:
+        raise ValueError(f"a half code needs a unit above code {code}")
+    levels = [int(code > index) for index in range(decks.DAC_UNITS)]
+    held = [index for index in range(decks.DAC_UNITS) if index != code]
+    return [
+        *decks.level_sources([f"t{index}" for index in held], [levels[index] for index in held]),
+        ".model toggle d_tff clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p",
+        ".model constant d_pullup load=0",
+        "aone one_d constant",
+        f"atoggle one_d {fb_digital} NULL NULL toggle_d NULL toggle",
+        f".model tolevels dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p",
+        f"atolevels [toggle_d] [t{code}] tolevels",
+        f"ct{code} t{code} 0 {{cwire}}",
+    ]
+
+
+def control_sense_fit(fit):
+    """The fitted frequency table against control current, widened beyond its ends along the end slopes."""
+    points = sorted(fit)
+    slope_low = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+    slope_high = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+    reach = points[-1][0] - points[0][0]
+    return [(points[0][0] - reach, points[0][1] - reach * slope_low), *points,
+            (points[-1][0] + reach, points[-1][1] + reach * slope_high)]
+
+
 def phase_lines(fit, timing, edges_ref, vdd):
     """Behavioural ring and dividers: the ring's phase against a nominal ramp, and fb and mid from it.
 
@@ -192,13 +362,7 @@ def phase_lines(fit, timing, edges_ref, vdd):
     would turn a millivolt of difference between the stand-in and the ring into 100 MHz."""
     step_time = edges_ref[STEP_AT]
     first, second = RATIO / PERIOD, RATIO / (edges_ref[STEP_AT + 1] - edges_ref[STEP_AT])
-    points = sorted(fit)
-    slope_low = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
-    slope_high = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-    reach = points[-1][0] - points[0][0]
-    wide = [(points[0][0] - reach, points[0][1] - reach * slope_low), *points,
-            (points[-1][0] + reach, points[-1][1] + reach * slope_high)]
-    table = ", ".join(f"{amps * 1e6:.5f}, {hertz / 1e9:.6f}" for amps, hertz in wide)
+    table = ", ".join(f"{amps * 1e6:.5f}, {hertz / 1e9:.6f}" for amps, hertz in control_sense_fit(fit))
     # the nominal frequency moves to the stepped one over 1 ns, so no source jumps at the step
     change, later = second - first, step_time + FREQUENCY_RAMP
     nominal = (f"({first / 1e9:.9f} + {change / 1e9:.9f}*min(max((time - {step_time:.6e})/{FREQUENCY_RAMP:g}, 0), 1))")
@@ -219,8 +383,12 @@ def phase_lines(fit, timing, edges_ref, vdd):
     ]
 
 
-def settling_deck(corner, fit, preset, trim, ctrl0, timing, vvp, edges_ref, stop, tmax):
+STATE_NODES = ["ctrl", "pout", "middle"]
+
+
+def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_ref, stop, tmax):
     vdd = corner.vdd
+    waves = ["ref", "fb", "mid", "ctrl", "dac_code", "early", "phase"]
     lines = [
         "loop settling run, behavioural oscillator and dividers",
         "vsupply vdd 0 {vdd}",
@@ -233,30 +401,34 @@ def settling_deck(corner, fit, preset, trim, ctrl0, timing, vvp, edges_ref, stop
         "xdetector vdd 0 ref fb q qb detector",
         "xsampler vdd 0 mid q qb early earlyb sampler",
         "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional",
-        "xfilter pout ctrl 0 filter",
-        f"xdac vdd 0 nbias {decks.code_ports()} ctrl dac",
+        "xfilter pout middle ctrl 0 filter",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} ctrl middle dac",
         f"rsense ctrl ctrlsense {SENSE:g}",
         "xcontrol vdd 0 ctrlsense standin_drain control_standin",
-        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "q", "qb", "pout", "ctrl", "early", "earlyb", "ref", "fb", "mid")],
+        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "q", "qb", "pout", "middle", "ctrl", "early", "earlyb", "ref", "fb", "mid")],
         *decks.trim_lines(trim),
+        *decks.coarse_lines(setting),
         *phase_lines(fit, timing, edges_ref, vdd),
         f"vreset reset 0 pwl(0 0 {PERIOD * 1.5:.4e} 0 {PERIOD * 1.5 + 20e-12:.4e} {vdd:g})",
         f"vfine fine 0 pwl(0 0 {edges_ref[FINE_AT] - PERIOD / 4:.4e} 0 {edges_ref[FINE_AT] - PERIOD / 4 + 20e-12:.4e} {vdd:g})",
         *integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd),
         f".nodeset v(q)=0 v(qb)={vdd:g} v(early)=0 v(earlyb)={vdd:g}",
-        f".ic v(phase)=0 v(ctrl)={ctrl0:.5f} v(ctrlsense)={ctrl0:.5f} v(pout)={ctrl0:.5f} " + " ".join(f"v(xfilter.{net})={ctrl0:.5f}" for net in filter_nodes()),
+        f".ic v(phase)=0 v(ctrlsense)={start['ctrl']:.5f} " + " ".join(f"v({net})={start[net]:.5f}" for net in STATE_NODES),
         ".options method=trap",
+        SHUNT,
+        ".save " + " ".join(f"v({net})" for net in dict.fromkeys(waves + STATE_NODES)),
         f".tran {tmax:g} {stop:g} 0 {tmax:g}",
         ".control",
         "run",
-        "wrdata settling_wave.txt v(ref) v(fb) v(mid) v(ctrl) v(dac_code) v(early) v(phase)",
-        "wrdata settling_end.txt " + " ".join(f"v({net})" for net in ["ctrl", "pout", *[f"xfilter.{n}" for n in filter_nodes()]]),
+        "wrdata settling_wave.txt " + " ".join(f"v({net})" for net in waves),
+        "wrdata settling_end.txt " + " ".join(f"v({net})" for net in STATE_NODES),
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def settling_run(corner, where, fit, preset, trim, ctrl0, timing, acquire, lock):
+def settling_run(corner, where, setting, fit, preset, trim, start, timing, acquire, lock, tmax=SETTLING_STEP):
+    """The settling run from the preset, with the filter's nodes at their values for the preset's currents."""
     where = Path(where) / "settling"
     where.mkdir(parents=True, exist_ok=True)
     vvp = compile_integrator(where, preset, acquire, lock)
@@ -265,26 +437,38 @@ def settling_run(corner, where, fit, preset, trim, ctrl0, timing, acquire, lock)
     stepped = PERIOD / (1 + STEP_PPM * 1e-6)
     edges_ref = decks.reference_edges(first_mid - DISPLACEMENT, PERIOD, CYCLES + 2, STEP_AT, stepped)
     stop = float(edges_ref[CYCLES] + PERIOD / 2)
-    for attempt, tmax in enumerate(SETTLING_STEPS):
-        deck = settling_deck(corner, fit, preset, trim, ctrl0, timing, vvp, edges_ref, stop, tmax=tmax)
-        try:
-            spice.run(deck, "settling", where, corner, minutes=100)
-            break
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or attempt == len(SETTLING_STEPS) - 1:
-                raise
-            print(f"settling run stopped with a time step too small at a {tmax * 1e12:g} ps maximum step; running it again at a smaller one", file=sys.stderr)
+    deck = settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_ref, stop, tmax=tmax)
+    spice.run(deck, "settling", where, corner, minutes=100)
     wave = spice.read_table(where / "settling_wave.txt", ["ref", "fb", "mid", "ctrl", "code", "early", "phase"])
     end = np.loadtxt(where / "settling_end.txt", ndmin=2)[-1, 1::2]
-    return wave, end, edges_ref, stepped
+    if end.size != len(STATE_NODES) or not np.all(np.isfinite(end)):
+        raise measure.MeasureError("the settling run's end state is incomplete")
+    return wave, dict(zip(STATE_NODES, end)), edges_ref, stepped
+
+
+def decisions(time, early, fb, level):
+    """The sampler's decision in force at each fb edge, 1 for an early reference."""
+    return (np.interp(fb, time, early) > level).astype(int)
+
+
+def limit_cycle_span(decided):
+    """First and last index of the whole limit cycles in a run of decisions, or None.
+
+    A limit cycle runs from one turn from late to early to the next."""
+    turns = np.nonzero((np.asarray(decided[:-1]) == 0) & (np.asarray(decided[1:]) == 1))[0] + 1
+    if turns.size < 2:
+        return None
+    return int(turns[0]), int(turns[-1])
 
 
 def lock_figures(corner, wave, stepped):
-    """Phase error at the detector's inputs, its settling and the lock window.
+    """Phase error at the detector's inputs, the lock point and the lock windows.
 
-    Lock is qualified as the lock detector of the plan does it, on the count and on the
-    early share over the cycles before the change to the lock gear. The lock window
-    after the change must then hold the count, the frequency and a small spread."""
+    Lock needs, as the lock detector has it, the count and an early share of 25 to 75% in both the
+    qualifying window before the change to the lock gear and the lock window after it; the lock
+    window must also hold the frequency and a small spread. The lock point is the mean phase error
+    over the whole limit cycles of the acquiring gear in the qualifying window, where the loop
+    is at balance by construction, or over the lock window when that is at balance."""
     half = corner.vdd / 2
     time = wave["time"]
     ref = measure.edges(time, wave["ref"], half)
@@ -301,7 +485,9 @@ def lock_figures(corner, wave, stepped):
 
     def share(start, stop):
         chosen = fb[(fb >= start) & (fb < stop)]
-        return float(np.mean(np.interp(chosen, time, wave["early"]) > half))
+        if chosen.size == 0:
+            raise measure.MeasureError("no fb edge in a lock window")
+        return float(np.mean(decisions(time, wave["early"], chosen, half)))
 
     end = time[-1] + 1.0
     qualify_counts = abs(counted(fb, qualify_start, window_start) - counted(ref, qualify_start, window_start)) <= 1
@@ -309,14 +495,74 @@ def lock_figures(corner, wave, stepped):
     spread = float(window.max() - window.min())
     frequency_error = measure.frequency(fb[fb >= window_start]) / (1 / stepped) - 1
     early_share = share(qualify_start, window_start)
+    early_share_in_lock = share(window_start, end)
+    balanced = EARLY_SHARE[0] <= early_share_in_lock <= EARLY_SHARE[1]
     qualified = qualify_counts and EARLY_SHARE[0] <= early_share <= EARLY_SHARE[1]
-    held = window_counts and spread <= LOCK_SPREAD and abs(frequency_error) < 1e-4
-    return {"at": at, "errors": errors, "systematic": float(np.mean(window)), "spread": spread,
-            "locked": qualified and held, "qualified": qualified, "held": held, "frequency_error": frequency_error,
-            "early_share": early_share, "early_share_in_lock": share(window_start, end)}
+    held = window_counts and spread <= LOCK_SPREAD and abs(frequency_error) < 1e-4 and balanced
+
+    # one decision and one phase error a reference edge, the decision at the fb edge just before it
+    qualifying = (at >= qualify_start) & (at < window_start)
+    before = [fb[fb < edge][-1] for edge in at[qualifying]]
+    span = limit_cycle_span(decisions(time, wave["early"], np.asarray(before), half))
+    if span is not None:
+        lock_point, source = float(np.mean(errors[qualifying][span[0]:span[1]])), "limit_cycles"
+    elif balanced:
+        lock_point, source = float(np.mean(window)), "lock_window"
+    else:
+        lock_point, source = float("nan"), "none"
+    return {"at": at, "errors": errors, "systematic": lock_point, "source": source,
+            "cycles_in_mean": (span[1] - span[0]) if span else (LOCK_WINDOW if balanced else 0),
+            "lock_window_mean": float(np.mean(window)), "spread": spread,
+            "locked": bool(qualified and held and source != "none"), "qualified": qualified, "held": held,
+            "frequency_error": frequency_error, "early_share": early_share, "early_share_in_lock": early_share_in_lock}
 
 
-def transistor_netlist(corner, band, trim, code, ref_edges, stop, partial=False):
+def filter_values(corner):
+    """Cfirst, Rfirst, Csecond and Rsecond of blocks/filter.sp at this corner."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    factors = {"rfactor": corner.rfactor, "cfactor": corner.cfactor}
+    _, lines = decks.subcircuit("filter")
+    found = {}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if len(words) < 4 or words[0].lower() not in ("cfirst", "rfirst", "csecond", "rsecond"):
+            continue
+        value = re.fullmatch(r"\{?\s*([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\s*(?:\*\s*(rfactor|cfactor))?\s*\}?", words[3].lower())
+        if not value:
+            raise measure.MeasureError(f"blocks/filter.sp: cannot read the value of {words[0]}: {words[3]}")
+        found[words[0].lower()] = float(value[1]) * scale.get(value[2] or "", 1.0) * factors.get(value[3], 1.0)
+    if len(found) != 4:
+        raise measure.MeasureError(f"blocks/filter.sp: found {sorted(found)}, not the four filter elements")
+    return found
+
+
+def expected_correction(corner, duty_steps, cycle_starts, drive, gain_hz_per_amp, control_ohms, chosen):
+    """Ring frequency change the proportional path should make from measured duty steps.
+
+    Each cycle's duty step drives 2 Ip times that step into the filter's input; the current
+    reaching the control node, through Rfirst, Csecond and Rsecond into the diode's resistance,
+    is integrated exactly and turned into frequency with the fitted gain, then averaged over the
+    chosen cycles."""
+    values = filter_values(corner)
+    cfirst, rfirst, csecond = values["cfirst"], values["rfirst"], values["csecond"]
+    rout = values["rsecond"] + control_ohms
+    matrix = np.array([[-1 / (rfirst * cfirst), 1 / (rfirst * cfirst)],
+                       [1 / (rfirst * csecond), -1 / (rfirst * csecond) - 1 / (rout * csecond)]])
+    step = PERIOD / 400
+    propagate = np.eye(2) + matrix * step
+    state, means = np.zeros(2), []
+    for index, start in enumerate(cycle_starts):
+        current = 2 * drive * duty_steps[index]
+        inflow = np.array([current / cfirst, 0.0]) * step
+        total = 0.0
+        for _ in range(400):
+            state = propagate @ state + inflow
+            total += state[1] / rout
+        means.append(gain_hz_per_amp * total / 400)
+    return float(np.mean([means[index] for index in chosen]))
+
+
+def transistor_netlist(corner, setting, band, trim, code, ref_edges, stop, partial=False):
     vdd = corner.vdd
     pll = (ROOT / "blocks" / "pll.sp").read_text()
     if partial:
@@ -329,12 +575,13 @@ def transistor_netlist(corner, band, trim, code, ref_edges, stop, partial=False)
         decks.pwl_clock(ref_edges, PERIOD, stop, vdd) if len(ref_edges) else "vrefsource refsource 0 0",
         "xrefdriver vrefdd 0 refsource ref refdriver",
         pll,
-        "xpll vdd 0 ref band0 band1 band2 band3 band4 m0 m1 m2 enable trim0 trim1 trim2 trim3 trim4 trim5",
+        "xpll vdd 0 ref band0 band1 band2 band3 band4 coarse0 coarse1 coarse2 m0 m1 m2 enable trim0 trim1 trim2 trim3 trim4 trim5",
         f"+ {decks.code_ports()}",
         "+ early earlyb fb mid ctrl clk_out " + ("pll_partial" if partial else "pll"),
         "cload clk_out 0 20f",
         *[f"c{net} {net} 0 {{cwire}}" for net in ("ref", "early", "earlyb", "fb", "mid")],
         *decks.band_lines(band),
+        *decks.coarse_lines(setting),
         *decks.divide_lines(RATIO),
         *decks.trim_lines(trim),
     ]
@@ -344,165 +591,253 @@ def transistor_netlist(corner, band, trim, code, ref_edges, stop, partial=False)
     return lines
 
 
-def transistor_deck(corner, band, trim, code, state, ref_edges, stop, tmax, vvp):
+TRANSISTOR_WAVES = ["ref", "fb", "mid", "ctrl", "ring", "out", "supply", "q", "early"]
+
+
+def transistor_deck(corner, setting, band, trim, code, state, ref_edges, stop, tmax):
     vdd = corner.vdd
+    vectors = "v(ref) v(fb) v(mid) v(ctrl) v(xpll.phase2) v(clk_out) i(vsupply) v(xpll.q) v(early)"
     lines = [
         "loop on transistors alone",
-        *transistor_netlist(corner, band, trim, code, ref_edges, stop),
-        f"vfine fine 0 {vdd:g}",
-        f"vreset reset 0 {vdd:g}",
+        *transistor_netlist(corner, setting, band, trim, code, ref_edges, stop),
         f".model fbbits adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
         "afbbits [fb] [fb_d] fbbits",
-        *integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd),
+        *half_code_lines(code, "fb_d", vdd),
         *spice.ic_lines(state),
         ".options method=trap",
+        SHUNT,
+        f".save {vectors}",
         f".tran {tmax:g} {stop:g} 0 {tmax:g} uic",
         ".control",
         "run",
-        "wrdata transistor_wave.txt v(ref) v(fb) v(mid) v(ctrl) v(xpll.phase2) v(clk_out) i(vsupply) v(xpll.q)",
+        f"wrdata transistor_wave.txt {vectors}",
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def transistor_run(corner, where, band, trim, code, end_state, end_names, systematic):
-    """Ten or more reference cycles on transistors, placed at the lock point found by a short first pass.
+def transistor_run(corner, where, setting, band, trim, code, end_state, lock_point, timing, steps=STEPS_A_RING_CYCLE):
+    """Two runs on transistors from one state, one with the reference nudged early, one without.
 
     The dividers' dynamic nodes have no operating point, so the rest of the loop is solved
-    without them, the filter and control node take the settling run's end, and the run
-    starts from there with uic and the ring kicked."""
+    without them, the filter and control node take the settling run's end, and a short first
+    pass without a reference starts the ring and dividers; the reference is then placed
+    against its last mid edge, at the lock point less the fitted mid skew, a little late."""
     where = Path(where) / "transistors"
     where.mkdir(parents=True, exist_ok=True)
-    vvp = compile_integrator(where, code, 128, 1)
-    names = [name if name == "ctrl" else f"xpll.{name}" for name in end_names]
-    held = {name.lower(): float(value) for name, value in zip(names, end_state)}
-    # the control node and filter are held at the settling run's end while the rest of the loop is solved;
-    # the ring still drifts by about 1.5% over its first 5 ns, so figures are taken from the fourth cycle on
-    state = spice.operating_point("\n".join(["loop operating point", *transistor_netlist(corner, band, trim, code, [], 1e-9, partial=True),
+    held = {name if name == "ctrl" else f"xpll.{name}": float(value) for name, value in end_state.items()}
+    state = spice.operating_point("\n".join(["loop operating point", *transistor_netlist(corner, setting, band, trim, code, [], 1e-9, partial=True),
                                              *spice.ic_lines(held)]), "operating_point", where, corner)
     state.update(held)
     state.update({"xpll.phase1": 0.0, "xpll.phase2": corner.vdd, "xpll.phase3": 0.0})
-    tmax = 1 / (RATIO * REFERENCE) / STEPS_A_RING_CYCLE
-    spice.run(transistor_deck(corner, band, trim, code, state, [], WARMUP, tmax, vvp), "first_pass", where, corner, minutes=30)
-    wave = spice.read_table(where / "transistor_wave.txt", ["ref", "fb", "mid", "ctrl", "ring", "out", "supply", "q"])
+    tmax = 1 / (RATIO * REFERENCE) / steps
+    spice.run(transistor_deck(corner, setting, band, trim, code, state, [], WARMUP, tmax), "first_pass", where / "first_pass", corner, minutes=30)
+    wave = spice.read_table(where / "first_pass" / "transistor_wave.txt", TRANSISTOR_WAVES)
     mid = measure.edges(wave["time"], wave["mid"], corner.vdd / 2)
     if mid.size < 2:
         raise measure.MeasureError("fewer than two mid edges in the first pass on transistors")
-    # the divider starts from an arbitrary state, so its last mid edge fixes the reference's phase
-    start = mid[-1] - math.floor((mid[-1] - 0.3e-9) / PERIOD) * PERIOD + systematic
-    edges_ref = np.array([start + index * PERIOD - (NUDGE if index >= CYCLES_IN_LOCK else 0.0)
-                          for index in range(CYCLES_IN_LOCK + CYCLES_AFTER_NUDGE + 1)])
-    stop = float(edges_ref[-1] + PERIOD / 2)
-    text = spice.run(transistor_deck(corner, band, trim, code, state, edges_ref, stop, tmax, vvp), "transistors", where, corner, minutes=60)
-    wave = spice.read_table(where / "transistor_wave.txt", ["ref", "fb", "mid", "ctrl", "ring", "out", "supply", "q"])
-    return wave, edges_ref, text
+    skew = timing["mid_delay"] - timing["fb_delay"]
+    start = mid[-1] - math.floor((mid[-1] - 0.3e-9) / PERIOD) * PERIOD + lock_point - skew + PLACE_LATE
+    count = CYCLES_IN_LOCK + CYCLES_AFTER_NUDGE + 1
+    plain = start + PERIOD * np.arange(count)
+    nudged = plain - np.where(np.arange(count) >= CYCLES_IN_LOCK, NUDGE, 0.0)
+    stop = float(plain[-1] + PERIOD / 2)
+
+    def run(name, edges_ref):
+        folder = where / name
+        text = spice.run(transistor_deck(corner, setting, band, trim, code, state, edges_ref, stop, tmax), "transistors", folder, corner, minutes=60)
+        return spice.read_table(folder / "transistor_wave.txt", TRANSISTOR_WAVES), text
+
+    with ThreadPoolExecutor(2) as pool:
+        (nudged_wave, _), (plain_wave, _) = pool.map(lambda job: run(*job), [("nudged", nudged), ("plain", plain)])
+    return nudged_wave, nudged, plain_wave, plain
 
 
-def transistor_figures(corner, wave, edges_ref):
+def cycle_figures(corner, wave, edges_ref):
+    """Duty of q, ring frequency and the sampler's decision in each reference cycle from the third on."""
     half, time = corner.vdd / 2, wave["time"]
     ring = measure.edges(time, wave["ring"], half)
-    fb = measure.edges(time, wave["fb"], half)
-    out = measure.edges(time, wave["out"], half)
-    fb_inside = fb[(fb > edges_ref[1]) & (fb < edges_ref[-1])]
-    count = measure.counts(ring, fb_inside)
-    steady = (edges_ref[3], edges_ref[CYCLES_IN_LOCK])
-    spur = measure.spur_dbc(out[(out >= steady[0]) & (out <= steady[1])], REFERENCE)
-    power = measure.power_mw(time, wave["supply"], corner.vdd, *steady)
-    # a trend left by the start is fitted over the cycles before the step and taken out of those after it
-    cycles = range(3, len(edges_ref) - 1)
+    mid = measure.edges(time, wave["mid"], half)
+    cycles = list(range(3, len(edges_ref) - 1))
     duty = [measure.duty(time, wave["q"], half, edges_ref[k], edges_ref[k + 1]) for k in cycles]
     rate = [measure.frequency(ring[(ring >= edges_ref[k]) & (ring < edges_ref[k + 1])]) for k in cycles]
+    decided = []
+    # in lock each mid edge meets a reference edge, so it is looked for within half a period of it
+    for k in cycles:
+        inside = mid[(mid >= edges_ref[k] - PERIOD / 2) & (mid < edges_ref[k] + PERIOD / 2)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"{inside.size} mid edges within half a period of reference edge {k}, not one")
+        decided.append(int(np.interp(inside[0] + PERIOD / 2, time, wave["early"]) > half))
+    return cycles, np.asarray(duty), np.asarray(rate), np.asarray(decided)
+
+
+def transistor_figures(corner, nudged_wave, nudged_ref, plain_wave, plain_ref):
+    """Count, spur, sidebands and power from the plain run; duty, correction and the decision from the difference.
+
+    The plain run's reference holds its phase, so all it shares with the nudged run (the ring's
+    start, the half-code drift) drops out of the difference."""
+    half = corner.vdd / 2
+    counts = []
+    for wave, edges_ref in ((nudged_wave, nudged_ref), (plain_wave, plain_ref)):
+        ring = measure.edges(wave["time"], wave["ring"], half)
+        fb = measure.edges(wave["time"], wave["fb"], half)
+        counts += [int(value) for value in measure.counts(ring, fb[(fb > edges_ref[1]) & (fb < edges_ref[-1])])]
+    time = plain_wave["time"]
+    out = measure.edges(time, plain_wave["out"], half)
+    steady = (plain_ref[3], plain_ref[-1])
+    out = out[(out >= steady[0]) & (out <= steady[1])]
+    offsets = [SIDEBAND_GRID * multiple for multiple in range(1, 5)]
+    found = measure.sidebands_dbc(out, offsets, SIDEBAND_GRID)
+    spur = found[-1]
+    sideband = measure.worst(found[:-1], key=lambda value: value)
+    worst_offset = offsets[found.index(sideband)]
+    power = measure.power_mw(time, plain_wave["supply"], corner.vdd, *steady)
+
+    cycles, duty_nudged, rate_nudged, early_nudged = cycle_figures(corner, nudged_wave, nudged_ref)
+    _, duty_plain, rate_plain, early_plain = cycle_figures(corner, plain_wave, plain_ref)
     before = [index for index, k in enumerate(cycles) if k < CYCLES_IN_LOCK]
-    after = [index for index, k in enumerate(cycles) if k >= CYCLES_IN_LOCK + 1]
+    after = [index for index, k in enumerate(cycles) if k >= CYCLES_IN_LOCK]
     settle = [index for index, k in enumerate(cycles) if k >= CYCLES_IN_LOCK + 2]
+    duty_steps = np.where(np.asarray(cycles) >= CYCLES_IN_LOCK, duty_nudged - duty_plain, 0.0)
+    ring = measure.edges(time, plain_wave["ring"], half)
+    return {"count": counts, "spur": spur, "sideband": sideband, "sideband_offset": worst_offset, "power": power,
+            "cycles": cycles, "duty_steps": duty_steps,
+            "duty_start": float(np.mean(duty_plain[before])),
+            "duty_step": float(duty_steps[after[0]]),
+            "correction": float(np.mean((rate_nudged - rate_plain)[settle])),
+            "settle": settle, "early_nudged": early_nudged.tolist(), "early_plain": early_plain.tolist(),
+            "early_flips": bool(np.all(early_nudged[after]) and not np.any(early_plain[after])),
+            "frequency": measure.frequency(ring[(ring >= steady[0]) & (ring <= steady[1])])}
 
-    def beyond_trend(values, chosen):
-        slope, offset = np.polyfit(before, [values[index] for index in before], 1)
-        return float(np.mean([values[index] - (slope * index + offset) for index in chosen]))
 
-    correction = beyond_trend(rate, settle)
-    duty_step = beyond_trend(duty, after)
-    duty_before = float(np.mean([duty[index] for index in before]))
-    duty_after = duty_before + duty_step
-    frequency = measure.frequency(ring[(ring >= steady[0]) & (ring <= steady[1])])
-    return {"count": [int(value) for value in count], "spur": spur, "power": power, "correction": correction,
-            "duty_before": duty_before, "duty_after": duty_after, "frequency": frequency}
+def worst_count(counts):
+    """The count farthest from N, so a single wrong period shows."""
+    return measure.worst([int(value) for value in counts], key=lambda value: abs(value - RATIO))
 
 
 def main():
     corner, where = spice.corner(), spice.folder()
     target = RATIO * REFERENCE
+    stages = Stages()
+    ring = Ring(corner, where / "ring")
 
-    band, seen = choose_band(corner, where, target)
-    codes = [0, 32, 64, 96, decks.DAC_UNITS]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        points = list(pool.map(lambda code: ring_point(corner, band, code, where), codes))
-    frequencies = [hertz for hertz, _ in points]
+    with stages("coarse trim and band"), ThreadPoolExecutor(WORKERS) as pool:
+        setting, settings_seen = tuning.choose_setting(ring.frequency)
+        band, bands_seen = tuning.choose_band(ring.frequency, target, setting, mapper=pool.map)
+    with stages("band's codes"):
+        points = ring.many([(setting, band, code) for code in CODES])
+    with stages("stand-in currents"):
+        table = standin_currents(corner, where, setting, CODES)
+    fit, gain_hz_per_amp = ring_fit(points, table, CODES)
+    # the preset comes from the ring's frequency at DC, which lies about 0.5% below the raw 5 to 7 ns figure
+    frequencies = [hertz for _, hertz in fit]
     if not frequencies[0] <= target <= frequencies[-1]:
         raise SystemExit(f"band {band} spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz, which misses the target")
-    preset = int(round(np.interp(target, frequencies, codes)))
-    ctrl0 = float(np.interp(preset, codes, [volts for _, volts in points]))
+    preset = int(round(np.interp(target, frequencies, CODES)))
     lsb_hz = (frequencies[-1] - frequencies[0]) / decks.DAC_UNITS
 
-    timing = divider_timing(corner, band, preset, where)
+    with stages("divider timing"):
+        timing = divider_timing(corner, setting, band, preset, target, where)
     if timing["interval_periods"] != RATIO // 2:
         raise SystemExit(f"the transistor divider puts mid {timing['interval_periods']} ring periods after fb, not {RATIO // 2}")
 
-    trim = 16
-    currents = dc_currents(corner, where, trim, ctrl0)
-    fit = [(currents["standing"] + code * currents["dac_lsb"], hertz) for code, hertz in zip(codes, frequencies)]
-    gain_hz_per_amp = lsb_hz / currents["dac_lsb"]
+    standin_ctrl = float(np.interp(preset, CODES, [table[code][0] for code in CODES]))
+    with stages("currents"):
+        currents = dc_currents(corner, where, setting, 16, standin_ctrl)
+    control_ohms = (points[-1][1] - points[0][1]) / (fit[-1][0] - fit[0][0])
     ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2
+    middle0 = standin_ctrl + float(np.interp(preset, CODES, [table[code][2] for code in CODES])) * ring.rsecond
+    start = {"ctrl": standin_ctrl, "pout": middle0, "middle": middle0}
     wanted = BANDWIDTH * math.pi * RATIO / gain_hz_per_amp
     trim = max(1, min(63, int(round(wanted / ip_unit))))
 
-    acquire = 128
-    lock = 1
-    wave, end, edges_ref, stepped = settling_run(corner, where, fit, preset, trim, ctrl0, timing, acquire, lock)
+    with stages("settling run and decision point, side by side"), ThreadPoolExecutor(2) as pool:
+        decided = pool.submit(detector.decision_point, corner, where / "decision")
+        wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing, 128, 1)
+        decision = decided.result()
     settled = lock_figures(corner, wave, stepped)
-    code_end = int(round(float(wave["code"][-1])))
-    end_names = ["ctrl", "pout", *[f"xfilter.{net}" for net in filter_nodes()]]
+    if settled["source"] == "none":
+        raise measure.MeasureError("the settling run shows neither a whole limit cycle before the lock gear nor a balanced lock window")
+    fine = wave["time"] >= edges_ref[FINE_AT]
+    code_mean = float(np.mean(wave["code"][fine]))
+    half_code = min(decks.DAC_UNITS - 1, int(math.floor(code_mean + 0.5)))
 
-    twave, tref, _ = transistor_run(corner, where, band, trim, code_end, end, end_names, settled["systematic"])
-    cycles = transistor_figures(corner, twave, tref)
-    count_ok = len(cycles["count"]) >= 3 and all(value == RATIO for value in cycles["count"])
-    sign_ok = cycles["correction"] > 0 and cycles["duty_after"] > cycles["duty_before"]
-    locked = settled["locked"] and count_ok and sign_ok
+    # the oscillating ring's control node sits below the stand-in's at one current, so the filter's
+    # nodes move with it, or Csecond would pour its difference into the ring for tens of ns
+    shift = float(np.interp(half_code + 0.5, CODES, [volts for _, volts, _ in points])) - end["ctrl"]
+    twin_start = {name: value + shift for name, value in end.items()}
+    with stages("transistor runs"):
+        nudged_wave, nudged_ref, plain_wave, plain_ref = transistor_run(corner, where, setting, band, trim, half_code, twin_start, settled["systematic"], timing)
+    cycles = transistor_figures(corner, nudged_wave, nudged_ref, plain_wave, plain_ref)
+    expected = expected_correction(corner, cycles["duty_steps"], [plain_ref[k] for k in cycles["cycles"]], trim * ip_unit,
+                                   gain_hz_per_amp, control_ohms, cycles["settle"])
+    duty_expected = NUDGE / PERIOD
 
-    summary = {"corner": corner.name, "band": band, "preset": preset, "trim": trim, "fit": fit, "timing": timing,
-               "currents": currents, "lsb_hz": lsb_hz, "gain_hz_per_amp": gain_hz_per_amp, "bands_seen": seen,
+    n = worst_count(cycles["count"])
+    count_ok = len(cycles["count"]) >= 6 and n == RATIO
+    start_ok = abs(cycles["duty_start"] - 0.5) <= DUTY_START_BOUND
+    duty_ok = DUTY_STEP_BAND[0] <= cycles["duty_step"] / duty_expected <= DUTY_STEP_BAND[1]
+    correction_ok = expected > 0 and CORRECTION_BAND[0] <= cycles["correction"] / expected <= CORRECTION_BAND[1]
+    locked = settled["locked"] and count_ok and start_ok and duty_ok and correction_ok and cycles["early_flips"]
+
+    summary = {"corner": corner.name, "setting": setting, "band": band, "preset": preset, "trim": trim, "fit": fit, "timing": timing,
+               "currents": currents, "lsb_hz": lsb_hz, "gain_hz_per_amp": gain_hz_per_amp, "control_ohms": control_ohms,
+               "ring_points": {f"{key}": value for key, value in ring.seen.items()},
                "settling": {key: value for key, value in settled.items() if key not in ("at", "errors")},
-               "code_end": code_end, "cycles": cycles, "count_ok": count_ok, "sign_ok": sign_ok}
+               "code_mean": code_mean, "half_code": half_code, "decision_point": decision, "start": start, "ip_unit": ip_unit,
+               "end_state": end, "twin_start": twin_start, "standin": {str(code): value for code, value in table.items()},
+               "cycles": {key: value for key, value in cycles.items() if key != "duty_steps"}, "duty_steps": cycles["duty_steps"].tolist(),
+               "expected_correction": expected, "stages": stages.rows}
     (where / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     np.savetxt(where / "phase_error.txt", np.column_stack([settled["at"], settled["errors"]]))
 
-    print(f"# loop bench at {corner.name}, N = {RATIO}, band {band}, DAC preset {preset}, trim {trim}")
+    print(f"# loop bench at {corner.name}, N = {RATIO}, coarse setting {setting}, band {band}, DAC preset {preset}, trim {trim}")
     print("# settling run: schematic detector, sampler, proportional path, filter, DAC and bias; "
           "behavioural oscillator and dividers fitted at this corner; integrator in Icarus through d_cosim")
-    print("# transistor run: every analog block as schematic transistors, started from the settling run's end")
-    print("# n from the transistor run, counted ring cycles a feedback period")
-    print(f"n = {RATIO if count_ok else (cycles['count'][0] if cycles['count'] else 0)}")
-    print("# locked from both runs: settling run held lock, transistor run counted N and corrected with the right sign")
+    print("# transistor runs: every analog block as schematic transistors, started from the settling run's end, "
+          f"the DAC at code {half_code} + 1/2; a twin nudged {NUDGE * 1e12:g} ps early and a plain one")
+    print("# n from both transistor runs, the count of ring cycles a feedback period farthest from N")
+    print(f"n = {n}")
+    print("# locked: the settling run qualified and held lock with the early share in both windows; the transistor runs counted N,"
+          " started within the duty bound, stepped the duty and corrected within their bands, and the decision flipped")
     print(f"locked = {int(locked)}")
-    print("# systematic_phase_error_ps from the settling run, mean over its last 100 cycles, as a magnitude")
+    print(f"# systematic_phase_error_ps from the settling run, mean over {settled['cycles_in_mean']} cycles "
+          f"({settled['source'].replace('_', ' ')}), as a magnitude")
     print(f"systematic_phase_error_ps = {abs(settled['systematic']) * 1e12:.3f}")
-    print("# spur_dbc from the transistor run, reference sideband of the buffer output in lock")
+    print(f"# lock point against the detector bench's decision point (detector, sampler and dividers on transistors), bound {LOCK_POINT_BOUND * 1e12:g} ps")
+    print(f"decision_point_ps = {decision * 1e12:.3f}")
+    print(f"lock_point_vs_decision_ps = {abs(settled['systematic'] - decision) * 1e12:.3f}")
+    print("# spur_dbc from the plain transistor run, reference sideband of the buffer output")
     print(f"spur_dbc = {cycles['spur']:.2f}")
-    print("# power_mw from the transistor run, whole supply in lock at 7.5 GHz with the 20 fF load, logic excluded")
+    print(f"# largest other sideband from the same run, DAC at a code fraction of one half through the real filter, "
+          f"at {cycles['sideband_offset'] / 1e6:g} MHz, limit {SIDEBAND_LIMIT:g} dBc")
+    print(f"dac_sideband_dbc = {cycles['sideband']:.2f}")
+    print("# power_mw from the plain transistor run, whole supply in lock at 7.5 GHz with the 20 fF load, logic excluded")
     print(f"power_mw = {cycles['power']:.3f}")
     print("# further figures from the same runs")
     print(f"settling_spread_ps = {settled['spread'] * 1e12:.3f}")
+    print(f"lock_window_mean_ps = {settled['lock_window_mean'] * 1e12:.3f}")
     print(f"early_share_before_lock_gear = {settled['early_share']:.3f}")
     print(f"early_share_in_lock_gear = {settled['early_share_in_lock']:.3f}")
+    print(f"# transistor runs: duty at the start bound {DUTY_START_BOUND:g}, duty step against {duty_expected:g} "
+          f"within {DUTY_STEP_BAND}, correction against the filter model within {CORRECTION_BAND}")
+    print(f"duty_offset_at_start = {abs(cycles['duty_start'] - 0.5):.4f}")
+    print(f"duty_step = {cycles['duty_step']:.4f}")
     print(f"correction_mhz = {cycles['correction'] / 1e6:.3f}")
+    print(f"correction_expected_mhz = {expected / 1e6:.3f}")
+    print(f"duty_step_ratio = {cycles['duty_step'] / duty_expected:.3f}")
+    print(f"correction_ratio = {cycles['correction'] / expected if expected > 0 else 0.0:.3f}")
+    print(f"early_flips = {int(cycles['early_flips'])}")
     print(f"ring_ghz = {cycles['frequency'] / 1e9:.4f}")
     print(f"mid_interval_periods = {timing['interval_periods']}")
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.3f}")
+    for name, cpu, wall in stages.rows:
+        print(f"# {name}: {cpu:.2f} cpu minutes, {wall:.2f} wall minutes", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, tuning.TuningError, detector.SearchError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

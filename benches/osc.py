@@ -1,45 +1,244 @@
-"""Oscillator bench: every band at DAC codes 0 and full scale, the prescaler, divider and buffer as loads."""
+"""Oscillator bench: coarse-trim search, tuning range, drift, supply pushing and DAC headroom."""
 
+import os
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from onadcclock import decks, measure, spice  # noqa: E402
+from onadcclock import decks, measure, spice, tuning  # noqa: E402
 
-WORKERS = 3
-STOP = 7.0e-9
-SETTLE = decks.RING_SETTLE
-STEP = 2e-12
+WORKERS = int(os.environ.get("ONADCCLOCK_WORKERS", "3"))
+STEPS_A_CYCLE = 50
+# Ring runs with a maximum step above about 3 ps stop with "Timestep too small" near nbias at ff,
+# with the old bias too and under every solver option tried, while 2 ps runs through, so the step
+# is capped there. A run that still stops is repeated at a smaller step.
+MAX_STEP = 2e-12
+STEP_RETRIES = (1.0, 0.8, 0.64, 0.5, 0.4)
+SKIP_CYCLES = 2
+MEASURE_CYCLES = 5
+STOP_MARGIN = 0.03
+GUESS_SLACK = 0.1
+FIRST_GUESS = 8e9
+
+DRIFT_STEPS_A_CYCLE = 20
+DRIFT_FROM, DRIFT_TO = 20e-9, 40e-9
+SUPPLY_STEP = 0.005
+SUPPLIES = ("vdd", "vss")
+
+simulators = threading.Semaphore(WORKERS)
 
 
-def ring_frequency(corner, band, code, where):
-    wave = decks.run_forward(corner, band, code, STOP, ["phase1", "ctrl"], Path(where) / f"band{band}_code{code}", step=STEP, name="osc")
-    late = wave["time"] >= SETTLE
-    rising = measure.edges(wave["time"][late], wave["phase1"][late], corner.vdd / 2)
-    return measure.frequency(rising), float(wave["ctrl"][late].mean())
+class Case:
+    """One set of conditions the bench measures: its corner or a crossing, with its own folder."""
+
+    def __init__(self, corner, where, suffix=""):
+        self.corner, self.where, self.suffix = corner, Path(where), suffix
+        self.seen = {}
+        self.lock = threading.Lock()
+
+    def name(self, figure):
+        return f"{figure}{self.suffix}"
+
+    def frequency(self, setting, band, code, guess=None):
+        """Ring frequency in Hz at one setting, band and code; each point is simulated once per case."""
+        key = (setting, band, code)
+        with self.lock:
+            if key in self.seen:
+                return self.seen[key][0]
+        value = ring_frequency(self.corner, setting, band, code, self.where / f"setting{setting}_band{band}_code{code}",
+                               guess or self.guess(setting, band, code))
+        with self.lock:
+            self.seen[key] = value
+        return value[0]
+
+    def guess(self, setting, band, code):
+        """A period estimate from the points already measured: the period is linear in the band code."""
+        with self.lock:
+            known = {key: value[0] for key, value in self.seen.items()}
+        ends = [known.get((setting, 0, code)), known.get((setting, decks.BANDS - 1, code))]
+        if all(ends):
+            low, high = 1 / ends[0], 1 / ends[1]
+            return 1 / (low + (high - low) * band / (decks.BANDS - 1))
+        same = [value for (other, _, _), value in known.items() if other == setting]
+        if not same:
+            below = [value for (other, _, _), value in known.items() if other < setting]
+            return max(below) * 1.1 if below else FIRST_GUESS
+        # rough shares of the top band until both end bands are known
+        top = max(same)
+        return top * (0.35 + 0.65 * band / (decks.BANDS - 1)) * (1.0 if code else 0.93)
 
 
-def main():
-    corner, where = spice.corner(), spice.folder()
-    jobs = [(band, code) for band in range(decks.BANDS) for code in (0, decks.DAC_UNITS)]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(jobs, pool.map(lambda job: ring_frequency(corner, *job, where), jobs)))
-    low = [found[band, 0][0] for band in range(decks.BANDS)]
-    high = [found[band, decks.DAC_UNITS][0] for band in range(decks.BANDS)]
-    table = where / "osc_table.csv"
-    table.write_text("band,f_code0_ghz,f_full_ghz,ctrl_code0_v,ctrl_full_v\n" + "".join(
-        f"{band},{low[band] / 1e9:.4f},{high[band] / 1e9:.4f},{found[band, 0][1]:.4f},{found[band, decks.DAC_UNITS][1]:.4f}\n"
-        for band in range(decks.BANDS)))
-    bottom, top, overlaps = band_figures(low, high)
-    print(f"# schematic, oscillator bench at {corner.name}: ring with prescaler, divider and buffer loads, DAC as control")
-    print(f"f_low_ghz = {bottom / 1e9:.4f}")
-    print(f"f_high_ghz = {top / 1e9:.4f}")
-    for overlap in overlaps:
-        print(f"overlap_pct = {overlap:.2f}")
-    print(f"dac_lsb_max_mhz = {max(h - l for l, h in zip(low, high)) / decks.DAC_UNITS / 1e6:.3f}")
+def ring_input_standin(name="divider", port="ring"):
+    """The devices of a block that its ring input reaches: the gates on the port, the stages that
+    share their channels, and the stages those drive. Data from the block's other inputs are held at vss.
+
+    The divider's own count runs on the prescaler's output and never reaches the ring but through these."""
+    _, lines = decks.subcircuit(name)
+    devices, capacitors = [], []
+    for line in lines:
+        words = line.split("$")[0].split()
+        if len(words) >= 6 and words[0][0].lower() == "n":
+            devices.append(words)
+        elif len(words) >= 4 and words[0][0].lower() == "c":
+            capacitors.append(words)
+    domain, kept, grown = {port}, [], True
+    while grown:
+        grown = False
+        channels = {net for words in kept for net in (words[1], words[3])} - set(SUPPLIES)
+        for words in devices:
+            if words in kept:
+                continue
+            channel = {words[1], words[3]} - set(SUPPLIES)
+            if words[2] in domain or channel & channels:
+                kept.append(words)
+                domain |= channel
+                channels |= channel
+                grown = True
+    if not kept:
+        raise spice.SimulationError(f"blocks/{name}.sp has no device on its {port} input")
+    held = {net for words in kept for net in words[1:4]} - domain - set(SUPPLIES)
+    body = [" ".join(["vss" if net in held else net for net in words[:5]] + words[5:]) for words in kept]
+    body += [" ".join(words) for words in capacitors if set(words[1:3]) <= domain | set(SUPPLIES)]
+    inner = sorted(domain - {port})
+    return f".subckt ring_input vdd vss {port}\n" + "\n".join(body) + "\n.ends ring_input", inner
+
+
+KICK = {"phase1": 0.0, "phase2": 1.0, "phase3": 0.0}
+
+
+def load_nodes():
+    """The loads' inner nodes, held at 0 V for the operating point only, because their flops have
+    no operating point of their own."""
+    ports, lines = decks.subcircuit("prescaler")
+    inner = {word for line in lines if line[:1].lower() == "n" for word in line.split("$")[0].split()[1:4]}
+    _, ring_inner = ring_input_standin()
+    return (["prescaled", "prescaledb"] + [f"xprescaler.{net}" for net in sorted(inner - set(ports))]
+            + [f"xringinput.{net}" for net in ring_inner])
+
+
+def plate_levels(band, vdd):
+    """Starting voltages of the band capacitors' plates, so that each capacitor holds the charge it
+    holds while the ring runs, its phase averaging vdd/2.
+
+    A plate's resistor goes to its band line, whose level the plate keeps: at vdd an off plate rides
+    the phase around vdd and takes the kick with it; at 0 V the switch holds it there."""
+    _, lines = decks.subcircuit("oscillator")
+    phases, lines_of = {}, {}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if len(words) < 4:
+            continue
+        kind, nets = words[0][0].lower(), words[1:3]
+        if kind == "c":
+            for phase in set(nets) & set(KICK):
+                other = nets[1 - nets.index(phase)]
+                if other not in SUPPLIES:
+                    phases[other] = phase
+        elif kind == "r":
+            for net in nets:
+                other = nets[1 - nets.index(net)]
+                if other.startswith("band") and other[4:].isdigit():
+                    lines_of[net] = int(other[4:])
+    if not phases or set(phases) - set(lines_of):
+        raise spice.SimulationError("blocks/oscillator.sp: every band capacitor's plate needs a resistor to its band line")
+    bits = decks.bits(band, 5)
+    return {f"xoscillator.{plate}": (KICK[phase] * vdd + vdd / 2) if bits[lines_of[plate]] else 0.0
+            for plate, phase in phases.items()}
+
+
+def ring_deck(setting, band, code, step, stop, vdd, supply=0.0):
+    path = decks.forward_netlist(band, code, dividers=False, setting=setting)
+    if supply:
+        path = [line.replace("{vdd}", f"{{vdd+{supply:g}}}") for line in path]
+    standin, _ = ring_input_standin()
+    supplied = vdd + supply
+    return "\n".join([
+        f"osc ring band {band} code {code} setting {setting} supply {supply:+g}",
+        *path,
+        "xprescaler vdd 0 phase1 prescaled prescaledb prescaler",
+        standin,
+        "xringinput vdd 0 phase2 ring_input",
+        *[f"c{net} {net} 0 {{cwire}}" for net in ("prescaled", "prescaledb")],
+        # the operating point holds the ring's phases at the rails, the plates at their running charge
+        # and the loads' flops at 0 V; bias, DAC and filter are solved around them
+        *spice.ic_lines({**{phase: level * supplied for phase, level in KICK.items()}, **plate_levels(band, supplied),
+                         **{node: 0.0 for node in load_nodes()}}),
+        ".options method=trap cshunt=1e-17 noopiter",
+        f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        ".control",
+        "run",
+        "rusage time totiter traniter tranpoints",
+        "wrdata ring_wave.txt v(phase1) v(ctrl)",
+        ".endc",
+    ])
+
+
+def simulate(deck, where, corner):
+    with simulators:
+        spice.run(deck, "ring", where, corner)
+    return spice.read_table(Path(where) / "ring_wave.txt", ["phase1", "ctrl"])
+
+
+def simulate_ring(setting, band, code, step, stop, where, corner, supply=0.0):
+    for index, factor in enumerate(STEP_RETRIES):
+        try:
+            return simulate(ring_deck(setting, band, code, step * factor, stop, corner.vdd, supply),
+                            Path(where) / f"step{index}", corner)
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or index == len(STEP_RETRIES) - 1:
+                raise
+
+
+def ring_edges(corner, wave, supply=0.0):
+    return measure.edges(wave["time"], wave["phase1"], (corner.vdd + supply) / 2)
+
+
+def window_frequency(rising, skip=SKIP_CYCLES, cycles=MEASURE_CYCLES):
+    """Frequency over `cycles` whole cycles after the first `skip`, which hold the start."""
+    rising = np.asarray(rising, dtype=float)
+    if rising.size < skip + cycles + 1:
+        raise measure.MeasureError(f"{rising.size} rising edges, {skip + cycles + 1} needed")
+    return measure.frequency(measure.edge_run(rising[skip:skip + cycles + 1], least=cycles + 1))
+
+
+def ring_frequency(corner, setting, band, code, where, guess, supply=0.0):
+    """(Hz, mean ctrl in V) over the measuring window, at STEPS_A_CYCLE steps a cycle of the guessed
+    frequency; a guess off by more than GUESS_SLACK is replaced by the measured one and the run repeated."""
+    for attempt in range(4):
+        period = 1 / guess
+        wave = simulate_ring(setting, band, code, min(period / STEPS_A_CYCLE, MAX_STEP),
+                             period * (1 + STOP_MARGIN) * (SKIP_CYCLES + MEASURE_CYCLES + 1),
+                             Path(where) / f"attempt{attempt}", corner, supply)
+        rising = ring_edges(corner, wave, supply)
+        if rising.size < SKIP_CYCLES + MEASURE_CYCLES + 1:
+            guess = 1 / np.median(np.diff(rising[1:])) if rising.size >= 3 else guess / 3
+            continue
+        found = window_frequency(rising)
+        if abs(found / guess - 1) <= GUESS_SLACK:
+            inside = (wave["time"] >= rising[SKIP_CYCLES]) & (wave["time"] <= rising[SKIP_CYCLES + MEASURE_CYCLES])
+            return found, float(wave["ctrl"][inside].mean())
+        guess = found
+    raise measure.MeasureError(f"no steady step at setting {setting}, band {band}, code {code}")
+
+
+def search(case):
+    """The coarse-trim setting by the start-up rule, with the highest frequency the search visits.
+
+    A search that fails leaves the last setting it reached, so the range rows judge that setting."""
+    try:
+        setting, visited = tuning.choose_setting(lambda setting, band, code: case.frequency(setting, band, code))
+        failure = None
+    except tuning.TuningError as error:
+        visited = {key: value[0] for key, value in case.seen.items()}
+        if not visited or not all(np.isfinite(value) and value > 0 for value in visited.values()):
+            raise
+        setting, failure = max(key[0] for key in visited), str(error)
+    return setting, max(visited.values()), failure
 
 
 def band_figures(low, high):
@@ -56,9 +255,182 @@ def band_figures(low, high):
     return float(low.min()), float(high.max()), overlaps
 
 
+def top_step(low, high, units=decks.DAC_UNITS):
+    """The DAC's mean step in the band with the widest span, in Hz."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.size == 0 or not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise measure.MeasureError("the DAC step needs finite frequencies at both codes")
+    span = high - low
+    if np.any(span <= 0):
+        raise measure.MeasureError("the DAC does not raise the frequency in every band")
+    return float(span.max() / units)
+
+
+def drift(rising, start=DRIFT_FROM, stop=DRIFT_TO):
+    """Frequency change from start to stop, by a straight-line fit of each cycle's frequency against time."""
+    rising = measure.edge_run(rising, least=3)
+    middle = (rising[:-1] + rising[1:]) / 2
+    inside = (middle >= start) & (middle <= stop)
+    if inside.sum() < 10 or rising[-1] < stop:
+        raise measure.MeasureError(f"the drift run ends at {rising[-1] * 1e9:.2f} ns with {int(inside.sum())} cycles "
+                                   f"from {start * 1e9:g} to {stop * 1e9:g} ns")
+    slope = np.polyfit(middle[inside] - start, 1 / np.diff(rising)[inside], 1)[0]
+    return float(slope * (stop - start))
+
+
+def pushing(low, high, supply_step):
+    """Supply pushing in Hz/V from the frequencies at vdd - step and vdd + step."""
+    values = np.asarray([low, high, supply_step], dtype=float)
+    if not np.all(np.isfinite(values)) or low <= 0 or high <= 0 or supply_step <= 0:
+        raise measure.MeasureError(f"pushing needs two positive frequencies and a positive supply step, got {low}, {high}, {supply_step}")
+    return float((high - low) / (2 * supply_step))
+
+
+def ripple_spur_dbc(hz_per_volt, ripple=1e-3, offset=tuning.REFERENCE):
+    """Sideband of narrow-band FM from a supply ripple of `ripple` volts at `offset` Hz."""
+    if not (np.isfinite(hz_per_volt) and hz_per_volt != 0 and ripple > 0 and offset > 0):
+        raise measure.MeasureError(f"no spur from a pushing of {hz_per_volt} Hz/V")
+    return float(20 * np.log10(abs(hz_per_volt) * ripple / (2 * offset)))
+
+
+def headroom(supply, drains, saturation):
+    """The smallest margin of a DAC unit's source-drain voltage over its saturation voltage, in V."""
+    drains, saturation = np.asarray(drains, dtype=float), np.asarray(saturation, dtype=float)
+    if drains.size == 0 or drains.shape != saturation.shape or not (np.all(np.isfinite(drains)) and np.all(np.isfinite(saturation))):
+        raise measure.MeasureError("headroom needs a finite drain and saturation voltage for every unit")
+    return float(np.min(supply - drains - np.abs(saturation)))
+
+
+def unit_headroom(corner, where, setting=decks.SETTINGS - 1):
+    """Headroom of the DAC's units at full code and the highest trim, on the filter's middle node as in the loop."""
+    units = range(decks.DAC_UNITS)
+    lines = [
+        "osc dac headroom",
+        *decks.forward_netlist(decks.BANDS - 1, decks.DAC_UNITS, dividers=False, setting=setting),
+        ".control",
+        "op",
+        *[f"let drain{unit} = v(xdac.drain{unit})\nlet saturation{unit} = @n.xdac.nsource{unit}[vdssat]\n"
+          f"print drain{unit} saturation{unit}" for unit in units],
+        ".endc",
+    ]
+    with simulators:
+        text = spice.run("\n".join(lines), "headroom", where, corner)
+    found = spice.values(text)
+    try:
+        drains = [found[f"drain{unit}"] for unit in units]
+        saturation = [found[f"saturation{unit}"] for unit in units]
+    except KeyError as missing:
+        raise spice.SimulationError(f"headroom: {missing} not printed; see {Path(where) / 'headroom.log'}") from None
+    return headroom(corner.vdd, drains, saturation)
+
+
+def case_figures(case, pool, searched=lambda setting: None):
+    """Search, then every band at codes 0 and full scale in the chosen setting."""
+    setting, top, failure = search(case)
+    searched(setting)
+    ends = [(0, 0), (decks.BANDS - 1, decks.DAC_UNITS), (0, decks.DAC_UNITS), (decks.BANDS - 1, 0)]
+    list(pool.map(lambda point: case.frequency(setting, *point), ends))
+    jobs = [(band, code) for band in range(1, decks.BANDS - 1) for code in (0, decks.DAC_UNITS)]
+    list(pool.map(lambda point: case.frequency(setting, *point), jobs))
+    low = [case.frequency(setting, band, 0) for band in range(decks.BANDS)]
+    high = [case.frequency(setting, band, decks.DAC_UNITS) for band in range(decks.BANDS)]
+    control = {(band, code): case.seen[setting, band, code][1] for band in range(decks.BANDS) for code in (0, decks.DAC_UNITS)}
+    (case.where / "osc_table.csv").write_text("band,f_code0_ghz,f_full_ghz,ctrl_code0_v,ctrl_full_v\n" + "".join(
+        f"{band},{low[band] / 1e9:.4f},{high[band] / 1e9:.4f},{control[band, 0]:.4f},{control[band, decks.DAC_UNITS]:.4f}\n"
+        for band in range(decks.BANDS)))
+    bottom, highest, overlaps = band_figures(low, high)
+    return {"setting": setting, "top": top, "failure": failure, "low": bottom, "high": highest, "overlaps": overlaps,
+            "step": top_step(low[-1:], high[-1:]), "headroom": unit_headroom(case.corner, case.where / "headroom")}
+
+
+def drift_figures(case, setting):
+    """One long run of the top band at mid code: drift from 20 to 40 ns, and the short runs' window
+    against the settled frequency, both in Hz."""
+    band, code = decks.BANDS - 1, tuning.middle_code()
+    period = 1 / case.frequency(setting, band, code)
+    wave = simulate_ring(setting, band, code, min(period / DRIFT_STEPS_A_CYCLE, MAX_STEP), DRIFT_TO + 2 * period,
+                         case.where / "drift", case.corner)
+    rising = ring_edges(case.corner, wave)
+    settled = measure.frequency(rising[(rising >= DRIFT_FROM) & (rising <= DRIFT_TO)])
+    return drift(rising), window_frequency(rising) - settled
+
+
+def pushing_figure(case, setting):
+    band, code = decks.BANDS - 1, tuning.middle_code()
+    guess = case.frequency(setting, band, code)
+    found = [ring_frequency(case.corner, setting, band, code, case.where / f"supply{sign:+d}", guess, sign * SUPPLY_STEP)[0]
+             for sign in (-1, 1)]
+    return pushing(*found, SUPPLY_STEP)
+
+
+def cost(where):
+    """Runs, repeats and ngspice analysis seconds under a case's folder, from the run logs."""
+    logs = sorted(Path(where).rglob("*.log"))
+    seconds = sum(float(found[-1]) for log in logs
+                  if (found := re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"))))
+    repeated = sum(1 for log in logs if log.parent.name.startswith("step") and log.parent.name != "step0")
+    return len(logs), repeated, seconds
+
+
+def report(case, figures):
+    print(f"# schematic, osc bench at {case.corner.name} ({case.corner.process}, {case.corner.temp:g} C, {case.corner.vdd:g} V, "
+          f"rfactor {case.corner.rfactor:g}, cfactor {case.corner.cfactor:g}): coarse-trim search from setting 0 upward, "
+          "ring with prescaler, divider ring input and buffer loads, DAC and filter as control")
+    if figures["failure"]:
+        print(f"# the search found no setting ({figures['failure']}); the figures below are at the last setting it reached")
+    print(f"{case.name('trim_setting')} = {figures['setting']}")
+    print(f"{case.name('search_top_ghz')} = {figures['top'] / 1e9:.4f}")
+    print(f"{case.name('f_low_ghz')} = {figures['low'] / 1e9:.4f}")
+    print(f"{case.name('f_high_ghz')} = {figures['high'] / 1e9:.4f}")
+    for overlap in figures["overlaps"]:
+        print(f"{case.name('overlap_pct')} = {overlap:.2f}")
+    print(f"{case.name('dac_lsb_mhz')} = {figures['step'] / 1e6:.3f}")
+    print(f"# schematic, osc bench at {case.corner.name}: DAC units at full code and trim setting {decks.SETTINGS - 1}, operating point")
+    print(f"{case.name('dac_headroom_mv')} = {figures['headroom'] * 1e3:.1f}")
+    runs, repeated, seconds = cost(case.where)
+    print(f"# osc bench at {case.corner.name}: {runs} ngspice runs, {repeated} of them repeats after a timestep stop, "
+          f"{seconds:.0f} s of ngspice analysis time")
+
+
+def main():
+    corner, where = spice.corner(), spice.folder()
+    cases = [Case(corner, where / "osc")]
+    cases += [Case(spice.CROSSINGS[name], where / f"osc_{name}", f"_{name}") for name in spice.CROSSED_AT.get(corner.name, ())]
+    home, extra = cases[0], []
+    with ThreadPoolExecutor(4 * WORKERS) as pool, ThreadPoolExecutor(len(cases) + 2) as outer:
+
+        def searched(setting):
+            extra.extend([outer.submit(drift_figures, home, setting), outer.submit(pushing_figure, home, setting)])
+
+        running = [outer.submit(case_figures, home, pool, searched)]
+        running += [outer.submit(case_figures, case, pool) for case in cases[1:]]
+        try:
+            for future in as_completed(running):
+                future.result()
+            found = [future.result() for future in running]
+            (drifted, start), push = extra[0].result(), extra[1].result()
+        except Exception:
+            for executor in (pool, outer):
+                executor.shutdown(wait=False, cancel_futures=True)
+            raise
+    (where / "osc_table.csv").write_text((home.where / "osc_table.csv").read_text())
+    for case, figures in zip(cases, found):
+        report(case, figures)
+    step = found[0]["step"]
+    print(f"# schematic, osc bench at {corner.name}: band {decks.BANDS - 1}, code {tuning.middle_code()}, one run of "
+          f"{DRIFT_TO * 1e9:g} ns at {DRIFT_STEPS_A_CYCLE} steps a cycle")
+    print(f"drift_mhz = {drifted / 1e6:.4f}")
+    print(f"drift_lsb = {abs(drifted) / step:.4f}")
+    print(f"start_error_lsb = {abs(start) / step:.4f}")
+    print(f"# schematic, osc bench at {corner.name}: band {decks.BANDS - 1}, code {tuning.middle_code()}, "
+          f"supply {corner.vdd:g} V +- {SUPPLY_STEP * 1e3:g} mV")
+    print(f"pushing_mhz_per_mv = {push / 1e9:.3f}")
+    print(f"supply_spur_dbc_per_mv = {ripple_spur_dbc(push):.2f}")
+
+
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, tuning.TuningError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

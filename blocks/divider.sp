@@ -47,8 +47,8 @@ Ncount0invp count0 count0n vdd vdd pmos_lvt l=20n nfin=1 $ minimum, light load
 Ncount0invn count0 count0n vss vss nmos_lvt l=20n nfin=1 $ minimum, light load
 Ncount1invp count1 count1n vdd vdd pmos_lvt l=20n nfin=1 $ minimum, light load
 Ncount1invn count1 count1n vss vss nmos_lvt l=20n nfin=1 $ minimum, light load
-Nphaseinvp phase phasen vdd vdd pmos_lvt l=20n nfin=1 $ minimum, light load
-Nphaseinvn phase phasen vss vss nmos_lvt l=20n nfin=1 $ minimum, light load
+Nphaseinvp phase phasen vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, carries fb and even mid to the catch
+Nphaseinvn phase phasen vss vss nmos_lvt l=20n nfin=2 $ 2 fins, carries fb and even mid to the catch
 
 * long half for odd m
 Nextend1 extendn m0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum nand
@@ -115,56 +115,80 @@ Nlate_7 late late_y vdd vdd pmos_lvt l=20n nfin=2 $ output pull-up
 Nlate_8 late late_y late_s3 vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
 Nlate_9 late_s3 clkn vss vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
 
-* retiming inputs, odd m takes mid from the late copy
+* retiming inputs, odd m takes mid from the late copy, which two gates hold back to
+* reach the catch with fb; it is a faster path than phase through the fb inverter
+Nlateinv1p laten late vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay stage
+Nlateinv1n laten late vss vss nmos_lvt l=20n nfin=1 $ minimum, delay stage
+Nlateinv2p lated laten vdd vdd pmos_lvt l=20n nfin=1 $ minimum, drives a pass gate
+Nlateinv2n lated laten vss vss nmos_lvt l=20n nfin=1 $ minimum, drives a pass gate
 Nfbsourcep fbd phase vdd vdd pmos_lvt l=20n nfin=1 $ minimum, matches pass gate
 Nfbsourcen fbd phase vss vss nmos_lvt l=20n nfin=1 $ minimum, matches pass gate
-Nmidoddn midd m0 late vss nmos_lvt l=20n nfin=1 $ minimum pass gate
-Nmidoddp midd m0n late vdd pmos_lvt l=20n nfin=1 $ minimum pass gate
+Nmidoddn midd m0 lated vss nmos_lvt l=20n nfin=1 $ minimum pass gate
+Nmidoddp midd m0n lated vdd pmos_lvt l=20n nfin=1 $ minimum pass gate
 Nmidevenn midd m0n phase vss nmos_lvt l=20n nfin=1 $ minimum pass gate
 Nmidevenp midd m0 phase vdd pmos_lvt l=20n nfin=1 $ minimum pass gate
 
-* the prescaler's output moves just after a falling ring edge, so its data cross into the
-* ring domain on the falling edge and are retimed on the rising edge half a period later
-Nringinvp ringn ring vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, two flop clocks
-Nringinvn ringn ring vss vss nmos_lvt l=20n nfin=2 $ 2 fins, two flop clocks
+* the prescaler's data reach this ring phase about 50 to 65 ps after its falling edge, so
+* the ring clock is delayed by eight gates to centre the catch between falling edges up to
+* 11.5 ghz; the data cross on the delayed falling edge and are retimed half a period later
+Nringinvp ringn ring vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, light load on the ring
+Nringinvn ringn ring vss vss nmos_lvt l=20n nfin=2 $ 2 fins, light load on the ring
+Ndelay1p ringd1 ringn vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay1n ringd1 ringn vss vss nmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay2p ringd2 ringd1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay2n ringd2 ringd1 vss vss nmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay3p ringd3 ringd2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay3n ringd3 ringd2 vss vss nmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay4p ringd4 ringd3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay4n ringd4 ringd3 vss vss nmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay5p ringd5 ringd4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay5n ringd5 ringd4 vss vss nmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay6p ringd6 ringd5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay6n ringd6 ringd5 vss vss nmos_lvt l=20n nfin=1 $ minimum, delay stage
+Ndelay7p ringd7 ringd6 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, drives the clock driver
+Ndelay7n ringd7 ringd6 vss vss nmos_lvt l=20n nfin=2 $ 2 fins, drives the clock driver
+Ncatchclockp catchclock ringd7 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins, two flop clocks and the next driver
+Ncatchclockn catchclock ringd7 vss vss nmos_lvt l=20n nfin=4 $ 4 fins, two flop clocks and the next driver
+Nretimeclockp retimeclock catchclock vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins, two flop clocks
+Nretimeclockn retimeclock catchclock vss vss nmos_lvt l=20n nfin=4 $ 4 fins, two flop clocks
 Ncatchfb_1 catchfb_s1 fbd vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
-Ncatchfb_2 catchfb_x ringn catchfb_s1 vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
+Ncatchfb_2 catchfb_x catchclock catchfb_s1 vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
 Ncatchfb_3 catchfb_x fbd vss vss nmos_lvt l=20n nfin=2 $ matches input pair
-Ncatchfb_4 catchfb_y ringn vdd vdd pmos_lvt l=20n nfin=2 $ precharge in half cycle
+Ncatchfb_4 catchfb_y catchclock vdd vdd pmos_lvt l=20n nfin=2 $ precharge in half cycle
 Ncatchfb_5 catchfb_y catchfb_x catchfb_s2 vss nmos_lvt l=20n nfin=2 $ fast evaluate
-Ncatchfb_6 catchfb_s2 ringn vss vss nmos_lvt l=20n nfin=2 $ fast evaluate
+Ncatchfb_6 catchfb_s2 catchclock vss vss nmos_lvt l=20n nfin=2 $ fast evaluate
 Ncatchfb_7 fbc catchfb_y vdd vdd pmos_lvt l=20n nfin=2 $ output pull-up
 Ncatchfb_8 fbc catchfb_y catchfb_s3 vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
-Ncatchfb_9 catchfb_s3 ringn vss vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
+Ncatchfb_9 catchfb_s3 catchclock vss vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
 Ncatchmid_1 catchmid_s1 midd vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
-Ncatchmid_2 catchmid_x ringn catchmid_s1 vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
+Ncatchmid_2 catchmid_x catchclock catchmid_s1 vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
 Ncatchmid_3 catchmid_x midd vss vss nmos_lvt l=20n nfin=2 $ matches input pair
-Ncatchmid_4 catchmid_y ringn vdd vdd pmos_lvt l=20n nfin=2 $ precharge in half cycle
+Ncatchmid_4 catchmid_y catchclock vdd vdd pmos_lvt l=20n nfin=2 $ precharge in half cycle
 Ncatchmid_5 catchmid_y catchmid_x catchmid_s2 vss nmos_lvt l=20n nfin=2 $ fast evaluate
-Ncatchmid_6 catchmid_s2 ringn vss vss nmos_lvt l=20n nfin=2 $ fast evaluate
+Ncatchmid_6 catchmid_s2 catchclock vss vss nmos_lvt l=20n nfin=2 $ fast evaluate
 Ncatchmid_7 midc catchmid_y vdd vdd pmos_lvt l=20n nfin=2 $ output pull-up
 Ncatchmid_8 midc catchmid_y catchmid_s3 vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
-Ncatchmid_9 catchmid_s3 ringn vss vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
+Ncatchmid_9 catchmid_s3 catchclock vss vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
 
-* both flops sample on the same ring edge, so mid follows fb by exactly m ring periods
+* both flops sample on the same delayed ring edge, so mid follows fb by exactly m ring periods
 Nretimefb_1 retimefb_s1 fbc vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
-Nretimefb_2 retimefb_x ring retimefb_s1 vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
+Nretimefb_2 retimefb_x retimeclock retimefb_s1 vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
 Nretimefb_3 retimefb_x fbc vss vss nmos_lvt l=20n nfin=2 $ matches input pair
-Nretimefb_4 retimefb_y ring vdd vdd pmos_lvt l=20n nfin=2 $ precharge in half cycle
+Nretimefb_4 retimefb_y retimeclock vdd vdd pmos_lvt l=20n nfin=2 $ precharge in half cycle
 Nretimefb_5 retimefb_y retimefb_x retimefb_s2 vss nmos_lvt l=20n nfin=2 $ fast evaluate
-Nretimefb_6 retimefb_s2 ring vss vss nmos_lvt l=20n nfin=2 $ fast evaluate
+Nretimefb_6 retimefb_s2 retimeclock vss vss nmos_lvt l=20n nfin=2 $ fast evaluate
 Nretimefb_7 fbq retimefb_y vdd vdd pmos_lvt l=20n nfin=2 $ output pull-up
 Nretimefb_8 fbq retimefb_y retimefb_s3 vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
-Nretimefb_9 retimefb_s3 ring vss vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
+Nretimefb_9 retimefb_s3 retimeclock vss vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
 Nretimemid_1 retimemid_s1 midc vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
-Nretimemid_2 retimemid_x ring retimemid_s1 vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
+Nretimemid_2 retimemid_x retimeclock retimemid_s1 vdd pmos_lvt l=20n nfin=2 $ 2 fins, series pair
 Nretimemid_3 retimemid_x midc vss vss nmos_lvt l=20n nfin=2 $ matches input pair
-Nretimemid_4 retimemid_y ring vdd vdd pmos_lvt l=20n nfin=2 $ precharge in half cycle
+Nretimemid_4 retimemid_y retimeclock vdd vdd pmos_lvt l=20n nfin=2 $ precharge in half cycle
 Nretimemid_5 retimemid_y retimemid_x retimemid_s2 vss nmos_lvt l=20n nfin=2 $ fast evaluate
-Nretimemid_6 retimemid_s2 ring vss vss nmos_lvt l=20n nfin=2 $ fast evaluate
+Nretimemid_6 retimemid_s2 retimeclock vss vss nmos_lvt l=20n nfin=2 $ fast evaluate
 Nretimemid_7 midq retimemid_y vdd vdd pmos_lvt l=20n nfin=2 $ output pull-up
 Nretimemid_8 midq retimemid_y retimemid_s3 vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
-Nretimemid_9 retimemid_s3 ring vss vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
+Nretimemid_9 retimemid_s3 retimeclock vss vss nmos_lvt l=20n nfin=1 $ 1 fin, limits dip
 Nfboutp fb fbq vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, drives pulse generator
 Nfboutn fb fbq vss vss nmos_lvt l=20n nfin=2 $ 2 fins, drives pulse generator
 Nmidoutp mid midq vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, drives pulse generator
@@ -230,9 +254,20 @@ clate_s1 late_s1 vss {cwire}
 clate_s2 late_s2 vss {cwire}
 clate_s3 late_s3 vss {cwire}
 clate late vss {cwire}
+claten laten vss {cwire}
+clated lated vss {cwire}
 cfbd fbd vss {cwire}
 cmidd midd vss {cwire}
 cringn ringn vss {cwire}
+cringd1 ringd1 vss {cwire}
+cringd2 ringd2 vss {cwire}
+cringd3 ringd3 vss {cwire}
+cringd4 ringd4 vss {cwire}
+cringd5 ringd5 vss {cwire}
+cringd6 ringd6 vss {cwire}
+cringd7 ringd7 vss {cwire}
+ccatchclock catchclock vss {cwire}
+cretimeclock retimeclock vss {cwire}
 ccatchfb_x catchfb_x vss {cwire}
 ccatchfb_y catchfb_y vss {cwire}
 ccatchfb_s1 catchfb_s1 vss {cwire}

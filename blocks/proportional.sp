@@ -1,7 +1,7 @@
 .subckt proportional vdd vss q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias out
 
 * trim unit bias
-Ntrimfeed trimgate pbias vdd vdd pmos_lvt l=40n nfin=2 $ bias unit, 10 ua
+Ntrimfeed trimgate pbias vdd vdd pmos_lvt l=100n nfin=2 $ bias unit, 10 ua
 Ntrimdiode1 trimgate trimgate vss vss nmos_lvt l=100n nfin=8 $ 8 unit fins
 Ntrimdiode2 trimgate trimgate vss vss nmos_lvt l=100n nfin=8 $ 8 unit fins
 

@@ -149,3 +149,147 @@ Second review
      - The divider bench runs all eight M at the matching ring frequency at
        every corner, held by the rows divider_count and retime_margin of
        signoff/onadcclock.toml.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop was read block by block, with short runs on a copy. Each
+row gives the failing case as found, the fix built, and the test or run that
+now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - 40 seeds of 15 mV mismatch on the bias alone gave 0.99 to 17.9 uA
+       (sigma 35%), and one seed never started. Only 10 of 40 seeds put the
+       ring current inside the window that the tt range allows.
+     - serious
+     - DRAFT
+     - DRAFT
+   * - D2
+     - The constant-gm current is 7.0 uA at slow-cold and 16.0 uA at
+       fast-hot, so the ring covers 1.76 to 6.18 GHz and 5.87 to 14.27 GHz.
+     - serious
+     - DRAFT
+     - DRAFT
+   * - D3
+     - Off band plates floated 0.31 V above VDD and the frequency crept by
+       0.7 LSB after 7 ns at ff. The start drift came from the DAC's
+       unit-gate node, preset wrong by the benches.
+     - serious
+     - DRAFT
+     - DRAFT
+   * - D4
+     - Supply pushing of 5.8 MHz/mV at band 24, so 1.5 mV of 250 MHz
+       ripple reaches -35 dBc.
+     - serious
+     - DRAFT
+     - DRAFT
+   * - D5
+     - A DAC step of 7.36 MHz into an unfiltered control node gives about
+       1.1 ps rms of delta-sigma wander and tones near -34.6 dBc.
+     - serious
+     - DRAFT
+     - DRAFT
+   * - D6
+     - The divider bench clocked the prescaler and the divider from one
+       phase. With the ring's lag the catch setup is 25.4 ps at ss and
+       7.5 GHz (41.6 ps reported) and 7 ps at 9.4 GHz.
+     - serious
+     - DRAFT
+     - DRAFT
+   * - D7
+     - The systematic phase error was read where the acquiring gear froze,
+       and the decision-point table came from decks outside the repository.
+     - serious
+     - DRAFT
+     - DRAFT
+   * - D8
+     - The transistor run passed on the sign of its correction alone;
+       corrections of 6.5 to 24 MHz against an expected 12.7 MHz.
+     - serious
+     - DRAFT
+     - DRAFT
+   * - D9
+     - The early share was tested only before the gear change, so a lock
+       window at 0.70 passed.
+     - serious
+     - DRAFT
+     - DRAFT
+   * - D10
+     - The settling run was repeated at smaller maximum steps after
+       "Timestep too small", which cost CI time and hid nothing.
+     - minor
+     - DRAFT
+     - DRAFT
+   * - D11
+     - CI took 70 minutes wall and 308 CPU minutes on 8 cores, over 150
+       minutes on 2 cores.
+     - serious
+     - DRAFT
+     - DRAFT
+   * - D12
+     - Stale figures in the README and datasheet, tables from decks outside
+       the repository, a broken make loop-full, and measurement tests that
+       let a swapped duty polarity and a NaN edge through.
+     - minor
+     - DRAFT
+     - DRAFT
+
+Review of the robustness change
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix or rule
+     - Covered by
+   * - A1
+     - An early-share rule for loss of lock would drop lock after 30 to 45%
+       of ordinary acquisitions, and after a 21 kHz reference step.
+     - rule
+     - Loss of lock from the count alone. A one-sided share over two
+       windows returns the integrator to the fast gear without clearing
+       lock.
+     - Logic bench cases (ordinary acquisition at every N, a small
+       reference step in lock), part of the logic not built yet.
+   * - A2
+     - The DAC's units lose headroom on the middle node at ss: the drop
+       across Rsecond and a raised trim leave 0.22 V against a Vdsat near
+       0.285 V.
+     - DRAFT
+     - DRAFT
+     - DRAFT
+   * - A3
+     - An untrimmed DAC spans 0.65 times nominal at slow-cold, so bands
+       leave gaps near 7.5 GHz.
+     - DRAFT
+     - DRAFT
+     - DRAFT
+   * - A4
+     - One trim setting cannot hold 4.0 to 7.5 GHz through a temperature
+       sweep from -40 to 125 C.
+     - rule
+     - The coarse trim steps in lock when band 0 or 31 holds a rail, with
+       the same sequence as a band step (doc/trim.md).
+     - Logic bench cases trimmed cold and swept hot and the reverse, part
+       of the logic not built yet.
+   * - A5
+     - A band step in lock is a phase hit of 0.3 to 0.6 ns, because the
+       band acts at once and the code through Csecond.
+     - rule
+     - The code change is written first and the band one filter time
+       constant later, both on fb edges.
+     - The logic bench's band-step case with the phase hit printed, part
+       of the logic not built yet.

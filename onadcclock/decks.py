@@ -9,6 +9,9 @@ from onadcclock import spice
 
 DAC_UNITS = 127
 BANDS = 32
+SETTINGS = 8
+# the setting that the trim rule chooses at tt
+NOMINAL_SETTING = 3
 EDGE = 20e-12
 # the ring's frequency still rises by 2% over the first 5 ns after its start from the operating point
 RING_SETTLE = 5e-9
@@ -49,6 +52,12 @@ def trim_lines(trim, enable=1):
     return level_sources([f"trim{index}" for index in range(6)] + ["enable"], bits(trim, 6) + [enable])
 
 
+def coarse_lines(setting):
+    if not 0 <= setting < SETTINGS:
+        raise ValueError(f"coarse-trim setting {setting} outside 0 to {SETTINGS - 1}")
+    return level_sources([f"coarse{index}" for index in range(3)], bits(setting, 3))
+
+
 def code_lines(code):
     if not 0 <= code <= DAC_UNITS:
         raise ValueError(f"DAC code {code} outside 0 to {DAC_UNITS}")
@@ -79,17 +88,22 @@ def reference_edges(start, period, count, step_at=None, stepped_period=None):
     return np.asarray(times)
 
 
-def forward_netlist(band, code, ratio=30, dividers=True):
-    """Bias, DAC, ring, prescaler, divider and buffer, with the DAC as the ring's control."""
+def forward_netlist(band, code, ratio=30, dividers=True, setting=NOMINAL_SETTING):
+    """Bias, DAC, filter, ring, prescaler, divider and buffer, with the DAC as the ring's control.
+
+    The standing current enters ctrl and the DAC's units the filter's middle node, as in the loop;
+    the filter's input has no proportional path on it."""
     lines = [
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 nbias pbias bias",
-        f"xdac vdd 0 nbias {code_ports()} ctrl dac",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {code_ports()} ctrl middle dac",
+        "xfilter pout middle ctrl 0 filter",
         "xoscillator vdd 0 ctrl band0 band1 band2 band3 band4 phase1 phase2 phase3 oscillator",
         "xbuffer vdd 0 phase3 clk_out buffer",
         "cload clk_out 0 20f",
-        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "phase1", "phase2", "phase3")],
+        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "middle", "pout", "phase1", "phase2", "phase3")],
         *band_lines(band),
+        *coarse_lines(setting),
         *divide_lines(ratio),
         *code_lines(code),
     ]
@@ -104,19 +118,19 @@ def forward_netlist(band, code, ratio=30, dividers=True):
     return lines
 
 
-def run_forward(corner, band, code, stop, save, where, step=1e-12, name="forward"):
+def run_forward(corner, band, code, stop, save, where, step=1e-12, name="forward", setting=NOMINAL_SETTING):
     """A transient of the forward path started from its operating point.
 
     The dividers' dynamic nodes have no operating point, so the rest of the path is
     solved without them and the transient starts from that state with uic, the
     dividers' nodes at 0 V and the ring kicked."""
     where = Path(where)
-    state = spice.operating_point("\n".join([f"{name} operating point", *forward_netlist(band, code, dividers=False)]),
+    state = spice.operating_point("\n".join([f"{name} operating point", *forward_netlist(band, code, dividers=False, setting=setting)]),
                                   f"{name}_op", where, corner)
     kick = {"phase1": 0.0, "phase2": corner.vdd, "phase3": 0.0}
     lines = [
-        f"{name} band {band} code {code}",
-        *forward_netlist(band, code),
+        f"{name} band {band} code {code} setting {setting}",
+        *forward_netlist(band, code, setting=setting),
         *spice.ic_lines({**{node: value for node, value in state.items() if node not in kick}, **kick}),
         ".options method=trap",
         f".tran {step:g} {stop:g} 0 {step:g} uic",
@@ -158,3 +172,35 @@ def control_standin():
     if not any(line.split()[1] == "ctrl" and line.split()[0][0].lower() == "n" for line in kept):
         raise spice.SimulationError("blocks/oscillator.sp has no diode-connected device on ctrl")
     return "\n".join([".subckt control_standin vdd vss ctrl standin_drain", *kept, ".ends control_standin"])
+
+
+def unit_headroom(corner, where, setting=SETTINGS - 1, code=DAC_UNITS):
+    """Source-drain voltage of the DAC's highest switched-on unit above its saturation voltage, in volts,
+    at the forward path's operating point: the units' drop across Rsecond and the diode's rise with the
+    trim are both in it."""
+    if not 1 <= code <= DAC_UNITS:
+        raise ValueError(f"DAC code {code} has no unit switched on")
+    unit = f"xdac.nsource{code - 1}"
+    lines = [
+        f"unit headroom setting {setting} code {code}",
+        *forward_netlist(BANDS - 1, code, dividers=False, setting=setting),
+        ".control",
+        "op",
+        f"let unit_vsd = v(vdd) - v(xdac.drain{code - 1})",
+        f"let unit_vdssat = @n.{unit}[vdssat]",
+        "print unit_vsd unit_vdssat",
+        ".endc",
+    ]
+    text = spice.run("\n".join(lines), f"headroom_setting{setting}_code{code}", Path(where), corner,
+                     want=["unit_vsd", "unit_vdssat"])
+    return headroom_from(spice.values(text))
+
+
+def headroom_from(found):
+    try:
+        vsd, vdssat = found["unit_vsd"], found["unit_vdssat"]
+    except KeyError as missing:
+        raise spice.SimulationError(f"the headroom run printed no {missing.args[0]}") from None
+    if not (np.isfinite(vsd) and np.isfinite(vdssat)) or vdssat <= 0:
+        raise spice.SimulationError(f"the headroom run printed unusable values: vsd {vsd}, vdssat {vdssat}")
+    return float(vsd - vdssat)

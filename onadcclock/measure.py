@@ -37,11 +37,30 @@ def edges(time, value, level, direction="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def edge_run(edge_times, least=2):
+    """A run of like edges, finite, rising and with no edge missing.
+
+    A missing edge shows as an interval well over the run's median; a fit over the
+    count would otherwise take it for a lower frequency without an error."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.ndim != 1 or edge_times.size < least:
+        raise MeasureError(f"{least} or more edges are needed, got {edge_times.size}")
+    if not np.all(np.isfinite(edge_times)):
+        raise MeasureError("an edge time is nan or infinite")
+    intervals = np.diff(edge_times)
+    if np.any(intervals <= 0):
+        raise MeasureError("edge times do not rise")
+    if intervals.size >= 2 and intervals.max() > 1.5 * np.median(intervals):
+        raise MeasureError(f"an interval of {intervals.max():.4g} s against a median of {np.median(intervals):.4g} s: an edge is missing")
+    return edge_times
+
+
 def frequency(edge_times):
     """Mean frequency from a run of like edges, by a straight-line fit of edge time against count."""
     edge_times = np.asarray(edge_times, dtype=float)
     if edge_times.size < 3:
         raise MeasureError(f"a frequency needs three or more edges, got {edge_times.size}")
+    edge_run(edge_times, 3)
     slope = np.polyfit(np.arange(edge_times.size), edge_times, 1)[0]
     if slope <= 0:
         raise MeasureError("edge times do not rise")
@@ -50,7 +69,10 @@ def frequency(edge_times):
 
 def counts(fast_edges, slow_edges):
     """Fast edges in each whole period of the slow edges, counting [start, end)."""
-    fast_edges, slow_edges = np.sort(np.asarray(fast_edges, float)), np.sort(np.asarray(slow_edges, float))
+    fast_edges, slow_edges = np.asarray(fast_edges, float), np.asarray(slow_edges, float)
+    if not (np.all(np.isfinite(fast_edges)) and np.all(np.isfinite(slow_edges))):
+        raise MeasureError("an edge time to count is nan or infinite")
+    fast_edges, slow_edges = np.sort(fast_edges), np.sort(slow_edges)
     if slow_edges.size < 2:
         raise MeasureError("counting needs two or more slow edges")
     if fast_edges.size == 0:
@@ -67,6 +89,8 @@ def phase_errors(ref_edges, fb_edges, half_periods=1):
     ref_edges, fb_edges = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
     if fb_edges.size < 2 or ref_edges.size < 1:
         raise MeasureError("phase error needs feedback and reference edges")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise MeasureError("a reference or feedback edge is nan or infinite")
     errors, times = [], []
     for edge in ref_edges:
         k = np.searchsorted(fb_edges, edge) - 1
@@ -86,27 +110,43 @@ def spur_dbc(edge_times, offset_hz):
     The time error of each edge against a straight-line fit is projected on a
     sinusoid at the offset. A tone of peak time error A gives phase deviation
     beta = 2 pi f0 A and each sideband lies at 20 log10(beta / 2) below the carrier."""
+    return sidebands_dbc(edge_times, [offset_hz], offset_hz)[0]
+
+
+def sidebands_dbc(edge_times, offsets_hz, whole_hz):
+    """Sidebands at several offsets, fitted together over whole periods of whole_hz.
+
+    Every offset is a multiple of whole_hz, so the tones are orthogonal over the window."""
     edge_times = np.asarray(edge_times, dtype=float)
     if edge_times.size < 8:
         raise MeasureError(f"a spur needs eight or more edges, got {edge_times.size}")
+    edge_run(edge_times, 8)
+    offsets_hz = [float(offset) for offset in offsets_hz]
+    if not offsets_hz or any(not offset > 0 or abs(offset / whole_hz - round(offset / whole_hz)) > 1e-6 for offset in offsets_hz):
+        raise MeasureError("each sideband offset must be a positive multiple of the window's frequency")
     span = edge_times[-1] - edge_times[0]
-    cycles = span * offset_hz
-    if cycles < 2:
-        raise MeasureError(f"the edges span {cycles:.2f} periods of the offset; two or more are needed")
+    cycles = span * whole_hz
+    if cycles < 1 or span * min(offsets_hz) < 2:
+        raise MeasureError(f"the edges span {span * min(offsets_hz):.2f} periods of the offset; two or more are needed")
     count = np.arange(edge_times.size)
     fit = np.polyfit(count, edge_times, 1)
     carrier = 1.0 / fit[0]
     error = edge_times - np.polyval(fit, count)
-    whole = math.floor(cycles + 1e-9) / offset_hz
+    whole = math.floor(cycles + 1e-9) / whole_hz
     keep = edge_times <= edge_times[0] + whole
-    angle = 2 * math.pi * offset_hz * edge_times[keep]
-    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones(angle.size), count[keep]])
+    columns = []
+    for offset in offsets_hz:
+        angle = 2 * math.pi * offset * edge_times[keep]
+        columns += [np.cos(angle), np.sin(angle)]
+    # a slow drift of the carrier is taken out with the tones, or it would leak into the lowest offsets
+    centred = (count[keep] - count[keep].mean()) / max(float(np.ptp(count[keep])), 1.0)
+    basis = np.column_stack([*columns, np.ones(int(keep.sum())), centred, centred ** 2])
     solution = np.linalg.lstsq(basis, error[keep], rcond=None)[0]
-    amplitude = math.hypot(solution[0], solution[1])
-    beta = 2 * math.pi * carrier * amplitude
-    if beta <= 0:
-        return -200.0
-    return 20 * math.log10(beta / 2)
+    found = []
+    for index in range(len(offsets_hz)):
+        beta = 2 * math.pi * carrier * math.hypot(solution[2 * index], solution[2 * index + 1])
+        found.append(20 * math.log10(beta / 2) if beta > 0 else -200.0)
+    return found
 
 
 def average(time, value, start, stop):

@@ -38,12 +38,16 @@ class Corner:
 
 CROSSINGS = {
     "slow_cold": Corner("slow_cold", "ss", 0.665, -40, {"rfactor": 1.2, "cfactor": 1.2, "cwire": 0.15e-15}),
+    "slow_passives_low": Corner("slow_passives_low", "ss", 0.665, 125, {"rfactor": 0.8, "cfactor": 0.8, "cwire": 0.15e-15}),
     "fast_hot": Corner("fast_hot", "ff", 0.665, 125, {"rfactor": 0.8, "cfactor": 0.8, "cwire": 0.15e-15}),
+    "fast_passives_high": Corner("fast_passives_high", "ff", 0.735, -40, {"rfactor": 1.2, "cfactor": 1.2, "cwire": 0.15e-15}),
 }
+# the locked corner whose run also measures each crossing
+CROSSED_AT = {"ss": ("slow_cold", "slow_passives_low"), "ff": ("fast_hot", "fast_passives_high")}
 
 
 def corners():
-    """The locked corners, and the two crossings that are run outside CI."""
+    """The locked corners, and the crossings that the osc bench measures inside its ss and ff runs."""
     table = tomllib.loads(LIMITS.read_text())
     locked = {entry["name"]: Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"], dict(entry.get("params", {})))
               for entry in table["corner"]}

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import dac  # noqa: E402
 import osc  # noqa: E402
+from onadcclock import decks, spice, tuning  # noqa: E402
 from onadcclock.measure import MeasureError  # noqa: E402
 
 
@@ -47,6 +48,171 @@ def test_band_figures_rejects_garbage(low, high):
         osc.band_figures(low, high)
 
 
+class FakeCase(osc.Case):
+    """A case whose ring runs at a made-up frequency, rising with setting, band and code."""
+
+    def __init__(self, per_setting=0.1, bottom=0.5, broken=None):
+        super().__init__(spice.CROSSINGS["slow_cold"], ROOT / "build" / "unused", "_slow_cold")
+        self.per_setting, self.bottom, self.broken = per_setting, bottom, broken
+
+    def frequency(self, setting, band, code, guess=None):
+        value = 5.5e9 * (1 + self.per_setting * setting) * (self.bottom + (1 - self.bottom) * band / 31) * (1 + 0.1 * code / 127)
+        if (setting, band, code) == self.broken:
+            value = float("nan")
+        self.seen[setting, band, code] = (value, 0.3)
+        return value
+
+
+def test_search_takes_the_first_setting_that_reaches_the_top():
+    case = FakeCase()
+    setting, top, failure = osc.search(case)
+    assert setting == 3
+    assert failure is None
+    assert top == pytest.approx(5.5e9 * 1.3 * 1.1)
+    assert max(key[0] for key in case.seen) == 3
+
+
+def test_search_that_fails_leaves_the_last_setting():
+    setting, top, failure = osc.search(FakeCase(per_setting=0.01))
+    assert setting == 7
+    assert "no setting" in failure
+    assert top == pytest.approx(5.5e9 * 1.07 * 1.1)
+
+
+def test_search_with_band_0_too_high_keeps_the_setting_that_reached_the_top():
+    setting, _, failure = osc.search(FakeCase(bottom=0.7))
+    assert setting == 3
+    assert "band 0" in failure
+
+
+def test_search_raises_on_a_garbled_frequency():
+    with pytest.raises(tuning.TuningError):
+        osc.search(FakeCase(broken=(1, 31, 127)))
+
+
+def test_case_names_carry_the_crossing():
+    assert FakeCase().name("overlap_pct") == "overlap_pct_slow_cold"
+    assert osc.Case(spice.corner("tt"), ROOT / "build" / "unused").name("f_low_ghz") == "f_low_ghz"
+
+
+def test_crossings_are_measured_at_their_corners():
+    assert spice.CROSSED_AT == {"ss": ("slow_cold", "slow_passives_low"), "ff": ("fast_hot", "fast_passives_high")}
+    expected = {"slow_cold": ("ss", -40, 0.665, 1.2), "slow_passives_low": ("ss", 125, 0.665, 0.8),
+                "fast_hot": ("ff", 125, 0.665, 0.8), "fast_passives_high": ("ff", -40, 0.735, 1.2)}
+    for name, (process, temp, vdd, factor) in expected.items():
+        crossing = spice.CROSSINGS[name]
+        assert (crossing.name, crossing.process, crossing.temp, crossing.vdd) == (name, process, temp, vdd)
+        assert crossing.rfactor == crossing.cfactor == factor
+
+
+def test_guess_interpolates_the_period_between_the_end_bands():
+    case = FakeCase()
+    case.seen = {(2, 0, 0): (3e9, 0.3), (2, 31, 0): (6e9, 0.3)}
+    assert case.guess(2, 0, 0) == pytest.approx(3e9)
+    assert case.guess(2, 31, 0) == pytest.approx(6e9)
+    assert case.guess(2, 31 // 2, 0) == pytest.approx(1 / (1 / 3e9 + (1 / 6e9 - 1 / 3e9) * 15 / 31))
+
+
+def test_window_frequency_skips_the_start():
+    start = [0.0, 60e-12][:osc.SKIP_CYCLES]
+    rising = np.concatenate([start, 200e-12 + 125e-12 * np.arange(osc.MEASURE_CYCLES + 3)])
+    assert osc.window_frequency(rising) == pytest.approx(8e9)
+
+
+@pytest.mark.parametrize("rising", [125e-12 * np.arange(osc.SKIP_CYCLES + osc.MEASURE_CYCLES),
+                                    np.delete(125e-12 * np.arange(16), osc.SKIP_CYCLES + 2),
+                                    np.where(np.arange(16) == osc.SKIP_CYCLES + 1, np.nan, 125e-12 * np.arange(16))])
+def test_window_frequency_rejects_short_or_broken_runs(rising):
+    with pytest.raises(MeasureError):
+        osc.window_frequency(rising)
+
+
+def test_top_step_takes_the_widest_band_in_either_order():
+    low, high = [3.0e9, 7.0e9], [3.254e9, 7.508e9]
+    assert osc.top_step(low, high) == pytest.approx(4e6)
+    assert osc.top_step(low[::-1], high[::-1]) == pytest.approx(4e6)
+
+
+@pytest.mark.parametrize("low, high", [([], []), ([7e9], [6.9e9]), ([7e9], [np.nan]), ([7e9, 6e9], [7.5e9])])
+def test_top_step_rejects_garbage(low, high):
+    with pytest.raises(MeasureError):
+        osc.top_step(low, high)
+
+
+def drifting_edges(start_hz, slope_hz_per_s, stop=42e-9):
+    times, now = [0.0], 0.0
+    while now < stop:
+        now += 1 / (start_hz + slope_hz_per_s * now)
+        times.append(now)
+    return np.asarray(times)
+
+
+def test_drift_known_answer_and_sign():
+    assert osc.drift(drifting_edges(8e9, 0.0)) == pytest.approx(0.0, abs=1e3)
+    assert osc.drift(drifting_edges(8e9, 1e6 / 20e-9)) == pytest.approx(1e6, rel=0.02)
+    assert osc.drift(drifting_edges(8e9, -2e6 / 20e-9)) == pytest.approx(-2e6, rel=0.02)
+
+
+def test_drift_needs_the_whole_window():
+    with pytest.raises(MeasureError):
+        osc.drift(drifting_edges(8e9, 0.0, stop=30e-9))
+    edges = drifting_edges(8e9, 0.0)
+    with pytest.raises(MeasureError):
+        osc.drift(np.delete(edges, 200))
+
+
+def test_pushing_known_answer_and_sign():
+    assert osc.pushing(7.990e9, 8.020e9, 0.005) == pytest.approx(3e9)
+    assert osc.pushing(8.020e9, 7.990e9, 0.005) == pytest.approx(-3e9)
+
+
+@pytest.mark.parametrize("low, high, step", [(np.nan, 8e9, 0.005), (8e9, 8e9, 0), (0.0, 8e9, 0.005)])
+def test_pushing_rejects_garbage(low, high, step):
+    with pytest.raises(MeasureError):
+        osc.pushing(low, high, step)
+
+
+def test_ripple_spur_known_answer():
+    assert osc.ripple_spur_dbc(5.8e9) == pytest.approx(-38.7, abs=0.05)
+    assert osc.ripple_spur_dbc(-5.8e9) == pytest.approx(-38.7, abs=0.05)
+    assert osc.ripple_spur_dbc(2.9e9) == pytest.approx(-44.7, abs=0.05)
+
+
+@pytest.mark.parametrize("pushing", [0.0, np.nan])
+def test_ripple_spur_rejects_garbage(pushing):
+    with pytest.raises(MeasureError):
+        osc.ripple_spur_dbc(pushing)
+
+
+def test_headroom_takes_the_worst_unit_in_either_order():
+    drains, saturation = [0.40, 0.45], [0.25, -0.26]
+    assert osc.headroom(0.7, drains, saturation) == pytest.approx(0.70 - 0.45 - 0.26)
+    assert osc.headroom(0.7, drains[::-1], saturation[::-1]) == pytest.approx(0.70 - 0.45 - 0.26)
+
+
+@pytest.mark.parametrize("drains, saturation", [([], []), ([0.4], [np.nan]), ([0.4, 0.4], [0.25])])
+def test_headroom_rejects_garbage(drains, saturation):
+    with pytest.raises(MeasureError):
+        osc.headroom(0.7, drains, saturation)
+
+
+def test_plates_start_at_their_running_charge():
+    top = osc.plate_levels(31, 0.7)
+    bottom = osc.plate_levels(0, 0.7)
+    assert top and set(top) == set(bottom)
+    assert all(value == 0.0 for value in bottom.values())
+    assert {round(value, 6) for value in top.values()} == {0.35, 1.05}
+    assert all(top[plate] == pytest.approx(1.05) for plate in top if plate.startswith("xoscillator.plate2"))
+
+
+def test_ring_input_keeps_every_device_on_the_ring():
+    standin, inner = osc.ring_input_standin()
+    _, lines = decks.subcircuit("divider")
+    gated = [line.split()[0] for line in lines if line[:1] == "N" and line.split()[2] == "ring"]
+    assert gated and all(f"\n{name} " in standin for name in gated)
+    assert "ring" not in inner
+
+
 def test_dac_steps_known_answer():
     currents = 200e-6 + 0.2e-6 * np.arange(128)
     currents[64] += 0.1e-6
@@ -67,3 +233,29 @@ def test_dac_steps_catch_a_negative_step():
 def test_dac_steps_reject_garbage(currents):
     with pytest.raises(MeasureError):
         dac.steps(currents)
+
+
+def dac_table(codes):
+    codes = np.asarray(codes, dtype=float)
+    return {"time": codes, "units": 0.2e-6 * codes, "ctrl": np.full(codes.size, 0.35),
+            "middle": 0.35 + 150.0 * 0.2e-6 * codes}
+
+
+def test_dac_every_code_known_answer():
+    table = dac.every_code(dac_table(np.arange(128)), 3)
+    assert table["units"][-1] == pytest.approx(127 * 0.2e-6)
+    relative, lsb = dac.steps(table["units"])
+    assert lsb == pytest.approx(0.2e-6)
+
+
+@pytest.mark.parametrize("codes", [np.arange(127), np.arange(129), np.r_[np.arange(64), np.arange(65, 129)], []])
+def test_dac_every_code_rejects_a_short_or_skipped_sweep(codes):
+    with pytest.raises(MeasureError):
+        dac.every_code(dac_table(codes), 3)
+
+
+def test_dac_every_code_rejects_nan():
+    table = dac_table(np.arange(128))
+    table["middle"][40] = np.nan
+    with pytest.raises(MeasureError):
+        dac.every_code(table, 7)

@@ -6,35 +6,172 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import divider  # noqa: E402
+from onadcclock import measure  # noqa: E402
+from onadcclock.measure import MeasureError  # noqa: E402
 
 
 def select_levels(text):
     return {name: int(value) for name, value in re.findall(r"(?m)^v(m[012]) m[012] 0 \{(\d)\*vdd\}", text)}
 
 
+def source(text, name):
+    return [float(word) for word in re.search(rf"(?m)^v{name}source {name}source 0 pulse\(0 \{{vdd\}} ([^)]*)\)",
+                                               text).group(1).split()]
+
+
+def square(time, period, delay, ramp=2e-12):
+    """A 0 to 1 V square wave rising through 0.5 V at delay + k period, with linear ramps."""
+    phase = np.mod(time - delay + ramp / 2, period)
+    rise = np.clip(phase / ramp, 0, 1)
+    fall = np.clip((phase - period / 2) / ramp, 0, 1)
+    return rise - fall
+
+
+# deck
+
 @pytest.mark.parametrize("ratio", divider.RATIOS)
 def test_deck_sets_the_select_bits(ratio):
-    levels = select_levels(divider.deck(ratio))
+    levels = select_levels(divider.deck(ratio, 2 * ratio * 250e6))
     assert 8 + levels["m0"] + 2 * levels["m1"] + 4 * levels["m2"] == ratio
 
 
+@pytest.mark.parametrize("ratio, frequency", [(8, 4.0e9), (15, 7.5e9), (15, 11.5e9)])
+def test_phase2_lags_phase1_by_two_thirds_of_the_point_period(ratio, frequency):
+    text = divider.deck(ratio, frequency)
+    first, second = source(text, "phase1"), source(text, "phase2")
+    assert first[-1] == pytest.approx(1 / frequency) and second[-1] == pytest.approx(1 / frequency)
+    assert second[0] - first[0] == pytest.approx(2 / 3 / frequency, rel=1e-4)
+
+
+def test_the_time_step_is_a_share_of_the_ring_period():
+    for frequency in (4.0e9, 11.5e9):
+        for finer in (False, True):
+            step = float(re.search(r"(?m)^\.tran (\S+)", divider.deck(15, frequency, finer)).group(1))
+            assert step == pytest.approx(divider.step(frequency, finer), rel=1e-3)
+        assert divider.step(frequency) == pytest.approx(1 / frequency / divider.STEPS)
+    assert divider.step(4.0e9, finer=True) == divider.FINER_STEP
+    assert divider.step(11.5e9, finer=True) < divider.step(11.5e9)
+
+
+def test_points_hold_every_ratio_at_its_own_frequency_and_the_top():
+    found = divider.points()
+    for ratio in divider.RATIOS:
+        assert (ratio, 2 * ratio * 250e6) in found
+        assert (ratio, 11.5e9) in found
+    assert max(frequency for _, frequency in found) == 11.5e9
+    assert len(set(map(divider.point_name, *zip(*found)))) == len(found)
+
+
+# setup and hold
+
+def test_setup_hold_known_answer_and_swapped_clock_edges():
+    time = np.arange(0, 1.2e-9, 0.25e-12)
+    clock = square(time, 100e-12, 0.0)
+    data = np.interp(time, [0, 229e-12, 231e-12, 659e-12, 661e-12, 1.2e-9], [0, 0, 1, 1, 0, 0])
+    moments = divider.transitions(time, data, 0.5)
+    assert moments == pytest.approx([230e-12, 660e-12], abs=1e-14)
+
+    rising = measure.edges(time, clock, 0.5, "rise")
+    setup, hold = divider.setup_hold(rising, moments, 100e-12, 1.0e-9)
+    assert setup == pytest.approx(40e-12, abs=0.1e-12)
+    assert hold == pytest.approx(30e-12, abs=0.1e-12)
+
+    falling = measure.edges(time, clock, 0.5, "fall")
+    setup, hold = divider.setup_hold(falling, moments, 100e-12, 1.0e-9)
+    assert setup == pytest.approx(20e-12, abs=0.1e-12)
+    assert hold == pytest.approx(10e-12, abs=0.1e-12)
+
+
+def test_setup_hold_takes_the_worst_transition_in_either_order():
+    clock = np.arange(0, 1.0e-9, 100e-12)
+    assert divider.setup_hold(clock, [230e-12, 480e-12], 100e-12, 0.8e-9) == pytest.approx((20e-12, 30e-12))
+    assert divider.setup_hold(clock, [480e-12, 230e-12], 100e-12, 0.8e-9) == pytest.approx((20e-12, 30e-12))
+
+
+def test_setup_hold_ignores_transitions_outside_the_window():
+    clock = np.arange(0, 1.0e-9, 100e-12)
+    assert divider.setup_hold(clock, [95e-12, 250e-12], 100e-12, 0.8e-9) == pytest.approx((50e-12, 50e-12))
+
+
+@pytest.mark.parametrize("clock, data", [
+    (np.delete(np.arange(0, 1.0e-9, 100e-12), 4), [230e-12]),
+    (np.arange(0, 1.0e-9, 100e-12), [230e-12, np.nan]),
+    (np.where(np.arange(10) == 3, np.nan, np.arange(0, 1.0e-9, 100e-12)), [230e-12]),
+    (np.arange(0, 1.0e-9, 100e-12), []),
+    (np.arange(0, 1.0e-9, 100e-12), [50e-12, 900e-12]),
+    (np.arange(200e-12, 1.0e-9, 100e-12), [230e-12]),
+])
+def test_setup_hold_rejects_a_missing_edge_or_nan(clock, data):
+    with pytest.raises(MeasureError):
+        divider.setup_hold(clock, data, 100e-12, 0.8e-9)
+
+
+# worst point
+
+def test_worst_point_in_both_orders():
+    low = {"catch_setup_ps": 21.0, "catch_hold_ps": 40.0}
+    high = {"catch_setup_ps": 35.0, "catch_hold_ps": 18.5}
+    assert divider.worst_point({"m8_4000mhz": low, "m15_11500mhz": high}, ["catch_setup_ps", "catch_hold_ps"]) == \
+        (18.5, "m15_11500mhz", "catch_hold_ps")
+    assert divider.worst_point({"m15_11500mhz": high, "m8_4000mhz": low}, ["catch_setup_ps", "catch_hold_ps"]) == \
+        (18.5, "m15_11500mhz", "catch_hold_ps")
+    assert divider.worst_point({"m15_11500mhz": high, "m8_4000mhz": low}, ["catch_setup_ps"]) == \
+        (21.0, "m8_4000mhz", "catch_setup_ps")
+
+
+def test_worst_point_rejects_nan_and_nothing():
+    with pytest.raises(MeasureError):
+        divider.worst_point({"m8_4000mhz": {"catch_setup_ps": np.nan}, "m9_4500mhz": {"catch_setup_ps": 30.0}},
+                            ["catch_setup_ps"])
+    with pytest.raises(MeasureError):
+        divider.worst_point({}, ["catch_setup_ps"])
+
+
+# count and interval
+
+def edges_of(ratio, mid_after, periods=3, period=100e-12, slip=None):
+    ring = np.arange(0, (2 * ratio * periods + 4) * period, period)
+    fb = ring[[2 * ratio * k for k in range(periods + 1)]]
+    if slip is not None:
+        fb[slip] += period
+    mid = fb[:-1] + mid_after * period
+    return ring, fb, mid
+
+
 @pytest.mark.parametrize("ratio", [8, 15])
-def test_deck_clocks_at_twice_m_times_the_reference(ratio):
-    source = re.search(r"(?m)^vsource source 0 pulse\(([^)]*)\)", divider.deck(ratio)).group(1).split()
-    assert float(source[-1]) == pytest.approx(1 / (2 * ratio * 250e6))
+def test_count_and_interval_known_answer(ratio):
+    counts, intervals = divider.count_and_interval(*edges_of(ratio, ratio))
+    assert list(counts) == [2 * ratio] * 3
+    assert intervals == pytest.approx([ratio] * 3)
+    assert divider.passes(ratio, counts, intervals)
 
 
-def test_ring_is_the_prescaler_clock_unless_delayed():
-    assert divider.retiming_clock(0.0, 133e-12, 20e-12).strip() == "vring ring phase 0"
-    delayed = divider.retiming_clock(0.5, 200e-12, 20e-12)
-    start = float(re.search(r"pulse\(0 \{vdd\} (\S+)", delayed).group(1))
-    assert start == pytest.approx(2 * divider.RAMP + 100e-12)
+def test_a_mid_one_period_early_fails():
+    counts, intervals = divider.count_and_interval(*edges_of(15, 14))
+    assert intervals == pytest.approx([14] * 3)
+    assert not divider.passes(15, counts, intervals)
 
 
-def test_transitions_holds_both_edges_in_order():
-    time = np.linspace(0, 1e-9, 20001)
-    wave = 0.35 + 0.35 * np.sin(2 * np.pi * 2e9 * time + 0.3)
-    found = divider.transitions(time, wave, 0.35)
-    assert np.all(np.diff(found) > 0)
-    assert np.diff(found) == pytest.approx(np.full(found.size - 1, 0.25e-9), abs=1e-14)
+def test_a_slipped_fb_fails_the_count():
+    ring, fb, _ = edges_of(15, 15, slip=2)
+    counts, intervals = divider.count_and_interval(ring, fb, fb[:-1] + 1.5e-9)
+    assert list(counts) == [30, 31, 29]
+    assert not divider.passes(15, counts, intervals)
+
+
+@pytest.mark.parametrize("change", ["no mid", "two mids", "nan", "one fb"])
+def test_count_and_interval_rejects_garbage(change):
+    ring, fb, mid = edges_of(15, 15)
+    if change == "no mid":
+        mid = mid[1:]
+    elif change == "two mids":
+        mid = np.sort(np.append(mid, mid[0] + 50e-12))
+    elif change == "nan":
+        ring = ring.copy()
+        ring[5] = np.nan
+    else:
+        fb = fb[:1]
+    with pytest.raises(MeasureError):
+        divider.count_and_interval(ring, fb, mid)

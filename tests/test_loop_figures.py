@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
+from onadcclock import decks  # noqa: E402
 from onadcclock.measure import MeasureError  # noqa: E402
 from onadcclock.spice import Corner  # noqa: E402
 
@@ -27,7 +28,7 @@ def clock(time, rising, high):
 def settling_wave(offset, drift=0.0, cycles=30, early_every=2, early_every_in_lock=None):
     time = np.arange(0, cycles * 4e-9, STEP)
     fb = np.arange(cycles) * 4e-9 + 0.3e-9
-    ref = fb + 2e-9 + offset + drift * np.arange(cycles)
+    ref = fb + 2e-9 + np.asarray(offset) + drift * np.arange(cycles)
     in_lock = cycles - loop.LOCK_WINDOW
     decided = [edge + 2.05e-9 for index, edge in enumerate(fb)
                if index % (early_every if index < in_lock or early_every_in_lock is None else early_every_in_lock) == 0]
@@ -68,15 +69,44 @@ def test_lock_figures_one_sided_decisions_are_not_lock():
     assert not found["locked"]
 
 
-def test_lock_figures_qualify_before_the_lock_gear():
+def test_lock_figures_need_balance_in_both_windows():
     found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=2, early_every_in_lock=1), 4e-9)
     assert found["early_share"] == pytest.approx(0.5, abs=0.1)
     assert found["early_share_in_lock"] == pytest.approx(1.0, abs=0.1)
-    assert found["locked"]
+    assert not found["locked"]
     found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=1, early_every_in_lock=2), 4e-9)
     assert found["early_share"] == pytest.approx(1.0)
     assert found["early_share_in_lock"] == pytest.approx(0.5, abs=0.1)
     assert not found["locked"]
+
+
+def test_lock_point_over_whole_limit_cycles(monkeypatch):
+    # the acquiring gear swings +-8 ps about 3 ps, turning with its decisions, and the lock gear froze at +9 ps;
+    # an odd qualifying window would bias a plain mean by 0.7 ps
+    monkeypatch.setattr(loop, "QUALIFY_WINDOW", 11)
+    cycles = 30
+    in_lock = cycles - 1 - loop.LOCK_WINDOW
+    offsets = [3e-12 + (8e-12 if index % 2 == 0 else -8e-12) if index < in_lock else 9e-12 for index in range(cycles)]
+    found = loop.lock_figures(CORNER, settling_wave(offsets, early_every=2, early_every_in_lock=2), 4e-9)
+    assert found["source"] == "limit_cycles"
+    assert found["systematic"] == pytest.approx(3e-12, abs=0.05e-12)
+    assert found["lock_window_mean"] == pytest.approx(9e-12, abs=0.05e-12)
+    qualifying = found["errors"][-(loop.LOCK_WINDOW + loop.QUALIFY_WINDOW):-loop.LOCK_WINDOW]
+    assert abs(np.mean(qualifying) - 3e-12) > 0.5e-12
+
+
+def test_lock_point_from_a_balanced_lock_window():
+    found = loop.lock_figures(CORNER, settling_wave(-4e-12, early_every=1000, early_every_in_lock=2), 4e-9)
+    assert found["source"] == "lock_window"
+    assert found["systematic"] == pytest.approx(-4e-12, abs=0.05e-12)
+    found = loop.lock_figures(CORNER, settling_wave(-4e-12, early_every=1000, early_every_in_lock=1000), 4e-9)
+    assert found["source"] == "none"
+    assert not found["locked"]
+
+
+@pytest.mark.parametrize("decided, span", [([0, 1, 1, 0, 0, 1, 0, 1], (1, 7)), ([1, 1, 0, 1, 1, 1], None), ([1, 1, 1], None), ([0, 1, 0, 1], (1, 3))])
+def test_limit_cycle_span(decided, span):
+    assert loop.limit_cycle_span(decided) == span
 
 
 def test_lock_figures_need_both_windows():
@@ -91,46 +121,193 @@ def test_lock_figures_need_edges():
         loop.lock_figures(CORNER, wave, 4e-9)
 
 
-def transistor_wave(before, after, duty_before, duty_after, tone=0.0, ratio=30, cycles=15, nudge_at=9):
+def transistor_wave(before, after, duty_before, duty_after, early_before=0, early_after=0, tone=0.0, tone_hz=250e6, ratio=30,
+                    cycles=15, nudge_at=9, nudge=0.0):
     period = 4e-9
-    time = np.arange(0, cycles * period, 0.25e-12)
-    edges_ref = np.arange(cycles) * period + 0.5e-9
+    time = np.arange(0, cycles * period, 0.5e-12)
+    edges_ref = np.arange(cycles) * period + 0.5e-9 - np.where(np.arange(cycles) >= nudge_at, nudge, 0.0)
     switch = edges_ref[nudge_at]
     ring, now = [], 0.1e-9
     while now < time[-1]:
         ring.append(now)
         now += 1 / (before if now < switch else after)
     ring = np.asarray(ring)
-    out = ring + tone * np.sin(2 * math.pi * 250e6 * ring)
+    out = ring + tone * np.sin(2 * math.pi * tone_hz * ring)
     fb = ring[::ratio]
-    q_edges = edges_ref
-    q_high = np.where(edges_ref < switch, duty_before, duty_after) * period
+    mid = edges_ref + 5e-12
+    q_high = np.where(np.arange(cycles) < nudge_at, duty_before, duty_after) * period
     q = np.zeros(time.size)
-    for edge, high in zip(q_edges, q_high):
+    early = np.zeros(time.size)
+    for index, (edge, high) in enumerate(zip(edges_ref, q_high)):
         q[(time >= edge) & (time < edge + high)] = 0.7
-    return {"time": time, "ring": clock(time, ring, 0.5 / after), "fb": clock(time, fb, 1.5e-9),
-            "out": clock(time, out, 0.5 / after), "supply": np.full(time.size, -10e-3), "q": q}, edges_ref
+        early[time >= mid[index] + 50e-12] = 0.7 * (early_before if index < nudge_at else early_after)
+    return {"time": time, "ring": clock(time, ring, 0.5 / after), "fb": clock(time, fb, 1.5e-9), "mid": clock(time, mid, 1.5e-9),
+            "out": clock(time, out, 0.5 / after), "supply": np.full(time.size, -10e-3), "q": q, "early": early}, edges_ref
+
+
+def twins(nudged=None, plain=None):
+    nudged = {"before": 7.5e9, "after": 7.6e9, "duty_before": 0.5, "duty_after": 0.525, "early_before": 0, "early_after": 1,
+              "nudge": 100e-12, **(nudged or {})}
+    plain = {"before": 7.5e9, "after": 7.5e9, "duty_before": 0.5, "duty_after": 0.5, **(plain or {})}
+    return (*transistor_wave(**nudged), *transistor_wave(**plain))
 
 
 def test_transistor_figures_known_answers():
-    wave, edges = transistor_wave(7.5e9, 7.6e9, 0.5, 0.55, tone=0.05e-12)
-    found = loop.transistor_figures(CORNER, wave, edges)
+    found = loop.transistor_figures(CORNER, *twins(plain={"tone": 0.05e-12}))
     assert set(found["count"]) == {30}
     assert found["correction"] == pytest.approx(100e6, rel=0.05)
-    assert found["duty_after"] > found["duty_before"]
+    assert found["duty_step"] == pytest.approx(0.025, abs=0.001)
+    assert found["duty_start"] == pytest.approx(0.5, abs=0.001)
+    assert found["early_flips"]
     assert found["power"] == pytest.approx(7.0)
     assert found["frequency"] == pytest.approx(7.5e9, rel=1e-3)
     assert found["spur"] == pytest.approx(20 * math.log10(math.pi * 7.5e9 * 0.05e-12), abs=1.0)
+    assert found["sideband"] < found["spur"] - 20
+
+
+def test_transistor_figures_difference_of_the_twins():
+    # a drift both runs share drops out; only the nudged run's extra 40 MHz is the correction
+    found = loop.transistor_figures(CORNER, *twins(nudged={"after": 7.56e9}, plain={"after": 7.52e9}))
+    assert found["correction"] == pytest.approx(40e6, rel=0.1)
 
 
 def test_transistor_figures_wrong_sign():
-    wave, edges = transistor_wave(7.5e9, 7.4e9, 0.55, 0.5)
-    found = loop.transistor_figures(CORNER, wave, edges)
+    found = loop.transistor_figures(CORNER, *twins(nudged={"after": 7.4e9, "duty_after": 0.475}))
     assert found["correction"] < 0
-    assert found["duty_after"] < found["duty_before"]
+    assert found["duty_step"] < 0
+
+
+@pytest.mark.parametrize("nudged, plain", [({"early_after": 0}, {}), ({}, {"early_before": 1, "early_after": 1}),
+                                           ({"early_before": 1, "early_after": 0}, {})])
+def test_transistor_figures_decision_must_flip(nudged, plain):
+    assert not loop.transistor_figures(CORNER, *twins(nudged, plain))["early_flips"]
+
+
+def test_transistor_figures_sideband_at_half_the_reference():
+    found = loop.transistor_figures(CORNER, *twins(plain={"tone": 0.02e-12, "tone_hz": 125e6}))
+    assert found["sideband_offset"] == pytest.approx(125e6)
+    assert found["sideband"] == pytest.approx(20 * math.log10(math.pi * 7.5e9 * 0.02e-12), abs=1.0)
 
 
 def test_transistor_figures_count_of_a_wrong_ratio():
-    wave, edges = transistor_wave(7.5e9, 7.5e9, 0.5, 0.5, ratio=28)
-    found = loop.transistor_figures(CORNER, wave, edges)
-    assert set(found["count"]) == {28}
+    found = loop.transistor_figures(CORNER, *twins(nudged={"ratio": 28}))
+    assert loop.worst_count(found["count"]) == 28
+
+
+@pytest.mark.parametrize("counts, worst", [([30, 29, 30], 29), ([30, 31], 31), ([31, 30], 31), ([29, 32], 32), ([32, 29], 32), ([30, 30], 30)])
+def test_worst_count_in_both_orders(counts, worst):
+    assert loop.worst_count(counts) == worst
+
+
+def test_worst_count_needs_counts():
+    with pytest.raises(MeasureError):
+        loop.worst_count([])
+
+
+GOOD = {"dac_standing": 200e-6, "dac_zero": 1e-9, "dac_full": 25.4e-6, "up": 16e-6, "down": -15e-6}
+
+
+def test_current_signs():
+    found = loop.current_figures(GOOD, 8)
+    assert found["dac_lsb"] == pytest.approx((25.4e-6 - 1e-9) / 127)
+    assert found["standing"] == pytest.approx(200e-6)
+    assert found["ip_up"] == pytest.approx(2e-6)
+    assert found["ip_down"] == pytest.approx(1.875e-6)
+
+
+@pytest.mark.parametrize("swapped", [{"up": -16e-6}, {"down": 15e-6}, {"dac_full": 0.0, "dac_zero": 25.4e-6}, {"dac_standing": -200e-6, "dac_zero": 0.0}])
+def test_current_of_the_wrong_sign_fails(swapped):
+    with pytest.raises(MeasureError):
+        loop.current_figures({**GOOD, **swapped}, 8)
+
+
+def test_filter_values_follow_the_corner():
+    typical = loop.filter_values(CORNER)
+    fast = loop.filter_values(Corner("ff", "ff", 0.735, -40, {"rfactor": 0.8, "cfactor": 0.8}))
+    assert set(typical) == {"cfirst", "rfirst", "csecond", "rsecond"}
+    assert all(value > 0 for value in typical.values())
+    assert fast["rfirst"] == pytest.approx(0.8 * typical["rfirst"])
+    assert fast["csecond"] == pytest.approx(0.8 * typical["csecond"])
+
+
+def test_expected_correction_reaches_the_dc_gain():
+    cycles = 300
+    steps = np.full(cycles, 0.025)
+    starts = np.arange(cycles) * 4e-9
+    settled = loop.expected_correction(CORNER, steps, starts, 100e-6, 1e12, 450.0, [cycles - 1])
+    assert settled == pytest.approx(1e12 * 2 * 100e-6 * 0.025, rel=0.01)
+    early = loop.expected_correction(CORNER, steps, starts, 100e-6, 1e12, 450.0, [0])
+    assert 0 < early < 0.5 * settled
+    assert loop.expected_correction(CORNER, -steps, starts, 100e-6, 1e12, 450.0, [cycles - 1]) == pytest.approx(-settled)
+
+
+def test_half_code_lines():
+    lines = "\n".join(loop.half_code_lines(5, "fb_d", 0.7))
+    assert "vt4 t4 0 {vdd}" in lines and "vt6 t6 0 0" in lines
+    assert "vt5 " not in lines and "[t5]" in lines
+    with pytest.raises(ValueError):
+        loop.half_code_lines(decks.DAC_UNITS, "fb_d", 0.7)
+
+
+def ring_wave(stop=7e-9, hertz=7.2e9):
+    time = np.arange(0, stop, 1e-12)
+    ctrl = np.where(time < 5e-9, 0.40, 0.35)
+    return {"time": time, "phase2": 0.35 + 0.35 * np.sin(2 * math.pi * hertz * time), "ctrl": ctrl, "middle": ctrl + 0.015}
+
+
+def test_ring_figures_from_the_settle_time():
+    hertz, volts, amps = loop.ring_figures(CORNER, ring_wave(), 1.5e3)
+    assert hertz == pytest.approx(7.2e9, rel=1e-4)
+    assert volts == pytest.approx(0.35, abs=1e-3)
+    assert amps == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_ring_figures_need_a_window():
+    with pytest.raises(MeasureError):
+        loop.ring_figures(CORNER, ring_wave(stop=5.5e-9), 1.5e3)
+
+
+def test_ring_fit_takes_off_the_excess_current():
+    # 30 MHz/uA; each ring run got 1 uA more through Rsecond than the units give at DC
+    points = [(7.0e9 + 30e12 * units + 30e6, 0.35, units + 1e-6) for units in (0.0, 10e-6, 20e-6)]
+    table = {0: (0.36, 150e-6, 0.0), 64: (0.361, 149e-6, 10e-6), 127: (0.362, 148e-6, 20e-6)}
+    fit, gain = loop.ring_fit(points, table, [0, 64, 127])
+    assert gain == pytest.approx(30e12)
+    assert [amps for amps, _ in fit] == pytest.approx([150e-6, 159e-6, 168e-6])
+    assert [hertz for _, hertz in fit] == pytest.approx([7.0e9, 7.3e9, 7.6e9])
+
+
+def test_ring_fit_must_rise():
+    points = [(7.0e9, 0.35, 0.0), (6.9e9, 0.35, 10e-6), (7.6e9, 0.35, 20e-6)]
+    table = {0: (0.36, 150e-6, 0.0), 64: (0.361, 149e-6, 10e-6), 127: (0.362, 148e-6, 20e-6)}
+    with pytest.raises(MeasureError):
+        loop.ring_fit(points, table, [0, 64, 127])
+    with pytest.raises(MeasureError):
+        loop.ring_fit([(7.6e9, 0.35, 0.0), (7.3e9, 0.35, 10e-6), (7.0e9, 0.35, 20e-6)], table, [0, 64, 127])
+
+
+def divider_wave(interval=15, fb_delay=70e-12, mid_delay=75e-12, stop=14e-9):
+    time = np.arange(0, stop, 0.5e-12)
+    period = 1 / 7.5e9
+    ring = np.arange(0.05e-9, stop, period)
+    # an irregular first fb and mid, as from the divider's arbitrary start
+    fb = np.concatenate([[0.3e-9], ring[7::30] + fb_delay])
+    mid = np.concatenate([[0.31e-9], ring[7 + interval::30] + mid_delay])
+    return {"time": time, "phase2": clock(time, ring, period / 2), "fb": clock(time, fb, 1.5e-9), "mid": clock(time, mid, 1.5e-9)}
+
+
+@pytest.mark.parametrize("interval", [15, 14, 16])
+def test_timing_figures_known_answers(interval):
+    found = loop.timing_figures(CORNER, divider_wave(interval))
+    assert found["interval_periods"] == interval
+    assert found["fb_delay"] == pytest.approx(70e-12, abs=1e-12)
+    assert found["mid_delay"] == pytest.approx(75e-12, abs=1e-12)
+    assert set(found["count"]) == {30}
+    assert found["edge"] == pytest.approx(2e-12, rel=0.1)
+
+
+def test_timing_figures_need_edges():
+    wave = divider_wave()
+    wave["mid"] = np.zeros(wave["time"].size)
+    with pytest.raises(MeasureError):
+        loop.timing_figures(CORNER, wave)

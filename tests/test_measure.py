@@ -137,3 +137,79 @@ def test_worst_in_both_orders():
 def test_worst_rejects_garbage(bad):
     with pytest.raises(MeasureError):
         measure.worst(bad)
+
+
+def test_duty_polarity():
+    time = np.arange(0, 40e-9, 1e-12)
+    phase = (time % 4e-9) / 4e-9
+    high = np.where(phase < 0.3, 0.7, 0.0)
+    assert measure.duty(time, high, 0.35, 4e-9, 36e-9) == pytest.approx(0.3, abs=0.005)
+    assert measure.duty(time, 0.7 - high, 0.35, 4e-9, 36e-9) == pytest.approx(0.7, abs=0.005)
+
+
+def test_duty_of_a_garbled_wave_fails():
+    time = np.arange(0, 40e-9, 1e-12)
+    value = np.full(time.size, 0.7)
+    value[5000] = math.nan
+    with pytest.raises(MeasureError):
+        measure.duty(time, value, 0.35, 4e-9, 36e-9)
+
+
+def test_nan_edge_fails():
+    edges = np.arange(20) / 7.5e9
+    edges[7] = math.nan
+    with pytest.raises(MeasureError):
+        measure.frequency(edges)
+    with pytest.raises(MeasureError):
+        measure.counts(edges, [0.0, 1e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        measure.phase_errors(edges[5:9], [0.0, 4e-9, 8e-9])
+    carrier = tone(0.1e-12)
+    carrier[11] = math.nan
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(carrier, 250e6)
+
+
+def test_missing_edge_fails():
+    edges = np.delete(np.arange(20) / 7.5e9, 9)
+    with pytest.raises(MeasureError):
+        measure.frequency(edges)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(np.delete(tone(0.1e-12), 40), 250e6)
+
+
+def test_edge_run_takes_a_regular_run():
+    edges = np.arange(20) / 7.5e9
+    assert measure.edge_run(edges, 3) == pytest.approx(edges)
+    with pytest.raises(MeasureError):
+        measure.edge_run(edges[::-1], 3)
+    with pytest.raises(MeasureError):
+        measure.edge_run(edges[:2], 3)
+
+
+def test_sidebands_apart():
+    count = np.arange(int(16 * 7.5e9 / 250e6))
+    ideal = count / 7.5e9
+    edges = ideal + 0.1e-12 * np.sin(2 * np.pi * 250e6 * ideal) + 0.02e-12 * np.cos(2 * np.pi * 125e6 * ideal)
+    found = measure.sidebands_dbc(edges, [62.5e6, 125e6, 187.5e6, 250e6], 62.5e6)
+    assert found[3] == pytest.approx(20 * math.log10(math.pi * 7.5e9 * 0.1e-12), abs=0.1)
+    assert found[1] == pytest.approx(20 * math.log10(math.pi * 7.5e9 * 0.02e-12), abs=0.3)
+    assert found[0] < found[1] - 20 and found[2] < found[1] - 20
+
+
+def test_sidebands_need_offsets_on_the_grid():
+    with pytest.raises(MeasureError):
+        measure.sidebands_dbc(tone(0.1e-12, cycles=16), [100e6], 62.5e6)
+    with pytest.raises(MeasureError):
+        measure.sidebands_dbc(tone(0.1e-12, cycles=16), [], 62.5e6)
+
+
+def test_sidebands_ignore_a_drifting_carrier():
+    count = np.arange(int(16 * 7.5e9 / 250e6))
+    ideal = count / 7.5e9
+    # the carrier sweeps 2 MHz over the window, as a loop pulling in would
+    drifting = ideal - 0.5 * (2e6 / 7.5e9) * ideal ** 2 / ideal[-1]
+    edges = drifting + 0.02e-12 * np.cos(2 * np.pi * 125e6 * ideal)
+    found = measure.sidebands_dbc(edges, [62.5e6, 125e6, 187.5e6], 62.5e6)
+    assert found[1] == pytest.approx(20 * math.log10(math.pi * 7.5e9 * 0.02e-12), abs=0.5)
+    assert found[0] < found[1] - 10

@@ -1,0 +1,78 @@
+"""Coarse-trim search and band choice, as the start-up logic makes them, on a frequency-measuring callback.
+
+measure(setting, band, code) returns the ring frequency in Hz."""
+
+import math
+
+from onadcclock import decks
+
+REFERENCE = 250e6
+RATIO_LOW, RATIO_HIGH = 16, 30
+WINDOW = 256
+
+# one count of the search window at the highest ratio, and the drift allowed between calibration and a band step
+COUNT_ERROR = REFERENCE * RATIO_HIGH / WINDOW
+DRIFT = 0.01
+TOP_TARGET = REFERENCE * RATIO_HIGH * (1 + DRIFT) + COUNT_ERROR
+BOTTOM_TARGET = REFERENCE * RATIO_LOW * (1 - DRIFT) - COUNT_ERROR
+
+
+class TuningError(RuntimeError):
+    pass
+
+
+def _checked(value, setting, band, code):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise TuningError(f"no usable frequency at setting {setting}, band {band}, code {code}: {value!r}")
+    return float(value)
+
+
+def choose_setting(measure, settings=decks.SETTINGS, top=TOP_TARGET, bottom=BOTTOM_TARGET):
+    """The first setting, counting up from 0, whose band 31 at full code reaches `top` and whose
+    band 0 at code 0 lies at or below `bottom`; with the visited frequencies.
+
+    The search stops at the first setting that reaches the top, because a higher setting only
+    raises band 0 as well and would run the prescaler faster than any setting it keeps."""
+    seen = {}
+    for setting in range(settings):
+        high = seen[setting, decks.BANDS - 1, decks.DAC_UNITS] = _checked(
+            measure(setting, decks.BANDS - 1, decks.DAC_UNITS), setting, decks.BANDS - 1, decks.DAC_UNITS)
+        if high < top:
+            continue
+        low = seen[setting, 0, 0] = _checked(measure(setting, 0, 0), setting, 0, 0)
+        if low > bottom:
+            raise TuningError(f"setting {setting} reaches {high / 1e9:.3f} GHz but its band 0 starts at "
+                              f"{low / 1e9:.3f} GHz, above {bottom / 1e9:.3f} GHz")
+        return setting, seen
+    raise TuningError(f"no setting reaches {top / 1e9:.3f} GHz; the highest gave {high / 1e9:.3f} GHz")
+
+
+def middle_code():
+    return decks.DAC_UNITS // 2 + 1
+
+
+def choose_band(measure, target, setting=decks.NOMINAL_SETTING, mapper=map):
+    """The band whose mid-code frequency lies nearest `target`: a bisection, then its neighbours.
+
+    mapper runs the neighbours' measurements (pass a pool's map to run them at once)."""
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise TuningError(f"no usable target frequency: {target!r}")
+    code = middle_code()
+    seen = {}
+
+    def frequency(band):
+        if band not in seen:
+            seen[band] = _checked(measure(setting, band, code), setting, band, code)
+        return seen[band]
+
+    low, high = 0, decks.BANDS - 1
+    while high - low > 1:
+        band = (low + high) // 2
+        if frequency(band) < target:
+            low = band
+        else:
+            high = band
+    neighbours = [band for band in (low - 1, low, high, high + 1) if 0 <= band < decks.BANDS and band not in seen]
+    for band, value in zip(neighbours, mapper(lambda band: measure(setting, band, code), neighbours)):
+        seen[band] = _checked(value, setting, band, code)
+    return min(seen, key=lambda band: abs(seen[band] - target)), seen
