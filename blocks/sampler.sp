@@ -31,14 +31,16 @@ Nsamplebn2 samplebstack release vss vss nmos_lvt l=20n nfin=2 $ as detector latc
 * strongarm sense amplifier
 * d and db swing to the rails during the decision and cut off one input device.
 * The finish pair to the tail completes regeneration, which the plain circuit left
-* stuck halfway with the output latch keeping its old state.
+* stuck halfway with the output latch keeping its old state. It carries no input, so
+* it is kept weak: at full strength it outran the input path under offsets and decided
+* against a cut-off input.
 Ntail tail sample vss vss nmos_lvt l=20n nfin=6 $ wide tail, early aperture
 Ninputd draind d tail vss nmos_lvt l=20n nfin=2 $ input pair
 Ninputdb draindb db tail vss nmos_lvt l=20n nfin=2 $ input pair
 Nregend outd outdb draind vss nmos_lvt l=20n nfin=2 $ regeneration
 Nregendb outdb outd draindb vss nmos_lvt l=20n nfin=2 $ regeneration
-Nfinishd outd outdb tail vss nmos_lvt l=20n nfin=1 $ regenerates once db is off
-Nfinishdb outdb outd tail vss nmos_lvt l=20n nfin=1 $ regenerates once d is off
+Nfinishd outd outdb tail vss nmos_lvt l=40n nfin=1 $ long gate, loses to the input path
+Nfinishdb outdb outd tail vss nmos_lvt l=40n nfin=1 $ long gate, loses to the input path
 Nloadd outd outdb vdd vdd pmos_lvt l=20n nfin=2 $ regeneration
 Nloaddb outdb outd vdd vdd pmos_lvt l=20n nfin=2 $ regeneration
 Nprechargeoutd outd sample vdd vdd pmos_lvt l=20n nfin=1 $ precharge

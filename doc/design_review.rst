@@ -26,8 +26,9 @@ First review
      - serious
      - Both filter poles near 21 MHz at tt, fu near 2.7 MHz, gain trim
        within 15%.
-     - reference_spur at every corner (loop bench, transistor run). Filter
-       poles from an AC run of the filter into the control diode.
+     - reference_spur at every corner (loop bench, transistor run). The
+       filter poles are computed from the netlist values in doc/trim.md; no
+       AC run of the filter exists yet, and the model bench will make one.
    * - R2
      - An integral step of 125 kHz a cycle puts the integral zero above the
        crossover. Phase margin falls to 10 to 19 degrees and the loop
@@ -45,9 +46,8 @@ First review
      - serious
      - Unary DAC of 127 separate unit devices, each with its own switch,
        thermometer coded. Proportional trim from repeated units.
-     - dac_min_step over mismatch seeds (mismatch bench, not built yet). The
-       DAC's smallest nominal step is printed by the oscillator and loop
-       benches.
+     - dac_min_step over 30 seeds (mismatch bench) and dac_nominal_step
+       without mismatch (dac bench).
    * - R4
      - The integral lock point sits where the sampler's aperture meets the
        latch's set edge, 20 to 45 ps from the mid-period point at odd M.
@@ -78,8 +78,10 @@ First review
      - serious
      - Systematic error as a magnitude, mismatch as its own 3 sigma, summed
        in the goal. A seed with no decision point fails.
-     - Unit tests of the measurement code (signs, both orders of a worst,
-       garbled input).
+     - Unit tests of the measurement code (signs, duty polarity, both orders
+       of a worst, NaN and missing edges) in tests/test_measure.py and
+       tests/test_loop_figures.py, and the mismatch bench, which fails when a
+       seed has no decision point (tests/test_mismatch.py).
    * - R8
      - With cfactor 0.8 at ff the lowest band lands near 4.1 to 4.3 GHz.
      - serious
@@ -143,12 +145,15 @@ Second review
        but 30, while the ring period changes with N.
      - fixed
      - The case held: retiming once on the rising ring edge left 13.5 ps of
-       setup at M = 14 at tt. The divider now catches its data on the
-       falling ring edge and retimes fb and mid on the rising one, which
-       leaves 25 ps or more at every corner and both crossings.
-     - The divider bench runs all eight M at the matching ring frequency at
-       every corner, held by the rows divider_count and retime_margin of
-       signoff/onadcclock.toml.
+       setup at M = 14 at tt. The divider catches its data on the falling
+       ring edge and retimes fb and mid on the rising one. The margins then
+       reported came from a bench that clocked both from one phase (D6).
+       With the ring's lag, the catch and retime flops are clocked through
+       eight more gates, and the worst margin over 4 to 11.5 GHz is 30.6 ps.
+     - The divider bench clocks the prescaler from phase1 and the divider
+       from phase2 two thirds of a period later, and runs all eight M at
+       their own frequency and at 11.5 GHz at every corner, held by the rows
+       divider_count and retime_margin of signoff/onadcclock.toml.
 
 Review of the first closed loop
 -------------------------------
@@ -171,77 +176,77 @@ now covers it.
        (sigma 35%), and one seed never started. Only 10 of 40 seeds put the
        ring current inside the window that the tt range allows.
      - serious
-     - DRAFT
-     - DRAFT
+     - Bias of repeated unit devices with a multiplier ratio of 144, 251 mV across the resistor at tt (170 mV or more at every corner and crossing), an amplifier that holds the feed and core drains equal, and a start-up that released at 40 of 40 seeds at tt, ss, ff and four crossings with 1 ns and 1 us ramps. Current sigma 13.3% at tt (17 to 21% at the cold corners). Standing chain of unit devices, 200 nm long.
+     - mismatch_bias_start and mismatch_range (mismatch bench, tt, 30 seeds).
    * - D2
      - The constant-gm current is 7.0 uA at slow-cold and 16.0 uA at
        fast-hot, so the ring covers 1.76 to 6.18 GHz and 5.87 to 14.27 GHz.
      - serious
-     - DRAFT
-     - DRAFT
+     - 3-bit coarse trim of the standing current (ratio 3.33, steps of 15 to 22%), chosen from the lowest setting upward (doc/trim.md).
+     - range_low, range_high and band_overlap at tt, ss and ff with the chosen setting, and own rows for slow-cold, ss with passives -20%, fast-hot and ff with passives +20% (osc bench).
    * - D3
      - Off band plates floated 0.31 V above VDD and the frequency crept by
        0.7 LSB after 7 ns at ff. The start drift came from the DAC's
        unit-gate node, preset wrong by the benches.
      - serious
-     - DRAFT
-     - DRAFT
+     - NMOS band switches to vss (RC 2.4 ps at tt against a 22 ps stage delay), off plates held through a resistor to the band line. Every ring run starts from an operating point with only the ring, the plates and the loads' flop nodes held.
+     - ring_drift: top band drift from 20 to 40 ns under 0.1 LSB (osc bench).
    * - D4
      - Supply pushing of 5.8 MHz/mV at band 24, so 1.5 mV of 250 MHz
        ripple reaches -35 dBc.
      - serious
-     - DRAFT
-     - DRAFT
+     - Standing units 200 nm long, bias drain equaliser (bias sensitivity 0.2 %/V at tt). The chain itself still moves 0.06 %/mV at tt, so pushing is not cut enough.
+     - supply_spur (osc bench, every corner), listed in signoff/pending where missed.
    * - D5
      - A DAC step of 7.36 MHz into an unfiltered control node gives about
        1.1 ps rms of delta-sigma wander and tones near -34.6 dBc.
      - serious
-     - DRAFT
-     - DRAFT
+     - DAC units into the filter's middle node, standing current on ctrl. The top-band step stays at 10 to 17 MHz, and the worked estimate in doc/trim.md gives 0.61 to 1.01 ps for a second-order modulator. Open.
+     - dac_top_step (osc bench) and dac_sideband (loop bench), listed in signoff/pending.
    * - D6
      - The divider bench clocked the prescaler and the divider from one
        phase. With the ring's lag the catch setup is 25.4 ps at ss and
        7.5 GHz (41.6 ps reported) and 7 ps at 9.4 GHz.
      - serious
-     - DRAFT
-     - DRAFT
+     - The divider bench clocks the prescaler from phase1 and the divider from phase2, two thirds of a period later, and sweeps every M to 11.5 GHz. The catch and retime flops now take phase2 through eight more gates.
+     - divider_count and retime_margin at every corner over the sweep (30.6 ps worst).
    * - D7
      - The systematic phase error was read where the acquiring gear froze,
        and the decision-point table came from decks outside the repository.
      - serious
-     - DRAFT
-     - DRAFT
+     - A detector bench finds the decision point by bisection. The loop bench takes the lock point over whole limit cycles of the acquiring gear or a balanced lock window, and compares it with the decision point.
+     - decision_point (detector bench), lock_point_agreement and systematic_phase_error (loop bench).
    * - D8
      - The transistor run passed on the sign of its correction alone;
        corrections of 6.5 to 24 MHz against an expected 12.7 MHz.
      - serious
-     - DRAFT
-     - DRAFT
+     - Two transistor twins from one state, nudged and plain, run side by side; the correction is their difference against the filter model's expectation, duty at start is bounded, and early must flip.
+     - transistor_start_duty, transistor_duty_step, transistor_correction, transistor_decision_flips and lock (loop bench).
    * - D9
      - The early share was tested only before the gear change, so a lock
        window at 0.70 passed.
      - serious
-     - DRAFT
-     - DRAFT
+     - Lock needs an early share of 25 to 75% in the qualifying window and in the lock window.
+     - lock and lock_typical (loop bench); unit tests in tests/test_loop_figures.py.
    * - D10
      - The settling run was repeated at smaller maximum steps after
        "Timestep too small", which cost CI time and hid nothing.
      - minor
-     - DRAFT
-     - DRAFT
+     - cshunt of 0.01 fF in the settling run, one maximum step of 3.5 ps and no retry. 3.5 and 3.0 ps agreed within 0.15 ps over 240 cycles.
+     - The comparison recorded in doc/failures.md, and CI time.
    * - D11
      - CI took 70 minutes wall and 308 CPU minutes on 8 cores, over 150
        minutes on 2 cores.
      - serious
-     - DRAFT
-     - DRAFT
+     - Ring runs from a consistent operating point, fewer and shorter ring runs, one osc case a worker, divider runs counted in ring cycles. CI prints its wall and CPU time.
+     - .ci/run's closing lines; the measured figure is in signoff/pending while over the budget.
    * - D12
      - Stale figures in the README and datasheet, tables from decks outside
        the repository, a broken make loop-full, and measurement tests that
        let a swapped duty polarity and a NaN edge through.
      - minor
-     - DRAFT
-     - DRAFT
+     - Figures quoted from the named CI run, tables from benches in the repository, make loop-full mended with a test, measurement tests extended (duty polarity, NaN and missing edges, worst picks in both orders, setup and hold extraction, current signs).
+     - tests/test_measure.py, tests/test_loop_figures.py, tests/test_loop_full.py, tests/test_divider_bench.py; this table.
 
 Review of the robustness change
 -------------------------------
@@ -268,15 +273,15 @@ Review of the robustness change
      - The DAC's units lose headroom on the middle node at ss: the drop
        across Rsecond and a raised trim leave 0.22 V against a Vdsat near
        0.285 V.
-     - DRAFT
-     - DRAFT
-     - DRAFT
+     - fixed
+     - Rsecond halved to 750 ohm with Csecond at 6.1 pF, two-fin 200 nm units. Headroom at full code and setting 7 is 34 mV at ss and 156 mV at slow-cold.
+     - dac_headroom and dac_headroom_slow_cold (osc bench, ss), dac_unit_headroom (dac bench).
    * - A3
      - An untrimmed DAC spans 0.65 times nominal at slow-cold, so bands
        leave gaps near 7.5 GHz.
-     - DRAFT
-     - DRAFT
-     - DRAFT
+     - fixed
+     - The units are biased from the trimmed standing current, so full scale is 25.2% of the standing current at every setting and corner.
+     - band_overlap at every corner and crossing with the chosen setting (osc bench).
    * - A4
      - One trim setting cannot hold 4.0 to 7.5 GHz through a temperature
        sweep from -40 to 125 C.

@@ -19,6 +19,25 @@ Open items stay in signoff/pending.
 | integrator | ngspice hung at full CPU in co-simulation. | The Icarus bridge of d_cosim keeps only the first 32-bit word of a port. | The thermometer leaves the cosim wrapper in four words. |
 | integrator | Every code change arrived 1 ns late. | d_cosim's own output delay defaults to 1 ns, as the XSPICE bridges do. | delay=10p on the model, and every bridge delay set explicitly. |
 | integrator | The preset could load as unknown when reset is asserted at time 0. | The thermometer preset came from a separate combinational block. | The preset is decoded inside the reset branch. |
+| bias | One seed in 40 stayed at 0.99 uA with the start-up still injecting. | A multiplier ratio of 4 gave about 36 mV of weak-inversion drive, less than a 2-sigma offset of 15 mV devices, so a low state held. | Ratio 144 (about 130 mV), repeated unit devices, 40 of 40 seeds start at every corner and crossing with 1 ns and 1 us ramps. |
+| bias | A PMOS unit diode could not stack on the multiplier and 150 mV across the resistor at 0.665 V. | A pmos_lvt l=100n unit needs 0.51 to 0.59 V at 10 uA. | A low-density slvt core mirror; pbias is copied from nbias. |
+| bias | The multipliers sat in triode at 125 C and 0.665 V (7 to 50 mV Vds). | The diode-connected core's Vsg plus up to 0.34 V across the resistor left no room. | Weak-inversion followers shift the core gate below the multipliers' drain, which leaves them 0.13 V or more. |
+| bias | "Timestep too small" at the start-up's release. | The 0.15 fF kick node swung 0.4 V in 100 ps. | 10 fF on the kick node. |
+| bias | The unit current moved 57 %/V at tt and 158 %/V at ss, about 4.3 MHz/mV of ring pushing at 7.5 GHz. | The feed PMOS had 0.14 to 0.19 V across it at 0.665 V and 125 C, and its drain followed the supply while the core side's did not. | A five-device amplifier holds the multipliers' drain (sense) at nbias, so feed and core mirrors see the same drain voltage: 0.2 %/V at tt, 7.9 %/V at ss. |
+| bias | An amplifier with a whole unit as its tail latched at three times the current (406 mV on the resistor), and the start check called it started. | The tail, biased from nbias, closed a positive feedback loop. | The tail is a fifth of a unit. |
+| bias | nbias oscillated at 300 to 400 mV peak to peak. | Two high-impedance poles in the amplifier loop. | A 100 fF Miller capacitor between sense and core. |
+| oscillator | The band ratio grew to 3.86 with 3.1 fF band units after the change to NMOS switches. | An NMOS switch to vss connects the whole capacitor, where the PMOS switch to vdd left part of it floating. | 1.8 fF band units and 16 fF fixed load. |
+| dac | With passives +20% at ff the highest setting reached only 7.16 to 7.63 GHz with a 2.97 to 1 trim. | The bias current spreads 3.5 to 1 over the crossings, and the capacitors' +20% adds to it. | A 3.33 to 1 trim and 21 standing units. |
+| dac | A pole of the units' own (20 pF through 250 ohm) slowed the ring's settling and loaded the middle node. | At the summing node it put the proportional path's lower pole near 5 MHz. | Removed. The DAC step stays above 4 MHz (listed in signoff/pending). |
+| dac | The units had -83 mV of headroom at ss and the highest setting. | One-fin 400 nm units need a large saturation voltage at the raised current. | Two-fin 200 nm units, 34 mV at ss and setting 7. |
+| dac | ngspice stopped with "device already exists". | Cunits and the wire load cunits differ only in case. | The designed capacitor was removed with the pole above. |
+| divider | At ss and 9.43 GHz, with phase2 two thirds of a period behind phase1 as in the ring, the catch setup was 1.5 ps and mid came 14 ring periods after fb. | The prescaler's data reach the catch flops about 52 ps (tt) to 64 ps (ss) after phase2's falling edge, which leaves two thirds of a period less that. The bench clocked both from one phase and reported 41.6 ps. | The catch and retime flops are clocked from phase2 through eight more gates. The worst margin over 4 to 11.5 GHz is now 30.6 ps (ss). |
+| divider | Data reached the catch flops up to 30 ps apart at tt and 11.5 GHz. | Odd-M mid came 15 to 20 ps early, and even-M fb 8 ps late because the even-mid pass gate loads phase. | Two inverters on the late path and a 2-fin phase inverter. The spread is now 12 ps. |
+| sampler | 4 of 30 mismatch seeds decided the same way whatever the detector latch held (seed 5 pulled outd low with q still low at ref = mid + 28.6 ps), and at ss one seed flipped only at -24.1 ps. | The finish pair pulled each output straight to the tail while both outputs were still high, a path with no input information that raced the input path. | The finish pair's gate is 40 nm instead of 20 nm, so it loses to the input path. By a hand run of the bench's search, 30 of 30 seeds then have a decision point at tt (3 sigma 4.33 ps) and at ss (5.90 ps). |
+| sampler | With the finish path gated by its own side's input, the output stuck at 0.17 V and no decision was made (detector bench, tt). | d and db swap during the decision and cut off the path of the output already falling. | Reverted. |
+| sampler | With each finish path enabled by an inverter of its own output, seeds 14 and 17 hung at 0.55 V and 0.36 V. | The outputs stalled below the inverter's switch point. | Reverted. |
+| sampler | With a 60 nm finish pair, seed 8 at ss (a near tie) did not decide before the sample clock fell. | The finish pair was too weak at ss. | 40 nm. |
+| dac | Unit 5 of seed 30 gives a step of 0.0515 LSB at ff. | A unit source that small has a large share of its current in a 15 mV offset. | Not fixed; listed in signoff/pending. |
 
 ## Benches
 
@@ -37,3 +56,13 @@ Open items stay in signoff/pending.
 | loop | The settling run at ff stopped with "Timestep too small" at 2.5, 3.0 and 3.5 ps maximum steps, at times from 0.5 to 486 ns, with gear integration too. | The control current was sensed by a 0 V source between two capacitive nodes. After a rejected step its branch current rang at +-1.3 A, a mode that trap integration leaves undamped, and the behavioural phase, which integrates the fitted frequency of that current, ran away. | The current is sensed across 1 ohm, which drops 0.25 mV (about 0.1 LSB of the DAC). The ff deck that had failed at 0.5 ns then ran past 520 ns at 3.0 ps. |
 | loop | With the 1 ohm sense the ff settling run still stopped with "Timestep too small": at 86 ns with a 3.5 ps maximum step and at 490 ns with 2.5 ps, and the same with gear integration or itl4 = 100. | On ff devices at -40 C, Newton fails at every step down to the smallest where the sampler decides, or, in a test deck with no XSPICE device, at an edge of the reference driver. The failing point moves with any change to the deck (step, DAC line edges, co-simulation delay), so it is a rare alignment of a step with a fast edge. Test decks of the first 200 ns were run: itl4 = 400, gmin = 1e-10, xtrtol = 7 and gidlmod = 0 (in a copy of the models) still stopped; reltol = 1e-4, cshunt = 0.01 fF and igcmod = 0 (in a copy of the models) got through, but reltol = 1e-4 stopped at 222 ns in the whole run. The cause inside the solver or the models was not found. | The settling run is repeated at 3.5, 3.0, 2.5 and 2.0 ps maximum steps until one finishes. In hand runs at ff the whole bench finished at 3.0 ps and, in a separate run, at 2.0 ps, locked both times, with systematic phase errors of 0.70 and 0.42 ps; the CI run of 2026-12-22 stopped at 86 ns at 3.5 ps and finished at 3.0 ps. |
 | loop | CI found the loop unlocked at all three corners. Runs of the same version at tt and ss outside CI held the phase error within 17 ps over the lock window, but the integrator's early share there was 98% (tt) and 0% (ss), so the lock test failed. | The change to the lock gear froze the accumulator wherever the acquiring limit cycle had it, up to a quarter LSB from its centre. The proportional path then held that frequency error as a static phase error of -10 ps (tt) and +6 ps (ss), and at 1/4096 LSB a cycle the lock gear needs hundreds of cycles to remove it, so the early share stayed one-sided through the 100-cycle window. | The integrator enters the lock gear at the middle of the last swing of the limit cycle. The bench qualifies lock as the plan's lock detector does, on the count and the early share over the 40 cycles before the gear change, and then requires the count, the frequency and a spread of 20 ps or less over the 100 cycles after it. The early share in the lock gear is printed as a further figure. |
+| divider | Runs at ff stopped with "Timestep too small" on the bench's clock driver nodes, mostly at steps over 3 ps and during start-up. | Not found. Gear, itl4, gmin, a larger driver, a sine source, a series resistor and a subcircuit wrapper did not help, and a 100 Mohm shunt made it worse. | A 0.1 fF shunt on every node, and one rerun at 2.5 ps or less for a point that still stops, named in the bench's output. |
+| dac | A chain of 128 operating points took 4 minutes and failed to converge at some codes. | Each operating point started from the one before only through alter. | A DC sweep with every code line following one swept level, so each code starts from the last one's solution; itl1 and itl2 of 500. |
+| osc | The preset start left the DAC's unit-gate node wrong and the ring drifted for 5 ns, so every run lasted 7 ns. | The bench preset the nodes instead of solving them. | Every ring run starts from an operating point in which only the ring's phases, the band plates and the loads' flop nodes are held; the drift from 20 to 40 ns is 0.013 to 0.021 LSB. |
+| osc | The operating point failed with the prescaler and divider on the ring. | Their dynamic flop nodes have no operating point with the ring at its balance point. | Their inner nodes are held at 0 V for the operating point only. |
+| mismatch bench | Code-0 operating points under mismatch hung for over 10 minutes, and seed 30's full-code point at ff failed. | A DC sweep of the codes fell back to gmin stepping at every code, with singular-matrix warnings at the bias's follower node. | The DAC's units are read from one full-code operating point, each unit's current through its own ammeter, with a 1 Tohm shunt on every node. |
+| loop | The settling run's preset code was 3 LSB off and the loop held a phase error of +357 ps with every decision late. | The stand-in for the ring's control devices sits about 12 mV above the oscillating ring's control node at the same current, which moves the standing current. | The stand-in's currents come from operating points of the DAC into the stand-in at each code, and the transistor twins' start is shifted by the difference. |
+| loop | Ring runs read 0.5% fast from 5 to 7 ns. | The forward path now holds the filter, and Csecond, charged for the still ring, discharges into ctrl for tens of ns. | Each ring run also measures the current through Rsecond, and the excess times the sweep's gain is taken off. |
+| loop | The settling run at tt held -190 ps with every decision early and never reached a limit cycle before the lock gear (loop bench at tt, 23:00). | The preset was taken from the raw ring frequencies, about 5 LSB off, not from the corrected fit. | The preset comes from the corrected fit. Not yet shown in a run. |
+| loop | The fitted fb-to-mid interval read 16 ring periods. | It was counted over the divider's irregular first period with mean delays. | The interval is counted from the retiming edges of the last fb and mid pair. |
+| loop | With a 5 ps maximum step the settling run lost lock even with cshunt. | The transistor blocks' edges need smaller steps. | The settling run keeps a 3.5 ps maximum step with cshunt and no retry; 3.5 and 3.0 ps agreed within 0.15 ps over 240 cycles. |
