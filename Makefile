@@ -14,7 +14,7 @@ setup:
 	  $(PYTHON) -m pip install --quiet -r requirements.txt; fi
 
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim benches/loop.toml loop --corner $(CORNER)
 
 osc: setup
 	signoff sim $(CONFIG) osc --corner $(CORNER)

@@ -24,7 +24,7 @@ def tuning(table, out):
     axes.axhspan(4.0, 7.5, color="tab:green", alpha=0.12, label="4.0 to 7.5 GHz")
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("ring tuning, DAC code 0 to 127, tt (schematic)")
+    axes.set_title("ring tuning in the chosen coarse-trim setting, DAC code 0 to 127, tt (schematic)", fontsize=9)
     axes.legend(loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -54,7 +54,8 @@ def main():
     arguments = parser.parse_args()
     runs = Path(arguments.runs)
     tuning(runs / "osc_table.csv", ROOT / "doc" / "tuning.png")
-    lock(runs, ROOT / "doc" / "lock.png")
+    if (runs / "loop_summary.json").exists():
+        lock(runs, ROOT / "doc" / "lock.png")
 
 
 if __name__ == "__main__":

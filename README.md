@@ -5,37 +5,37 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 ## Block diagram
 
 ```
-                 q, qb                       +--------------+     +--------+
- ref --+-->[ detector ]--+-->[ proportional ]--| ripple filter|--+  | buffer |--> clk_out
-       |   RS latch      |     +/-Ip, trim     +--------------+  |  +--------+
-       |                 |                                       v      ^ phase3
-       |                 +-->[ sampler ]--early-->[ integrator ]-->[ dac ]--> ctrl -->[ oscillator ]
-       |                        ^ mid             (logic, on fb)   127 units   3-stage ring, 32 bands
-       |                        |                                                |  phase1   | phase2
-       +--- fb <---[ divider /8..15 ]<---[ prescaler /2 ]<-----------------------+           |
-                     retimed on phase2 <-------------------------------------------------------+
-                                             bias: constant-gm, feeds the DAC and proportional path
+ ref -->[ detector ]--q, qb--+-->[ proportional ]-->[ filter: in -Rfirst- middle -Rsecond- out ]--> ctrl -->[ oscillator ]--phase3-->[ buffer ]--> clk_out
+         RS latch            |    +/-Ip, trim                          ^                     ^         3-stage ring,                     20 fF
+          ^                  |                                         | units               | standing    32 bands   | phase1    | phase2
+          |                  +-->[ sampler ]--early-->[ integrator ]-->[ dac: 127 unary units, 3-bit coarse trim ]     v           |
+          |                        ^ mid              (logic, on fb)                                          [ prescaler /2 ]     |
+          |                        |                                                                                |              |
+          +------- fb -------------+-------------------------[ divider /8..15, fb and mid retimed on phase2 ]<-------+--------------+
+                                  bias: constant-gm of unit devices, feeds the DAC and the proportional path
 ```
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the runs named. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet.
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME on commit 8c320bb, whose blocks and benches are those of this version; its loop bench was stopped, see below). "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
-| Figure | tt | Specification | Run | Source |
+| Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
-| Lowest band at DAC code 0 | 3.19 GHz | 4.0 GHz or less | osc bench | schematic |
-| Highest band at DAC full scale | 9.65 GHz | 7.5 GHz or more | osc bench | schematic |
-| Worst overlap of adjacent bands | 37.7% | 10% or more | osc bench | schematic |
-| Lock from the preset start | held (also at ss and ff) | held | loop bench, settling and transistor runs | schematic, settling run with fitted behavioural ring and dividers |
-| Divide ratio counted on transistors | 30 | 30 | loop bench, transistor run | schematic |
-| Systematic phase error | 1.96 ps | 15 ps or less | loop bench, settling run | schematic, fitted behavioural ring and dividers |
-| Reference spur | -46.4 dBc (-37.8 dBc at ff) | -35 dBc or less | loop bench, transistor run | schematic |
-| Power at 7.5 GHz, 20 fF load | 1.17 mW | 16 mW or less | loop bench, transistor run | schematic, logic excluded |
-| Divider: count, mid interval and retiming, every M | 0 failures, 31.5 ps worst margin | own rows | divider bench | schematic |
-| DAC smallest step without mismatch | 0.997 LSB of 188 nA | 0.1 LSB with mismatch | dac bench | schematic |
+| Coarse-trim setting chosen by the search | 3 of 0 to 7 | | osc bench | schematic |
+| Lowest band at DAC code 0 | 2.26 GHz | 4.0 GHz or less | osc bench | schematic |
+| Highest band at DAC full scale | 7.80 GHz | 7.5 GHz or more | osc bench | schematic |
+| Worst overlap of adjacent bands | 76.1% | 10% or more | osc bench | schematic |
+| DAC step at band 31 | 12.19 MHz | 4 MHz or less (own row, open) | osc bench | schematic |
+| Sideband from 1 mV of 250 MHz supply ripple | -37.4 dBc (pushing -6.7 MHz/mV) | -41 dBc or less (own row, open) | osc bench | schematic |
+| Drift of band 31 from 20 to 40 ns | 0.021 LSB | 0.1 LSB or less | osc bench | schematic |
+| Divider: count, mid interval and retiming, every M up to 11.5 GHz | 0 failures, 31.7 ps worst margin | 0 failures, 15 ps | divider bench | schematic |
+| Decision point of detector and sampler | 0.57 ps | -5 to 5 ps (own row) | detector bench | schematic |
+| Decision point, 3 sigma over 30 mismatch seeds | not printed: the bench stops at seed 16 at tt (5.90 ps at ss, 2.97 ps at ff) | 15 ps or less | mismatch bench | schematic |
+| DAC smallest step without mismatch | 0.986 LSB (220 nA at setting 3) | 0.1 LSB or more | dac bench | schematic |
+| Lock, systematic phase error, spur, power | not measured: the loop bench is out of CI in this version | held, 15 ps, -35 dBc, 16 mW | loop bench | schematic |
 | Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
 
-The loop and DAC figures are from the `signoff run` of this version on a clean clone on 2026-12-22 (ss and ff in the datasheet, [doc/datasheet.md](doc/datasheet.md)). The range figures come from an earlier run of the oscillator bench that measured from 1 ns after the ring's start, about 2% low (see doc/failures.md).
+The rebuilt loop bench (coarse trim and band by the start-up rules, lock at balance in both windows, transistor twins) lives in its own configuration, benches/loop.toml, and runs with `make loop`. In the CI run above it missed the target at ff (band 31 of the chosen setting reached 7.428 GHz in its ring runs) and was stopped in its settling runs at tt and ss after 33 minutes, so a whole run does not fit CI's time. It is kept out of CI until it shows lock within that time, and its rows are open in signoff/pending.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. The project is not signed off yet: every row still missed or not built is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -49,9 +49,9 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures (about an hour). |
-| `make test` | What CI runs: unit tests, the RTL test, the co-simulation smoke test, the DAC generator check, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
-| `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). |
+| `make` | Sets up, then runs the loop bench at tt from benches/loop.toml and prints its figures (over an hour; it has not shown lock in this version). |
+| `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
+| `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |
 
 ## Layout
@@ -60,8 +60,8 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 |---|---|
 | `blocks/` | One SPICE subcircuit a block, and `pll.sp`, the level above them. `dac.sp` is generated by `gen_dac.py`. |
 | `rtl/` | The integrator and its co-simulation wrapper. |
-| `benches/` | The oscillator, divider and loop benches, run by `signoff` as command benches. |
-| `onadcclock/` | Measurement and simulation code used by the benches. |
-| `tests/` | Unit tests of the measurement code, the RTL testbench and the co-simulation smoke deck. |
+| `benches/` | The oscillator, DAC, divider, detector, mismatch and loop benches, run by `signoff` as command benches. |
+| `onadcclock/` | Measurement and simulation code used by the benches, the coarse-trim and band rules (`tuning.py`) and the bias start check (`biascheck.py`). |
+| `tests/` | Unit tests of the measurement code, the RTL testbench, the co-simulation smoke deck (`cases/`) and the planted circuit fault (`faults/`). |
 | `signoff/` | The configuration, the locked limits and the pending list. |
-| `doc/` | Datasheet, design review, design failures. |
+| `doc/` | Datasheet, coarse trim and DAC (`trim.md`), design review, design failures, plots and their generator. |

@@ -1,6 +1,6 @@
 # onadcclock datasheet
 
-onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 MHz reference. This sheet gives the frequency plan, the ports, the measured figures and what is not built yet. Every figure names the run that made it and says whether it comes from the schematic (transistor netlists with 0.15 fF wire load on every net, no layout) or the model. The loop model is not built yet, so no figure here comes from it.
+onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 MHz reference. Every figure here names the run that made it and says whether it comes from the schematic (transistor netlists with 0.15 fF wire load on every net, no layout) or the model. The loop model is not built yet, so no figure comes from it. Unless a row says otherwise, figures are from the `signoff run` of this version on a clean clone (.ci/run, 2026-12-23, on commit 8c320bb, whose blocks and benches are those of this version), called "CI run" below.
 
 ## Frequency plan
 
@@ -9,10 +9,27 @@ onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 M
 | Reference | 250 MHz, period 4 ns |
 | Divide ratio | N = 2M, M = 8 to 15 (code M - 8 on m2..m0) |
 | Output | 4.0 to 7.5 GHz in 500 MHz steps |
-| Ring design range at tt | 3.19 to 9.65 GHz (osc bench, tt, schematic, measured from 1 ns after start, about 2% low) |
+| Coarse trim | 8 settings of the standing current, 0.321 to 1.071 times 21 bias units (ratio 3.33), chosen at start-up from the lowest setting upward (doc/trim.md) |
 | Bands | 32, band code 0 to 31, frequency rises with the code |
-| Integral DAC | 127 unary units of 189 nA into the control node, above a 210 uA standing current |
+| Ring range at tt in the chosen setting | 2.26 to 7.80 GHz (setting 3, osc bench, CI run) |
+| Integral DAC | 127 unary units into the filter's middle node, full scale 25.2% of the standing current at every setting |
 | Mid-period edge | M ring periods after the feedback edge, both retimed on the same rising edge of phase2 |
+
+## Bias (hand runs outside CI, schematic)
+
+The constant-gm bias is built of repeated unit devices, with a drain equaliser that holds the multipliers' drain at nbias. Each row is from the bias's own operating point and a start-up sweep of 40 mismatch seeds (15 mV on every device, 1 ns supply ramp). Every seed started at every corner and crossing, and at tt also with a 1 us ramp.
+
+| Corner | Unit current (uA) | Across the resistor (mV) | Unit current against supply (%/V) | Sigma over 40 seeds |
+|---|---|---|---|---|
+| tt | 9.32 | 251 | 0.2 | 13.3% |
+| ss | 10.24 | 341 | 7.9 | 14.5% |
+| ff | 9.17 | 195 | 0.0 | 17.6% |
+| slow-cold | 6.25 | 203 | 0.1 | 16.6% |
+| fast-hot | 15.05 | 332 | 3.2 | 13.6% |
+| ss models, 125 C, passives -20% | 15.88 | 400 | 240 | 6.0% |
+| ff models, -40 C, passives +20% | 5.41 | 171 | 0.0 | 20.6% |
+
+At ss with passives -20% the feed mirror runs out of headroom at 0.665 V and the equaliser cannot hold its drain, so the unit current moves 240 %/V there.
 
 ## Ports of the loop (pll)
 
@@ -21,58 +38,82 @@ onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 M
 | vdd, vss | supply | 0.7 V ±5% |
 | ref | in | 250 MHz reference |
 | band0..band4 | in | band code |
+| coarse0..coarse2 | in | coarse-trim setting, 0 is the lowest current |
 | m0..m2 | in | divide code, M = 8 + code |
 | enable | in | proportional path on |
-| trim0..trim5 | in | proportional current, about 0.67 uA a step at tt |
+| trim0..trim5 | in | proportional current |
 | t0..t126 | in | thermometer code of the integral DAC, from the integrator |
 | early, earlyb | out | sampler decision to the integrator |
 | fb, mid | out | feedback and mid-period edges |
 | ctrl | analog | ring control node |
 | clk_out | out | sampling clock into 20 fF |
 
-The band, trim and divide codes are set by the testbench for now. The register block that will hold them is not built yet, so there is no register map.
+The band, coarse-trim, trim and divide codes are set by the testbench for now. The register block that will hold them is not built yet, so there is no register map.
 
 ## Start-up
 
-The sequencer and band search are not built yet. The loop benches start from preset codes: the band whose mid-code frequency lies nearest N times the reference, the DAC code interpolated for that frequency, the trim for a 2.7 MHz proportional crossover, and the control node precharged.
+The sequencer is not built yet. The rule it will follow is in doc/trim.md: the coarse trim is chosen first, counting band 31 at full code from setting 0 upward until it reaches 7.604 GHz, and band 0 at code 0 must then lie at or below 3.931 GHz. The band is then the one whose mid-code frequency lies nearest N times the reference. The loop bench follows the same rules with its own ring runs.
 
-## Tuning (osc bench, schematic)
+## Tuning (osc bench, schematic, CI run)
 
-| Corner | Lowest band at code 0 (GHz) | Highest band at full scale (GHz) | Worst overlap of adjacent bands | Largest DAC step (MHz) |
+Each corner's setting is the one the coarse-trim rule chooses there. The crossings are measured inside the ss and ff runs.
+
+| Corner | Setting | Band 0 at code 0 (GHz) | Band 31 at full code (GHz) | Worst overlap of adjacent bands | DAC step at band 31 (MHz) |
+|---|---|---|---|---|---|
+| tt | 3 | 2.263 | 7.803 | 76.0% | 12.19 |
+| ss | 3 | 2.167 | 7.734 | 72.3% | 10.65 |
+| ff | 3 | 2.490 | 7.812 | 79.8% | 13.02 |
+| slow-cold (ss models, -40 C, 0.665 V, passives +20%), in the ss run | 6 | 2.268 | 8.227 | 69.2% | 10.60 |
+| ss models, 125 C, 0.665 V, passives -20%, in the ss run | 0 | 2.701 | 8.800 | 75.6% | 12.72 |
+| fast-hot (ff models, 125 C, 0.665 V, passives -20%), in the ff run | 0 | 2.663 | 8.279 | 80.8% | 14.12 |
+| ff models, -40 C, 0.735 V, passives +20%, in the ff run | 7 | 2.132 | 7.483 | 76.5% | 12.18 |
+
+At every corner and crossing but one, the chosen setting covers 4.0 to 7.5 GHz with the search's margins, and the highest frequency the search visits stays below 9.5 GHz. With ff models at -40 C and passives +20% no setting reaches 7.604 GHz, and setting 7 stops at 7.483 GHz, because the bias's unit current there is 5.4 uA (open in signoff/pending). The DAC's step at band 31 misses the 4 MHz of the plan everywhere (open, see doc/trim.md). The units' headroom at full code and setting 7 is 155.7 mV at slow-cold and -9.7 mV at ss with passives -20%, where the search chooses setting 0, so that setting is never reached there without a trim step in lock.
+
+| Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| tt | 3.19 | 9.65 | 37.7% | 4.5 |
-| ss | 2.76 | 7.64 | 27.2% | 4.2 |
-| ff | 3.86 | 11.39 | 39.6% | 5.5 |
-| slow and cold (SS, -40 C, 0.665 V, passives +20%), outside CI | 1.76 | 6.18 | 29.1% | 2.7 |
-| fast and hot (FF, 125 C, 0.665 V, passives -20%), outside CI | 5.87 | 14.27 | 29.1% | 5.7 |
-
-The range holds at the three sign-off corners. It fails at both crossings, because the constant-gm bias current that feeds the ring moves from 6.7 uA (slow and cold) to 14.8 uA (fast and hot) against 10.2 uA at tt. That case stays open in signoff/pending. The largest DAC step exceeds the 4 MHz of the plan in the top bands, which matters for the delta-sigma part of the jitter budget once the model exists.
+| Drift of band 31 from 20 to 40 ns (LSB) | 0.021 | 0.022 | 0.005 | 0.1 or less |
+| Supply pushing at band 31 (MHz/mV) | -6.73 | -0.77 | -10.12 | |
+| Sideband from 1 mV of 250 MHz supply ripple (dBc) | -37.4 | -56.3 | -33.9 | -41 or less |
+| DAC unit headroom at full code, setting 7 (mV) | 154.4 | 34.2 | 248.1 | 0 or more at ss and slow-cold |
 
 ![tuning](tuning.png)
 
-## Divider (block test decks and divider bench, schematic)
+The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER`) from the osc bench's table at tt in the CI run.
 
-Every M from 8 to 15 was run at its matching ring frequency. At every corner below the count was exactly N, mid followed fb by exactly M ring periods (within 0.6 ps), and no divide ratio failed.
+## DAC (dac bench, schematic, CI run)
 
-| Corner | Smallest setup or hold margin of the catch and retiming flops (ps) | Power at M = 15 (uW) |
-|---|---|---|
-| tt | 31.5 | 17.4 |
-| ss | 41.6 | 16.1 |
-| ff | 25.0 | 20.7 |
-| slow and cold | 36.1 | 14.0 |
-| fast and hot | 31.6 | 18.9 |
+Every code through Rsecond into the ring's control devices, at the tt setting (3) and the highest (7).
 
-## Detector and sampler (block test decks, schematic)
+| Corner | LSB at setting 3 (nA) | Full scale at setting 3 (uA) | Smallest step (LSB) | Largest step (LSB) | Unit headroom, setting 3 / 7 (mV) |
+|---|---|---|---|---|---|
+| tt | 220 | 28.0 | 0.986 | 1.013 | 238 / 154 |
+| ss | 239 | 30.3 | 0.964 | 1.028 | 141 / 34 |
+| ff | 221 | 28.1 | 0.991 | 1.010 | 312 / 248 |
 
-The decision point is the reference-minus-mid offset at which the sampler's decision flips, found by bisection to 0.1 ps with the proportional path's switches as the load on q and qb.
+## Divider (divider bench, schematic, CI run)
 
-| Corner | Pulse width (ps) | Decision point (ps) | Decision time (ps) |
-|---|---|---|---|
-| tt | 42.1 | -3.2 | 36 to 48 |
-| ss | 57.6 | -4.5 | 48 to 65 |
-| ff | 32.2 | -2.8 | 27 to 37 |
-| slow and cold | 45.5 | -2.8 | 43 to 58 |
-| fast and hot | 43.7 | -3.7 | 34 to 46 |
+The prescaler is clocked from phase1 and the divider from phase2, two thirds of a ring period later, as in the ring. Every M from 8 to 15 runs at its own frequency and at 11.5 GHz, with more points for M = 14 and 15.
+
+| Corner | Points | Failures | Smallest setup or hold margin (ps) | Where |
+|---|---|---|---|---|
+| tt | 20 | 0 | 31.7 | M = 11 at 11.5 GHz |
+| ss | 20 | 0 | 30.6 | M = 8 at 11.5 GHz |
+| ff | 20 | 0 | 31.9 | M = 11 at 11.5 GHz |
+
+By hand at the crossings (divider bench run outside CI, the version of 23:15): smallest margin 30.7 ps at slow-cold and 32.9 ps at fast-hot, no failure.
+
+## Detector and sampler (detector bench, schematic, CI run)
+
+The decision point is the reference edge minus the feedback edge minus M ring periods at the detector's inputs at which the sampler's decision flips, found by bisection to 0.1 ps, with the real divider's retiming flops and the proportional path's switches as the load on q and qb.
+
+| Corner | Decision point (ps) | Set pulse (ps) | Reset pulse (ps) | Sampler decision near the point (ps) |
+|---|---|---|---|---|
+| tt | 0.57 | 43.1 | 43.3 | 39.3 |
+| ss | 0.50 | 59.0 | 59.3 | 55.5 |
+| ff | 0.16 | 33.1 | 33.1 | 27.1 |
+
+Over 30 mismatch seeds (15 mV on every device of the decision path), a hand run of the mismatch bench's decision-point search alone gave 3 sigma of 4.33 ps at tt and 5.90 ps at ss, every seed with a decision point. The mismatch bench itself stops at seed 16 in its bias and DAC deck in this version, so the locked mismatch rows are open (signoff/pending).
 
 ## Integrator
 
@@ -85,56 +126,21 @@ The decision point is the reference-minus-mid offset at which the sampler's deci
 | Entry to the lock gear | the middle of the last swing of the acquiring limit cycle, when both turning points lie within 2 LSB and 64 cycles |
 | Output | first-order delta-sigma to the 127-line thermometer code |
 
-The lock gear is selected by the fine input, which the loop bench drives for now. Without the entry rule, the change of gear froze the accumulator up to a quarter LSB from the centre of the limit cycle, and the proportional path held that frequency error as a phase error of about 10 ps for up to a thousand cycles.
-
 ## Loop (loop bench, split form)
 
-The settling run uses a behavioural ring and dividers fitted at the corner to the transistor ring (frequency against the current into the control node, in the chosen band) and to the transistor divider (fb and mid delays from the ring edge before them, and the fb-to-mid interval as a count of ring edges). The detector, sampler, proportional path, filter, DAC and bias are transistors, and the integrator runs in Icarus through d_cosim. The run starts with preset codes, the control node precharged and the reference 150 ps early. It steps the reference frequency by 500 ppm after 60 cycles, changes to the lock gear after 140 cycles and ends after 240. Lock is qualified on the count and on an early share of 25% to 75% over the 40 cycles before the change of gear, and is held when the next 100 cycles keep the count, a frequency error under 100 ppm and a phase error spread of 20 ps or less. The transistor run then places fourteen reference cycles on the whole transistor loop from the settling run's end state, moves the reference 100 ps earlier after nine of them, and measures the count, the sign of the correction beyond the trend of the first cycles, the spur and the power.
+The settling run uses a behavioural ring and dividers fitted at the corner to the transistor ring (frequency against the current into the control node, in the chosen setting and band) and to the transistor divider. The detector, sampler, proportional path, filter, DAC and bias are transistors, and the integrator runs in Icarus through d_cosim, with a 0.01 fF shunt on every node and a 3.5 ps maximum step. Lock needs the count and an early share of 25 to 75% in the qualifying window and in the lock window, and the lock point is taken over whole limit cycles of the acquiring gear or over a balanced lock window. Two transistor twins, nudged and plain, then run from the settling run's end state.
 
-Figures of the loop bench (schematic; settling run with the fitted behavioural ring and dividers, transistor run on transistors alone), from the `signoff run` of this version on a clean clone on 2026-12-22: tt and ss at the 3.5 ps settling step, ff at 3.0 ps after the 3.5 ps attempt stopped at 86 ns (see doc/failures.md).
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Locked (qualified, held, counted, right sign) | 1 | 1 | 1 | 1 |
-| Divide ratio counted on transistors | 30 | 30 | 30 | 30 |
-| Systematic phase error, mean of the lock window | 1.96 ps | 3.11 ps | 0.69 ps | 15 ps |
-| Phase error spread in the lock window | 7.76 ps | 5.23 ps | 5.33 ps | 20 ps (bench) |
-| Early share before / in the lock gear | 0.40 / 0.70 | 0.40 / 0.55 | 0.45 / 0.55 | 0.25 to 0.75 before |
-| Reference spur | -46.4 dBc | -55.5 dBc | -37.8 dBc | -35 dBc |
-| Power at 7.5 GHz, 20 fF load, logic excluded | 1.17 mW | 0.92 mW | 1.36 mW | 16 mW at tt |
-| Correction after the 100 ps step | 10.8 MHz | 6.5 MHz | 24.0 MHz | above zero |
-| Ring frequency, transistor run | 7.5016 GHz | 7.5101 GHz | 7.4945 GHz | 7.5 GHz |
-| fb-to-mid interval | 15 periods | 15 periods | 15 periods | 15 |
-| DAC step in the chosen band | 7.30 MHz | 4.16 MHz | 6.99 MHz | |
-
-![lock](lock.png)
-
-Phase error at the detector and DAC code in the settling run at tt, from the same `signoff run` (plot made by `doc/plots.py`, whose `lock` function reads the run folder). The reference starts 150 ps early, steps by 500 ppm at 240 ns, and the lock gear starts at 560 ns.
-
-## Whole transistor loop (make loop-full)
-
-`make loop-full` ran once at tt, outside CI, with 681 transistors (the whole pll) and the integrator in Icarus. It simulated 100 reference cycles (402 ns) at a 2.67 ps maximum step (50 steps a ring cycle at 7.5 GHz) in 45.7 CPU minutes on one core, from preset codes with the reference displaced by 150 ps. The integrator ran in its lock gear throughout, so only the proportional path acted. The phase error (reference minus fb minus M ring periods) went from -1019 ps to +795 ps and held there within 3.6 ps over the last 20 cycles: the loop held frequency, but the preset DAC code was taken from ring runs that had not settled (see doc/failures.md), so the proportional path carried a frequency error of about 100 MHz. The run was made before that fix and has not been repeated. At this cost a corner of the whole form with the settling sequence of the split form (220 cycles at 200 steps a ring cycle) would take several hours, so the split form stays in CI.
+No loop figure comes from this version. The bench is kept in its own configuration, benches/loop.toml, and out of CI, because in the CI run its ring runs put band 31 of setting 3 at ff at 5.763 to 7.428 GHz, short of 7.5 GHz, and its settling runs at tt and ss were stopped after 33 minutes, so a whole run does not fit CI's time. Its one whole settling run at tt, by hand before a fix of the preset code, held -195 ps with an early share of 1.0 and did not lock. The figures of the first closed loop were taken with checks that the design review showed to be wrong, and are not quoted.
 
 ## Power
 
-Power is measured by the loop bench's transistor run (see above). The blocks' own test decks at tt gave the following, each from its designer's deck and not from CI.
-
-| Block | Power at 7.5 GHz, tt |
-|---|---|
-| oscillator (ring and mirrors) | 0.81 mW |
-| control-node current (DAC and standing current) | about 0.15 mW |
-| prescaler | 0.012 mW |
-| divider (M = 15) | 0.017 mW |
-| buffer into 20 fF | 0.094 mW |
-| detector and sampler | 0.002 mW |
-| proportional path (trim 16) | 0.038 mW |
-| bias | 0.016 mW |
+Power at 7.5 GHz is a loop-bench figure and is not measured in this version. The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
 
 The logic's power comes from the flow, which is not built yet.
 
 ## Jitter, spur and area
 
-Jitter is a model row and is not estimated yet. The reference spur at each corner is in the loop table above. Area is not estimated yet, since nothing is drawn.
+Jitter is a model row and is not estimated yet. The DAC's delta-sigma share is estimated in doc/trim.md (0.61 to 1.01 ps for a second-order modulator, above the 0.6 ps of the budget). Area is not estimated yet, since nothing is drawn.
 
 ## Wire load
 
