@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from onadcclock import decks, measure, spice  # noqa: E402
 
 SETTINGS = (decks.NOMINAL_SETTING, decks.SETTINGS - 1)
+STEPS = 4
 
 
 def deck(corner, setting):
@@ -29,10 +30,17 @@ def deck(corner, setting):
         *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "middle", "pout")],
         *decks.coarse_lines(setting),
         "vcode code 0 0",
-        *[f"bt{index} t{index} 0 v = v(code) > {index + 0.5} ? {corner.vdd} : 0" for index in range(decks.DAC_UNITS)],
-        ".options reltol=1e-6 abstol=1e-14 itl1=500 itl2=500",
+        # each line rises over its code in STEPS sweep points, from the switches' source (middle) to the
+        # supply, faster at first: Newton diverges when a switch leaves saturation in one large step, and
+        # each such point falls back on gmin stepping, which made up nine tenths of the bench's time.
+        *[f"bt{index} t{index} 0 v = v(code) > {index} ? v(middle) + ({corner.vdd} - v(middle)) * {rise(index)} : 0"
+          for index in range(decks.DAC_UNITS)],
+        # itl2 cuts a diverging point short, and noopiter sends its fallback and the first point straight to
+        # gmin stepping, since Newton from the initial guess never converges here. gshunt (1e-14 S, under
+        # 1e-5 LSB in the units' current) keeps that gmin stepping off a singular matrix at ff.
+        ".options reltol=1e-6 abstol=1e-14 itl1=500 itl2=50 noopiter gshunt=1e-14",
         ".control",
-        f"dc vcode 0 {decks.DAC_UNITS} 1",
+        f"dc vcode 0 {decks.DAC_UNITS} {1 / STEPS}",
         f"wrdata dac_setting{setting}.txt i(vsense) v(ctrl) v(middle)",
         f"alter vcode dc={decks.DAC_UNITS}",
         "op",
@@ -42,6 +50,12 @@ def deck(corner, setting):
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def rise(index):
+    """Share of the swing from middle to the supply on line `index`: 0.4, 0.7, 0.85 and 1 at its code's quarters."""
+    share = f"min(max(v(code) - {index}, 0), 1)"
+    return f"min(1.6 * {share}, 0.4 + 0.6 * {share})"
 
 
 def steps(currents):
@@ -63,13 +77,15 @@ def sweep(corner, setting, where):
 
 
 def every_code(table, setting):
-    """The sweep's table, checked to hold each code from 0 to full scale once with finite values."""
+    """The sweep's rows at whole codes, checked to hold each code from 0 to full scale once with finite values."""
     codes = np.asarray(table["time"], dtype=float)
-    if codes.size != decks.DAC_UNITS + 1 or not np.allclose(codes, np.arange(decks.DAC_UNITS + 1)):
-        raise measure.MeasureError(f"the DAC sweep at setting {setting} did not reach every code")
     if not all(np.all(np.isfinite(table[name])) for name in ("units", "ctrl", "middle")):
         raise measure.MeasureError(f"the DAC sweep at setting {setting} holds a value that is not finite")
-    return table
+    whole = np.abs(codes - np.round(codes)) < 1e-6
+    codes = codes[whole]
+    if codes.size != decks.DAC_UNITS + 1 or not np.allclose(codes, np.arange(decks.DAC_UNITS + 1)):
+        raise measure.MeasureError(f"the DAC sweep at setting {setting} did not reach every code")
+    return {name: np.asarray(values, dtype=float)[whole] for name, values in table.items()}
 
 
 def main():

@@ -17,6 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import detector  # noqa: E402
+import osc  # noqa: E402
 from onadcclock import decks, measure, spice, tuning  # noqa: E402
 
 ROOT = spice.ROOT
@@ -25,9 +26,6 @@ REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
 WORKERS = int(os.environ.get("ONADCCLOCK_WORKERS", 3))
 
-# ring runs from the forward path's operating point, about 50 steps a cycle at the top of the range
-RING_STEP = 2e-12
-RING_STOP = 7e-9
 CODES = [0, 32, 64, 96, decks.DAC_UNITS]
 
 # divider timing on transistors, steps a ring cycle
@@ -45,6 +43,9 @@ FINE_AT = CYCLES - LOCK_WINDOW
 LOCK_SPREAD = 20e-12
 EARLY_SHARE = (0.25, 0.75)
 SETTLING_STEP = 3.5e-12
+# The ff settling run stopped with "Timestep too small" 36 ps after a reference edge at 74 ns even
+# with cshunt, so a run that stops is repeated once at a smaller maximum step, and the bench says so.
+SETTLING_RETRY_STEP = 3.0e-12
 
 # A 0.01 fF shunt on every node gets the ASAP7 decks through "Timestep too small" at the
 # sampler's decision (seen at ff, -40 C), where no maximum step alone was reliable.
@@ -97,49 +98,6 @@ class Stages:
                     stages.rows.append((name, cpu / 60, (wall - self.start[2]) / 60))
 
         return Stage()
-
-
-class Ring:
-    """Ring frequency, control voltage and current through Rsecond at (setting, band, code), each point run once.
-
-    The filter's middle node starts from the operating point with the ring still, and in oscillation
-    the control node sits a few mV lower, so Csecond discharges into it for tens of ns and the ring
-    runs up to 0.5% fast at 5 to 7 ns. The current through Rsecond is measured in the same window,
-    so the frequency is known against the current that the ring actually gets."""
-
-    def __init__(self, corner, where):
-        self.corner, self.where, self.seen, self.lock = corner, Path(where), {}, threading.Lock()
-        self.rsecond = filter_values(corner)["rsecond"]
-
-    def point(self, setting, band, code):
-        key = (setting, band, code)
-        with self.lock:
-            if key in self.seen:
-                return self.seen[key]
-        wave = decks.run_forward(self.corner, band, code, RING_STOP, ["phase2", "ctrl", "middle"], self.where / f"setting{setting}_band{band}_code{code}",
-                                 step=RING_STEP, name="ring", setting=setting)
-        found = ring_figures(self.corner, wave, self.rsecond)
-        with self.lock:
-            self.seen[key] = found
-        return found
-
-    def frequency(self, setting, band, code):
-        return self.point(setting, band, code)[0]
-
-    def many(self, keys):
-        with ThreadPoolExecutor(WORKERS) as pool:
-            return list(pool.map(lambda key: self.point(*key), keys))
-
-
-def ring_figures(corner, wave, rsecond):
-    """Frequency, mean control voltage and mean current through Rsecond from the ring's settle time on."""
-    start, stop = decks.RING_SETTLE, float(wave["time"][-1])
-    if stop - start < 1e-9:
-        raise measure.MeasureError(f"the ring run ends {stop * 1e9:.2f} ns in, too soon after its settle time")
-    late = wave["time"] >= start
-    rising = measure.edges(wave["time"][late], wave["phase2"][late], corner.vdd / 2)
-    drop = measure.average(wave["time"], wave["middle"] - wave["ctrl"], start, stop)
-    return measure.frequency(rising), measure.average(wave["time"], wave["ctrl"], start, stop), drop / rsecond
 
 
 def divider_timing(corner, setting, band, code, ring_hz, where):
@@ -274,20 +232,17 @@ def current_figures(found, trim):
 
 
 def ring_fit(points, table, codes):
-    """Fitted points (current into the stand-in, ring frequency held at DC) at each code, the gain and the excess.
+    """Fitted points (current into the stand-in at DC, ring frequency) at each code, and the gain.
 
-    The ring runs start with Csecond charged for the still ring, so at 5 to 7 ns it gets more current
-    through Rsecond than the units give at DC; that excess, times the gain from the sweep, is taken off."""
-    measured = [amps for _, _, amps in points]
-    gain = (points[-1][0] - points[0][0]) / (measured[-1] - measured[0])
-    if not gain > 0:
-        raise measure.MeasureError("the ring's frequency does not rise with its current")
+    The ring runs start from the running charge and hold their frequency from the first cycles on,
+    so each code's frequency pairs with the stand-in's currents at that code."""
     fit = []
-    for (hertz, _, amps), code in zip(points, codes):
+    for (hertz, _), code in zip(points, codes):
         _, standing, units = table[code]
-        fit.append((standing + units, hertz - gain * (amps - units)))
+        fit.append((standing + units, hertz))
     if any(later[0] <= earlier[0] or later[1] <= earlier[1] for earlier, later in zip(fit, fit[1:])):
         raise measure.MeasureError(f"the fitted current or frequency does not rise with the code: {fit}")
+    gain = (fit[-1][1] - fit[0][1]) / (fit[-1][0] - fit[0][0])
     return fit, gain
 
 
@@ -427,9 +382,9 @@ def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_
     return "\n".join(lines)
 
 
-def settling_run(corner, where, setting, fit, preset, trim, start, timing, acquire, lock, tmax=SETTLING_STEP):
+def settling_run(corner, where, setting, fit, preset, trim, start, timing, acquire, lock, tmax=SETTLING_STEP, name="settling"):
     """The settling run from the preset, with the filter's nodes at their values for the preset's currents."""
-    where = Path(where) / "settling"
+    where = Path(where) / name
     where.mkdir(parents=True, exist_ok=True)
     vvp = compile_integrator(where, preset, acquire, lock)
     f_nominal = RATIO / PERIOD
@@ -562,52 +517,72 @@ def expected_correction(corner, duty_steps, cycle_starts, drive, gain_hz_per_amp
     return float(np.mean([means[index] for index in chosen]))
 
 
-def transistor_netlist(corner, setting, band, trim, code, ref_edges, stop, partial=False):
+def transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable=1, enable_at=None):
     vdd = corner.vdd
-    pll = (ROOT / "blocks" / "pll.sp").read_text()
-    if partial:
-        pll = pll.replace(".subckt pll ", ".subckt pll_partial ").replace(".ends pll", ".ends pll_partial")
-        pll = "\n".join(line for line in pll.split("\n") if not re.match(r"(?i)(xprescaler|xdivider|cprescaled)", line))
     lines = [
         "vsupply vdd 0 {vdd}",
         "vreference vrefdd 0 {vdd}",
         decks.REFERENCE_DRIVER,
         decks.pwl_clock(ref_edges, PERIOD, stop, vdd) if len(ref_edges) else "vrefsource refsource 0 0",
         "xrefdriver vrefdd 0 refsource ref refdriver",
-        pll,
+        (ROOT / "blocks" / "pll.sp").read_text(),
         "xpll vdd 0 ref band0 band1 band2 band3 band4 coarse0 coarse1 coarse2 m0 m1 m2 enable trim0 trim1 trim2 trim3 trim4 trim5",
         f"+ {decks.code_ports()}",
-        "+ early earlyb fb mid ctrl clk_out " + ("pll_partial" if partial else "pll"),
+        "+ early earlyb fb mid ctrl clk_out pll",
         "cload clk_out 0 20f",
         *[f"c{net} {net} 0 {{cwire}}" for net in ("ref", "early", "earlyb", "fb", "mid")],
         *decks.band_lines(band),
         *decks.coarse_lines(setting),
         *decks.divide_lines(RATIO),
-        *decks.trim_lines(trim),
+        *enable_lines(trim, enable, vdd, enable_at),
     ]
-    if partial:
-        lines += ["vfbhold fb 0 0", "vmidhold mid 0 0", *decks.code_lines(code),
-                  f".nodeset v(xpll.q)=0 v(xpll.qb)={vdd:g} v(early)=0 v(earlyb)={vdd:g}"]
     return lines
+
+
+def enable_lines(trim, enable, vdd, enable_at=None):
+    """Trim lines with the proportional path's enable held at 0 or 1, or switched on at enable_at seconds."""
+    if enable_at is None:
+        return decks.trim_lines(trim, enable)
+    lines = decks.trim_lines(trim, 0)
+    ramp = f"venable enable 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {vdd:g})"
+    return [ramp if line.startswith("venable ") else line for line in lines]
+
+
+def held_at_start(corner, band, filter_state):
+    """Nodes held for the operating point that starts a transistor run, released at its first step.
+
+    The filter and control node take the given state, the ring's phases sit at the rails with
+    its band plates at their running charge, as in the osc bench, and the prescaler's and
+    divider's flops, which have no operating point of their own, sit at 0 V."""
+    held = {name if name == "ctrl" else f"xpll.{name}": float(value) for name, value in filter_state.items()}
+    held.update({f"xpll.{node}": level * corner.vdd for node, level in osc.KICK.items()})
+    held.update({f"xpll.{node}": value for node, value in osc.plate_levels(band, corner.vdd).items()})
+    for block, instance in (("prescaler", "xprescaler"), ("divider", "xdivider")):
+        ports, lines = decks.subcircuit(block)
+        inner = {word for line in lines if line[:1].lower() == "n" for word in line.split("$")[0].split()[1:4]}
+        held.update({f"xpll.{instance}.{net}": 0.0 for net in sorted(inner - set(ports))})
+    held.update({"xpll.prescaled": 0.0, "xpll.prescaledb": 0.0, "fb": 0.0, "mid": 0.0})
+    return held
 
 
 TRANSISTOR_WAVES = ["ref", "fb", "mid", "ctrl", "ring", "out", "supply", "q", "early"]
 
 
-def transistor_deck(corner, setting, band, trim, code, state, ref_edges, stop, tmax):
+def transistor_deck(corner, setting, band, trim, code, held, ref_edges, stop, tmax, enable=1, enable_at=None):
     vdd = corner.vdd
     vectors = "v(ref) v(fb) v(mid) v(ctrl) v(xpll.phase2) v(clk_out) i(vsupply) v(xpll.q) v(early)"
     lines = [
         "loop on transistors alone",
-        *transistor_netlist(corner, setting, band, trim, code, ref_edges, stop),
+        *transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable, enable_at),
         f".model fbbits adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
         "afbbits [fb] [fb_d] fbbits",
         *half_code_lines(code, "fb_d", vdd),
-        *spice.ic_lines(state),
+        f".nodeset v(xpll.q)=0 v(xpll.qb)={vdd:g} v(early)=0 v(earlyb)={vdd:g}",
+        *spice.ic_lines(held),
         ".options method=trap",
         SHUNT,
         f".save {vectors}",
-        f".tran {tmax:g} {stop:g} 0 {tmax:g} uic",
+        f".tran {tmax:g} {stop:g} 0 {tmax:g}",
         ".control",
         "run",
         f"wrdata transistor_wave.txt {vectors}",
@@ -616,41 +591,59 @@ def transistor_deck(corner, setting, band, trim, code, state, ref_edges, stop, t
     return "\n".join(lines)
 
 
+def twin_period(stepped, code_mean, code, lsb_hz):
+    """The reference period at which the fitted ring balances with the DAC at code + 1/2.
+
+    The settling run balanced at code_mean with its reference stepped, so the period moves by
+    the DAC's step between the two codes, over N."""
+    if not (stepped > 0 and lsb_hz > 0 and math.isfinite(code_mean)):
+        raise measure.MeasureError(f"no twin period from a period of {stepped}, a code of {code_mean} and a step of {lsb_hz} Hz")
+    return stepped / (1 + lsb_hz * (code + 0.5 - code_mean) * stepped / RATIO)
+
+
+def first_pass_frequency(corner, wave, settle=1e-9):
+    """The ring's frequency in the first pass from `settle` on."""
+    ring = measure.edges(wave["time"], wave["ring"], corner.vdd / 2)
+    return measure.frequency(measure.edge_run(ring[ring >= settle], least=10))
+
+
 def transistor_run(corner, where, setting, band, trim, code, end_state, lock_point, timing, steps=STEPS_A_RING_CYCLE):
     """Two runs on transistors from one state, one with the reference nudged early, one without.
 
-    The dividers' dynamic nodes have no operating point, so the rest of the loop is solved
-    without them, the filter and control node take the settling run's end, and a short first
-    pass without a reference starts the ring and dividers; the reference is then placed
-    against its last mid edge, at the lock point less the fitted mid skew, a little late."""
+    Every run starts from the operating point with the nodes of held_at_start held, the filter at
+    the settling run's end. A first pass without a reference shows the ring's frequency with
+    the DAC at code + 1/2 and where mid falls. The twins' reference runs at that frequency over
+    N, so that they start at balance whatever the fitted ring's error there, and is placed
+    against the last mid edge, at the lock point less the fitted mid skew, a little late."""
     where = Path(where) / "transistors"
-    where.mkdir(parents=True, exist_ok=True)
-    held = {name if name == "ctrl" else f"xpll.{name}": float(value) for name, value in end_state.items()}
-    state = spice.operating_point("\n".join(["loop operating point", *transistor_netlist(corner, setting, band, trim, code, [], 1e-9, partial=True),
-                                             *spice.ic_lines(held)]), "operating_point", where, corner)
-    state.update(held)
-    state.update({"xpll.phase1": 0.0, "xpll.phase2": corner.vdd, "xpll.phase3": 0.0})
+    held = held_at_start(corner, band, end_state)
     tmax = 1 / (RATIO * REFERENCE) / steps
-    spice.run(transistor_deck(corner, setting, band, trim, code, state, [], WARMUP, tmax), "first_pass", where / "first_pass", corner, minutes=30)
+    # the first pass has no reference, so its proportional path is off and the ring keeps its frequency
+    spice.run(transistor_deck(corner, setting, band, trim, code, held, [], WARMUP, tmax, enable=0), "first_pass", where / "first_pass", corner, minutes=30)
     wave = spice.read_table(where / "first_pass" / "transistor_wave.txt", TRANSISTOR_WAVES)
     mid = measure.edges(wave["time"], wave["mid"], corner.vdd / 2)
     if mid.size < 2:
         raise measure.MeasureError("fewer than two mid edges in the first pass on transistors")
+    ring_hz = first_pass_frequency(corner, wave)
+    period = RATIO / ring_hz
     skew = timing["mid_delay"] - timing["fb_delay"]
-    start = mid[-1] - math.floor((mid[-1] - 0.3e-9) / PERIOD) * PERIOD + lock_point - skew + PLACE_LATE
+    start = mid[-1] - math.floor((mid[-1] - 0.3e-9) / period) * period + lock_point - skew + PLACE_LATE
     count = CYCLES_IN_LOCK + CYCLES_AFTER_NUDGE + 1
-    plain = start + PERIOD * np.arange(count)
+    plain = start + period * np.arange(count)
     nudged = plain - np.where(np.arange(count) >= CYCLES_IN_LOCK, NUDGE, 0.0)
-    stop = float(plain[-1] + PERIOD / 2)
+    stop = float(plain[-1] + period / 2)
 
+    # the proportional path closes at the first reference edge, as the sequencer closes the loop,
+    # so that it does not pull the ring down while the detector waits for a reference
     def run(name, edges_ref):
         folder = where / name
-        text = spice.run(transistor_deck(corner, setting, band, trim, code, state, edges_ref, stop, tmax), "transistors", folder, corner, minutes=60)
+        deck = transistor_deck(corner, setting, band, trim, code, held, edges_ref, stop, tmax, enable_at=float(edges_ref[0]))
+        text = spice.run(deck, "transistors", folder, corner, minutes=60)
         return spice.read_table(folder / "transistor_wave.txt", TRANSISTOR_WAVES), text
 
     with ThreadPoolExecutor(2) as pool:
         (nudged_wave, _), (plain_wave, _) = pool.map(lambda job: run(*job), [("nudged", nudged), ("plain", plain)])
-    return nudged_wave, nudged, plain_wave, plain
+    return nudged_wave, nudged, plain_wave, plain, ring_hz
 
 
 def cycle_figures(corner, wave, edges_ref):
@@ -719,17 +712,17 @@ def main():
     corner, where = spice.corner(), spice.folder()
     target = RATIO * REFERENCE
     stages = Stages()
-    ring = Ring(corner, where / "ring")
+    ring = osc.Case(corner, where / "ring")
 
     with stages("coarse trim and band"), ThreadPoolExecutor(WORKERS) as pool:
         setting, settings_seen = tuning.choose_setting(ring.frequency)
         band, bands_seen = tuning.choose_band(ring.frequency, target, setting, mapper=pool.map)
-    with stages("band's codes"):
-        points = ring.many([(setting, band, code) for code in CODES])
+    with stages("band's codes"), ThreadPoolExecutor(WORKERS) as pool:
+        list(pool.map(lambda code: ring.frequency(setting, band, code), CODES))
+    points = [ring.seen[setting, band, code] for code in CODES]
     with stages("stand-in currents"):
         table = standin_currents(corner, where, setting, CODES)
     fit, gain_hz_per_amp = ring_fit(points, table, CODES)
-    # the preset comes from the ring's frequency at DC, which lies about 0.5% below the raw 5 to 7 ns figure
     frequencies = [hertz for _, hertz in fit]
     if not frequencies[0] <= target <= frequencies[-1]:
         raise SystemExit(f"band {band} spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz, which misses the target")
@@ -746,14 +739,22 @@ def main():
         currents = dc_currents(corner, where, setting, 16, standin_ctrl)
     control_ohms = (points[-1][1] - points[0][1]) / (fit[-1][0] - fit[0][0])
     ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2
-    middle0 = standin_ctrl + float(np.interp(preset, CODES, [table[code][2] for code in CODES])) * ring.rsecond
+    middle0 = standin_ctrl + float(np.interp(preset, CODES, [table[code][2] for code in CODES])) * filter_values(corner)["rsecond"]
     start = {"ctrl": standin_ctrl, "pout": middle0, "middle": middle0}
     wanted = BANDWIDTH * math.pi * RATIO / gain_hz_per_amp
     trim = max(1, min(63, int(round(wanted / ip_unit))))
 
     with stages("settling run and decision point, side by side"), ThreadPoolExecutor(2) as pool:
         decided = pool.submit(detector.decision_point, corner, where / "decision")
-        wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing, 128, 1)
+        settling_step = SETTLING_STEP
+        try:
+            wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing, 128, 1)
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            settling_step = SETTLING_RETRY_STEP
+            wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing, 128, 1,
+                                                         tmax=settling_step, name="settling_retry")
         decision = decided.result()
     settled = lock_figures(corner, wave, stepped)
     if settled["source"] == "none":
@@ -764,10 +765,12 @@ def main():
 
     # the oscillating ring's control node sits below the stand-in's at one current, so the filter's
     # nodes move with it, or Csecond would pour its difference into the ring for tens of ns
-    shift = float(np.interp(half_code + 0.5, CODES, [volts for _, volts, _ in points])) - end["ctrl"]
+    shift = float(np.interp(half_code + 0.5, CODES, [volts for _, volts in points])) - end["ctrl"]
     twin_start = {name: value + shift for name, value in end.items()}
     with stages("transistor runs"):
-        nudged_wave, nudged_ref, plain_wave, plain_ref = transistor_run(corner, where, setting, band, trim, half_code, twin_start, settled["systematic"], timing)
+        nudged_wave, nudged_ref, plain_wave, plain_ref, twin_hz = transistor_run(corner, where, setting, band, trim, half_code, twin_start,
+                                                                               settled["systematic"], timing)
+    fitted_hz = RATIO / twin_period(stepped, code_mean, half_code, lsb_hz)
     cycles = transistor_figures(corner, nudged_wave, nudged_ref, plain_wave, plain_ref)
     expected = expected_correction(corner, cycles["duty_steps"], [plain_ref[k] for k in cycles["cycles"]], trim * ip_unit,
                                    gain_hz_per_amp, control_ohms, cycles["settle"])
@@ -783,11 +786,11 @@ def main():
     summary = {"corner": corner.name, "setting": setting, "band": band, "preset": preset, "trim": trim, "fit": fit, "timing": timing,
                "currents": currents, "lsb_hz": lsb_hz, "gain_hz_per_amp": gain_hz_per_amp, "control_ohms": control_ohms,
                "ring_points": {f"{key}": value for key, value in ring.seen.items()},
-               "settling": {key: value for key, value in settled.items() if key not in ("at", "errors")},
+               "settling": {key: value for key, value in settled.items() if key not in ("at", "errors")}, "settling_step": settling_step,
                "code_mean": code_mean, "half_code": half_code, "decision_point": decision, "start": start, "ip_unit": ip_unit,
                "end_state": end, "twin_start": twin_start, "standin": {str(code): value for code, value in table.items()},
                "cycles": {key: value for key, value in cycles.items() if key != "duty_steps"}, "duty_steps": cycles["duty_steps"].tolist(),
-               "expected_correction": expected, "stages": stages.rows}
+               "expected_correction": expected, "twin_hz": twin_hz, "fitted_hz": fitted_hz, "stages": stages.rows}
     (where / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     np.savetxt(where / "phase_error.txt", np.column_stack([settled["at"], settled["errors"]]))
 
@@ -795,7 +798,8 @@ def main():
     print("# settling run: schematic detector, sampler, proportional path, filter, DAC and bias; "
           "behavioural oscillator and dividers fitted at this corner; integrator in Icarus through d_cosim")
     print("# transistor runs: every analog block as schematic transistors, started from the settling run's end, "
-          f"the DAC at code {half_code} + 1/2; a twin nudged {NUDGE * 1e12:g} ps early and a plain one")
+          f"the DAC at code {half_code} + 1/2 and the reference at {twin_hz / RATIO / 1e6:.4f} MHz, the first pass's ring over N; "
+          f"a twin nudged {NUDGE * 1e12:g} ps early and a plain one")
     print("# n from both transistor runs, the count of ring cycles a feedback period farthest from N")
     print(f"n = {n}")
     print("# locked: the settling run qualified and held lock with the early share in both windows; the transistor runs counted N,"
@@ -815,6 +819,8 @@ def main():
     print("# power_mw from the plain transistor run, whole supply in lock at 7.5 GHz with the 20 fF load, logic excluded")
     print(f"power_mw = {cycles['power']:.3f}")
     print("# further figures from the same runs")
+    print(f"# maximum step of the settling run that finished; {SETTLING_STEP * 1e12:g} ps first, {SETTLING_RETRY_STEP * 1e12:g} ps once after a timestep stop")
+    print(f"settling_step_ps = {settling_step * 1e12:g}")
     print(f"settling_spread_ps = {settled['spread'] * 1e12:.3f}")
     print(f"lock_window_mean_ps = {settled['lock_window_mean'] * 1e12:.3f}")
     print(f"early_share_before_lock_gear = {settled['early_share']:.3f}")
@@ -829,6 +835,8 @@ def main():
     print(f"correction_ratio = {cycles['correction'] / expected if expected > 0 else 0.0:.3f}")
     print(f"early_flips = {int(cycles['early_flips'])}")
     print(f"ring_ghz = {cycles['frequency'] / 1e9:.4f}")
+    print("# the first pass's ring against the fitted ring at the twins' code, in DAC steps")
+    print(f"twin_ring_vs_fit_lsb = {(twin_hz - fitted_hz) / lsb_hz:.3f}")
     print(f"mid_interval_periods = {timing['interval_periods']}")
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.3f}")
     for name, cpu, wall in stages.rows:

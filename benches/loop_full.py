@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loop  # noqa: E402
+import osc  # noqa: E402
 from onadcclock import decks, measure, spice, tuning  # noqa: E402
 
 WAVES = ["ref", "fb", "mid", "ctrl", "ring", "code", "supply", "early"]
@@ -33,23 +34,24 @@ def device_count(name):
     return total
 
 
-def full_deck(corner, setting, band, trim, preset, state, edges_ref, stop, tmax, vvp, fine):
+def full_deck(corner, setting, band, trim, held, edges_ref, stop, tmax, vvp, fine):
     """The pll on transistors with the integrator in Icarus, from reset, in one gear throughout."""
     vdd = corner.vdd
     vectors = "v(ref) v(fb) v(mid) v(ctrl) v(xpll.phase2) v(dac_code) i(vsupply) v(early)"
     lines = [
         "whole loop on transistors",
-        *loop.transistor_netlist(corner, setting, band, trim, preset, edges_ref, stop),
+        *loop.transistor_netlist(corner, setting, band, trim, edges_ref, stop),
         f"vfine fine 0 {vdd if fine else 0:g}",
         f"vreset reset 0 pwl(0 0 {loop.PERIOD * 1.5:.4e} 0 {loop.PERIOD * 1.5 + 20e-12:.4e} {vdd:g})",
         f".model fbbits adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
         "afbbits [fb] [fb_d] fbbits",
         *loop.integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd),
-        *spice.ic_lines(state),
+        f".nodeset v(xpll.q)=0 v(xpll.qb)={vdd:g} v(early)=0 v(earlyb)={vdd:g}",
+        *spice.ic_lines(held),
         ".options method=trap acct",
         loop.SHUNT,
         f".save {vectors}",
-        f".tran {tmax:g} {stop:g} 0 {tmax:g} uic",
+        f".tran {tmax:g} {stop:g} 0 {tmax:g}",
         ".control",
         "run",
         f"wrdata full_wave.txt {vectors}",
@@ -87,27 +89,24 @@ def main():
     where = spice.ROOT / "build" / "loop_full" / corner.name
     where.mkdir(parents=True, exist_ok=True)
     target = loop.RATIO * loop.REFERENCE
-    ring = loop.Ring(corner, where / "ring")
+    ring = osc.Case(corner, where / "ring")
 
     setting, _ = tuning.choose_setting(ring.frequency)
     band, _ = tuning.choose_band(ring.frequency, target, setting)
-    points = ring.many([(setting, band, code) for code in loop.CODES])
+    points = [(ring.frequency(setting, band, code), ring.seen[setting, band, code][1]) for code in loop.CODES]
     table = loop.standin_currents(corner, where, setting, loop.CODES)
     fit, gain = loop.ring_fit(points, table, loop.CODES)
     preset = int(round(np.interp(target, [hertz for _, hertz in fit], loop.CODES)))
-    ctrl0 = float(np.interp(preset, loop.CODES, [volts for _, volts, _ in points]))
+    ctrl0 = float(np.interp(preset, loop.CODES, [volts for _, volts in points]))
     currents = loop.dc_currents(corner, where, setting, 16, ctrl0)
     ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2
     trim = max(1, min(63, int(round(loop.BANDWIDTH * np.pi * loop.RATIO / gain / ip_unit))))
 
     vvp = loop.compile_integrator(where, preset, 128, 1)
-    state = spice.operating_point("\n".join(["loop operating point", *loop.transistor_netlist(corner, setting, band, trim, preset, [], 1e-9, partial=True)]),
-                                  "operating_point", where, corner)
-    middle0 = ctrl0 + float(np.interp(preset, loop.CODES, [table[code][2] for code in loop.CODES])) * ring.rsecond
-    state.update({"ctrl": ctrl0, "xpll.pout": middle0, "xpll.middle": middle0})
-    state.update({"xpll.phase1": 0.0, "xpll.phase2": corner.vdd, "xpll.phase3": 0.0})
+    middle0 = ctrl0 + float(np.interp(preset, loop.CODES, [table[code][2] for code in loop.CODES])) * loop.filter_values(corner)["rsecond"]
+    held = loop.held_at_start(corner, band, {"ctrl": ctrl0, "pout": middle0, "middle": middle0})
     tmax = 1 / target / arguments.steps
-    first = full_deck(corner, setting, band, trim, preset, state, [], loop.WARMUP, tmax, vvp, arguments.gear == "lock")
+    first = full_deck(corner, setting, band, trim, held, [], loop.WARMUP, tmax, vvp, arguments.gear == "lock")
     spice.run(first, "first_pass", where / "first_pass", corner, minutes=30)
     wave = spice.read_table(where / "first_pass" / "full_wave.txt", WAVES)
     mid = measure.edges(wave["time"], wave["mid"], corner.vdd / 2)
@@ -116,7 +115,7 @@ def main():
     start = mid[-1] - np.floor((mid[-1] - 0.3e-9) / loop.PERIOD) * loop.PERIOD
     edges_ref = decks.reference_edges(start - loop.DISPLACEMENT, loop.PERIOD, arguments.cycles + 1)
     stop = float(edges_ref[-1] + loop.PERIOD / 2)
-    deck = full_deck(corner, setting, band, trim, preset, state, edges_ref, stop, tmax, vvp, arguments.gear == "lock")
+    deck = full_deck(corner, setting, band, trim, held, edges_ref, stop, tmax, vvp, arguments.gear == "lock")
 
     before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.time()
     text = spice.run(deck, "loop_full", where, corner, minutes=600)

@@ -117,31 +117,41 @@ def control_load(text, suffix):
 
 
 def sensed(text, name):
-    """A DAC subcircuit with an ammeter in the supply lead of each switched unit source, and the ammeters' names."""
-    lines, units = [], []
+    """A DAC subcircuit with an ammeter in the supply lead of each switched unit's sources (NsourceK and
+    its fingers NsourceK_J), and the ammeters' names."""
+    lines, units, fingers = [], [], set()
     for line in text.splitlines():
         words = line.split()
-        if words and re.fullmatch(r"Nsource\d+", words[0]) and words[3] == "vdd":
-            units.append(f"v{words[0][1:]}")
-            lines += [f"v{words[0][1:]} vdd feed{words[0][7:]} 0", " ".join([*words[:3], f"feed{words[0][7:]}", *words[4:]])]
+        unit = re.fullmatch(r"Nsource(\d+)(_\d+)?", words[0]) if words else None
+        if unit and words[3] == "vdd":
+            if unit[2]:
+                fingers.add(f"vsource{unit[1]}")
+            else:
+                units.append(f"vsource{unit[1]}")
+                lines.append(f"vsource{unit[1]} vdd feed{unit[1]} 0")
+            lines.append(" ".join([*words[:3], f"feed{unit[1]}", *words[4:]]))
         elif words and words[0].lower() == ".subckt":
             lines.append(" ".join([words[0], name, *words[2:]]))
         else:
             lines.append(line)
     if len(units) != decks.DAC_UNITS:
         raise spice.SimulationError(f"the DAC has {len(units)} switched unit sources named Nsource, not {decks.DAC_UNITS}")
+    if fingers - set(units):
+        raise spice.SimulationError(f"the DAC has fingers without their unit: {', '.join(sorted(fingers - set(units)))}")
     return "\n".join(lines), units
 
 
-def control_deck(corner, seed, copies, settings):
-    """The DAC at full code into the ring's control mirrors, each unit's current read, then the stage,
-    standing and unit currents at each coarse-trim setting."""
+def control_deck(corner, seed, copies, setting, start=None):
+    """The DAC at full code into the ring's control mirrors at one coarse-trim setting: each unit's current
+    at the nominal setting, and the stage, standing and unit currents; start gives node voltages to set the
+    search out from."""
     suffix = f"_seed{seed}" if seed is not None else "_nominal"
     bias = copies["bias"] if seed is not None else block_text("bias").replace(".subckt bias ", f".subckt bias{suffix} ", 1)
     dac, ammeters = sensed(copies["dac"] if seed is not None else block_text("dac"), f"dac_sensed{suffix}")
     oscillator = copies["oscillator"] if seed is not None else block_text("oscillator")
+    units = ammeters if setting == decks.NOMINAL_SETTING else []
     lines = [
-        f"control path, seed {seed}",
+        f"control path, seed {seed}, setting {setting}",
         bias,
         dac,
         control_load(oscillator, suffix),
@@ -155,22 +165,42 @@ def control_deck(corner, seed, copies, settings):
         "vstagen stagen 0 {vdd/2}",
         "vstagep stagep 0 {vdd/2}",
         *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "middle", "pout")],
-        *decks.coarse_lines(decks.NOMINAL_SETTING),
+        *decks.coarse_lines(setting),
         *decks.code_lines(decks.DAC_UNITS),
         # a seed's operating point at ff failed to converge without a shunt on every node, which at
-        # 1 Tohm carries under a picoampere against units of about 100 nA
-        ".options reltol=1e-5 abstol=1e-13 rshunt=1e12",
+        # 1 Tohm carries under a picoampere against units of about 100 nA. at reltol=1e-5 Newton did not
+        # converge even from the nominal's voltages, and gmin stepping then passed or failed on rounding
+        ".options reltol=1e-4 abstol=1e-13 rshunt=1e12",
+        *nodeset_lines(start or {}),
         ".control",
         "op",
-        *[f"let unit{index} = i(v.xdac.{name})" for index, name in enumerate(ammeters)],
-        *[f"print unit{index}" for index in range(len(ammeters))],
+        *(["print all"] if seed is None else []),
+        *[f"let unit{index} = i(v.xdac.{name})" for index, name in enumerate(units)],
+        *[f"print unit{index}" for index in range(len(units))],
+        *[f"let {name}_s{setting} = {value}" for name, value in CURRENTS],
+        *[f"print {name}_s{setting}" for name, _ in CURRENTS],
+        ".endc",
     ]
-    for setting in settings:
-        lines += [*[f"alter vcoarse{index} dc={corner.vdd * level}" for index, level in enumerate(decks.bits(setting, 3))],
-                  "op", *[f"let {name}_s{setting} = {value}" for name, value in CURRENTS],
-                  *[f"print {name}_s{setting}" for name, _ in CURRENTS]]
-    lines.append(".endc")
     return "\n".join(lines)
+
+
+def nodeset_lines(state):
+    """.nodeset cards for node voltages, a few nodes a line."""
+    items = [f"v({node})={value:.6g}" for node, value in state.items()]
+    return [".nodeset " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
+def node_state(text):
+    """The node voltages that an ngspice 'print all' after the first operating point wrote; the devices'
+    internal nodes and the branch currents are left out."""
+    state = {}
+    for node, value in re.findall(r"(?m)^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$", text):
+        if node.lower() not in state:
+            state[node.lower()] = float(value)
+    state = {node: value for node, value in state.items() if not re.fullmatch(r"unit\d+|(stagen|stagep|standing|switched)_s\d+", node)}
+    if not state or not all(math.isfinite(value) for value in state.values()):
+        raise measure.MeasureError("the nominal control path printed no node voltages")
+    return state
 
 
 def stage_current(n_current, p_current):
@@ -180,15 +210,22 @@ def stage_current(n_current, p_current):
     return 2 / (1 / n_current + 1 / p_current)
 
 
-def control_path(corner, where, seed, copies, settings):
-    """Each unit's current in units of the seed's mean, and the stage current at each setting and end code.
+def control_path(corner, where, seed, copies, settings, starts=None):
+    """Each unit's current in units of the seed's mean, the stage current at each setting and end code,
+    and for the nominal decks (seed None) their node voltages, by setting.
 
     Operating points at code 0 with every unit's drain afloat did not converge under mismatch, so
     the stage current at code 0 is the one at full code scaled by the standing current's share of
     the control current."""
-    units = [f"unit{index}" for index in range(decks.DAC_UNITS)]
-    want = units + [f"{name}_s{setting}" for setting in settings for name, _ in CURRENTS]
-    found = spice.values(spice.run(control_deck(corner, seed, copies, settings), "control", Path(where), corner, want=want))
+    found, states = {}, {}
+    for setting in dict.fromkeys([decks.NOMINAL_SETTING, *settings]):
+        want = [f"{name}_s{setting}" for name, _ in CURRENTS]
+        want += [f"unit{index}" for index in range(decks.DAC_UNITS)] if setting == decks.NOMINAL_SETTING else []
+        deck = control_deck(corner, seed, copies, setting, (starts or {}).get(setting))
+        text = spice.run(deck, "control", Path(where) / f"setting{setting}", corner, want=want)
+        found |= spice.values(text)
+        if seed is None:
+            states[setting] = node_state(text)
     currents = {}
     for setting in settings:
         full = stage_current(found[f"stagen_s{setting}"], found[f"stagep_s{setting}"])
@@ -197,7 +234,7 @@ def control_path(corner, where, seed, copies, settings):
             raise measure.MeasureError(f"seed {seed}, setting {setting}: standing {standing!r} or unit current {switched!r} is not positive")
         currents[setting, decks.DAC_UNITS] = full
         currents[setting, 0] = full * standing / (standing + switched)
-    return unit_steps([found[name] for name in units]), currents
+    return unit_steps([found[f"unit{index}"] for index in range(decks.DAC_UNITS)]), currents, states
 
 
 def unit_steps(currents):
@@ -232,7 +269,7 @@ def range_check(per_current, currents):
     return setting, min(high / tuning.TOP_TARGET - 1, tuning.BOTTOM_TARGET / low - 1)
 
 
-def run_seed(corner, where, first, seed, typical):
+def run_seed(corner, where, first, starts, seed, typical):
     where = Path(where) / f"seed{seed}"
     copies, _ = mismatch_copies(seed)
     cells = {block: copies[block] for block in ("detector", "sampler", "divider")}
@@ -244,7 +281,7 @@ def run_seed(corner, where, first, seed, typical):
         print(f"seed {seed}: {error}", file=sys.stderr)
         point, probes = None, 0
     settings = range(decks.SETTINGS) if typical else ()
-    relative, currents = control_path(corner, where / "control", seed, copies, settings)
+    relative, currents, _ = control_path(corner, where / "control", seed, copies, settings, starts)
     result = {"point": point, "probes": probes, "dac_min": float(relative.min()),
               "dac_min_code": int(np.argmin(relative)) + 1, "currents": currents}
     if typical:
@@ -259,11 +296,15 @@ def main():
     corner, where = spice.corner(), spice.folder() / "mismatch"
     typical = corner.name == "tt"
 
-    first = detector.first_pass(corner, where / "first_pass", load="switches")
+    # each seed's control path starts from the nominal's node voltages at the same setting. from zero,
+    # seed 16 at tt found no operating point at setting 6 by gmin, source or transient stepping
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        jobs = {seed: pool.submit(run_seed, corner, where, first, seed, typical) for seed in SEEDS}
+        nominal = pool.submit(control_path, corner, where / "nominal", None, {}, range(decks.SETTINGS) if typical else ())
+        first = pool.submit(detector.first_pass, corner, where / "first_pass", load="switches").result()
+        starts = nominal.result()[2]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        jobs = {seed: pool.submit(run_seed, corner, where, first, starts, seed, typical) for seed in SEEDS}
         if typical:
-            nominal = pool.submit(control_path, corner, where / "nominal", None, {}, range(decks.SETTINGS))
             frequencies = pool.submit(ring_frequencies, corner, where / "nominal")
         results = {seed: job.result() for seed, job in jobs.items()}
 

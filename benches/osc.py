@@ -15,15 +15,21 @@ from onadcclock import decks, measure, spice, tuning  # noqa: E402
 WORKERS = int(os.environ.get("ONADCCLOCK_WORKERS", "3"))
 STEPS_A_CYCLE = 50
 # Ring runs with a maximum step above about 3 ps stop with "Timestep too small" near nbias at ff,
-# with the old bias too and under every solver option tried, while 2 ps runs through, so the step
-# is capped there. A run that still stops is repeated at a smaller step.
+# with the old bias too, under every solver option tried and with cshunt (four of six low-band runs
+# at 3 ps), while 2 ps runs through, so the step is capped there. A run that still stops is repeated
+# at a smaller step.
 MAX_STEP = 2e-12
 STEP_RETRIES = (1.0, 0.8, 0.64, 0.5, 0.4)
 SKIP_CYCLES = 2
-MEASURE_CYCLES = 5
-STOP_MARGIN = 0.03
+MEASURE_CYCLES = 3
+# The pushing is a small difference of two frequencies, which moved by up to 0.8% between windows
+# of 3 and 5 cycles, so its runs keep the longer window.
+PUSHING_CYCLES = 5
+# a ring run stops at its window's last rising edge, so the stop time only bounds a wrong guess
+STOP_LIMIT = 2.0
 GUESS_SLACK = 0.1
 FIRST_GUESS = 8e9
+LAST_EDGE = "last_edge"
 
 DRIFT_STEPS_A_CYCLE = 20
 DRIFT_FROM, DRIFT_TO = 20e-9, 40e-9
@@ -151,7 +157,8 @@ def plate_levels(band, vdd):
             for plate, phase in phases.items()}
 
 
-def ring_deck(setting, band, code, step, stop, vdd, supply=0.0):
+def ring_deck(setting, band, code, step, stop, vdd, supply=0.0, edges=None):
+    """The ring run's deck; with `edges`, the run stops at that rising edge of phase1."""
     path = decks.forward_netlist(band, code, dividers=False, setting=setting)
     if supply:
         path = [line.replace("{vdd}", f"{{vdd+{supply:g}}}") for line in path]
@@ -168,7 +175,8 @@ def ring_deck(setting, band, code, step, stop, vdd, supply=0.0):
         # and the loads' flops at 0 V; bias, DAC and filter are solved around them
         *spice.ic_lines({**{phase: level * supplied for phase, level in KICK.items()}, **plate_levels(band, supplied),
                          **{node: 0.0 for node in load_nodes()}}),
-        ".options method=trap cshunt=1e-17 noopiter",
+        ".options method=trap cshunt=1e-17 noopiter" + (" autostop" if edges else ""),
+        *([f".meas tran {LAST_EDGE} when v(phase1)={supplied / 2:g} rise={edges}"] if edges else []),
         f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         ".control",
         "run",
@@ -179,15 +187,23 @@ def ring_deck(setting, band, code, step, stop, vdd, supply=0.0):
 
 
 def simulate(deck, where, corner):
+    log = Path(where) / "ring.log"
     with simulators:
-        spice.run(deck, "ring", where, corner)
+        try:
+            spice.run(deck, "ring", where, corner)
+        except spice.SimulationError:
+            # a run that ends before its last edge fails only that measure; the caller counts the edges
+            text = log.read_text(errors="replace") if log.exists() else ""
+            others = "\n".join(line for line in text.split("\n") if LAST_EDGE not in line.split())
+            if "Total analysis time" not in text or spice.ERROR.search(others):
+                raise
     return spice.read_table(Path(where) / "ring_wave.txt", ["phase1", "ctrl"])
 
 
-def simulate_ring(setting, band, code, step, stop, where, corner, supply=0.0):
+def simulate_ring(setting, band, code, step, stop, where, corner, supply=0.0, edges=None):
     for index, factor in enumerate(STEP_RETRIES):
         try:
-            return simulate(ring_deck(setting, band, code, step * factor, stop, corner.vdd, supply),
+            return simulate(ring_deck(setting, band, code, step * factor, stop, corner.vdd, supply, edges),
                             Path(where) / f"step{index}", corner)
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or index == len(STEP_RETRIES) - 1:
@@ -206,21 +222,26 @@ def window_frequency(rising, skip=SKIP_CYCLES, cycles=MEASURE_CYCLES):
     return measure.frequency(measure.edge_run(rising[skip:skip + cycles + 1], least=cycles + 1))
 
 
-def ring_frequency(corner, setting, band, code, where, guess, supply=0.0):
-    """(Hz, mean ctrl in V) over the measuring window, at STEPS_A_CYCLE steps a cycle of the guessed
-    frequency; a guess off by more than GUESS_SLACK is replaced by the measured one and the run repeated."""
+def ring_step(hz):
+    return min(1 / hz / STEPS_A_CYCLE, MAX_STEP)
+
+
+def ring_frequency(corner, setting, band, code, where, guess, supply=0.0, cycles=MEASURE_CYCLES):
+    """(Hz, mean ctrl in V) over `cycles` cycles after SKIP_CYCLES, at STEPS_A_CYCLE steps a cycle of the
+    guessed frequency up to MAX_STEP; a guess whose step is off by more than GUESS_SLACK from the measured
+    frequency's is replaced by the measured one and the run repeated."""
+    edges = SKIP_CYCLES + cycles + 1
     for attempt in range(4):
-        period = 1 / guess
-        wave = simulate_ring(setting, band, code, min(period / STEPS_A_CYCLE, MAX_STEP),
-                             period * (1 + STOP_MARGIN) * (SKIP_CYCLES + MEASURE_CYCLES + 1),
-                             Path(where) / f"attempt{attempt}", corner, supply)
+        step = ring_step(guess)
+        wave = simulate_ring(setting, band, code, step, STOP_LIMIT * edges / guess,
+                             Path(where) / f"attempt{attempt}", corner, supply, edges)
         rising = ring_edges(corner, wave, supply)
-        if rising.size < SKIP_CYCLES + MEASURE_CYCLES + 1:
+        if rising.size < edges:
             guess = 1 / np.median(np.diff(rising[1:])) if rising.size >= 3 else guess / 3
             continue
-        found = window_frequency(rising)
-        if abs(found / guess - 1) <= GUESS_SLACK:
-            inside = (wave["time"] >= rising[SKIP_CYCLES]) & (wave["time"] <= rising[SKIP_CYCLES + MEASURE_CYCLES])
+        found = window_frequency(rising, cycles=cycles)
+        if abs(ring_step(found) / step - 1) <= GUESS_SLACK:
+            inside = (wave["time"] >= rising[SKIP_CYCLES]) & (wave["time"] <= rising[SKIP_CYCLES + cycles])
             return found, float(wave["ctrl"][inside].mean())
         guess = found
     raise measure.MeasureError(f"no steady step at setting {setting}, band {band}, code {code}")
@@ -358,8 +379,8 @@ def drift_figures(case, setting):
 def pushing_figure(case, setting):
     band, code = decks.BANDS - 1, tuning.middle_code()
     guess = case.frequency(setting, band, code)
-    found = [ring_frequency(case.corner, setting, band, code, case.where / f"supply{sign:+d}", guess, sign * SUPPLY_STEP)[0]
-             for sign in (-1, 1)]
+    found = [ring_frequency(case.corner, setting, band, code, case.where / f"supply{sign:+d}", guess, sign * SUPPLY_STEP,
+                            PUSHING_CYCLES)[0] for sign in (-1, 1)]
     return pushing(*found, SUPPLY_STEP)
 
 

@@ -215,30 +215,30 @@ now covers it.
        and the decision-point table came from decks outside the repository.
      - serious
      - A detector bench finds the decision point by bisection. The loop bench takes the lock point over whole limit cycles of the acquiring gear or a balanced lock window, and compares it with the decision point.
-     - decision_point (detector bench), lock_point_agreement and systematic_phase_error (loop bench).
+     - decision_point (detector bench), lock_point_agreement and systematic_phase_error (loop bench, benches/loop.toml, run by hand and out of CI).
    * - D8
      - The transistor run passed on the sign of its correction alone;
        corrections of 6.5 to 24 MHz against an expected 12.7 MHz.
      - serious
      - Two transistor twins from one state, nudged and plain, run side by side; the correction is their difference against the filter model's expectation, duty at start is bounded, and early must flip.
-     - transistor_start_duty, transistor_duty_step, transistor_correction, transistor_decision_flips and lock (loop bench).
+     - transistor_start_duty, transistor_duty_step, transistor_correction, transistor_decision_flips and lock (loop bench, run by hand and out of CI).
    * - D9
      - The early share was tested only before the gear change, so a lock
        window at 0.70 passed.
      - serious
      - Lock needs an early share of 25 to 75% in the qualifying window and in the lock window.
-     - lock and lock_typical (loop bench); unit tests in tests/test_loop_figures.py.
+     - lock and lock_typical (loop bench, run by hand and out of CI); unit tests in tests/test_loop_figures.py.
    * - D10
      - The settling run was repeated at smaller maximum steps after
        "Timestep too small", which cost CI time and hid nothing.
      - minor
-     - cshunt of 0.01 fF in the settling run, one maximum step of 3.5 ps and no retry. 3.5 and 3.0 ps agreed within 0.15 ps over 240 cycles.
+     - cshunt of 0.01 fF in the settling run and a maximum step of 3.5 ps. 3.5 and 3.0 ps agreed within 0.15 ps over 240 cycles. The ff settling run still stopped at 74 ns once with cshunt, so a run that stops is repeated once at 3.0 ps, and the bench prints the step that finished (settling_step_ps).
      - The comparison recorded in doc/failures.md, and CI time.
    * - D11
      - CI took 70 minutes wall and 308 CPU minutes on 8 cores, over 150
        minutes on 2 cores.
      - serious
-     - Ring runs from a consistent operating point, fewer and shorter ring runs, one osc case a worker, divider runs counted in ring cycles. CI prints its wall and CPU time.
+     - Ring runs from a consistent operating point, fewer and shorter ring runs (each stops at the last edge it measures, none repeated for its guess), one osc case a worker, divider runs counted in ring cycles, the DAC bench's code lines ramped over four sweep points so that each code converges without gmin stepping, and the loop bench (about 80 CPU minutes a corner) kept out of CI. CI prints its wall and CPU time.
      - .ci/run's closing lines; the measured figure is in signoff/pending while over the budget.
    * - D12
      - Stale figures in the README and datasheet, tables from decks outside

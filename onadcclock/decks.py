@@ -174,28 +174,6 @@ def control_standin():
     return "\n".join([".subckt control_standin vdd vss ctrl standin_drain", *kept, ".ends control_standin"])
 
 
-def unit_headroom(corner, where, setting=SETTINGS - 1, code=DAC_UNITS):
-    """Source-drain voltage of the DAC's highest switched-on unit above its saturation voltage, in volts,
-    at the forward path's operating point: the units' drop across Rsecond and the diode's rise with the
-    trim are both in it."""
-    if not 1 <= code <= DAC_UNITS:
-        raise ValueError(f"DAC code {code} has no unit switched on")
-    unit = f"xdac.nsource{code - 1}"
-    lines = [
-        f"unit headroom setting {setting} code {code}",
-        *forward_netlist(BANDS - 1, code, dividers=False, setting=setting),
-        ".control",
-        "op",
-        f"let unit_vsd = v(vdd) - v(xdac.drain{code - 1})",
-        f"let unit_vdssat = @n.{unit}[vdssat]",
-        "print unit_vsd unit_vdssat",
-        ".endc",
-    ]
-    text = spice.run("\n".join(lines), f"headroom_setting{setting}_code{code}", Path(where), corner,
-                     want=["unit_vsd", "unit_vdssat"])
-    return headroom_from(spice.values(text))
-
-
 def headroom_from(found):
     try:
         vsd, vdssat = found["unit_vsd"], found["unit_vdssat"]

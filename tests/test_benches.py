@@ -127,6 +127,90 @@ def test_window_frequency_rejects_short_or_broken_runs(rising):
         osc.window_frequency(rising)
 
 
+def test_ring_deck_stops_at_its_last_edge_only_when_asked():
+    stopped = osc.ring_deck(3, 31, 127, 2e-12, 2e-9, 0.7, edges=6)
+    assert ".meas tran last_edge when v(phase1)=0.35 rise=6" in stopped
+    assert "autostop" in stopped
+    whole = osc.ring_deck(3, 31, 127, 2e-12, 2e-9, 0.7)
+    assert "autostop" not in whole and ".meas" not in whole
+
+
+def ring_wave(hz, stop, vdd=0.7, step=0.1e-12):
+    """phase1 of a ring at hz starting from 0 V, with a flat ctrl."""
+    time = np.arange(0.0, stop, step)
+    return {"time": time, "phase1": vdd / 2 * (1 - np.cos(2 * np.pi * hz * time)), "ctrl": np.full(time.size, 0.3)}
+
+
+def fake_ring(monkeypatch, hz):
+    runs = []
+
+    def simulate_ring(setting, band, code, step, stop, where, corner, supply=0.0, edges=None):
+        runs.append((step, stop, edges))
+        return ring_wave(hz, stop)
+
+    monkeypatch.setattr(osc, "simulate_ring", simulate_ring)
+    return runs
+
+
+def test_ring_frequency_keeps_a_run_at_the_step_cap_whatever_the_guess(monkeypatch):
+    runs = fake_ring(monkeypatch, 5e9)
+    found, ctrl = osc.ring_frequency(spice.corner("tt"), 3, 0, 0, ROOT / "build" / "unused", 8e9)
+    assert found == pytest.approx(5e9, rel=1e-4)
+    assert ctrl == pytest.approx(0.3)
+    edges = osc.SKIP_CYCLES + osc.MEASURE_CYCLES + 1
+    assert runs == [(osc.MAX_STEP, osc.STOP_LIMIT * edges / 8e9, edges)]
+
+
+def test_ring_frequency_runs_to_the_last_edge_of_a_longer_window(monkeypatch):
+    runs = fake_ring(monkeypatch, 5e9)
+    found, _ = osc.ring_frequency(spice.corner("tt"), 3, 31, 64, ROOT / "build" / "unused", 5e9, 0.005, osc.PUSHING_CYCLES)
+    assert found == pytest.approx(5e9, rel=1e-4)
+    assert [edges for _, _, edges in runs] == [osc.SKIP_CYCLES + osc.PUSHING_CYCLES + 1]
+
+
+def test_ring_frequency_repeats_a_run_whose_step_was_off(monkeypatch):
+    runs = fake_ring(monkeypatch, 12.5e9)
+    found, _ = osc.ring_frequency(spice.corner("tt"), 3, 31, 127, ROOT / "build" / "unused", 10e9)
+    assert found == pytest.approx(12.5e9, rel=1e-4)
+    assert [step for step, _, _ in runs] == pytest.approx([2e-12, 1 / 12.5e9 / osc.STEPS_A_CYCLE], rel=1e-4)
+
+
+def test_ring_frequency_repeats_a_run_that_ended_early(monkeypatch):
+    runs = fake_ring(monkeypatch, 5e9)
+    found, _ = osc.ring_frequency(spice.corner("tt"), 3, 0, 0, ROOT / "build" / "unused", 14e9)
+    assert found == pytest.approx(5e9, rel=1e-4)
+    assert len(runs) == 2 and runs[1][1] > runs[0][1]
+
+
+def fake_spice_log(monkeypatch, log):
+    def run(deck, name, where, corner, **_):
+        Path(where).mkdir(parents=True, exist_ok=True)
+        (Path(where) / f"{name}.log").write_text(log)
+        np.savetxt(Path(where) / "ring_wave.txt", np.array([[0.0, 0.0, 0.0, 0.3], [1e-12, 0.1, 1e-12, 0.3]]))
+        raise spice.SimulationError(f"{name}: the first error line")
+
+    monkeypatch.setattr(spice, "run", run)
+
+
+SHORT_RUN = ("Error: measure  last_edge  when(WHEN) : out of interval\n"
+             " .meas tran last_edge when v(phase1)=0.35 rise=7 failed!\nTotal analysis time (seconds) = 1.5\n")
+
+
+def test_simulate_passes_a_run_that_ended_before_its_last_edge(monkeypatch, tmp_path):
+    fake_spice_log(monkeypatch, SHORT_RUN)
+    wave = osc.simulate("deck", tmp_path, spice.corner("tt"))
+    assert wave["phase1"] == pytest.approx([0.0, 0.1])
+
+
+@pytest.mark.parametrize("log", [SHORT_RUN + "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n",
+                                 SHORT_RUN.replace("Total analysis time", "Total time"),
+                                 "Error: measure  other  when(WHEN) : out of interval\nTotal analysis time (seconds) = 1.5\n", ""])
+def test_simulate_raises_on_any_other_failure(monkeypatch, tmp_path, log):
+    fake_spice_log(monkeypatch, log)
+    with pytest.raises(spice.SimulationError):
+        osc.simulate("deck", tmp_path, spice.corner("tt"))
+
+
 def test_top_step_takes_the_widest_band_in_either_order():
     low, high = [3.0e9, 7.0e9], [3.254e9, 7.508e9]
     assert osc.top_step(low, high) == pytest.approx(4e6)
@@ -259,3 +343,46 @@ def test_dac_every_code_rejects_nan():
     table["middle"][40] = np.nan
     with pytest.raises(MeasureError):
         dac.every_code(table, 7)
+
+
+def test_dac_every_code_keeps_the_whole_codes_of_a_ramped_sweep():
+    table = dac.every_code(dac_table(np.arange(127 * dac.STEPS + 1) / dac.STEPS), 3)
+    assert table["time"] == pytest.approx(np.arange(128))
+    assert table["units"][-1] == pytest.approx(127 * 0.2e-6)
+    relative, lsb = dac.steps(table["units"])
+    assert lsb == pytest.approx(0.2e-6)
+    assert relative.min() == pytest.approx(1.0)
+
+
+def test_dac_every_code_rejects_a_ramped_sweep_that_skips_a_code_or_stops_short():
+    ramped = np.arange(127 * dac.STEPS + 1) / dac.STEPS
+    for codes in (ramped[ramped != 64], ramped[ramped < 126.9]):
+        with pytest.raises(MeasureError):
+            dac.every_code(dac_table(codes), 3)
+
+
+def test_dac_every_code_rejects_nan_between_codes():
+    table = dac_table(np.arange(127 * dac.STEPS + 1) / dac.STEPS)
+    table["units"][41] = np.nan
+    with pytest.raises(MeasureError):
+        dac.every_code(table, 7)
+
+
+def test_dac_deck_ramps_each_line_over_its_own_code():
+    corner = spice.corner("tt")
+    lines = dac.deck(corner, 3).split("\n")
+    ramps = [line for line in lines if line.startswith("bt")]
+    assert len(ramps) == 127
+    level = {}
+    for line in (ramps[0], ramps[64]):
+        name, expression = line.split()[0], line.split("v = ")[1]
+        condition, _, rest = expression.partition(" ? ")
+        on, _, off = rest.rpartition(" : ")
+        python = f"({on}) if ({condition}) else ({off})"
+        level[name] = [eval(python.replace("v(code)", str(code)).replace("v(middle)", "0.4"), {"min": min, "max": max})
+                       for code in (63.75, 64.0, 64.25, 64.5, 64.75, 65.0, 65.5)]
+    assert level["bt0"] == pytest.approx([corner.vdd] * 7)
+    swing = corner.vdd - 0.4
+    assert level["bt64"] == pytest.approx([0, 0, 0.4 + 0.4 * swing, 0.4 + 0.7 * swing, 0.4 + 0.85 * swing,
+                                           corner.vdd, corner.vdd])
+    assert f"dc vcode 0 127 {1 / dac.STEPS}" in lines

@@ -249,41 +249,26 @@ def test_half_code_lines():
         loop.half_code_lines(decks.DAC_UNITS, "fb_d", 0.7)
 
 
-def ring_wave(stop=7e-9, hertz=7.2e9):
-    time = np.arange(0, stop, 1e-12)
-    ctrl = np.where(time < 5e-9, 0.40, 0.35)
-    return {"time": time, "phase2": 0.35 + 0.35 * np.sin(2 * math.pi * hertz * time), "ctrl": ctrl, "middle": ctrl + 0.015}
-
-
-def test_ring_figures_from_the_settle_time():
-    hertz, volts, amps = loop.ring_figures(CORNER, ring_wave(), 1.5e3)
-    assert hertz == pytest.approx(7.2e9, rel=1e-4)
-    assert volts == pytest.approx(0.35, abs=1e-3)
-    assert amps == pytest.approx(10e-6, rel=1e-3)
-
-
-def test_ring_figures_need_a_window():
-    with pytest.raises(MeasureError):
-        loop.ring_figures(CORNER, ring_wave(stop=5.5e-9), 1.5e3)
-
-
-def test_ring_fit_takes_off_the_excess_current():
-    # 30 MHz/uA; each ring run got 1 uA more through Rsecond than the units give at DC
-    points = [(7.0e9 + 30e12 * units + 30e6, 0.35, units + 1e-6) for units in (0.0, 10e-6, 20e-6)]
+def test_ring_fit_pairs_each_code_with_its_currents():
+    # 30 MHz/uA against the stand-in's standing plus units current
+    points = [(7.0e9, 0.35), (7.27e9, 0.351), (7.54e9, 0.352)]
     table = {0: (0.36, 150e-6, 0.0), 64: (0.361, 149e-6, 10e-6), 127: (0.362, 148e-6, 20e-6)}
     fit, gain = loop.ring_fit(points, table, [0, 64, 127])
     assert gain == pytest.approx(30e12)
     assert [amps for amps, _ in fit] == pytest.approx([150e-6, 159e-6, 168e-6])
-    assert [hertz for _, hertz in fit] == pytest.approx([7.0e9, 7.3e9, 7.6e9])
+    assert [hertz for _, hertz in fit] == pytest.approx([7.0e9, 7.27e9, 7.54e9])
 
 
 def test_ring_fit_must_rise():
-    points = [(7.0e9, 0.35, 0.0), (6.9e9, 0.35, 10e-6), (7.6e9, 0.35, 20e-6)]
+    points = [(7.0e9, 0.35), (6.9e9, 0.35), (7.6e9, 0.35)]
     table = {0: (0.36, 150e-6, 0.0), 64: (0.361, 149e-6, 10e-6), 127: (0.362, 148e-6, 20e-6)}
     with pytest.raises(MeasureError):
         loop.ring_fit(points, table, [0, 64, 127])
     with pytest.raises(MeasureError):
-        loop.ring_fit([(7.6e9, 0.35, 0.0), (7.3e9, 0.35, 10e-6), (7.0e9, 0.35, 20e-6)], table, [0, 64, 127])
+        loop.ring_fit([(7.6e9, 0.35), (7.3e9, 0.35), (7.0e9, 0.35)], table, [0, 64, 127])
+    falling = {0: (0.36, 150e-6, 0.0), 64: (0.361, 140e-6, 5e-6), 127: (0.362, 148e-6, 20e-6)}
+    with pytest.raises(MeasureError):
+        loop.ring_fit([(7.0e9, 0.35), (7.3e9, 0.35), (7.6e9, 0.35)], falling, [0, 64, 127])
 
 
 def divider_wave(interval=15, fb_delay=70e-12, mid_delay=75e-12, stop=14e-9):
@@ -311,3 +296,38 @@ def test_timing_figures_need_edges():
     wave["mid"] = np.zeros(wave["time"].size)
     with pytest.raises(MeasureError):
         loop.timing_figures(CORNER, wave)
+
+
+def test_enable_lines_hold_or_switch_the_proportional_path():
+    assert loop.enable_lines(8, 1, 0.7)[-1] == "venable enable 0 {vdd}"
+    assert loop.enable_lines(8, 0, 0.7)[-1] == "venable enable 0 0"
+    switched = loop.enable_lines(8, 1, 0.7, enable_at=1.5e-9)
+    assert switched[-1] == "venable enable 0 pwl(0 0 1.500000e-09 0 1.520000e-09 0.7)"
+    assert switched[:6] == loop.enable_lines(8, 1, 0.7)[:6]
+    assert "vtrim3 trim3 0 {vdd}" in switched
+
+
+def test_twin_period_moves_with_the_code():
+    stepped = 4e-9 / 1.0005
+    # balanced at 102.34 with a 12.19 MHz step: at 102.5 the ring runs 1.95 MHz faster
+    period = loop.twin_period(stepped, 102.34, 102, 12.19e6)
+    assert loop.RATIO / period == pytest.approx(loop.RATIO / stepped + 0.16 * 12.19e6, rel=1e-9)
+    slower = loop.twin_period(stepped, 102.84, 102, 12.19e6)
+    assert loop.RATIO / slower == pytest.approx(loop.RATIO / stepped - 0.34 * 12.19e6, rel=1e-9)
+    assert loop.twin_period(stepped, 102.5, 102, 12.19e6) == pytest.approx(stepped, rel=1e-12)
+
+
+@pytest.mark.parametrize("args", [(0.0, 102.3, 102, 12e6), (4e-9, float("nan"), 102, 12e6), (4e-9, 102.3, 102, -1.0)])
+def test_twin_period_needs_usable_inputs(args):
+    with pytest.raises(MeasureError):
+        loop.twin_period(*args)
+
+
+def test_first_pass_frequency_from_the_settle_time():
+    time = np.arange(0, 6e-9, 0.5e-12)
+    hertz = np.where(time < 1e-9, 9e9, 7.52e9)
+    phase = np.cumsum(hertz) * 0.5e-12
+    wave = {"time": time, "ring": 0.35 + 0.35 * np.sin(2 * math.pi * phase)}
+    assert loop.first_pass_frequency(CORNER, wave) == pytest.approx(7.52e9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        loop.first_pass_frequency(CORNER, {"time": time, "ring": np.full(time.size, 0.35)})

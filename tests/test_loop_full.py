@@ -27,14 +27,14 @@ def test_device_count_expands_the_pll():
 def test_full_deck_of_a_tiny_case(fine, level):
     state = {"ctrl": 0.36, "xpll.pout": 0.36, "xpll.phase2": 0.7}
     edges = decks.reference_edges(1e-9, 4e-9, 3)
-    deck = loop_full.full_deck(CORNER, 3, 20, 12, 64, state, edges, 12e-9, 1e-12, "integrator.vvp", fine)
+    deck = loop_full.full_deck(CORNER, 3, 20, 12, state, edges, 12e-9, 1e-12, "integrator.vvp", fine)
     lines = deck.split("\n")
     assert lines[0] == "whole loop on transistors"
     assert f"vfine fine 0 {level}" in lines
     assert any(line.startswith("aintegrator ") for line in lines)
     assert any(line.startswith("xpll vdd 0 ref band0") and "coarse0 coarse1 coarse2" in line for line in lines)
     assert ".options cshunt=1e-17" in lines
-    assert ".tran 1e-12 1.2e-08 0 1e-12 uic" in lines
+    assert ".tran 1e-12 1.2e-08 0 1e-12" in lines
     assert any(line.startswith(".ic ") and "v(ctrl)=0.36" in line for line in lines)
     assert any(line.startswith("wrdata full_wave.txt") for line in lines)
     assert len([line for line in lines if line.startswith("vband")]) == 5

@@ -122,3 +122,75 @@ def test_range_check_fails_a_seed_that_no_setting_brings_to_the_top():
     per_current = {(31, 127): 1e13, (0, 0): 1e13}
     setting, margin = mismatch.range_check(per_current, currents_for(0.5))
     assert setting is None and margin < 0
+
+
+PRINTED = """v(nbias) = 4.236e-01
+nbias = 4.236270e-01
+xbias.core = 4.367000e-01
+n.xbias.namptail#di = 2.083982e-09
+vsupply#branch = -3.1e-03
+unitsense = 4.1e-01
+unit0 = 2.9e-07
+stagen_s3 = 1.4e-03
+nbias = 9.9e-01
+"""
+
+
+def test_node_state_keeps_the_nodes_of_the_first_print_only():
+    state = mismatch.node_state(PRINTED)
+    assert state == {"nbias": pytest.approx(0.423627), "xbias.core": pytest.approx(0.4367), "unitsense": pytest.approx(0.41)}
+
+
+@pytest.mark.parametrize("text", ["", "Error: The operating point could not be simulated successfully.\n",
+                                  "unit0 = 2.9e-07\nstagen_s3 = 1.4e-03\n", "nbias = nan\n"])
+def test_node_state_refuses_a_log_without_node_voltages(text):
+    with pytest.raises(measure.MeasureError):
+        mismatch.node_state(text)
+
+
+def test_nodeset_lines_carry_every_node_once():
+    state = {f"xdac.drain{index}": 0.5 + index * 1e-3 for index in range(19)}
+    lines = mismatch.nodeset_lines(state)
+    assert len(lines) == 3 and all(line.startswith(".nodeset ") for line in lines)
+    items = [item for line in lines for item in line.split()[1:]]
+    assert items[0] == "v(xdac.drain0)=0.5" and items[-1] == "v(xdac.drain18)=0.518" and len(items) == 19
+    assert mismatch.nodeset_lines({}) == []
+
+
+def test_control_deck_reads_the_units_at_the_nominal_setting_only():
+    corner = mismatch.spice.corner("tt")
+    nominal = mismatch.control_deck(corner, None, {}, mismatch.decks.NOMINAL_SETTING)
+    assert "print all" in nominal and ".nodeset" not in nominal
+    assert sum(line.startswith("print unit") for line in nominal.splitlines()) == mismatch.decks.DAC_UNITS
+    other = mismatch.control_deck(corner, None, {}, 6, {"nbias": 0.42, "xbias.core": 0.44})
+    assert "print unit" not in other and "print stagen_s6" in other and "print stagen_s3" not in other
+    assert ".nodeset v(nbias)=0.42 v(xbias.core)=0.44" in other.splitlines()
+    assert {"vcoarse0 coarse0 0 0", "vcoarse1 coarse1 0 {vdd}", "vcoarse2 coarse2 0 {vdd}"} <= set(other.splitlines())
+
+
+def dac_text(fingers):
+    lines = [".subckt dac vdd vss unitgate units"]
+    for index in range(mismatch.decks.DAC_UNITS):
+        lines.append(f"Nsource{index} drain{index} unitgate vdd vdd pmos_lvt l=200n nfin=2")
+        lines += [f"Nsource{index}_{finger} drain{index} unitgate vdd vdd pmos_lvt l=200n nfin=2" for finger in range(2, fingers + 1)]
+        lines.append(f"Nswitch{index} drain{index} t{index} units vss nmos_slvt l=20n nfin=2")
+    return "\n".join([*lines, ".ends"])
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_sensed_puts_one_ammeter_in_each_unit_supply_lead(fingers):
+    text, ammeters = mismatch.sensed(dac_text(fingers), "dac_sensed")
+    assert ammeters == [f"vsource{index}" for index in range(mismatch.decks.DAC_UNITS)]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt dac_sensed vdd vss unitgate units"
+    assert "vsource4 vdd feed4 0" in lines
+    fed = [line for line in lines if line.split()[0].startswith("Nsource4") and line.split()[0][8:9] in ("", "_")]
+    assert len(fed) == fingers and all(line.split()[3] == "feed4" for line in fed)
+    assert not any(line.split()[3] == "vdd" for line in lines if line.startswith("Nsource"))
+
+
+def test_sensed_refuses_a_missing_unit_or_a_stray_finger():
+    with pytest.raises(mismatch.spice.SimulationError):
+        mismatch.sensed(dac_text(1).replace("Nsource5 drain5", "Nextra5 drain5"), "dac_sensed")
+    with pytest.raises(mismatch.spice.SimulationError):
+        mismatch.sensed(dac_text(2).replace("Nsource5 drain5", "Nextra5 drain5").replace("Nsource6 drain6", "Nsource5 drain6"), "dac_sensed")

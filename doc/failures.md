@@ -38,6 +38,7 @@ Open items stay in signoff/pending.
 | sampler | With each finish path enabled by an inverter of its own output, seeds 14 and 17 hung at 0.55 V and 0.36 V. | The outputs stalled below the inverter's switch point. | Reverted. |
 | sampler | With a 60 nm finish pair, seed 8 at ss (a near tie) did not decide before the sample clock fell. | The finish pair was too weak at ss. | 40 nm. |
 | dac | Unit 5 of seed 30 gives a step of 0.0515 LSB at ff. | A unit source that small has a large share of its current in a 15 mV offset. | Not fixed; listed in signoff/pending. |
+| dac | A two-finger unit source (each unit's offset averaged over two devices, 12 diode units and a 2-fin trim diode to hold full scale within 0.8%) raised dac_min_step at ff from 0.0515 to 0.1757 LSB (mismatch bench by hand), but every deck holding the DAC ran 37 to 71% slower, and the new devices re-drew the offsets of the devices listed after them, so that 2 of 30 seeds (20 and 12) then missed the range at tt. | Unit 5 of seed 30 drew -70.3 mV on its source, a 4.7 sigma draw, and the units run near weak inversion (the log of the unit current moves 32/V with the source's offset at ff, and by 0.07/V or less with the switch's). The range misses came from single-device copies: seed 20's unit current fell to 0.22 of nominal from Ncopy at -30.7 mV and its copy diode at +33.2 mV, and seed 12 had -44.5 mV on a copy diode and -24 mV on the ring's single mirror. | Not adopted: the DAC stays at one device a unit, dac_min_step at ff stays open in signoff/pending, and the single-device copies of the DAC and the ring are listed there too. |
 
 ## Benches
 
@@ -66,3 +67,10 @@ Open items stay in signoff/pending.
 | loop | The settling run at tt held -190 ps with every decision early and never reached a limit cycle before the lock gear (loop bench at tt, 23:00). | The preset was taken from the raw ring frequencies, about 5 LSB off, not from the corrected fit. | The preset comes from the corrected fit. Not yet shown in a run. |
 | loop | The fitted fb-to-mid interval read 16 ring periods. | It was counted over the divider's irregular first period with mean delays. | The interval is counted from the retiming edges of the last fb and mid pair. |
 | loop | With a 5 ps maximum step the settling run lost lock even with cshunt. | The transistor blocks' edges need smaller steps. | The settling run keeps a 3.5 ps maximum step with cshunt and no retry; 3.5 and 3.0 ps agreed within 0.15 ps over 240 cycles. |
+| loop | At ff the loop's ring runs put band 31 of setting 3 at 5.763 to 7.428 GHz, short of 7.5 GHz, where the osc bench measured up to 7.812 GHz (CI run of commit 8c320bb). | The loop's ring runs started from the forward path's operating point with the ring still, its band plates not at their running charge and the control node 26 mV above its running value. At 5 to 7 ns the ring still ran 8% fast and was slowing with Csecond's 7.6 ns time constant, which the correction from the excess current through Rsecond did not cover. | The loop bench measures its ring with the osc bench's ring runs, which start with the phases at the rails and the plates at their running charge (0.03% from 0.3 to 25 ns at tt, setting 3, band 31, full code, by hand), and pairs each code's frequency with the stand-in's currents at that code. By hand at ff, band 31 then spans 6.159 to 7.812 GHz with the preset at code 103. The transistor twins start the same way. |
+| mismatch | At tt the bench stopped at seed 16: its bias, DAC and ring-current deck failed with "timestep too small" at nbias, so no tt mismatch row printed (CI run of commit 8c320bb). | At reltol 1e-5 Newton never converged on its own in that deck, even from the nominal solution; each operating point fell back to gmin stepping, whose result turned on rounding (reltol 1e-4, no rshunt or cshunt each let seed 16 through). | One deck a coarse-trim setting, each seed started from the nominal deck's node voltages (.nodeset) at reltol 1e-4. By hand all 720 seed operating points (30 seeds, 8 settings, tt, ss and ff) then converged without gmin stepping, and at tt every mismatch row was met. |
+| dac | The bench took 500 to 1200 s of CPU a corner. | Newton failed at every point of the code sweep when a switch's gate stepped by a whole supply while its unit's drain sat at a high impedance, and each point burned about 1600 iterations in itl2, itl1 and gmin stepping. | The code lines rise over their code in four sweep points, measured from the switches' source node, with itl2 = 50 and noopiter: 29 s at tt, 43 s at ss and 97 s at ff, figures within 1e-3 LSB. |
+| dac | With the ramped code lines, the gmin-stepping fallback at ff hit a singular matrix at the off diode of the standing mirror at setting 7, code 127. | The off diode's internal node has no conductance of its own. | gshunt = 1e-14 S on every node, under 1e-5 LSB in the units' current. |
+| osc | Ring runs at ff stopped with "Timestep too small" (at nbias, xdac.feeddrain1 and the divider's ring input) at maximum steps of 3 ps and above, with cshunt. | Not found. | The 2 ps cap stays. The bench saves its work instead: runs stop at the last rising edge they measure (autostop), a run whose step already matches its measured frequency is not repeated, and the window is 3 cycles after 2 skipped (pushing keeps 5); 30 to 35% fewer Newton iterations, every figure within 0.03%. |
+| loop | The settling run at ff stopped with "Timestep too small" 36 ps after the reference edge at 74 ns, with cshunt and a 3.5 ps maximum step (loop bench by hand). | As before at ff, a rare alignment of a step with a fast edge. | The run is repeated once at 3.0 ps, and the bench prints the step that finished (settling_step_ps). |
+| loop | The transistor twins started with their control node 11 mV above the settling run's end and the ring at 12.5 GHz in the first nanosecond, so the plain twin sat 525 ps from lock (duty 0.13 off). | The twins started with uic from a partial operating point: the devices' inner nodes, the dividers and the band plates did not match the held nodes. | The twins start from an operating point with the filter, the ring's phases, its band plates and the dividers' flops held, as the osc bench does; the first pass runs with the proportional path off, and in the twins it closes at the first reference edge. The ring then holds 7.518 to 7.522 GHz over the 6 ns first pass at tt. |

@@ -76,7 +76,7 @@ The zero of Rfirst and Cfirst cancels one of the two poles, so the units see an 
 
 ## Headroom of the units
 
-A unit sees the supply less the middle node, which sits above ctrl by the units' drop across Rsecond (750 ohm at tt, 900 ohm at ss), and ctrl itself rises with the trim. The headroom is the unit's source-drain voltage less its saturation voltage (the model's vdssat) at full code, from the forward path's operating point (`unit_headroom` in onadcclock/decks.py).
+A unit sees the supply less the middle node, which sits above ctrl by the units' drop across Rsecond (750 ohm at tt, 900 ohm at ss), and ctrl itself rises with the trim. The headroom is the unit's source-drain voltage less its saturation voltage (the model's vdssat) at full code, the smallest over the 127 units at the forward path's operating point (`unit_headroom` in benches/osc.py).
 
 | Corner | Setting | Headroom at full code |
 |---|---|---|
