@@ -50,12 +50,12 @@ def lock(folder, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--runs", default=str(ROOT / "build" / "runs" / "tt"), help="run folder of the osc and loop benches at tt")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "runs" / "tt"), help="run folder of the osc bench at tt")
+    parser.add_argument("--loop", help="run folder of the loop bench at tt, for the lock plot")
     arguments = parser.parse_args()
-    runs = Path(arguments.runs)
-    tuning(runs / "osc_table.csv", ROOT / "doc" / "tuning.png")
-    if (runs / "loop_summary.json").exists():
-        lock(runs, ROOT / "doc" / "lock.png")
+    tuning(Path(arguments.runs) / "osc_table.csv", ROOT / "doc" / "tuning.png")
+    if arguments.loop:
+        lock(Path(arguments.loop), ROOT / "doc" / "lock.png")
 
 
 if __name__ == "__main__":

@@ -17,25 +17,28 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME on commit 8c320bb, whose blocks and benches are those of this version; its loop bench was stopped, see below). "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME on commit 2f137f9, whose blocks and benches are those of this version), except the loop's, which come from hand runs of the loop bench outside CI (see below). "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
 | Coarse-trim setting chosen by the search | 3 of 0 to 7 | | osc bench | schematic |
 | Lowest band at DAC code 0 | 2.26 GHz | 4.0 GHz or less | osc bench | schematic |
 | Highest band at DAC full scale | 7.80 GHz | 7.5 GHz or more | osc bench | schematic |
-| Worst overlap of adjacent bands | 76.1% | 10% or more | osc bench | schematic |
+| Worst overlap of adjacent bands | 76.0% | 10% or more | osc bench | schematic |
 | DAC step at band 31 | 12.19 MHz | 4 MHz or less (own row, open) | osc bench | schematic |
 | Sideband from 1 mV of 250 MHz supply ripple | -37.4 dBc (pushing -6.7 MHz/mV) | -41 dBc or less (own row, open) | osc bench | schematic |
 | Drift of band 31 from 20 to 40 ns | 0.021 LSB | 0.1 LSB or less | osc bench | schematic |
 | Divider: count, mid interval and retiming, every M up to 11.5 GHz | 0 failures, 31.7 ps worst margin | 0 failures, 15 ps | divider bench | schematic |
 | Decision point of detector and sampler | 0.57 ps | -5 to 5 ps (own row) | detector bench | schematic |
-| Decision point, 3 sigma over 30 mismatch seeds | not printed: the bench stops at seed 16 at tt (5.90 ps at ss, 2.97 ps at ff) | 15 ps or less | mismatch bench | schematic |
+| Decision point, 3 sigma over 30 mismatch seeds | 4.33 ps | 15 ps or less | mismatch bench | schematic |
+| DAC smallest step over 30 mismatch seeds | 0.114 LSB (0.052 at ff, open) | 0.1 LSB or more | mismatch bench | schematic |
 | DAC smallest step without mismatch | 0.986 LSB (220 nA at setting 3) | 0.1 LSB or more | dac bench | schematic |
-| Lock, systematic phase error, spur, power | not measured: the loop bench is out of CI in this version | held, 15 ps, -35 dBc, 16 mW | loop bench | schematic |
+| Settling run: lock at balance in both windows, systematic phase error | locked, 3.04 ps (by hand) | held, 15 ps or less | loop bench, out of CI | schematic |
+| Transistor twins: start, duty step, correction, decision flip | 0.0049 off one half, 0.99, 1.12, no flip (by hand; lock not shown) | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip | loop bench, out of CI | schematic |
+| Reference spur, power in lock at 7.5 GHz | -43.7 dBc, 0.948 mW (by hand) | -35 dBc, 16 mW | loop bench, out of CI | schematic |
 | Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
 
-The rebuilt loop bench (coarse trim and band by the start-up rules, lock at balance in both windows, transistor twins) lives in its own configuration, benches/loop.toml, and runs with `make loop`. In the CI run above it missed the target at ff (band 31 of the chosen setting reached 7.428 GHz in its ring runs) and was stopped in its settling runs at tt and ss after 33 minutes, so a whole run does not fit CI's time. It is kept out of CI until it shows lock within that time, and its rows are open in signoff/pending.
+The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring, lock at balance in both windows, then transistor twins) lives in its own configuration, benches/loop.toml, and runs with `make loop`. It takes about 80 CPU minutes a corner, more than CI's budget allows, so it is run by hand and its rows are open in signoff/pending. By hand, its settling runs lock at tt and ss; at tt the twins count N, start in lock and step and correct as expected, but the plain twin's decision turns early after the nudge, so the lock rows are not met yet (doc/datasheet.md, section Loop).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. The project is not signed off yet: every row still missed or not built is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -49,7 +52,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt from benches/loop.toml and prints its figures (over an hour; it has not shown lock in this version). |
+| `make` | Sets up, then runs the loop bench at tt from benches/loop.toml and prints its figures (about 70 minutes; lock is not shown yet). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |

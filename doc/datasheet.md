@@ -1,6 +1,6 @@
 # onadcclock datasheet
 
-onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 MHz reference. Every figure here names the run that made it and says whether it comes from the schematic (transistor netlists with 0.15 fF wire load on every net, no layout) or the model. The loop model is not built yet, so no figure comes from it. Unless a row says otherwise, figures are from the `signoff run` of this version on a clean clone (.ci/run, 2026-12-23, on commit 8c320bb, whose blocks and benches are those of this version), called "CI run" below.
+onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 MHz reference. Every figure here names the run that made it and says whether it comes from the schematic (transistor netlists with 0.15 fF wire load on every net, no layout) or the model. The loop model is not built yet, so no figure comes from it. Unless a row says otherwise, figures are from the `signoff run` of this version on a clean clone (.ci/run, 2026-12-23, on commit 2f137f9, whose blocks and benches are those of this version), called "CI run" below.
 
 ## Frequency plan
 
@@ -65,8 +65,8 @@ Each corner's setting is the one the coarse-trim rule chooses there. The crossin
 | ff | 3 | 2.490 | 7.812 | 79.8% | 13.02 |
 | slow-cold (ss models, -40 C, 0.665 V, passives +20%), in the ss run | 6 | 2.268 | 8.227 | 69.2% | 10.60 |
 | ss models, 125 C, 0.665 V, passives -20%, in the ss run | 0 | 2.701 | 8.800 | 75.6% | 12.72 |
-| fast-hot (ff models, 125 C, 0.665 V, passives -20%), in the ff run | 0 | 2.663 | 8.279 | 80.8% | 14.12 |
-| ff models, -40 C, 0.735 V, passives +20%, in the ff run | 7 | 2.132 | 7.483 | 76.5% | 12.18 |
+| fast-hot (ff models, 125 C, 0.665 V, passives -20%), in the ff run | 0 | 2.663 | 8.280 | 80.8% | 14.12 |
+| ff models, -40 C, 0.735 V, passives +20%, in the ff run | 7 | 2.132 | 7.483 | 76.5% | 12.17 |
 
 At every corner and crossing but one, the chosen setting covers 4.0 to 7.5 GHz with the search's margins, and the highest frequency the search visits stays below 9.5 GHz. With ff models at -40 C and passives +20% no setting reaches 7.604 GHz, and setting 7 stops at 7.483 GHz, because the bias's unit current there is 5.4 uA (open in signoff/pending). The DAC's step at band 31 misses the 4 MHz of the plan everywhere (open, see doc/trim.md). The units' headroom at full code and setting 7 is 155.7 mV at slow-cold and -9.7 mV at ss with passives -20%, where the search chooses setting 0, so that setting is never reached there without a trim step in lock.
 
@@ -89,7 +89,7 @@ Every code through Rsecond into the ring's control devices, at the tt setting (3
 |---|---|---|---|---|---|
 | tt | 220 | 28.0 | 0.986 | 1.013 | 238 / 154 |
 | ss | 239 | 30.3 | 0.964 | 1.028 | 141 / 34 |
-| ff | 221 | 28.1 | 0.991 | 1.010 | 312 / 248 |
+| ff | 221 | 28.1 | 0.990 | 1.010 | 312 / 248 |
 
 ## Divider (divider bench, schematic, CI run)
 
@@ -113,7 +113,17 @@ The decision point is the reference edge minus the feedback edge minus M ring pe
 | ss | 0.50 | 59.0 | 59.3 | 55.5 |
 | ff | 0.16 | 33.1 | 33.1 | 27.1 |
 
-Over 30 mismatch seeds (15 mV on every device of the decision path), a hand run of the mismatch bench's decision-point search alone gave 3 sigma of 4.33 ps at tt and 5.90 ps at ss, every seed with a decision point. The mismatch bench itself stops at seed 16 in its bias and DAC deck in this version, so the locked mismatch rows are open (signoff/pending).
+## Mismatch (mismatch bench, schematic, CI run)
+
+Thirty fixed seeds with 15 mV of delvtrand on every device of the detector, the sampler and its clock path, the retiming flops, the DAC, the bias, the standing chain and the ring's mirrors. Each seed's bias and DAC decks start from the nominal deck's solution at the same setting.
+
+| Corner | 3 sigma of the decision point (ps) | Seeds with a decision point | Smallest DAC step (LSB) | Bias start failures | Range failures with the chosen trim |
+|---|---|---|---|---|---|
+| tt | 4.325 | 30 of 30 | 0.1144 (seed 30, code 5) | 0 (worst seed 27, 225 mV across the resistor) | 0 (worst seed 27 at setting 5, 0.69% margin) |
+| ss | 5.904 | 30 of 30 | 0.2405 (seed 30, code 5) | | |
+| ff | 2.970 | 30 of 30 | 0.0515 (seed 30, code 5; open) | | |
+
+At ff, unit 5 of seed 30 drew -70.3 mV on its source, and the units run near weak inversion, so it keeps only 5% of its current. Two fingers a unit gave 0.1757 LSB by hand, but cost 37 to 71% more time in every deck holding the DAC, and their re-drawn offsets put 2 seeds out of range at tt through the single-device copies of the DAC and the ring (doc/failures.md), so the DAC keeps one device a unit for now.
 
 ## Integrator
 
@@ -126,15 +136,44 @@ Over 30 mismatch seeds (15 mV on every device of the decision path), a hand run 
 | Entry to the lock gear | the middle of the last swing of the acquiring limit cycle, when both turning points lie within 2 LSB and 64 cycles |
 | Output | first-order delta-sigma to the 127-line thermometer code |
 
-## Loop (loop bench, split form)
+## Loop (loop bench, split form, hand runs outside CI)
 
-The settling run uses a behavioural ring and dividers fitted at the corner to the transistor ring (frequency against the current into the control node, in the chosen setting and band) and to the transistor divider. The detector, sampler, proportional path, filter, DAC and bias are transistors, and the integrator runs in Icarus through d_cosim, with a 0.01 fF shunt on every node and a 3.5 ps maximum step. Lock needs the count and an early share of 25 to 75% in the qualifying window and in the lock window, and the lock point is taken over whole limit cycles of the acquiring gear or over a balanced lock window. Two transistor twins, nudged and plain, then run from the settling run's end state.
+The settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. The ring is fitted from the osc bench's ring runs (which start with the ring's phases at the rails and its band plates at their running charge) at codes 0, 32, 64, 96 and 127 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts 150 ps off, steps the reference by 500 ppm at cycle 60 and changes to the lock gear at cycle 140, with a 0.01 fF shunt on every node and a 3.5 ps maximum step, repeated once at 3.0 ps after a timestep stop. Lock needs the count and an early share of 25 to 75% in the qualifying window (40 cycles before the gear change) and in the lock window (100 cycles after it), and the lock point is taken over whole limit cycles of the acquiring gear or over a balanced lock window.
 
-No loop figure comes from this version. The bench is kept in its own configuration, benches/loop.toml, and out of CI, because in the CI run its ring runs put band 31 of setting 3 at ff at 5.763 to 7.428 GHz, short of 7.5 GHz, and its settling runs at tt and ss were stopped after 33 minutes, so a whole run does not fit CI's time. Its one whole settling run at tt, by hand before a fix of the preset code, held -195 ps with an early share of 1.0 and did not lock. The figures of the first closed loop were taken with checks that the design review showed to be wrong, and are not quoted.
+Two transistor twins, nudged and plain, then run every block on transistors from the settling run's filter state, with the DAC at the settled code + 1/2. Each run starts from an operating point with the filter, the ring's phases, its band plates and the dividers' flops held. A first pass without a reference, with the proportional path off, gives the ring's frequency at that code and where mid falls; the twins' reference runs at that frequency over N, and the proportional path closes at the first reference edge.
+
+The bench takes about 80 CPU minutes a corner (tt: 40 for the settling run beside the decision point, 33 for the twins), so it stays in its own configuration, benches/loop.toml (`make loop`), out of CI, and its rows are open in signoff/pending. The figures below are from hand runs of this version's code: the settling runs of `signoff sim benches/loop.toml loop` at tt and ss (2026-12-23, 02:30 and 03:04), and at tt the twins run again from that settling run's end with the twins' start of this version (05:00). Schematic throughout.
+
+| Figure | tt | ss | Row |
+|---|---|---|---|
+| Coarse setting, band, preset code, proportional trim | 3, 31, 101, 8 | 3, 31, 104, 11 | |
+| Settling run: count and early share in both windows | locked | locked | lock |
+| Early share before the gear change / in the lock gear | 0.50 / 0.31 | 0.275 / 0.27 | 0.25 to 0.75 |
+| Phase error spread in the lock window (ps) | 8.5 | 18.9 | 20 or less |
+| Systematic phase error, balanced lock window (ps) | 3.04 | 3.20 | 15 or less |
+| Lock point against the detector bench's decision point (ps) | 2.47 | 2.70 | 3 or less (own row) |
+| Twins: count of ring cycles a feedback period | 30 in every period | | 30 |
+| Twins: first pass's ring against the fitted ring at the twins' code (LSB) | +1.44 | | |
+| Twins: \|duty - 0.5\| at the start | 0.0049 | | 0.0125 or less (own row) |
+| Twins: duty step from a 100 ps nudge, against 0.025 | 0.99 | | 0.8 to 1.2 (own row) |
+| Twins: correction against the filter model | 1.12 (7.11 MHz) | | 0.7 to 1.3 (own row) |
+| Twins: decision late in the plain twin and early in the nudged one after the nudge | no: the plain twin turns early in its last two cycles | | yes (own row) |
+| Reference spur, plain twin (dBc) | -43.7 | | -35 or less |
+| Largest other sideband, DAC at code + 1/2 (dBc) | -38.4 at 125 MHz | | -45 or less (own row) |
+| Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.948 | | 16 or less at tt |
+| CPU minutes of the whole bench | 78 | 85 | |
+
+![lock](lock.png)
+
+The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the tt settling run above.
+
+The plain twin turns early because, with the proportional path closed, the ring runs about 10 MHz (0.8 LSB) below the first pass's frequency, where the path was open; the up and down currents alone would move it 2.5 MHz the other way, so the cause is not yet found. At ss the twins were run before the twins' reference followed the first pass, and started 0.0150 off a duty of one half; their run with this version's twins was stopped unfinished.
+
+Lock is not shown at any corner: the settling runs lock at tt and ss, and at tt the twins count N, start within the duty bound and step and correct as the filter model expects, but the plain twin's decision does not stay late after the nudge. At ff the 3.5 ps settling run stopped with "Timestep too small" 36 ps after the reference edge at 74 ns, and its 3.0 ps repeat was stopped unfinished to free the machine for CI. The DAC's sideband at a code fraction of one half misses -45 dBc at tt because the DAC's step at band 31 is 12.2 MHz, three times the plan's 4 MHz (doc/trim.md).
 
 ## Power
 
-Power at 7.5 GHz is a loop-bench figure and is not measured in this version. The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
+Power at 7.5 GHz is a loop-bench figure, and the loop bench is out of CI. By hand, the plain transistor twin at tt drew 0.948 mW in lock at 7.5 GHz, the output buffer and its 20 fF load included (loop bench, schematic, see above). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
 
 The logic's power comes from the flow, which is not built yet.
 

@@ -74,3 +74,4 @@ Open items stay in signoff/pending.
 | osc | Ring runs at ff stopped with "Timestep too small" (at nbias, xdac.feeddrain1 and the divider's ring input) at maximum steps of 3 ps and above, with cshunt. | Not found. | The 2 ps cap stays. The bench saves its work instead: runs stop at the last rising edge they measure (autostop), a run whose step already matches its measured frequency is not repeated, and the window is 3 cycles after 2 skipped (pushing keeps 5); 30 to 35% fewer Newton iterations, every figure within 0.03%. |
 | loop | The settling run at ff stopped with "Timestep too small" 36 ps after the reference edge at 74 ns, with cshunt and a 3.5 ps maximum step (loop bench by hand). | As before at ff, a rare alignment of a step with a fast edge. | The run is repeated once at 3.0 ps, and the bench prints the step that finished (settling_step_ps). |
 | loop | The transistor twins started with their control node 11 mV above the settling run's end and the ring at 12.5 GHz in the first nanosecond, so the plain twin sat 525 ps from lock (duty 0.13 off). | The twins started with uic from a partial operating point: the devices' inner nodes, the dividers and the band plates did not match the held nodes. | The twins start from an operating point with the filter, the ring's phases, its band plates and the dividers' flops held, as the osc bench does; the first pass runs with the proportional path off, and in the twins it closes at the first reference edge. The ring then holds 7.518 to 7.522 GHz over the 6 ns first pass at tt. |
+| loop | In the transistor twins at tt the plain twin's decision turned early in its last two cycles, so the decision-flip check failed (by hand, 05:00). | With the proportional path closed, the ring runs about 10 MHz (0.8 LSB) below the first pass's 7.523 GHz, where the path was open, so the twin, whose integrator is held, drifts early. The up and down currents at a duty of one half would move it 2.5 MHz the other way, so the cause is not found. | Not fixed; lock stays open in signoff/pending. |
