@@ -35,7 +35,7 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | DAC smallest step without mismatch | 0.986 LSB (220 nA at setting 3) | 0.1 LSB or more | dac bench | schematic |
 | Settling run: lock at balance in both windows, systematic phase error | locked, 3.04 ps (by hand) | held, 15 ps or less | loop bench, out of CI | schematic |
 | Transistor twins: start, duty step, correction, decision flip | 0.0049 off one half, 0.99, 1.12, no flip (by hand; lock not shown) | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip | loop bench, out of CI | schematic |
-| Reference spur, power in lock at 7.5 GHz | -43.7 dBc, 0.948 mW (by hand) | -35 dBc, 16 mW | loop bench, out of CI | schematic |
+| Reference spur and power of the plain twin at 7.51 GHz | -43.7 dBc, 0.948 mW (by hand) | -35 dBc, 16 mW | loop bench, out of CI | schematic |
 | Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
 
 The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring, lock at balance in both windows, then transistor twins) lives in its own configuration, benches/loop.toml, and runs with `make loop`. It takes about 80 CPU minutes a corner, more than CI's budget allows, so it is run by hand and its rows are open in signoff/pending. By hand, its settling runs lock at tt and ss; at tt the twins count N, start in lock and step and correct as expected, but the plain twin's decision turns early after the nudge, so the lock rows are not met yet (doc/datasheet.md, section Loop).

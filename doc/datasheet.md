@@ -173,7 +173,7 @@ Lock is not shown at any corner: the settling runs lock at tt and ss, and at tt 
 
 ## Power
 
-Power at 7.5 GHz is a loop-bench figure, and the loop bench is out of CI. By hand, the plain transistor twin at tt drew 0.948 mW in lock at 7.5 GHz, the output buffer and its 20 fF load included (loop bench, schematic, see above). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
+Power at 7.5 GHz is a loop-bench figure, and the loop bench is out of CI. By hand, the plain transistor twin at tt drew 0.948 mW at 7.51 GHz, counting N in every period, the output buffer and its 20 fF load included (loop bench, schematic, see above; lock itself is not shown). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
 
 The logic's power comes from the flow, which is not built yet.
 

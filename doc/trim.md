@@ -110,4 +110,4 @@ Each corner was searched with the rule above on hand-run ring points (forward pa
 
 Every corner covers 4.0 to 7.5 GHz in its chosen setting with the search's margins, and the highest frequency the search visits is 9.269 GHz (ss with passives -20%, at setting 0), below 9.5 GHz. Each step into a chosen setting is smaller than band 31's span at that corner, and at ss and slow-cold, where they were measured, than band 0's span and far smaller than the overlap. The margins are thin at both ends of the trim: slow-cold reaches 7.687 GHz at setting 5 (1.1% above the target), ff with passives +20% needs setting 7 and reaches 7.989 GHz (5.1%), and ss with passives -20% reaches 9.269 GHz at setting 0 (2.4% below 9.5 GHz). The bias's unit current spreads 3.5 to 1 over these corners (5.9 to 20.9 uA), so a bias that spreads further needs a wider trim.
 
-These hand runs predate the bias's drain equaliser, which lowered the unit current at ff with passives +20% from 5.9 to 5.4 uA. In the CI run of this version that corner no longer reaches the top: setting 7 stops at 7.483 GHz. The CI run's figures for every corner and crossing are in the datasheet's tuning table.
+These hand runs predate the bias's drain equaliser, which lowered the unit current at ff with passives +20% from 5.9 to 5.4 uA. They also started with the ring still and its band plates uncharged, from which the ring still ran fast at 5 to 7 ns (8% at ff, setting 3, band 31, doc/failures.md), so their frequencies read high; the osc bench's ring runs start from the plates' running charge. In the CI run of this version that corner no longer reaches the top: setting 7 stops at 7.483 GHz. The CI run's figures for every corner and crossing are in the datasheet's tuning table.
