@@ -535,6 +535,7 @@ def transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable=1, e
         *decks.coarse_lines(setting),
         *decks.divide_lines(RATIO),
         *enable_lines(trim, enable, vdd, enable_at),
+        f".nodeset v(xpll.q)=0 v(xpll.qb)={vdd:g} v(early)=0 v(earlyb)={vdd:g}",
     ]
     return lines
 
@@ -558,9 +559,7 @@ def held_at_start(corner, band, filter_state):
     held.update({f"xpll.{node}": level * corner.vdd for node, level in osc.KICK.items()})
     held.update({f"xpll.{node}": value for node, value in osc.plate_levels(band, corner.vdd).items()})
     for block, instance in (("prescaler", "xprescaler"), ("divider", "xdivider")):
-        ports, lines = decks.subcircuit(block)
-        inner = {word for line in lines if line[:1].lower() == "n" for word in line.split("$")[0].split()[1:4]}
-        held.update({f"xpll.{instance}.{net}": 0.0 for net in sorted(inner - set(ports))})
+        held.update({f"xpll.{instance}.{net}": 0.0 for net in decks.inner_nets(block)})
     held.update({"xpll.prescaled": 0.0, "xpll.prescaledb": 0.0, "fb": 0.0, "mid": 0.0})
     return held
 
@@ -577,7 +576,6 @@ def transistor_deck(corner, setting, band, trim, code, held, ref_edges, stop, tm
         f".model fbbits adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
         "afbbits [fb] [fb_d] fbbits",
         *half_code_lines(code, "fb_d", vdd),
-        f".nodeset v(xpll.q)=0 v(xpll.qb)={vdd:g} v(early)=0 v(earlyb)={vdd:g}",
         *spice.ic_lines(held),
         ".options method=trap",
         SHUNT,

@@ -46,7 +46,6 @@ def full_deck(corner, setting, band, trim, held, edges_ref, stop, tmax, vvp, fin
         f".model fbbits adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
         "afbbits [fb] [fb_d] fbbits",
         *loop.integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd),
-        f".nodeset v(xpll.q)=0 v(xpll.qb)={vdd:g} v(early)=0 v(earlyb)={vdd:g}",
         *spice.ic_lines(held),
         ".options method=trap acct",
         loop.SHUNT,

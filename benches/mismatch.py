@@ -185,9 +185,7 @@ def control_deck(corner, seed, copies, setting, start=None):
 
 
 def nodeset_lines(state):
-    """.nodeset cards for node voltages, a few nodes a line."""
-    items = [f"v({node})={value:.6g}" for node, value in state.items()]
-    return [".nodeset " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+    return spice.ic_lines(state, card=".nodeset")
 
 
 def node_state(text):

@@ -120,10 +120,8 @@ KICK = {"phase1": 0.0, "phase2": 1.0, "phase3": 0.0}
 def load_nodes():
     """The loads' inner nodes, held at 0 V for the operating point only, because their flops have
     no operating point of their own."""
-    ports, lines = decks.subcircuit("prescaler")
-    inner = {word for line in lines if line[:1].lower() == "n" for word in line.split("$")[0].split()[1:4]}
     _, ring_inner = ring_input_standin()
-    return (["prescaled", "prescaledb"] + [f"xprescaler.{net}" for net in sorted(inner - set(ports))]
+    return (["prescaled", "prescaledb"] + [f"xprescaler.{net}" for net in decks.inner_nets("prescaler")]
             + [f"xringinput.{net}" for net in ring_inner])
 
 

@@ -152,6 +152,13 @@ def subcircuit(name):
     return lines[0].split(), lines[1:]
 
 
+def inner_nets(name):
+    """The nets of a block's transistors that are not its ports."""
+    ports, lines = subcircuit(name)
+    inner = {word for line in lines if line[:1].lower() == "n" for word in line.split("$")[0].split()[1:4]}
+    return sorted(inner - set(ports))
+
+
 def control_standin():
     """The oscillator's devices on ctrl, whose gates load it, with the ring side held at mid-rail.
 

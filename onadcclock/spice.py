@@ -164,7 +164,7 @@ def operating_point(netlist, name, where, corner):
     return state
 
 
-def ic_lines(state, skip=()):
-    """.ic cards for a dictionary of node voltages, a few nodes a line."""
+def ic_lines(state, skip=(), card=".ic"):
+    """.ic (or .nodeset) cards for a dictionary of node voltages, a few nodes a line."""
     items = [f"v({node})={value:.6g}" for node, value in state.items() if node not in skip]
-    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+    return [f"{card} " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
