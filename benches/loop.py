@@ -599,20 +599,32 @@ def twin_period(stepped, code_mean, code, lsb_hz):
     return stepped / (1 + lsb_hz * (code + 0.5 - code_mean) * stepped / RATIO)
 
 
+def proportional_pull(fitted_hz, fit, codes, code):
+    """The proportional path's mean pull on the ring at lock in the settling run, in Hz: the ring
+    frequency at which the fitted loop balances with the DAC at code + 1/2, less the fitted ring's
+    own frequency at that code. The integrator holds it there; the twins' DAC is fixed, so their
+    reference takes it over."""
+    hertz = [value for _, value in fit]
+    if len(hertz) != len(codes) or not (math.isfinite(fitted_hz) and all(map(math.isfinite, hertz))) or not codes[0] <= code + 0.5 <= codes[-1]:
+        raise measure.MeasureError(f"no pull from a balance of {fitted_hz} Hz at code {code} + 1/2 on the fit {fit}")
+    return float(fitted_hz - np.interp(code + 0.5, codes, hertz))
+
+
 def first_pass_frequency(corner, wave, settle=1e-9):
     """The ring's frequency in the first pass from `settle` on."""
     ring = measure.edges(wave["time"], wave["ring"], corner.vdd / 2)
     return measure.frequency(measure.edge_run(ring[ring >= settle], least=10))
 
 
-def transistor_run(corner, where, setting, band, trim, code, end_state, lock_point, timing, steps=STEPS_A_RING_CYCLE):
+def transistor_run(corner, where, setting, band, trim, code, end_state, lock_point, timing, pull_hz=0.0, steps=STEPS_A_RING_CYCLE):
     """Two runs on transistors from one state, one with the reference nudged early, one without.
 
     Every run starts from the operating point with the nodes of held_at_start held, the filter at
     the settling run's end. A first pass without a reference shows the ring's frequency with
-    the DAC at code + 1/2 and where mid falls. The twins' reference runs at that frequency over
-    N, so that they start at balance whatever the fitted ring's error there, and is placed
-    against the last mid edge, at the lock point less the fitted mid skew, a little late."""
+    the DAC at code + 1/2 and where mid falls. The twins' reference runs at that frequency, with
+    the proportional path's pull at lock added, over N, so that they start at balance whatever
+    the fitted ring's error there, and is placed against the last mid edge, at the lock point
+    less the fitted mid skew, a little late."""
     where = Path(where) / "transistors"
     held = held_at_start(corner, band, end_state)
     tmax = 1 / (RATIO * REFERENCE) / steps
@@ -622,7 +634,7 @@ def transistor_run(corner, where, setting, band, trim, code, end_state, lock_poi
     mid = measure.edges(wave["time"], wave["mid"], corner.vdd / 2)
     if mid.size < 2:
         raise measure.MeasureError("fewer than two mid edges in the first pass on transistors")
-    ring_hz = first_pass_frequency(corner, wave)
+    ring_hz = first_pass_frequency(corner, wave) + pull_hz
     period = RATIO / ring_hz
     skew = timing["mid_delay"] - timing["fb_delay"]
     start = mid[-1] - math.floor((mid[-1] - 0.3e-9) / period) * period + lock_point - skew + PLACE_LATE
@@ -765,10 +777,11 @@ def main():
     # nodes move with it, or Csecond would pour its difference into the ring for tens of ns
     shift = float(np.interp(half_code + 0.5, CODES, [volts for _, volts in points])) - end["ctrl"]
     twin_start = {name: value + shift for name, value in end.items()}
+    fitted_hz = RATIO / twin_period(stepped, code_mean, half_code, lsb_hz)
+    pull = proportional_pull(fitted_hz, fit, CODES, half_code)
     with stages("transistor runs"):
         nudged_wave, nudged_ref, plain_wave, plain_ref, twin_hz = transistor_run(corner, where, setting, band, trim, half_code, twin_start,
-                                                                               settled["systematic"], timing)
-    fitted_hz = RATIO / twin_period(stepped, code_mean, half_code, lsb_hz)
+                                                                               settled["systematic"], timing, pull)
     cycles = transistor_figures(corner, nudged_wave, nudged_ref, plain_wave, plain_ref)
     expected = expected_correction(corner, cycles["duty_steps"], [plain_ref[k] for k in cycles["cycles"]], trim * ip_unit,
                                    gain_hz_per_amp, control_ohms, cycles["settle"])
@@ -788,7 +801,7 @@ def main():
                "code_mean": code_mean, "half_code": half_code, "decision_point": decision, "start": start, "ip_unit": ip_unit,
                "end_state": end, "twin_start": twin_start, "standin": {str(code): value for code, value in table.items()},
                "cycles": {key: value for key, value in cycles.items() if key != "duty_steps"}, "duty_steps": cycles["duty_steps"].tolist(),
-               "expected_correction": expected, "twin_hz": twin_hz, "fitted_hz": fitted_hz, "stages": stages.rows}
+               "expected_correction": expected, "twin_hz": twin_hz, "fitted_hz": fitted_hz, "pull_hz": pull, "stages": stages.rows}
     (where / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     np.savetxt(where / "phase_error.txt", np.column_stack([settled["at"], settled["errors"]]))
 
@@ -796,7 +809,7 @@ def main():
     print("# settling run: schematic detector, sampler, proportional path, filter, DAC and bias; "
           "behavioural oscillator and dividers fitted at this corner; integrator in Icarus through d_cosim")
     print("# transistor runs: every analog block as schematic transistors, started from the settling run's end, "
-          f"the DAC at code {half_code} + 1/2 and the reference at {twin_hz / RATIO / 1e6:.4f} MHz, the first pass's ring over N; "
+          f"the DAC at code {half_code} + 1/2 and the reference at {twin_hz / RATIO / 1e6:.4f} MHz, the first pass's ring with the proportional pull over N; "
           f"a twin nudged {NUDGE * 1e12:g} ps early and a plain one")
     print("# n from both transistor runs, the count of ring cycles a feedback period farthest from N")
     print(f"n = {n}")
@@ -835,6 +848,8 @@ def main():
     print(f"ring_ghz = {cycles['frequency'] / 1e9:.4f}")
     print("# the first pass's ring against the fitted ring at the twins' code, in DAC steps")
     print(f"twin_ring_vs_fit_lsb = {(twin_hz - fitted_hz) / lsb_hz:.3f}")
+    print("# the proportional path's mean pull on the ring at lock in the settling run, added to the twins' reference")
+    print(f"proportional_pull_mhz = {pull / 1e6:.3f}")
     print(f"mid_interval_periods = {timing['interval_periods']}")
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.3f}")
     for name, cpu, wall in stages.rows:

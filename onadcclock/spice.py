@@ -93,6 +93,16 @@ def header(corner, where):
     return "\n".join(lines) + "\n"
 
 
+def single_pass(body):
+    """The deck with `quit` closing its control block: in batch mode ngspice runs the netlist's
+    analysis again after a control block that ran it, when the deck has .meas lines."""
+    lines = body.rstrip().split("\n")
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not ends or any(line.strip().lower() == "quit" for line in lines):
+        return body
+    return "\n".join(lines[:ends[-1]] + ["quit"] + lines[ends[-1]:])
+
+
 def run(deck, name, where, corner, minutes=30, want=()):
     """Run one deck in `where` and return its log. Any ngspice error, a missing
     figure named in `want`, or a transient that stopped early raises SimulationError."""
@@ -100,7 +110,7 @@ def run(deck, name, where, corner, minutes=30, want=()):
     where.mkdir(parents=True, exist_ok=True)
     path = where / f"{name}.sp"
     title, _, body = deck.partition("\n")
-    path.write_text(f"{title}\n{header(corner, where)}{body}\n.end\n")
+    path.write_text(f"{title}\n{header(corner, where)}{single_pass(body)}\n.end\n")
     log = where / f"{name}.log"
     env = dict(os.environ)
     if not under_signoff():

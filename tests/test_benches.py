@@ -386,3 +386,18 @@ def test_dac_deck_ramps_each_line_over_its_own_code():
     assert level["bt64"] == pytest.approx([0, 0, 0.4 + 0.4 * swing, 0.4 + 0.7 * swing, 0.4 + 0.85 * swing,
                                            corner.vdd, corner.vdd])
     assert f"dc vcode 0 127 {1 / dac.STEPS}" in lines
+
+
+def test_a_deck_with_measures_runs_its_analysis_once(tmp_path):
+    deck = "\n".join(["one pass", "v1 a 0 pulse(0 1 0 10p 10p 40p 100p)", "r1 a b 1k", "c1 b 0 10f",
+                      ".meas tran last_rise when v(b)=0.5 rise=3", ".tran 1p 400p",
+                      ".control", "run", "wrdata wave.txt v(b)", ".endc"])
+    text = spice.run(deck, "once", tmp_path, spice.corner("tt"), want=("last_rise",))
+    assert text.count("Doing analysis") == 1
+    assert 0.2e-9 < spice.values(text)["last_rise"] < 0.3e-9
+
+
+def test_single_pass_leaves_decks_without_a_control_block():
+    assert spice.single_pass(".tran 1p 1n\n.meas tran x avg v(a)") == ".tran 1p 1n\n.meas tran x avg v(a)"
+    assert spice.single_pass(".control\nrun\nquit\n.endc").count("quit") == 1
+    assert spice.single_pass(".control\nop\n.endc").split("\n") == [".control", "op", "quit", ".endc"]

@@ -323,6 +323,22 @@ def test_twin_period_needs_usable_inputs(args):
         loop.twin_period(*args)
 
 
+def test_proportional_pull_is_the_balance_less_the_fitted_ring():
+    fit = [(50e-6, 6.0e9), (60e-6, 6.4e9), (70e-6, 6.8e9), (80e-6, 7.2e9), (90e-6, 7.6e9)]
+    codes = [0, 32, 64, 96, 128]
+    # at code 102 + 1/2 the fitted ring runs 7.28125 GHz; balanced at 7.27425 GHz, the path pulls 7 MHz down
+    assert loop.proportional_pull(7.27425e9, fit, codes, 102) == pytest.approx(-7.0e6, abs=1.0)
+    assert loop.proportional_pull(7.28825e9, fit, codes, 102) == pytest.approx(7.0e6, abs=1.0)
+    assert loop.proportional_pull(6.00625e9, fit, codes, 0) == pytest.approx(0.0, abs=1.0)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 102), (7.2e9, 128), (7.2e9, -1)])
+def test_proportional_pull_needs_usable_inputs(args):
+    fit = [(50e-6, 6.0e9), (60e-6, 6.4e9), (70e-6, 6.8e9), (80e-6, 7.2e9), (90e-6, 7.6e9)]
+    with pytest.raises(MeasureError):
+        loop.proportional_pull(args[0], fit, [0, 32, 64, 96, 128], args[1])
+
+
 def test_first_pass_frequency_from_the_settle_time():
     time = np.arange(0, 6e-9, 0.5e-12)
     hertz = np.where(time < 1e-9, 9e9, 7.52e9)
