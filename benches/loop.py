@@ -246,10 +246,10 @@ def ring_fit(points, table, codes):
     return fit, gain
 
 
-def compile_integrator(where, preset, acquire, lock):
+def compile_integrator(where, preset):
+    """The integrator with its own gears, preset to `preset`."""
     vvp = Path(where) / "integrator.vvp"
     command = ["iverilog", "-g2012", "-o", str(vvp), f"-Pintegrator_cosim.PRESET={preset}",
-               f"-Pintegrator_cosim.ACQUIRE_STEP={acquire}", f"-Pintegrator_cosim.LOCK_STEP={lock}",
                str(ROOT / "rtl" / "integrator_cosim.sv"), str(ROOT / "rtl" / "integrator.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
@@ -382,11 +382,11 @@ def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_
     return "\n".join(lines)
 
 
-def settling_run(corner, where, setting, fit, preset, trim, start, timing, acquire, lock, tmax=SETTLING_STEP, name="settling"):
+def settling_run(corner, where, setting, fit, preset, trim, start, timing, tmax=SETTLING_STEP, name="settling"):
     """The settling run from the preset, with the filter's nodes at their values for the preset's currents."""
     where = Path(where) / name
     where.mkdir(parents=True, exist_ok=True)
-    vvp = compile_integrator(where, preset, acquire, lock)
+    vvp = compile_integrator(where, preset)
     f_nominal = RATIO / PERIOD
     first_mid = (RATIO // 2) / f_nominal + timing["mid_delay"]
     stepped = PERIOD / (1 + STEP_PPM * 1e-6)
@@ -616,15 +616,31 @@ def first_pass_frequency(corner, wave, settle=1e-9):
     return measure.frequency(measure.edge_run(ring[ring >= settle], least=10))
 
 
-def transistor_run(corner, where, setting, band, trim, code, end_state, lock_point, timing, pull_hz=0.0, steps=STEPS_A_RING_CYCLE):
+def balanced_frequency(cycles, duty, rate, duty_gain_hz, first=3, late_from=6):
+    """The ring frequency at which the transistor loop balances at its starting duty, from a run
+    whose reference was near it: the late cycles' mean ring frequency, moved by the proportional
+    path's gain times the duty's change from the first `first` cycles to the late ones.
+
+    cycles, duty and rate are cycle_figures' lists; duty_gain_hz is 2 Ip times the fitted gain."""
+    cycles, duty, rate = (np.asarray(values, dtype=float) for values in (cycles, duty, rate))
+    late = cycles >= late_from
+    if not (cycles.size == duty.size == rate.size and cycles.size >= first + 2 and late.sum() >= 2 and duty_gain_hz > 0
+            and np.all(np.isfinite(duty)) and np.all(np.isfinite(rate))):
+        raise measure.MeasureError(f"no balance from {cycles.size} cycles with a gain of {duty_gain_hz} Hz a unit of duty")
+    return float(np.mean(rate[late]) + duty_gain_hz * (np.mean(duty[:first]) - np.mean(duty[late])))
+
+
+def transistor_run(corner, where, setting, band, trim, code, end_state, lock_point, timing, pull_hz, duty_gain_hz, steps=STEPS_A_RING_CYCLE):
     """Two runs on transistors from one state, one with the reference nudged early, one without.
 
     Every run starts from the operating point with the nodes of held_at_start held, the filter at
     the settling run's end. A first pass without a reference shows the ring's frequency with
-    the DAC at code + 1/2 and where mid falls. The twins' reference runs at that frequency, with
-    the proportional path's pull at lock added, over N, so that they start at balance whatever
-    the fitted ring's error there, and is placed against the last mid edge, at the lock point
-    less the fitted mid skew, a little late."""
+    the DAC at code + 1/2 and where mid falls. A calibration run, a plain twin whose reference
+    runs at that frequency with the proportional path's pull from the settling run added, gives
+    the frequency at which the transistor loop balances at its starting duty (balanced_frequency).
+    The twins' reference runs at that frequency over N, so that they start at balance whatever
+    the fitted ring's error there. Each reference is placed against the first pass's last mid
+    edge, at the lock point less the fitted mid skew, a little late."""
     where = Path(where) / "transistors"
     held = held_at_start(corner, band, end_state)
     tmax = 1 / (RATIO * REFERENCE) / steps
@@ -634,26 +650,33 @@ def transistor_run(corner, where, setting, band, trim, code, end_state, lock_poi
     mid = measure.edges(wave["time"], wave["mid"], corner.vdd / 2)
     if mid.size < 2:
         raise measure.MeasureError("fewer than two mid edges in the first pass on transistors")
-    ring_hz = first_pass_frequency(corner, wave) + pull_hz
-    period = RATIO / ring_hz
     skew = timing["mid_delay"] - timing["fb_delay"]
-    start = mid[-1] - math.floor((mid[-1] - 0.3e-9) / period) * period + lock_point - skew + PLACE_LATE
     count = CYCLES_IN_LOCK + CYCLES_AFTER_NUDGE + 1
-    plain = start + period * np.arange(count)
-    nudged = plain - np.where(np.arange(count) >= CYCLES_IN_LOCK, NUDGE, 0.0)
-    stop = float(plain[-1] + period / 2)
+
+    def placed(ring_hz):
+        period = RATIO / ring_hz
+        start = mid[-1] - math.floor((mid[-1] - 0.3e-9) / period) * period + lock_point - skew + PLACE_LATE
+        return start + period * np.arange(count)
 
     # the proportional path closes at the first reference edge, as the sequencer closes the loop,
     # so that it does not pull the ring down while the detector waits for a reference
     def run(name, edges_ref):
         folder = where / name
+        stop = float(edges_ref[-1] + PERIOD / 2)
         deck = transistor_deck(corner, setting, band, trim, code, held, edges_ref, stop, tmax, enable_at=float(edges_ref[0]))
         text = spice.run(deck, "transistors", folder, corner, minutes=60)
         return spice.read_table(folder / "transistor_wave.txt", TRANSISTOR_WAVES), text
 
+    estimate = first_pass_frequency(corner, wave) + pull_hz
+    calibration = placed(estimate)
+    calibration_wave, _ = run("calibration", calibration)
+    cycles, duty, rate, _ = cycle_figures(corner, calibration_wave, calibration)
+    ring_hz = balanced_frequency(cycles, duty, rate, duty_gain_hz)
+    plain = placed(ring_hz)
+    nudged = plain - np.where(np.arange(count) >= CYCLES_IN_LOCK, NUDGE, 0.0)
     with ThreadPoolExecutor(2) as pool:
         (nudged_wave, _), (plain_wave, _) = pool.map(lambda job: run(*job), [("nudged", nudged), ("plain", plain)])
-    return nudged_wave, nudged, plain_wave, plain, ring_hz
+    return nudged_wave, nudged, plain_wave, plain, ring_hz, estimate
 
 
 def cycle_figures(corner, wave, edges_ref):
@@ -758,12 +781,12 @@ def main():
         decided = pool.submit(detector.decision_point, corner, where / "decision")
         settling_step = SETTLING_STEP
         try:
-            wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing, 128, 1)
+            wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing)
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error):
                 raise
             settling_step = SETTLING_RETRY_STEP
-            wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing, 128, 1,
+            wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing,
                                                          tmax=settling_step, name="settling_retry")
         decision = decided.result()
     settled = lock_figures(corner, wave, stepped)
@@ -780,8 +803,9 @@ def main():
     fitted_hz = RATIO / twin_period(stepped, code_mean, half_code, lsb_hz)
     pull = proportional_pull(fitted_hz, fit, CODES, half_code)
     with stages("transistor runs"):
-        nudged_wave, nudged_ref, plain_wave, plain_ref, twin_hz = transistor_run(corner, where, setting, band, trim, half_code, twin_start,
-                                                                               settled["systematic"], timing, pull)
+        nudged_wave, nudged_ref, plain_wave, plain_ref, twin_hz, estimate_hz = transistor_run(
+            corner, where, setting, band, trim, half_code, twin_start, settled["systematic"], timing, pull,
+            2 * trim * ip_unit * gain_hz_per_amp)
     cycles = transistor_figures(corner, nudged_wave, nudged_ref, plain_wave, plain_ref)
     expected = expected_correction(corner, cycles["duty_steps"], [plain_ref[k] for k in cycles["cycles"]], trim * ip_unit,
                                    gain_hz_per_amp, control_ohms, cycles["settle"])
@@ -801,7 +825,7 @@ def main():
                "code_mean": code_mean, "half_code": half_code, "decision_point": decision, "start": start, "ip_unit": ip_unit,
                "end_state": end, "twin_start": twin_start, "standin": {str(code): value for code, value in table.items()},
                "cycles": {key: value for key, value in cycles.items() if key != "duty_steps"}, "duty_steps": cycles["duty_steps"].tolist(),
-               "expected_correction": expected, "twin_hz": twin_hz, "fitted_hz": fitted_hz, "pull_hz": pull, "stages": stages.rows}
+               "expected_correction": expected, "twin_hz": twin_hz, "fitted_hz": fitted_hz, "pull_hz": pull, "estimate_hz": estimate_hz, "stages": stages.rows}
     (where / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     np.savetxt(where / "phase_error.txt", np.column_stack([settled["at"], settled["errors"]]))
 
@@ -809,7 +833,7 @@ def main():
     print("# settling run: schematic detector, sampler, proportional path, filter, DAC and bias; "
           "behavioural oscillator and dividers fitted at this corner; integrator in Icarus through d_cosim")
     print("# transistor runs: every analog block as schematic transistors, started from the settling run's end, "
-          f"the DAC at code {half_code} + 1/2 and the reference at {twin_hz / RATIO / 1e6:.4f} MHz, the first pass's ring with the proportional pull over N; "
+          f"the DAC at code {half_code} + 1/2 and the reference at {twin_hz / RATIO / 1e6:.4f} MHz, the transistor loop's balance from the calibration run over N; "
           f"a twin nudged {NUDGE * 1e12:g} ps early and a plain one")
     print("# n from both transistor runs, the count of ring cycles a feedback period farthest from N")
     print(f"n = {n}")
@@ -846,10 +870,12 @@ def main():
     print(f"correction_ratio = {cycles['correction'] / expected if expected > 0 else 0.0:.3f}")
     print(f"early_flips = {int(cycles['early_flips'])}")
     print(f"ring_ghz = {cycles['frequency'] / 1e9:.4f}")
-    print("# the first pass's ring against the fitted ring at the twins' code, in DAC steps")
+    print("# the transistor loop's balance against the fitted loop's at the twins' code, in DAC steps")
     print(f"twin_ring_vs_fit_lsb = {(twin_hz - fitted_hz) / lsb_hz:.3f}")
-    print("# the proportional path's mean pull on the ring at lock in the settling run, added to the twins' reference")
+    print("# the proportional path's mean pull on the ring at lock in the settling run, added to the first pass's ring for the calibration run")
     print(f"proportional_pull_mhz = {pull / 1e6:.3f}")
+    print("# the calibration run's balance against that estimate")
+    print(f"calibration_shift_mhz = {(twin_hz - estimate_hz) / 1e6:.3f}")
     print(f"mid_interval_periods = {timing['interval_periods']}")
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.3f}")
     for name, cpu, wall in stages.rows:

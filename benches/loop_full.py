@@ -101,7 +101,7 @@ def main():
     ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2
     trim = max(1, min(63, int(round(loop.BANDWIDTH * np.pi * loop.RATIO / gain / ip_unit))))
 
-    vvp = loop.compile_integrator(where, preset, 128, 1)
+    vvp = loop.compile_integrator(where, preset)
     middle0 = ctrl0 + float(np.interp(preset, loop.CODES, [table[code][2] for code in loop.CODES])) * loop.filter_values(corner)["rsecond"]
     held = loop.held_at_start(corner, band, {"ctrl": ctrl0, "pout": middle0, "middle": middle0})
     tmax = 1 / target / arguments.steps

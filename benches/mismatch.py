@@ -191,11 +191,7 @@ def nodeset_lines(state):
 def node_state(text):
     """The node voltages that an ngspice 'print all' after the first operating point wrote; the devices'
     internal nodes and the branch currents are left out."""
-    state = {}
-    for node, value in re.findall(r"(?m)^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$", text):
-        if node.lower() not in state:
-            state[node.lower()] = float(value)
-    state = {node: value for node, value in state.items() if not re.fullmatch(r"unit\d+|(stagen|stagep|standing|switched)_s\d+", node)}
+    state = {node: value for node, value in spice.printed_values(text, first=True).items() if not re.fullmatch(r"unit\d+|(stagen|stagep|standing|switched)_s\d+", node)}
     if not state or not all(math.isfinite(value) for value in state.values()):
         raise measure.MeasureError("the nominal control path printed no node voltages")
     return state

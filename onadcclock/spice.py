@@ -163,12 +163,20 @@ def read_table(path, columns):
     return result
 
 
+def printed_values(text, first=False):
+    """{name: value} of the 'name = number' lines of an ngspice print, names in lower case; a name
+    printed twice keeps its last value, or its first with `first`."""
+    state = {}
+    for node, value in re.findall(r"(?m)^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$", text):
+        if not (first and node.lower() in state):
+            state[node.lower()] = float(value)
+    return state
+
+
 def operating_point(netlist, name, where, corner):
     """Node voltages at the operating point of a netlist with no analysis of its own."""
     text = run(f"{netlist}\n.control\nop\nprint all\n.endc", name, where, corner)
-    state = {}
-    for node, value in re.findall(r"(?m)^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$", text):
-        state[node.lower()] = float(value)
+    state = printed_values(text)
     if not state:
         raise SimulationError(f"{name}: the operating point printed no node voltage")
     return state

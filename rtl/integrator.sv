@@ -1,6 +1,6 @@
 module integrator #(
-  parameter int unsigned ACQUIRE_STEP = 128,
-  parameter int unsigned LOCK_STEP = 1
+  parameter int unsigned ACQUIRE_STEP = 128,  // 1/32 LSB a cycle
+  parameter int unsigned LOCK_STEP = 16       // 1/256 LSB: an entry error of 0.1 LSB goes in 26 cycles
 ) (
   input  logic         fb,
   input  logic         rst_n,
@@ -34,7 +34,7 @@ module integrator #(
   // Entering the lock gear, the accumulator is moved to the middle of the last
   // swing of the acquiring limit cycle. Left where the switch caught it, up to
   // half a swing of frequency would be held by the proportional path as a phase
-  // error that the lock gear takes up to a thousand cycles to remove.
+  // error until the lock gear took it up.
   localparam logic [WIDTH:0] SWING_LIMIT = {1'b0, 7'd2, {FRACTION{1'b0}}};
   localparam int QUIET_LIMIT = 64;
 

@@ -6,7 +6,7 @@
 module integrator_cosim #(
   parameter int unsigned PRESET = 64,
   parameter int unsigned ACQUIRE_STEP = 128,
-  parameter int unsigned LOCK_STEP = 1
+  parameter int unsigned LOCK_STEP = 16
 ) (
   input  wire [3:0]  din,
   output wire [30:0] dout3,

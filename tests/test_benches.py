@@ -401,3 +401,10 @@ def test_single_pass_leaves_decks_without_a_control_block():
     assert spice.single_pass(".tran 1p 1n\n.meas tran x avg v(a)") == ".tran 1p 1n\n.meas tran x avg v(a)"
     assert spice.single_pass(".control\nrun\nquit\n.endc").count("quit") == 1
     assert spice.single_pass(".control\nop\n.endc").split("\n") == [".control", "op", "quit", ".endc"]
+
+
+def test_printed_values_keep_the_last_or_the_first_print():
+    text = "ctrl = 3.2e-01\nxpll.phase1 = 0.0\nCTRL = 3.5e-01\nnot a value = x\n"
+    assert spice.printed_values(text) == {"ctrl": 0.35, "xpll.phase1": 0.0}
+    assert spice.printed_values(text, first=True) == {"ctrl": 0.32, "xpll.phase1": 0.0}
+    assert spice.printed_values("ctrl = nan-ish\n") == {}

@@ -339,6 +339,24 @@ def test_proportional_pull_needs_usable_inputs(args):
         loop.proportional_pull(args[0], fit, [0, 32, 64, 96, 128], args[1])
 
 
+def test_balanced_frequency_moves_the_late_ring_by_the_duty_change():
+    cycles = list(range(3, 14))
+    duty = [0.49] * 3 + [0.51] * 8
+    rate = [7.60e9] * 3 + [7.52e9] * 8
+    # the late ring runs 7.52 GHz at a duty 0.02 above the start's, so at the start's duty it balances 10 MHz lower
+    assert loop.balanced_frequency(cycles, duty, rate, 500e6) == pytest.approx(7.51e9, abs=1.0)
+    # a duty that falls gives a balance above the late ring
+    falling = [0.51] * 3 + [0.49] * 8
+    assert loop.balanced_frequency(cycles, falling, rate, 500e6) == pytest.approx(7.53e9, abs=1.0)
+
+
+@pytest.mark.parametrize("duty, gain", [([0.5] * 10 + [float("nan")], 500e6), ([0.5] * 11, 0.0), ([0.5] * 4, 500e6)])
+def test_balanced_frequency_needs_usable_inputs(duty, gain):
+    cycles = list(range(3, 3 + len(duty)))
+    with pytest.raises(MeasureError):
+        loop.balanced_frequency(cycles, duty, [7.5e9] * len(duty), gain)
+
+
 def test_first_pass_frequency_from_the_settle_time():
     time = np.arange(0, 6e-9, 0.5e-12)
     hertz = np.where(time < 1e-9, 9e9, 7.52e9)

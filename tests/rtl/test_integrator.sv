@@ -5,7 +5,7 @@ module test_integrator;
   localparam int ONE = 4096;
   localparam int TOP = 127 * ONE;
   localparam int ACQUIRE = 128;
-  localparam int LOCK = 1;
+  localparam int LOCK = 16;
 
   logic fb = 1'b0;
   logic rst_n;
@@ -313,7 +313,7 @@ module test_integrator;
     reset_test(7'd127);
 
     gear_test("acquire gear", 1'b0, ACQUIRE, 1024, 32);
-    gear_test("lock gear", 1'b1, LOCK, 8192, 4096);
+    gear_test("lock gear", 1'b1, LOCK, 8192, ONE / LOCK);
 
     park_test(7'd10, 1);
     park_test(7'd10, 3);

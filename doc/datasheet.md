@@ -91,6 +91,15 @@ Every code through Rsecond into the ring's control devices, at the tt setting (3
 | ss | 239 | 30.3 | 0.964 | 1.028 | 141 / 34 |
 | ff | 221 | 28.1 | 0.990 | 1.010 | 312 / 248 |
 
+By hand at the crossings (dac bench run outside CI on commit c505171, `ONADCCLOCK_CORNER=NAME python3 benches/dac.py`, 2026-12-23):
+
+| Crossing | Smallest step (LSB) | Unit headroom, setting 3 / 7 (mV) |
+|---|---|---|
+| slow-cold | 0.988 | 224 / 156 |
+| ss models, 125 C, 0.665 V, passives -20% | 0.943 | 100 / -9.7 (the search chooses setting 0 there) |
+| fast-hot | 0.970 | 169 / 68 |
+| ff models, -40 C, 0.735 V, passives +20% | 0.991 | 342 / 289 |
+
 ## Divider (divider bench, schematic, CI run)
 
 The prescaler is clocked from phase1 and the divider from phase2, two thirds of a ring period later, as in the ring. Every M from 8 to 15 runs at its own frequency and at 11.5 GHz, with more points for M = 14 and 15.
@@ -112,6 +121,15 @@ The decision point is the reference edge minus the feedback edge minus M ring pe
 | tt | 0.57 | 43.1 | 43.3 | 39.3 |
 | ss | 0.50 | 59.0 | 59.3 | 55.5 |
 | ff | 0.16 | 33.1 | 33.1 | 27.1 |
+
+By hand at the crossings (detector bench run outside CI on commit c505171, `ONADCCLOCK_CORNER=NAME python3 benches/detector.py`, 2026-12-23); every figure lies inside the rows' limits. The two passives crossings differ from ss and ff only in their resistors and capacitors, of which the detector bench holds none but wire loads, so their figures repeat the corners' (the sampler's closest probe aside):
+
+| Crossing | Decision point (ps) | Set pulse (ps) | Reset pulse (ps) | Sampler decision near the point (ps) |
+|---|---|---|---|---|
+| slow-cold | 1.08 | 46.8 | 46.8 | 43.6 |
+| ss models, 125 C, 0.665 V, passives -20% | 0.31 | 59.0 | 59.3 | 57.4 |
+| fast-hot | 0.17 | 44.6 | 44.8 | 45.0 |
+| ff models, -40 C, 0.735 V, passives +20% | 0.16 | 33.1 | 33.1 | 27.1 |
 
 ## Mismatch (mismatch bench, schematic, CI run)
 
