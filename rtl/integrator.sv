@@ -18,41 +18,60 @@ module integrator #(
   logic [WIDTH-1:0] accumulator;
   logic [FRACTION-1:0] residue;
 
+  // lock gear entry
+  logic rising;
+  logic have_peak;
+  logic have_trough;
+  logic was_fine;
+  logic waiting;
+  logic [6:0] quiet;
+  logic [WIDTH-1:0] peak;
+  logic [WIDTH-1:0] trough;
+  logic turn_peak;
+  logic turn_trough;
+  logic pending;
+  logic centre;
+  logic [WIDTH:0] middle;
+  logic [WIDTH-1:0] accumulator_entry;
+
   // accumulator step with saturation
   logic [WIDTH:0] step;
   logic [WIDTH:0] raised;
   logic [WIDTH:0] lowered;
   logic [WIDTH-1:0] accumulator_next;
 
-  assign step = fine ? (WIDTH + 1)'(LOCK_STEP) : (WIDTH + 1)'(ACQUIRE_STEP);
+  assign step = (fine && !pending) ? (WIDTH + 1)'(LOCK_STEP) : (WIDTH + 1)'(ACQUIRE_STEP);
   assign raised = {1'b0, accumulator} + step;
   assign lowered = {1'b0, accumulator} - step;
 
   assign accumulator_next = early ? (raised > TOP ? TOP[WIDTH-1:0] : raised[WIDTH-1:0])
                                  : (lowered[WIDTH] ? '0 : lowered[WIDTH-1:0]);
 
-  // Entering the lock gear, the accumulator is moved to the middle of the last
-  // swing of the acquiring limit cycle. Left where the switch caught it, up to
-  // half a swing of frequency would be held by the proportional path as a phase
-  // error until the lock gear took it up.
+  // Asked for the lock gear during an acquiring limit cycle, the integrator
+  // keeps its acquiring steps until the next turning point, where the phase
+  // crosses the decision point, and there moves the accumulator to the middle
+  // of the swing that ends at it. Left where the request caught it, the
+  // frequency error of up to half a swing, and the phase error of that moment,
+  // would be held by the proportional path until the lock gear took them up.
   localparam logic [WIDTH:0] SWING_LIMIT = {1'b0, 7'd2, {FRACTION{1'b0}}};
   localparam int QUIET_LIMIT = 64;
 
-  logic rising;
-  logic have_peak;
-  logic have_trough;
-  logic was_fine;
-  logic [6:0] quiet;
-  logic [WIDTH-1:0] peak;
-  logic [WIDTH-1:0] trough;
-  logic [WIDTH:0] swing;
-  logic [WIDTH:0] middle;
-  logic centre;
-  logic [WIDTH-1:0] accumulator_entry;
+  // turning points at this edge
+  assign turn_peak = rising && !early;
+  assign turn_trough = !rising && early;
 
-  assign swing = {1'b0, peak} - {1'b0, trough};
-  assign middle = ({1'b0, peak} + {1'b0, trough}) >> 1;
-  assign centre = fine && !was_fine && have_peak && have_trough && !swing[WIDTH] && swing <= SWING_LIMIT;
+  // a limit cycle narrow enough to enter from
+  function automatic logic narrow(logic [WIDTH-1:0] high, logic [WIDTH-1:0] low);
+    logic [WIDTH:0] swing;
+    swing = {1'b0, high} - {1'b0, low};
+    return !swing[WIDTH] && swing <= SWING_LIMIT;
+  endfunction
+
+  assign pending = fine && (waiting || (!was_fine && have_peak && have_trough && narrow(peak, trough)));
+  assign centre = pending && ((turn_peak && have_trough && narrow(accumulator, trough))
+                              || (turn_trough && have_peak && narrow(peak, accumulator)));
+  assign middle = turn_peak ? ({1'b0, accumulator} + {1'b0, trough}) >> 1
+                            : ({1'b0, peak} + {1'b0, accumulator}) >> 1;
   assign accumulator_entry = centre ? middle[WIDTH-1:0] : accumulator_next;
 
   // first-order delta-sigma
@@ -77,6 +96,7 @@ module integrator #(
       have_peak <= 1'b0;
       have_trough <= 1'b0;
       was_fine <= 1'b1;
+      waiting <= 1'b0;
       quiet <= '0;
       peak <= '0;
       trough <= '0;
@@ -88,9 +108,11 @@ module integrator #(
       accumulator <= accumulator_entry;
       was_fine <= fine;
       rising <= early;
+      // a wait with no turning point ends after QUIET_LIMIT cycles, without a move
+      waiting <= pending && !centre && quiet != 7'(QUIET_LIMIT);
 
       // turning points while acquiring, forgotten after a long run one way
-      if (fine || quiet == 7'(QUIET_LIMIT)) begin
+      if ((fine && !pending) || centre || quiet == 7'(QUIET_LIMIT)) begin
         have_peak <= 1'b0;
         have_trough <= 1'b0;
         quiet <= '0;

@@ -254,9 +254,39 @@ module test_integrator;
           $sformatf("accumulator %0d/4096 after 16 late and one early", dut.accumulator));
   endtask
 
-  // Entering the lock gear from a limit cycle of rise and fall steps, the
-  // accumulator must land on the middle of the last swing.
-  task automatic switch_test(string name, int rise, int fall, int stop_after, int expected);
+  // Asked for the lock gear during a limit cycle of rise and fall steps, the
+  // integrator keeps acquiring for `keep` more cycles one way, and at the turning
+  // point after them must land on the middle of the swing that ends there.
+  task automatic switch_test(string name, int rise, int fall, int stop_after, int keep, int expected);
+    bit way;
+
+    fine = 1'b0;
+    reset_main(7'd40);
+    repeat (3) begin
+      cycles(rise, 1'b1);
+      cycles(fall, 1'b0);
+    end
+    cycles(stop_after, 1'b1);
+    way = stop_after > 0;
+    @(negedge fb);
+    fine = 1'b1;
+    early = way;
+    @(posedge fb);
+    #0.1;
+    cycles(keep, way);
+    cycle(!way);
+    check(name, dut.accumulator == expected,
+          $sformatf("accumulator %0d/4096 on entering the lock gear, expected %0d/4096",
+                    dut.accumulator, expected));
+    cycle(1'b1);
+    check({name, " then lock steps"}, dut.accumulator == expected + LOCK,
+          $sformatf("accumulator %0d/4096 one early cycle later", dut.accumulator));
+    fine = 1'b0;
+  endtask
+
+  // Asked for the lock gear with no limit cycle to enter from, the integrator
+  // takes lock steps from the request on.
+  task automatic direct_switch_test(string name, int rise, int fall, int stop_after, int expected);
     fine = 1'b0;
     reset_main(7'd40);
     repeat (3) begin
@@ -325,15 +355,21 @@ module test_integrator;
 
     rail_test();
 
-    // swing from 40 up 6 steps and back: middle at 40 + 3 steps, from the top or the bottom
-    switch_test("lock gear entry at the top", 6, 6, 6, 40 * ONE + 3 * ACQUIRE);
-    switch_test("lock gear entry at the bottom", 6, 6, 0, 40 * ONE + 3 * ACQUIRE);
-    // drifting swing: last peak at 40 + 11 steps, last trough at 40 + 6 steps
-    switch_test("lock gear entry on a drift", 7, 5, 3, 40 * ONE + 17 * ACQUIRE / 2);
+    // swing from 40 up 6 steps and back; asked 6 steps up, 3 more up, then a peak at 40 + 9 steps
+    // over the trough at 40: middle at 40 + 4.5 steps
+    switch_test("lock gear entry at the next peak", 6, 6, 6, 2, 40 * ONE + 9 * ACQUIRE / 2);
+    // asked at the trough at 40, 4 more down, then a trough at 40 - 4 steps under the peak at
+    // 40 + 6: middle at 40 + 1 step
+    switch_test("lock gear entry at the next trough", 6, 6, 0, 3, 40 * ONE + ACQUIRE);
+    // drifting swing: asked at 40 + 9 steps after the trough at 40 + 6, peak at 40 + 10: middle at 40 + 8
+    switch_test("lock gear entry on a drift", 7, 5, 3, 0, 40 * ONE + 8 * ACQUIRE);
+    // no turning point within 64 cycles of the last: 66 acquiring steps up from the trough, no move,
+    // then 11 lock steps up and the closing one down
+    switch_test("lock gear entry with no turning point", 6, 6, 6, 70, 40 * ONE + 66 * ACQUIRE + 10 * LOCK);
     // a swing of 70 steps, wider than 2 LSB, is a slew, so the accumulator is left where it is
-    switch_test("lock gear entry on a slew", 80, 70, 2, 40 * ONE + 32 * ACQUIRE + LOCK);
+    direct_switch_test("lock gear entry on a slew", 80, 70, 2, 40 * ONE + 32 * ACQUIRE + LOCK);
     // turning points older than 64 cycles are forgotten, so a swing followed by a rise of 70 is not used
-    switch_test("lock gear entry after a long rise", 6, 6, 70, 40 * ONE + 70 * ACQUIRE + LOCK);
+    direct_switch_test("lock gear entry after a long rise", 6, 6, 70, 40 * ONE + 70 * ACQUIRE + LOCK);
 
     watching = 1'b0;
     check("thermometer monotonic", bad_outputs == 0 && watched > 0,
