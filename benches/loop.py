@@ -35,11 +35,13 @@ DIVIDER_STEPS = 100
 DISPLACEMENT = 150e-12
 STEP_AT = 60
 STEP_PPM = 500
-CYCLES = 240
+CYCLES = 290
 LOCK_WINDOW = 100
 QUALIFY_WINDOW = 40
-# the lock gear starts with the lock window
-FINE_AT = CYCLES - LOCK_WINDOW
+# The lock gear is asked for at FINE_AT and entered at the next turning point of the acquiring limit
+# cycle, whose half period ran 18 to 42 cycles; the lock window starts ENTRY_WAIT cycles later.
+ENTRY_WAIT = 50
+FINE_AT = CYCLES - LOCK_WINDOW - ENTRY_WAIT
 LOCK_SPREAD = 20e-12
 EARLY_SHARE = (0.25, 0.75)
 SETTLING_STEP = 3.5e-12
@@ -420,8 +422,10 @@ def lock_figures(corner, wave, stepped):
     """Phase error at the detector's inputs, the lock point and the lock windows.
 
     Lock needs, as the lock detector has it, the count and an early share of 25 to 75% in both the
-    qualifying window before the change to the lock gear and the lock window after it; the lock
-    window must also hold the frequency and a small spread. The lock point is the mean phase error
+    qualifying window before the request for the lock gear and the lock window, which starts
+    ENTRY_WAIT cycles after it; the integrator must have entered the lock gear, at a change of
+    decision, before the lock window, and the lock window must also hold the frequency and a small
+    spread. The lock point is the mean phase error
     over the whole limit cycles of the acquiring gear in the qualifying window, where the loop
     is at balance by construction, or over the lock window when that is at balance."""
     half = corner.vdd / 2
@@ -429,11 +433,13 @@ def lock_figures(corner, wave, stepped):
     ref = measure.edges(time, wave["ref"], half)
     fb = measure.edges(time, wave["fb"], half)
     at, errors = measure.phase_errors(ref, fb)
-    if errors.size < LOCK_WINDOW + QUALIFY_WINDOW:
-        raise measure.MeasureError(f"{errors.size} phase errors, fewer than the {LOCK_WINDOW + QUALIFY_WINDOW} cycles of the two windows")
+    if errors.size < LOCK_WINDOW + ENTRY_WAIT + QUALIFY_WINDOW:
+        raise measure.MeasureError(f"{errors.size} phase errors, fewer than the {LOCK_WINDOW + ENTRY_WAIT + QUALIFY_WINDOW} "
+                                   "cycles of the two windows and the wait between them")
     window = errors[-LOCK_WINDOW:]
     window_start = at[-LOCK_WINDOW]
-    qualify_start = at[-(LOCK_WINDOW + QUALIFY_WINDOW)]
+    asked = at[-(LOCK_WINDOW + ENTRY_WAIT)]
+    qualify_start = at[-(LOCK_WINDOW + ENTRY_WAIT + QUALIFY_WINDOW)]
 
     def counted(edges, start, stop):
         return int(np.sum((edges >= start) & (edges < stop)))
@@ -445,18 +451,22 @@ def lock_figures(corner, wave, stepped):
         return float(np.mean(decisions(time, wave["early"], chosen, half)))
 
     end = time[-1] + 1.0
-    qualify_counts = abs(counted(fb, qualify_start, window_start) - counted(ref, qualify_start, window_start)) <= 1
+    qualify_counts = abs(counted(fb, qualify_start, asked) - counted(ref, qualify_start, asked)) <= 1
     window_counts = abs(counted(fb, window_start, end) - counted(ref, window_start, end)) <= 1
     spread = float(window.max() - window.min())
     frequency_error = measure.frequency(fb[fb >= window_start]) / (1 / stepped) - 1
-    early_share = share(qualify_start, window_start)
+    early_share = share(qualify_start, asked)
     early_share_in_lock = share(window_start, end)
     balanced = EARLY_SHARE[0] <= early_share_in_lock <= EARLY_SHARE[1]
     qualified = qualify_counts and EARLY_SHARE[0] <= early_share <= EARLY_SHARE[1]
-    held = window_counts and spread <= LOCK_SPREAD and abs(frequency_error) < 1e-4 and balanced
+    # the integrator enters the lock gear at the first turning point, a change of decision, after the request
+    waiting = fb[(fb >= fb[fb < asked][-1]) & (fb < window_start)] if ENTRY_WAIT and np.any(fb < asked) else np.array([])
+    turned = np.flatnonzero(np.diff(decisions(time, wave["early"], waiting, half))) if waiting.size > 1 else np.array([])
+    entry_cycles = int(turned[0]) + 1 if turned.size else (0 if not ENTRY_WAIT else -1)
+    held = window_counts and spread <= LOCK_SPREAD and abs(frequency_error) < 1e-4 and balanced and entry_cycles >= 0
 
     # one decision and one phase error a reference edge, the decision at the fb edge just before it
-    qualifying = (at >= qualify_start) & (at < window_start)
+    qualifying = (at >= qualify_start) & (at < asked)
     before = [fb[fb < edge][-1] for edge in at[qualifying]]
     span = limit_cycle_span(decisions(time, wave["early"], np.asarray(before), half))
     if span is not None:
@@ -469,7 +479,8 @@ def lock_figures(corner, wave, stepped):
             "cycles_in_mean": (span[1] - span[0]) if span else (LOCK_WINDOW if balanced else 0),
             "lock_window_mean": float(np.mean(window)), "spread": spread,
             "locked": bool(qualified and held and source != "none"), "qualified": qualified, "held": held,
-            "frequency_error": frequency_error, "early_share": early_share, "early_share_in_lock": early_share_in_lock}
+            "frequency_error": frequency_error, "early_share": early_share, "early_share_in_lock": early_share_in_lock,
+            "entry_cycles": entry_cycles}
 
 
 def filter_values(corner):
@@ -792,7 +803,7 @@ def main():
     settled = lock_figures(corner, wave, stepped)
     if settled["source"] == "none":
         raise measure.MeasureError("the settling run shows neither a whole limit cycle before the lock gear nor a balanced lock window")
-    fine = wave["time"] >= edges_ref[FINE_AT]
+    fine = wave["time"] >= edges_ref[CYCLES - LOCK_WINDOW]
     code_mean = float(np.mean(wave["code"][fine]))
     half_code = min(decks.DAC_UNITS - 1, int(math.floor(code_mean + 0.5)))
 
@@ -860,6 +871,8 @@ def main():
     print(f"lock_window_mean_ps = {settled['lock_window_mean'] * 1e12:.3f}")
     print(f"early_share_before_lock_gear = {settled['early_share']:.3f}")
     print(f"early_share_in_lock_gear = {settled['early_share_in_lock']:.3f}")
+    print(f"# cycles from the request for the lock gear to the integrator's entry at a turning point, -1 for none within {ENTRY_WAIT}")
+    print(f"lock_gear_entry_cycles = {settled['entry_cycles']}")
     print(f"# transistor runs: duty at the start bound {DUTY_START_BOUND:g}, duty step against {duty_expected:g} "
           f"within {DUTY_STEP_BAND}, correction against the filter model within {CORRECTION_BAND}")
     print(f"duty_offset_at_start = {abs(cycles['duty_start'] - 0.5):.4f}")

@@ -39,6 +39,7 @@ def settling_wave(offset, drift=0.0, cycles=30, early_every=2, early_every_in_lo
 def short_window(monkeypatch):
     monkeypatch.setattr(loop, "LOCK_WINDOW", 10)
     monkeypatch.setattr(loop, "QUALIFY_WINDOW", 10)
+    monkeypatch.setattr(loop, "ENTRY_WAIT", 0)
 
 
 @pytest.mark.parametrize("offset", [7e-12, -12e-12])
@@ -77,6 +78,25 @@ def test_lock_figures_need_balance_in_both_windows():
     found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=1, early_every_in_lock=2), 4e-9)
     assert found["early_share"] == pytest.approx(1.0)
     assert found["early_share_in_lock"] == pytest.approx(0.5, abs=0.1)
+    assert not found["locked"]
+
+
+def test_lock_figures_need_an_entry_before_the_lock_window(monkeypatch):
+    # decisions alternate every cycle in the qualifying window and the lock window; in the wait of
+    # 6 cycles between them they either turn or stay one way
+    monkeypatch.setattr(loop, "ENTRY_WAIT", 6)
+    cycles = 30
+    turning = settling_wave(0.0, cycles=cycles, early_every=2)
+    found = loop.lock_figures(CORNER, turning, 4e-9)
+    assert found["entry_cycles"] == 1
+    assert found["locked"]
+    time = turning["time"]
+    fb = np.arange(cycles) * 4e-9 + 0.3e-9
+    wait = range(cycles - 10 - 6 - 1, cycles - 10)
+    decided = [edge + 2.05e-9 for index, edge in enumerate(fb) if (index in wait) or (index not in wait and index % 2 == 0)]
+    stuck = dict(turning, early=clock(time, decided, 3.9e-9))
+    found = loop.lock_figures(CORNER, stuck, 4e-9)
+    assert found["entry_cycles"] == -1
     assert not found["locked"]
 
 
