@@ -34,9 +34,10 @@ First review
        crossover. Phase margin falls to 10 to 19 degrees and the loop
        limit-cycles near 8 MHz.
      - serious
-     - Two gears, 1/32 LSB a cycle while acquiring and 1/4096 LSB in lock.
-       The lock gear starts from the middle of the last swing of the
-       acquiring limit cycle.
+     - Two gears, 1/32 LSB a cycle while acquiring and 1/256 LSB in lock
+       (47.6 kHz a cycle at tt). The lock gear starts at the next turning
+       point of the acquiring limit cycle, from the middle of the swing that
+       ends there.
      - The RTL unit test (both step sizes, exact counts, the entry to the
        lock gear). The loop bench's lock window in the lock gear. Bandwidth and phase
        margin for every N are model rows, not built yet.

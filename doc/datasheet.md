@@ -150,15 +150,15 @@ At ff, unit 5 of seed 30 drew -70.3 mV on its source, and the units run near wea
 | Clock | fb, once a reference period |
 | Accumulator | 7 integer and 12 fraction bits, saturating at codes 0 and 127 |
 | Acquiring gear | 1/32 LSB a cycle |
-| Lock gear | 1/4096 LSB a cycle |
-| Entry to the lock gear | the middle of the last swing of the acquiring limit cycle, when both turning points lie within 2 LSB and 64 cycles |
+| Lock gear | 1/256 LSB a cycle |
+| Entry to the lock gear | asked for during an acquiring limit cycle whose last swing lies within 2 LSB, at the next turning point (a change of decision), to the middle of the swing that ends there; with no turning point within 64 cycles, where the accumulator stands |
 | Output | first-order delta-sigma to the 127-line thermometer code |
 
 ## Loop (loop bench, split form, hand runs outside CI)
 
-The settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. The ring is fitted from the osc bench's ring runs (which start with the ring's phases at the rails and its band plates at their running charge) at codes 0, 32, 64, 96 and 127 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts 150 ps off, steps the reference by 500 ppm at cycle 60 and changes to the lock gear at cycle 140, with a 0.01 fF shunt on every node and a 3.5 ps maximum step, repeated once at 3.0 ps after a timestep stop. Lock needs the count and an early share of 25 to 75% in the qualifying window (40 cycles before the gear change) and in the lock window (100 cycles after it), and the lock point is taken over whole limit cycles of the acquiring gear or over a balanced lock window.
+The settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. The ring is fitted from the osc bench's ring runs (which start with the ring's phases at the rails and its band plates at their running charge) at codes 0, 32, 64, 96 and 127 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts 150 ps off, steps the reference by 500 ppm at cycle 60, asks for the lock gear at cycle 140 and ends at cycle 290, with a 0.01 fF shunt on every node and a 3.5 ps maximum step, repeated once at 3.0 ps after a timestep stop. The integrator enters the lock gear at the next turning point of its limit cycle. Lock needs the count and an early share of 25 to 75% in the qualifying window (40 cycles before the request) and in the lock window (the last 100 cycles), the entry before the lock window, and in the lock window the frequency and a phase error spread of 20 ps or less; the lock point is taken over whole limit cycles of the acquiring gear or over a balanced lock window.
 
-Two transistor twins, nudged and plain, then run every block on transistors from the settling run's filter state, with the DAC at the settled code + 1/2. Each run starts from an operating point with the filter, the ring's phases, its band plates and the dividers' flops held. A first pass without a reference, with the proportional path off, gives the ring's frequency at that code and where mid falls; the twins' reference runs at that frequency over N, and the proportional path closes at the first reference edge.
+Two transistor twins, nudged and plain, then run every block on transistors from the settling run's filter state, with the DAC at the settled code + 1/2. Each run starts from an operating point with the filter, the ring's phases, its band plates and the dividers' flops held. A first pass without a reference, with the proportional path off, gives the ring's frequency at that code and where mid falls. A calibration run, a plain twin whose reference runs at that frequency plus the proportional path's pull at lock in the settling run, gives the frequency at which the transistor loop balances at its starting duty (its late cycles' ring moved by the proportional gain times the duty's change). The twins' reference runs at that frequency over N, and in every run the proportional path closes at the first reference edge.
 
 The bench takes about 80 CPU minutes a corner (tt: 40 for the settling run beside the decision point, 33 for the twins), so it stays in its own configuration, benches/loop.toml (`make loop`), out of CI, and its rows are open in signoff/pending. The figures below are from hand runs of this version's code: the settling runs of `signoff sim benches/loop.toml loop` at tt and ss (2026-12-23, 02:30 and 03:04), and at tt the twins run again from that settling run's end with the twins' start of this version (05:00). Schematic throughout.
 

@@ -74,5 +74,7 @@ Open items stay in signoff/pending.
 | osc | Ring runs at ff stopped with "Timestep too small" (at nbias, xdac.feeddrain1 and the divider's ring input) at maximum steps of 3 ps and above, with cshunt. | Not found. | The 2 ps cap stays. The bench saves its work instead: runs stop at the last rising edge they measure (autostop), a run whose step already matches its measured frequency is not repeated, and the window is 3 cycles after 2 skipped (pushing keeps 5); 30 to 35% fewer Newton iterations, every figure within 0.03%. |
 | loop | The settling run at ff stopped with "Timestep too small" 36 ps after the reference edge at 74 ns, with cshunt and a 3.5 ps maximum step (loop bench by hand). | As before at ff, a rare alignment of a step with a fast edge. | The run is repeated once at 3.0 ps, and the bench prints the step that finished (settling_step_ps). |
 | loop | The transistor twins started with their control node 11 mV above the settling run's end and the ring at 12.5 GHz in the first nanosecond, so the plain twin sat 525 ps from lock (duty 0.13 off). | The twins started with uic from a partial operating point: the devices' inner nodes, the dividers and the band plates did not match the held nodes. | The twins start from an operating point with the filter, the ring's phases, its band plates and the dividers' flops held, as the osc bench does; the first pass runs with the proportional path off, and in the twins it closes at the first reference edge. The ring then holds 7.518 to 7.522 GHz over the 6 ns first pass at tt. |
-| loop | In the transistor twins at tt the plain twin's decision turned early in its last two cycles, so the decision-flip check failed (by hand, 05:00). | With the proportional path closed, the ring runs about 10 MHz (0.8 LSB) below the first pass's 7.523 GHz, where the path was open. The settling run shows the same pull: it balanced at 7.506 GHz where the fitted ring runs 7.513 GHz at the twins' code, so at lock the proportional path pulls the ring 7.16 MHz down, and the integrator holds the code that makes up for it. The twins' DAC is fixed, so nothing made up for it there. | The twins' reference runs at the first pass's ring plus that pull (proportional_pull_mhz), over N. By hand at tt the plain twin then stays late in every cycle and the nudged one turns early after the nudge; the plain twin's ring sits 4.6 MHz below its reference, which its duty of 0.4905 explains (2 x 0.0095 x 247 MHz). |
+| loop | In the transistor twins at tt the plain twin's decision turned early in its last two cycles, so the decision-flip check failed (by hand, 05:00). | With the proportional path closed, the ring runs about 10 MHz (0.8 LSB) below the first pass's 7.523 GHz, where the path was open. The settling run shows part of it: it balanced at 7.506 GHz where the fitted ring runs 7.513 GHz at the twins' code, so at lock the proportional path pulls the ring 7.16 MHz down, and the integrator holds the code that makes up for it. The twins' DAC is fixed, so nothing made up for it there. | Attempt 1: the twins' reference at the first pass's ring plus that pull (proportional_pull_mhz). By hand on commit c505171 the tt and ss twins then passed every check, but at ff (pull -6.19 MHz) the plain twin still ran 13.4 MHz below its reference and turned early at cycle 10. Attempt 2: a calibration run, a plain twin at that estimate, gives the frequency at which the transistor loop balances at its starting duty (its late cycles' ring moved by the proportional gain times the duty's change, balanced_frequency), and the twins run at that. From the ff run above it gives 7.514 GHz against the 7.532 GHz used. |
+| loop | The settling run at tt on commit c505171 was not locked: early share 0.14 in the lock window (by hand; the same code had given 0.31 at 02:30 with ring points 40 kHz apart). | At 1/4096 LSB a cycle the lock gear moves the code by at most 0.025 LSB in the 100-cycle window, while an entry error of 0.03 LSB (0.4 MHz) is held by the proportional path as about 3 ps off the decision point, so the window's share was decided by the entry's error. | The lock gear steps 1/256 LSB a cycle: by hand on commit 211d664 the tt lock window's share was 0.50. |
+| loop | With the 1/256 gear the ss lock window's spread was 22.95 ps against 20 (by hand, commit 211d664); the 1/4096 gear had given 18.9 ps. | The lock gear was asked for at a fixed cycle, which caught the acquiring limit cycle (+-19 ps at ss, half periods of 18 to 42 cycles over the corners) at -10 ps. The entry moved the code to the middle of the swing, and the lock window began with the phase still at -12 ps, so it held the transient from -12 to +11 ps. | The integrator enters the lock gear at the next turning point after the request, where the phase crosses the decision point, at the middle of the swing that ends there (RTL tests for the next peak, the next trough, a drift and a wait with no turning point). The bench asks for the lock gear 50 cycles before the lock window and requires the entry before it; the settling run lasts 290 cycles. |
 | osc, divider | The osc bench's ring runs and the divider bench's runs each ran their whole transient twice (481 of 491 osc logs and 60 of 60 divider logs of the clean-clone CI run of commit e92d2b2 show two analyses). | In batch mode ngspice runs the netlist's analysis again after a control block that ran it, when the deck has .meas lines. | spice.run closes every control block with quit, with a test of a deck with a .meas line. The osc bench at tt then took 4.2 minutes wall and 11.3 CPU minutes alone on the machine, with every figure unchanged. |
