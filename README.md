@@ -17,7 +17,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME on commit 2f137f9, whose blocks and benches are those of this version), except the loop's, which come from hand runs of the loop bench outside CI (see below). "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME on commit a7e1cb3, whose blocks, logic and benches are those of this version), except the loop's, which come from hand runs of the loop bench outside CI (see below). That CI run took 15.7 minutes wall and 98.7 CPU minutes on 8 cores. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
@@ -33,12 +33,12 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | Decision point, 3 sigma over 30 mismatch seeds | 4.33 ps | 15 ps or less | mismatch bench | schematic |
 | DAC smallest step over 30 mismatch seeds | 0.114 LSB (0.052 at ff, open) | 0.1 LSB or more | mismatch bench | schematic |
 | DAC smallest step without mismatch | 0.986 LSB (220 nA at setting 3) | 0.1 LSB or more | dac bench | schematic |
-| Settling run: lock at balance in both windows, systematic phase error | locked, 3.04 ps (by hand) | held, 15 ps or less | loop bench, out of CI | schematic |
-| Transistor twins: start, duty step, correction, decision flip | 0.0049 off one half, 0.99, 1.12, no flip (by hand; lock not shown) | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip | loop bench, out of CI | schematic |
-| Reference spur and power of the plain twin at 7.51 GHz | -43.7 dBc, 0.948 mW (by hand) | -35 dBc, 16 mW | loop bench, out of CI | schematic |
+| Settling run: lock in both windows, lock gear entered at a turning point, systematic phase error | locked, entry after 7 cycles, spread 6.5 ps, 2.80 ps (by hand) | held, 15 ps or less | loop bench, out of CI | schematic |
+| Transistor twins: start, duty step, correction, decision flip | 0.0145 off one half (misses), 1.00, 1.14, flip (by hand; lock shown at ss only) | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip | loop bench, out of CI | schematic |
+| Reference spur and power of the plain twin near 7.51 GHz | -44.0 dBc, 0.948 mW (by hand) | -35 dBc, 16 mW | loop bench, out of CI | schematic |
 | Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
 
-The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring, lock at balance in both windows, then transistor twins) lives in its own configuration, benches/loop.toml, and runs with `make loop`. It takes about 80 CPU minutes a corner, more than CI's budget allows, so it is run by hand and its rows are open in signoff/pending. By hand, its settling runs lock at tt and ss; at tt the twins count N, start in lock and step and correct as expected, but the plain twin's decision turns early after the nudge, so the lock rows are not met yet (doc/datasheet.md, section Loop).
+The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring, lock at balance in both windows, then transistor twins) lives in its own configuration, benches/loop.toml, and runs with `make loop`. It takes 70 to 85 CPU minutes and over an hour wall a corner, more than CI's budget allows, so it is run by hand and its rows are open in signoff/pending. By hand on commit 21c3335, its settling runs lock at tt, ss and ff, and the whole bench shows lock at ss; at tt and ff the twins start 0.0145 and 0.0170 off a duty of one half against 0.0125, so lock and lock_typical are not met yet (doc/datasheet.md, section Loop).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. The project is not signed off yet: every row still missed or not built is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -52,7 +52,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt from benches/loop.toml and prints its figures (about 70 minutes; lock is not shown yet). |
+| `make` | Sets up, then runs the loop bench at tt from benches/loop.toml and prints its figures (about 61 minutes wall and 71 CPU minutes). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |

@@ -1,6 +1,6 @@
 # onadcclock datasheet
 
-onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 MHz reference. Every figure here names the run that made it and says whether it comes from the schematic (transistor netlists with 0.15 fF wire load on every net, no layout) or the model. The loop model is not built yet, so no figure comes from it. Unless a row says otherwise, figures are from the `signoff run` of this version on a clean clone (.ci/run, 2026-12-23, on commit 2f137f9, whose blocks and benches are those of this version), called "CI run" below.
+onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 MHz reference. Every figure here names the run that made it and says whether it comes from the schematic (transistor netlists with 0.15 fF wire load on every net, no layout) or the model. The loop model is not built yet, so no figure comes from it. Unless a row says otherwise, figures are from the `signoff run` of this version on a clean clone (.ci/run, 2026-12-23, on commit a7e1cb3, whose blocks, logic and benches are those of this version), called "CI run" below.
 
 ## Frequency plan
 
@@ -160,38 +160,37 @@ The settling run uses a behavioural ring and dividers fitted at the corner, with
 
 Two transistor twins, nudged and plain, then run every block on transistors from the settling run's filter state, with the DAC at the settled code + 1/2. Each run starts from an operating point with the filter, the ring's phases, its band plates and the dividers' flops held. A first pass without a reference, with the proportional path off, gives the ring's frequency at that code and where mid falls. A calibration run, a plain twin whose reference runs at that frequency plus the proportional path's pull at lock in the settling run, gives the frequency at which the transistor loop balances at its starting duty (its late cycles' ring moved by the proportional gain times the duty's change). The twins' reference runs at that frequency over N, and in every run the proportional path closes at the first reference edge.
 
-The bench takes about 80 CPU minutes a corner (tt: 40 for the settling run beside the decision point, 33 for the twins), so it stays in its own configuration, benches/loop.toml (`make loop`), out of CI, and its rows are open in signoff/pending. The figures below are from hand runs of this version's code: the settling runs of `signoff sim benches/loop.toml loop` at tt and ss (2026-12-23, 02:30 and 03:04), and at tt the twins run again from that settling run's end with the twins' start of this version (05:00). Schematic throughout.
+The bench takes 70 to 85 CPU minutes and 61 to 74 minutes wall a corner (settling run beside the decision point 39 to 50, transistor runs 26 to 31 CPU minutes), so it stays in its own configuration, benches/loop.toml (`make loop`), out of CI, and its rows are open in signoff/pending. The figures below are from hand runs of `signoff sim benches/loop.toml loop --corner C --out build/signoff/loop-10C` on commit 21c3335 (2026-12-23, 10:11 to 11:25), whose blocks, logic and benches are those of this version. Schematic throughout.
 
-| Figure | tt | ss | Row |
-|---|---|---|---|
-| Coarse setting, band, preset code, proportional trim | 3, 31, 101, 8 | 3, 31, 104, 11 | |
-| Settling run: count and early share in both windows | locked | locked | lock |
-| Early share before the gear change / in the lock gear | 0.50 / 0.31 | 0.275 / 0.27 | 0.25 to 0.75 |
-| Phase error spread in the lock window (ps) | 8.5 | 18.9 | 20 or less |
-| Systematic phase error, balanced lock window (ps) | 3.04 | 3.20 | 15 or less |
-| Lock point against the detector bench's decision point (ps) | 2.47 | 2.70 | 3 or less (own row) |
-| Twins: count of ring cycles a feedback period | 30 in every period | | 30 |
-| Twins: first pass's ring against the fitted ring at the twins' code (LSB) | +1.44 | | |
-| Twins: \|duty - 0.5\| at the start | 0.0049 | | 0.0125 or less (own row) |
-| Twins: duty step from a 100 ps nudge, against 0.025 | 0.99 | | 0.8 to 1.2 (own row) |
-| Twins: correction against the filter model | 1.12 (7.11 MHz) | | 0.7 to 1.3 (own row) |
-| Twins: decision late in the plain twin and early in the nudged one after the nudge | no: the plain twin turns early in its last two cycles | | yes (own row) |
-| Reference spur, plain twin (dBc) | -43.7 | | -35 or less |
-| Largest other sideband, DAC at code + 1/2 (dBc) | -38.4 at 125 MHz | | -45 or less (own row) |
-| Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.948 | | 16 or less at tt |
-| CPU minutes of the whole bench | 78 | 85 | |
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Coarse setting, band, preset code, proportional trim | 3, 31, 101, 8 | 3, 31, 104, 11 | 3, 31, 103, 7 | |
+| Maximum step of the settling run that finished (ps) | 3.5 | 3.5 | 3.0 (3.5 stopped) | |
+| Early share before the request / in the lock window | 0.45 / 0.52 | 0.275 / 0.57 | 0.525 / 0.49 | 0.25 to 0.75 |
+| Cycles from the request to the lock gear's entry | 7 | 20 | 12 | before the lock window (50) |
+| Phase error spread in the lock window (ps) | 6.5 | 8.0 | 5.1 | 20 or less |
+| Systematic phase error, balanced lock window (ps) | 2.80 | 3.33 | 0.97 | 15 or less |
+| Lock point against the detector bench's decision point (ps) | 2.23 | 2.83 | 0.81 | 3 or less (own row) |
+| Twins: count of ring cycles a feedback period | 30 in every period | 30 in every period | 30 in every period | 30 |
+| Twins: proportional pull in the settling run / calibration shift (MHz) | -7.14 / -8.06 | -7.66 / +5.82 | -6.26 / -18.30 | |
+| Twins: \|duty - 0.5\| at the start | 0.0145 | 0.0085 | 0.0170 | 0.0125 or less (own row) |
+| Twins: duty step from a 100 ps nudge, against 0.025 | 1.00 | 1.02 | 1.00 | 0.8 to 1.2 (own row) |
+| Twins: correction against the filter model | 1.14 (7.26 MHz) | 1.12 (4.97 MHz) | 1.13 (9.75 MHz) | 0.7 to 1.3 (own row) |
+| Twins: decision late in the plain twin and early in the nudged one after the nudge | yes | yes | yes | yes (own row) |
+| Locked (all of the above) | no: start duty | yes | no: start duty | lock |
+| Reference spur, plain twin (dBc) | -44.0 | -52.1 | -37.0 | -35 or less |
+| Largest other sideband, DAC at code + 1/2 (dBc) | -38.7 at 125 MHz | -46.2 | -36.9 | -45 or less (own row) |
+| Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.948 | 0.918 | 1.044 | 16 or less at tt |
 
 ![lock](lock.png)
 
-The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the tt settling run above.
+The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from an earlier tt settling run (2026-12-23, 02:30, lock gear of 1/4096 LSB); it has not been remade from the runs above.
 
-The plain twin turns early because, with the proportional path closed, the ring runs about 10 MHz (0.8 LSB) below the first pass's frequency, where the path was open; the up and down currents alone would move it 2.5 MHz the other way, so the cause is not yet found. At ss the twins were run before the twins' reference followed the first pass, and started 0.0150 off a duty of one half; their run with this version's twins was stopped unfinished.
-
-Lock is not shown at any corner: the settling runs lock at tt and ss, and at tt the twins count N, start within the duty bound and step and correct as the filter model expects, but the plain twin's decision does not stay late after the nudge. At ff the 3.5 ps settling run stopped with "Timestep too small" 36 ps after the reference edge at 74 ns, and its 3.0 ps repeat was stopped unfinished to free the machine for CI. The DAC's sideband at a code fraction of one half misses -45 dBc at tt because the DAC's step at band 31 is 12.2 MHz, three times the plan's 4 MHz (doc/trim.md).
+The settling run locks at every corner with the lock gear's entry at a turning point. At ss the whole bench shows lock. At tt and ff the twins count N, step the duty, correct as the filter model expects and flip their decision, but start 0.0145 and 0.0170 off a duty of one half, against 0.0125: the plain twin's phase error runs from 26 ps at its first reference edge to about 75 ps late in its first cycles at tt (transistor runs of commit 211d664), because the ring runs about 17 MHz fast for the first eight cycles after the proportional path closes, and the calibration run, which the same start carries, does not remove that. The DAC's sideband at a code fraction of one half misses -45 dBc at tt and ff because the DAC's step at band 31 is 12.2 and 13.0 MHz, three times the plan's 4 MHz (doc/trim.md).
 
 ## Power
 
-Power at 7.5 GHz is a loop-bench figure, and the loop bench is out of CI. By hand, the plain transistor twin at tt drew 0.948 mW at 7.51 GHz, counting N in every period, the output buffer and its 20 fF load included (loop bench, schematic, see above; lock itself is not shown). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
+Power at 7.5 GHz is a loop-bench figure, and the loop bench is out of CI. By hand, the plain transistor twin drew 0.948 mW at tt, 0.918 mW at ss and 1.044 mW at ff near 7.51 GHz, counting N in every period, the output buffer and its 20 fF load included (loop bench, schematic, runs of commit 21c3335 above; lock is shown at ss and misses only the twins' start duty at tt and ff). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
 
 The logic's power comes from the flow, which is not built yet.
 

@@ -78,3 +78,4 @@ Open items stay in signoff/pending.
 | loop | The settling run at tt on commit c505171 was not locked: early share 0.14 in the lock window (by hand; the same code had given 0.31 at 02:30 with ring points 40 kHz apart). | At 1/4096 LSB a cycle the lock gear moves the code by at most 0.025 LSB in the 100-cycle window, while an entry error of 0.03 LSB (0.4 MHz) is held by the proportional path as about 3 ps off the decision point, so the window's share was decided by the entry's error. | The lock gear steps 1/256 LSB a cycle: by hand on commit 211d664 the tt lock window's share was 0.50. |
 | loop | With the 1/256 gear the ss lock window's spread was 22.95 ps against 20 (by hand, commit 211d664); the 1/4096 gear had given 18.9 ps. | The lock gear was asked for at a fixed cycle, which caught the acquiring limit cycle (+-19 ps at ss, half periods of 18 to 42 cycles over the corners) at -10 ps. The entry moved the code to the middle of the swing, and the lock window began with the phase still at -12 ps, so it held the transient from -12 to +11 ps. | The integrator enters the lock gear at the next turning point after the request, where the phase crosses the decision point, at the middle of the swing that ends there (RTL tests for the next peak, the next trough, a drift and a wait with no turning point). The bench asks for the lock gear 50 cycles before the lock window and requires the entry before it; the settling run lasts 290 cycles. |
 | osc, divider | The osc bench's ring runs and the divider bench's runs each ran their whole transient twice (481 of 491 osc logs and 60 of 60 divider logs of the clean-clone CI run of commit e92d2b2 show two analyses). | In batch mode ngspice runs the netlist's analysis again after a control block that ran it, when the deck has .meas lines. | spice.run closes every control block with quit, with a test of a deck with a .meas line. The osc bench at tt then took 4.2 minutes wall and 11.3 CPU minutes alone on the machine, with every figure unchanged. |
+| loop | With the calibration run, the twins at tt and ff started 0.0145 and 0.0170 off a duty of one half against 0.0125, though their decisions flipped (by hand, commit 21c3335). | The ring runs about 17 MHz fast for the first eight cycles after the proportional path closes, which carries the plain twin from 26 ps to about 75 ps late (tt, commit 211d664). The calibration run starts the same way, and its late cycles' ring, moved by the proportional gain times the duty's change, set the reference 8 MHz lower, which kept the twin late. A first-order model of the proportional loop (a pole of G/f, 0.066 a cycle at tt) predicted the plain twin's phase error from the calibration run's within 1 ps over its first four cycles. | Not fixed. Next: the twins' placement and reference from that model fitted to the calibration run's phase errors, or a start in which the proportional path does not step the ring. |
