@@ -4,9 +4,7 @@
 // wider one, so the thermometer leaves in four words, highest first. In the
 // instance they read as one list from t126 down to t0.
 module integrator_cosim #(
-  parameter int unsigned PRESET = 64,
-  parameter int unsigned ACQUIRE_STEP = 128,
-  parameter int unsigned LOCK_STEP = 16
+  parameter int unsigned PRESET = 64
 ) (
   input  wire [3:0]  din,
   output wire [30:0] dout3,
@@ -17,10 +15,7 @@ module integrator_cosim #(
 
   wire [126:0] thermometer;
 
-  integrator #(
-    .ACQUIRE_STEP(ACQUIRE_STEP),
-    .LOCK_STEP(LOCK_STEP)
-  ) core (
+  integrator core (
     .fb(din[0]),
     .rst_n(din[1]),
     .early(din[2]),

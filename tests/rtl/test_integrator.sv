@@ -256,7 +256,8 @@ module test_integrator;
 
   // Asked for the lock gear during a limit cycle of rise and fall steps, the
   // integrator keeps acquiring for `keep` more cycles one way, and at the turning
-  // point after them must land on the middle of the swing that ends there.
+  // point after them must land on the middle of the swing that ends there. With
+  // no limit cycle to enter from (keep < 0), it takes lock steps from the request on.
   task automatic switch_test(string name, int rise, int fall, int stop_after, int keep, int expected);
     bit way;
 
@@ -273,32 +274,10 @@ module test_integrator;
     early = way;
     @(posedge fb);
     #0.1;
-    cycles(keep, way);
-    cycle(!way);
-    check(name, dut.accumulator == expected,
-          $sformatf("accumulator %0d/4096 on entering the lock gear, expected %0d/4096",
-                    dut.accumulator, expected));
-    cycle(1'b1);
-    check({name, " then lock steps"}, dut.accumulator == expected + LOCK,
-          $sformatf("accumulator %0d/4096 one early cycle later", dut.accumulator));
-    fine = 1'b0;
-  endtask
-
-  // Asked for the lock gear with no limit cycle to enter from, the integrator
-  // takes lock steps from the request on.
-  task automatic direct_switch_test(string name, int rise, int fall, int stop_after, int expected);
-    fine = 1'b0;
-    reset_main(7'd40);
-    repeat (3) begin
-      cycles(rise, 1'b1);
-      cycles(fall, 1'b0);
+    if (keep >= 0) begin
+      cycles(keep, way);
+      cycle(!way);
     end
-    cycles(stop_after, 1'b1);
-    @(negedge fb);
-    fine = 1'b1;
-    early = 1'b1;
-    @(posedge fb);
-    #0.1;
     check(name, dut.accumulator == expected,
           $sformatf("accumulator %0d/4096 on entering the lock gear, expected %0d/4096",
                     dut.accumulator, expected));
@@ -367,9 +346,9 @@ module test_integrator;
     // then 11 lock steps up and the closing one down
     switch_test("lock gear entry with no turning point", 6, 6, 6, 70, 40 * ONE + 66 * ACQUIRE + 10 * LOCK);
     // a swing of 70 steps, wider than 2 LSB, is a slew, so the accumulator is left where it is
-    direct_switch_test("lock gear entry on a slew", 80, 70, 2, 40 * ONE + 32 * ACQUIRE + LOCK);
+    switch_test("lock gear entry on a slew", 80, 70, 2, -1, 40 * ONE + 32 * ACQUIRE + LOCK);
     // turning points older than 64 cycles are forgotten, so a swing followed by a rise of 70 is not used
-    direct_switch_test("lock gear entry after a long rise", 6, 6, 70, 40 * ONE + 70 * ACQUIRE + LOCK);
+    switch_test("lock gear entry after a long rise", 6, 6, 70, -1, 40 * ONE + 70 * ACQUIRE + LOCK);
 
     watching = 1'b0;
     check("thermometer monotonic", bad_outputs == 0 && watched > 0,
