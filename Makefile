@@ -8,13 +8,14 @@ CORNER ?= tt
 all: setup loop
 
 setup:
-	@for tool in ngspice iverilog yosys signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
 	@if ! $(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null; then \
 	  if command -v apt-get >/dev/null && ! $(PYTHON) -m pip --version >/dev/null 2>&1; then apt-get update && apt-get install -y python3-pip; fi; \
-	  $(PYTHON) -m pip install --quiet -r requirements.txt; fi
+	  $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt; fi
 
 loop: setup
-	signoff sim benches/loop.toml loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 osc: setup
 	signoff sim $(CONFIG) osc --corner $(CORNER)

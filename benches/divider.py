@@ -186,9 +186,13 @@ def worst_point(results, keys):
 
 
 def high_times(time, wave, level, start):
+    """Width of each whole pulse that rises after start; a wave with none fails."""
     up = measure.edges(time, wave, level, "rise")
     down = measure.edges(time, wave, level, "fall")
-    return [down[down > edge][0] - edge for edge in up[up > start] if np.any(down > edge)]
+    found = [down[down > edge][0] - edge for edge in up[up > start] if np.any(down > edge)]
+    if not found:
+        raise measure.MeasureError(f"no whole pulse after {start * 1e12:.1f} ps")
+    return found
 
 
 def simulate(ratio, frequency, corner, where):

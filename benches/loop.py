@@ -33,21 +33,20 @@ DIVIDER_STEPS = 100
 
 # settling run, in reference cycles
 DISPLACEMENT = 150e-12
-STEP_AT = 60
+STEP_AT = 40
 STEP_PPM = 500
-CYCLES = 290
-LOCK_WINDOW = 100
-QUALIFY_WINDOW = 40
-# The lock gear is asked for at FINE_AT and entered at the next turning point of the acquiring limit
-# cycle, whose half period ran 18 to 42 cycles; the lock window starts ENTRY_WAIT cycles later.
-ENTRY_WAIT = 50
-FINE_AT = CYCLES - LOCK_WINDOW - ENTRY_WAIT
+CYCLES = 200
+# lock in the acquiring gear: two windows of whole limit cycles after the frequency step has settled
+SETTLE_AFTER_STEP = 10
+WINDOW_LEAST = 32
 LOCK_SPREAD = 20e-12
 EARLY_SHARE = (0.25, 0.75)
-SETTLING_STEP = 3.5e-12
-# The ff settling run stopped with "Timestep too small" 36 ps after a reference edge at 74 ns even
-# with cshunt, so a run that stops is repeated once at a smaller maximum step, and the bench says so.
-SETTLING_RETRY_STEP = 3.0e-12
+# Every step of the settling run sits at the maximum step, so that sets its cost. At 5 ps the run stopped
+# with "Timestep too small" at every corner (ff at the sampler's first decision, ss at 164 ns, tt at
+# 442 ns), and at 3.5 ps at tt at 166 ns, even with cshunt; 3 ps finished at every corner. A run that
+# stops is repeated once at 2.5 ps, and the bench says so.
+SETTLING_STEP = 3e-12
+SETTLING_RETRY_STEP = 2.5e-12
 
 # A 0.01 fF shunt on every node gets the ASAP7 decks through "Timestep too small" at the
 # sampler's decision (seen at ff, -40 C), where no maximum step alone was reliable.
@@ -57,15 +56,25 @@ SHUNT = ".options cshunt=1e-17"
 # the two capacitive nodes rang at +-1.3 A under trap integration and ran the phase away.
 SENSE = 1.0
 FREQUENCY_RAMP = 1e-9
+# The behavioural mid would stand high at time 0, half a period before its first rise, with the sampler
+# deciding in the operating point; it is held low until then.
+MID_FROM = 0.5e-9
+# the code lines' hold at the preset ends after the bridges have taken over
+PRESET_RELEASE = 200e-12
 
 # lock point against the detector bench's decision point: limit-cycle mean, divider fit and bisection
 LOCK_POINT_BOUND = 3e-12
 
 # transistor cycles
 WARMUP = 6e-9
-CYCLES_IN_LOCK = 9
+# the calibration run lasts FORK_CYCLES reference cycles, and the twins fork FORK_AT of a period after its
+# last edge, where the reference is low and no detector or sampler edge is near
+FORK_CYCLES = 10
+FORK_AT = 0.75
+FORK_LATE_CYCLES = 4
+CYCLES_BEFORE_NUDGE = 3
 NUDGE = 100e-12
-CYCLES_AFTER_NUDGE = 5
+CYCLES_AFTER_NUDGE = 6
 STEPS_A_RING_CYCLE = 100
 # The twins sit a little late of the lock point, so their decisions are late and the nudge must flip them.
 PLACE_LATE = 10e-12
@@ -259,26 +268,31 @@ def compile_integrator(where, preset):
     return vvp.name
 
 
-def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, vdd):
+def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, vdd, preset=0):
     """The integrator in Icarus through d_cosim, with explicit bridge delays.
 
-    d_cosim fills a Verilog vector from its most significant bit, so both lists run from the top bit down."""
-    codes = " ".join(f"t{index}" for index in range(decks.DAC_UNITS))
+    d_cosim fills a Verilog vector from its most significant bit, so both lists run from the top bit down.
+    Its outputs first change one model delay after time 0, so the operating point would see every
+    code line at 0; the lines below the preset are held high by a source that the bridge takes over."""
+    driven = [f"held{index}" if index < preset else f"t{index}" for index in range(decks.DAC_UNITS)]
     digital = " ".join(f"code{index}" for index in range(decks.DAC_UNITS))
     msb_first = " ".join(f"code{index}" for index in reversed(range(decks.DAC_UNITS)))
+    hold = [f"vpreset presethold 0 pwl(0 {vdd:g} {PRESET_RELEASE:.4e} {vdd:g} {PRESET_RELEASE + 100e-12:.4e} 0)"] if preset else []
     return [
         f".model tobits adc_bridge in_low={vdd * 0.45:g} in_high={vdd * 0.55:g} rise_delay=1p fall_delay=1p",
         f".model tolevels dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p",
         f'.model integrator d_cosim delay=10p simulation="ivlng" sim_args=["{vvp}"]',
         f"atobits [{early_analog} {reset_source} {fine_source}] [early_d reset_d fine_d] tobits",
         f"aintegrator [fine_d early_d reset_d {fb_digital}] [{msb_first}] integrator",
-        f"atolevels [{digital}] [{codes}] tolevels",
+        f"atolevels [{digital}] [{' '.join(driven)}] tolevels",
+        *hold,
+        *[f"bt{index} t{index} 0 v=v(held{index}) + v(presethold)*(1 - v(held{index})/{vdd:g})" for index in range(preset)],
         *[f"ct{index} t{index} 0 {{cwire}}" for index in range(decks.DAC_UNITS)],
         "bcode dac_code 0 v=(" + "+".join(f"v(t{index})" for index in range(decks.DAC_UNITS)) + f")/{vdd:g}",
     ]
 
 
-def half_code_lines(code, fb_digital, vdd):
+def half_code_lines(code, fb_digital, vdd, toggled=0):
     """The DAC held at code + 1/2: units below code on, unit `code` toggled on every fb edge.
 
     This is the integrator's first-order delta-sigma output at a code fraction of one half, which
@@ -289,7 +303,7 @@ def half_code_lines(code, fb_digital, vdd):
     held = [index for index in range(decks.DAC_UNITS) if index != code]
     return [
         *decks.level_sources([f"t{index}" for index in held], [levels[index] for index in held]),
-        ".model toggle d_tff clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p",
+        f".model toggle d_tff clk_delay=10p set_delay=10p reset_delay=10p ic={int(toggled)} rise_delay=10p fall_delay=10p",
         ".model constant d_pullup load=0",
         "aone one_d constant",
         f"atoggle one_d {fb_digital} NULL NULL toggle_d NULL toggle",
@@ -334,13 +348,19 @@ def phase_lines(fit, timing, edges_ref, vdd):
         "cphase phase 0 1e-9",
         "rphase phase 0 1e15",
         f"bfb fb 0 v={vdd:g}/2*(1 + tanh({steep:.3f}*sin(2*pi*({ramp} + v(phase) - {fb_cycles:.6f})/{RATIO})))",
-        f"bmid mid 0 v={vdd:g}/2*(1 + tanh({steep:.3f}*sin(2*pi*({ramp} + v(phase) - {mid_cycles:.6f})/{RATIO})))",
+        f"bmid mid 0 v=(time < {MID_FROM:g} ? 0 : {vdd:g}/2*(1 + tanh({steep:.3f}*sin(2*pi*({ramp} + v(phase) - {mid_cycles:.6f})/{RATIO}))))",
         f".model fbbits adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
         "afbbits [fb] [fb_d] fbbits",
     ]
 
 
 STATE_NODES = ["ctrl", "pout", "middle"]
+
+
+def latches_at_rest(vdd):
+    """The detector's latch reset and the sampler's output latch late, held for the operating point only,
+    so that neither starts at its metastable point."""
+    return {"q": 0.0, "qb": vdd, "early": 0.0, "earlyb": vdd}
 
 
 def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_ref, stop, tmax):
@@ -367,10 +387,9 @@ def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_
         *decks.coarse_lines(setting),
         *phase_lines(fit, timing, edges_ref, vdd),
         f"vreset reset 0 pwl(0 0 {PERIOD * 1.5:.4e} 0 {PERIOD * 1.5 + 20e-12:.4e} {vdd:g})",
-        f"vfine fine 0 pwl(0 0 {edges_ref[FINE_AT] - PERIOD / 4:.4e} 0 {edges_ref[FINE_AT] - PERIOD / 4 + 20e-12:.4e} {vdd:g})",
-        *integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd),
-        f".nodeset v(q)=0 v(qb)={vdd:g} v(early)=0 v(earlyb)={vdd:g}",
-        f".ic v(phase)=0 v(ctrlsense)={start['ctrl']:.5f} " + " ".join(f"v({net})={start[net]:.5f}" for net in STATE_NODES),
+        "vfine fine 0 0",
+        *integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd, preset=preset),
+        *spice.ic_lines({**latches_at_rest(vdd), "phase": 0.0, "ctrlsense": start["ctrl"], **{net: start[net] for net in STATE_NODES}}),
         ".options method=trap",
         SHUNT,
         ".save " + " ".join(f"v({net})" for net in dict.fromkeys(waves + STATE_NODES)),
@@ -408,79 +427,64 @@ def decisions(time, early, fb, level):
     return (np.interp(fb, time, early) > level).astype(int)
 
 
-def limit_cycle_span(decided):
-    """First and last index of the whole limit cycles in a run of decisions, or None.
-
-    A limit cycle runs from one turn from late to early to the next."""
-    turns = np.nonzero((np.asarray(decided[:-1]) == 0) & (np.asarray(decided[1:]) == 1))[0] + 1
-    if turns.size < 2:
-        return None
-    return int(turns[0]), int(turns[-1])
+def limit_cycle_windows(decided, start, least, count=2):
+    """Index ranges of `count` consecutive windows of whole limit cycles, each at least `least` decisions
+    long, from the first turn from late to early at or after `start`; None when the run holds fewer."""
+    decided = np.asarray(decided)
+    turns = np.nonzero((decided[:-1] == 0) & (decided[1:] == 1))[0] + 1
+    windows, begin = [], None
+    for turn in turns[turns >= start]:
+        if begin is None:
+            begin = int(turn)
+        elif turn - begin >= least:
+            windows.append((begin, int(turn)))
+            begin = int(turn)
+            if len(windows) == count:
+                return windows
+    return None
 
 
 def lock_figures(corner, wave, stepped):
-    """Phase error at the detector's inputs, the lock point and the lock windows.
+    """Phase error at the detector's inputs, lock and the lock point, in the acquiring gear.
 
-    Lock needs, as the lock detector has it, the count and an early share of 25 to 75% in both the
-    qualifying window before the request for the lock gear and the lock window, which starts
-    ENTRY_WAIT cycles after it; the integrator must have entered the lock gear, at a change of
-    decision, before the lock window, and the lock window must also hold the frequency and a small
-    spread. The lock point is the mean phase error
-    over the whole limit cycles of the acquiring gear in the qualifying window, where the loop
-    is at balance by construction, or over the lock window when that is at balance."""
+    Lock needs, as the lock detector has it, the count within one and an early share of 25 to 75% in
+    each of two windows in a row, each of whole limit cycles and at least WINDOW_LEAST cycles long,
+    starting SETTLE_AFTER_STEP cycles after the reference's frequency step; over both windows it also
+    needs the stepped frequency and a phase spread of LOCK_SPREAD or less, which rules out a slipping
+    loop. The lock point is the mean phase error over both windows."""
     half = corner.vdd / 2
     time = wave["time"]
     ref = measure.edges(time, wave["ref"], half)
     fb = measure.edges(time, wave["fb"], half)
     at, errors = measure.phase_errors(ref, fb)
-    if errors.size < LOCK_WINDOW + ENTRY_WAIT + QUALIFY_WINDOW:
-        raise measure.MeasureError(f"{errors.size} phase errors, fewer than the {LOCK_WINDOW + ENTRY_WAIT + QUALIFY_WINDOW} "
-                                   "cycles of the two windows and the wait between them")
-    window = errors[-LOCK_WINDOW:]
-    window_start = at[-LOCK_WINDOW]
-    asked = at[-(LOCK_WINDOW + ENTRY_WAIT)]
-    qualify_start = at[-(LOCK_WINDOW + ENTRY_WAIT + QUALIFY_WINDOW)]
+    if not np.any(fb < at[0]):
+        at, errors = at[1:], errors[1:]
+    # one decision a reference edge, the one in force at the fb edge just before it
+    before = np.array([fb[fb < edge][-1] for edge in at])
+    decided = decisions(time, wave["early"], before, half)
+    windows = limit_cycle_windows(decided, STEP_AT + SETTLE_AFTER_STEP, WINDOW_LEAST)
+    # with one window the lock point is still taken over whole limit cycles, and lock is not claimed
+    windows = windows or limit_cycle_windows(decided, STEP_AT + SETTLE_AFTER_STEP, WINDOW_LEAST, count=1)
+    if windows is None:
+        return {"at": at, "errors": errors, "systematic": float("nan"), "source": "none", "cycles_in_mean": 0,
+                "spread": float("nan"), "locked": False, "windows": [], "early_shares": [], "counts_ok": False,
+                "frequency_error": float("nan")}
 
-    def counted(edges, start, stop):
-        return int(np.sum((edges >= start) & (edges < stop)))
+    def counted(edges, first, last):
+        return int(np.sum((edges >= at[first]) & (edges < at[last])))
 
-    def share(start, stop):
-        chosen = fb[(fb >= start) & (fb < stop)]
-        if chosen.size == 0:
-            raise measure.MeasureError("no fb edge in a lock window")
-        return float(np.mean(decisions(time, wave["early"], chosen, half)))
-
-    end = time[-1] + 1.0
-    qualify_counts = abs(counted(fb, qualify_start, asked) - counted(ref, qualify_start, asked)) <= 1
-    window_counts = abs(counted(fb, window_start, end) - counted(ref, window_start, end)) <= 1
-    spread = float(window.max() - window.min())
-    frequency_error = measure.frequency(fb[fb >= window_start]) / (1 / stepped) - 1
-    early_share = share(qualify_start, asked)
-    early_share_in_lock = share(window_start, end)
-    balanced = EARLY_SHARE[0] <= early_share_in_lock <= EARLY_SHARE[1]
-    qualified = qualify_counts and EARLY_SHARE[0] <= early_share <= EARLY_SHARE[1]
-    # the integrator enters the lock gear at the first turning point, a change of decision, after the request
-    waiting = fb[(fb >= fb[fb < asked][-1]) & (fb < window_start)] if ENTRY_WAIT and np.any(fb < asked) else np.array([])
-    turned = np.flatnonzero(np.diff(decisions(time, wave["early"], waiting, half))) if waiting.size > 1 else np.array([])
-    entry_cycles = int(turned[0]) + 1 if turned.size else (0 if not ENTRY_WAIT else -1)
-    held = window_counts and spread <= LOCK_SPREAD and abs(frequency_error) < 1e-4 and balanced and entry_cycles >= 0
-
-    # one decision and one phase error a reference edge, the decision at the fb edge just before it
-    qualifying = (at >= qualify_start) & (at < asked)
-    before = [fb[fb < edge][-1] for edge in at[qualifying]]
-    span = limit_cycle_span(decisions(time, wave["early"], np.asarray(before), half))
-    if span is not None:
-        lock_point, source = float(np.mean(errors[qualifying][span[0]:span[1]])), "limit_cycles"
-    elif balanced:
-        lock_point, source = float(np.mean(window)), "lock_window"
-    else:
-        lock_point, source = float("nan"), "none"
-    return {"at": at, "errors": errors, "systematic": lock_point, "source": source,
-            "cycles_in_mean": (span[1] - span[0]) if span else (LOCK_WINDOW if balanced else 0),
-            "lock_window_mean": float(np.mean(window)), "spread": spread,
-            "locked": bool(qualified and held and source != "none"), "qualified": qualified, "held": held,
-            "frequency_error": frequency_error, "early_share": early_share, "early_share_in_lock": early_share_in_lock,
-            "entry_cycles": entry_cycles}
+    counts_ok = all(abs(counted(fb, *window) - counted(ref, *window)) <= 1 for window in windows)
+    shares = [float(np.mean(decided[first:last])) for first, last in windows]
+    span = slice(windows[0][0], windows[-1][1])
+    chosen = errors[span]
+    spread = float(chosen.max() - chosen.min())
+    inside = fb[(fb >= at[windows[0][0]]) & (fb < at[windows[-1][1]])]
+    frequency_error = measure.frequency(inside) * stepped - 1
+    balanced = all(EARLY_SHARE[0] <= share <= EARLY_SHARE[1] for share in shares)
+    locked = len(windows) == 2 and counts_ok and balanced and spread <= LOCK_SPREAD and abs(frequency_error) < 1e-4
+    return {"at": at, "errors": errors, "systematic": float(np.mean(chosen)), "source": "limit_cycles",
+            "cycles_in_mean": int(chosen.size), "spread": spread, "locked": bool(locked), "windows": windows,
+            "early_shares": shares, "counts_ok": bool(counts_ok), "frequency_error": float(frequency_error)}
 
 
 def filter_values(corner):
@@ -578,7 +582,9 @@ def held_at_start(corner, band, filter_state):
 TRANSISTOR_WAVES = ["ref", "fb", "mid", "ctrl", "ring", "out", "supply", "q", "early"]
 
 
-def transistor_deck(corner, setting, band, trim, code, held, ref_edges, stop, tmax, enable=1, enable_at=None):
+def transistor_deck(corner, setting, band, trim, code, held, ref_edges, stop, tmax, enable=1, enable_at=None, toggled=0, every_node=False):
+    """A transistor run from held nodes. With every_node the run writes every node voltage to a raw file,
+    from which the twins fork; otherwise it writes TRANSISTOR_WAVES to transistor_wave.txt."""
     vdd = corner.vdd
     vectors = "v(ref) v(fb) v(mid) v(ctrl) v(xpll.phase2) v(clk_out) i(vsupply) v(xpll.q) v(early)"
     lines = [
@@ -586,39 +592,33 @@ def transistor_deck(corner, setting, band, trim, code, held, ref_edges, stop, tm
         *transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable, enable_at),
         f".model fbbits adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
         "afbbits [fb] [fb_d] fbbits",
-        *half_code_lines(code, "fb_d", vdd),
+        *half_code_lines(code, "fb_d", vdd, toggled),
         *spice.ic_lines(held),
         ".options method=trap",
         SHUNT,
-        f".save {vectors}",
+        *([] if every_node else [f".save {vectors}"]),
         f".tran {tmax:g} {stop:g} 0 {tmax:g}",
         ".control",
         "run",
-        f"wrdata transistor_wave.txt {vectors}",
+        "write every_node.raw" if every_node else f"wrdata transistor_wave.txt {vectors}",
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def twin_period(stepped, code_mean, code, lsb_hz):
-    """The reference period at which the fitted ring balances with the DAC at code + 1/2.
+def twin_start(corner, code, points, table):
+    """The filter's state for the twins with the DAC at code + 1/2: the oscillating ring's control node
+    from the ring runs, and Rsecond's drop from the units' current into the stand-in.
 
-    The settling run balanced at code_mean with its reference stepped, so the period moves by
-    the DAC's step between the two codes, over N."""
-    if not (stepped > 0 and lsb_hz > 0 and math.isfinite(code_mean)):
-        raise measure.MeasureError(f"no twin period from a period of {stepped}, a code of {code_mean} and a step of {lsb_hz} Hz")
-    return stepped / (1 + lsb_hz * (code + 0.5 - code_mean) * stepped / RATIO)
-
-
-def proportional_pull(fitted_hz, fit, codes, code):
-    """The proportional path's mean pull on the ring at lock in the settling run, in Hz: the ring
-    frequency at which the fitted loop balances with the DAC at code + 1/2, less the fitted ring's
-    own frequency at that code. The integrator holds it there; the twins' DAC is fixed, so their
-    reference takes it over."""
-    hertz = [value for _, value in fit]
-    if len(hertz) != len(codes) or not (math.isfinite(fitted_hz) and all(map(math.isfinite, hertz))) or not codes[0] <= code + 0.5 <= codes[-1]:
-        raise measure.MeasureError(f"no pull from a balance of {fitted_hz} Hz at code {code} + 1/2 on the fit {fit}")
-    return float(fitted_hz - np.interp(code + 0.5, codes, hertz))
+    The ring's control node sits below the stand-in's at one current, so the filter's nodes take the
+    ring's, or Csecond would pour the difference into the ring for tens of ns."""
+    codes = sorted(table)
+    if len(points) != len(codes) or not codes[0] <= code + 0.5 <= codes[-1]:
+        raise measure.MeasureError(f"no twin start at code {code} + 1/2 from points at codes {codes}")
+    ctrl = float(np.interp(code + 0.5, codes, [volts for _, volts in points]))
+    units = float(np.interp(code + 0.5, codes, [table[entry][2] for entry in codes]))
+    middle = ctrl + units * filter_values(corner)["rsecond"]
+    return {"ctrl": ctrl, "pout": middle, "middle": middle}
 
 
 def first_pass_frequency(corner, wave, settle=1e-9):
@@ -627,33 +627,60 @@ def first_pass_frequency(corner, wave, settle=1e-9):
     return measure.frequency(measure.edge_run(ring[ring >= settle], least=10))
 
 
-def balanced_frequency(cycles, duty, rate, duty_gain_hz, first=3, late_from=6):
-    """The ring frequency at which the transistor loop balances at its starting duty, from a run
-    whose reference was near it: the late cycles' mean ring frequency, moved by the proportional
-    path's gain times the duty's change from the first `first` cycles to the late ones.
-
-    cycles, duty and rate are cycle_figures' lists; duty_gain_hz is 2 Ip times the fitted gain."""
-    cycles, duty, rate = (np.asarray(values, dtype=float) for values in (cycles, duty, rate))
-    late = cycles >= late_from
-    if not (cycles.size == duty.size == rate.size and cycles.size >= first + 2 and late.sum() >= 2 and duty_gain_hz > 0
-            and np.all(np.isfinite(duty)) and np.all(np.isfinite(rate))):
-        raise measure.MeasureError(f"no balance from {cycles.size} cycles with a gain of {duty_gain_hz} Hz a unit of duty")
-    return float(np.mean(rate[late]) + duty_gain_hz * (np.mean(duty[:first]) - np.mean(duty[late])))
+def driven_nodes():
+    """Nodes that a bench source or bridge drives, which a forked start must not hold."""
+    return {"vdd", "vrefdd", "refsource", "enable", "m0", "m1", "m2", *(f"trim{index}" for index in range(6)),
+            *(f"band{index}" for index in range(5)), *(f"coarse{index}" for index in range(3)),
+            *(f"t{index}" for index in range(decks.DAC_UNITS))}
 
 
-def transistor_run(corner, where, setting, band, trim, code, end_state, lock_point, timing, pull_hz, duty_gain_hz, steps=STEPS_A_RING_CYCLE):
-    """Two runs on transistors from one state, one with the reference nudged early, one without.
+def fork_state(corner, names, values, time, code):
+    """Every node voltage of a run at `time` for the twins' start, and whether the toggled unit is on."""
+    state = detector.state_at(names, values, time)
+    if f"t{code}" not in state:
+        raise measure.MeasureError(f"the calibration run holds no code line t{code}")
+    toggled = int(state[f"t{code}"] > corner.vdd / 2)
+    skip = driven_nodes()
+    return {node: value for node, value in state.items() if node not in skip}, toggled
 
-    Every run starts from the operating point with the nodes of held_at_start held, the filter at
-    the settling run's end. A first pass without a reference shows the ring's frequency with
-    the DAC at code + 1/2 and where mid falls. A calibration run, a plain twin whose reference
-    runs at that frequency with the proportional path's pull from the settling run added, gives
-    the frequency at which the transistor loop balances at its starting duty (balanced_frequency).
-    The twins' reference runs at that frequency over N, so that they start at balance whatever
-    the fitted ring's error there. Each reference is placed against the first pass's last mid
-    edge, at the lock point less the fitted mid skew, a little late."""
+
+def mid_offsets(corner, wave, edges_ref, cycles):
+    """Reference edge less the mid edge within half a period of it, for each cycle; positive is late."""
+    mid = measure.edges(wave["time"], wave["mid"], corner.vdd / 2)
+    offsets = []
+    for k in cycles:
+        inside = mid[(mid >= edges_ref[k] - PERIOD / 2) & (mid < edges_ref[k] + PERIOD / 2)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"{inside.size} mid edges within half a period of reference edge {k}, not one")
+        offsets.append(edges_ref[k] - inside[0])
+    return np.asarray(offsets), mid
+
+
+def twin_reference(duty, rate, offsets, duty_gain_hz, late=PLACE_LATE, last=FORK_LATE_CYCLES):
+    """Ring frequency at which the transistor loop holds its reference `late` after mid, from the
+    calibration run's last cycles: their mean ring frequency, moved by the proportional path's gain
+    times the duty change that brings the reference from their mean offset to `late`.
+
+    A later reference shortens the detector's set time, so the duty falls by the extra lateness over the period."""
+    duty, rate, offsets = (np.asarray(values, dtype=float)[-last:] for values in (duty, rate, offsets))
+    if not (duty.size == rate.size == offsets.size == last and duty_gain_hz > 0
+            and np.all(np.isfinite(duty)) and np.all(np.isfinite(rate)) and np.all(np.isfinite(offsets))):
+        raise measure.MeasureError(f"no twin reference from {duty.size} cycles with a gain of {duty_gain_hz} Hz a unit of duty")
+    target = np.mean(duty) - (late - np.mean(offsets)) / PERIOD
+    return float(np.mean(rate) + duty_gain_hz * (target - np.mean(duty))), float(target)
+
+
+def transistor_run(corner, where, setting, band, trim, code, start_state, timing, pull_hz, duty_gain_hz, steps=STEPS_A_RING_CYCLE):
+    """The calibration run on transistors, then two twins forked from its end, one nudged early.
+
+    A first pass with the proportional path open and no reference shows the ring's frequency with the
+    DAC at code + 1/2 and where mid falls. The calibration run's reference runs at that frequency plus
+    the proportional path's expected pull, placed a little late of mid, and the path closes at its first
+    edge; it lasts long enough for the start to settle and keeps every node. Both twins start from its
+    state at the fork, with their reference at the frequency that holds the calibrated lateness
+    (twin_reference) and their first edge that much after the next mid, so they start in lock."""
     where = Path(where) / "transistors"
-    held = held_at_start(corner, band, end_state)
+    held = held_at_start(corner, band, start_state)
     tmax = 1 / (RATIO * REFERENCE) / steps
     # the first pass has no reference, so its proportional path is off and the ring keeps its frequency
     spice.run(transistor_deck(corner, setting, band, trim, code, held, [], WARMUP, tmax, enable=0), "first_pass", where / "first_pass", corner, minutes=30)
@@ -662,40 +689,54 @@ def transistor_run(corner, where, setting, band, trim, code, end_state, lock_poi
     if mid.size < 2:
         raise measure.MeasureError("fewer than two mid edges in the first pass on transistors")
     skew = timing["mid_delay"] - timing["fb_delay"]
-    count = CYCLES_IN_LOCK + CYCLES_AFTER_NUDGE + 1
 
-    def placed(ring_hz):
-        period = RATIO / ring_hz
-        start = mid[-1] - math.floor((mid[-1] - 0.3e-9) / period) * period + lock_point - skew + PLACE_LATE
-        return start + period * np.arange(count)
+    # calibration run from the first pass's last mid edge, closing the proportional path at its first edge
+    estimate = first_pass_frequency(corner, wave) + pull_hz
+    period = RATIO / estimate
+    first = mid[-1] - math.floor((mid[-1] - 0.3e-9) / period) * period - skew + PLACE_LATE
+    calibration = first + period * np.arange(FORK_CYCLES + 1)
+    fork_time = float(calibration[-1] + FORK_AT * PERIOD)
+    folder = where / "calibration"
+    deck = transistor_deck(corner, setting, band, trim, code, held, calibration, fork_time, tmax, enable_at=float(calibration[0]), every_node=True)
+    spice.run(deck, "transistors", folder, corner, minutes=60)
+    names, values = detector.read_raw(folder / "every_node.raw")
+    (folder / "every_node.raw").unlink()
+    if values[-1, 0] < fork_time * (1 - 1e-6):
+        raise spice.SimulationError(f"the calibration run stopped at {values[-1, 0]:.4g} s of {fork_time:.4g} s")
+    calibration_wave = detector.waves(names, values, ["ref", "fb", "mid", "ctrl", "xpll.phase2", "clk_out", "xpll.q", "early"])
+    calibration_wave["ring"], calibration_wave["q"] = calibration_wave.pop("xpll.phase2"), calibration_wave.pop("xpll.q")
+    cycles, duty, rate, _ = cycle_figures(corner, calibration_wave, calibration, first=2)
+    offsets, mids = mid_offsets(corner, calibration_wave, calibration, cycles)
+    ring_hz, target_duty = twin_reference(duty, rate, offsets, duty_gain_hz)
+    state, toggled = fork_state(corner, names, values, fork_time, code)
 
-    # the proportional path closes at the first reference edge, as the sequencer closes the loop,
-    # so that it does not pull the ring down while the detector waits for a reference
+    # twins from the fork, the first edge PLACE_LATE after the next mid
+    next_mid = mids[mids < fork_time][-1] + RATIO / rate[-1]
+    twin_period = RATIO / ring_hz
+    count = CYCLES_BEFORE_NUDGE + CYCLES_AFTER_NUDGE + 1
+    plain = next_mid + PLACE_LATE - fork_time + twin_period * np.arange(count)
+    nudged = plain - np.where(np.arange(count) >= CYCLES_BEFORE_NUDGE, NUDGE, 0.0)
+
     def run(name, edges_ref):
         folder = where / name
         stop = float(edges_ref[-1] + PERIOD / 2)
-        deck = transistor_deck(corner, setting, band, trim, code, held, edges_ref, stop, tmax, enable_at=float(edges_ref[0]))
-        text = spice.run(deck, "transistors", folder, corner, minutes=60)
-        return spice.read_table(folder / "transistor_wave.txt", TRANSISTOR_WAVES), text
+        deck = transistor_deck(corner, setting, band, trim, code, state, edges_ref, stop, tmax, toggled=toggled)
+        spice.run(deck, "transistors", folder, corner, minutes=60)
+        return spice.read_table(folder / "transistor_wave.txt", TRANSISTOR_WAVES)
 
-    estimate = first_pass_frequency(corner, wave) + pull_hz
-    calibration = placed(estimate)
-    calibration_wave, _ = run("calibration", calibration)
-    cycles, duty, rate, _ = cycle_figures(corner, calibration_wave, calibration)
-    ring_hz = balanced_frequency(cycles, duty, rate, duty_gain_hz)
-    plain = placed(ring_hz)
-    nudged = plain - np.where(np.arange(count) >= CYCLES_IN_LOCK, NUDGE, 0.0)
     with ThreadPoolExecutor(2) as pool:
-        (nudged_wave, _), (plain_wave, _) = pool.map(lambda job: run(*job), [("nudged", nudged), ("plain", plain)])
-    return nudged_wave, nudged, plain_wave, plain, ring_hz, estimate
+        nudged_wave, plain_wave = pool.map(lambda job: run(*job), [("nudged", nudged), ("plain", plain)])
+    return {"nudged_wave": nudged_wave, "nudged": nudged, "plain_wave": plain_wave, "plain": plain, "twin_hz": ring_hz,
+            "estimate_hz": estimate, "target_duty": target_duty, "calibration_duty": duty.tolist(), "calibration_rate": rate.tolist(),
+            "calibration_offsets": offsets.tolist(), "toggled": toggled, "fork_time": fork_time}
 
 
-def cycle_figures(corner, wave, edges_ref):
-    """Duty of q, ring frequency and the sampler's decision in each reference cycle from the third on."""
+def cycle_figures(corner, wave, edges_ref, first=0):
+    """Duty of q, ring frequency and the sampler's decision in each reference cycle from `first` on."""
     half, time = corner.vdd / 2, wave["time"]
     ring = measure.edges(time, wave["ring"], half)
     mid = measure.edges(time, wave["mid"], half)
-    cycles = list(range(3, len(edges_ref) - 1))
+    cycles = list(range(first, len(edges_ref) - 1))
     duty = [measure.duty(time, wave["q"], half, edges_ref[k], edges_ref[k + 1]) for k in cycles]
     rate = [measure.frequency(ring[(ring >= edges_ref[k]) & (ring < edges_ref[k + 1])]) for k in cycles]
     decided = []
@@ -709,19 +750,18 @@ def cycle_figures(corner, wave, edges_ref):
 
 
 def transistor_figures(corner, nudged_wave, nudged_ref, plain_wave, plain_ref):
-    """Count, spur, sidebands and power from the plain run; duty, correction and the decision from the difference.
+    """Count, spur, sidebands and power from the plain twin; duty, correction and the decision from the difference.
 
-    The plain run's reference holds its phase, so all it shares with the nudged run (the ring's
-    start, the half-code drift) drops out of the difference."""
+    Both twins start from one state, so all they share (the ring's phase, the half-code toggle) drops out of the difference."""
     half = corner.vdd / 2
     counts = []
     for wave, edges_ref in ((nudged_wave, nudged_ref), (plain_wave, plain_ref)):
         ring = measure.edges(wave["time"], wave["ring"], half)
         fb = measure.edges(wave["time"], wave["fb"], half)
-        counts += [int(value) for value in measure.counts(ring, fb[(fb > edges_ref[1]) & (fb < edges_ref[-1])])]
+        counts += [int(value) for value in measure.counts(ring, fb[(fb > edges_ref[0]) & (fb < edges_ref[-1])])]
     time = plain_wave["time"]
     out = measure.edges(time, plain_wave["out"], half)
-    steady = (plain_ref[3], plain_ref[-1])
+    steady = (plain_ref[0], plain_ref[-1])
     out = out[(out >= steady[0]) & (out <= steady[1])]
     offsets = [SIDEBAND_GRID * multiple for multiple in range(1, 5)]
     found = measure.sidebands_dbc(out, offsets, SIDEBAND_GRID)
@@ -732,19 +772,24 @@ def transistor_figures(corner, nudged_wave, nudged_ref, plain_wave, plain_ref):
 
     cycles, duty_nudged, rate_nudged, early_nudged = cycle_figures(corner, nudged_wave, nudged_ref)
     _, duty_plain, rate_plain, early_plain = cycle_figures(corner, plain_wave, plain_ref)
-    before = [index for index, k in enumerate(cycles) if k < CYCLES_IN_LOCK]
-    after = [index for index, k in enumerate(cycles) if k >= CYCLES_IN_LOCK]
-    settle = [index for index, k in enumerate(cycles) if k >= CYCLES_IN_LOCK + 2]
-    duty_steps = np.where(np.asarray(cycles) >= CYCLES_IN_LOCK, duty_nudged - duty_plain, 0.0)
+    before = [index for index, k in enumerate(cycles) if k < CYCLES_BEFORE_NUDGE]
+    after = [index for index, k in enumerate(cycles) if k >= CYCLES_BEFORE_NUDGE]
+    settle = [index for index, k in enumerate(cycles) if k >= CYCLES_BEFORE_NUDGE + 2]
+    duty_steps = np.where(np.asarray(cycles) >= CYCLES_BEFORE_NUDGE, duty_nudged - duty_plain, 0.0)
     ring = measure.edges(time, plain_wave["ring"], half)
     return {"count": counts, "spur": spur, "sideband": sideband, "sideband_offset": worst_offset, "power": power,
-            "cycles": cycles, "duty_steps": duty_steps,
+            "cycles": cycles, "duty_steps": duty_steps, "duty_plain": duty_plain.tolist(),
             "duty_start": float(np.mean(duty_plain[before])),
             "duty_step": float(duty_steps[after[0]]),
             "correction": float(np.mean((rate_nudged - rate_plain)[settle])),
             "settle": settle, "early_nudged": early_nudged.tolist(), "early_plain": early_plain.tolist(),
             "early_flips": bool(np.all(early_nudged[after]) and not np.any(early_plain[after])),
             "frequency": measure.frequency(ring[(ring >= steady[0]) & (ring <= steady[1])])}
+
+
+def plain_value(value):
+    """JSON for the summary's NumPy values."""
+    return value.tolist() if isinstance(value, np.ndarray) else float(value)
 
 
 def worst_count(counts):
@@ -788,8 +833,16 @@ def main():
     wanted = BANDWIDTH * math.pi * RATIO / gain_hz_per_amp
     trim = max(1, min(63, int(round(wanted / ip_unit))))
 
-    with stages("settling run and decision point, side by side"), ThreadPoolExecutor(2) as pool:
+    # the twins hold the DAC at the fitted code's half step below the target, and the proportional
+    # path's up and down currents differ, which pulls the ring at a duty of one half
+    half_code = min(decks.DAC_UNITS - 1, int(math.floor(np.interp(target, frequencies, CODES))))
+    twin_state = twin_start(corner, half_code, points, table)
+    pull = gain_hz_per_amp * trim * (currents["ip_up"] - currents["ip_down"]) / 2
+    duty_gain_hz = 2 * trim * ip_unit * gain_hz_per_amp
+
+    with stages("settling run, decision point and transistor runs, side by side"), ThreadPoolExecutor(3) as pool:
         decided = pool.submit(detector.decision_point, corner, where / "decision")
+        twins = pool.submit(transistor_run, corner, where, setting, band, trim, half_code, twin_state, timing, pull, duty_gain_hz)
         settling_step = SETTLING_STEP
         try:
             wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing)
@@ -800,27 +853,20 @@ def main():
             wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing,
                                                          tmax=settling_step, name="settling_retry")
         decision = decided.result()
+        run = twins.result()
     settled = lock_figures(corner, wave, stepped)
     if settled["source"] == "none":
-        raise measure.MeasureError("the settling run shows neither a whole limit cycle before the lock gear nor a balanced lock window")
-    fine = wave["time"] >= edges_ref[CYCLES - LOCK_WINDOW]
-    code_mean = float(np.mean(wave["code"][fine]))
-    half_code = min(decks.DAC_UNITS - 1, int(math.floor(code_mean + 0.5)))
+        raise measure.MeasureError(f"the settling run shows no window of whole limit cycles of {WINDOW_LEAST} "
+                                   f"cycles or more from cycle {STEP_AT + SETTLE_AFTER_STEP} on")
+    first, last = settled["windows"][0][0], settled["windows"][-1][1]
+    inside = (wave["time"] >= settled["at"][first]) & (wave["time"] < settled["at"][last])
+    code_mean = float(np.mean(wave["code"][inside]))
 
-    # the oscillating ring's control node sits below the stand-in's at one current, so the filter's
-    # nodes move with it, or Csecond would pour its difference into the ring for tens of ns
-    shift = float(np.interp(half_code + 0.5, CODES, [volts for _, volts in points])) - end["ctrl"]
-    twin_start = {name: value + shift for name, value in end.items()}
-    fitted_hz = RATIO / twin_period(stepped, code_mean, half_code, lsb_hz)
-    pull = proportional_pull(fitted_hz, fit, CODES, half_code)
-    with stages("transistor runs"):
-        nudged_wave, nudged_ref, plain_wave, plain_ref, twin_hz, estimate_hz = transistor_run(
-            corner, where, setting, band, trim, half_code, twin_start, settled["systematic"], timing, pull,
-            2 * trim * ip_unit * gain_hz_per_amp)
-    cycles = transistor_figures(corner, nudged_wave, nudged_ref, plain_wave, plain_ref)
-    expected = expected_correction(corner, cycles["duty_steps"], [plain_ref[k] for k in cycles["cycles"]], trim * ip_unit,
+    cycles = transistor_figures(corner, run["nudged_wave"], run["nudged"], run["plain_wave"], run["plain"])
+    expected = expected_correction(corner, cycles["duty_steps"], [run["plain"][k] for k in cycles["cycles"]], trim * ip_unit,
                                    gain_hz_per_amp, control_ohms, cycles["settle"])
     duty_expected = NUDGE / PERIOD
+    fitted_hz = float(np.interp(half_code + 0.5, CODES, frequencies))
 
     n = worst_count(cycles["count"])
     count_ok = len(cycles["count"]) >= 6 and n == RATIO
@@ -834,46 +880,48 @@ def main():
                "ring_points": {f"{key}": value for key, value in ring.seen.items()},
                "settling": {key: value for key, value in settled.items() if key not in ("at", "errors")}, "settling_step": settling_step,
                "code_mean": code_mean, "half_code": half_code, "decision_point": decision, "start": start, "ip_unit": ip_unit,
-               "end_state": end, "twin_start": twin_start, "standin": {str(code): value for code, value in table.items()},
+               "end_state": end, "twin_start": twin_state, "standin": {str(code): value for code, value in table.items()},
+               "twins": {key: value for key, value in run.items() if not key.endswith("wave")},
                "cycles": {key: value for key, value in cycles.items() if key != "duty_steps"}, "duty_steps": cycles["duty_steps"].tolist(),
-               "expected_correction": expected, "twin_hz": twin_hz, "fitted_hz": fitted_hz, "pull_hz": pull, "estimate_hz": estimate_hz, "stages": stages.rows}
-    (where / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
+               "expected_correction": expected, "fitted_hz": fitted_hz, "pull_hz": pull, "stages": stages.rows}
+    (where / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=plain_value))
     np.savetxt(where / "phase_error.txt", np.column_stack([settled["at"], settled["errors"]]))
 
     print(f"# loop bench at {corner.name}, N = {RATIO}, coarse setting {setting}, band {band}, DAC preset {preset}, trim {trim}")
     print("# settling run: schematic detector, sampler, proportional path, filter, DAC and bias; "
-          "behavioural oscillator and dividers fitted at this corner; integrator in Icarus through d_cosim")
-    print("# transistor runs: every analog block as schematic transistors, started from the settling run's end, "
-          f"the DAC at code {half_code} + 1/2 and the reference at {twin_hz / RATIO / 1e6:.4f} MHz, the transistor loop's balance from the calibration run over N; "
-          f"a twin nudged {NUDGE * 1e12:g} ps early and a plain one")
+          "behavioural oscillator and dividers fitted at this corner; integrator in Icarus through d_cosim, acquiring gear throughout")
+    print("# transistor runs: every analog block as schematic transistors, run beside the settling run from the fitted code, "
+          f"the DAC at code {half_code} + 1/2 (one unit toggled on every fb edge); a calibration run of {FORK_CYCLES} cycles, "
+          f"then a plain twin and a twin nudged {NUDGE * 1e12:g} ps early, both forked from the calibration run's end state "
+          f"with the reference at {run['twin_hz'] / RATIO / 1e6:.4f} MHz")
     print("# n from both transistor runs, the count of ring cycles a feedback period farthest from N")
     print(f"n = {n}")
-    print("# locked: the settling run qualified and held lock with the early share in both windows; the transistor runs counted N,"
-          " started within the duty bound, stepped the duty and corrected within their bands, and the decision flipped")
+    print("# locked: the settling run held lock in two windows of whole limit cycles (count, early share, frequency, spread),"
+          " and the transistor twins counted N, started within the duty bound, stepped the duty and corrected within their bands,"
+          " and their decision flipped")
     print(f"locked = {int(locked)}")
-    print(f"# systematic_phase_error_ps from the settling run, mean over {settled['cycles_in_mean']} cycles "
-          f"({settled['source'].replace('_', ' ')}), as a magnitude")
+    print(f"# systematic_phase_error_ps from the settling run, mean over {settled['cycles_in_mean']} cycles of whole limit cycles, as a magnitude")
     print(f"systematic_phase_error_ps = {abs(settled['systematic']) * 1e12:.3f}")
     print(f"# lock point against the detector bench's decision point (detector, sampler and dividers on transistors), bound {LOCK_POINT_BOUND * 1e12:g} ps")
     print(f"decision_point_ps = {decision * 1e12:.3f}")
     print(f"lock_point_vs_decision_ps = {abs(settled['systematic'] - decision) * 1e12:.3f}")
-    print("# spur_dbc from the plain transistor run, reference sideband of the buffer output")
+    print("# spur_dbc from the plain twin, reference sideband of the buffer output")
     print(f"spur_dbc = {cycles['spur']:.2f}")
     print(f"# largest other sideband from the same run, DAC at a code fraction of one half through the real filter, "
           f"at {cycles['sideband_offset'] / 1e6:g} MHz, limit {SIDEBAND_LIMIT:g} dBc")
     print(f"dac_sideband_dbc = {cycles['sideband']:.2f}")
-    print("# power_mw from the plain transistor run, whole supply in lock at 7.5 GHz with the 20 fF load, logic excluded")
+    print("# power_mw from the plain twin, whole supply in lock at 7.5 GHz with the 20 fF load, logic excluded")
     print(f"power_mw = {cycles['power']:.3f}")
     print("# further figures from the same runs")
     print(f"# maximum step of the settling run that finished; {SETTLING_STEP * 1e12:g} ps first, {SETTLING_RETRY_STEP * 1e12:g} ps once after a timestep stop")
     print(f"settling_step_ps = {settling_step * 1e12:g}")
     print(f"settling_spread_ps = {settled['spread'] * 1e12:.3f}")
-    print(f"lock_window_mean_ps = {settled['lock_window_mean'] * 1e12:.3f}")
-    print(f"early_share_before_lock_gear = {settled['early_share']:.3f}")
-    print(f"early_share_in_lock_gear = {settled['early_share_in_lock']:.3f}")
-    print(f"# cycles from the request for the lock gear to the integrator's entry at a turning point, -1 for none within {ENTRY_WAIT}")
-    print(f"lock_gear_entry_cycles = {settled['entry_cycles']}")
-    print(f"# transistor runs: duty at the start bound {DUTY_START_BOUND:g}, duty step against {duty_expected:g} "
+    print(f"# lock windows: cycles {settled['windows']} of the settling run, two needed")
+    print(f"lock_windows = {len(settled['windows'])}")
+    for index, share in enumerate(settled["early_shares"], 1):
+        print(f"early_share_window{index} = {share:.3f}")
+    print(f"settling_code_mean = {code_mean:.3f}")
+    print(f"# transistor twins: duty at the start bound {DUTY_START_BOUND:g}, duty step against {duty_expected:g} "
           f"within {DUTY_STEP_BAND}, correction against the filter model within {CORRECTION_BAND}")
     print(f"duty_offset_at_start = {abs(cycles['duty_start'] - 0.5):.4f}")
     print(f"duty_step = {cycles['duty_step']:.4f}")
@@ -883,12 +931,12 @@ def main():
     print(f"correction_ratio = {cycles['correction'] / expected if expected > 0 else 0.0:.3f}")
     print(f"early_flips = {int(cycles['early_flips'])}")
     print(f"ring_ghz = {cycles['frequency'] / 1e9:.4f}")
-    print("# the transistor loop's balance against the fitted loop's at the twins' code, in DAC steps")
-    print(f"twin_ring_vs_fit_lsb = {(twin_hz - fitted_hz) / lsb_hz:.3f}")
-    print("# the proportional path's mean pull on the ring at lock in the settling run, added to the first pass's ring for the calibration run")
+    print("# the transistor loop's balance at the twins' code against the fitted ring's frequency there, in DAC steps")
+    print(f"twin_ring_vs_fit_lsb = {(run['twin_hz'] - fitted_hz) / lsb_hz:.3f}")
+    print("# the proportional path's pull at a duty of one half from its up and down currents, added to the first pass's ring for the calibration run")
     print(f"proportional_pull_mhz = {pull / 1e6:.3f}")
     print("# the calibration run's balance against that estimate")
-    print(f"calibration_shift_mhz = {(twin_hz - estimate_hz) / 1e6:.3f}")
+    print(f"calibration_shift_mhz = {(run['twin_hz'] - run['estimate_hz']) / 1e6:.3f}")
     print(f"mid_interval_periods = {timing['interval_periods']}")
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.3f}")
     for name, cpu, wall in stages.rows:

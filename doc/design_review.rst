@@ -26,9 +26,11 @@ First review
      - serious
      - Both filter poles near 21 MHz at tt, fu near 2.7 MHz, gain trim
        within 15%.
-     - reference_spur at every corner (loop bench, transistor run). The
-       filter poles are computed from the netlist values in doc/trim.md; no
-       AC run of the filter exists yet, and the model bench will make one.
+     - reference_spur from the transistor twins of the loop bench in
+       signoff/onadcclock.toml at tt, ss and ff. The filter poles are
+       computed from the netlist values (Coarse trim, band choice and
+       integral DAC, section Integral DAC); no AC run of the filter exists
+       yet, and the model bench will make one.
    * - R2
      - An integral step of 125 kHz a cycle puts the integral zero above the
        crossover. Phase margin falls to 10 to 19 degrees and the loop
@@ -55,8 +57,10 @@ First review
      - serious
      - fb and mid retimed by identical flops on one ring edge. The sampler is
        clocked through a replica of the detector's set path.
-     - systematic_phase_error at N = 30 (odd M) on every corner. The divider
-       bench prints the mid-to-fb interval for every M.
+     - systematic_phase_error at N = 30 (odd M) from the loop bench in
+       signoff/onadcclock.toml at tt, ss and ff, and decision_point from the
+       detector bench at the same corners. The divider bench prints the
+       mid-to-fb interval for every M, held by divider_count.
    * - R5
      - A binary band search on the count's sign can end on a band whose DAC
        range stops short of the target.
@@ -93,8 +97,11 @@ First review
      - serious
      - Split form in CI. The whole loop is a make target with its cost
        recorded.
-     - The loop bench's run names on every figure. make loop-full, recorded
-       in the datasheet.
+     - The loop bench in signoff/onadcclock.toml at tt, ss and ff, which is
+       the split form (a settling run with a behavioural ring, then transistor
+       twins). make loop-full has a test of its deck
+       (tests/test_loop_full.py) but has not been run, so its cost is not
+       recorded; it is listed as pending (loop_full).
 
 Second review
 -------------
@@ -177,7 +184,7 @@ now covers it.
        (sigma 35%), and one seed never started. Only 10 of 40 seeds put the
        ring current inside the window that the tt range allows.
      - serious
-     - Bias of repeated unit devices with a multiplier ratio of 144, 251 mV across the resistor at tt (170 mV or more at every corner and crossing), an amplifier that holds the feed and core drains equal, and a start-up that released at 40 of 40 seeds at tt, ss, ff and four crossings with 1 ns and 1 us ramps. Current sigma 13.3% at tt (17 to 21% at the cold corners). Standing chain of unit devices, 200 nm long.
+     - Bias of repeated unit devices with a multiplier ratio of 144, 251 mV across the resistor at tt (170 mV or more at every corner and crossing), an amplifier that holds the feed and core drains equal, and a start-up that released at 40 of 40 seeds at tt, ss, ff and four crossings with 1 ns and 1 us ramps. Current sigma 13.3% at tt (17 to 21% at the cold corners). These bias figures are from hand runs first recorded in commit ebe7e4c (2026-12-23). The bias has not changed since commit dbcb237, but the runs' driver and commands were not kept. Standing chain of unit devices, 200 nm long.
      - mismatch_bias_start and mismatch_range (mismatch bench, tt, 30 seeds).
    * - D2
      - The constant-gm current is 7.0 uA at slow-cold and 16.0 uA at
@@ -202,7 +209,7 @@ now covers it.
      - A DAC step of 7.36 MHz into an unfiltered control node gives about
        1.1 ps rms of delta-sigma wander and tones near -34.6 dBc.
      - serious
-     - DAC units into the filter's middle node, standing current on ctrl. The top-band step stays at 10 to 17 MHz, and the worked estimate in doc/trim.md gives 0.61 to 1.01 ps for a second-order modulator. Open.
+     - DAC units into the filter's middle node, standing current on ctrl. The top-band step stays at 10.60 to 14.12 MHz (osc bench, CI run of commit a7e1cb3), and the worked estimate in Coarse trim, band choice and integral DAC gives 0.58 to 0.95 ps for a second-order modulator at that run's largest step. Open.
      - dac_top_step (osc bench) and dac_sideband (loop bench), listed in signoff/pending.
    * - D6
      - The divider bench clocked the prescaler and the divider from one
@@ -216,19 +223,19 @@ now covers it.
        and the decision-point table came from decks outside the repository.
      - serious
      - A detector bench finds the decision point by bisection. The loop bench takes the lock point over whole limit cycles of the acquiring gear or a balanced lock window, and compares it with the decision point.
-     - decision_point (detector bench), lock_point_agreement and systematic_phase_error (loop bench, benches/loop.toml, run by hand and out of CI).
+     - decision_point (detector bench), lock_point_agreement and systematic_phase_error (loop bench in signoff/onadcclock.toml at tt, ss and ff).
    * - D8
      - The transistor run passed on the sign of its correction alone;
        corrections of 6.5 to 24 MHz against an expected 12.7 MHz.
      - serious
      - Two transistor twins from one state, nudged and plain, run side by side; the correction is their difference against the filter model's expectation, duty at start is bounded, and early must flip.
-     - transistor_start_duty, transistor_duty_step, transistor_correction, transistor_decision_flips and lock (loop bench, run by hand and out of CI).
+     - transistor_start_duty, transistor_duty_step, transistor_correction, transistor_decision_flips and lock (loop bench in signoff/onadcclock.toml at tt, ss and ff).
    * - D9
      - The early share was tested only before the gear change, so a lock
        window at 0.70 passed.
      - serious
      - Lock needs an early share of 25 to 75% in the qualifying window and in the lock window.
-     - lock and lock_typical (loop bench, run by hand and out of CI); unit tests in tests/test_loop_figures.py.
+     - lock and lock_typical (loop bench in signoff/onadcclock.toml at tt, ss and ff); unit tests in tests/test_loop_figures.py.
    * - D10
      - The settling run was repeated at smaller maximum steps after
        "Timestep too small", which cost CI time and hid nothing.
@@ -299,3 +306,131 @@ Review of the robustness change
        constant later, both on fb edges.
      - The logic bench's band-step case with the phase hit printed, part
        of the logic not built yet.
+
+Review of the corners work
+--------------------------
+
+The corners work (unit bias, 3-bit coarse trim, crossings as rows, NMOS band
+switches, DAC units on the filter's middle node, detector, mismatch and divider
+benches) was read as netlists, with short runs on a copy, and every figure in
+the documents was compared with the CI run. Where a fix is not built yet, its
+rows stay in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The loop bench took 70 to 85 CPU minutes and 61 to 74 minutes wall a
+       corner and was moved out of CI, so lock, lock_typical,
+       loop_divide_ratio, systematic_phase_error, reference_spur and power,
+       all met in CI before, stood only in signoff/pending. The settling deck
+       spends 89% of its CPU in device evaluation at its 3.5 ps maximum step,
+       and the DAC is 372 of its 665 transistors.
+     - serious
+     - The loop bench is back in signoff/onadcclock.toml at tt, ss and ff,
+       with every check kept.
+     - The six loop rows at tt, ss and ff from the loop bench in
+       signoff/onadcclock.toml, and the wall and CPU time that .ci/run
+       prints.
+   * - E2
+     - The lock gear's 1/256 LSB a cycle (47.6 kHz at tt) was chosen so that
+       a 100-cycle bench window settles. At 1 ps of sampler jitter it puts
+       the integral zero near 11 MHz, above the 2.9 MHz crossover, which
+       leaves a phase margin below 30 degrees.
+     - serious
+     - The lock step is set from the loop's analysis, with the integral zero
+       at a quarter of the crossover or lower at every corner, and its
+       arithmetic written in Integrator, section Lock step.
+     - The RTL test of the lock step. bandwidth and phase_margin for every N
+       are model rows, and the model is not built yet.
+   * - E3
+     - At tt, band 31 and a 12.2 MHz step, a code fraction of 0.02 to 0.06
+       makes the first-order modulator step once every 17 to 50 cycles: a
+       tone at 5 to 15 MHz near -27 dBc after the filter, and 1.4 to 1.9 ps
+       rms in 1 to 125 MHz.
+     - serious
+     - A segmented DAC whose fine segment carries the delta-sigma, so that
+       the toggled step is 1 MHz or less at band 31 with no more devices
+       than today. Not built yet; dac_top_step and dac_sideband stay in
+       signoff/pending.
+     - dac_top_step (osc bench, every corner), which will then read the
+       toggled step, and dac_sideband (loop bench).
+   * - E4
+     - At ff, -40 C and setting 3 a DAC unit carries 221 nA at a gm/Id of
+       31.8 per volt, so 15 mV of offset moves its current to 1.57 or 0.60
+       times. dac_min_step reads 0.0515 LSB at ff (seed 30), and the largest
+       step, which no row holds, reaches about 3 LSB.
+     - serious
+     - Units out of weak inversion, spreading 15% a sigma or less at every
+       corner, and a row for the largest step under mismatch (2 LSB or
+       less). Not built yet; dac_min_step stays in signoff/pending.
+     - dac_min_step at tt, ss and ff (mismatch bench). The largest-step row
+       is not written yet.
+   * - E5
+     - With ff models, -40 C, 0.735 V and passives +20% the nominal range
+       already misses (7.483 against 7.604 GHz). Nine single devices in the
+       control path spread the ring's current about 12% a sigma, so
+       slow-cold and that crossing fail near 1.7 sigma, while the mismatch
+       bench holds range at tt only.
+     - serious
+     - Repeated units for the ring's mirror, diode and starving devices and
+       the DAC's copy stage, a wider trim (a fourth bit, or a ratio of 4.5 or
+       more), and mismatch range rows at both crossings. Not built yet;
+       range_high_fast_passives_high and single_device_copies stay in
+       signoff/pending.
+     - range_high_fast_passives_high (osc bench at ff) and mismatch_range
+       (tt). The mismatch rows at the two crossings are not written yet.
+   * - E6
+     - With an ideal control current band 31 pushes -10.9 MHz/mV at tt and
+       about -15 MHz/mV at ff, and the standing chain's positive coefficient
+       brings that to -6.7 and -10.1, so the cascode then listed would remove
+       the cancellation. With ss models, 125 C and passives -20% the sign
+       flips to +15.1 MHz/mV.
+     - serious
+     - A control current that rises with the supply as much as the ring's
+       swing does, or a regulated ring supply, with pushing printed at every
+       crossing, after the specification is built. Not built yet;
+       supply_spur stays in signoff/pending.
+     - supply_spur (osc bench, tt, ss and ff). Pushing at the crossings is
+       not printed yet.
+   * - E7
+     - From the netlists alone the reference spur is -46.7, -50.7 and
+       -40.6 dBc at tt, ss and ff against the twins' -44.0, -52.1 and -37.0,
+       and the DAC tone at a fraction of one half -45.9, -49.5 and -42.4 dBc
+       against -38.7, -46.2 and -36.9.
+     - minor
+     - Show that the twins toggle exactly one step of the modulator and that
+       the sidebands hold with a longer record or a start in lock. Not done
+       yet; dac_sideband stays in signoff/pending.
+     - reference_spur and dac_sideband from the loop bench, to be named in
+       the datasheet beside the hand estimate.
+   * - E8
+     - Pending rows, documents and tests that did not match the runs: the
+       source of dac_min_step, the goal's and the crossings' rows, hand-run
+       figures without a run, the coarse-trim notes against CI, this table's
+       R9, three misses without a failure note, five measurement functions
+       without known-answer tests, a fixed HOME and kit path, yosys required
+       and not installed, and the planted fault's comment.
+     - minor
+     - The pending rows name the CI run and the -9.7 mV headroom miss. Each
+       hand-run figure names its commit, command and date, or says that they
+       were not recorded (the bias table's driver is not in the repository,
+       and the divider crossings and the two-finger attempt name no
+       command). The coarse-trim notes quote the CI run and an operating
+       point rerun of the headroom table. R1, R4 and R9 name what runs.
+       Design failures has notes for range_high_fast_passives_high,
+       supply_spur and dac_sideband. .ci/run sets no HOME, installs what
+       Debian serves and checks the image's ngspice, Icarus 13, signoff and
+       kit; the benches take the kit from PDK_ROOT and fail naming it;
+       yosys is no longer required. divider.high_times now fails on a wave
+       with no whole pulse, which the high-time check had passed over when
+       one of fb and mid had none.
+     - tests/test_spice.py (read_table, PDK_ROOT, headroom_from),
+       tests/test_mismatch.py (typical_rows), tests/test_divider_bench.py
+       (high_times), tests/test_benches.py (case_figures), and this table.

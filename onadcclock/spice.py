@@ -78,11 +78,21 @@ def folder():
     return path
 
 
+def kit():
+    """The process kit's folder, from PDK_ROOT."""
+    pdk = os.environ.get("PDK_ROOT", "")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set; it must name the folder that holds asap7/models")
+    if not (Path(pdk) / "asap7" / "models").is_dir():
+        raise SimulationError(f"PDK_ROOT={pdk} holds no asap7/models")
+    return pdk
+
+
 def header(corner, where):
     """The lines that load models, temperature and corner parameters, and the blocks' netlist."""
     if under_signoff() and corner.name == os.environ.get("SIGNOFF_CORNER"):
         return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = kit()
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{corner.process.upper()}.pm", f".temp {corner.temp}",
              f".param vdd={corner.vdd}"] + [f".param {key}={value}" for key, value in corner.params.items()]
     if under_signoff():

@@ -1,6 +1,6 @@
 module integrator #(
-  parameter int unsigned ACQUIRE_STEP = 128,  // 1/32 LSB a cycle
-  parameter int unsigned LOCK_STEP = 16       // 1/256 LSB: an entry error of 0.1 LSB goes in 26 cycles
+  parameter int unsigned ACQUIRE_STEP = 512,  // 1/32 LSB a cycle
+  parameter int unsigned LOCK_STEP = 1        // 1/16384 LSB: integral zero below a quarter of the crossover
 ) (
   input  logic         fb,
   input  logic         rst_n,
@@ -11,7 +11,7 @@ module integrator #(
   output logic [126:0] thermometer
 );
 
-  localparam int FRACTION = 12;
+  localparam int FRACTION = 14;
   localparam int WIDTH = 7 + FRACTION;
   localparam logic [WIDTH:0] TOP = {1'b0, 7'd127, {FRACTION{1'b0}}};
 
@@ -34,13 +34,24 @@ module integrator #(
   logic [WIDTH:0] middle;
   logic [WIDTH-1:0] accumulator_entry;
 
+  // lock gear stages
+  logic locking;
+  logic [3:0] stage;
+  logic [5:0] stretch;
+  logic [6:0] early_count;
+  logic [6:0] early_total;
+  logic [WIDTH:0] stage_step;
+  logic last_stage;
+  logic balanced;
+
   // accumulator step with saturation
   logic [WIDTH:0] step;
   logic [WIDTH:0] raised;
   logic [WIDTH:0] lowered;
   logic [WIDTH-1:0] accumulator_next;
 
-  assign step = (fine && !pending) ? (WIDTH + 1)'(LOCK_STEP) : (WIDTH + 1)'(ACQUIRE_STEP);
+  assign step = !locking ? (WIDTH + 1)'(ACQUIRE_STEP)
+              : last_stage ? (WIDTH + 1)'(LOCK_STEP) : stage_step;
   assign raised = {1'b0, accumulator} + step;
   assign lowered = {1'b0, accumulator} - step;
 
@@ -74,6 +85,20 @@ module integrator #(
                             : ({1'b0, peak} + {1'b0, accumulator}) >> 1;
   assign accumulator_entry = centre ? middle[WIDTH-1:0] : accumulator_next;
 
+  // The lock gear starts with the acquiring step and divides it by 4 after
+  // every balanced stretch (16 to 48 early decisions in 64 cycles), stopping at
+  // LOCK_STEP. An unbalanced stretch keeps the step, because a frequency error
+  // left at a shift would be carried by the slower step for far longer.
+  localparam int STRETCH = 64;
+  localparam int BALANCE_LOW = 16;
+  localparam int BALANCE_HIGH = 48;
+
+  assign locking = fine && !pending;
+  assign stage_step = (WIDTH + 1)'(ACQUIRE_STEP) >> (2 * stage);
+  assign last_stage = stage_step <= (WIDTH + 1)'(LOCK_STEP);
+  assign early_total = early_count + 7'(early);
+  assign balanced = early_total >= 7'(BALANCE_LOW) && early_total <= 7'(BALANCE_HIGH);
+
   // first-order delta-sigma
   logic [FRACTION:0] sum;
   logic [7:0] code_wide;
@@ -100,6 +125,9 @@ module integrator #(
       quiet <= '0;
       peak <= '0;
       trough <= '0;
+      stage <= '0;
+      stretch <= '0;
+      early_count <= '0;
       residue <= '0;
       dac_code <= preset;
       for (int i = 0; i < 127; i++)
@@ -126,6 +154,20 @@ module integrator #(
         quiet <= '0;
       end else begin
         quiet <= quiet + 7'd1;
+      end
+
+      if (!locking) begin
+        stage <= '0;
+        stretch <= '0;
+        early_count <= '0;
+      end else if (stretch == 6'(STRETCH - 1)) begin
+        stretch <= '0;
+        early_count <= '0;
+        if (balanced && !last_stage)
+          stage <= stage + 4'd1;
+      end else begin
+        stretch <= stretch + 6'd1;
+        early_count <= early_total;
       end
 
       residue <= sum[FRACTION-1:0];

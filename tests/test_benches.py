@@ -408,3 +408,81 @@ def test_printed_values_keep_the_last_or_the_first_print():
     assert spice.printed_values(text) == {"ctrl": 0.35, "xpll.phase1": 0.0}
     assert spice.printed_values(text, first=True) == {"ctrl": 0.32, "xpll.phase1": 0.0}
     assert spice.printed_values("ctrl = nan-ish\n") == {}
+
+
+# assembly of one case's figures
+
+class TableCase(osc.Case):
+    """A case whose ring rises 50 MHz a band and 20% over the codes, 10% a setting; ctrl reads 0.30 V at
+    code 0 and 0.36 V at full code. Band 31 spans 40% and band 30, whose span is wider in hertz, 41%."""
+
+    def __init__(self, where, per_setting=0.1, broken=None):
+        super().__init__(spice.corner("tt"), where)
+        self.per_setting, self.broken = per_setting, broken
+
+    def frequency(self, setting, band, code, guess=None):
+        low = (2.5e9 + 0.05e9 * band) * (1 + self.per_setting * setting)
+        value = low * (1 + {30: 0.41, 31: 0.4}.get(band, 0.2) * code / 127)
+        if (setting, band, code) == self.broken:
+            value = float("nan")
+        self.seen[setting, band, code] = (value, 0.30 + 0.06 * code / 127)
+        return value
+
+
+class SerialPool:
+    def map(self, function, items):
+        return map(function, items)
+
+
+def case_figures(monkeypatch, case, headroom=0.034):
+    chosen = []
+    monkeypatch.setattr(osc, "unit_headroom", lambda corner, where, setting=decks.SETTINGS - 1: headroom)
+    return osc.case_figures(case, SerialPool(), chosen.append), chosen
+
+
+def test_case_figures_known_answer(monkeypatch, tmp_path):
+    figures, chosen = case_figures(monkeypatch, TableCase(tmp_path))
+    top = 4.05e9 * 1.4 * 1.4
+    assert chosen == [4] and figures["setting"] == 4 and figures["failure"] is None
+    assert figures["top"] == pytest.approx(top)
+    assert figures["low"] == pytest.approx(2.5e9 * 1.4)
+    assert figures["high"] == pytest.approx(top)
+    assert figures["step"] == pytest.approx(0.4 * 4.05e9 * 1.4 / 127)
+    assert figures["headroom"] == pytest.approx(0.034)
+    assert len(figures["overlaps"]) == 31
+    assert figures["overlaps"][0] == pytest.approx(100 * (2.5 * 1.2 - 2.55) / (0.2 * 2.55))
+    assert figures["overlaps"][-1] == pytest.approx(100 * (4.0 * 1.41 - 4.05) / (0.41 * 4.0))
+
+
+def test_case_figures_table_keeps_each_column_in_place(monkeypatch, tmp_path):
+    case_figures(monkeypatch, TableCase(tmp_path))
+    lines = (tmp_path / "osc_table.csv").read_text().splitlines()
+    assert lines[0] == "band,f_code0_ghz,f_full_ghz,ctrl_code0_v,ctrl_full_v"
+    assert len(lines) == 33
+    band, low, high, ctrl_low, ctrl_high = lines[1 + 31].split(",")
+    assert int(band) == 31
+    assert float(low) == pytest.approx(4.05 * 1.4, abs=1e-4)
+    assert float(high) == pytest.approx(4.05 * 1.4 * 1.4, abs=1e-4)
+    assert (float(ctrl_low), float(ctrl_high)) == pytest.approx((0.30, 0.36))
+    assert float(lines[1].split(",")[1]) == pytest.approx(2.5 * 1.4, abs=1e-4)
+
+
+def test_case_figures_keep_the_last_setting_when_the_search_fails(monkeypatch, tmp_path):
+    figures, chosen = case_figures(monkeypatch, TableCase(tmp_path, per_setting=0.01))
+    assert chosen == [7] and "no setting" in figures["failure"]
+    assert figures["high"] == pytest.approx(4.05e9 * 1.4 * 1.07)
+
+
+@pytest.mark.parametrize("broken", [(4, 12, 0), (4, 31, 0), (4, 5, 127)])
+def test_case_figures_fail_on_a_garbled_band(monkeypatch, tmp_path, broken):
+    with pytest.raises(MeasureError):
+        case_figures(monkeypatch, TableCase(tmp_path, broken=broken))
+
+
+def test_case_figures_fail_when_the_headroom_run_fails(monkeypatch, tmp_path):
+    def failed(corner, where, setting=decks.SETTINGS - 1):
+        raise spice.SimulationError("headroom: drain126 not printed")
+
+    monkeypatch.setattr(osc, "unit_headroom", failed)
+    with pytest.raises(spice.SimulationError):
+        osc.case_figures(TableCase(tmp_path), SerialPool())

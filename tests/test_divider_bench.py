@@ -175,3 +175,55 @@ def test_count_and_interval_rejects_garbage(change):
         fb = fb[:1]
     with pytest.raises(MeasureError):
         divider.count_and_interval(ring, fb, mid)
+
+
+# high time of the fb and mid pulses
+
+def pulses(rises, widths, stop=1.0e-9, step=0.25e-12):
+    """A 0 to 0.7 V wave high for each width after each rise, with 2 ps ramps."""
+    time = np.arange(0, stop, step)
+    wave = np.zeros(time.size)
+    for rise, width in zip(rises, widths):
+        wave += np.interp(time, [rise - 1e-12, rise + 1e-12, rise + width - 1e-12, rise + width + 1e-12], [0, 0.7, 0.7, 0],
+                          left=0, right=0)
+    return time, wave
+
+
+def test_high_times_known_answer():
+    time, wave = pulses([100e-12, 300e-12, 500e-12], [30e-12, 30e-12, 30e-12])
+    assert divider.high_times(time, wave, 0.35, 0.0) == pytest.approx([30e-12] * 3, abs=0.1e-12)
+
+
+def test_high_times_measure_the_high_phase_not_the_low():
+    time, wave = pulses([100e-12, 300e-12], [30e-12, 30e-12])
+    assert divider.high_times(time, 0.7 - wave, 0.35, 0.0) == pytest.approx([170e-12], abs=0.1e-12)
+
+
+def test_high_times_keep_each_pulse_in_either_order():
+    time, wave = pulses([100e-12, 300e-12], [25e-12, 45e-12])
+    assert divider.high_times(time, wave, 0.35, 0.0) == pytest.approx([25e-12, 45e-12], abs=0.1e-12)
+    time, wave = pulses([100e-12, 300e-12], [45e-12, 25e-12])
+    assert divider.high_times(time, wave, 0.35, 0.0) == pytest.approx([45e-12, 25e-12], abs=0.1e-12)
+    assert min(divider.high_times(time, wave, 0.35, 0.0)) == pytest.approx(25e-12, abs=0.1e-12)
+
+
+def test_high_times_skip_pulses_before_the_start_and_a_last_one_cut_off():
+    time, wave = pulses([100e-12, 300e-12, 980e-12], [60e-12, 30e-12, 40e-12])
+    assert divider.high_times(time, wave, 0.35, 200e-12) == pytest.approx([30e-12], abs=0.1e-12)
+
+
+@pytest.mark.parametrize("change", ["no pulse after the start", "stuck high", "nan", "short time"])
+def test_high_times_reject_a_missing_pulse_or_a_garbled_wave(change):
+    time, wave = pulses([100e-12, 300e-12], [30e-12, 30e-12])
+    start = 0.0
+    if change == "no pulse after the start":
+        start = 400e-12
+    elif change == "stuck high":
+        time, wave = pulses([300e-12], [2e-9])
+        start = 200e-12
+    elif change == "nan":
+        wave[2000] = np.nan
+    else:
+        time = time[:-1]
+    with pytest.raises(MeasureError):
+        divider.high_times(time, wave, 0.35, start)

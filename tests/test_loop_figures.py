@@ -25,113 +25,84 @@ def clock(time, rising, high):
     return 0.7 * np.clip(value, 0, 1)
 
 
-def settling_wave(offset, drift=0.0, cycles=30, early_every=2, early_every_in_lock=None):
+def limit_cycle(cycles, half=6):
+    """Decisions of an acquiring limit cycle, late then early, `half` cycles each."""
+    return [(index // half) % 2 for index in range(cycles)]
+
+
+def triangle(cycles, centre, swing=8e-12, half=6):
+    """Phase errors that swing +-swing about centre with the limit cycle, symmetric over each whole cycle."""
+    position = (np.arange(cycles) % (2 * half)) / (2 * half)
+    return centre + swing * (4 * np.abs(position - 0.5) - 1)
+
+
+def settling_wave(offsets, cycles=60, decided=None, drift=0.0):
     time = np.arange(0, cycles * 4e-9, STEP)
     fb = np.arange(cycles) * 4e-9 + 0.3e-9
-    ref = fb + 2e-9 + np.asarray(offset) + drift * np.arange(cycles)
-    in_lock = cycles - loop.LOCK_WINDOW
-    decided = [edge + 2.05e-9 for index, edge in enumerate(fb)
-               if index % (early_every if index < in_lock or early_every_in_lock is None else early_every_in_lock) == 0]
-    return {"time": time, "ref": clock(time, ref, 2e-9), "fb": clock(time, fb, 1.8e-9), "early": clock(time, decided, 3.9e-9)}
+    ref = fb + 2e-9 + np.broadcast_to(np.asarray(offsets, dtype=float), (cycles,)) + drift * np.arange(cycles)
+    decided = limit_cycle(cycles) if decided is None else decided
+    early = [edge + 2.05e-9 for edge, value in zip(fb, decided) if value]
+    return {"time": time, "ref": clock(time, ref, 2e-9), "fb": clock(time, fb, 1.8e-9), "early": clock(time, early, 3.9e-9)}
 
 
 @pytest.fixture(autouse=True)
-def short_window(monkeypatch):
-    monkeypatch.setattr(loop, "LOCK_WINDOW", 10)
-    monkeypatch.setattr(loop, "QUALIFY_WINDOW", 10)
-    monkeypatch.setattr(loop, "ENTRY_WAIT", 0)
+def short_windows(monkeypatch):
+    monkeypatch.setattr(loop, "STEP_AT", 2)
+    monkeypatch.setattr(loop, "SETTLE_AFTER_STEP", 0)
+    monkeypatch.setattr(loop, "WINDOW_LEAST", 12)
 
 
 @pytest.mark.parametrize("offset", [7e-12, -12e-12])
 def test_lock_figures_sign_of_offset(offset):
-    found = loop.lock_figures(CORNER, settling_wave(offset), 4e-9)
+    found = loop.lock_figures(CORNER, settling_wave(triangle(60, offset)), 4e-9)
     assert found["systematic"] == pytest.approx(offset, abs=0.05e-12)
-    assert found["early_share"] == pytest.approx(0.5, abs=0.1)
+    assert found["early_shares"] == pytest.approx([0.5, 0.5])
+    assert found["windows"] == [(7, 19), (19, 31)]
+    assert found["cycles_in_mean"] == 24
     assert found["locked"]
 
 
 def test_lock_figures_drift_is_not_lock():
-    found = loop.lock_figures(CORNER, settling_wave(0.0, drift=3e-12), 4e-9)
+    found = loop.lock_figures(CORNER, settling_wave(0.0, drift=1e-12), 4e-9)
     assert not found["locked"]
-    assert found["spread"] == pytest.approx(27e-12, abs=0.1e-12)
+    assert found["spread"] == pytest.approx(23e-12, abs=0.1e-12)
 
 
 def test_lock_figures_wrong_frequency_is_not_lock():
     found = loop.lock_figures(CORNER, settling_wave(0.0), 4e-9 * (1 + 1e-3))
+    assert found["frequency_error"] == pytest.approx(1e-3, rel=0.01)
     assert not found["locked"]
 
 
-def test_lock_figures_one_sided_decisions_are_not_lock():
-    found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=1), 4e-9)
-    assert found["early_share"] == pytest.approx(1.0)
-    assert not found["locked"]
-    found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=1000), 4e-9)
-    assert found["early_share"] <= 0.1
-    assert not found["locked"]
-
-
-def test_lock_figures_need_balance_in_both_windows():
-    found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=2, early_every_in_lock=1), 4e-9)
-    assert found["early_share"] == pytest.approx(0.5, abs=0.1)
-    assert found["early_share_in_lock"] == pytest.approx(1.0, abs=0.1)
-    assert not found["locked"]
-    found = loop.lock_figures(CORNER, settling_wave(0.0, early_every=1, early_every_in_lock=2), 4e-9)
-    assert found["early_share"] == pytest.approx(1.0)
-    assert found["early_share_in_lock"] == pytest.approx(0.5, abs=0.1)
-    assert not found["locked"]
-
-
-def test_lock_figures_need_an_entry_before_the_lock_window(monkeypatch):
-    # decisions alternate every cycle in the qualifying window and the lock window; in the wait of
-    # 6 cycles between them they either turn or stay one way
-    monkeypatch.setattr(loop, "ENTRY_WAIT", 6)
-    cycles = 30
-    turning = settling_wave(0.0, cycles=cycles, early_every=2)
-    found = loop.lock_figures(CORNER, turning, 4e-9)
-    assert found["entry_cycles"] == 1
-    assert found["locked"]
-    time = turning["time"]
-    fb = np.arange(cycles) * 4e-9 + 0.3e-9
-    wait = range(cycles - 10 - 6 - 1, cycles - 10)
-    decided = [edge + 2.05e-9 for index, edge in enumerate(fb) if (index in wait) or (index not in wait and index % 2 == 0)]
-    stuck = dict(turning, early=clock(time, decided, 3.9e-9))
-    found = loop.lock_figures(CORNER, stuck, 4e-9)
-    assert found["entry_cycles"] == -1
-    assert not found["locked"]
-
-
-def test_lock_point_over_whole_limit_cycles(monkeypatch):
-    # the acquiring gear swings +-8 ps about 3 ps, turning with its decisions, and the lock gear froze at +9 ps;
-    # an odd qualifying window would bias a plain mean by 0.7 ps
-    monkeypatch.setattr(loop, "QUALIFY_WINDOW", 11)
-    cycles = 30
-    in_lock = cycles - 1 - loop.LOCK_WINDOW
-    offsets = [3e-12 + (8e-12 if index % 2 == 0 else -8e-12) if index < in_lock else 9e-12 for index in range(cycles)]
-    found = loop.lock_figures(CORNER, settling_wave(offsets, early_every=2, early_every_in_lock=2), 4e-9)
-    assert found["source"] == "limit_cycles"
-    assert found["systematic"] == pytest.approx(3e-12, abs=0.05e-12)
-    assert found["lock_window_mean"] == pytest.approx(9e-12, abs=0.05e-12)
-    qualifying = found["errors"][-(loop.LOCK_WINDOW + loop.QUALIFY_WINDOW):-loop.LOCK_WINDOW]
-    assert abs(np.mean(qualifying) - 3e-12) > 0.5e-12
-
-
-def test_lock_point_from_a_balanced_lock_window():
-    found = loop.lock_figures(CORNER, settling_wave(-4e-12, early_every=1000, early_every_in_lock=2), 4e-9)
-    assert found["source"] == "lock_window"
-    assert found["systematic"] == pytest.approx(-4e-12, abs=0.05e-12)
-    found = loop.lock_figures(CORNER, settling_wave(-4e-12, early_every=1000, early_every_in_lock=1000), 4e-9)
+@pytest.mark.parametrize("value", [0, 1])
+def test_lock_figures_one_sided_decisions_are_not_lock(value):
+    found = loop.lock_figures(CORNER, settling_wave(0.0, decided=[value] * 60), 4e-9)
     assert found["source"] == "none"
     assert not found["locked"]
 
 
-@pytest.mark.parametrize("decided, span", [([0, 1, 1, 0, 0, 1, 0, 1], (1, 7)), ([1, 1, 0, 1, 1, 1], None), ([1, 1, 1], None), ([0, 1, 0, 1], (1, 3))])
-def test_limit_cycle_span(decided, span):
-    assert loop.limit_cycle_span(decided) == span
+@pytest.mark.parametrize("second", [True, False])
+def test_lock_figures_need_balance_in_both_windows(second):
+    # a window runs from one turn to early to the next; the lopsided one is early for 2 of its 12 decisions
+    balanced = [1] * 6 + [0] * 6
+    lopsided = [1] * 2 + [0] * 10
+    decided = [0] * 7 + (balanced + lopsided if second else lopsided + balanced) + [1] * 6 + limit_cycle(29)
+    found = loop.lock_figures(CORNER, settling_wave(0.0, decided=decided), 4e-9)
+    assert sorted(found["early_shares"]) == pytest.approx([2 / 12, 0.5])
+    assert not found["locked"]
 
 
-def test_lock_figures_need_both_windows():
-    with pytest.raises(MeasureError):
-        loop.lock_figures(CORNER, settling_wave(0.0, cycles=15), 4e-9)
+def test_lock_point_over_whole_limit_cycles():
+    # the swing is lopsided, +8 ps for eight cycles and -4 ps for four; a window that is not whole cycles would bias the mean
+    offsets = np.array([8e-12 if index % 12 < 8 else -4e-12 for index in range(60)]) + 3e-12
+    found = loop.lock_figures(CORNER, settling_wave(offsets), 4e-9)
+    assert found["systematic"] == pytest.approx(3e-12 + (8 * 8e-12 - 4 * 4e-12) / 12, abs=0.05e-12)
+
+
+def test_lock_figures_too_short_for_a_window():
+    found = loop.lock_figures(CORNER, settling_wave(0.0, cycles=15), 4e-9)
+    assert found["source"] == "none"
+    assert not found["locked"]
 
 
 def test_lock_figures_need_edges():
@@ -141,8 +112,21 @@ def test_lock_figures_need_edges():
         loop.lock_figures(CORNER, wave, 4e-9)
 
 
+@pytest.mark.parametrize("decided, start, least, windows", [
+    ([0, 1, 0, 1, 0, 1, 0, 1], 0, 2, [(1, 3), (3, 5)]),
+    ([0, 1, 0, 1, 0, 1, 0, 1], 2, 2, [(3, 5), (5, 7)]),
+    ([0, 1, 0, 1, 0, 1, 0, 1], 0, 3, [(1, 5)]),
+    ([0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1], 0, 4, [(2, 6), (6, 10)]),
+    ([1, 1, 1, 1], 0, 1, None),
+    ([0, 1, 1, 1, 1, 1], 0, 1, None),
+])
+def test_limit_cycle_windows(decided, start, least, windows):
+    found = loop.limit_cycle_windows(decided, start, least, count=len(windows) if windows else 2)
+    assert found == windows
+
+
 def transistor_wave(before, after, duty_before, duty_after, early_before=0, early_after=0, tone=0.0, tone_hz=250e6, ratio=30,
-                    cycles=15, nudge_at=9, nudge=0.0):
+                    cycles=10, nudge_at=3, nudge=0.0):
     period = 4e-9
     time = np.arange(0, cycles * period, 0.5e-12)
     edges_ref = np.arange(cycles) * period + 0.5e-9 - np.where(np.arange(cycles) >= nudge_at, nudge, 0.0)
@@ -327,54 +311,56 @@ def test_enable_lines_hold_or_switch_the_proportional_path():
     assert "vtrim3 trim3 0 {vdd}" in switched
 
 
-def test_twin_period_moves_with_the_code():
-    stepped = 4e-9 / 1.0005
-    # balanced at 102.34 with a 12.19 MHz step: at 102.5 the ring runs 1.95 MHz faster
-    period = loop.twin_period(stepped, 102.34, 102, 12.19e6)
-    assert loop.RATIO / period == pytest.approx(loop.RATIO / stepped + 0.16 * 12.19e6, rel=1e-9)
-    slower = loop.twin_period(stepped, 102.84, 102, 12.19e6)
-    assert loop.RATIO / slower == pytest.approx(loop.RATIO / stepped - 0.34 * 12.19e6, rel=1e-9)
-    assert loop.twin_period(stepped, 102.5, 102, 12.19e6) == pytest.approx(stepped, rel=1e-12)
+def test_twin_reference_moves_the_ring_to_the_wanted_lateness():
+    # 20 ps late at a duty of 0.51 and 7.52 GHz; 10 ps late needs 0.0025 more duty, 1.25 MHz more at 500 MHz a unit
+    hertz, duty = loop.twin_reference([0.4] * 3 + [0.51] * 4, [7.4e9] * 3 + [7.52e9] * 4, [60e-12] * 3 + [20e-12] * 4, 500e6, late=10e-12)
+    assert duty == pytest.approx(0.5125, abs=1e-9)
+    assert hertz == pytest.approx(7.52125e9, abs=1.0)
+    # an early reference needs less duty and a slower ring
+    hertz, duty = loop.twin_reference([0.51] * 4, [7.52e9] * 4, [-30e-12] * 4, 500e6, late=10e-12)
+    assert duty == pytest.approx(0.5, abs=1e-9)
+    assert hertz == pytest.approx(7.515e9, abs=1.0)
 
 
-@pytest.mark.parametrize("args", [(0.0, 102.3, 102, 12e6), (4e-9, float("nan"), 102, 12e6), (4e-9, 102.3, 102, -1.0)])
-def test_twin_period_needs_usable_inputs(args):
+@pytest.mark.parametrize("duty, gain", [([0.5, 0.5, 0.5, float("nan")], 500e6), ([0.5] * 4, 0.0), ([0.5] * 3, 500e6)])
+def test_twin_reference_needs_usable_inputs(duty, gain):
     with pytest.raises(MeasureError):
-        loop.twin_period(*args)
+        loop.twin_reference(duty, [7.5e9] * len(duty), [10e-12] * len(duty), gain)
 
 
-def test_proportional_pull_is_the_balance_less_the_fitted_ring():
-    fit = [(50e-6, 6.0e9), (60e-6, 6.4e9), (70e-6, 6.8e9), (80e-6, 7.2e9), (90e-6, 7.6e9)]
-    codes = [0, 32, 64, 96, 128]
-    # at code 102 + 1/2 the fitted ring runs 7.28125 GHz; balanced at 7.27425 GHz, the path pulls 7 MHz down
-    assert loop.proportional_pull(7.27425e9, fit, codes, 102) == pytest.approx(-7.0e6, abs=1.0)
-    assert loop.proportional_pull(7.28825e9, fit, codes, 102) == pytest.approx(7.0e6, abs=1.0)
-    assert loop.proportional_pull(6.00625e9, fit, codes, 0) == pytest.approx(0.0, abs=1.0)
-
-
-@pytest.mark.parametrize("args", [(float("nan"), 102), (7.2e9, 128), (7.2e9, -1)])
-def test_proportional_pull_needs_usable_inputs(args):
-    fit = [(50e-6, 6.0e9), (60e-6, 6.4e9), (70e-6, 6.8e9), (80e-6, 7.2e9), (90e-6, 7.6e9)]
+def test_twin_start_from_the_ring_and_the_units():
+    points = [(7.0e9, 0.33), (7.3e9, 0.34), (7.6e9, 0.36)]
+    table = {0: (0.35, 150e-6, 0.0), 64: (0.36, 149e-6, 10e-6), 127: (0.37, 148e-6, 20e-6)}
+    state = loop.twin_start(CORNER, 95, points, table)
+    ctrl = 0.34 + 0.02 * (95.5 - 64) / 63
+    units = 10e-6 + 10e-6 * (95.5 - 64) / 63
+    assert state["ctrl"] == pytest.approx(ctrl)
+    assert state["middle"] == pytest.approx(ctrl + units * 750.0)
+    assert state["pout"] == state["middle"]
     with pytest.raises(MeasureError):
-        loop.proportional_pull(args[0], fit, [0, 32, 64, 96, 128], args[1])
+        loop.twin_start(CORNER, 127, points, table)
 
 
-def test_balanced_frequency_moves_the_late_ring_by_the_duty_change():
-    cycles = list(range(3, 14))
-    duty = [0.49] * 3 + [0.51] * 8
-    rate = [7.60e9] * 3 + [7.52e9] * 8
-    # the late ring runs 7.52 GHz at a duty 0.02 above the start's, so at the start's duty it balances 10 MHz lower
-    assert loop.balanced_frequency(cycles, duty, rate, 500e6) == pytest.approx(7.51e9, abs=1.0)
-    # a duty that falls gives a balance above the late ring
-    falling = [0.51] * 3 + [0.49] * 8
-    assert loop.balanced_frequency(cycles, falling, rate, 500e6) == pytest.approx(7.53e9, abs=1.0)
-
-
-@pytest.mark.parametrize("duty, gain", [([0.5] * 10 + [float("nan")], 500e6), ([0.5] * 11, 0.0), ([0.5] * 4, 500e6)])
-def test_balanced_frequency_needs_usable_inputs(duty, gain):
-    cycles = list(range(3, 3 + len(duty)))
+def test_fork_state_leaves_driven_nodes_and_reads_the_toggle():
+    names = ["time", "v(xpll.ctrl)", "v(t5)", "v(vdd)", "v(band3)", "v(xpll.n1#t)", "i(vsupply)", "v(fb)"]
+    values = np.array([[0.0, 0.30, 0.0, 0.7, 0.7, 0.1, -1e-3, 0.0], [1e-9, 0.32, 0.7, 0.7, 0.7, 0.1, -1e-3, 0.7]])
+    state, toggled = loop.fork_state(CORNER, names, values, 1e-9, 5)
+    assert state == {"xpll.ctrl": pytest.approx(0.32), "fb": pytest.approx(0.7)}
+    assert toggled == 1
+    assert loop.fork_state(CORNER, names, values, 0.0, 5)[1] == 0
     with pytest.raises(MeasureError):
-        loop.balanced_frequency(cycles, duty, [7.5e9] * len(duty), gain)
+        loop.fork_state(CORNER, names, values, 1e-9, 6)
+
+
+def test_code_lines_below_the_preset_are_held_from_time_0():
+    lines = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7, preset=3)
+    text = "\n".join(lines)
+    assert "bt2 t2 0 v=v(held2) + v(presethold)*(1 - v(held2)/0.7)" in text and "bt3 " not in text
+    bridge = next(line for line in lines if line.startswith("atolevels"))
+    assert "held0 held1 held2 t3 t4" in bridge
+    assert any(line.startswith("vpreset presethold 0 pwl(0 0.7 ") for line in lines)
+    plain = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7)
+    assert not any("held" in line for line in plain)
 
 
 def test_first_pass_frequency_from_the_settle_time():
@@ -385,3 +371,18 @@ def test_first_pass_frequency_from_the_settle_time():
     assert loop.first_pass_frequency(CORNER, wave) == pytest.approx(7.52e9, rel=1e-3)
     with pytest.raises(MeasureError):
         loop.first_pass_frequency(CORNER, {"time": time, "ring": np.full(time.size, 0.35)})
+
+
+def test_lock_point_from_one_window_claims_no_lock():
+    # the run ends one turn after the first whole window
+    found = loop.lock_figures(CORNER, settling_wave(triangle(28, 5e-12), cycles=28), 4e-9)
+    assert found["windows"] == [(7, 19)]
+    assert found["systematic"] == pytest.approx(5e-12, abs=0.05e-12)
+    assert not found["locked"]
+
+
+def test_summary_values_as_json():
+    assert loop.plain_value(np.array([1.0, 2.0])) == [1.0, 2.0]
+    assert loop.plain_value(np.float64(2.5)) == 2.5
+    with pytest.raises((TypeError, ValueError)):
+        loop.plain_value("text")

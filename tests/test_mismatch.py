@@ -194,3 +194,84 @@ def test_sensed_refuses_a_missing_unit_or_a_stray_finger():
         mismatch.sensed(dac_text(1).replace("Nsource5 drain5", "Nextra5 drain5"), "dac_sensed")
     with pytest.raises(mismatch.spice.SimulationError):
         mismatch.sensed(dac_text(2).replace("Nsource5 drain5", "Nextra5 drain5").replace("Nsource6 drain6", "Nsource5 drain6"), "dac_sensed")
+
+
+# rows printed at tt: bias start-up and range over the seeds
+
+NOMINAL = {(mismatch.decks.NOMINAL_SETTING, 127): 2e-4, (mismatch.decks.NOMINAL_SETTING, 0): 1e-4}
+# 1e13 Hz per ampere of stage current at both ends of the range
+RINGS = {(31, 127): 2e-4 * 1e13, (0, 0): 1e-4 * 1e13}
+
+
+def seed_result(started, resistor_volts, scale):
+    return {"bias": {"started": started, "resistor_voltage": resistor_volts}, "currents": currents_for(scale)}
+
+
+def printed(capsys, results, nominal=NOMINAL, rings=RINGS):
+    mismatch.typical_rows(results, nominal, rings)
+    return mismatch.spice.values(capsys.readouterr().out)
+
+
+def test_typical_rows_known_answer(capsys):
+    results = {1: seed_result(True, 0.251, 1.0), 2: seed_result(True, 0.225, 1.01), 3: seed_result(True, 0.240, 1.0)}
+    found = printed(capsys, results)
+    assert found["bias_start_failures"] == 0
+    assert found["bias_worst_seed"] == 2
+    assert found["bias_worst_resistor_mv"] == pytest.approx(225.0)
+    assert found["range_failures"] == 0
+    assert found["range_worst_seed"] == 2
+    assert found["range_worst_margin_pct"] == pytest.approx(100 * (1.01 * 7.6e9 / tuning.TOP_TARGET - 1), abs=0.005)
+    assert found["range_nominal_low_ghz"] == pytest.approx(1.0)
+    assert found["range_nominal_high_ghz"] == pytest.approx(2.0)
+
+
+def test_typical_rows_pick_the_worst_seed_in_either_order(capsys):
+    first = {4: seed_result(True, 0.230, 1.01), 9: seed_result(True, 0.250, 1.0)}
+    second = dict(reversed(list(first.items())))
+    for results in (first, second):
+        found = printed(capsys, results)
+        assert (found["bias_worst_seed"], found["range_worst_seed"]) == (4, 4)
+    third = {4: seed_result(True, 0.250, 1.01), 9: seed_result(True, 0.230, 1.0)}
+    for results in (third, dict(reversed(list(third.items())))):
+        found = printed(capsys, results)
+        assert (found["bias_worst_seed"], found["range_worst_seed"]) == (9, 4)
+
+
+def test_typical_rows_count_a_seed_that_does_not_start_or_reach_the_range(capsys):
+    results = {1: seed_result(False, 0.0, 1.0), 2: seed_result(True, 0.240, 0.5), 3: seed_result(True, 0.250, 1.0)}
+    found = printed(capsys, results)
+    assert found["bias_start_failures"] == 1
+    assert found["bias_worst_seed"] == 1
+    assert found["range_failures"] == 1
+    assert found["range_worst_seed"] == 2
+    assert found["range_worst_margin_pct"] < 0
+
+
+def test_typical_rows_scale_the_rings_by_the_nominal_currents(capsys):
+    # the same seed currents against a nominal ring half as fast per ampere
+    results = {1: seed_result(True, 0.25, 2.0)}
+    slow = {key: value / 2 for key, value in RINGS.items()}
+    found = printed(capsys, results, rings=slow)
+    assert found["range_worst_margin_pct"] == pytest.approx(100 * (tuning.BOTTOM_TARGET / 3.8e9 - 1), abs=0.005)
+    assert found["range_nominal_high_ghz"] == pytest.approx(1.0)
+    doubled = printed(capsys, results)
+    assert doubled["range_failures"] == 1
+    assert doubled["range_worst_margin_pct"] == pytest.approx(100 * (tuning.BOTTOM_TARGET / 6.4e9 - 1), abs=0.005)
+
+
+@pytest.mark.parametrize("change", ["nan resistor", "no bias", "nan ring", "no nominal current", "no seeds"])
+def test_typical_rows_fail_on_a_missing_or_garbled_figure(capsys, change):
+    results = {1: seed_result(True, 0.25, 1.0), 2: seed_result(True, 0.24, 1.0)}
+    nominal, rings = dict(NOMINAL), dict(RINGS)
+    if change == "nan resistor":
+        results[2]["bias"]["resistor_voltage"] = math.nan
+    elif change == "no bias":
+        del results[2]["bias"]
+    elif change == "nan ring":
+        rings[31, 127] = math.nan
+    elif change == "no nominal current":
+        del nominal[mismatch.decks.NOMINAL_SETTING, 0]
+    else:
+        results = {}
+    with pytest.raises((measure.MeasureError, KeyError)):
+        mismatch.typical_rows(results, nominal, rings)

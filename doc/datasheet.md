@@ -17,7 +17,7 @@ onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 M
 
 ## Bias (hand runs outside CI, schematic)
 
-The constant-gm bias is built of repeated unit devices, with a drain equaliser that holds the multipliers' drain at nbias. Each row is from the bias's own operating point and a start-up sweep of 40 mismatch seeds (15 mV on every device, 1 ns supply ramp). Every seed started at every corner and crossing, and at tt also with a 1 us ramp.
+The constant-gm bias is built of repeated unit devices, with a drain equaliser that holds the multipliers' drain at nbias. Each row is from the bias's own operating point and a start-up sweep of 40 mismatch seeds (15 mV on every device, 1 ns supply ramp). Every seed started at every corner and crossing, and at tt also with a 1 us ramp. These rows were first recorded with commit ebe7e4c; the script that ran them is not in the repository and its commands were not kept, so the run cannot be named beyond that, and the start-up sweep (a transient over 40 seeds) was not rerun for this version.
 
 | Corner | Unit current (uA) | Across the resistor (mV) | Unit current against supply (%/V) | Sigma over 40 seeds |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ The prescaler is clocked from phase1 and the divider from phase2, two thirds of 
 | ss | 20 | 0 | 30.6 | M = 8 at 11.5 GHz |
 | ff | 20 | 0 | 31.9 | M = 11 at 11.5 GHz |
 
-By hand at the crossings (divider bench run outside CI, the version of 23:15): smallest margin 30.7 ps at slow-cold and 32.9 ps at fast-hot, no failure.
+By hand at the crossings (divider bench run outside CI from a working tree of 2026-12-22, 23:15, before commit dbcb237, with no recorded command; the divider bench and its blocks are unchanged since dbcb237, and the run was not repeated): smallest margin 30.7 ps at slow-cold and 32.9 ps at fast-hot, no failure.
 
 ## Detector and sampler (detector bench, schematic, CI run)
 
@@ -141,16 +141,17 @@ Thirty fixed seeds with 15 mV of delvtrand on every device of the detector, the 
 | ss | 5.904 | 30 of 30 | 0.2405 (seed 30, code 5) | | |
 | ff | 2.970 | 30 of 30 | 0.0515 (seed 30, code 5; open) | | |
 
-At ff, unit 5 of seed 30 drew -70.3 mV on its source, and the units run near weak inversion, so it keeps only 5% of its current. Two fingers a unit gave 0.1757 LSB by hand, but cost 37 to 71% more time in every deck holding the DAC, and their re-drawn offsets put 2 seeds out of range at tt through the single-device copies of the DAC and the ring (doc/failures.md), so the DAC keeps one device a unit for now.
+At ff, unit 5 of seed 30 drew -70.3 mV on its source, and the units run near weak inversion, so it keeps only 5% of its current. Two fingers a unit gave 0.1757 LSB by hand (a generator that was never committed, with no recorded command, not rerun), but cost 37 to 71% more time in every deck holding the DAC, and their re-drawn offsets put 2 seeds out of range at tt through the single-device copies of the DAC and the ring (doc/failures.md), so the DAC keeps one device a unit for now.
 
 ## Integrator
 
 | Parameter | Value |
 |---|---|
 | Clock | fb, once a reference period |
-| Accumulator | 7 integer and 12 fraction bits, saturating at codes 0 and 127 |
+| Accumulator | 7 integer and 14 fraction bits, saturating at codes 0 and 127 |
 | Acquiring gear | 1/32 LSB a cycle |
-| Lock gear | 1/256 LSB a cycle |
+| Lock gear | entered at 1/32 LSB, divided by 4 after each balanced stretch of 64 cycles (16 to 48 early), down to the lock step |
+| Lock step | 1/16384 LSB a cycle, from the loop's analysis (integral zero at a quarter of the crossover or lower at 1 ps of jitter; Integrator, under Lock step) |
 | Entry to the lock gear | asked for during an acquiring limit cycle whose last swing lies within 2 LSB, at the next turning point (a change of decision), to the middle of the swing that ends there; with no turning point within 64 cycles, where the accumulator stands |
 | Output | first-order delta-sigma to the 127-line thermometer code |
 
@@ -196,7 +197,7 @@ The logic's power comes from the flow, which is not built yet.
 
 ## Jitter, spur and area
 
-Jitter is a model row and is not estimated yet. The DAC's delta-sigma share is estimated in doc/trim.md (0.61 to 1.01 ps for a second-order modulator, above the 0.6 ps of the budget). Area is not estimated yet, since nothing is drawn.
+Jitter is a model row and is not estimated yet. The DAC's delta-sigma share is estimated by hand in Coarse trim, band choice and integral DAC (0.58 to 0.95 ps for a second-order modulator at the CI run's largest step share, above the 0.6 ps of the budget except with passives +20%). Area is not estimated yet, since nothing is drawn.
 
 ## Wire load
 

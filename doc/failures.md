@@ -37,8 +37,8 @@ Open items stay in signoff/pending.
 | sampler | With the finish path gated by its own side's input, the output stuck at 0.17 V and no decision was made (detector bench, tt). | d and db swap during the decision and cut off the path of the output already falling. | Reverted. |
 | sampler | With each finish path enabled by an inverter of its own output, seeds 14 and 17 hung at 0.55 V and 0.36 V. | The outputs stalled below the inverter's switch point. | Reverted. |
 | sampler | With a 60 nm finish pair, seed 8 at ss (a near tie) did not decide before the sample clock fell. | The finish pair was too weak at ss. | 40 nm. |
-| dac | Unit 5 of seed 30 gives a step of 0.0515 LSB at ff. | A unit source that small has a large share of its current in a 15 mV offset. | Not fixed; listed in signoff/pending. |
-| dac | A two-finger unit source (each unit's offset averaged over two devices, 12 diode units and a 2-fin trim diode to hold full scale within 0.8%) raised dac_min_step at ff from 0.0515 to 0.1757 LSB (mismatch bench by hand), but every deck holding the DAC ran 37 to 71% slower, and the new devices re-drew the offsets of the devices listed after them, so that 2 of 30 seeds (20 and 12) then missed the range at tt. | Unit 5 of seed 30 drew -70.3 mV on its source, a 4.7 sigma draw, and the units run near weak inversion (the log of the unit current moves 32/V with the source's offset at ff, and by 0.07/V or less with the switch's). The range misses came from single-device copies: seed 20's unit current fell to 0.22 of nominal from Ncopy at -30.7 mV and its copy diode at +33.2 mV, and seed 12 had -44.5 mV on a copy diode and -24 mV on the ring's single mirror. | Not adopted: the DAC stays at one device a unit, dac_min_step at ff stays open in signoff/pending, and the single-device copies of the DAC and the ring are listed there too. |
+| dac | Unit 5 of seed 30 gives a step of 0.0515 LSB at ff (mismatch bench, CI run of commit a7e1cb3). | A unit source that small has a large share of its current in a 15 mV offset. | Not fixed; listed in signoff/pending. |
+| dac | A two-finger unit source (each unit's offset averaged over two devices, 12 diode units and a 2-fin trim diode to hold full scale within 0.8%) raised dac_min_step at ff from 0.0515 to 0.1757 LSB (mismatch bench by hand on a generator that was never committed, first recorded in commit 2f137f9; the run's command and date were not recorded, and it was not rerun), but every deck holding the DAC ran 37 to 71% slower, and the new devices re-drew the offsets of the devices listed after them, so that 2 of 30 seeds (20 and 12) then missed the range at tt. | Unit 5 of seed 30 drew -70.3 mV on its source, a 4.7 sigma draw, and the units run near weak inversion (the log of the unit current moves 32/V with the source's offset at ff, and by 0.07/V or less with the switch's). The range misses came from single-device copies: seed 20's unit current fell to 0.22 of nominal from Ncopy at -30.7 mV and its copy diode at +33.2 mV, and seed 12 had -44.5 mV on a copy diode and -24 mV on the ring's single mirror. | Not adopted: the DAC stays at one device a unit, dac_min_step at ff stays open in signoff/pending, and the single-device copies of the DAC and the ring are listed there too. |
 
 ## Benches
 
@@ -78,4 +78,7 @@ Open items stay in signoff/pending.
 | loop | The settling run at tt on commit c505171 was not locked: early share 0.14 in the lock window (by hand; the same code had given 0.31 at 02:30 with ring points 40 kHz apart). | At 1/4096 LSB a cycle the lock gear moves the code by at most 0.025 LSB in the 100-cycle window, while an entry error of 0.03 LSB (0.4 MHz) is held by the proportional path as about 3 ps off the decision point, so the window's share was decided by the entry's error. | The lock gear steps 1/256 LSB a cycle: by hand on commit 211d664 the tt lock window's share was 0.50. |
 | loop | With the 1/256 gear the ss lock window's spread was 22.95 ps against 20 (by hand, commit 211d664); the 1/4096 gear had given 18.9 ps. | The lock gear was asked for at a fixed cycle, which caught the acquiring limit cycle (+-19 ps at ss, half periods of 18 to 42 cycles over the corners) at -10 ps. The entry moved the code to the middle of the swing, and the lock window began with the phase still at -12 ps, so it held the transient from -12 to +11 ps. | The integrator enters the lock gear at the next turning point after the request, where the phase crosses the decision point, at the middle of the swing that ends there (RTL tests for the next peak, the next trough, a drift and a wait with no turning point). The bench asks for the lock gear 50 cycles before the lock window and requires the entry before it; the settling run lasts 290 cycles. |
 | osc, divider | The osc bench's ring runs and the divider bench's runs each ran their whole transient twice (481 of 491 osc logs and 60 of 60 divider logs of the clean-clone CI run of commit e92d2b2 show two analyses). | In batch mode ngspice runs the netlist's analysis again after a control block that ran it, when the deck has .meas lines. | spice.run closes every control block with quit, with a test of a deck with a .meas line. The osc bench at tt then took 4.2 minutes wall and 11.3 CPU minutes alone on the machine, with every figure unchanged. |
-| loop | With the calibration run, the twins at tt and ff started 0.0145 and 0.0170 off a duty of one half against 0.0125, though their decisions flipped (by hand, commit 21c3335). | The ring runs about 17 MHz fast for the first eight cycles after the proportional path closes, which carries the plain twin from 26 ps to about 75 ps late (tt, commit 211d664). The calibration run starts the same way, and its late cycles' ring, moved by the proportional gain times the duty's change, set the reference 8 MHz lower, which kept the twin late. A first-order model of the proportional loop (a pole of G/f, 0.066 a cycle at tt) predicted the plain twin's phase error from the calibration run's within 1 ps over its first four cycles. | Not fixed. Next: the twins' placement and reference from that model fitted to the calibration run's phase errors, or a start in which the proportional path does not step the ring. |
+| loop | With the calibration run, the twins at tt and ff started 0.0145 and 0.0170 off a duty of one half against 0.0125, though their decisions flipped (by hand, commit 21c3335). | The ring runs about 17 MHz fast for the first eight cycles after the proportional path closes, which carries the plain twin from 26 ps to about 75 ps late (tt, commit 211d664). The calibration run starts the same way, and its late cycles' ring, moved by the proportional gain times the duty's change, set the reference 8 MHz lower, which kept the twin late. A first-order model of the proportional loop (a pole of G/f, 0.066 a cycle at tt) predicted the plain twin's phase error from the calibration run's within 1 ps over its first four cycles. | Attempt 3: the twins fork from the calibration run's end state. The calibration run (10 cycles) keeps every node; both twins start from its state 0.75 of a period after its last edge, with their reference at the frequency that holds the reference 10 ps after mid (its last four cycles' ring moved by the proportional gain times the needed duty change) and their first edge 10 ps after the next mid. The start transient is then over before the twins begin: the plain twin's duty starts 0.0019, 0.0011 and 0.0022 off one half at tt, ss and ff (loop bench by hand, `signoff sim signoff/onadcclock.toml loop --corner C`, working tree over 3019bff, 2026-12-23, 16:39), and the twins run beside the settling run from the fitted code. |
+| osc | With ff models, -40 C, 0.735 V and passives +20% the coarse-trim search reached setting 7 without band 31 reaching 7.604 GHz. Setting 7 stops at 7.483 GHz, so range_high_fast_passives_high (7.5 GHz) misses (osc bench, CI run of commit a7e1cb3). | The bias's unit current there is 5.41 uA, the lowest of every corner and crossing (bias hand runs in the datasheet, which name no commit or command). Before the drain equaliser it was 5.9 uA, and setting 7 then reached 7.989 GHz in the hand-run ranges of the coarse-trim notes, whose ring runs read high. With the capacitors +20% as well, setting 7's current no longer reaches the top. | Not fixed. The trim's range must widen (a fourth bit, or a ratio of 4.5 or more), and the mismatch range is to be held at this crossing too (design review, E5). Listed in signoff/pending. |
+| osc | 1 mV of 250 MHz supply ripple gives a sideband of -37.4 dBc at tt and -33.9 dBc at ff against -41 dBc, from a pushing of -6.73 and -10.12 MHz/mV at band 31 and code 64; ss meets the row at -56.3 dBc with -0.77 MHz/mV (osc bench, CI run of commit a7e1cb3). | With an ideal control current the ring alone pushes about -10.9 MHz/mV at tt and -15 MHz/mV at ff (design review, E6). The standing chain's feed drains and standing sources follow vdd, so the control current rises 0.057%/mV at tt and 0.092%/mV at ss (operating points of the mismatch bench's nominal control deck at 0.695 and 0.705 V, setting 3, full code, by hand on commit 3019bff), which cancels part of the ring's pushing, and most of it at ss. | Not fixed. A cascode on the standing units would remove the cancellation and raise the spur to about -33 dBc. The fix taken is a control current that rises with the supply as much as the ring's swing does, or a regulated ring supply, once the specification is built (design review, E6). Listed in signoff/pending. |
+| loop | The largest sideband besides the reference spur, with the DAC at the settled code + 1/2, was -38.7 dBc at 125 MHz at tt and -36.9 dBc at ff against the -45 dBc of dac_sideband; ss gave -46.2 dBc (loop bench, `signoff sim benches/loop.toml loop --corner C` by hand on commit 21c3335, 2026-12-23). | A first-order modulator at a code fraction of one half toggles one whole DAC step at 125 MHz, and that step at band 31 is 12.19 MHz at tt and 13.02 MHz at ff (osc bench, CI run of commit a7e1cb3), three times the plan's 4 MHz. A hand analysis of the netlists gives -45.9, -49.5 and -42.4 dBc at tt, ss and ff, so the twins read 3 to 7 dB high, which fits a stimulus of two LSB or the twins' start transient in a short record (design review, E7). | Not fixed. A segmented DAC whose toggled fine step is 1 MHz or less at band 31 (design review, E3), and a check that the twins toggle exactly one step with a longer record or a start in lock (E7), are not built yet. Listed in signoff/pending. |
