@@ -334,7 +334,14 @@ rows stay in signoff/pending.
        and the DAC is 372 of its 665 transistors.
      - serious
      - The loop bench is back in signoff/onadcclock.toml at tt, ss and ff,
-       with every check kept.
+       with every check kept. Its start is mended (code lines at the preset
+       from time 0, the detector's and sampler's latches at a rail for the
+       operating point). The settling run stays in the acquiring gear for
+       200 cycles and qualifies lock over two windows of whole limit cycles.
+       The transistor twins fork in lock from a calibration run that runs
+       beside the settling run. The settling run needs a 3 ps maximum step
+       (5 and 3.5 ps stopped), so the bench still costs more than the 35 CPU
+       minutes a corner of the fix (signoff/pending).
      - The six loop rows at tt, ss and ff from the loop bench in
        signoff/onadcclock.toml, and the wall and CPU time that .ci/run
        prints.

@@ -38,7 +38,7 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | Reference spur and power of the plain twin near 7.51 GHz | -44.0 dBc, 0.948 mW (by hand) | -35 dBc, 16 mW | loop bench, out of CI | schematic |
 | Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
 
-The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring, lock at balance in both windows, then transistor twins) lives in its own configuration, benches/loop.toml, and runs with `make loop`. It takes 70 to 85 CPU minutes and over an hour wall a corner, more than CI's budget allows, so it is run by hand and its rows are open in signoff/pending. By hand on commit 21c3335, its settling runs lock at tt, ss and ff, and the whole bench shows lock at ss; at tt and ff the twins start 0.0145 and 0.0170 off a duty of one half against 0.0125, so lock and lock_typical are not met yet (doc/datasheet.md, section Loop).
+The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring in the acquiring gear, lock over two windows of whole limit cycles, then transistor twins forked in lock from a calibration run) is part of signoff/onadcclock.toml and runs in CI at tt, ss and ff. Its results are in the datasheet, [doc/datasheet.md](doc/datasheet.md), section Loop.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. The project is not signed off yet: every row still missed or not built is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -48,7 +48,7 @@ One two-state RS latch, set by the reference edge and reset by the feedback edge
 
 ## Set-up and use
 
-The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilog, Yosys, Python 3 with NumPy, and the sign-off command `signoff`, which the project needs and does not ship. The kit is ASAP7 under `$PDK_ROOT`. Python packages are installed from `requirements.txt` by the make targets.
+The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilog 13 (ngspice's d_cosim needs its runtime), Python 3 with NumPy, and the sign-off command `signoff`, which the project needs and does not ship. Yosys is used only for the integrator's synthesis check by hand (doc/integrator.md). The kit is ASAP7 under `$PDK_ROOT`. Python packages are installed from `requirements.txt` by the make targets.
 
 | Command | What it does |
 |---|---|
