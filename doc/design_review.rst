@@ -246,7 +246,7 @@ now covers it.
      - CI took 70 minutes wall and 308 CPU minutes on 8 cores, over 150
        minutes on 2 cores.
      - serious
-     - Ring runs from a consistent operating point, fewer and shorter ring runs (each stops at the last edge it measures, none repeated for its guess), one osc case a worker, divider runs counted in ring cycles, the DAC bench's code lines ramped over four sweep points so that each code converges without gmin stepping, each deck's analysis run once (ngspice had repeated it after a control block in decks with .meas lines), and the loop bench (70 to 85 CPU minutes a corner) kept out of CI. CI prints its wall and CPU time.
+     - Ring runs from a consistent operating point, fewer and shorter ring runs (each stops at the last edge it measures, none repeated for its guess), one osc case a worker, divider runs counted in ring cycles, the DAC bench's code lines ramped over four sweep points so that each code converges without gmin stepping, each deck's analysis run once (ngspice had repeated it after a control block in decks with .meas lines), and, for a time, the loop bench kept out of CI; it is back in CI at 77 to 81 CPU minutes a corner (E1). CI prints its wall and CPU time.
      - .ci/run's closing lines: 15.7 minutes wall and 98.7 CPU minutes on 8 cores in the clean-clone CI run of commit a7e1cb3.
    * - D12
      - Stale figures in the README and datasheet, tables from decks outside

@@ -33,9 +33,10 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | Decision point, 3 sigma over 30 mismatch seeds | 4.33 ps | 15 ps or less | mismatch bench | schematic |
 | DAC smallest step over 30 mismatch seeds | 0.114 LSB (0.052 at ff, open) | 0.1 LSB or more | mismatch bench | schematic |
 | DAC smallest step without mismatch | 0.986 LSB (220 nA at setting 3) | 0.1 LSB or more | dac bench | schematic |
-| Settling run: lock in both windows, lock gear entered at a turning point, systematic phase error | locked, entry after 7 cycles, spread 6.5 ps, 2.80 ps (by hand) | held, 15 ps or less | loop bench, out of CI | schematic |
-| Transistor twins: start, duty step, correction, decision flip | 0.0145 off one half (misses), 1.00, 1.14, flip (by hand; lock shown at ss only) | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip | loop bench, out of CI | schematic |
-| Reference spur and power of the plain twin near 7.51 GHz | -44.0 dBc, 0.948 mW (by hand) | -35 dBc, 16 mW | loop bench, out of CI | schematic |
+| Settling run in the acquiring gear: count and early share in two windows of whole limit cycles, spread, systematic phase error | counted, 0.51 and 0.51, spread 35.9 ps (misses), 2.43 ps | within one, 0.25 to 0.75, 20 ps, 15 ps or less | loop bench | schematic |
+| Transistor twins forked in lock: start, duty step, correction, decision flip, count | 0.0019 off one half, 1.00, 1.10, flip, 30 | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip, 30 | loop bench | schematic |
+| Locked (all of the above) | no, on the spread alone (no at ss and ff too) | lock | loop bench | schematic |
+| Reference spur, DAC sideband and power of the plain twin at 7.5 GHz | -46.3 dBc, -43.7 dBc (misses), 0.947 mW | -35 dBc, -45 dBc (own row), 16 mW | loop bench | schematic |
 | Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
 
 The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring in the acquiring gear, lock over two windows of whole limit cycles, then transistor twins forked in lock from a calibration run) is part of signoff/onadcclock.toml and runs in CI at tt, ss and ff. Its results are in the datasheet, [doc/datasheet.md](doc/datasheet.md), section Loop.
@@ -52,7 +53,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt from benches/loop.toml and prints its figures (about 61 minutes wall and 71 CPU minutes). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures (45 minutes wall and 77 CPU minutes by hand on commit d10cd3e, beside the ss and ff runs). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |

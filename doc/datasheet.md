@@ -155,43 +155,46 @@ At ff, unit 5 of seed 30 drew -70.3 mV on its source, and the units run near wea
 | Entry to the lock gear | asked for during an acquiring limit cycle whose last swing lies within 2 LSB, at the next turning point (a change of decision), to the middle of the swing that ends there; with no turning point within 64 cycles, where the accumulator stands |
 | Output | first-order delta-sigma to the 127-line thermometer code |
 
-## Loop (loop bench, split form, hand runs outside CI)
+## Loop (loop bench, split form, schematic)
 
-The settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. The ring is fitted from the osc bench's ring runs (which start with the ring's phases at the rails and its band plates at their running charge) at codes 0, 32, 64, 96 and 127 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts 150 ps off, steps the reference by 500 ppm at cycle 60, asks for the lock gear at cycle 140 and ends at cycle 290, with a 0.01 fF shunt on every node and a 3.5 ps maximum step, repeated once at 3.0 ps after a timestep stop. The integrator enters the lock gear at the next turning point of its limit cycle. Lock needs the count and an early share of 25 to 75% in the qualifying window (40 cycles before the request) and in the lock window (the last 100 cycles), the entry before the lock window, and in the lock window the frequency and a phase error spread of 20 ps or less; the lock point is taken over whole limit cycles of the acquiring gear or over a balanced lock window.
+The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. The ring is fitted from the osc bench's ring runs at codes 0, 32, 64, 96 and 127 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts from the preset with the DAC's code lines at the preset from time 0 and the detector's and sampler's latches at a rail, 150 ps off the lock point. It steps the reference by 500 ppm at cycle 40 and ends at cycle 200, with a 0.01 fF shunt on every node and a 3 ps maximum step, and it stays in the acquiring gear throughout. From cycle 50 on, lock needs two windows of whole limit cycles in a row, each at least 32 cycles long, each counting N within one with an early share of 25 to 75%, and over both the stepped frequency within 1e-4 and a phase error spread of 20 ps or less. The lock point is the mean phase error over both windows.
 
-Two transistor twins, nudged and plain, then run every block on transistors from the settling run's filter state, with the DAC at the settled code + 1/2. Each run starts from an operating point with the filter, the ring's phases, its band plates and the dividers' flops held. A first pass without a reference, with the proportional path off, gives the ring's frequency at that code and where mid falls. A calibration run, a plain twin whose reference runs at that frequency plus the proportional path's pull at lock in the settling run, gives the frequency at which the transistor loop balances at its starting duty (its late cycles' ring moved by the proportional gain times the duty's change). The twins' reference runs at that frequency over N, and in every run the proportional path closes at the first reference edge.
+The transistor runs hold every block as transistors with the DAC at the fitted code + 1/2, one unit toggled on every fb edge, and run beside the settling run. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
 
-The bench takes 70 to 85 CPU minutes and 61 to 74 minutes wall a corner (settling run beside the decision point 39 to 50, transistor runs 26 to 31 CPU minutes), so it stays in its own configuration, benches/loop.toml (`make loop`), out of CI, and its rows are open in signoff/pending. The figures below are from hand runs of `signoff sim benches/loop.toml loop --corner C --out build/signoff/loop-10C` on commit 21c3335 (2026-12-23, 10:11 to 11:25), whose blocks, logic and benches are those of this version. Schematic throughout.
+The figures below are from hand runs of `signoff sim signoff/onadcclock.toml loop --corner C --out FOLDER` on commit d10cd3e (2026-12-23, 17:36 to 18:28, the three corners side by side), whose blocks, logic and benches are those of this version. Schematic throughout.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | Coarse setting, band, preset code, proportional trim | 3, 31, 101, 8 | 3, 31, 104, 11 | 3, 31, 103, 7 | |
-| Maximum step of the settling run that finished (ps) | 3.5 | 3.5 | 3.0 (3.5 stopped) | |
-| Early share before the request / in the lock window | 0.45 / 0.52 | 0.275 / 0.57 | 0.525 / 0.49 | 0.25 to 0.75 |
-| Cycles from the request to the lock gear's entry | 7 | 20 | 12 | before the lock window (50) |
-| Phase error spread in the lock window (ps) | 6.5 | 8.0 | 5.1 | 20 or less |
-| Systematic phase error, balanced lock window (ps) | 2.80 | 3.33 | 0.97 | 15 or less |
-| Lock point against the detector bench's decision point (ps) | 2.23 | 2.83 | 0.81 | 3 or less (own row) |
+| Lock windows (cycles of the settling run) | 82 to 131, 131 to 178 | 57 to 113, 113 to 167 | 55 to 101, 101 to 140 | two |
+| Early share in the two windows | 0.51, 0.51 | 0.52, 0.50 | 0.54, 0.51 | 0.25 to 0.75 |
+| Phase error spread over both windows (ps) | 35.9 | 38.4 | 32.9 | 20 or less |
+| Systematic phase error, over both windows (ps) | 2.43 | 2.94 | 1.63 | 15 or less |
+| Lock point against the detector bench's decision point (ps) | 1.85 | 2.43 | 1.79 | 3 or less (own row) |
 | Twins: count of ring cycles a feedback period | 30 in every period | 30 in every period | 30 in every period | 30 |
-| Twins: proportional pull in the settling run / calibration shift (MHz) | -7.14 / -8.06 | -7.66 / +5.82 | -6.26 / -18.30 | |
-| Twins: \|duty - 0.5\| at the start | 0.0145 | 0.0085 | 0.0170 | 0.0125 or less (own row) |
-| Twins: duty step from a 100 ps nudge, against 0.025 | 1.00 | 1.02 | 1.00 | 0.8 to 1.2 (own row) |
-| Twins: correction against the filter model | 1.14 (7.26 MHz) | 1.12 (4.97 MHz) | 1.13 (9.75 MHz) | 0.7 to 1.3 (own row) |
+| Twins: \|duty - 0.5\| at the start | 0.0019 | 0.0011 | 0.0023 | 0.0125 or less (own row) |
+| Twins: duty step from a 100 ps nudge, against 0.025 | 1.00 | 1.01 | 0.99 | 0.8 to 1.2 (own row) |
+| Twins: correction against the filter model | 1.10 (7.68 MHz) | 1.07 (5.47 MHz) | 1.08 (9.64 MHz) | 0.7 to 1.3 (own row) |
 | Twins: decision late in the plain twin and early in the nudged one after the nudge | yes | yes | yes | yes (own row) |
-| Locked (all of the above) | no: start duty | yes | no: start duty | lock |
-| Reference spur, plain twin (dBc) | -44.0 | -52.1 | -37.0 | -35 or less |
-| Largest other sideband, DAC at code + 1/2 (dBc) | -38.7 at 125 MHz | -46.2 | -36.9 | -45 or less (own row) |
-| Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.948 | 0.918 | 1.044 | 16 or less at tt |
+| Locked (all of the above) | no: spread | no: spread | no: spread | lock |
+| Reference spur, plain twin (dBc) | -46.34 | -53.00 | -38.53 | -35 or less |
+| Reference spur, hand estimate from the netlists (dBc) | -46.7 | -50.7 | -40.6 | |
+| Largest other sideband, DAC at code + 1/2 (dBc) | -43.72 | -48.24 | -39.89 | -45 or less (own row) |
+| DAC tone at a fraction of one half, hand estimate (dBc) | -45.9 | -49.5 | -42.4 | |
+| Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.947 | 0.916 | 1.042 | 16 or less at tt |
+| CPU and wall minutes of the bench | 77 and 45 | 77 and 47 | 81 and 47 | 35 and 20 (plan) |
+
+The hand estimates are those of Design review of the architecture (Review of the corners work, E7), from Ip, the ring's gain and the filter's exact transfer. With the twins started in lock, the bench's spur lies within 2.3 dB of them at every corner and the sideband within 2.5 dB, where the sideband of the old start (hand runs of commit 21c3335) lay 3.3 to 7.2 dB above its estimate. The twins toggle exactly one unit, on every fb edge (the DAC's other lines are held by sources), so the tone is that of one step of the modulator.
 
 ![lock](lock.png)
 
-The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from an earlier tt settling run (2026-12-23, 02:30, lock gear of 1/4096 LSB); it has not been remade from the runs above.
+The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the tt run above.
 
-The settling run locks at every corner with the lock gear's entry at a turning point. At ss the whole bench shows lock. At tt and ff the twins count N, step the duty, correct as the filter model expects and flip their decision, but start 0.0145 and 0.0170 off a duty of one half, against 0.0125: the plain twin's phase error runs from 26 ps at its first reference edge to about 75 ps late in its first cycles at tt (transistor runs of commit 211d664), because the ring runs about 17 MHz fast for the first eight cycles after the proportional path closes, and the calibration run, which the same start carries, does not remove that. The DAC's sideband at a code fraction of one half misses -45 dBc at tt and ff because the DAC's step at band 31 is 12.2 and 13.0 MHz, three times the plan's 4 MHz (doc/trim.md).
+Every loop row but lock is met at every corner. Lock misses only on the spread: the acquiring gear's limit cycle spans 33 to 38 ps of phase error, and the settling run no longer enters the lock gear, in which earlier versions held 5 to 8 ps. The DAC's sideband misses -45 dBc at tt and ff because the step that the modulator toggles at band 31 is 12.2 and 13.0 MHz (see Coarse trim, band choice and integral DAC). Both are open in signoff/pending, as is the bench's cost.
 
 ## Power
 
-Power at 7.5 GHz is a loop-bench figure, and the loop bench is out of CI. By hand, the plain transistor twin drew 0.948 mW at tt, 0.918 mW at ss and 1.044 mW at ff near 7.51 GHz, counting N in every period, the output buffer and its 20 fF load included (loop bench, schematic, runs of commit 21c3335 above; lock is shown at ss and misses only the twins' start duty at tt and ff). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
+The plain transistor twin draws 0.947 mW at tt, 0.916 mW at ss and 1.042 mW at ff at 7.5 GHz in lock, counting N in every period, the output buffer and its 20 fF load included (loop bench, schematic, hand runs of commit d10cd3e above). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
 
 The logic's power comes from the flow, which is not built yet.
 

@@ -78,7 +78,10 @@ Open items stay in signoff/pending.
 | loop | The settling run at tt on commit c505171 was not locked: early share 0.14 in the lock window (by hand; the same code had given 0.31 at 02:30 with ring points 40 kHz apart). | At 1/4096 LSB a cycle the lock gear moves the code by at most 0.025 LSB in the 100-cycle window, while an entry error of 0.03 LSB (0.4 MHz) is held by the proportional path as about 3 ps off the decision point, so the window's share was decided by the entry's error. | The lock gear steps 1/256 LSB a cycle: by hand on commit 211d664 the tt lock window's share was 0.50. |
 | loop | With the 1/256 gear the ss lock window's spread was 22.95 ps against 20 (by hand, commit 211d664); the 1/4096 gear had given 18.9 ps. | The lock gear was asked for at a fixed cycle, which caught the acquiring limit cycle (+-19 ps at ss, half periods of 18 to 42 cycles over the corners) at -10 ps. The entry moved the code to the middle of the swing, and the lock window began with the phase still at -12 ps, so it held the transient from -12 to +11 ps. | The integrator enters the lock gear at the next turning point after the request, where the phase crosses the decision point, at the middle of the swing that ends there (RTL tests for the next peak, the next trough, a drift and a wait with no turning point). The bench asks for the lock gear 50 cycles before the lock window and requires the entry before it; the settling run lasts 290 cycles. |
 | osc, divider | The osc bench's ring runs and the divider bench's runs each ran their whole transient twice (481 of 491 osc logs and 60 of 60 divider logs of the clean-clone CI run of commit e92d2b2 show two analyses). | In batch mode ngspice runs the netlist's analysis again after a control block that ran it, when the deck has .meas lines. | spice.run closes every control block with quit, with a test of a deck with a .meas line. The osc bench at tt then took 4.2 minutes wall and 11.3 CPU minutes alone on the machine, with every figure unchanged. |
-| loop | With the calibration run, the twins at tt and ff started 0.0145 and 0.0170 off a duty of one half against 0.0125, though their decisions flipped (by hand, commit 21c3335). | The ring runs about 17 MHz fast for the first eight cycles after the proportional path closes, which carries the plain twin from 26 ps to about 75 ps late (tt, commit 211d664). The calibration run starts the same way, and its late cycles' ring, moved by the proportional gain times the duty's change, set the reference 8 MHz lower, which kept the twin late. A first-order model of the proportional loop (a pole of G/f, 0.066 a cycle at tt) predicted the plain twin's phase error from the calibration run's within 1 ps over its first four cycles. | Attempt 3: the twins fork from the calibration run's end state. The calibration run (10 cycles) keeps every node; both twins start from its state 0.75 of a period after its last edge, with their reference at the frequency that holds the reference 10 ps after mid (its last four cycles' ring moved by the proportional gain times the needed duty change) and their first edge 10 ps after the next mid. The start transient is then over before the twins begin: the plain twin's duty starts 0.0019, 0.0011 and 0.0022 off one half at tt, ss and ff (loop bench by hand, `signoff sim signoff/onadcclock.toml loop --corner C`, working tree over 3019bff, 2026-12-23, 16:39), and the twins run beside the settling run from the fitted code. |
+| loop | With the calibration run, the twins at tt and ff started 0.0145 and 0.0170 off a duty of one half against 0.0125, though their decisions flipped (by hand, commit 21c3335). | The ring runs about 17 MHz fast for the first eight cycles after the proportional path closes, which carries the plain twin from 26 ps to about 75 ps late (tt, commit 211d664). The calibration run starts the same way, and its late cycles' ring, moved by the proportional gain times the duty's change, set the reference 8 MHz lower, which kept the twin late. A first-order model of the proportional loop (a pole of G/f, 0.066 a cycle at tt) predicted the plain twin's phase error from the calibration run's within 1 ps over its first four cycles. | Attempt 3: the twins fork from the calibration run's end state. The calibration run (10 cycles) keeps every node; both twins start from its state 0.75 of a period after its last edge, with their reference at the frequency that holds the reference 10 ps after mid (its last four cycles' ring moved by the proportional gain times the needed duty change) and their first edge 10 ps after the next mid. The start transient is then over before the twins begin: the plain twin's duty starts 0.0019, 0.0011 and 0.0023 off one half at tt, ss and ff (loop bench by hand, `signoff sim signoff/onadcclock.toml loop --corner C`, working tree over 3019bff, 2026-12-23, 16:39), and the twins run beside the settling run from the fitted code. |
 | osc | With ff models, -40 C, 0.735 V and passives +20% the coarse-trim search reached setting 7 without band 31 reaching 7.604 GHz. Setting 7 stops at 7.483 GHz, so range_high_fast_passives_high (7.5 GHz) misses (osc bench, CI run of commit a7e1cb3). | The bias's unit current there is 5.41 uA, the lowest of every corner and crossing (bias hand runs in the datasheet, which name no commit or command). Before the drain equaliser it was 5.9 uA, and setting 7 then reached 7.989 GHz in the hand-run ranges of the coarse-trim notes, whose ring runs read high. With the capacitors +20% as well, setting 7's current no longer reaches the top. | Not fixed. The trim's range must widen (a fourth bit, or a ratio of 4.5 or more), and the mismatch range is to be held at this crossing too (design review, E5). Listed in signoff/pending. |
 | osc | 1 mV of 250 MHz supply ripple gives a sideband of -37.4 dBc at tt and -33.9 dBc at ff against -41 dBc, from a pushing of -6.73 and -10.12 MHz/mV at band 31 and code 64; ss meets the row at -56.3 dBc with -0.77 MHz/mV (osc bench, CI run of commit a7e1cb3). | With an ideal control current the ring alone pushes about -10.9 MHz/mV at tt and -15 MHz/mV at ff (design review, E6). The standing chain's feed drains and standing sources follow vdd, so the control current rises 0.057%/mV at tt and 0.092%/mV at ss (operating points of the mismatch bench's nominal control deck at 0.695 and 0.705 V, setting 3, full code, by hand on commit 3019bff), which cancels part of the ring's pushing, and most of it at ss. | Not fixed. A cascode on the standing units would remove the cancellation and raise the spur to about -33 dBc. The fix taken is a control current that rises with the supply as much as the ring's swing does, or a regulated ring supply, once the specification is built (design review, E6). Listed in signoff/pending. |
-| loop | The largest sideband besides the reference spur, with the DAC at the settled code + 1/2, was -38.7 dBc at 125 MHz at tt and -36.9 dBc at ff against the -45 dBc of dac_sideband; ss gave -46.2 dBc (loop bench, `signoff sim benches/loop.toml loop --corner C` by hand on commit 21c3335, 2026-12-23). | A first-order modulator at a code fraction of one half toggles one whole DAC step at 125 MHz, and that step at band 31 is 12.19 MHz at tt and 13.02 MHz at ff (osc bench, CI run of commit a7e1cb3), three times the plan's 4 MHz. A hand analysis of the netlists gives -45.9, -49.5 and -42.4 dBc at tt, ss and ff, so the twins read 3 to 7 dB high, which fits a stimulus of two LSB or the twins' start transient in a short record (design review, E7). | Not fixed. A segmented DAC whose toggled fine step is 1 MHz or less at band 31 (design review, E3), and a check that the twins toggle exactly one step with a longer record or a start in lock (E7), are not built yet. Listed in signoff/pending. |
+| loop | The largest sideband besides the reference spur, with the DAC at the settled code + 1/2, was -38.7 dBc at 125 MHz at tt and -36.9 dBc at ff against the -45 dBc of dac_sideband; ss gave -46.2 dBc (loop bench, `signoff sim benches/loop.toml loop --corner C` by hand on commit 21c3335, 2026-12-23). | A first-order modulator at a code fraction of one half toggles one whole DAC step at 125 MHz, and that step at band 31 is 12.19 MHz at tt and 13.02 MHz at ff (osc bench, CI run of commit a7e1cb3), three times the plan's 4 MHz. A hand analysis of the netlists gives -45.9, -49.5 and -42.4 dBc at tt, ss and ff, so the twins read 3 to 7 dB high, which fits a stimulus of two LSB or the twins' start transient in a short record (design review, E7). | Partly fixed. With the twins forked in lock from the calibration run, toggling exactly one unit, the sideband reads -43.72, -48.24 and -39.89 dBc, within 2.5 dB of the hand analysis, and ss meets the row (loop bench by hand, commit d10cd3e). A segmented DAC whose toggled fine step is 1 MHz or less at band 31 (design review, E3) is not built yet. Listed in signoff/pending. |
+| loop | With the settling run in the acquiring gear throughout, lock was not qualified at any corner: the phase error spread over the two windows of whole limit cycles was 35.9, 38.4 and 32.9 ps at tt, ss and ff against 20 ps, while the count, the early shares (0.50 to 0.54) and the frequency held (loop bench by hand, commit d10cd3e). | The acquiring gear's step of 1/32 LSB a cycle limit-cycles with a half period of 20 to 28 cycles and +-16 to +-19 ps of phase, which the 20 ps spread was never meant to hold; the earlier versions met it only in a window of the lock gear, which the settling run no longer enters. | Not fixed. Either the settling run enters the lock gear after the windows and holds its spread over a stretch of the staged shift (about 64 cycles at 1/128 LSB, which costs about 35% more settling run), or the model and the logic bench show the spread in the lock gear while the settling run keeps the count, the shares and the frequency. |
+| loop | The settling run stopped with "Timestep too small" at a 5 ps maximum step at every corner (ff at 2.07 ns, at the sampler's first decision, also at 3.5, 4 and 4.5 ps; ss at 164 ns; tt at 442 ns) and at 3.5 ps at tt at 166 ns, with cshunt (loop bench by hand and test decks, 2026-12-23). | Not found. The stops fall at sampler decisions and near the reference's frequency step, and moved neither with the code lines' preset hold (a max() of two equal levels, replaced by a smooth blend) nor with the latches held for the operating point. | The settling run runs at 3 ps, which finished at every corner, and is repeated once at 2.5 ps after a stop. The maximum step could not be raised above 3 ps, so the bench takes 77 to 81 CPU minutes a corner (signoff/pending, loop_cost). |
+| loop | The tt loop bench was stopped by signoff's 45-minute limit (hand run of the three corners side by side, 2026-12-23, 16:39). | Its 5 ps settling run stopped at 442 ns after 12 minutes, and the retry at 3 ps then ran past the limit. | The settling run starts at 3 ps, and the bench's limit is 100 minutes. |
