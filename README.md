@@ -17,7 +17,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME on commit a7e1cb3, whose blocks, logic and benches are those of this version), except the loop's, which come from hand runs of the loop bench outside CI (see below). That CI run took 15.7 minutes wall and 98.7 CPU minutes on 8 cores. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-23 (`.ci/run` with HOME unset on commit 95941fe, whose blocks, logic and benches are those of this version; the loop's figures there equal the hand runs of d10cd3e in the datasheet). That CI run ended SIGNOFF OPEN with every miss in signoff/pending and took 61.0 minutes wall and 358.6 CPU minutes on 8 cores, over the 40 and 200 of CI's budget, because the loop bench takes 72 to 77 CPU minutes a corner (open in signoff/pending). "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | Decision point, 3 sigma over 30 mismatch seeds | 4.33 ps | 15 ps or less | mismatch bench | schematic |
 | DAC smallest step over 30 mismatch seeds | 0.114 LSB (0.052 at ff, open) | 0.1 LSB or more | mismatch bench | schematic |
 | DAC smallest step without mismatch | 0.986 LSB (220 nA at setting 3) | 0.1 LSB or more | dac bench | schematic |
-| Settling run in the acquiring gear: count and early share in two windows of whole limit cycles, spread, systematic phase error | counted, 0.51 and 0.51, spread 35.9 ps (misses), 2.43 ps | within one, 0.25 to 0.75, 20 ps, 15 ps or less | loop bench | schematic |
+| Settling run in the acquiring gear: count and early share in two windows of whole limit cycles, spread, systematic phase error | counted, 0.51 and 0.51, spread 35.9 ps (misses), 2.43 ps | within one, 0.25 to 0.75, 20 ps, 15 ps or less | loop bench, CI | schematic |
 | Transistor twins forked in lock: start, duty step, correction, decision flip, count | 0.0019 off one half, 1.00, 1.10, flip, 30 | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip, 30 | loop bench | schematic |
 | Locked (all of the above) | no, on the spread alone (no at ss and ff too) | lock | loop bench | schematic |
 | Reference spur, DAC sideband and power of the plain twin at 7.5 GHz | -46.3 dBc, -43.7 dBc (misses), 0.947 mW | -35 dBc, -45 dBc (own row), 16 mW | loop bench | schematic |

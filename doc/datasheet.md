@@ -182,7 +182,7 @@ The figures below are from hand runs of `signoff sim signoff/onadcclock.toml loo
 | Largest other sideband, DAC at code + 1/2 (dBc) | -43.72 | -48.24 | -39.89 | -45 or less (own row) |
 | DAC tone at a fraction of one half, hand estimate (dBc) | -45.9 | -49.5 | -42.4 | |
 | Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.947 | 0.916 | 1.042 | 16 or less at tt |
-| CPU and wall minutes of the bench | 77 and 45 | 77 and 47 | 81 and 47 | 35 and 20 (plan) |
+| CPU and wall minutes of the bench, by hand side by side (in CI: 72 and 58, 72 and 59, 77 and 60) | 77 and 45 | 77 and 47 | 81 and 47 | 35 and 20 (plan) |
 
 The hand estimates are those of Design review of the architecture (Review of the corners work, E7), from Ip, the ring's gain and the filter's exact transfer. With the twins started in lock, the bench's spur lies within 2.3 dB of them at every corner and the sideband within 2.5 dB, where the sideband of the old start (hand runs of commit 21c3335) lay 3.3 to 7.2 dB above its estimate. The twins toggle exactly one unit, on every fb edge (the DAC's other lines are held by sources), so the tone is that of one step of the modulator.
 
