@@ -647,13 +647,15 @@ def fork_state(corner, names, values, time, code):
 def mid_offsets(corner, wave, edges_ref, cycles):
     """Reference edge less the mid edge within half a period of it, for each cycle; positive is late."""
     mid = measure.edges(wave["time"], wave["mid"], corner.vdd / 2)
-    offsets = []
-    for k in cycles:
-        inside = mid[(mid >= edges_ref[k] - PERIOD / 2) & (mid < edges_ref[k] + PERIOD / 2)]
-        if inside.size != 1:
-            raise measure.MeasureError(f"{inside.size} mid edges within half a period of reference edge {k}, not one")
-        offsets.append(edges_ref[k] - inside[0])
-    return np.asarray(offsets), mid
+    return np.asarray([edges_ref[k] - mid_near(mid, edges_ref, k) for k in cycles]), mid
+
+
+def mid_near(mid, edges_ref, k):
+    """The one mid edge within half a period of reference edge k; in lock each mid edge meets a reference edge."""
+    inside = mid[(mid >= edges_ref[k] - PERIOD / 2) & (mid < edges_ref[k] + PERIOD / 2)]
+    if inside.size != 1:
+        raise measure.MeasureError(f"{inside.size} mid edges within half a period of reference edge {k}, not one")
+    return inside[0]
 
 
 def twin_reference(duty, rate, offsets, duty_gain_hz, late=PLACE_LATE, last=FORK_LATE_CYCLES):
@@ -739,13 +741,7 @@ def cycle_figures(corner, wave, edges_ref, first=0):
     cycles = list(range(first, len(edges_ref) - 1))
     duty = [measure.duty(time, wave["q"], half, edges_ref[k], edges_ref[k + 1]) for k in cycles]
     rate = [measure.frequency(ring[(ring >= edges_ref[k]) & (ring < edges_ref[k + 1])]) for k in cycles]
-    decided = []
-    # in lock each mid edge meets a reference edge, so it is looked for within half a period of it
-    for k in cycles:
-        inside = mid[(mid >= edges_ref[k] - PERIOD / 2) & (mid < edges_ref[k] + PERIOD / 2)]
-        if inside.size != 1:
-            raise measure.MeasureError(f"{inside.size} mid edges within half a period of reference edge {k}, not one")
-        decided.append(int(np.interp(inside[0] + PERIOD / 2, time, wave["early"]) > half))
+    decided = [int(np.interp(mid_near(mid, edges_ref, k) + PERIOD / 2, time, wave["early"]) > half) for k in cycles]
     return cycles, np.asarray(duty), np.asarray(rate), np.asarray(decided)
 
 

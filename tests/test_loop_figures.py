@@ -386,3 +386,13 @@ def test_summary_values_as_json():
     assert loop.plain_value(np.float64(2.5)) == 2.5
     with pytest.raises((TypeError, ValueError)):
         loop.plain_value("text")
+
+
+def test_mid_offsets_read_the_lateness_of_each_reference():
+    wave, edges_ref = transistor_wave(7.5e9, 7.5e9, 0.5, 0.5)
+    offsets, mid = loop.mid_offsets(CORNER, wave, edges_ref, range(0, 9))
+    # the test wave's mid edges follow their reference edges by 5 ps, so each reference is 5 ps early
+    assert offsets == pytest.approx([-5e-12] * 9, abs=0.2e-12)
+    wave["mid"] = np.zeros(wave["time"].size)
+    with pytest.raises(MeasureError):
+        loop.mid_offsets(CORNER, wave, edges_ref, range(0, 9))
