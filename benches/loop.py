@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import detector  # noqa: E402
 import osc  # noqa: E402
-from onadcclock import decks, measure, spice, tuning  # noqa: E402
+from onadcclock import decks, measure, merge, spice, tuning  # noqa: E402
 
 ROOT = spice.ROOT
 RATIO = 30
@@ -35,10 +35,18 @@ DIVIDER_STEPS = 100
 DISPLACEMENT = 150e-12
 STEP_AT = 40
 STEP_PPM = 500
-CYCLES = 200
+CYCLES = 370
 # lock in the acquiring gear: two windows of whole limit cycles after the frequency step has settled
 SETTLE_AFTER_STEP = 10
 WINDOW_LEAST = 32
+# then the lock gear, asked for half a period after reference edge FINE_AT as the lock detector asks for it
+# on declaring lock; each of its stages lasts a balanced stretch of STRETCH cycles (rtl/integrator.sv), the
+# first at the acquiring step and the second at a quarter of it, whose shift from the acquiring limit cycle
+# fills that stretch (loop bench by hand, tt and ss); the spread is held from stage LOCK_STAGES (1/512 LSB)
+# to the end of the run
+FINE_AT = 175
+STRETCH = 64
+LOCK_STAGES = 2
 LOCK_SPREAD = 20e-12
 EARLY_SHARE = (0.25, 0.75)
 # Every step of the settling run sits at the maximum step, so that sets its cost. At 5 ps the run stopped
@@ -51,6 +59,11 @@ SETTLING_RETRY_STEP = 2.5e-12
 # A 0.01 fF shunt on every node gets the ASAP7 decks through "Timestep too small" at the
 # sampler's decision (seen at ff, -40 C), where no maximum step alone was reliable.
 SHUNT = ".options cshunt=1e-17"
+# The settling run's operating point at ff once failed every fallback (gmin and source stepping, transient op)
+# after a change of which DAC units were merged, and so did the merged transistor runs' at ff; 1 Tohm on every
+# node got both through. The transistor runs always have it, and a settling run whose operating point fails
+# is repeated once with it; the bench says so.
+SHUNT_OP = ".options cshunt=1e-17 rshunt=1e12"
 
 # The current into the stand-in is sensed across 1 ohm (0.25 mV, about 0.1 LSB). A 0 V source between
 # the two capacitive nodes rang at +-1.3 A under trap integration and ran the phase away.
@@ -59,8 +72,11 @@ FREQUENCY_RAMP = 1e-9
 # The behavioural mid would stand high at time 0, half a period before its first rise, with the sampler
 # deciding in the operating point; it is held low until then.
 MID_FROM = 0.5e-9
-# the code lines' hold at the preset ends after the bridges have taken over
-PRESET_RELEASE = 200e-12
+# The settling run's DAC keeps as single units the CODE_WINDOW units each side of the preset; the units below
+# are held on and those above held off, each set merged into one device of their summed fins (onadcclock/merge.py).
+# The run fails if its code leaves the window.
+CODE_WINDOW = 8
+FIRST_OUTPUT = 0.2e-9
 
 # lock point against the detector bench's decision point: limit-cycle mean, divider fit and bisection
 LOCK_POINT_BOUND = 3e-12
@@ -268,27 +284,28 @@ def compile_integrator(where, preset):
     return vvp.name
 
 
-def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, vdd, preset=0):
+def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, vdd, window=None):
     """The integrator in Icarus through d_cosim, with explicit bridge delays.
 
     d_cosim fills a Verilog vector from its most significant bit, so both lists run from the top bit down.
-    Its outputs first change one model delay after time 0, so the operating point would see every
-    code line at 0; the lines below the preset are held high by a source that the bridge takes over."""
-    driven = [f"held{index}" if index < preset else f"t{index}" for index in range(decks.DAC_UNITS)]
-    digital = " ".join(f"code{index}" for index in range(decks.DAC_UNITS))
+    With a window (low, high) only lines low - 1 to high reach the analog side: the DAC's merged units
+    below the window are on from time 0 and those above it off, and the two lines just outside it show
+    whether the code left it, since dac_code then counts low - 1 plus the bridged lines. d_cosim's outputs
+    first change one model delay after time 0, so the window's lines below the preset rise 10 ps after
+    time 0, over 100 ps."""
+    low, high = window or (0, decks.DAC_UNITS)
+    bridged = list(range(max(low - 1, 0), min(high + 1, decks.DAC_UNITS)))
+    below = bridged[0]
     msb_first = " ".join(f"code{index}" for index in reversed(range(decks.DAC_UNITS)))
-    hold = [f"vpreset presethold 0 pwl(0 {vdd:g} {PRESET_RELEASE:.4e} {vdd:g} {PRESET_RELEASE + 100e-12:.4e} 0)"] if preset else []
     return [
         f".model tobits adc_bridge in_low={vdd * 0.45:g} in_high={vdd * 0.55:g} rise_delay=1p fall_delay=1p",
         f".model tolevels dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p",
         f'.model integrator d_cosim delay=10p simulation="ivlng" sim_args=["{vvp}"]',
         f"atobits [{early_analog} {reset_source} {fine_source}] [early_d reset_d fine_d] tobits",
         f"aintegrator [fine_d early_d reset_d {fb_digital}] [{msb_first}] integrator",
-        f"atolevels [{digital}] [{' '.join(driven)}] tolevels",
-        *hold,
-        *[f"bt{index} t{index} 0 v=v(held{index}) + v(presethold)*(1 - v(held{index})/{vdd:g})" for index in range(preset)],
-        *[f"ct{index} t{index} 0 {{cwire}}" for index in range(decks.DAC_UNITS)],
-        "bcode dac_code 0 v=(" + "+".join(f"v(t{index})" for index in range(decks.DAC_UNITS)) + f")/{vdd:g}",
+        f"atolevels [{' '.join(f'code{index}' for index in bridged)}] [{' '.join(f't{index}' for index in bridged)}] tolevels",
+        *[f"ct{index} t{index} 0 {{cwire}}" for index in bridged],
+        f"bcode dac_code 0 v={below} + (" + "+".join(f"v(t{index})" for index in bridged) + f")/{vdd:g}",
     ]
 
 
@@ -363,7 +380,35 @@ def latches_at_rest(vdd):
     return {"q": 0.0, "qb": vdd, "early": 0.0, "earlyb": vdd}
 
 
-def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_ref, stop, tmax):
+def fine_request(edges_ref):
+    """The time at which the settling run asks for the lock gear, half a period after reference edge FINE_AT."""
+    return float(edges_ref[FINE_AT] + PERIOD / 2)
+
+
+def code_window(preset):
+    """The DAC units that the settling run keeps switched: CODE_WINDOW each side of the preset."""
+    return max(0, preset - CODE_WINDOW), min(decks.DAC_UNITS, preset + CODE_WINDOW)
+
+
+def static_ties(setting, trim, held_codes=None):
+    """Ties of the static lines inside the blocks, for merge: coarse and trim bits at their level,
+    and the code lines in `held_codes` ({unit: level}) on or off."""
+    level = {1: "vdd", 0: "vss"}
+    dac = {f"coarse{index}": level[bit] for index, bit in enumerate(decks.bits(setting, 3))}
+    dac.update({f"t{unit}": level[on] for unit, on in (held_codes or {}).items()})
+    proportional = {f"trim{index}": level[bit] for index, bit in enumerate(decks.bits(trim, 6))}
+    return {"dac": dac, "proportional": proportional}
+
+
+def settling_blocks(setting, trim, preset):
+    """The settling run's transistor blocks, merged, with the code lines outside the window held."""
+    low, high = code_window(preset)
+    held = {unit: int(unit < low) for unit in [*range(low), *range(high, decks.DAC_UNITS)]}
+    ties = static_ties(setting, trim, held)
+    return [merge.merged_subcircuit(block, ties.get(block)) for block in ("bias", "detector", "sampler", "proportional", "dac")]
+
+
+def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_ref, stop, tmax, shunt=SHUNT):
     vdd = corner.vdd
     waves = ["ref", "fb", "mid", "ctrl", "dac_code", "early", "phase"]
     lines = [
@@ -374,12 +419,13 @@ def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_
         decks.control_standin(),
         decks.pwl_clock(edges_ref, PERIOD, stop, vdd),
         "xrefdriver vdd 0 refsource ref refdriver",
-        "xbias vdd 0 nbias pbias bias",
-        "xdetector vdd 0 ref fb q qb detector",
-        "xsampler vdd 0 mid q qb early earlyb sampler",
-        "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional",
+        *settling_blocks(setting, trim, preset),
+        "xbias vdd 0 nbias pbias bias_merged",
+        "xdetector vdd 0 ref fb q qb detector_merged",
+        "xsampler vdd 0 mid q qb early earlyb sampler_merged",
+        "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional_merged",
         "xfilter pout middle ctrl 0 filter",
-        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} ctrl middle dac",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} ctrl middle dac_merged",
         f"rsense ctrl ctrlsense {SENSE:g}",
         "xcontrol vdd 0 ctrlsense standin_drain control_standin",
         *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "q", "qb", "pout", "middle", "ctrl", "early", "earlyb", "ref", "fb", "mid")],
@@ -387,11 +433,11 @@ def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_
         *decks.coarse_lines(setting),
         *phase_lines(fit, timing, edges_ref, vdd),
         f"vreset reset 0 pwl(0 0 {PERIOD * 1.5:.4e} 0 {PERIOD * 1.5 + 20e-12:.4e} {vdd:g})",
-        "vfine fine 0 0",
-        *integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd, preset=preset),
+        f"vfine fine 0 pwl(0 0 {fine_request(edges_ref):.6e} 0 {fine_request(edges_ref) + 20e-12:.6e} {vdd:g})",
+        *integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd, window=code_window(preset)),
         *spice.ic_lines({**latches_at_rest(vdd), "phase": 0.0, "ctrlsense": start["ctrl"], **{net: start[net] for net in STATE_NODES}}),
         ".options method=trap",
-        SHUNT,
+        shunt,
         ".save " + " ".join(f"v({net})" for net in dict.fromkeys(waves + STATE_NODES)),
         f".tran {tmax:g} {stop:g} 0 {tmax:g}",
         ".control",
@@ -403,7 +449,28 @@ def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_
     return "\n".join(lines)
 
 
-def settling_run(corner, where, setting, fit, preset, trim, start, timing, tmax=SETTLING_STEP, name="settling"):
+def check_code_window(wave, preset):
+    """Fail unless the settling run's code stayed within the DAC's single units from the integrator's first output on."""
+    low, high = code_window(preset)
+    # the bridged lines first follow the integrator 10 ps after time 0, over 100 ps
+    code = np.asarray(wave["code"])[np.asarray(wave["time"]) >= FIRST_OUTPUT]
+    if code.size == 0 or not (low - 1e-3 <= code.min() and code.max() <= high + 1e-3):
+        raise measure.MeasureError(f"the settling run's code ran outside the DAC units it kept switched ({low} to {high})"
+                                   + (f": {code.min():.2f} to {code.max():.2f}" if code.size else ""))
+
+
+def settling_retry(message, tmax, shunt):
+    """The settling run's next attempt after an ngspice stop in one at (tmax, shunt): (maximum step, shunt
+    card, name), or None. An operating point that fails gets 1 Tohm on every node, once; a later stop
+    gets the smaller maximum step, once."""
+    if re.search(r"initial timepoint|Transient op failed|operating point could not", message) and shunt != SHUNT_OP:
+        return tmax, SHUNT_OP, "settling_rshunt"
+    if "Timestep too small" in message and "initial timepoint" not in message and tmax > SETTLING_RETRY_STEP:
+        return SETTLING_RETRY_STEP, shunt, "settling_retry" + ("_rshunt" if shunt == SHUNT_OP else "")
+    return None
+
+
+def settling_run(corner, where, setting, fit, preset, trim, start, timing, tmax=SETTLING_STEP, name="settling", shunt=SHUNT):
     """The settling run from the preset, with the filter's nodes at their values for the preset's currents."""
     where = Path(where) / name
     where.mkdir(parents=True, exist_ok=True)
@@ -413,9 +480,10 @@ def settling_run(corner, where, setting, fit, preset, trim, start, timing, tmax=
     stepped = PERIOD / (1 + STEP_PPM * 1e-6)
     edges_ref = decks.reference_edges(first_mid - DISPLACEMENT, PERIOD, CYCLES + 2, STEP_AT, stepped)
     stop = float(edges_ref[CYCLES] + PERIOD / 2)
-    deck = settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_ref, stop, tmax=tmax)
+    deck = settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_ref, stop, tmax=tmax, shunt=shunt)
     spice.run(deck, "settling", where, corner, minutes=100)
     wave = spice.read_table(where / "settling_wave.txt", ["ref", "fb", "mid", "ctrl", "code", "early", "phase"])
+    check_code_window(wave, preset)
     end = np.loadtxt(where / "settling_end.txt", ndmin=2)[-1, 1::2]
     if end.size != len(STATE_NODES) or not np.all(np.isfinite(end)):
         raise measure.MeasureError("the settling run's end state is incomplete")
@@ -429,14 +497,18 @@ def decisions(time, early, fb, level):
 
 def limit_cycle_windows(decided, start, least, count=2):
     """Index ranges of `count` consecutive windows of whole limit cycles, each at least `least` decisions
-    long, from the first turn from late to early at or after `start`; None when the run holds fewer."""
+    long, from the first turn of the decision at or after `start` to later turns the same way; None when
+    the run holds fewer."""
     decided = np.asarray(decided)
-    turns = np.nonzero((decided[:-1] == 0) & (decided[1:] == 1))[0] + 1
-    windows, begin = [], None
-    for turn in turns[turns >= start]:
-        if begin is None:
-            begin = int(turn)
-        elif turn - begin >= least:
+    changes = np.nonzero(decided[1:] != decided[:-1])[0] + 1
+    changes = changes[changes >= start]
+    if changes.size == 0:
+        return None
+    # turns the same way as the first: to early if the first turn is to early, to late otherwise
+    turns = changes[decided[changes] == decided[changes[0]]]
+    windows, begin = [], int(turns[0])
+    for turn in turns[1:]:
+        if turn - begin >= least:
             windows.append((begin, int(turn)))
             begin = int(turn)
             if len(windows) == count:
@@ -444,14 +516,19 @@ def limit_cycle_windows(decided, start, least, count=2):
     return None
 
 
-def lock_figures(corner, wave, stepped):
-    """Phase error at the detector's inputs, lock and the lock point, in the acquiring gear.
+def lock_figures(corner, wave, stepped, fine_at):
+    """Phase error at the detector's inputs, lock and the lock point.
 
     Lock needs, as the lock detector has it, the count within one and an early share of 25 to 75% in
     each of two windows in a row, each of whole limit cycles and at least WINDOW_LEAST cycles long,
-    starting SETTLE_AFTER_STEP cycles after the reference's frequency step; over both windows it also
-    needs the stepped frequency and a phase spread of LOCK_SPREAD or less, which rules out a slipping
-    loop. The lock point is the mean phase error over both windows."""
+    from SETTLE_AFTER_STEP cycles after the reference's frequency step and in the acquiring gear, which
+    lasts until the integrator's entry at the first turn of the decision after the request at `fine_at`
+    seconds. The lock point is the mean phase error over both windows. Lock also needs, in the lock gear
+    from stage LOCK_STAGES on (LOCK_STAGES stretches after the entry) to the run's end, at least
+    WINDOW_LEAST cycles with the count within one and a phase spread of LOCK_SPREAD or less, which rules out
+    a slipping loop, and in all three windows the stepped frequency. The lock gear's early share is
+    reported, not held: over a short stretch of its slow swing it need not lie within the lock detector's
+    bounds, which apply to its own windows of the acquiring gear."""
     half = corner.vdd / 2
     time = wave["time"]
     ref = measure.edges(time, wave["ref"], half)
@@ -462,29 +539,43 @@ def lock_figures(corner, wave, stepped):
     # one decision a reference edge, the one in force at the fb edge just before it
     before = np.array([fb[fb < edge][-1] for edge in at])
     decided = decisions(time, wave["early"], before, half)
-    windows = limit_cycle_windows(decided, STEP_AT + SETTLE_AFTER_STEP, WINDOW_LEAST)
+    requested = int(np.searchsorted(at, fine_at))
+    turns = np.nonzero(decided[requested + 1:] != decided[requested:-1])[0]
+    entry = requested + 1 + int(turns[0]) if turns.size else decided.size
+    acquiring = limit_cycle_windows(decided[:entry + 1], STEP_AT + SETTLE_AFTER_STEP, WINDOW_LEAST)
     # with one window the lock point is still taken over whole limit cycles, and lock is not claimed
-    windows = windows or limit_cycle_windows(decided, STEP_AT + SETTLE_AFTER_STEP, WINDOW_LEAST, count=1)
-    if windows is None:
-        return {"at": at, "errors": errors, "systematic": float("nan"), "source": "none", "cycles_in_mean": 0,
-                "spread": float("nan"), "locked": False, "windows": [], "early_shares": [], "counts_ok": False,
-                "frequency_error": float("nan")}
+    acquiring = acquiring or limit_cycle_windows(decided[:entry + 1], STEP_AT + SETTLE_AFTER_STEP, WINDOW_LEAST, count=1) or []
+    # the lock gear's window: from stage LOCK_STAGES to the run's last reference edge
+    begin = entry + LOCK_STAGES * STRETCH + 2
+    geared = [(begin, decided.size - 1)] if decided.size - 1 - begin >= WINDOW_LEAST else []
+    result = {"at": at, "errors": errors, "entry": entry, "windows": acquiring, "lock_window": geared[0] if geared else None}
+    if not acquiring:
+        return {**result, "systematic": float("nan"), "source": "none", "cycles_in_mean": 0, "spread": float("nan"),
+                "locked": False, "early_shares": [], "counts_ok": False, "frequency_error": float("nan"),
+                "lock_gear_share": float("nan"), "lock_gear_mean": float("nan"), "acquiring_spread": float("nan")}
 
     def counted(edges, first, last):
         return int(np.sum((edges >= at[first]) & (edges < at[last])))
 
-    counts_ok = all(abs(counted(fb, *window) - counted(ref, *window)) <= 1 for window in windows)
-    shares = [float(np.mean(decided[first:last])) for first, last in windows]
-    span = slice(windows[0][0], windows[-1][1])
-    chosen = errors[span]
-    spread = float(chosen.max() - chosen.min())
-    inside = fb[(fb >= at[windows[0][0]]) & (fb < at[windows[-1][1]])]
-    frequency_error = measure.frequency(inside) * stepped - 1
-    balanced = all(EARLY_SHARE[0] <= share <= EARLY_SHARE[1] for share in shares)
-    locked = len(windows) == 2 and counts_ok and balanced and spread <= LOCK_SPREAD and abs(frequency_error) < 1e-4
-    return {"at": at, "errors": errors, "systematic": float(np.mean(chosen)), "source": "limit_cycles",
-            "cycles_in_mean": int(chosen.size), "spread": spread, "locked": bool(locked), "windows": windows,
-            "early_shares": shares, "counts_ok": bool(counts_ok), "frequency_error": float(frequency_error)}
+    def frequency_error(first, last):
+        # end to end between the fb edges before the window's first and last reference edges, which sit at
+        # one phase of the limit cycle; a straight-line fit through a cycle's swing would tilt with its shape
+        return (last - first) / (before[last] - before[first]) * stepped - 1
+
+    every = acquiring + geared
+    counts_ok = all(abs(counted(fb, *window) - counted(ref, *window)) <= 1 for window in every)
+    shares = [float(np.mean(decided[first:last])) for first, last in every]
+    balanced = all(EARLY_SHARE[0] <= share <= EARLY_SHARE[1] for share in shares[:len(acquiring)])
+    chosen = errors[acquiring[0][0]:acquiring[-1][1]]
+    errors_geared = errors[slice(*geared[0])] if geared else np.array([np.nan])
+    spread = float(errors_geared.max() - errors_geared.min())
+    worst_frequency = measure.worst([frequency_error(*window) for window in every], key=abs)
+    locked = (len(acquiring) == 2 and len(geared) == 1 and counts_ok and balanced and spread <= LOCK_SPREAD
+              and abs(worst_frequency) < 1e-4)
+    return {**result, "systematic": float(np.mean(chosen)), "source": "limit_cycles", "cycles_in_mean": int(chosen.size),
+            "spread": spread, "locked": bool(locked), "early_shares": shares[:len(acquiring)], "counts_ok": bool(counts_ok),
+            "frequency_error": float(worst_frequency), "lock_gear_share": shares[-1] if geared else float("nan"),
+            "lock_gear_mean": float(np.mean(errors_geared)), "acquiring_spread": float(chosen.max() - chosen.min())}
 
 
 def filter_values(corner):
@@ -532,18 +623,24 @@ def expected_correction(corner, duty_steps, cycle_starts, drive, gain_hz_per_amp
     return float(np.mean([means[index] for index in chosen]))
 
 
-def transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable=1, enable_at=None):
+def transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable=1, enable_at=None, held_codes=None):
+    """The loop on transistors; with held_codes ({unit: level}) its blocks are merged (onadcclock/merge.py)
+    with those code lines and the coarse and trim bits held."""
     vdd = corner.vdd
+    if held_codes is None:
+        loop, name = (ROOT / "blocks" / "pll.sp").read_text(), "pll"
+    else:
+        loop, name = merge.merged_pll(static_ties(setting, trim, held_codes)), "pll_merged"
     lines = [
         "vsupply vdd 0 {vdd}",
         "vreference vrefdd 0 {vdd}",
         decks.REFERENCE_DRIVER,
         decks.pwl_clock(ref_edges, PERIOD, stop, vdd) if len(ref_edges) else "vrefsource refsource 0 0",
         "xrefdriver vrefdd 0 refsource ref refdriver",
-        (ROOT / "blocks" / "pll.sp").read_text(),
+        loop,
         "xpll vdd 0 ref band0 band1 band2 band3 band4 coarse0 coarse1 coarse2 m0 m1 m2 enable trim0 trim1 trim2 trim3 trim4 trim5",
         f"+ {decks.code_ports()}",
-        "+ early earlyb fb mid ctrl clk_out pll",
+        f"+ early earlyb fb mid ctrl clk_out {name}",
         "cload clk_out 0 20f",
         *[f"c{net} {net} 0 {{cwire}}" for net in ("ref", "early", "earlyb", "fb", "mid")],
         *decks.band_lines(band),
@@ -589,13 +686,14 @@ def transistor_deck(corner, setting, band, trim, code, held, ref_edges, stop, tm
     vectors = "v(ref) v(fb) v(mid) v(ctrl) v(xpll.phase2) v(clk_out) i(vsupply) v(xpll.q) v(early)"
     lines = [
         "loop on transistors alone",
-        *transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable, enable_at),
+        *transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable, enable_at,
+                            held_codes={unit: int(code > unit) for unit in range(decks.DAC_UNITS) if unit != code}),
         f".model fbbits adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
         "afbbits [fb] [fb_d] fbbits",
         *half_code_lines(code, "fb_d", vdd, toggled),
         *spice.ic_lines(held),
         ".options method=trap",
-        SHUNT,
+        SHUNT_OP,
         *([] if every_node else [f".save {vectors}"]),
         f".tran {tmax:g} {stop:g} 0 {tmax:g}",
         ".control",
@@ -710,7 +808,8 @@ def transistor_run(corner, where, setting, band, trim, code, start_state, timing
     cycles, duty, rate, _ = cycle_figures(corner, calibration_wave, calibration, first=2)
     offsets, mids = mid_offsets(corner, calibration_wave, calibration, cycles)
     ring_hz, target_duty = twin_reference(duty, rate, offsets, duty_gain_hz)
-    state, toggled = fork_state(corner, names, values, fork_time, code)
+    # the raw file may end a few fs short of the stop time, within the check above
+    state, toggled = fork_state(corner, names, values, min(fork_time, float(values[-1, 0])), code)
 
     # twins from the fork, the first edge PLACE_LATE after the next mid
     next_mid = mids[mids < fork_time][-1] + RATIO / rate[-1]
@@ -839,18 +938,20 @@ def main():
     with stages("settling run, decision point and transistor runs, side by side"), ThreadPoolExecutor(3) as pool:
         decided = pool.submit(detector.decision_point, corner, where / "decision")
         twins = pool.submit(transistor_run, corner, where, setting, band, trim, half_code, twin_state, timing, pull, duty_gain_hz)
-        settling_step = SETTLING_STEP
-        try:
-            wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing)
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error):
-                raise
-            settling_step = SETTLING_RETRY_STEP
-            wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing,
-                                                         tmax=settling_step, name="settling_retry")
+        settling_step, shunt, settling_name = SETTLING_STEP, SHUNT, "settling"
+        while True:
+            try:
+                wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing,
+                                                             tmax=settling_step, name=settling_name, shunt=shunt)
+                break
+            except spice.SimulationError as error:
+                retry = settling_retry(str(error), settling_step, shunt)
+                if retry is None:
+                    raise
+                settling_step, shunt, settling_name = retry
         decision = decided.result()
         run = twins.result()
-    settled = lock_figures(corner, wave, stepped)
+    settled = lock_figures(corner, wave, stepped, fine_request(edges_ref))
     if settled["source"] == "none":
         raise measure.MeasureError(f"the settling run shows no window of whole limit cycles of {WINDOW_LEAST} "
                                    f"cycles or more from cycle {STEP_AT + SETTLE_AFTER_STEP} on")
@@ -884,15 +985,17 @@ def main():
     np.savetxt(where / "phase_error.txt", np.column_stack([settled["at"], settled["errors"]]))
 
     print(f"# loop bench at {corner.name}, N = {RATIO}, coarse setting {setting}, band {band}, DAC preset {preset}, trim {trim}")
-    print("# settling run: schematic detector, sampler, proportional path, filter, DAC and bias; "
-          "behavioural oscillator and dividers fitted at this corner; integrator in Icarus through d_cosim, acquiring gear throughout")
-    print("# transistor runs: every analog block as schematic transistors, run beside the settling run from the fitted code, "
+    print("# settling run: schematic detector, sampler, proportional path, filter, DAC and bias, each set of alike units that the run holds "
+          f"merged into one device (the DAC's units beyond {CODE_WINDOW} of the preset); behavioural oscillator and dividers fitted at this corner; "
+          f"integrator in Icarus through d_cosim, acquiring gear, then the lock gear asked for after cycle {FINE_AT}")
+    print("# transistor runs: every analog block as schematic transistors (alike units whose lines the run holds merged), run beside the settling run from the fitted code, "
           f"the DAC at code {half_code} + 1/2 (one unit toggled on every fb edge); a calibration run of {FORK_CYCLES} cycles, "
           f"then a plain twin and a twin nudged {NUDGE * 1e12:g} ps early, both forked from the calibration run's end state "
           f"with the reference at {run['twin_hz'] / RATIO / 1e6:.4f} MHz")
     print("# n from both transistor runs, the count of ring cycles a feedback period farthest from N")
     print(f"n = {n}")
-    print("# locked: the settling run held lock in two windows of whole limit cycles (count, early share, frequency, spread),"
+    print("# locked: the settling run held lock in two windows of whole limit cycles in the acquiring gear (count, early share,"
+          f" frequency) and in one of the lock gear's first stage (the same, and a spread of {LOCK_SPREAD * 1e12:g} ps or less),"
           " and the transistor twins counted N, started within the duty bound, stepped the duty and corrected within their bands,"
           " and their decision flipped")
     print(f"locked = {int(locked)}")
@@ -911,11 +1014,21 @@ def main():
     print("# further figures from the same runs")
     print(f"# maximum step of the settling run that finished; {SETTLING_STEP * 1e12:g} ps first, {SETTLING_RETRY_STEP * 1e12:g} ps once after a timestep stop")
     print(f"settling_step_ps = {settling_step * 1e12:g}")
+    print(f"# the settling run that finished: {settling_name}" + (" (with 1 Tohm on every node after an operating point failed)"
+                                                                 if shunt == SHUNT_OP else ""))
+    print(f"settling_repeated = {int(settling_name != 'settling')}")
+    print(f"# phase error spread over the lock gear's window, cycles {settled['lock_window']}, after the entry at cycle {settled['entry']} "
+          f"(lock gear asked for after cycle {FINE_AT})")
     print(f"settling_spread_ps = {settled['spread'] * 1e12:.3f}")
-    print(f"# lock windows: cycles {settled['windows']} of the settling run, two needed")
+    print(f"lock_gear_early_share = {settled['lock_gear_share']:.3f}")
+    print(f"lock_gear_mean_ps = {settled['lock_gear_mean'] * 1e12:.3f}")
+    print(f"# acquiring windows: cycles {settled['windows']} of the settling run, two needed; their spread is the acquiring limit cycle's")
     print(f"lock_windows = {len(settled['windows'])}")
     for index, share in enumerate(settled["early_shares"], 1):
         print(f"early_share_window{index} = {share:.3f}")
+    print(f"acquiring_spread_ps = {settled['acquiring_spread'] * 1e12:.3f}")
+    after_first = wave["code"][wave["time"] >= FIRST_OUTPUT]
+    print(f"settling_code_range = {after_first.max() - after_first.min():.0f}")
     print(f"settling_code_mean = {code_mean:.3f}")
     print(f"# transistor twins: duty at the start bound {DUTY_START_BOUND:g}, duty step against {duty_expected:g} "
           f"within {DUTY_STEP_BAND}, correction against the filter model within {CORRECTION_BAND}")

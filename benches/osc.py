@@ -157,7 +157,7 @@ def plate_levels(band, vdd):
 
 def ring_deck(setting, band, code, step, stop, vdd, supply=0.0, edges=None):
     """The ring run's deck; with `edges`, the run stops at that rising edge of phase1."""
-    path = decks.forward_netlist(band, code, dividers=False, setting=setting)
+    path = decks.forward_netlist(band, code, dividers=False, setting=setting, merged=True)
     if supply:
         path = [line.replace("{vdd}", f"{{vdd+{supply:g}}}") for line in path]
     standin, _ = ring_input_standin()

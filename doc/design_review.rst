@@ -334,14 +334,19 @@ rows stay in signoff/pending.
        and the DAC is 372 of its 665 transistors.
      - serious
      - The loop bench is back in signoff/onadcclock.toml at tt, ss and ff,
-       with every check kept. Its start is mended (code lines at the preset
-       from time 0, the detector's and sampler's latches at a rail for the
-       operating point). The settling run stays in the acquiring gear for
-       200 cycles and qualifies lock over two windows of whole limit cycles.
-       The transistor twins fork in lock from a calibration run that runs
-       beside the settling run. The settling run needs a 3 ps maximum step
-       (5 and 3.5 ps stopped), so the bench still costs more than the 35 CPU
-       minutes a corner of the fix (signoff/pending).
+       with every check kept. Its start is mended (the DAC's units below the
+       preset on from time 0, the detector's and sampler's latches at a rail
+       for the operating point). Each set of units that a run holds alike
+       (the DAC's units beyond 8 of the preset, the bias's and the trim's
+       parallel units) is merged into one device of their summed fins,
+       which is exact and cut the settling run's CPU 3.4 times. The
+       settling run qualifies lock by the lock detector's criteria over two
+       windows of whole limit cycles in the acquiring gear, then asks for
+       the lock gear and holds the 20 ps spread from its second stage on,
+       because the acquiring limit cycle spans 33 to 38 ps (Integrator,
+       Acquiring limit cycle). The transistor twins fork in lock from a
+       calibration run that runs beside the settling run. The settling run
+       keeps a 3 ps maximum step (4 and 5 ps stopped at ff).
      - The six loop rows at tt, ss and ff from the loop bench in
        signoff/onadcclock.toml, and the wall and CPU time that .ci/run
        prints.

@@ -88,15 +88,24 @@ def reference_edges(start, period, count, step_at=None, stepped_period=None):
     return np.asarray(times)
 
 
-def forward_netlist(band, code, ratio=30, dividers=True, setting=NOMINAL_SETTING):
+def forward_netlist(band, code, ratio=30, dividers=True, setting=NOMINAL_SETTING, merged=False):
     """Bias, DAC, filter, ring, prescaler, divider and buffer, with the DAC as the ring's control.
 
     The standing current enters ctrl and the DAC's units the filter's middle node, as in the loop;
-    the filter's input has no proportional path on it."""
+    the filter's input has no proportional path on it. With `merged` the bias and the DAC, whose
+    code and coarse lines the run holds, are merged into one device for each set of alike units
+    (onadcclock/merge.py), which is exact and leaves no single unit to probe."""
+    from onadcclock import merge
+
+    level = {1: "vdd", 0: "vss"}
+    ties = {f"t{unit}": level[int(code > unit)] for unit in range(DAC_UNITS)}
+    ties.update({f"coarse{index}": level[bit] for index, bit in enumerate(bits(setting, 3))})
+    suffix = "_merged" if merged else ""
     lines = [
+        *([merge.merged_subcircuit("bias"), merge.merged_subcircuit("dac", ties)] if merged else []),
         "vsupply vdd 0 {vdd}",
-        "xbias vdd 0 nbias pbias bias",
-        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {code_ports()} ctrl middle dac",
+        f"xbias vdd 0 nbias pbias bias{suffix}",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {code_ports()} ctrl middle dac{suffix}",
         "xfilter pout middle ctrl 0 filter",
         "xoscillator vdd 0 ctrl band0 band1 band2 band3 band4 phase1 phase2 phase3 oscillator",
         "xbuffer vdd 0 phase3 clk_out buffer",
@@ -119,18 +128,18 @@ def forward_netlist(band, code, ratio=30, dividers=True, setting=NOMINAL_SETTING
 
 
 def run_forward(corner, band, code, stop, save, where, step=1e-12, name="forward", setting=NOMINAL_SETTING):
-    """A transient of the forward path started from its operating point.
+    """A transient of the forward path started from its operating point, its bias and DAC merged.
 
     The dividers' dynamic nodes have no operating point, so the rest of the path is
     solved without them and the transient starts from that state with uic, the
     dividers' nodes at 0 V and the ring kicked."""
     where = Path(where)
-    state = spice.operating_point("\n".join([f"{name} operating point", *forward_netlist(band, code, dividers=False, setting=setting)]),
+    state = spice.operating_point("\n".join([f"{name} operating point", *forward_netlist(band, code, dividers=False, setting=setting, merged=True)]),
                                   f"{name}_op", where, corner)
     kick = {"phase1": 0.0, "phase2": corner.vdd, "phase3": 0.0}
     lines = [
         f"{name} band {band} code {code} setting {setting}",
-        *forward_netlist(band, code, setting=setting),
+        *forward_netlist(band, code, setting=setting, merged=True),
         *spice.ic_lines({**{node: value for node, value in state.items() if node not in kick}, **kick}),
         ".options method=trap",
         f".tran {step:g} {stop:g} 0 {step:g} uic",

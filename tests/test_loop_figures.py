@@ -36,7 +36,7 @@ def triangle(cycles, centre, swing=8e-12, half=6):
     return centre + swing * (4 * np.abs(position - 0.5) - 1)
 
 
-def settling_wave(offsets, cycles=60, decided=None, drift=0.0):
+def settling_wave(offsets, cycles=72, decided=None, drift=0.0):
     time = np.arange(0, cycles * 4e-9, STEP)
     fb = np.arange(cycles) * 4e-9 + 0.3e-9
     ref = fb + 2e-9 + np.broadcast_to(np.asarray(offsets, dtype=float), (cycles,)) + drift * np.arange(cycles)
@@ -45,38 +45,80 @@ def settling_wave(offsets, cycles=60, decided=None, drift=0.0):
     return {"time": time, "ref": clock(time, ref, 2e-9), "fb": clock(time, fb, 1.8e-9), "early": clock(time, early, 3.9e-9)}
 
 
+# the lock gear is asked for half a period after reference edge 31: the entry is the decisions' turn at 37
+# (the first reference edge has no fb edge before it, so the figures count from the second), and the lock
+# gear's window runs from 37 + LOCK_STAGES * STRETCH + 2 = 43 to the last reference edge, 70
+FINE = 31 * 4e-9 + 2.3e-9 + 2e-9
+
+
+def geared(acquiring, locking, cycles=72):
+    """Phase errors that swing with the acquiring limit cycle up to the entry and with a smaller one after."""
+    return np.where(np.arange(cycles) < 37, acquiring, locking)
+
+
 @pytest.fixture(autouse=True)
 def short_windows(monkeypatch):
     monkeypatch.setattr(loop, "STEP_AT", 2)
     monkeypatch.setattr(loop, "SETTLE_AFTER_STEP", 0)
     monkeypatch.setattr(loop, "WINDOW_LEAST", 12)
+    monkeypatch.setattr(loop, "STRETCH", 2)
 
 
 @pytest.mark.parametrize("offset", [7e-12, -12e-12])
 def test_lock_figures_sign_of_offset(offset):
-    found = loop.lock_figures(CORNER, settling_wave(triangle(60, offset)), 4e-9)
+    found = loop.lock_figures(CORNER, settling_wave(triangle(72, offset)), 4e-9, FINE)
     assert found["systematic"] == pytest.approx(offset, abs=0.05e-12)
     assert found["early_shares"] == pytest.approx([0.5, 0.5])
     assert found["windows"] == [(7, 19), (19, 31)]
+    assert found["entry"] == 37
+    assert found["lock_window"] == (43, 70)
     assert found["cycles_in_mean"] == 24
+    assert found["spread"] == pytest.approx(16e-12, abs=0.1e-12)
     assert found["locked"]
 
 
-def test_lock_figures_drift_is_not_lock():
-    found = loop.lock_figures(CORNER, settling_wave(0.0, drift=1e-12), 4e-9)
+def test_lock_figures_spread_is_the_lock_gears():
+    # the acquiring gear swings +-15 ps, which is not held against the spread; the lock gear's +-4 ps is
+    found = loop.lock_figures(CORNER, settling_wave(geared(triangle(72, 2e-12, 15e-12), triangle(72, 2e-12, 4e-12))), 4e-9, FINE)
+    assert found["acquiring_spread"] == pytest.approx(30e-12, abs=0.1e-12)
+    assert found["spread"] == pytest.approx(8e-12, abs=0.1e-12)
+    assert found["locked"]
+    wide = loop.lock_figures(CORNER, settling_wave(geared(triangle(72, 2e-12, 4e-12), triangle(72, 2e-12, 15e-12))), 4e-9, FINE)
+    assert wide["spread"] == pytest.approx(30e-12, abs=0.1e-12)
+    assert not wide["locked"]
+
+
+def test_lock_figures_windows_end_at_the_entry():
+    # asked for the lock gear at edge 15, the entry is the turn at 19, where the first acquiring window ends
+    found = loop.lock_figures(CORNER, settling_wave(triangle(72, 0.0)), 4e-9, 15 * 4e-9 + 4.3e-9)
+    assert found["entry"] == 19
+    assert found["windows"] == [(7, 19)]
     assert not found["locked"]
-    assert found["spread"] == pytest.approx(23e-12, abs=0.1e-12)
+
+
+def test_lock_figures_need_a_lock_gear_window():
+    found = loop.lock_figures(CORNER, settling_wave(triangle(52, 0.0), cycles=52), 4e-9, FINE)
+    assert found["windows"] == [(7, 19), (19, 31)]
+    assert found["lock_window"] is None
+    assert found["systematic"] == pytest.approx(0.0, abs=0.05e-12)
+    assert not found["locked"]
+
+
+def test_lock_figures_drift_is_not_lock():
+    found = loop.lock_figures(CORNER, settling_wave(0.0, drift=1e-12), 4e-9, FINE)
+    assert not found["locked"]
+    assert found["spread"] == pytest.approx(26e-12, abs=0.1e-12)
 
 
 def test_lock_figures_wrong_frequency_is_not_lock():
-    found = loop.lock_figures(CORNER, settling_wave(0.0), 4e-9 * (1 + 1e-3))
+    found = loop.lock_figures(CORNER, settling_wave(0.0), 4e-9 * (1 + 1e-3), FINE)
     assert found["frequency_error"] == pytest.approx(1e-3, rel=0.01)
     assert not found["locked"]
 
 
 @pytest.mark.parametrize("value", [0, 1])
 def test_lock_figures_one_sided_decisions_are_not_lock(value):
-    found = loop.lock_figures(CORNER, settling_wave(0.0, decided=[value] * 60), 4e-9)
+    found = loop.lock_figures(CORNER, settling_wave(0.0, decided=[value] * 72), 4e-9, FINE)
     assert found["source"] == "none"
     assert not found["locked"]
 
@@ -86,21 +128,39 @@ def test_lock_figures_need_balance_in_both_windows(second):
     # a window runs from one turn to early to the next; the lopsided one is early for 2 of its 12 decisions
     balanced = [1] * 6 + [0] * 6
     lopsided = [1] * 2 + [0] * 10
-    decided = [0] * 7 + (balanced + lopsided if second else lopsided + balanced) + [1] * 6 + limit_cycle(29)
-    found = loop.lock_figures(CORNER, settling_wave(0.0, decided=decided), 4e-9)
+    decided = [0] * 7 + (balanced + lopsided if second else lopsided + balanced) + [1] * 6 + limit_cycle(41)
+    found = loop.lock_figures(CORNER, settling_wave(0.0, decided=decided), 4e-9, FINE)
     assert sorted(found["early_shares"]) == pytest.approx([2 / 12, 0.5])
+    assert not found["locked"]
+
+
+def test_lock_gears_share_is_reported_not_held():
+    decided = limit_cycle(42) + [0] + [1] * 28
+    found = loop.lock_figures(CORNER, settling_wave(0.0, decided=decided), 4e-9, FINE)
+    assert found["early_shares"] == pytest.approx([0.5, 0.5])
+    assert found["lock_gear_share"] > 0.9
+    assert found["locked"]
+
+
+def test_lock_gear_count_off_by_two_is_not_lock():
+    # two feedback edges short in the lock gear's window, so the count misses by two while the phase is quiet
+    wave = settling_wave(0.0)
+    time = wave["time"]
+    wave["fb"] = np.where((time > 50 * 4e-9) & (time < 52 * 4e-9), 0.0, wave["fb"])
+    found = loop.lock_figures(CORNER, wave, 4e-9, FINE)
+    assert not found["counts_ok"]
     assert not found["locked"]
 
 
 def test_lock_point_over_whole_limit_cycles():
     # the swing is lopsided, +8 ps for eight cycles and -4 ps for four; a window that is not whole cycles would bias the mean
-    offsets = np.array([8e-12 if index % 12 < 8 else -4e-12 for index in range(60)]) + 3e-12
-    found = loop.lock_figures(CORNER, settling_wave(offsets), 4e-9)
+    offsets = np.array([8e-12 if index % 12 < 8 else -4e-12 for index in range(72)]) + 3e-12
+    found = loop.lock_figures(CORNER, settling_wave(offsets), 4e-9, FINE)
     assert found["systematic"] == pytest.approx(3e-12 + (8 * 8e-12 - 4 * 4e-12) / 12, abs=0.05e-12)
 
 
 def test_lock_figures_too_short_for_a_window():
-    found = loop.lock_figures(CORNER, settling_wave(0.0, cycles=15), 4e-9)
+    found = loop.lock_figures(CORNER, settling_wave(0.0, cycles=15), 4e-9, FINE)
     assert found["source"] == "none"
     assert not found["locked"]
 
@@ -109,12 +169,15 @@ def test_lock_figures_need_edges():
     wave = settling_wave(0.0)
     wave["fb"] = np.zeros(wave["time"].size)
     with pytest.raises(MeasureError):
-        loop.lock_figures(CORNER, wave, 4e-9)
+        loop.lock_figures(CORNER, wave, 4e-9, FINE)
 
 
 @pytest.mark.parametrize("decided, start, least, windows", [
     ([0, 1, 0, 1, 0, 1, 0, 1], 0, 2, [(1, 3), (3, 5)]),
-    ([0, 1, 0, 1, 0, 1, 0, 1], 2, 2, [(3, 5), (5, 7)]),
+    ([0, 1, 0, 1, 0, 1, 0, 1], 2, 2, [(2, 4), (4, 6)]),
+    # a first turn to late starts windows that end at turns to late
+    ([1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0], 0, 4, [(2, 6), (6, 10)]),
+    ([1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0], 3, 4, [(4, 8)]),
     ([0, 1, 0, 1, 0, 1, 0, 1], 0, 3, [(1, 5)]),
     ([0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1], 0, 4, [(2, 6), (6, 10)]),
     ([1, 1, 1, 1], 0, 1, None),
@@ -352,17 +415,6 @@ def test_fork_state_leaves_driven_nodes_and_reads_the_toggle():
         loop.fork_state(CORNER, names, values, 1e-9, 6)
 
 
-def test_code_lines_below_the_preset_are_held_from_time_0():
-    lines = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7, preset=3)
-    text = "\n".join(lines)
-    assert "bt2 t2 0 v=v(held2) + v(presethold)*(1 - v(held2)/0.7)" in text and "bt3 " not in text
-    bridge = next(line for line in lines if line.startswith("atolevels"))
-    assert "held0 held1 held2 t3 t4" in bridge
-    assert any(line.startswith("vpreset presethold 0 pwl(0 0.7 ") for line in lines)
-    plain = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7)
-    assert not any("held" in line for line in plain)
-
-
 def test_first_pass_frequency_from_the_settle_time():
     time = np.arange(0, 6e-9, 0.5e-12)
     hertz = np.where(time < 1e-9, 9e9, 7.52e9)
@@ -375,7 +427,7 @@ def test_first_pass_frequency_from_the_settle_time():
 
 def test_lock_point_from_one_window_claims_no_lock():
     # the run ends one turn after the first whole window
-    found = loop.lock_figures(CORNER, settling_wave(triangle(28, 5e-12), cycles=28), 4e-9)
+    found = loop.lock_figures(CORNER, settling_wave(triangle(28, 5e-12), cycles=28), 4e-9, FINE)
     assert found["windows"] == [(7, 19)]
     assert found["systematic"] == pytest.approx(5e-12, abs=0.05e-12)
     assert not found["locked"]
@@ -396,3 +448,44 @@ def test_mid_offsets_read_the_lateness_of_each_reference():
     wave["mid"] = np.zeros(wave["time"].size)
     with pytest.raises(MeasureError):
         loop.mid_offsets(CORNER, wave, edges_ref, range(0, 9))
+
+
+def test_code_lines_outside_the_window_stay_digital():
+    lines = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7, window=(6, 14))
+    bridge = next(line for line in lines if line.startswith("atolevels"))
+    assert bridge == ("atolevels [" + " ".join(f"code{index}" for index in range(5, 15)) + "] ["
+                      + " ".join(f"t{index}" for index in range(5, 15)) + "] tolevels")
+    code = next(line for line in lines if line.startswith("bcode"))
+    assert code.startswith("bcode dac_code 0 v=5 + (v(t5)+") and "v(t14))/0.7" in code and "v(t4)" not in code
+    # the integrator still drives all 127 of its outputs, and no source stands between a bridge and its line
+    assert "code126" in next(line for line in lines if line.startswith("aintegrator"))
+    assert not any(line.startswith(("bt", "vpreset")) or line.startswith("ct15 ") for line in lines)
+    every = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7)
+    assert next(line for line in every if line.startswith("bcode")).startswith("bcode dac_code 0 v=0 + (v(t0)+")
+
+
+@pytest.mark.parametrize("message, tmax, shunt, retry", [
+    ("settling: Error: Transient op failed, timestep too small; see x.log", 3e-12, loop.SHUNT, (3e-12, loop.SHUNT_OP, "settling_rshunt")),
+    ("settling: doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.", 3e-12, loop.SHUNT,
+     (3e-12, loop.SHUNT_OP, "settling_rshunt")),
+    ("settling: Error: Transient op failed, timestep too small", 3e-12, loop.SHUNT_OP, None),
+    ("settling: doAnalyses: TRAN:  Timestep too small; time = 3.3e-07, timestep = 6e-24", 3e-12, loop.SHUNT, (2.5e-12, loop.SHUNT, "settling_retry")),
+    ("settling: doAnalyses: TRAN:  Timestep too small; time = 3.3e-07, timestep = 6e-24", 3e-12, loop.SHUNT_OP,
+     (2.5e-12, loop.SHUNT_OP, "settling_retry_rshunt")),
+    ("settling: doAnalyses: TRAN:  Timestep too small; time = 3.3e-07, timestep = 6e-24", 2.5e-12, loop.SHUNT, None),
+    ("settling: ngspice ran past 100 minutes", 3e-12, loop.SHUNT, None),
+])
+def test_settling_retry_by_cause(message, tmax, shunt, retry):
+    assert loop.settling_retry(message, tmax, shunt) == retry
+
+
+def test_code_window_from_the_first_output():
+    time = np.arange(0, 10e-9, 10e-12)
+    # the window of preset 103 is 95 to 111; before the first output the observer line reads 94
+    code = np.where(time < 0.11e-9, 94.0, 103.0)
+    loop.check_code_window({"time": time, "code": code}, 103)
+    for late in (94.0, 112.0):
+        with pytest.raises(MeasureError):
+            loop.check_code_window({"time": time, "code": np.where(time > 5e-9, late, code)}, 103)
+    with pytest.raises(MeasureError):
+        loop.check_code_window({"time": time[:5], "code": code[:5]}, 103)

@@ -1,0 +1,218 @@
+"""Exact reduction of a block's netlist for the loop's long runs: devices that the run holds identical
+are merged into one device of their summed fins.
+
+A settling deck spends about 90% of its CPU evaluating devices, and most of the loop's devices are
+repeated units whose terminals the run holds alike: the DAC's units that the code never switches,
+the bias's parallel units, the trim units that the static trim lines select. Two rules merge them,
+and both are exact for identical devices, because a transistor's currents and charges scale with
+its fin count:
+
+- parallel: devices of one model and length on the same four nets become one device whose fins are
+  the sum of theirs;
+- series pair: where a net of the block joins exactly two devices at their drains or sources and
+  nothing else but its own wire capacitance, that pair is a unit (a source and its switch). Units
+  alike in models, lengths, fins, other nets and capacitance become one unit with k times the fins
+  and k times the capacitance, since every copy's inner net sits at the same voltage.
+
+Static control ports (a DAC line that the run holds, a trim bit) are tied inside the block to a
+supply port first, so the units that they select become alike. Nothing else is changed: every other
+line of the block is kept as it stands, and mismatch runs never use this."""
+
+import re
+from collections import defaultdict
+from dataclasses import dataclass, replace
+
+from onadcclock import decks, spice
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nets: tuple  # drain, gate, source, bulk
+    model: str
+    length: str
+    fins: int
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    nets: tuple
+    value: str
+
+
+def parse_device(line):
+    words = line.split("$")[0].split()
+    params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+    if len(words) < 6 or set(params) != {"l", "nfin"} or len(params) != len(words) - 6:
+        raise spice.SimulationError(f"merge reads devices as 'Nname d g s b model l=.. nfin=..', not: {line.strip()}")
+    fins = params["nfin"]
+    if not fins.isdigit() or int(fins) < 1:
+        raise spice.SimulationError(f"merge needs a whole fin count: {line.strip()}")
+    return Device(words[0], tuple(words[1:5]), words[5], params["l"], int(fins))
+
+
+def parse_capacitor(line):
+    words = line.split("$")[0].split()
+    if len(words) != 4 or not re.fullmatch(r"\{[^{}]+\}", words[3]):
+        raise spice.SimulationError(f"merge reads capacitors as 'Cname a b {{value}}', not: {line.strip()}")
+    return Capacitor(words[0], (words[1], words[2]), words[3])
+
+
+def scaled(value, factor):
+    return value if factor == 1 else f"{{{factor}*({value[1:-1]})}}"
+
+
+def device_line(device):
+    return f"{device.name} {' '.join(device.nets)} {device.model} l={device.length} nfin={device.fins}"
+
+
+def reduce(ports, devices, capacitors, others):
+    """Merged devices and capacitors of one block; `others` are the nets that its other lines use."""
+    devices, capacitors = list(devices), list(capacitors)
+    while True:
+        before = len(devices)
+        devices = merge_parallel(devices)
+        devices, capacitors = merge_pairs(ports, devices, capacitors, others)
+        if len(devices) == before:
+            return devices, capacitors
+
+
+def merge_parallel(devices):
+    groups = defaultdict(list)
+    for device in devices:
+        groups[device.nets, device.model, device.length].append(device)
+    merged = []
+    for device in devices:
+        group = groups[device.nets, device.model, device.length]
+        if group[0] is device:
+            merged.append(replace(device, fins=sum(member.fins for member in group)))
+    return merged
+
+
+def merge_pairs(ports, devices, capacitors, others):
+    """Units of two devices joined by an inner net of their own, merged k to one."""
+    touches = defaultdict(list)
+    for device in devices:
+        for index, net in enumerate(device.nets):
+            touches[net].append((device, index))
+    on_net = defaultdict(list)
+    for capacitor in capacitors:
+        for net in capacitor.nets:
+            on_net[net].append(capacitor)
+    units = {}
+    for net, users in touches.items():
+        if net in ports or net in others or len(users) != 2 or users[0][0] is users[1][0]:
+            continue
+        if any(index not in (0, 2) for _, index in users):
+            continue
+        caps = on_net[net]
+        if any(len(set(capacitor.nets)) != 2 or not set(capacitor.nets) - {net} <= ports for capacitor in caps):
+            continue
+        # the unit's signature: both devices with the inner net blanked, and its capacitors to their other nets
+        shape = sorted((tuple("*" if each == net else each for each in device.nets), device.model, device.length, device.fins)
+                       for device, _ in users)
+        loads = sorted((next(other for other in capacitor.nets if other != net), capacitor.value) for capacitor in caps)
+        units[net] = (tuple(shape), tuple(loads), [device for device, _ in users], caps)
+    groups = defaultdict(list)
+    for net, (shape, loads, _, _) in units.items():
+        groups[shape, loads].append(net)
+    drop_devices, drop_caps, grown, grown_caps = set(), set(), {}, {}
+    for nets in groups.values():
+        if len(nets) < 2:
+            continue
+        keep, *rest = nets
+        for net in rest:
+            drop_devices.update(device.name for device in units[net][2])
+            drop_caps.update(capacitor.name for capacitor in units[net][3])
+        for device in units[keep][2]:
+            grown[device.name] = replace(device, fins=device.fins * len(nets))
+        for capacitor in units[keep][3]:
+            grown_caps[capacitor.name] = replace(capacitor, value=scaled(capacitor.value, len(nets)))
+    devices = [grown.get(device.name, device) for device in devices if device.name not in drop_devices]
+    capacitors = [grown_caps.get(capacitor.name, capacitor) for capacitor in capacitors if capacitor.name not in drop_caps]
+    return devices, capacitors
+
+
+def merged_subcircuit(name, ties=None, new_name=None):
+    """Block `name` of blocks/ reduced, as a subcircuit `new_name` with the original's ports; each port in
+    `ties` is joined inside to the port it names, which the run must hold at the same level."""
+    ports, lines = decks.subcircuit(name)
+    return merged_text(name, ports, lines, ties, new_name)
+
+
+def merged_text(name, ports, lines, ties=None, new_name=None):
+    ties = dict(ties or {})
+    for port, target in ties.items():
+        if port not in ports or target not in ports or port == target:
+            raise spice.SimulationError(f"merge: cannot tie {port} to {target} in {name}")
+    new_name = new_name or f"{name}_merged"
+
+    def tied(net):
+        return ties.get(net, net)
+
+    devices, capacitors, kept = [], [], []
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind == "n":
+            device = parse_device(line)
+            devices.append(replace(device, nets=tuple(tied(net) for net in device.nets)))
+        elif kind == "c":
+            capacitor = parse_capacitor(line)
+            capacitors.append(replace(capacitor, nets=tuple(tied(net) for net in capacitor.nets)))
+        else:
+            kept.append(" ".join(tied(word) for word in words))
+    others = {word for line in kept for word in line.split()[1:]}
+    inner = set(ports) - set(ties)
+    devices, capacitors = reduce(inner, devices, capacitors, others)
+    body = [device_line(device) for device in devices] + [f"{c.name} {' '.join(c.nets)} {c.value}" for c in capacitors] + kept
+    return "\n".join([f".subckt {new_name} {' '.join(ports)}",
+                      f"* {name} merged by onadcclock/merge.py: {len(devices)} devices", *body, f".ends {new_name}"])
+
+
+def device_count(text):
+    return sum(1 for line in text.split("\n") if line[:1] in "Nn")
+
+
+PLL_BLOCKS = ("bias", "detector", "sampler", "proportional", "dac", "oscillator", "prescaler", "divider", "buffer")
+
+
+def merged_pll(ties=None):
+    """The loop of blocks/pll.sp as subcircuit pll_merged, each block merged with its own ties
+    ({block: {port: port}}), and the merged blocks' subcircuits before it."""
+    ties = ties or {}
+    unknown = set(ties) - set(PLL_BLOCKS)
+    if unknown:
+        raise spice.SimulationError(f"merge: no block {sorted(unknown)} in the loop")
+    text = (spice.ROOT / "blocks" / "pll.sp").read_text()
+    body = re.search(r"(?ims)^\.subckt\s+pll\s+(.*?)^\.ends", text)
+    if not body:
+        raise spice.SimulationError("blocks/pll.sp holds no .subckt pll")
+    lines = re.sub(r"\n\+", " ", body[1]).split("\n")
+    out = [f".subckt pll_merged {lines[0]}"]
+    used = set()
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0][0].lower() == "x" and words[-1] in PLL_BLOCKS:
+            used.add(words[-1])
+            words[-1] = f"{words[-1]}_merged"
+            line = " ".join(words)
+        out.append(line)
+    if used != set(PLL_BLOCKS):
+        raise spice.SimulationError(f"merge: blocks/pll.sp instantiates {sorted(used)}, not {sorted(PLL_BLOCKS)}")
+    blocks = [merged_subcircuit(block, ties.get(block)) for block in PLL_BLOCKS]
+    return "\n".join([*blocks, *out, ".ends pll_merged"])
+
+
+def nets_of(text):
+    """Nets of the devices and capacitors in subcircuit text, with subcircuit names as a prefix path
+    left to the caller."""
+    nets = set()
+    for line in text.split("\n"):
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "NnCc" and not words[0].startswith("."):
+            nets.update(words[1:5] if words[0][0] in "Nn" else words[1:3])
+    return nets

@@ -81,6 +81,8 @@ At every corner and crossing but one, the chosen setting covers 4.0 to 7.5 GHz w
 
 The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER`) from the osc bench's table at tt in the CI run.
 
+The ring runs merge the bias's and the DAC's alike units, whose code and coarse lines a run holds, into one device a set (onadcclock/merge.py). At tt, setting 3, band 31 and code 64, a merged and an unmerged ring run read 7.04957 and 7.04943 GHz at 0.7 V, 7.01567 and 7.01556 GHz at +5 mV and 7.08444 and 7.08286 GHz at -5 mV, so the pushing read -6.877 against -6.730 MHz/mV: a difference of two frequencies, each within 2.2e-4 of the unmerged run's. The three merged runs took 16.0 s of ngspice analysis against 24.9 s (hand runs on the working tree over commit c541fb0, 2026-12-23, /tmp/work/push.py, not kept). The drain headroom is taken from an unmerged operating point, in which every unit is its own device.
+
 ## DAC (dac bench, schematic, CI run)
 
 Every code through Rsecond into the ring's control devices, at the tt setting (3) and the highest (7).
@@ -157,9 +159,9 @@ At ff, unit 5 of seed 30 drew -70.3 mV on its source, and the units run near wea
 
 ## Loop (loop bench, split form, schematic)
 
-The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. The ring is fitted from the osc bench's ring runs at codes 0, 32, 64, 96 and 127 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts from the preset with the DAC's code lines at the preset from time 0 and the detector's and sampler's latches at a rail, 150 ps off the lock point. It steps the reference by 500 ppm at cycle 40 and ends at cycle 200, with a 0.01 fF shunt on every node and a 3 ps maximum step, and it stays in the acquiring gear throughout. From cycle 50 on, lock needs two windows of whole limit cycles in a row, each at least 32 cycles long, each counting N within one with an early share of 25 to 75%, and over both the stepped frequency within 1e-4 and a phase error spread of 20 ps or less. The lock point is the mean phase error over both windows.
+The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. Each set of units that the run holds alike is merged into one device of their summed fins (onadcclock/merge.py): the bias's and the proportional trim's parallel units, and the DAC's units below and above the 8 units each side of the preset, which stay single; the run fails if its code leaves them. The ring is fitted from the osc bench's ring runs at codes 0, 32, 64, 96 and 127 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts from the preset, the DAC's units below the preset on from time 0 (the 8 single ones from the integrator's first output, 10 to 110 ps after time 0), the detector's and sampler's latches at a rail, 150 ps off the lock point. It steps the reference by 500 ppm at cycle 40, asks for the lock gear half a period after cycle 175, as the lock detector does when it declares lock, and ends at cycle 370, with a 0.01 fF shunt on every node and a 3 ps maximum step. From cycle 50 on, lock needs two windows of whole limit cycles in a row in the acquiring gear, which lasts until the integrator's entry at the next turn of its decision, each at least 32 cycles long and counting N within one with an early share of 25 to 75%, and then, from the lock gear's second stage (128 cycles after the entry) to the run's end, at least 32 cycles counting N within one with a phase error spread of 20 ps or less; each window holds the stepped frequency within 1e-4. The lock point is the mean phase error over the two acquiring windows. The acquiring limit cycle alone spans 33 to 38 ps, which is why the spread is held in the lock gear (Integrator, Acquiring limit cycle).
 
-The transistor runs hold every block as transistors with the DAC at the fitted code + 1/2, one unit toggled on every fb edge, and run beside the settling run. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
+The transistor runs hold every block as transistors with the DAC at the fitted code + 1/2, one unit toggled on every fb edge, and run beside the settling run. Their alike units whose lines the run holds are merged as in the settling run, and they carry 1 Tohm on every node, without which the merged loop's operating point failed at ff. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
 
 The figures below are from hand runs of `signoff sim signoff/onadcclock.toml loop --corner C --out FOLDER` on commit d10cd3e (2026-12-23, 17:36 to 18:28, the three corners side by side), whose blocks, logic and benches are those of this version. Schematic throughout.
 

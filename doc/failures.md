@@ -85,3 +85,7 @@ Open items stay in signoff/pending.
 | loop | With the settling run in the acquiring gear throughout, lock was not qualified at any corner: the phase error spread over the two windows of whole limit cycles was 35.9, 38.4 and 32.9 ps at tt, ss and ff against 20 ps, while the count, the early shares (0.50 to 0.54) and the frequency held (loop bench by hand, commit d10cd3e). | The acquiring gear's step of 1/32 LSB a cycle limit-cycles with a half period of 20 to 28 cycles and +-16 to +-19 ps of phase, which the 20 ps spread was never meant to hold; the earlier versions met it only in a window of the lock gear, which the settling run no longer enters. | Not fixed. Either the settling run enters the lock gear after the windows and holds its spread over a stretch of the staged shift (about 64 cycles at 1/128 LSB, which costs about 35% more settling run), or the model and the logic bench show the spread in the lock gear while the settling run keeps the count, the shares and the frequency. |
 | loop | The settling run stopped with "Timestep too small" at a 5 ps maximum step at every corner (ff at 2.07 ns, at the sampler's first decision, also at 3.5, 4 and 4.5 ps; ss at 164 ns; tt at 442 ns) and at 3.5 ps at tt at 166 ns, with cshunt (loop bench by hand and test decks, 2026-12-23). | Not found. The stops fall at sampler decisions and near the reference's frequency step, and moved neither with the code lines' preset hold (a max() of two equal levels, replaced by a smooth blend) nor with the latches held for the operating point. | The settling run runs at 3 ps, which finished at every corner, and is repeated once at 2.5 ps after a stop. The maximum step could not be raised above 3 ps, so the bench takes 77 to 81 CPU minutes a corner (signoff/pending, loop_cost). |
 | loop | The tt loop bench was stopped by signoff's 45-minute limit (hand run of the three corners side by side, 2026-12-23, 16:39). | Its 5 ps settling run stopped at 442 ns after 12 minutes, and the retry at 3 ps then ran past the limit. | The settling run starts at 3 ps, and the bench's limit is 100 minutes. |
+| loop | The loop bench took 72 to 77 CPU and 58 to 60 wall minutes a corner (clean-clone CI run of 95941fe), twice the plan's 35 and 20. | About 90% of the settling run's CPU is device evaluation, and 502 of its 665 transistors were repeated units that the run holds alike: the DAC's units beyond the code's reach, the bias's unit devices and the proportional trim's units. | The loop bench merges each set of units that a run holds alike into one device of their summed fins (onadcclock/merge.py, exact for identical devices, tests/test_merge.py), in the settling run, the transistor runs and the ring and divider runs; the settling run's DAC keeps the 8 units each side of the preset as single units, and the run fails if its code leaves them. Over 50 cycles at tt the merged settling deck's phase errors agreed with the full deck's within 0.045 ps for 158 against 541 s of CPU (hand runs on the working tree over c541fb0, 2026-12-23). |
+| loop | With the merged deck a 5 ps maximum step stopped with "Timestep too small" at ff at 2.07 ns (the sampler's first decision) and at tt at 334 ns; 4 ps stopped at ff at 2.07 ns and finished 200 cycles at tt and ss, where its phase errors agreed with 3 ps within 0.18 and 0.03 ps (hand runs on the working tree over c541fb0, 2026-12-23). | Not found. | The settling run keeps a 3 ps maximum step. |
+| loop | With the DAC's single units cut from 16 to 8 each side of the preset, the ff settling run's operating point failed every fallback (direct, gmin stepping, source stepping, transient op), with a singular-matrix hint at an inner node of a sampler device; with 1 Tohm on every node it got through and then stopped with "Timestep too small" at 657 ns (loop bench by hand, 2026-12-23). | Not found. The same deck with 16 units each side had reached its operating point by source stepping. | A settling run whose operating point fails is repeated with rshunt = 1e12 on every node, and one that stops later is repeated at 2.5 ps; the bench prints the run that finished (settling_repeated). |
+| loop | The settling run stopped with "Timestep too small" at 921 ns at tt (3 ps, trouble with node bt100#branch) and at 657 ns at ff (3 ps with 1 Tohm on every node, bt102#branch), each where the integrator toggled a code line below the preset (loop bench by hand, 2026-12-23). | Both named the behavioural source that held a code line below the preset for the operating point and then passed the bridge's level on; the lines the bridges drive directly toggled throughout without a stop. | The hold is gone: the DAC's units below the single-unit window are merged and on from time 0, so only the window's 8 lines below the preset follow the integrator's first output, 10 to 110 ps after time 0 (about 1 fC short on Csecond, 0.1 uV). |

@@ -36,6 +36,24 @@ The accumulator has 7 integer and 14 fraction bits, so its unit is 2^-14 of a DA
 
 The last column is hand arithmetic, the step times band 31's DAC step at tt of 12.19 MHz (osc bench, CI run of commit a7e1cb3, 2026-12-23, schematic, in the onadcclock datasheet under Tuning).
 
+## Acquiring limit cycle
+
+A bang-bang integral path around a linear proportional loop limit-cycles. The proportional path alone is a first-order loop with the time constant tau = 1 / (2 pi fu), 58.9 ns (14.7 reference cycles) at fu = 2.7 MHz. The integrator ramps the ring's frequency at r = s H / T hertz a second in the direction of its last decision, so the sampler's decision acts as a relay of amplitude r ahead of an integrator, the proportional loop and the integral path's delay (Csecond through Rsecond, about 7.8 ns at tt, and the cycle from a decision at mid to the code on the next fb edge). A relay's describing function, 4 r / (pi A), gives the phase error's fundamental amplitude at the limit cycle's frequency w:
+
+    A = (4 / pi) r / (f_out w^2 sqrt(1 + 1 / (w tau)^2))
+
+and the swing of the nearly triangular error is A / 0.81 each way. The period is set by tau and the delays, not by the step, and the swing is proportional to the step.
+
+| Corner | DAC step at band 31 (MHz) | r at 1/32 LSB (Hz/s) | Limit cycle period, settling run (cycles) | Spread, estimate (ps) | Spread, settling run (ps) | Spread at 1/128 LSB, estimate (ps) |
+|---|---|---|---|---|---|---|
+| tt | 12.19 | 9.52e13 | 48.5 | 33.7 | 35.9 | 8.4 |
+| ss | 10.65 | 8.32e13 | 55.2 | 37.0 | 38.4 | 9.2 |
+| ff | 13.02 | 1.02e14 | 38.5 | 23.6 | 32.9 | 5.9 |
+
+The periods and measured spreads are from hand runs of the loop bench's settling run, acquiring gear throughout, 200 cycles, on the working tree over commit c541fb0 (2026-12-23, /tmp/work/compare.py, not kept), whose spreads equal those of the CI run of commit 95941fe within 0.03 ps. The estimates take fu = 2.7 MHz at every corner and the measured period; the ff estimate is low because the ff trim leaves fu above 2.7 MHz.
+
+So the acquiring gear cannot hold a phase spread of 20 ps at its step of 1/32 LSB, which the lock time needs. A spread of 20 ps would need about 1/64 LSB, which halves the acquiring speed, and the step is not chosen to suit a bench. The lock gear's stages hold less: stage 1 (1/128 LSB) would hold about a quarter of the acquiring swing once settled, but in the loop bench its 64 cycles are mostly spent removing the frequency error that stage 0 leaves (a swing of -11.8 to +8.5 ps at tt, -14.9 to +9.9 ps at ss), and from stage 2 (1/512 LSB) on the phase stays within 9 to 12 ps peak to peak (loop bench by hand, working tree over c541fb0, 2026-12-23, with the spread window then in stage 1). The loop bench therefore qualifies lock by the lock detector's criteria in two windows of the acquiring gear, asks for the lock gear as the lock detector does when it declares lock, and holds the 20 ps spread, which rules out a slipping loop, from the lock gear's stage 2 to the end of the run.
+
 ## Entry to the lock gear
 
 The integrator acquires while fine is low. When fine is asserted during an acquiring limit cycle whose last swing lies within 2 LSB, it keeps its acquiring steps until the next turning point (a change of decision), where the phase crosses the decision point. At that edge the accumulator is moved to the middle of the swing that ends there, and the lock gear starts on the next cycle. If no turning point comes within 64 cycles of the last one, the wait ends there and the lock gear starts without a move. A swing wider than 2 LSB is taken as a slew, and turning points older than 64 cycles are forgotten, so in both cases the lock gear starts at the request with the accumulator where it stands.
