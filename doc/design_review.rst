@@ -246,7 +246,7 @@ now covers it.
      - CI took 70 minutes wall and 308 CPU minutes on 8 cores, over 150
        minutes on 2 cores.
      - serious
-     - Ring runs from a consistent operating point, fewer and shorter ring runs (each stops at the last edge it measures, none repeated for its guess), one osc case a worker, divider runs counted in ring cycles, the DAC bench's code lines ramped over four sweep points so that each code converges without gmin stepping, each deck's analysis run once (ngspice had repeated it after a control block in decks with .meas lines), and, for a time, the loop bench kept out of CI; it is back in CI at 77 to 81 CPU minutes a corner (E1). CI prints its wall and CPU time.
+     - Ring runs from a consistent operating point, fewer and shorter ring runs (each stops at the last edge it measures, none repeated for its guess), one osc case a worker, divider runs counted in ring cycles, the DAC bench's code lines ramped over four sweep points so that each code converges without gmin stepping, each deck's analysis run once (ngspice had repeated it after a control block in decks with .meas lines), and, for a time, the loop bench kept out of CI; it is back in CI, its runs merging the units they hold alike, at 26 to 38 CPU minutes a corner (E1). CI prints its wall and CPU time.
      - .ci/run's closing lines: 15.7 minutes wall and 98.7 CPU minutes on 8 cores in the clean-clone CI run of commit a7e1cb3.
    * - D12
      - Stale figures in the README and datasheet, tables from decks outside
@@ -348,8 +348,12 @@ rows stay in signoff/pending.
        calibration run that runs beside the settling run. The settling run
        keeps a 3 ps maximum step (4 and 5 ps stopped at ff).
      - The six loop rows at tt, ss and ff from the loop bench in
-       signoff/onadcclock.toml, and the wall and CPU time that .ci/run
-       prints.
+       signoff/onadcclock.toml, all met in the clean-clone CI run of commit
+       4649eba, which took 36.0 minutes wall and 160.1 CPU minutes. The
+       bench itself took 26 to 38 CPU and 23 to 35 wall minutes a corner
+       there, over the fix's 35 and 20 at tt (signoff/pending, loop_cost).
+       The merged deck against the full one and 3 against 4 ps are compared
+       in Design failures (loop).
    * - E2
      - The lock gear's 1/256 LSB a cycle (47.6 kHz at tt) was chosen so that
        a 100-cycle bench window settles. At 1 ps of sampler jitter it puts

@@ -33,14 +33,28 @@ def tuning(table, out):
 
 def lock(folder, out):
     phase = np.loadtxt(Path(folder) / "phase_error.txt", ndmin=2)
-    wave = spice.read_table(Path(folder) / "settling" / "settling_wave.txt", ["ref", "fb", "mid", "ctrl", "code", "early", "phase"])
+    # the bench's last attempt is the run that finished
+    attempts = [name for name in ("settling", "settling_rshunt", "settling_retry", "settling_retry_rshunt") if (Path(folder) / name).is_dir()]
+    wave = spice.read_table(Path(folder) / attempts[-1] / "settling_wave.txt", ["ref", "fb", "mid", "ctrl", "code", "early", "phase"])
     summary = json.loads((Path(folder) / "loop_summary.json").read_text())
+    settled = summary["settling"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.8), dpi=100, sharex=True)
-    top.plot(phase[:, 0] * 1e9, phase[:, 1] * 1e12, ".", markersize=2)
+    at = phase[:, 0] * 1e9
+    for index, (first, last) in enumerate(settled["windows"]):
+        top.axvspan(at[first], at[last], color="tab:green", alpha=0.12, label="acquiring windows" if index == 0 else None)
+    if settled.get("lock_window"):
+        first, last = settled["lock_window"]
+        top.axvspan(at[first], at[last], color="tab:orange", alpha=0.15, label="lock gear, stage 2 on")
+    if settled.get("entry") is not None and settled["entry"] < at.size:
+        top.axvline(at[settled["entry"]], color="black", linewidth=0.8, linestyle="--", label="entry to the lock gear")
+    top.plot(at, phase[:, 1] * 1e12, ".", markersize=2)
+    top.legend(fontsize=7, loc="lower right")
     top.set_ylabel("phase error (ps)")
     top.set_title(f"settling run at {summary['corner']}, N = 30 (schematic and fitted ring)")
     top.grid(alpha=0.3)
-    bottom.plot(wave["time"] * 1e9, wave["code"], linewidth=0.8)
+    # the code lines follow the integrator from its first output, 10 to 110 ps after time 0
+    shown = wave["time"] >= 0.2e-9
+    bottom.plot(wave["time"][shown] * 1e9, wave["code"][shown], linewidth=0.8)
     bottom.set_ylabel("DAC code")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)

@@ -54,7 +54,7 @@ The band, coarse-trim, trim and divide codes are set by the testbench for now. T
 
 The sequencer is not built yet. The rule it will follow is in doc/trim.md: the coarse trim is chosen first, counting band 31 at full code from setting 0 upward until it reaches 7.604 GHz, and band 0 at code 0 must then lie at or below 3.931 GHz. The band is then the one whose mid-code frequency lies nearest N times the reference. The loop bench follows the same rules with its own ring runs.
 
-## Tuning (osc bench, schematic, CI run)
+## Tuning (osc bench, schematic, CI run of commit 4649eba)
 
 Each corner's setting is the one the coarse-trim rule chooses there. The crossings are measured inside the ss and ff runs.
 
@@ -72,9 +72,9 @@ At every corner and crossing but one, the chosen setting covers 4.0 to 7.5 GHz w
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Drift of band 31 from 20 to 40 ns (LSB) | 0.021 | 0.022 | 0.005 | 0.1 or less |
-| Supply pushing at band 31 (MHz/mV) | -6.73 | -0.77 | -10.12 | |
-| Sideband from 1 mV of 250 MHz supply ripple (dBc) | -37.4 | -56.3 | -33.9 | -41 or less |
+| Drift of band 31 from 20 to 40 ns (LSB) | 0.021 | 0.022 | 0.012 | 0.1 or less |
+| Supply pushing at band 31 (MHz/mV) | -6.88 | -0.77 | -10.12 | |
+| Sideband from 1 mV of 250 MHz supply ripple (dBc) | -37.2 | -56.3 | -33.9 | -41 or less |
 | DAC unit headroom at full code, setting 7 (mV) | 154.4 | 34.2 | 248.1 | 0 or more at ss and slow-cold |
 
 ![tuning](tuning.png)
@@ -163,40 +163,44 @@ The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its set
 
 The transistor runs hold every block as transistors with the DAC at the fitted code + 1/2, one unit toggled on every fb edge, and run beside the settling run. Their alike units whose lines the run holds are merged as in the settling run, and they carry 1 Tohm on every node, without which the merged loop's operating point failed at ff. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
 
-The figures below are from hand runs of `signoff sim signoff/onadcclock.toml loop --corner C --out FOLDER` on commit d10cd3e (2026-12-23, 17:36 to 18:28, the three corners side by side), whose blocks, logic and benches are those of this version. Schematic throughout.
+The figures below are from the clean-clone CI run of commit 4649eba (2026-12-24, `.ci/run` with HOME unset), which equal the hand runs of `signoff sim signoff/onadcclock.toml loop --corner C --out FOLDER` on the same tree (2026-12-23, the three corners side by side). Schematic throughout.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | Coarse setting, band, preset code, proportional trim | 3, 31, 101, 8 | 3, 31, 104, 11 | 3, 31, 103, 7 | |
-| Lock windows (cycles of the settling run) | 82 to 131, 131 to 178 | 57 to 113, 113 to 167 | 55 to 101, 101 to 140 | two |
-| Early share in the two windows | 0.51, 0.51 | 0.52, 0.50 | 0.54, 0.51 | 0.25 to 0.75 |
-| Phase error spread over both windows (ps) | 35.9 | 38.4 | 32.9 | 20 or less |
-| Systematic phase error, over both windows (ps) | 2.43 | 2.94 | 1.63 | 15 or less |
-| Lock point against the detector bench's decision point (ps) | 1.85 | 2.43 | 1.79 | 3 or less (own row) |
+| Maximum step of the settling run that finished | 2.5 ps (3 ps stopped at 921.5 ns) | 3 ps | 3 ps | |
+| Acquiring windows (cycles of the settling run) | 56 to 102, 102 to 148 | 57 to 113, 113 to 167 | 53 to 99, 99 to 140 | two |
+| Early share in the two acquiring windows | 0.50, 0.50 | 0.52, 0.50 | 0.54, 0.49 | 0.25 to 0.75 |
+| Phase error spread over the acquiring windows (ps) | 30.8 | 38.4 | 33.2 | |
+| Entry to the lock gear (cycle), window from its stage 2 | 194, 324 to 369 | 195, 325 to 369 | 181, 311 to 369 | |
+| Phase error spread in the lock gear's window (ps) | 6.32 | 11.21 | 7.23 | 20 or less |
+| Early share and mean phase error in the lock gear's window | 0.73, 0.59 ps | 0.36, 5.00 ps | 0.79, -0.52 ps | |
+| Systematic phase error, over the acquiring windows (ps) | 2.59 | 3.00 | 0.16 | 15 or less |
+| Lock point against the detector bench's decision point (ps) | 2.02 | 2.50 | 0.00 | 3 or less (own row) |
 | Twins: count of ring cycles a feedback period | 30 in every period | 30 in every period | 30 in every period | 30 |
 | Twins: \|duty - 0.5\| at the start | 0.0019 | 0.0011 | 0.0023 | 0.0125 or less (own row) |
 | Twins: duty step from a 100 ps nudge, against 0.025 | 1.00 | 1.01 | 0.99 | 0.8 to 1.2 (own row) |
 | Twins: correction against the filter model | 1.10 (7.68 MHz) | 1.07 (5.47 MHz) | 1.08 (9.64 MHz) | 0.7 to 1.3 (own row) |
 | Twins: decision late in the plain twin and early in the nudged one after the nudge | yes | yes | yes | yes (own row) |
-| Locked (all of the above) | no: spread | no: spread | no: spread | lock |
-| Reference spur, plain twin (dBc) | -46.34 | -53.00 | -38.53 | -35 or less |
+| Locked (all of the above) | yes | yes | yes | lock |
+| Reference spur, plain twin (dBc) | -46.34 | -53.00 | -38.54 | -35 or less |
 | Reference spur, hand estimate from the netlists (dBc) | -46.7 | -50.7 | -40.6 | |
-| Largest other sideband, DAC at code + 1/2 (dBc) | -43.72 | -48.24 | -39.89 | -45 or less (own row) |
+| Largest other sideband, DAC at code + 1/2 (dBc) | -43.70 | -48.24 | -39.88 | -45 or less (own row) |
 | DAC tone at a fraction of one half, hand estimate (dBc) | -45.9 | -49.5 | -42.4 | |
 | Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.947 | 0.916 | 1.042 | 16 or less at tt |
-| CPU and wall minutes of the bench, by hand side by side (in CI: 72 and 58, 72 and 59, 77 and 60) | 77 and 45 | 77 and 47 | 81 and 47 | 35 and 20 (plan) |
+| CPU and wall minutes of the bench in the CI run (by hand, the three corners side by side) | 38.3 and 34.5 (38.4 and 35.2) | 25.9 and 23.3 (24.5 and 15.5) | 27.7 and 23.4 (26.7 and 15.6) | 35 and 20 (plan) |
 
-The hand estimates are those of Design review of the architecture (Review of the corners work, E7), from Ip, the ring's gain and the filter's exact transfer. With the twins started in lock, the bench's spur lies within 2.3 dB of them at every corner and the sideband within 2.5 dB, where the sideband of the old start (hand runs of commit 21c3335) lay 3.3 to 7.2 dB above its estimate. The twins toggle exactly one unit, on every fb edge (the DAC's other lines are held by sources), so the tone is that of one step of the modulator.
+The hand estimates are those of Design review of the architecture (Review of the corners work, E7), from Ip, the ring's gain and the filter's exact transfer. With the twins started in lock, the bench's spur lies within 2.1 dB of them at every corner and the sideband within 2.5 dB. The twins toggle exactly one unit, on every fb edge (the DAC's other lines are held by sources and merged), so the tone is that of one step of the modulator.
 
 ![lock](lock.png)
 
-The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the tt run above.
+The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the hand run at tt above, on the tree of commit 4649eba; the shaded spans are the two acquiring windows and the lock gear's window, and the dashed line the entry to the lock gear.
 
-Every loop row but lock is met at every corner. Lock misses only on the spread: the acquiring gear's limit cycle spans 33 to 38 ps of phase error, and the settling run no longer enters the lock gear, in which earlier versions held 5 to 8 ps. The DAC's sideband misses -45 dBc at tt and ff because the step that the modulator toggles at band 31 is 12.2 and 13.0 MHz (see Coarse trim, band choice and integral DAC). Both are open in signoff/pending, as is the bench's cost.
+Every loop row is met at every corner but the DAC's sideband at tt and ff, because the step that the modulator toggles at band 31 is 12.2 and 13.0 MHz (see Coarse trim, band choice and integral DAC); the segmented DAC that would cut it is not built yet. At tt the settling run stops at 921.5 ns at 3 ps in every run of this deck (cause not found) and finishes at 2.5 ps, which takes tt over the plan's 35 CPU and 20 wall minutes; in CI, beside the other benches, ss and ff take 23 minutes wall. Both are open in signoff/pending. The whole CI run took 36.0 minutes wall and 160.1 CPU minutes on 8 cores.
 
 ## Power
 
-The plain transistor twin draws 0.947 mW at tt, 0.916 mW at ss and 1.042 mW at ff at 7.5 GHz in lock, counting N in every period, the output buffer and its 20 fF load included (loop bench, schematic, hand runs of commit d10cd3e above). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
+The plain transistor twin draws 0.947 mW at tt, 0.916 mW at ss and 1.042 mW at ff at 7.5 GHz in lock, counting N in every period, the output buffer and its 20 fF load included (loop bench, schematic, CI run of commit 4649eba above). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
 
 The logic's power comes from the flow, which is not built yet.
 

@@ -82,10 +82,10 @@ Open items stay in signoff/pending.
 | osc | With ff models, -40 C, 0.735 V and passives +20% the coarse-trim search reached setting 7 without band 31 reaching 7.604 GHz. Setting 7 stops at 7.483 GHz, so range_high_fast_passives_high (7.5 GHz) misses (osc bench, CI run of commit a7e1cb3). | The bias's unit current there is 5.41 uA, the lowest of every corner and crossing (bias hand runs in the datasheet, which name no commit or command). Before the drain equaliser it was 5.9 uA, and setting 7 then reached 7.989 GHz in the hand-run ranges of the coarse-trim notes, whose ring runs read high. With the capacitors +20% as well, setting 7's current no longer reaches the top. | Not fixed. The trim's range must widen (a fourth bit, or a ratio of 4.5 or more), and the mismatch range is to be held at this crossing too (design review, E5). Listed in signoff/pending. |
 | osc | 1 mV of 250 MHz supply ripple gives a sideband of -37.4 dBc at tt and -33.9 dBc at ff against -41 dBc, from a pushing of -6.73 and -10.12 MHz/mV at band 31 and code 64; ss meets the row at -56.3 dBc with -0.77 MHz/mV (osc bench, CI run of commit a7e1cb3). | With an ideal control current the ring alone pushes about -10.9 MHz/mV at tt and -15 MHz/mV at ff (design review, E6). The standing chain's feed drains and standing sources follow vdd, so the control current rises 0.057%/mV at tt and 0.092%/mV at ss (operating points of the mismatch bench's nominal control deck at 0.695 and 0.705 V, setting 3, full code, by hand on commit 3019bff), which cancels part of the ring's pushing, and most of it at ss. | Not fixed. A cascode on the standing units would remove the cancellation and raise the spur to about -33 dBc. The fix taken is a control current that rises with the supply as much as the ring's swing does, or a regulated ring supply, once the specification is built (design review, E6). Listed in signoff/pending. |
 | loop | The largest sideband besides the reference spur, with the DAC at the settled code + 1/2, was -38.7 dBc at 125 MHz at tt and -36.9 dBc at ff against the -45 dBc of dac_sideband; ss gave -46.2 dBc (loop bench, `signoff sim benches/loop.toml loop --corner C` by hand on commit 21c3335, 2026-12-23). | A first-order modulator at a code fraction of one half toggles one whole DAC step at 125 MHz, and that step at band 31 is 12.19 MHz at tt and 13.02 MHz at ff (osc bench, CI run of commit a7e1cb3), three times the plan's 4 MHz. A hand analysis of the netlists gives -45.9, -49.5 and -42.4 dBc at tt, ss and ff, so the twins read 3 to 7 dB high, which fits a stimulus of two LSB or the twins' start transient in a short record (design review, E7). | Partly fixed. With the twins forked in lock from the calibration run, toggling exactly one unit, the sideband reads -43.72, -48.24 and -39.89 dBc, within 2.5 dB of the hand analysis, and ss meets the row (loop bench by hand, commit d10cd3e). A segmented DAC whose toggled fine step is 1 MHz or less at band 31 (design review, E3) is not built yet. Listed in signoff/pending. |
-| loop | With the settling run in the acquiring gear throughout, lock was not qualified at any corner: the phase error spread over the two windows of whole limit cycles was 35.9, 38.4 and 32.9 ps at tt, ss and ff against 20 ps, while the count, the early shares (0.50 to 0.54) and the frequency held (loop bench by hand, commit d10cd3e). | The acquiring gear's step of 1/32 LSB a cycle limit-cycles with a half period of 20 to 28 cycles and +-16 to +-19 ps of phase, which the 20 ps spread was never meant to hold; the earlier versions met it only in a window of the lock gear, which the settling run no longer enters. | Not fixed. Either the settling run enters the lock gear after the windows and holds its spread over a stretch of the staged shift (about 64 cycles at 1/128 LSB, which costs about 35% more settling run), or the model and the logic bench show the spread in the lock gear while the settling run keeps the count, the shares and the frequency. |
+| loop | With the settling run in the acquiring gear throughout, lock was not qualified at any corner: the phase error spread over the two windows of whole limit cycles was 35.9, 38.4 and 32.9 ps at tt, ss and ff against 20 ps, while the count, the early shares (0.50 to 0.54) and the frequency held (loop bench by hand, commit d10cd3e). | The acquiring gear's step of 1/32 LSB a cycle limit-cycles with a half period of 20 to 28 cycles and +-16 to +-19 ps of phase, which the 20 ps spread was never meant to hold; the earlier versions met it only in a window of the lock gear, which the settling run no longer enters. | The describing function of the bang-bang integral path around the proportional loop gives 33.7, 37.0 and 23.6 ps for the acquiring gear (Integrator, Acquiring limit cycle), so the 20 ps cannot hold there at the acquiring step that the lock time needs. The settling run now asks for the lock gear after its two acquiring windows, as the lock detector does, and holds the spread from the lock gear's stage 2 to the end of the run: 6.3, 11.2 and 7.2 ps, locked at every corner (CI run of commit 4649eba). A window in stage 1 held 20.2 ps at tt, because stage 1's 64 cycles are spent removing the frequency error that stage 0 leaves (hand run on the working tree over c541fb0). |
 | loop | The settling run stopped with "Timestep too small" at a 5 ps maximum step at every corner (ff at 2.07 ns, at the sampler's first decision, also at 3.5, 4 and 4.5 ps; ss at 164 ns; tt at 442 ns) and at 3.5 ps at tt at 166 ns, with cshunt (loop bench by hand and test decks, 2026-12-23). | Not found. The stops fall at sampler decisions and near the reference's frequency step, and moved neither with the code lines' preset hold (a max() of two equal levels, replaced by a smooth blend) nor with the latches held for the operating point. | The settling run runs at 3 ps, which finished at every corner, and is repeated once at 2.5 ps after a stop. The maximum step could not be raised above 3 ps, so the bench takes 77 to 81 CPU minutes a corner (signoff/pending, loop_cost). |
 | loop | The tt loop bench was stopped by signoff's 45-minute limit (hand run of the three corners side by side, 2026-12-23, 16:39). | Its 5 ps settling run stopped at 442 ns after 12 minutes, and the retry at 3 ps then ran past the limit. | The settling run starts at 3 ps, and the bench's limit is 100 minutes. |
 | loop | The loop bench took 72 to 77 CPU and 58 to 60 wall minutes a corner (clean-clone CI run of 95941fe), twice the plan's 35 and 20. | About 90% of the settling run's CPU is device evaluation, and 502 of its 665 transistors were repeated units that the run holds alike: the DAC's units beyond the code's reach, the bias's unit devices and the proportional trim's units. | The loop bench merges each set of units that a run holds alike into one device of their summed fins (onadcclock/merge.py, exact for identical devices, tests/test_merge.py), in the settling run, the transistor runs and the ring and divider runs; the settling run's DAC keeps the 8 units each side of the preset as single units, and the run fails if its code leaves them. Over 50 cycles at tt the merged settling deck's phase errors agreed with the full deck's within 0.045 ps for 158 against 541 s of CPU (hand runs on the working tree over c541fb0, 2026-12-23). |
 | loop | With the merged deck a 5 ps maximum step stopped with "Timestep too small" at ff at 2.07 ns (the sampler's first decision) and at tt at 334 ns; 4 ps stopped at ff at 2.07 ns and finished 200 cycles at tt and ss, where its phase errors agreed with 3 ps within 0.18 and 0.03 ps (hand runs on the working tree over c541fb0, 2026-12-23). | Not found. | The settling run keeps a 3 ps maximum step. |
 | loop | With the DAC's single units cut from 16 to 8 each side of the preset, the ff settling run's operating point failed every fallback (direct, gmin stepping, source stepping, transient op), with a singular-matrix hint at an inner node of a sampler device; with 1 Tohm on every node it got through and then stopped with "Timestep too small" at 657 ns (loop bench by hand, 2026-12-23). | Not found. The same deck with 16 units each side had reached its operating point by source stepping. | A settling run whose operating point fails is repeated with rshunt = 1e12 on every node, and one that stops later is repeated at 2.5 ps; the bench prints the run that finished (settling_repeated). |
-| loop | The settling run stopped with "Timestep too small" at 921 ns at tt (3 ps, trouble with node bt100#branch) and at 657 ns at ff (3 ps with 1 Tohm on every node, bt102#branch), each where the integrator toggled a code line below the preset (loop bench by hand, 2026-12-23). | Both named the behavioural source that held a code line below the preset for the operating point and then passed the bridge's level on; the lines the bridges drive directly toggled throughout without a stop. | The hold is gone: the DAC's units below the single-unit window are merged and on from time 0, so only the window's 8 lines below the preset follow the integrator's first output, 10 to 110 ps after time 0 (about 1 fC short on Csecond, 0.1 uV). |
+| loop | The settling run stopped with "Timestep too small" at 921 ns at tt (3 ps, trouble with node bt100#branch) and at 657 ns at ff (3 ps with 1 Tohm on every node, bt102#branch), each where the integrator toggled a code line below the preset (loop bench by hand, 2026-12-23). | Not found. Both stops named the behavioural source that held a code line below the preset for the operating point, but with that hold removed the tt run still stopped at 921.5 ns at 3 ps, naming the reference's source instead, so the named node was not the cause; the stop time repeats exactly in every run of the tt deck. | The hold is gone all the same (the DAC's units below the single-unit window are merged and on from time 0, so only the window's 8 lines below the preset follow the integrator's first output, 10 to 110 ps after time 0, about 1 fC short on Csecond), and the stopped run is repeated at 2.5 ps, where tt finishes (CI run of commit 4649eba). Listed in signoff/pending (loop_cost). |

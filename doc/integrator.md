@@ -52,7 +52,7 @@ and the swing of the nearly triangular error is A / 0.81 each way. The period is
 
 The periods and measured spreads are from hand runs of the loop bench's settling run, acquiring gear throughout, 200 cycles, on the working tree over commit c541fb0 (2026-12-23, /tmp/work/compare.py, not kept), whose spreads equal those of the CI run of commit 95941fe within 0.03 ps. The estimates take fu = 2.7 MHz at every corner and the measured period; the ff estimate is low because the ff trim leaves fu above 2.7 MHz.
 
-So the acquiring gear cannot hold a phase spread of 20 ps at its step of 1/32 LSB, which the lock time needs. A spread of 20 ps would need about 1/64 LSB, which halves the acquiring speed, and the step is not chosen to suit a bench. The lock gear's stages hold less: stage 1 (1/128 LSB) would hold about a quarter of the acquiring swing once settled, but in the loop bench its 64 cycles are mostly spent removing the frequency error that stage 0 leaves (a swing of -11.8 to +8.5 ps at tt, -14.9 to +9.9 ps at ss), and from stage 2 (1/512 LSB) on the phase stays within 9 to 12 ps peak to peak (loop bench by hand, working tree over c541fb0, 2026-12-23, with the spread window then in stage 1). The loop bench therefore qualifies lock by the lock detector's criteria in two windows of the acquiring gear, asks for the lock gear as the lock detector does when it declares lock, and holds the 20 ps spread, which rules out a slipping loop, from the lock gear's stage 2 to the end of the run.
+So the acquiring gear cannot hold a phase spread of 20 ps at its step of 1/32 LSB, which the lock time needs. A spread of 20 ps would need about 1/64 LSB, which halves the acquiring speed, and the step is not chosen to suit a bench. The lock gear's stages hold less: stage 1 (1/128 LSB) would hold about a quarter of the acquiring swing once settled, but in the loop bench its 64 cycles are mostly spent removing the frequency error that stage 0 leaves (a swing of -11.8 to +8.5 ps at tt, -14.9 to +9.9 ps at ss), and from stage 2 (1/512 LSB) on the phase stays within 9 to 12 ps peak to peak (loop bench by hand on the working tree over commit c541fb0, 2026-12-23, in runs whose spread window began in stage 1; the CI run of commit 4649eba holds 6.3, 11.2 and 7.2 ps from stage 2 at tt, ss and ff). The loop bench therefore qualifies lock by the lock detector's criteria in two windows of the acquiring gear, asks for the lock gear as the lock detector does when it declares lock, and holds the 20 ps spread, which rules out a slipping loop, from the lock gear's stage 2 to the end of the run.
 
 ## Entry to the lock gear
 
@@ -107,7 +107,7 @@ Band 31 at fast-hot spans 24.3% of its middle frequency. Below the middle by 3.5
 
 A step of 1/8192 LSB meets the rule at N = 30 at every corner and crossing of the CI run (0.220 at most), but not for every band and N (0.255, and 0.270 from the trim study's ff step). The lock step is therefore 1/16384 LSB, which needs 14 fraction bits. Its largest ratio in any of these estimates is 0.135, so the rule holds with a margin of 1.85 for the bands that no run has measured. It also puts the zero at 0.11 to 0.14 of the crossover at the worst corner, near the tenth that the phase margin target of 59 degrees assumes (Design review of the architecture, Review of the revised plan). One fixed step serves every band and corner, so no step is scaled per band from the gain trim's hertz per code. At the other extreme (ss, 10.65 MHz, fu 15% high) the ratio is 0.045. The lock step corrects the ring by at most 744 Hz a cycle at tt, 186 MHz/ms with every decision one way.
 
-The loop model is not built yet, so no ratio here comes from it, and the loop bench has not been run with the staged lock gear.
+The loop model is not built yet, so no ratio here comes from it. The loop bench's settling run enters the lock gear and runs its stages 0 to 2 on transistors (CI run of commit 4649eba, Loop in the onadcclock datasheet); the lock step itself (stage 5) is reached only after about 320 cycles of the lock gear, beyond the run.
 
 ## Verification
 
