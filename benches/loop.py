@@ -390,21 +390,11 @@ def code_window(preset):
     return max(0, preset - CODE_WINDOW), min(decks.DAC_UNITS, preset + CODE_WINDOW)
 
 
-def static_ties(setting, trim, held_codes=None):
-    """Ties of the static lines inside the blocks, for merge: coarse and trim bits at their level,
-    and the code lines in `held_codes` ({unit: level}) on or off."""
-    level = {1: "vdd", 0: "vss"}
-    dac = {f"coarse{index}": level[bit] for index, bit in enumerate(decks.bits(setting, 3))}
-    dac.update({f"t{unit}": level[on] for unit, on in (held_codes or {}).items()})
-    proportional = {f"trim{index}": level[bit] for index, bit in enumerate(decks.bits(trim, 6))}
-    return {"dac": dac, "proportional": proportional}
-
-
 def settling_blocks(setting, trim, preset):
     """The settling run's transistor blocks, merged, with the code lines outside the window held."""
     low, high = code_window(preset)
     held = {unit: int(unit < low) for unit in [*range(low), *range(high, decks.DAC_UNITS)]}
-    ties = static_ties(setting, trim, held)
+    ties = merge.line_ties(setting, trim, held)
     return [merge.merged_subcircuit(block, ties.get(block)) for block in ("bias", "detector", "sampler", "proportional", "dac")]
 
 
@@ -630,7 +620,7 @@ def transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable=1, e
     if held_codes is None:
         loop, name = (ROOT / "blocks" / "pll.sp").read_text(), "pll"
     else:
-        loop, name = merge.merged_pll(static_ties(setting, trim, held_codes)), "pll_merged"
+        loop, name = merge.merged_pll(merge.line_ties(setting, trim, held_codes)), "pll_merged"
     lines = [
         "vsupply vdd 0 {vdd}",
         "vreference vrefdd 0 {vdd}",

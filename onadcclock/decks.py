@@ -97,12 +97,13 @@ def forward_netlist(band, code, ratio=30, dividers=True, setting=NOMINAL_SETTING
     (onadcclock/merge.py), which is exact and leaves no single unit to probe."""
     from onadcclock import merge
 
-    level = {1: "vdd", 0: "vss"}
-    ties = {f"t{unit}": level[int(code > unit)] for unit in range(DAC_UNITS)}
-    ties.update({f"coarse{index}": level[bit] for index, bit in enumerate(bits(setting, 3))})
+    blocks = []
+    if merged:
+        ties = merge.line_ties(setting, held_codes={unit: int(code > unit) for unit in range(DAC_UNITS)})
+        blocks = [merge.merged_subcircuit("bias"), merge.merged_subcircuit("dac", ties["dac"])]
     suffix = "_merged" if merged else ""
     lines = [
-        *([merge.merged_subcircuit("bias"), merge.merged_subcircuit("dac", ties)] if merged else []),
+        *blocks,
         "vsupply vdd 0 {vdd}",
         f"xbias vdd 0 nbias pbias bias{suffix}",
         f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {code_ports()} ctrl middle dac{suffix}",

@@ -134,6 +134,19 @@ def merge_pairs(ports, devices, capacitors, others):
     return devices, capacitors
 
 
+def line_ties(setting, trim=None, held_codes=None):
+    """Ties of the static lines inside the blocks ({block: {port: rail}}): the DAC's coarse bits at
+    `setting`, its code lines in `held_codes` ({unit: level}) on or off, and with `trim` the
+    proportional path's trim bits."""
+    rail = {1: "vdd", 0: "vss"}
+    dac = {f"coarse{index}": rail[bit] for index, bit in enumerate(decks.bits(setting, 3))}
+    dac.update({f"t{unit}": rail[on] for unit, on in (held_codes or {}).items()})
+    ties = {"dac": dac}
+    if trim is not None:
+        ties["proportional"] = {f"trim{index}": rail[bit] for index, bit in enumerate(decks.bits(trim, 6))}
+    return ties
+
+
 def merged_subcircuit(name, ties=None, new_name=None):
     """Block `name` of blocks/ reduced, as a subcircuit `new_name` with the original's ports; each port in
     `ties` is joined inside to the port it names, which the run must hold at the same level."""

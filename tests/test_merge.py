@@ -102,3 +102,10 @@ def test_merged_loop_holds_every_block():
     assert "xdac" in text and " dac_merged" in text
     with pytest.raises(spice.SimulationError):
         merge.merged_pll({"nokit": {}})
+
+
+def test_line_ties_hold_coarse_code_and_trim():
+    ties = merge.line_ties(5, trim=6, held_codes={0: 1, 3: 0})
+    assert ties["dac"] == {"coarse0": "vdd", "coarse1": "vss", "coarse2": "vdd", "t0": "vdd", "t3": "vss"}
+    assert ties["proportional"] == {"trim0": "vss", "trim1": "vdd", "trim2": "vdd", "trim3": "vss", "trim4": "vss", "trim5": "vss"}
+    assert set(merge.line_ties(0)) == {"dac"}
