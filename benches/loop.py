@@ -423,7 +423,7 @@ def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_
         *decks.coarse_lines(setting),
         *phase_lines(fit, timing, edges_ref, vdd),
         f"vreset reset 0 pwl(0 0 {PERIOD * 1.5:.4e} 0 {PERIOD * 1.5 + 20e-12:.4e} {vdd:g})",
-        f"vfine fine 0 pwl(0 0 {fine_request(edges_ref):.6e} 0 {fine_request(edges_ref) + 20e-12:.6e} {vdd:g})",
+        f"vfine fine 0 pwl(0 0 {fine_request(edges_ref):.12e} 0 {fine_request(edges_ref) + 20e-12:.12e} {vdd:g})",
         *integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd, window=code_window(preset)),
         *spice.ic_lines({**latches_at_rest(vdd), "phase": 0.0, "ctrlsense": start["ctrl"], **{net: start[net] for net in STATE_NODES}}),
         ".options method=trap",

@@ -75,7 +75,7 @@ def pwl_clock(rising, period, stop, vdd, name="refsource"):
         fall = edge + period / 2
         points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, 1.0), (fall - EDGE / 2, 1.0), (fall + EDGE / 2, 0.0)]
     points = [(time, level) for time, level in points if time <= stop]
-    text = " ".join(f"{time:.6e} {vdd * level:g}" for time, level in points)
+    text = " ".join(f"{time:.12e} {vdd * level:g}" for time, level in points)
     return f"v{name} {name} 0 pwl({text})"
 
 
