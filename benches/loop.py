@@ -26,7 +26,7 @@ REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
 WORKERS = int(os.environ.get("ONADCCLOCK_WORKERS", 3))
 
-CODES = [0, 32, 64, 96, decks.DAC_UNITS]
+CODES = [decks.DAC_TOP * quarter // 4 for quarter in range(5)]
 
 # divider timing on transistors, steps a ring cycle
 DIVIDER_STEPS = 100
@@ -72,10 +72,10 @@ FREQUENCY_RAMP = 1e-9
 # The behavioural mid would stand high at time 0, half a period before its first rise, with the sampler
 # deciding in the operating point; it is held low until then.
 MID_FROM = 0.5e-9
-# The settling run's DAC keeps as single units the CODE_WINDOW units each side of the preset; the units below
-# are held on and those above held off, each set merged into one device of their summed fins (onadcclock/merge.py).
-# The run fails if its code leaves the window.
-CODE_WINDOW = 8
+# The settling run's DAC keeps as single units every fine unit and the CODE_WINDOW coarse units each side of the
+# preset; the coarse units below are held off and those above held on, each set merged into one device of their
+# summed fins (onadcclock/merge.py). The run fails if its coarse code leaves the window.
+CODE_WINDOW = 3
 FIRST_OUTPUT = 0.2e-9
 
 # lock point against the detector bench's decision point: limit-cycle mean, divider fit and bisection
@@ -190,19 +190,24 @@ def standin_currents(corner, where, setting, codes):
         *decks.code_lines(0),
         ".control",
     ]
-    reached = 0
+    levels = decks.code_levels(0)
     for code in sorted(codes):
-        lines += [f"alter vt{index} dc={corner.vdd}" for index in range(reached, code)]
-        reached = max(reached, code)
+        lines += code_alters(levels, decks.code_levels(code), corner.vdd)
+        levels = decks.code_levels(code)
         lines += ["op", f"let ctrl_{code} = v(ctrl)", f"let standing_{code} = i(vstanding)", f"let units_{code} = i(vunits)",
                   f"print ctrl_{code}", f"print standing_{code}", f"print units_{code}"]
     lines.append(".endc")
     want = [f"{name}_{code}" for code in codes for name in ("ctrl", "standing", "units")]
     found = spice.values(spice.run("\n".join(lines), "standin", Path(where) / "currents", corner, want=want))
     table = {code: (found[f"ctrl_{code}"], found[f"standing_{code}"], found[f"units_{code}"]) for code in codes}
-    if any(standing <= 0 or units < -1e-9 for _, standing, units in table.values()):
+    if any(standing <= 0 or units > 1e-9 or standing + units <= 0 for _, standing, units in table.values()):
         raise measure.MeasureError(f"a DAC current into the stand-in has the wrong sign: {table}")
     return table
+
+
+def code_alters(before, after, vdd):
+    """Control lines that move the DAC's line sources from one set of levels to another."""
+    return [f"alter v{line} dc={vdd if level else 0}" for line, level in after.items() if before[line] != level]
 
 
 def dc_currents(corner, where, setting, trim, volts):
@@ -235,7 +240,7 @@ def dc_currents(corner, where, setting, trim, volts):
         "op",
         "let down = i(vpout)",
         "print down",
-        *[f"alter vt{index} dc={corner.vdd}" for index in range(decks.DAC_UNITS)],
+        *code_alters(decks.code_levels(0), decks.code_levels(decks.DAC_TOP), corner.vdd),
         "op",
         "let dac_full = i(vunits)",
         "print dac_full",
@@ -250,7 +255,7 @@ def current_figures(found, trim):
 
     A source's current in ngspice is positive flowing into its positive node from the circuit, so
     a DAC or an up current that charges the node reads positive and a down current negative."""
-    lsb = (found["dac_full"] - found["dac_zero"]) / decks.DAC_UNITS
+    lsb = (found["dac_full"] - found["dac_zero"]) / decks.DAC_TOP
     currents = {"dac_lsb": lsb, "standing": found["dac_standing"], "ip_up": found["up"] / trim, "ip_down": -found["down"] / trim}
     for name, value in currents.items():
         if not value > 0:
@@ -287,47 +292,62 @@ def compile_integrator(where, preset):
 def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, vdd, window=None):
     """The integrator in Icarus through d_cosim, with explicit bridge delays.
 
-    d_cosim fills a Verilog vector from its most significant bit, so both lists run from the top bit down.
-    With a window (low, high) only lines low - 1 to high reach the analog side: the DAC's merged units
-    below the window are on from time 0 and those above it off, and the two lines just outside it show
-    whether the code left it, since dac_code then counts low - 1 plus the bridged lines. d_cosim's outputs
-    first change one model delay after time 0, so the window's lines below the preset rise 10 ps after
-    time 0, over 100 ps."""
-    low, high = window or (0, decks.DAC_UNITS)
-    bridged = list(range(max(low - 1, 0), min(high + 1, decks.DAC_UNITS)))
-    below = bridged[0]
-    msb_first = " ".join(f"code{index}" for index in reversed(range(decks.DAC_UNITS)))
+    d_cosim fills a Verilog vector from its most significant bit, so the output list runs f31 to f0, then
+    c90 to c0 (rtl/integrator_cosim.sv). Every fine line reaches the analog side, and with a coarse window
+    (low, high) only coarse lines low - 1 to high: the merged sinks below the window are off from time 0
+    and those above it on, and the two lines just outside it show whether the coarse code left it. The
+    nodes coarse_code and dac_code count the bridged lines that are off. d_cosim's outputs first change
+    one model delay after time 0, so the bridged lines stand at 0 V, their sinks off, until then, and the
+    lines that the preset turns on rise 10 ps after time 0, over 100 ps."""
+    low, high = window or (0, decks.COARSE_UNITS)
+    coarse = list(range(max(low - 1, 0), min(high + 1, decks.COARSE_UNITS)))
+    fine = list(range(decks.FINE_UNITS))
+    msb_first = [*(f"dfine{index}" for index in reversed(fine)), *(f"dcoarse{index}" for index in reversed(range(decks.COARSE_UNITS)))]
+    digital = [*(f"dcoarse{index}" for index in coarse), *(f"dfine{index}" for index in fine)]
+    analog = [*(f"c{index}" for index in coarse), *(f"f{index}" for index in fine)]
+    off = lambda lines: "+".join(f"(1 - v({line})/{vdd:g})" for line in lines)
     return [
         f".model tobits adc_bridge in_low={vdd * 0.45:g} in_high={vdd * 0.55:g} rise_delay=1p fall_delay=1p",
         f".model tolevels dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p",
         f'.model integrator d_cosim delay=10p simulation="ivlng" sim_args=["{vvp}"]',
         f"atobits [{early_analog} {reset_source} {fine_source}] [early_d reset_d fine_d] tobits",
-        f"aintegrator [fine_d early_d reset_d {fb_digital}] [{msb_first}] integrator",
-        f"atolevels [{' '.join(f'code{index}' for index in bridged)}] [{' '.join(f't{index}' for index in bridged)}] tolevels",
-        *[f"ct{index} t{index} 0 {{cwire}}" for index in bridged],
-        f"bcode dac_code 0 v={below} + (" + "+".join(f"v(t{index})" for index in bridged) + f")/{vdd:g}",
+        f"aintegrator [fine_d early_d reset_d {fb_digital}] [{' '.join(msb_first)}] integrator",
+        f"atolevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
+        *[f"c{line} {line} 0 {{cwire}}" for line in analog],
+        f"bcoarse coarse_code 0 v={coarse[0]} + {off(f'c{index}' for index in coarse)}",
+        f"bcode dac_code 0 v={decks.FINE_PER_COARSE}*v(coarse_code) + {off(f'f{index}' for index in fine)}",
     ]
 
 
 def half_code_lines(code, fb_digital, vdd, toggled=0):
-    """The DAC held at code + 1/2: units below code on, unit `code` toggled on every fb edge.
+    """The DAC held at code + 1/2: every line held at the code's levels but the fine line of its next
+    step, which a flop toggles on every fb edge.
 
     This is the integrator's first-order delta-sigma output at a code fraction of one half, which
-    over the few cycles of the run the lock gear (1/4096 LSB a cycle) does not move."""
-    if not 0 <= code < decks.DAC_UNITS:
-        raise ValueError(f"a half code needs a unit above code {code}")
-    levels = [int(code > index) for index in range(decks.DAC_UNITS)]
-    held = [index for index in range(decks.DAC_UNITS) if index != code]
+    over the few cycles of the run the lock gear (1/16384 of a coarse step a cycle) does not move.
+    toggled 1 starts the line off, at code + 1."""
+    held, line = half_code_levels(code)
     return [
-        *decks.level_sources([f"t{index}" for index in held], [levels[index] for index in held]),
+        *decks.level_sources(list(held), list(held.values())),
         f".model toggle d_tff clk_delay=10p set_delay=10p reset_delay=10p ic={int(toggled)} rise_delay=10p fall_delay=10p",
         ".model constant d_pullup load=0",
         "aone one_d constant",
-        f"atoggle one_d {fb_digital} NULL NULL toggle_d NULL toggle",
+        # the line is the flop's inverted output: on (sinking) at code, off at code + 1
+        f"atoggle one_d {fb_digital} NULL NULL toggle_d toggle_line_d toggle",
         f".model tolevels dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p",
-        f"atolevels [toggle_d] [t{code}] tolevels",
-        f"ct{code} t{code} 0 {{cwire}}",
+        f"atolevels [toggle_line_d] [{line}] tolevels",
+        f"c{line} {line} 0 {{cwire}}",
     ]
+
+
+def half_code_levels(code):
+    """The held line levels of code + 1/2 ({line: level}) and the fine line that toggles."""
+    coarse, fine = decks.segments(code)
+    if fine >= decks.FINE_UNITS:
+        raise ValueError(f"a half code needs a fine unit above code {code}")
+    levels = decks.sink_levels(coarse, fine)
+    line = f"f{fine}"
+    return {name: level for name, level in levels.items() if name != line}, line
 
 
 def control_sense_fit(fit):
@@ -386,21 +406,21 @@ def fine_request(edges_ref):
 
 
 def code_window(preset):
-    """The DAC units that the settling run keeps switched: CODE_WINDOW each side of the preset."""
-    return max(0, preset - CODE_WINDOW), min(decks.DAC_UNITS, preset + CODE_WINDOW)
+    """The coarse codes that the settling run keeps switched: CODE_WINDOW each side of the coarse preset."""
+    return max(0, preset - CODE_WINDOW), min(decks.COARSE_UNITS, preset + CODE_WINDOW)
 
 
 def settling_blocks(setting, trim, preset):
-    """The settling run's transistor blocks, merged, with the code lines outside the window held."""
+    """The settling run's transistor blocks, merged, with the coarse lines outside the window held."""
     low, high = code_window(preset)
-    held = {unit: int(unit < low) for unit in [*range(low), *range(high, decks.DAC_UNITS)]}
+    held = {f"c{unit}": int(unit >= high) for unit in [*range(low - 1), *range(high + 1, decks.COARSE_UNITS)]}
     ties = merge.line_ties(setting, trim, held)
     return [merge.merged_subcircuit(block, ties.get(block)) for block in ("bias", "detector", "sampler", "proportional", "dac")]
 
 
 def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_ref, stop, tmax, shunt=SHUNT):
     vdd = corner.vdd
-    waves = ["ref", "fb", "mid", "ctrl", "dac_code", "early", "phase"]
+    waves = ["ref", "fb", "mid", "ctrl", "dac_code", "early", "phase", "coarse_code"]
     lines = [
         "loop settling run, behavioural oscillator and dividers",
         "vsupply vdd 0 {vdd}",
@@ -440,13 +460,16 @@ def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_
 
 
 def check_code_window(wave, preset):
-    """Fail unless the settling run's code stayed within the DAC's single units from the integrator's first output on."""
+    """Fail unless the settling run's coarse code stayed within the coarse units it kept switched from the
+    integrator's first output on."""
     low, high = code_window(preset)
     # the bridged lines first follow the integrator 10 ps after time 0, over 100 ps
-    code = np.asarray(wave["code"])[np.asarray(wave["time"]) >= FIRST_OUTPUT]
-    if code.size == 0 or not (low - 1e-3 <= code.min() and code.max() <= high + 1e-3):
-        raise measure.MeasureError(f"the settling run's code ran outside the DAC units it kept switched ({low} to {high})"
-                                   + (f": {code.min():.2f} to {code.max():.2f}" if code.size else ""))
+    if "coarse" not in wave:
+        raise measure.MeasureError("the settling run's wave holds no coarse code")
+    coarse = np.asarray(wave["coarse"])[np.asarray(wave["time"]) >= FIRST_OUTPUT]
+    if coarse.size == 0 or not (low - 1e-3 <= coarse.min() and coarse.max() <= high + 1e-3):
+        raise measure.MeasureError(f"the settling run's coarse code ran outside the units it kept switched ({low} to {high})"
+                                   + (f": {coarse.min():.2f} to {coarse.max():.2f}" if coarse.size else ""))
 
 
 def settling_retry(message, tmax, shunt):
@@ -472,7 +495,7 @@ def settling_run(corner, where, setting, fit, preset, trim, start, timing, tmax=
     stop = float(edges_ref[CYCLES] + PERIOD / 2)
     deck = settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_ref, stop, tmax=tmax, shunt=shunt)
     spice.run(deck, "settling", where, corner, minutes=100)
-    wave = spice.read_table(where / "settling_wave.txt", ["ref", "fb", "mid", "ctrl", "code", "early", "phase"])
+    wave = spice.read_table(where / "settling_wave.txt", ["ref", "fb", "mid", "ctrl", "code", "early", "phase", "coarse"])
     check_code_window(wave, preset)
     end = np.loadtxt(where / "settling_end.txt", ndmin=2)[-1, 1::2]
     if end.size != len(STATE_NODES) or not np.all(np.isfinite(end)):
@@ -613,14 +636,14 @@ def expected_correction(corner, duty_steps, cycle_starts, drive, gain_hz_per_amp
     return float(np.mean([means[index] for index in chosen]))
 
 
-def transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable=1, enable_at=None, held_codes=None):
-    """The loop on transistors; with held_codes ({unit: level}) its blocks are merged (onadcclock/merge.py)
-    with those code lines and the coarse and trim bits held."""
+def transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable=1, enable_at=None, held_lines=None):
+    """The loop on transistors; with held_lines ({line: level}) its blocks are merged (onadcclock/merge.py)
+    with those DAC lines and the coarse and trim bits held."""
     vdd = corner.vdd
-    if held_codes is None:
+    if held_lines is None:
         loop, name = (ROOT / "blocks" / "pll.sp").read_text(), "pll"
     else:
-        loop, name = merge.merged_pll(merge.line_ties(setting, trim, held_codes)), "pll_merged"
+        loop, name = merge.merged_pll(merge.line_ties(setting, trim, held_lines)), "pll_merged"
     lines = [
         "vsupply vdd 0 {vdd}",
         "vreference vrefdd 0 {vdd}",
@@ -677,7 +700,7 @@ def transistor_deck(corner, setting, band, trim, code, held, ref_edges, stop, tm
     lines = [
         "loop on transistors alone",
         *transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable, enable_at,
-                            held_codes={unit: int(code > unit) for unit in range(decks.DAC_UNITS) if unit != code}),
+                            held_lines=half_code_levels(code)[0]),
         f".model fbbits adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
         "afbbits [fb] [fb_d] fbbits",
         *half_code_lines(code, "fb_d", vdd, toggled),
@@ -719,15 +742,17 @@ def driven_nodes():
     """Nodes that a bench source or bridge drives, which a forked start must not hold."""
     return {"vdd", "vrefdd", "refsource", "enable", "m0", "m1", "m2", *(f"trim{index}" for index in range(6)),
             *(f"band{index}" for index in range(5)), *(f"coarse{index}" for index in range(3)),
-            *(f"t{index}" for index in range(decks.DAC_UNITS))}
+            *decks.code_levels(0)}
 
 
 def fork_state(corner, names, values, time, code):
-    """Every node voltage of a run at `time` for the twins' start, and whether the toggled unit is on."""
+    """Every node voltage of a run at `time` for the twins' start, and whether the toggled line stands at
+    code + 1 (its sink off)."""
     state = detector.state_at(names, values, time)
-    if f"t{code}" not in state:
-        raise measure.MeasureError(f"the calibration run holds no code line t{code}")
-    toggled = int(state[f"t{code}"] > corner.vdd / 2)
+    line = half_code_levels(code)[1]
+    if line not in state:
+        raise measure.MeasureError(f"the calibration run holds no DAC line {line}")
+    toggled = int(state[line] < corner.vdd / 2)
     skip = driven_nodes()
     return {node: value for node, value in state.items() if node not in skip}, toggled
 
@@ -900,27 +925,29 @@ def main():
     frequencies = [hertz for _, hertz in fit]
     if not frequencies[0] <= target <= frequencies[-1]:
         raise SystemExit(f"band {band} spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz, which misses the target")
-    preset = int(round(np.interp(target, frequencies, CODES)))
-    lsb_hz = (frequencies[-1] - frequencies[0]) / decks.DAC_UNITS
+    fitted_code = float(np.interp(target, frequencies, CODES))
+    preset = min(decks.COARSE_UNITS, max(0, int(round((fitted_code - decks.FINE_UNITS // 2) / decks.FINE_PER_COARSE))))
+    preset_code = preset * decks.FINE_PER_COARSE + decks.FINE_UNITS // 2
+    lsb_hz = (frequencies[-1] - frequencies[0]) / decks.DAC_TOP
 
     with stages("divider timing"):
-        timing = divider_timing(corner, setting, band, preset, target, where)
+        timing = divider_timing(corner, setting, band, preset_code, target, where)
     if timing["interval_periods"] != RATIO // 2:
         raise SystemExit(f"the transistor divider puts mid {timing['interval_periods']} ring periods after fb, not {RATIO // 2}")
 
-    standin_ctrl = float(np.interp(preset, CODES, [table[code][0] for code in CODES]))
+    standin_ctrl = float(np.interp(preset_code, CODES, [table[code][0] for code in CODES]))
     with stages("currents"):
         currents = dc_currents(corner, where, setting, 16, standin_ctrl)
     control_ohms = (points[-1][1] - points[0][1]) / (fit[-1][0] - fit[0][0])
     ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2
-    middle0 = standin_ctrl + float(np.interp(preset, CODES, [table[code][2] for code in CODES])) * filter_values(corner)["rsecond"]
+    middle0 = standin_ctrl + float(np.interp(preset_code, CODES, [table[code][2] for code in CODES])) * filter_values(corner)["rsecond"]
     start = {"ctrl": standin_ctrl, "pout": middle0, "middle": middle0}
     wanted = BANDWIDTH * math.pi * RATIO / gain_hz_per_amp
     trim = max(1, min(63, int(round(wanted / ip_unit))))
 
     # the twins hold the DAC at the fitted code's half step below the target, and the proportional
     # path's up and down currents differ, which pulls the ring at a duty of one half
-    half_code = min(decks.DAC_UNITS - 1, int(math.floor(np.interp(target, frequencies, CODES))))
+    half_code = min(decks.DAC_TOP - 1, int(math.floor(fitted_code)))
     twin_state = twin_start(corner, half_code, points, table)
     pull = gain_hz_per_amp * trim * (currents["ip_up"] - currents["ip_down"]) / 2
     duty_gain_hz = 2 * trim * ip_unit * gain_hz_per_amp
@@ -974,12 +1001,12 @@ def main():
     (where / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=plain_value))
     np.savetxt(where / "phase_error.txt", np.column_stack([settled["at"], settled["errors"]]))
 
-    print(f"# loop bench at {corner.name}, N = {RATIO}, coarse setting {setting}, band {band}, DAC preset {preset}, trim {trim}")
+    print(f"# loop bench at {corner.name}, N = {RATIO}, coarse setting {setting}, band {band}, DAC preset coarse {preset} fine {decks.FINE_UNITS // 2} (code {preset_code}), trim {trim}")
     print("# settling run: schematic detector, sampler, proportional path, filter, DAC and bias, each set of alike units that the run holds "
-          f"merged into one device (the DAC's units beyond {CODE_WINDOW} of the preset); behavioural oscillator and dividers fitted at this corner; "
+          f"merged into one device (the DAC's coarse units beyond {CODE_WINDOW} of the preset); behavioural oscillator and dividers fitted at this corner; "
           f"integrator in Icarus through d_cosim, acquiring gear, then the lock gear asked for after cycle {FINE_AT}")
     print("# transistor runs: every analog block as schematic transistors (alike units whose lines the run holds merged), run beside the settling run from the fitted code, "
-          f"the DAC at code {half_code} + 1/2 (one unit toggled on every fb edge); a calibration run of {FORK_CYCLES} cycles, "
+          f"the DAC at code {half_code} + 1/2 (one fine unit toggled on every fb edge); a calibration run of {FORK_CYCLES} cycles, "
           f"then a plain twin and a twin nudged {NUDGE * 1e12:g} ps early, both forked from the calibration run's end state "
           f"with the reference at {run['twin_hz'] / RATIO / 1e6:.4f} MHz")
     print("# n from both transistor runs, the count of ring cycles a feedback period farthest from N")
@@ -1037,7 +1064,7 @@ def main():
     print("# the calibration run's balance against that estimate")
     print(f"calibration_shift_mhz = {(run['twin_hz'] - run['estimate_hz']) / 1e6:.3f}")
     print(f"mid_interval_periods = {timing['interval_periods']}")
-    print(f"dac_lsb_mhz = {lsb_hz / 1e6:.3f}")
+    print(f"dac_lsb_mhz = {lsb_hz / 1e6:.4f}")
     for name, cpu, wall in stages.rows:
         print(f"# {name}: {cpu:.2f} cpu minutes, {wall:.2f} wall minutes", file=sys.stderr)
 

@@ -95,14 +95,16 @@ def main():
     points = [(ring.frequency(setting, band, code), ring.seen[setting, band, code][1]) for code in loop.CODES]
     table = loop.standin_currents(corner, where, setting, loop.CODES)
     fit, gain = loop.ring_fit(points, table, loop.CODES)
-    preset = int(round(np.interp(target, [hertz for _, hertz in fit], loop.CODES)))
-    ctrl0 = float(np.interp(preset, loop.CODES, [volts for _, volts in points]))
+    fitted_code = float(np.interp(target, [hertz for _, hertz in fit], loop.CODES))
+    preset = min(decks.COARSE_UNITS, max(0, int(round((fitted_code - decks.FINE_UNITS // 2) / decks.FINE_PER_COARSE))))
+    preset_code = preset * decks.FINE_PER_COARSE + decks.FINE_UNITS // 2
+    ctrl0 = float(np.interp(preset_code, loop.CODES, [volts for _, volts in points]))
     currents = loop.dc_currents(corner, where, setting, 16, ctrl0)
     ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2
     trim = max(1, min(63, int(round(loop.BANDWIDTH * np.pi * loop.RATIO / gain / ip_unit))))
 
     vvp = loop.compile_integrator(where, preset)
-    middle0 = ctrl0 + float(np.interp(preset, loop.CODES, [table[code][2] for code in loop.CODES])) * loop.filter_values(corner)["rsecond"]
+    middle0 = ctrl0 + float(np.interp(preset_code, loop.CODES, [table[code][2] for code in loop.CODES])) * loop.filter_values(corner)["rsecond"]
     held = loop.held_at_start(corner, band, {"ctrl": ctrl0, "pout": middle0, "middle": middle0})
     tmax = 1 / target / arguments.steps
     first = full_deck(corner, setting, band, trim, held, [], loop.WARMUP, tmax, vvp, arguments.gear == "lock")

@@ -32,8 +32,9 @@ SEARCH_STEP = 0.5e-12
 SEARCH_RESOLUTION = 0.2e-12
 SEARCH_REACH = 32e-12
 
-RANGE_POINTS = ((decks.BANDS - 1, decks.DAC_UNITS), (0, 0))
-CURRENTS = (("stagen", "-i(vstagen)"), ("stagep", "i(vstagep)"), ("standing", "i(vstanding)"), ("switched", "i(vunits)"))
+RANGE_POINTS = ((decks.BANDS - 1, decks.DAC_TOP), (0, 0))
+FULL_STEPS = 4
+CURRENTS = (("stagen", "-i(vstagen)"), ("stagep", "i(vstagep)"), ("standing", "i(vstanding)"), ("sinks", "i(vunits)"))
 RING_GUESSES = (8e9, 3.5e9)
 
 
@@ -117,39 +118,55 @@ def control_load(text, suffix):
 
 
 def sensed(text, name):
-    """A DAC subcircuit with an ammeter in the supply lead of each switched unit's sources (NsourceK and
-    its fingers NsourceK_J), and the ammeters' names."""
-    lines, units, fingers = [], [], set()
-    for line in text.splitlines():
-        words = line.split()
-        unit = re.fullmatch(r"Nsource(\d+)(_\d+)?", words[0]) if words else None
-        if unit and words[3] == "vdd":
-            if unit[2]:
-                fingers.add(f"vsource{unit[1]}")
-            else:
-                units.append(f"vsource{unit[1]}")
-                lines.append(f"vsource{unit[1]} vdd feed{unit[1]} 0")
-            lines.append(" ".join([*words[:3], f"feed{unit[1]}", *words[4:]]))
+    """A DAC subcircuit with an ammeter between each sink unit's source resistor (Rcsink and Rfsink) and
+    vss, and the ammeters' names by segment in port order, coarse then fine."""
+    rows = [line.split("$")[0].split() for line in text.splitlines()]
+    sources = {}
+    for words in rows:
+        device = re.fullmatch(r"N([cf]sink\d+)(_\d+)?", words[0]) if words else None
+        if device:
+            sources.setdefault(device[1], set()).add(words[3] if len(words) > 3 else None)
+
+    lines, ammeters = [], {}
+    for line, words in zip(text.splitlines(), rows):
+        resistor = re.fullmatch(r"R([cf]sink\d+)", words[0]) if words else None
+        if resistor:
+            unit, ends = resistor[1], words[1:3]
+            if len(words) < 4 or ends.count("vss") != 1:
+                raise spice.SimulationError(f"the DAC's {words[0]} does not run from its unit's source to vss")
+            if unit in ammeters:
+                raise spice.SimulationError(f"the DAC has {words[0]} twice")
+            if sources.get(unit) != {ends[1 - ends.index("vss")]}:
+                raise spice.SimulationError(f"the DAC's {words[0]} is not on the source of N{unit} and its fingers")
+            ammeters[unit] = f"v{unit}"
+            lines.append(f"v{unit} {unit}return vss 0")
+            lines.append(" ".join([words[0], *(f"{unit}return" if end == "vss" else end for end in ends), *words[3:]]))
         elif words and words[0].lower() == ".subckt":
             lines.append(" ".join([words[0], name, *words[2:]]))
         else:
             lines.append(line)
-    if len(units) != decks.DAC_UNITS:
-        raise spice.SimulationError(f"the DAC has {len(units)} switched unit sources named Nsource, not {decks.DAC_UNITS}")
-    if fingers - set(units):
-        raise spice.SimulationError(f"the DAC has fingers without their unit: {', '.join(sorted(fingers - set(units)))}")
-    return "\n".join(lines), units
+
+    if unsensed := sorted(set(sources) - set(ammeters)):
+        raise spice.SimulationError(f"the DAC has sinks without a source resistor: {', '.join(unsensed)}")
+    found = {}
+    for segment, count in (("coarse", decks.COARSE_UNITS), ("fine", decks.FINE_UNITS)):
+        units = [f"{segment[0]}sink{index}" for index in range(count)]
+        seen = sorted(unit for unit in ammeters if unit[0] == segment[0])
+        if seen != sorted(units):
+            raise spice.SimulationError(f"the DAC has {len(seen)} {segment} sink units, not {units[0]} to {units[-1]}")
+        found[segment] = [ammeters[unit] for unit in units]
+    return "\n".join(lines), found
 
 
 def control_deck(corner, seed, copies, setting, start=None):
-    """The DAC at full code into the ring's control mirrors at one coarse-trim setting: each unit's current
-    at the nominal setting, and the stage, standing and unit currents; start gives node voltages to set the
-    search out from."""
+    """The DAC at code 0, every sink on, into the ring's control mirrors at one coarse-trim setting: each sink
+    unit's current at the nominal setting, and the stage and standing currents and the sinks' current out of
+    the middle node; start gives node voltages to set the search out from."""
     suffix = f"_seed{seed}" if seed is not None else "_nominal"
     bias = copies["bias"] if seed is not None else block_text("bias").replace(".subckt bias ", f".subckt bias{suffix} ", 1)
     dac, ammeters = sensed(copies["dac"] if seed is not None else block_text("dac"), f"dac_sensed{suffix}")
     oscillator = copies["oscillator"] if seed is not None else block_text("oscillator")
-    units = ammeters if setting == decks.NOMINAL_SETTING else []
+    units = unit_names(ammeters) if setting == decks.NOMINAL_SETTING else {}
     lines = [
         f"control path, seed {seed}, setting {setting}",
         bias,
@@ -166,22 +183,38 @@ def control_deck(corner, seed, copies, setting, start=None):
         "vstagep stagep 0 {vdd/2}",
         *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "middle", "pout")],
         *decks.coarse_lines(setting),
-        *decks.code_lines(decks.DAC_UNITS),
+        # every line follows vfull from on (code 0) to off (full code), so the full code is reached by a
+        # sweep from code 0's solution: a direct operating point there, every sink's drain afloat, failed
+        # to converge at one seed and setting of 240
+        "vfull full 0 0",
+        *[f"b{line} {line} 0 v={corner.vdd:g}*(1 - v(full))" for line in decks.code_levels(0)],
         # a seed's operating point at ff failed to converge without a shunt on every node, which at
-        # 1 Tohm carries under a picoampere against units of about 100 nA. at reltol=1e-5 Newton did not
+        # 1 Tohm carries under a picoampere against fine units of about 13 nA. at reltol=1e-5 Newton did not
         # converge even from the nominal's voltages, and gmin stepping then passed or failed on rounding
         ".options reltol=1e-4 abstol=1e-13 rshunt=1e12",
         *nodeset_lines(start or {}),
         ".control",
         "op",
         *(["print all"] if seed is None else []),
-        *[f"let unit{index} = i(v.xdac.{name})" for index, name in enumerate(units)],
-        *[f"print unit{index}" for index in range(len(units))],
+        *[f"let {unit} = i(v.xdac.{ammeter})" for unit, ammeter in units.items()],
+        *[f"print {unit}" for unit in units],
         *[f"let {name}_s{setting} = {value}" for name, value in CURRENTS],
         *[f"print {name}_s{setting}" for name, _ in CURRENTS],
+        f"dc vfull 0 1 {1 / FULL_STEPS:g}",
+        *[f"let {name}_full_s{setting} = ({value})[{FULL_STEPS}]" for name, value in CURRENTS],
+        *[f"print {name}_full_s{setting}" for name, _ in CURRENTS],
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def unit_names(ammeters=None):
+    """{printed name: ammeter} of the sink units, coarse then fine; without ammeters, the printed names only."""
+    names = {}
+    for segment, count in (("coarse", decks.COARSE_UNITS), ("fine", decks.FINE_UNITS)):
+        found = (ammeters or {}).get(segment, [None] * count)
+        names |= {f"{segment}unit{index}": ammeter for index, ammeter in enumerate(found)}
+    return names
 
 
 def nodeset_lines(state):
@@ -191,7 +224,7 @@ def nodeset_lines(state):
 def node_state(text):
     """The node voltages that an ngspice 'print all' after the first operating point wrote; the devices'
     internal nodes and the branch currents are left out."""
-    state = {node: value for node, value in spice.printed_values(text, first=True).items() if not re.fullmatch(r"unit\d+|(stagen|stagep|standing|switched)_s\d+", node)}
+    state = {node: value for node, value in spice.printed_values(text, first=True).items() if not re.fullmatch(r"(coarse|fine)unit\d+|(stagen|stagep|standing|sinks)(_full)?_s\d+", node)}
     if not state or not all(math.isfinite(value) for value in state.values()):
         raise measure.MeasureError("the nominal control path printed no node voltages")
     return state
@@ -205,16 +238,12 @@ def stage_current(n_current, p_current):
 
 
 def control_path(corner, where, seed, copies, settings, starts=None):
-    """Each unit's current in units of the seed's mean, the stage current at each setting and end code,
-    and for the nominal decks (seed None) their node voltages, by setting.
-
-    Operating points at code 0 with every unit's drain afloat did not converge under mismatch, so
-    the stage current at code 0 is the one at full code scaled by the standing current's share of
-    the control current."""
+    """Each sink unit's step (unit_steps), the stage current at each setting and end code, and for the
+    nominal decks (seed None) their node voltages, by setting."""
     found, states = {}, {}
     for setting in dict.fromkeys([decks.NOMINAL_SETTING, *settings]):
-        want = [f"{name}_s{setting}" for name, _ in CURRENTS]
-        want += [f"unit{index}" for index in range(decks.DAC_UNITS)] if setting == decks.NOMINAL_SETTING else []
+        want = [f"{name}{end}_s{setting}" for name, _ in CURRENTS for end in ("", "_full")]
+        want += list(unit_names()) if setting == decks.NOMINAL_SETTING else []
         deck = control_deck(corner, seed, copies, setting, (starts or {}).get(setting))
         text = spice.run(deck, "control", Path(where) / f"setting{setting}", corner, want=want)
         found |= spice.values(text)
@@ -222,24 +251,61 @@ def control_path(corner, where, seed, copies, settings, starts=None):
             states[setting] = node_state(text)
     currents = {}
     for setting in settings:
-        full = stage_current(found[f"stagen_s{setting}"], found[f"stagep_s{setting}"])
-        standing, switched = found[f"standing_s{setting}"], found[f"switched_s{setting}"]
-        if standing <= 0 or switched <= 0:
-            raise measure.MeasureError(f"seed {seed}, setting {setting}: standing {standing!r} or unit current {switched!r} is not positive")
-        currents[setting, decks.DAC_UNITS] = full
-        currents[setting, 0] = full * standing / (standing + switched)
-    return unit_steps([found[f"unit{index}"] for index in range(decks.DAC_UNITS)]), currents, states
+        currents |= {(setting, code): value for code, value in end_currents(found, setting, seed).items()}
+    return unit_steps(*unit_currents(found)), currents, states
 
 
-def unit_steps(currents):
-    """Each unit's current in units of the mean; a unit's current is its step, since one switch adds one unit."""
-    currents = np.asarray(currents, dtype=float)
-    if currents.size < 2 or not np.all(np.isfinite(currents)):
-        raise measure.MeasureError("the DAC needs two or more finite unit currents")
-    mean = currents.mean()
-    if mean <= 0:
-        raise measure.MeasureError("the DAC's units carry no current")
-    return currents / mean
+def end_currents(found, setting, seed=None):
+    """{code: stage current} at code 0 and at the full code for one setting, with the sinks' current
+    checked to be negative out of the middle node and under the standing current at code 0, and the
+    full code's stage current checked to lie above code 0's."""
+    try:
+        n_current, p_current, standing, sinks, n_full, p_full = (
+            found[f"{name}_s{setting}"] for name in ("stagen", "stagep", "standing", "sinks", "stagen_full", "stagep_full"))
+    except KeyError as missing:
+        raise measure.MeasureError(f"seed {seed}, setting {setting}: no {missing.args[0]}") from None
+    bottom, top = stage_current(n_current, p_current), stage_current(n_full, p_full)
+    if not (math.isfinite(standing) and math.isfinite(sinks) and sinks < 0 < standing + sinks):
+        raise measure.MeasureError(f"seed {seed}, setting {setting}: the sinks' current {sinks!r} is not negative "
+                                   f"and under the standing current {standing!r}")
+    if not top > bottom:
+        raise measure.MeasureError(f"seed {seed}, setting {setting}: the stage current at the full code {top!r} "
+                                   f"does not exceed code 0's {bottom!r}")
+    return {0: bottom, decks.DAC_TOP: top}
+
+
+def unit_currents(found):
+    """The coarse and the fine sink units' currents from a control deck's values."""
+    segments = {"coarse": [], "fine": []}
+    for name in unit_names():
+        if name not in found:
+            raise measure.MeasureError(f"the control deck printed no {name}")
+        segments["fine" if name.startswith("fine") else "coarse"].append(found[name])
+    return segments["coarse"], segments["fine"]
+
+
+def unit_steps(coarse, fine):
+    """Each unit's current in units of its segment's mean, and the weight of a coarse unit in fine units.
+
+    A fine unit is one step of the fine code and a coarse unit one of the coarse code; the coarse code
+    moves only at the fine range's ends, where the fine code is moved back, so no step sets a coarse
+    unit against fine ones."""
+    steps, means = {}, {}
+    for segment, currents, count in (("coarse", coarse, decks.COARSE_UNITS), ("fine", fine, decks.FINE_UNITS)):
+        currents = np.asarray(currents, dtype=float)
+        if currents.shape != (count,) or not np.all(np.isfinite(currents)):
+            raise measure.MeasureError(f"the DAC needs {count} finite {segment} unit currents, got {currents.size}")
+        means[segment] = float(currents.mean())
+        if means[segment] <= 0:
+            raise measure.MeasureError(f"the DAC's {segment} units carry no current")
+        steps[segment] = currents / means[segment]
+    return {**steps, "weight": means["coarse"] / means["fine"]}
+
+
+def step_extremes(steps):
+    """(step, segment, unit) of the smallest and of the largest step."""
+    units = [(float(value), segment, index) for segment in ("coarse", "fine") for index, value in enumerate(steps[segment])]
+    return min(units, key=lambda unit: unit[0]), max(units, key=lambda unit: unit[0])
 
 
 def ring_frequencies(corner, where):
@@ -257,9 +323,9 @@ def range_check(per_current, currents):
     try:
         setting, seen = tuning.choose_setting(estimate)
     except tuning.TuningError:
-        top = max(estimate(setting, decks.BANDS - 1, decks.DAC_UNITS) for setting in range(decks.SETTINGS))
+        top = max(estimate(setting, decks.BANDS - 1, decks.DAC_TOP) for setting in range(decks.SETTINGS))
         return None, min(top / tuning.TOP_TARGET - 1, tuning.BOTTOM_TARGET / estimate(0, 0, 0) - 1)
-    high, low = seen[setting, decks.BANDS - 1, decks.DAC_UNITS], seen[setting, 0, 0]
+    high, low = seen[setting, decks.BANDS - 1, decks.DAC_TOP], seen[setting, 0, 0]
     return setting, min(high / tuning.TOP_TARGET - 1, tuning.BOTTOM_TARGET / low - 1)
 
 
@@ -275,9 +341,10 @@ def run_seed(corner, where, first, starts, seed, typical):
         print(f"seed {seed}: {error}", file=sys.stderr)
         point, probes = None, 0
     settings = range(decks.SETTINGS) if typical else ()
-    relative, currents, _ = control_path(corner, where / "control", seed, copies, settings, starts)
-    result = {"point": point, "probes": probes, "dac_min": float(relative.min()),
-              "dac_min_code": int(np.argmin(relative)) + 1, "currents": currents}
+    steps, currents, _ = control_path(corner, where / "control", seed, copies, settings, starts)
+    smallest, largest = step_extremes(steps)
+    result = {"point": point, "probes": probes, "dac_min": smallest, "dac_max": largest, "dac_weight": steps["weight"],
+              "currents": currents}
     if typical:
         result["bias"] = biascheck.bias_start(corner, where / "bias", seed, SIGMA)
     return result
@@ -307,8 +374,6 @@ def main():
     mean = float(np.mean(list(points.values())))
     spread = three_sigma(points.values())
     phase_seed, phase_point = worst_seed(points, key=lambda value: abs(value - mean))
-    dac = {seed: result["dac_min"] for seed, result in results.items()}
-    dac_seed, dac_min = worst_seed(dac, key=lambda value: -value)
 
     print(f"# schematic, mismatch bench at {corner.name}: {len(SEEDS)} fixed seeds (numpy default_rng(k), k = 1 to "
           f"{len(SEEDS)}), delvtrand of {SIGMA * 1e3:g} mV sigma on every device of the detector, the sampler with its "
@@ -326,16 +391,43 @@ def main():
     print(f"sigma_mv = {SIGMA * 1e3:g}")
     print(f"seeds = {len(points)}")
     print(f"missing_seeds = {len(missing)}")
-    print(f"# DAC steps at setting {decks.NOMINAL_SETTING}: each unit's current at full code, where the units' drains sit "
-          "lowest, through Rsecond into the ring's control mirrors, in units of the seed's mean unit current; smallest at "
-          f"seed {dac_seed}, the unit that code {results[dac_seed]['dac_min_code']} switches on")
-    print(f"dac_min_step_lsb = {dac_min:.4f}")
-    print(f"dac_min_step_seed = {dac_seed}")
-    print(f"dac_min_step_code = {results[dac_seed]['dac_min_code']}")
+    dac_rows(results, nominal.result()[0]["weight"])
     print(f"mismatch_probes = {sum(result['probes'] for result in results.values())}")
     if typical:
         typical_rows(results, nominal.result()[1], frequencies.result())
     return 1 if missing else 0
+
+
+def dac_rows(results, nominal_weight):
+    smallest = worst_seed({seed: result["dac_min"][0] for seed, result in results.items()}, key=lambda value: -value)
+    largest = worst_seed({seed: result["dac_max"][0] for seed, result in results.items()}, key=lambda value: value)
+    weight_seed, weight = worst_seed({seed: result["dac_weight"] for seed, result in results.items()},
+                                     key=lambda value: abs(value - decks.FINE_PER_COARSE))
+    if (isinstance(nominal_weight, bool) or not isinstance(nominal_weight, (int, float))
+            or not (math.isfinite(nominal_weight) and nominal_weight > 0)):
+        raise measure.MeasureError(f"the nominal DAC has no fine-to-coarse weight: {nominal_weight!r}")
+    (low_seed, _), (high_seed, _) = smallest, largest
+    _, low_segment, low_unit = results[low_seed]["dac_min"]
+    _, high_segment, high_unit = results[high_seed]["dac_max"]
+
+    print(f"# DAC steps at setting {decks.NOMINAL_SETTING}: each sink unit's current at code 0, where every sink is on and "
+          "the middle node sits lowest, through Rsecond into the ring's control mirrors, in units of the seed's mean unit "
+          "of its segment, since a fine unit is one step of the fine code and a coarse unit one of the coarse code; "
+          "a step's _fine row is 1 for a fine unit and 0 for a coarse one")
+    print(f"# smallest at seed {low_seed}, {low_segment} unit {low_unit} (line {low_segment[0]}{low_unit}); largest at "
+          f"seed {high_seed}, {high_segment} unit {high_unit} (line {high_segment[0]}{high_unit})")
+    for name, (seed, value), segment, unit in (("min", smallest, low_segment, low_unit),
+                                               ("max", largest, high_segment, high_unit)):
+        print(f"dac_{name}_step_lsb = {value:.4f}")
+        print(f"dac_{name}_step_seed = {seed}")
+        print(f"dac_{name}_step_fine = {int(segment == 'fine')}")
+        print(f"dac_{name}_step_unit = {unit}")
+    print(f"# fine-to-coarse weight: the mean coarse unit over the mean fine unit, {decks.FINE_PER_COARSE} by design; a "
+          f"coarse transfer, which moves the fine code back by {decks.FINE_PER_COARSE}, is off by the weight's difference "
+          f"from {decks.FINE_PER_COARSE} in fine units; farthest from it at seed {weight_seed}")
+    print(f"dac_weight_nominal = {nominal_weight:.4f}")
+    print(f"dac_weight_worst = {weight:.4f}")
+    print(f"dac_weight_worst_seed = {weight_seed}")
 
 
 def typical_rows(results, nominal_currents, rings):
@@ -357,13 +449,14 @@ def typical_rows(results, nominal_currents, rings):
     print("# range at each seed with the coarse-trim setting that the search chooses, on frequencies estimated as the "
           "seed's ring stage current from an operating point times the nominal ring's measured frequency per stage "
           f"current at band 31, full code and band 0, code 0, setting {decks.NOMINAL_SETTING}, from the osc bench's ring runs "
-          "made in this run; the stage current at code 0 is the full-code one scaled by the standing current's share")
+          "made in this run; the stage current at full code, every sink off, is code 0's scaled by the control current's "
+          "rise to the standing current")
     print(f"range_failures = {range_failures}")
     print(f"# smallest margin to the search's targets at seed {range_seed}, setting {checked[range_seed][0]}")
     print(f"range_worst_seed = {range_seed}")
     print(f"range_worst_margin_pct = {range_margin * 100:.2f}")
     print(f"range_nominal_low_ghz = {rings[0, 0] / 1e9:.4f}")
-    print(f"range_nominal_high_ghz = {rings[decks.BANDS - 1, decks.DAC_UNITS] / 1e9:.4f}")
+    print(f"range_nominal_high_ghz = {rings[decks.BANDS - 1, decks.DAC_TOP] / 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -34,6 +34,8 @@ LAST_EDGE = "last_edge"
 DRIFT_STEPS_A_CYCLE = 20
 DRIFT_FROM, DRIFT_TO = 20e-9, 40e-9
 SUPPLY_STEP = 0.005
+# the fine segment's ends in band 31, for the step that the modulator toggles
+FINE_ENDS = ((decks.COARSE_UNITS // 2, 0), (decks.COARSE_UNITS // 2, decks.FINE_UNITS))
 SUPPLIES = ("vdd", "vss")
 
 simulators = threading.Semaphore(WORKERS)
@@ -56,7 +58,7 @@ class Case:
         with self.lock:
             if key in self.seen:
                 return self.seen[key][0]
-        value = ring_frequency(self.corner, setting, band, code, self.where / f"setting{setting}_band{band}_code{code}",
+        value = ring_frequency(self.corner, setting, band, code, self.where / f"setting{setting}_band{band}_code{decks.code_name(code)}",
                                guess or self.guess(setting, band, code))
         with self.lock:
             self.seen[key] = value
@@ -163,7 +165,7 @@ def ring_deck(setting, band, code, step, stop, vdd, supply=0.0, edges=None):
     standin, _ = ring_input_standin()
     supplied = vdd + supply
     return "\n".join([
-        f"osc ring band {band} code {code} setting {setting} supply {supply:+g}",
+        f"osc ring band {band} code {decks.code_name(code)} setting {setting} supply {supply:+g}",
         *path,
         "xprescaler vdd 0 phase1 prescaled prescaledb prescaler",
         standin,
@@ -274,15 +276,15 @@ def band_figures(low, high):
     return float(low.min()), float(high.max()), overlaps
 
 
-def top_step(low, high, units=decks.DAC_UNITS):
-    """The DAC's mean step in the band with the widest span, in Hz."""
-    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
-    if low.shape != high.shape or low.size == 0 or not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
-        raise measure.MeasureError("the DAC step needs finite frequencies at both codes")
-    span = high - low
-    if np.any(span <= 0):
-        raise measure.MeasureError("the DAC does not raise the frequency in every band")
-    return float(span.max() / units)
+def top_step(low, high, units=decks.FINE_UNITS):
+    """The fine segment's mean step, the one that the modulator toggles, in Hz, from the frequencies
+    at the ends of its range."""
+    values = np.asarray([low, high], dtype=float)
+    if not np.all(np.isfinite(values)) or min(low, high) <= 0:
+        raise measure.MeasureError(f"the DAC step needs two positive finite frequencies, got {low!r} and {high!r}")
+    if high <= low:
+        raise measure.MeasureError("the fine segment does not raise the frequency")
+    return float((high - low) / units)
 
 
 def drift(rising, start=DRIFT_FROM, stop=DRIFT_TO):
@@ -312,54 +314,41 @@ def ripple_spur_dbc(hz_per_volt, ripple=1e-3, offset=tuning.REFERENCE):
     return float(20 * np.log10(abs(hz_per_volt) * ripple / (2 * offset)))
 
 
-def headroom(supply, drains, saturation):
-    """The smallest margin of a DAC unit's source-drain voltage over its saturation voltage, in V."""
-    drains, saturation = np.asarray(drains, dtype=float), np.asarray(saturation, dtype=float)
-    if drains.size == 0 or drains.shape != saturation.shape or not (np.all(np.isfinite(drains)) and np.all(np.isfinite(saturation))):
-        raise measure.MeasureError("headroom needs a finite drain and saturation voltage for every unit")
-    return float(np.min(supply - drains - np.abs(saturation)))
-
-
 def unit_headroom(corner, where, setting=decks.SETTINGS - 1):
-    """Headroom of the DAC's units at full code and the highest trim, on the filter's middle node as in the loop."""
-    units = range(decks.DAC_UNITS)
+    """Headroom of the DAC's sinks at code 0, every sink on, and the highest trim, on the filter's middle
+    node as in the loop."""
     lines = [
         "osc dac headroom",
-        *decks.forward_netlist(decks.BANDS - 1, decks.DAC_UNITS, dividers=False, setting=setting),
+        *decks.forward_netlist(decks.BANDS - 1, 0, dividers=False, setting=setting),
         ".control",
         "op",
-        *[f"let drain{unit} = v(xdac.drain{unit})\nlet saturation{unit} = @n.xdac.nsource{unit}[vdssat]\n"
-          f"print drain{unit} saturation{unit}" for unit in units],
+        *decks.sink_headroom_lines(),
         ".endc",
     ]
     with simulators:
         text = spice.run("\n".join(lines), "headroom", where, corner)
-    found = spice.values(text)
-    try:
-        drains = [found[f"drain{unit}"] for unit in units]
-        saturation = [found[f"saturation{unit}"] for unit in units]
-    except KeyError as missing:
-        raise spice.SimulationError(f"headroom: {missing} not printed; see {Path(where) / 'headroom.log'}") from None
-    return headroom(corner.vdd, drains, saturation)
+    return decks.sink_headroom(spice.values(text))
 
 
 def case_figures(case, pool, searched=lambda setting: None):
     """Search, then every band at codes 0 and full scale in the chosen setting."""
     setting, top, failure = search(case)
     searched(setting)
-    ends = [(0, 0), (decks.BANDS - 1, decks.DAC_UNITS), (0, decks.DAC_UNITS), (decks.BANDS - 1, 0)]
+    ends = [(0, 0), (decks.BANDS - 1, decks.DAC_TOP), (0, decks.DAC_TOP), (decks.BANDS - 1, 0)]
     list(pool.map(lambda point: case.frequency(setting, *point), ends))
-    jobs = [(band, code) for band in range(1, decks.BANDS - 1) for code in (0, decks.DAC_UNITS)]
+    jobs = [(band, code) for band in range(1, decks.BANDS - 1) for code in (0, decks.DAC_TOP)]
+    jobs += [(decks.BANDS - 1, code) for code in FINE_ENDS]
     list(pool.map(lambda point: case.frequency(setting, *point), jobs))
     low = [case.frequency(setting, band, 0) for band in range(decks.BANDS)]
-    high = [case.frequency(setting, band, decks.DAC_UNITS) for band in range(decks.BANDS)]
-    control = {(band, code): case.seen[setting, band, code][1] for band in range(decks.BANDS) for code in (0, decks.DAC_UNITS)}
+    high = [case.frequency(setting, band, decks.DAC_TOP) for band in range(decks.BANDS)]
+    control = {(band, code): case.seen[setting, band, code][1] for band in range(decks.BANDS) for code in (0, decks.DAC_TOP)}
     (case.where / "osc_table.csv").write_text("band,f_code0_ghz,f_full_ghz,ctrl_code0_v,ctrl_full_v\n" + "".join(
-        f"{band},{low[band] / 1e9:.4f},{high[band] / 1e9:.4f},{control[band, 0]:.4f},{control[band, decks.DAC_UNITS]:.4f}\n"
+        f"{band},{low[band] / 1e9:.4f},{high[band] / 1e9:.4f},{control[band, 0]:.4f},{control[band, decks.DAC_TOP]:.4f}\n"
         for band in range(decks.BANDS)))
     bottom, highest, overlaps = band_figures(low, high)
+    step = top_step(*(case.frequency(setting, decks.BANDS - 1, code) for code in FINE_ENDS))
     return {"setting": setting, "top": top, "failure": failure, "low": bottom, "high": highest, "overlaps": overlaps,
-            "step": top_step(low[-1:], high[-1:]), "headroom": unit_headroom(case.corner, case.where / "headroom")}
+            "step": step, "headroom": unit_headroom(case.corner, case.where / "headroom")}
 
 
 def drift_figures(case, setting):
@@ -404,7 +393,7 @@ def report(case, figures):
     for overlap in figures["overlaps"]:
         print(f"{case.name('overlap_pct')} = {overlap:.2f}")
     print(f"{case.name('dac_lsb_mhz')} = {figures['step'] / 1e6:.3f}")
-    print(f"# schematic, osc bench at {case.corner.name}: DAC units at full code and trim setting {decks.SETTINGS - 1}, operating point")
+    print(f"# schematic, osc bench at {case.corner.name}: DAC sinks at code 0 and trim setting {decks.SETTINGS - 1}, operating point")
     print(f"{case.name('dac_headroom_mv')} = {figures['headroom'] * 1e3:.1f}")
     runs, repeated, seconds = cost(case.where)
     print(f"# osc bench at {case.corner.name}: {runs} ngspice runs, {repeated} of them repeats after a timestep stop, "
@@ -435,11 +424,13 @@ def main():
     (where / "osc_table.csv").write_text((home.where / "osc_table.csv").read_text())
     for case, figures in zip(cases, found):
         report(case, figures)
-    step = found[0]["step"]
+    # the drift row counts coarse steps, as it did when the DAC had one segment of that step
+    step = found[0]["step"] * decks.FINE_PER_COARSE
     print(f"# schematic, osc bench at {corner.name}: band {decks.BANDS - 1}, code {tuning.middle_code()}, one run of "
           f"{DRIFT_TO * 1e9:g} ns at {DRIFT_STEPS_A_CYCLE} steps a cycle")
     print(f"drift_mhz = {drifted / 1e6:.4f}")
     print(f"drift_lsb = {abs(drifted) / step:.4f}")
+    print(f"drift_fine_lsb = {abs(drifted) / found[0]['step']:.4f}")
     print(f"start_error_lsb = {abs(start) / step:.4f}")
     print(f"# schematic, osc bench at {corner.name}: band {decks.BANDS - 1}, code {tuning.middle_code()}, "
           f"supply {corner.vdd:g} V +- {SUPPLY_STEP * 1e3:g} mV")

@@ -7,7 +7,11 @@ import numpy as np
 
 from onadcclock import spice
 
-DAC_UNITS = 127
+# segmented integral DAC: a code counts fine units, 16 to a coarse unit
+COARSE_UNITS = 91
+FINE_UNITS = 32
+FINE_PER_COARSE = 16
+DAC_TOP = COARSE_UNITS * FINE_PER_COARSE + FINE_UNITS
 BANDS = 32
 SETTINGS = 8
 # the setting that the trim rule chooses at tt
@@ -58,14 +62,40 @@ def coarse_lines(setting):
     return level_sources([f"coarse{index}" for index in range(3)], bits(setting, 3))
 
 
+def segments(code):
+    """Coarse and fine codes of a DAC code, with the fine code near the middle of its range."""
+    if not 0 <= code <= DAC_TOP:
+        raise ValueError(f"DAC code {code} outside 0 to {DAC_TOP}")
+    coarse = min(COARSE_UNITS, max(0, (code - FINE_PER_COARSE // 2) // FINE_PER_COARSE))
+    return coarse, code - coarse * FINE_PER_COARSE
+
+
+def sink_levels(coarse, fine):
+    """Levels of the DAC's lines ({line: 0 or 1}); a line at 1 turns its sink unit on, which lowers the code."""
+    if not (0 <= coarse <= COARSE_UNITS and 0 <= fine <= FINE_UNITS):
+        raise ValueError(f"DAC segments {coarse}, {fine} outside 0 to {COARSE_UNITS} and 0 to {FINE_UNITS}")
+    levels = {f"c{index}": int(coarse <= index) for index in range(COARSE_UNITS)}
+    levels.update({f"f{index}": int(fine <= index) for index in range(FINE_UNITS)})
+    return levels
+
+
+def code_levels(code):
+    """Line levels of a DAC code, or of a (coarse, fine) pair."""
+    return sink_levels(*code) if isinstance(code, tuple) else sink_levels(*segments(code))
+
+
+def code_name(code):
+    """A DAC code, or a (coarse, fine) pair, as a word for folder and deck names."""
+    return f"{code[0]}_{code[1]}" if isinstance(code, tuple) else str(code)
+
+
 def code_lines(code):
-    if not 0 <= code <= DAC_UNITS:
-        raise ValueError(f"DAC code {code} outside 0 to {DAC_UNITS}")
-    return level_sources([f"t{index}" for index in range(DAC_UNITS)], [int(code > index) for index in range(DAC_UNITS)])
+    levels = code_levels(code)
+    return level_sources(list(levels), list(levels.values()))
 
 
 def code_ports():
-    return " ".join(f"t{index}" for index in range(DAC_UNITS))
+    return " ".join([*(f"c{index}" for index in range(COARSE_UNITS)), *(f"f{index}" for index in range(FINE_UNITS))])
 
 
 def pwl_clock(rising, period, stop, vdd, name="refsource"):
@@ -99,7 +129,7 @@ def forward_netlist(band, code, ratio=30, dividers=True, setting=NOMINAL_SETTING
 
     blocks = []
     if merged:
-        ties = merge.line_ties(setting, held_codes={unit: int(code > unit) for unit in range(DAC_UNITS)})
+        ties = merge.line_ties(setting, held_lines=code_levels(code))
         blocks = [merge.merged_subcircuit("bias"), merge.merged_subcircuit("dac", ties["dac"])]
     suffix = "_merged" if merged else ""
     lines = [
@@ -191,11 +221,32 @@ def control_standin():
     return "\n".join([".subckt control_standin vdd vss ctrl standin_drain", *kept, ".ends control_standin"])
 
 
-def headroom_from(found):
-    try:
-        vsd, vdssat = found["unit_vsd"], found["unit_vdssat"]
-    except KeyError as missing:
-        raise spice.SimulationError(f"the headroom run printed no {missing.args[0]}") from None
-    if not (np.isfinite(vsd) and np.isfinite(vdssat)) or vdssat <= 0:
-        raise spice.SimulationError(f"the headroom run printed unusable values: vsd {vsd}, vdssat {vdssat}")
-    return float(vsd - vdssat)
+def sink_units():
+    """The DAC's sink devices in port order, coarse first, as (device, line)."""
+    return [*((f"ncsink{index}", f"c{index}") for index in range(COARSE_UNITS)),
+            *((f"nfsink{index}", f"f{index}") for index in range(FINE_UNITS))]
+
+
+def sink_headroom_lines(instance="xdac"):
+    """Control lines that print each sink's drain-source voltage and saturation voltage."""
+    lines = []
+    for device, line in sink_units():
+        unit = device[1:]
+        lines += [f"let vds_{line} = v({instance}.{unit}drain) - v({instance}.{unit}source)",
+                  f"let vdsat_{line} = @n.{instance}.{device}[vdssat]",
+                  f"print vds_{line} vdsat_{line}"]
+    return lines
+
+
+def sink_headroom(found):
+    """The smallest margin of a sink's drain-source voltage over its saturation voltage, in V."""
+    margins = []
+    for _, line in sink_units():
+        try:
+            vds, vdsat = found[f"vds_{line}"], found[f"vdsat_{line}"]
+        except KeyError as missing:
+            raise spice.SimulationError(f"the headroom run printed no {missing.args[0]}") from None
+        if not (np.isfinite(vds) and np.isfinite(vdsat)) or vdsat <= 0:
+            raise spice.SimulationError(f"the headroom run printed unusable values for {line}: vds {vds}, vdsat {vdsat}")
+        margins.append(vds - vdsat)
+    return float(min(margins))

@@ -9,10 +9,11 @@ its fin count:
 
 - parallel: devices of one model and length on the same four nets become one device whose fins are
   the sum of theirs;
-- series pair: where a net of the block joins exactly two devices at their drains or sources and
-  nothing else but its own wire capacitance, that pair is a unit (a source and its switch). Units
-  alike in models, lengths, fins, other nets and capacitance become one unit with k times the fins
-  and k times the capacitance, since every copy's inner net sits at the same voltage.
+- units: devices and resistors joined by inner nets, nets of the block that only their drains,
+  sources and resistor ends use, with nothing else on them but their own wire capacitance (a sink,
+  its switch and its source resistor). Units alike in models, lengths, fins, resistors, other nets
+  and capacitance become one unit with k times the fins, 1/k times the resistance and k times the
+  capacitance, since every copy's inner nets sit at the same voltages.
 
 Static control ports (a DAC line that the run holds, a trim bit) are tied inside the block to a
 supply port first, so the units that they select become alike. Nothing else is changed: every other
@@ -41,6 +42,13 @@ class Capacitor:
     value: str
 
 
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    nets: tuple
+    value: str
+
+
 def parse_device(line):
     words = line.split("$")[0].split()
     params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
@@ -59,6 +67,18 @@ def parse_capacitor(line):
     return Capacitor(words[0], (words[1], words[2]), words[3])
 
 
+def parse_resistor(line):
+    """A resistor whose value is an expression in braces, or None for any other resistor line."""
+    words = line.split("$")[0].split()
+    if len(words) != 4 or not re.fullmatch(r"\{[^{}]+\}", words[3]):
+        return None
+    return Resistor(words[0], (words[1], words[2]), words[3])
+
+
+def divided(value, factor):
+    return value if factor == 1 else f"{{({value[1:-1]})/{factor}}}"
+
+
 def scaled(value, factor):
     return value if factor == 1 else f"{{{factor}*({value[1:-1]})}}"
 
@@ -67,15 +87,15 @@ def device_line(device):
     return f"{device.name} {' '.join(device.nets)} {device.model} l={device.length} nfin={device.fins}"
 
 
-def reduce(ports, devices, capacitors, others):
-    """Merged devices and capacitors of one block; `others` are the nets that its other lines use."""
-    devices, capacitors = list(devices), list(capacitors)
+def reduce(ports, devices, capacitors, others, resistors=()):
+    """Merged devices, capacitors and resistors of one block; `others` are the nets that its other lines use."""
+    devices, capacitors, resistors = list(devices), list(capacitors), list(resistors)
     while True:
-        before = len(devices)
+        before = len(devices) + len(resistors)
         devices = merge_parallel(devices)
-        devices, capacitors = merge_pairs(ports, devices, capacitors, others)
-        if len(devices) == before:
-            return devices, capacitors
+        devices, capacitors, resistors = merge_units(ports, devices, capacitors, resistors, others)
+        if len(devices) + len(resistors) == before:
+            return devices, capacitors, resistors
 
 
 def merge_parallel(devices):
@@ -90,57 +110,97 @@ def merge_parallel(devices):
     return merged
 
 
-def merge_pairs(ports, devices, capacitors, others):
-    """Units of two devices joined by an inner net of their own, merged k to one."""
+def merge_units(ports, devices, capacitors, resistors, others):
+    """Units of devices and resistors joined by inner nets of their own, merged k to one."""
+    elements = [*devices, *resistors]
     touches = defaultdict(list)
-    for device in devices:
-        for index, net in enumerate(device.nets):
-            touches[net].append((device, index))
+    for element in elements:
+        for index, net in enumerate(element.nets):
+            touches[net].append((element, index))
     on_net = defaultdict(list)
     for capacitor in capacitors:
         for net in capacitor.nets:
             on_net[net].append(capacitor)
-    units = {}
-    for net, users in touches.items():
-        if net in ports or net in others or len(users) != 2 or users[0][0] is users[1][0]:
-            continue
-        if any(index not in (0, 2) for _, index in users):
-            continue
-        caps = on_net[net]
-        if any(len(set(capacitor.nets)) != 2 or not set(capacitor.nets) - {net} <= ports for capacitor in caps):
-            continue
-        # the unit's signature: both devices with the inner net blanked, and its capacitors to their other nets
-        shape = sorted((tuple("*" if each == net else each for each in device.nets), device.model, device.length, device.fins)
-                       for device, _ in users)
-        loads = sorted((next(other for other in capacitor.nets if other != net), capacitor.value) for capacitor in caps)
-        units[net] = (tuple(shape), tuple(loads), [device for device, _ in users], caps)
+
+    def inner(net):
+        users = touches[net]
+        if net in ports or net in others or len(users) < 2:
+            return False
+        if any(isinstance(element, Device) and index not in (0, 2) for element, index in users):
+            return False
+        return all(len(set(capacitor.nets)) == 2 and set(capacitor.nets) - {net} <= ports for capacitor in on_net[net])
+
+    inner_nets = {net for net in touches if inner(net)}
+
+    # units: elements joined through inner nets
+    parent = {element.name: element.name for element in elements}
+
+    def root(name):
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    for net in inner_nets:
+        first = touches[net][0][0].name
+        for element, _ in touches[net][1:]:
+            parent[root(element.name)] = root(first)
+    members = defaultdict(list)
+    for element in elements:
+        members[root(element.name)].append(element)
+
+    # a unit's signature, with its inner nets numbered in a fixed order; equal signatures are equal units
+    def signature(unit):
+        def key(element):
+            size = element.fins if isinstance(element, Device) else element.value
+            outer = tuple("*" if net in inner_nets else net for net in element.nets)
+            return (type(element).__name__, getattr(element, "model", ""), getattr(element, "length", ""), str(size), outer)
+
+        labels = {}
+        shape = []
+        for element in sorted(unit, key=key):
+            for net in element.nets:
+                if net in inner_nets and net not in labels:
+                    labels[net] = f"#{len(labels)}"
+            shape.append(key(element)[:4] + (tuple(labels.get(net, net) for net in element.nets),))
+        loads = sorted((labels[net], next(other for other in capacitor.nets if other != net), capacitor.value)
+                       for net in labels for capacitor in on_net[net])
+        return tuple(shape), tuple(loads), tuple(labels)
+
     groups = defaultdict(list)
-    for net, (shape, loads, _, _) in units.items():
-        groups[shape, loads].append(net)
-    drop_devices, drop_caps, grown, grown_caps = set(), set(), {}, {}
-    for nets in groups.values():
-        if len(nets) < 2:
+    for name, unit in members.items():
+        if len(unit) < 2:
             continue
-        keep, *rest = nets
-        for net in rest:
-            drop_devices.update(device.name for device in units[net][2])
-            drop_caps.update(capacitor.name for capacitor in units[net][3])
-        for device in units[keep][2]:
-            grown[device.name] = replace(device, fins=device.fins * len(nets))
-        for capacitor in units[keep][3]:
-            grown_caps[capacitor.name] = replace(capacitor, value=scaled(capacitor.value, len(nets)))
-    devices = [grown.get(device.name, device) for device in devices if device.name not in drop_devices]
+        shape, loads, nets = signature(unit)
+        groups[shape, loads].append((unit, nets))
+    drop, grown, drop_caps, grown_caps = set(), {}, set(), {}
+    for found in groups.values():
+        if len(found) < 2:
+            continue
+        (keep, keep_nets), *rest = found
+        count = len(found)
+        for unit, nets in rest:
+            drop.update(element.name for element in unit)
+            drop_caps.update(capacitor.name for net in nets for capacitor in on_net[net])
+        for element in keep:
+            grown[element.name] = (replace(element, fins=element.fins * count) if isinstance(element, Device)
+                                   else replace(element, value=divided(element.value, count)))
+        for net in keep_nets:
+            for capacitor in on_net[net]:
+                grown_caps[capacitor.name] = replace(capacitor, value=scaled(capacitor.value, count))
+    devices = [grown.get(device.name, device) for device in devices if device.name not in drop]
+    resistors = [grown.get(resistor.name, resistor) for resistor in resistors if resistor.name not in drop]
     capacitors = [grown_caps.get(capacitor.name, capacitor) for capacitor in capacitors if capacitor.name not in drop_caps]
-    return devices, capacitors
+    return devices, capacitors, resistors
 
 
-def line_ties(setting, trim=None, held_codes=None):
-    """Ties of the static lines inside the blocks ({block: {port: rail}}): the DAC's coarse bits at
-    `setting`, its code lines in `held_codes` ({unit: level}) on or off, and with `trim` the
+def line_ties(setting, trim=None, held_lines=None):
+    """Ties of the static lines inside the blocks ({block: {port: rail}}): the DAC's coarse-trim bits at
+    `setting`, its sink lines in `held_lines` ({line: level}) on or off, and with `trim` the
     proportional path's trim bits."""
     rail = {1: "vdd", 0: "vss"}
     dac = {f"coarse{index}": rail[bit] for index, bit in enumerate(decks.bits(setting, 3))}
-    dac.update({f"t{unit}": rail[on] for unit, on in (held_codes or {}).items()})
+    dac.update({line: rail[on] for line, on in (held_lines or {}).items()})
     ties = {"dac": dac}
     if trim is not None:
         ties["proportional"] = {f"trim{index}": rail[bit] for index, bit in enumerate(decks.bits(trim, 6))}
@@ -164,7 +224,7 @@ def merged_text(name, ports, lines, ties=None, new_name=None):
     def tied(net):
         return ties.get(net, net)
 
-    devices, capacitors, kept = [], [], []
+    devices, capacitors, resistors, kept = [], [], [], []
     for line in lines:
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
@@ -176,12 +236,16 @@ def merged_text(name, ports, lines, ties=None, new_name=None):
         elif kind == "c":
             capacitor = parse_capacitor(line)
             capacitors.append(replace(capacitor, nets=tuple(tied(net) for net in capacitor.nets)))
+        elif kind == "r" and parse_resistor(line):
+            resistor = parse_resistor(line)
+            resistors.append(replace(resistor, nets=tuple(tied(net) for net in resistor.nets)))
         else:
             kept.append(" ".join(tied(word) for word in words))
     others = {word for line in kept for word in line.split()[1:]}
     inner = set(ports) - set(ties)
-    devices, capacitors = reduce(inner, devices, capacitors, others)
-    body = [device_line(device) for device in devices] + [f"{c.name} {' '.join(c.nets)} {c.value}" for c in capacitors] + kept
+    devices, capacitors, resistors = reduce(inner, devices, capacitors, others, resistors)
+    body = ([device_line(device) for device in devices] + [f"{r.name} {' '.join(r.nets)} {r.value}" for r in resistors]
+            + [f"{c.name} {' '.join(c.nets)} {c.value}" for c in capacitors] + kept)
     return "\n".join([f".subckt {new_name} {' '.join(ports)}",
                       f"* {name} merged by onadcclock/merge.py: {len(devices)} devices", *body, f".ends {new_name}"])
 

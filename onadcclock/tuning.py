@@ -35,8 +35,8 @@ def choose_setting(measure, settings=decks.SETTINGS, top=TOP_TARGET, bottom=BOTT
     raises band 0 as well and would run the prescaler faster than any setting it keeps."""
     seen = {}
     for setting in range(settings):
-        high = seen[setting, decks.BANDS - 1, decks.DAC_UNITS] = _checked(
-            measure(setting, decks.BANDS - 1, decks.DAC_UNITS), setting, decks.BANDS - 1, decks.DAC_UNITS)
+        high = seen[setting, decks.BANDS - 1, decks.DAC_TOP] = _checked(
+            measure(setting, decks.BANDS - 1, decks.DAC_TOP), setting, decks.BANDS - 1, decks.DAC_TOP)
         if high < top:
             continue
         low = seen[setting, 0, 0] = _checked(measure(setting, 0, 0), setting, 0, 0)
@@ -48,7 +48,7 @@ def choose_setting(measure, settings=decks.SETTINGS, top=TOP_TARGET, bottom=BOTT
 
 
 def middle_code():
-    return decks.DAC_UNITS // 2 + 1
+    return (decks.COARSE_UNITS // 2) * decks.FINE_PER_COARSE + decks.FINE_UNITS // 2
 
 
 def choose_band(measure, target, setting=decks.NOMINAL_SETTING, mapper=map):

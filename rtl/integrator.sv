@@ -1,19 +1,27 @@
 module integrator #(
-  parameter int unsigned ACQUIRE_STEP = 512,  // 1/32 LSB a cycle
-  parameter int unsigned LOCK_STEP = 1        // 1/16384 LSB: integral zero below a quarter of the crossover
+  parameter int unsigned ACQUIRE_STEP = 512,  // 1/2 fine LSB, 1/32 coarse unit a cycle
+  parameter int unsigned LOCK_STEP = 1        // 1/16384 coarse unit: integral zero below a quarter of the crossover
 ) (
-  input  logic         fb,
-  input  logic         rst_n,
-  input  logic         early,
-  input  logic         fine,
-  input  logic [6:0]   preset,
-  output logic [6:0]   dac_code,
-  output logic [126:0] thermometer
+  input  logic        fb,
+  input  logic        rst_n,
+  input  logic        early,
+  input  logic        fine,
+  input  logic [6:0]  preset,
+  output logic [10:0] dac_code,
+  output logic [6:0]  coarse_code,
+  output logic [5:0]  fine_code,
+  output logic [90:0] coarse_sink,
+  output logic [31:0] fine_sink
 );
 
-  localparam int FRACTION = 14;
-  localparam int WIDTH = 7 + FRACTION;
-  localparam logic [WIDTH:0] TOP = {1'b0, 7'd127, {FRACTION{1'b0}}};
+  localparam int FRACTION = 10;
+  localparam int WIDTH = 11 + FRACTION;
+  localparam int COARSE_TOP = 91;
+  localparam int FINE_SPAN = 32;
+  localparam int COARSE_WEIGHT = 16;
+  localparam int FINE_MIDDLE = FINE_SPAN / 2;
+  localparam int CODE_TOP = COARSE_WEIGHT * COARSE_TOP + FINE_SPAN;
+  localparam logic [WIDTH:0] TOP = {1'b0, 11'(CODE_TOP), {FRACTION{1'b0}}};
 
   logic [WIDTH-1:0] accumulator;
   logic [FRACTION-1:0] residue;
@@ -64,7 +72,7 @@ module integrator #(
   // of the swing that ends at it. Left where the request caught it, the
   // frequency error of up to half a swing, and the phase error of that moment,
   // would be held by the proportional path until the lock gear took them up.
-  localparam logic [WIDTH:0] SWING_LIMIT = {1'b0, 7'd2, {FRACTION{1'b0}}};
+  localparam logic [WIDTH:0] SWING_LIMIT = {1'b0, 11'(2 * COARSE_WEIGHT), {FRACTION{1'b0}}};
   localparam int QUIET_LIMIT = 64;
 
   // turning points at this edge
@@ -101,22 +109,50 @@ module integrator #(
 
   // first-order delta-sigma
   logic [FRACTION:0] sum;
-  logic [7:0] code_wide;
-  logic [6:0] code_next;
-  logic [126:0] thermometer_next;
+  logic [11:0] code_wide;
+  logic [10:0] code_next;
 
   assign sum = {1'b0, residue} + {1'b0, accumulator[FRACTION-1:0]};
-  assign code_wide = {1'b0, accumulator[WIDTH-1:FRACTION]} + 8'(sum[FRACTION]);
-  assign code_next = code_wide[7] ? 7'd127 : code_wide[6:0];
+  assign code_wide = {1'b0, accumulator[WIDTH-1:FRACTION]} + 12'(sum[FRACTION]);
+  assign code_next = code_wide > 12'(CODE_TOP) ? 11'(CODE_TOP) : code_wide[10:0];
 
-  always_comb
-    for (int i = 0; i < 127; i++)
-      thermometer_next[i] = code_next > 7'(i);
+  // segments with hysteresis
+  logic [11:0] coarse_base;
+  logic above;
+  logic below;
+  logic [6:0] coarse_next;
+  logic [5:0] fine_next;
+  logic [90:0] coarse_sink_next;
+  logic [31:0] fine_sink_next;
+
+  // The coarse code moves only when the fine code would leave its range, and
+  // then by as many units as that needs, because the lock gear's entry can move
+  // the code by up to 17 fine LSBs in one cycle.
+  assign coarse_base = 12'(COARSE_WEIGHT) * 12'(coarse_code);
+  assign above = 12'(code_next) > coarse_base + 12'(FINE_SPAN);
+  assign below = 12'(code_next) < coarse_base;
+  assign coarse_next = above ? 7'((code_next - 11'(FINE_SPAN - COARSE_WEIGHT + 1)) >> $clog2(COARSE_WEIGHT))
+                     : below ? 7'(code_next >> $clog2(COARSE_WEIGHT)) : coarse_code;
+  assign fine_next = 6'(code_next - 11'(COARSE_WEIGHT) * 11'(coarse_next));
+
+  always_comb begin
+    for (int i = 0; i < COARSE_TOP; i++)
+      coarse_sink_next[i] = coarse_next <= 7'(i);
+    for (int j = 0; j < FINE_SPAN; j++)
+      fine_sink_next[j] = fine_next <= 6'(j);
+  end
+
+  // preset clamped to the coarse range
+  logic [6:0] coarse_preset;
+  logic [10:0] code_preset;
+
+  assign coarse_preset = preset > 7'(COARSE_TOP) ? 7'(COARSE_TOP) : preset;
+  assign code_preset = 11'(COARSE_WEIGHT) * 11'(coarse_preset) + 11'(FINE_MIDDLE);
 
   // The preset is loaded asynchronously, so it must be held steady while rst_n is low.
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n) begin
-      accumulator <= {preset, {FRACTION{1'b0}}};
+      accumulator <= {code_preset, {FRACTION{1'b0}}};
       rising <= 1'b0;
       have_peak <= 1'b0;
       have_trough <= 1'b0;
@@ -129,9 +165,13 @@ module integrator #(
       stretch <= '0;
       early_count <= '0;
       residue <= '0;
-      dac_code <= preset;
-      for (int i = 0; i < 127; i++)
-        thermometer[i] <= preset > 7'(i);
+      dac_code <= code_preset;
+      coarse_code <= coarse_preset;
+      fine_code <= 6'(FINE_MIDDLE);
+      for (int i = 0; i < COARSE_TOP; i++)
+        coarse_sink[i] <= coarse_preset <= 7'(i);
+      for (int j = 0; j < FINE_SPAN; j++)
+        fine_sink[j] <= 6'(FINE_MIDDLE) <= 6'(j);
     end else begin
       accumulator <= accumulator_entry;
       was_fine <= fine;
@@ -172,7 +212,10 @@ module integrator #(
 
       residue <= sum[FRACTION-1:0];
       dac_code <= code_next;
-      thermometer <= thermometer_next;
+      coarse_code <= coarse_next;
+      fine_code <= fine_next;
+      coarse_sink <= coarse_sink_next;
+      fine_sink <= fine_sink_next;
     end
   end
 

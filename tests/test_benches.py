@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -56,7 +57,7 @@ class FakeCase(osc.Case):
         self.per_setting, self.bottom, self.broken = per_setting, bottom, broken
 
     def frequency(self, setting, band, code, guess=None):
-        value = 5.5e9 * (1 + self.per_setting * setting) * (self.bottom + (1 - self.bottom) * band / 31) * (1 + 0.1 * code / 127)
+        value = 5.5e9 * (1 + self.per_setting * setting) * (self.bottom + (1 - self.bottom) * band / 31) * (1 + 0.1 * code / decks.DAC_TOP)
         if (setting, band, code) == self.broken:
             value = float("nan")
         self.seen[setting, band, code] = (value, 0.3)
@@ -87,7 +88,7 @@ def test_search_with_band_0_too_high_keeps_the_setting_that_reached_the_top():
 
 def test_search_raises_on_a_garbled_frequency():
     with pytest.raises(tuning.TuningError):
-        osc.search(FakeCase(broken=(1, 31, 127)))
+        osc.search(FakeCase(broken=(1, 31, decks.DAC_TOP)))
 
 
 def test_case_names_carry_the_crossing():
@@ -128,11 +129,28 @@ def test_window_frequency_rejects_short_or_broken_runs(rising):
 
 
 def test_ring_deck_stops_at_its_last_edge_only_when_asked():
-    stopped = osc.ring_deck(3, 31, 127, 2e-12, 2e-9, 0.7, edges=6)
+    stopped = osc.ring_deck(3, 31, decks.DAC_TOP, 2e-12, 2e-9, 0.7, edges=6)
     assert ".meas tran last_edge when v(phase1)=0.35 rise=6" in stopped
     assert "autostop" in stopped
-    whole = osc.ring_deck(3, 31, 127, 2e-12, 2e-9, 0.7)
+    whole = osc.ring_deck(3, 31, decks.DAC_TOP, 2e-12, 2e-9, 0.7)
     assert "autostop" not in whole and ".meas" not in whole
+
+
+def test_ring_deck_holds_the_dac_at_a_code_or_a_pair_of_segments():
+    lines = osc.ring_deck(3, 31, osc.FINE_ENDS[1], 2e-12, 2e-9, 0.7).split("\n")
+    assert lines[0].startswith("osc ring band 31 code 45_32 ")
+    assert {"vc44 c44 0 0", "vc45 c45 0 {vdd}", "vf31 f31 0 0"} <= set(lines)
+    # every line is held, so the merged dac keeps one unit for each segment and level
+    assert merged_switches(lines) == [("c", "vdd", 46 * 2), ("c", "vss", 45 * 2), ("f", "vss", 32)]
+    lines = osc.ring_deck(3, 31, osc.FINE_ENDS[0], 2e-12, 2e-9, 0.7).split("\n")
+    assert "vf0 f0 0 {vdd}" in lines
+    assert merged_switches(lines) == [("c", "vdd", 46 * 2), ("c", "vss", 45 * 2), ("f", "vdd", 32)]
+
+
+def merged_switches(lines):
+    """(segment, gate, fins) of each sink switch that a deck's merged dac keeps."""
+    switches = [line.split() for line in lines if line.startswith(("Ncsink", "Nfsink")) and line.split()[0].endswith("switch")]
+    return sorted((words[0][1], words[2], int(words[-1].split("=")[1])) for words in switches)
 
 
 def ring_wave(hz, stop, vdd=0.7, step=0.1e-12):
@@ -163,14 +181,15 @@ def test_ring_frequency_keeps_a_run_at_the_step_cap_whatever_the_guess(monkeypat
 
 def test_ring_frequency_runs_to_the_last_edge_of_a_longer_window(monkeypatch):
     runs = fake_ring(monkeypatch, 5e9)
-    found, _ = osc.ring_frequency(spice.corner("tt"), 3, 31, 64, ROOT / "build" / "unused", 5e9, 0.005, osc.PUSHING_CYCLES)
+    found, _ = osc.ring_frequency(spice.corner("tt"), 3, 31, tuning.middle_code(), ROOT / "build" / "unused", 5e9, 0.005,
+                                  osc.PUSHING_CYCLES)
     assert found == pytest.approx(5e9, rel=1e-4)
     assert [edges for _, _, edges in runs] == [osc.SKIP_CYCLES + osc.PUSHING_CYCLES + 1]
 
 
 def test_ring_frequency_repeats_a_run_whose_step_was_off(monkeypatch):
     runs = fake_ring(monkeypatch, 12.5e9)
-    found, _ = osc.ring_frequency(spice.corner("tt"), 3, 31, 127, ROOT / "build" / "unused", 10e9)
+    found, _ = osc.ring_frequency(spice.corner("tt"), 3, 31, decks.DAC_TOP, ROOT / "build" / "unused", 10e9)
     assert found == pytest.approx(12.5e9, rel=1e-4)
     assert [step for step, _, _ in runs] == pytest.approx([2e-12, 1 / 12.5e9 / osc.STEPS_A_CYCLE], rel=1e-4)
 
@@ -211,13 +230,19 @@ def test_simulate_raises_on_any_other_failure(monkeypatch, tmp_path, log):
         osc.simulate("deck", tmp_path, spice.corner("tt"))
 
 
-def test_top_step_takes_the_widest_band_in_either_order():
-    low, high = [3.0e9, 7.0e9], [3.254e9, 7.508e9]
-    assert osc.top_step(low, high) == pytest.approx(4e6)
-    assert osc.top_step(low[::-1], high[::-1]) == pytest.approx(4e6)
+def test_top_step_known_answer():
+    assert osc.top_step(7.0e9, 7.128e9) == pytest.approx(4e6)
+    assert osc.top_step(7.0e9, 7.128e9, units=16) == pytest.approx(8e6)
 
 
-@pytest.mark.parametrize("low, high", [([], []), ([7e9], [6.9e9]), ([7e9], [np.nan]), ([7e9, 6e9], [7.5e9])])
+@pytest.mark.parametrize("low, high", [(7.128e9, 7.0e9), (7.0e9, 7.0e9)])
+def test_top_step_needs_the_frequency_to_rise_over_the_fine_range(low, high):
+    with pytest.raises(MeasureError):
+        osc.top_step(low, high)
+
+
+@pytest.mark.parametrize("low, high", [(np.nan, 7.1e9), (7e9, np.nan), (7e9, np.inf), (None, 7.1e9), (7e9, None), (0.0, 7.1e9),
+                                       (-7e9, 7.1e9)])
 def test_top_step_rejects_garbage(low, high):
     with pytest.raises(MeasureError):
         osc.top_step(low, high)
@@ -268,16 +293,43 @@ def test_ripple_spur_rejects_garbage(pushing):
         osc.ripple_spur_dbc(pushing)
 
 
-def test_headroom_takes_the_worst_unit_in_either_order():
-    drains, saturation = [0.40, 0.45], [0.25, -0.26]
-    assert osc.headroom(0.7, drains, saturation) == pytest.approx(0.70 - 0.45 - 0.26)
-    assert osc.headroom(0.7, drains[::-1], saturation[::-1]) == pytest.approx(0.70 - 0.45 - 0.26)
+def headroom_print(margins, vdsat=0.09, other=0.1):
+    """An ngspice print of every sink's drain-source and saturation voltages, with the given margins."""
+    return "".join(f"vds_{line} = {vdsat + margins.get(line, other):.6e}\nvdsat_{line} = {vdsat:.6e}\n"
+                   for _, line in decks.sink_units())
 
 
-@pytest.mark.parametrize("drains, saturation", [([], []), ([0.4], [np.nan]), ([0.4, 0.4], [0.25])])
-def test_headroom_rejects_garbage(drains, saturation):
-    with pytest.raises(MeasureError):
-        osc.headroom(0.7, drains, saturation)
+def fake_headroom_run(monkeypatch, text):
+    decks_run = []
+
+    def run(deck, name, where, corner, **_):
+        decks_run.append(deck)
+        return text
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks_run
+
+
+def test_unit_headroom_takes_the_worst_sink_in_either_order(monkeypatch, tmp_path):
+    decks_run = fake_headroom_run(monkeypatch, headroom_print({"c0": 0.030, "f31": 0.050}))
+    assert osc.unit_headroom(spice.corner("tt"), tmp_path) == pytest.approx(0.030)
+    fake_headroom_run(monkeypatch, headroom_print({"c0": 0.050, "f31": 0.030}))
+    assert osc.unit_headroom(spice.corner("tt"), tmp_path) == pytest.approx(0.030)
+    # every sink on at code 0, at the highest trim setting
+    lines = decks_run[0].split("\n")
+    assert {"vc0 c0 0 {vdd}", "vc90 c90 0 {vdd}", "vf0 f0 0 {vdd}", "vf31 f31 0 {vdd}"} <= set(lines)
+    assert {"vcoarse0 coarse0 0 {vdd}", "vcoarse1 coarse1 0 {vdd}", "vcoarse2 coarse2 0 {vdd}", "op"} <= set(lines)
+    assert set(decks.sink_headroom_lines()) <= set(lines)
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("vdsat_f7 = ", "vdsat_f7 : "),
+                                    lambda text: text.replace("vds_c12 = 1.900000e-01", "vds_c12 = nan"),
+                                    lambda text: text.replace("vdsat_c3 = 9.000000e-02", "vdsat_c3 = 0.000000e+00"),
+                                    lambda text: text + "Error: measure  vds_f2 failed\n", lambda text: ""])
+def test_unit_headroom_rejects_a_missing_or_garbled_print(monkeypatch, tmp_path, change):
+    fake_headroom_run(monkeypatch, change(headroom_print({})))
+    with pytest.raises(spice.SimulationError):
+        osc.unit_headroom(spice.corner("tt"), tmp_path)
 
 
 def test_plates_start_at_their_running_charge():
@@ -297,9 +349,15 @@ def test_ring_input_keeps_every_device_on_the_ring():
     assert "ring" not in inner
 
 
+def sink_currents(units, lsb):
+    """The sense current of a segment's sweep: the sinks draw it out of the middle node, so it reads
+    negative and rises to zero as the code turns them off."""
+    return -lsb * (units - np.arange(units + 1))
+
+
 def test_dac_steps_known_answer():
-    currents = 200e-6 + 0.2e-6 * np.arange(128)
-    currents[64] += 0.1e-6
+    currents = sink_currents(decks.FINE_UNITS, 0.2e-6)
+    currents[16] += 0.1e-6
     relative, lsb = dac.steps(currents)
     assert lsb == pytest.approx(0.2e-6)
     assert relative.min() == pytest.approx(0.5)
@@ -307,85 +365,167 @@ def test_dac_steps_known_answer():
 
 
 def test_dac_steps_catch_a_negative_step():
-    currents = 200e-6 + 0.2e-6 * np.arange(128)
+    currents = sink_currents(decks.COARSE_UNITS, 3.2e-6)
     currents[10], currents[11] = currents[11], currents[10]
     relative, _ = dac.steps(currents)
     assert relative.min() == pytest.approx(-1.0)
 
 
-@pytest.mark.parametrize("currents", [[1e-6, 2e-6], [1e-6, np.nan, 3e-6], [3e-6, 2e-6, 1e-6]])
+@pytest.mark.parametrize("currents", [[-2e-6, -1e-6], [-3e-6, np.nan, -1e-6], [-1e-6, -2e-6, -3e-6]])
 def test_dac_steps_reject_garbage(currents):
     with pytest.raises(MeasureError):
         dac.steps(currents)
 
 
-def dac_table(codes):
+def dac_table(codes, units=decks.FINE_UNITS, lsb=0.2e-6):
     codes = np.asarray(codes, dtype=float)
-    return {"time": codes, "units": 0.2e-6 * codes, "ctrl": np.full(codes.size, 0.35),
-            "middle": 0.35 + 150.0 * 0.2e-6 * codes}
+    return {"time": codes, "units": -lsb * (units - codes), "ctrl": np.full(codes.size, 0.35),
+            "middle": 0.35 - 150.0 * lsb * (units - codes)}
 
 
-def test_dac_every_code_known_answer():
-    table = dac.every_code(dac_table(np.arange(128)), 3)
-    assert table["units"][-1] == pytest.approx(127 * 0.2e-6)
-    relative, lsb = dac.steps(table["units"])
-    assert lsb == pytest.approx(0.2e-6)
+SEGMENT_UNITS = [(decks.FINE_UNITS, 0.2e-6), (decks.COARSE_UNITS, 3.2e-6)]
 
 
-@pytest.mark.parametrize("codes", [np.arange(127), np.arange(129), np.r_[np.arange(64), np.arange(65, 129)], []])
+@pytest.mark.parametrize("units, lsb", SEGMENT_UNITS)
+def test_dac_every_code_known_answer(units, lsb):
+    table = dac.every_code(dac_table(np.arange(units + 1), units, lsb), 3, units)
+    assert table["units"][0] == pytest.approx(-units * lsb)
+    assert table["units"][-1] == pytest.approx(0.0)
+    relative, step = dac.steps(table["units"])
+    assert step == pytest.approx(lsb)
+
+
+@pytest.mark.parametrize("codes", [np.arange(32), np.arange(34), np.r_[np.arange(16), np.arange(17, 34)], []])
 def test_dac_every_code_rejects_a_short_or_skipped_sweep(codes):
     with pytest.raises(MeasureError):
-        dac.every_code(dac_table(codes), 3)
+        dac.every_code(dac_table(codes), 3, decks.FINE_UNITS)
+
+
+def test_dac_every_code_rejects_a_sweep_of_the_other_segment():
+    with pytest.raises(MeasureError):
+        dac.every_code(dac_table(np.arange(decks.FINE_UNITS + 1)), 3, decks.COARSE_UNITS)
+    with pytest.raises(MeasureError):
+        dac.every_code(dac_table(np.arange(decks.COARSE_UNITS + 1), decks.COARSE_UNITS), 3, decks.FINE_UNITS)
 
 
 def test_dac_every_code_rejects_nan():
-    table = dac_table(np.arange(128))
-    table["middle"][40] = np.nan
+    table = dac_table(np.arange(decks.FINE_UNITS + 1))
+    table["middle"][20] = np.nan
     with pytest.raises(MeasureError):
-        dac.every_code(table, 7)
+        dac.every_code(table, 7, decks.FINE_UNITS)
 
 
-def test_dac_every_code_keeps_the_whole_codes_of_a_ramped_sweep():
-    table = dac.every_code(dac_table(np.arange(127 * dac.STEPS + 1) / dac.STEPS), 3)
-    assert table["time"] == pytest.approx(np.arange(128))
-    assert table["units"][-1] == pytest.approx(127 * 0.2e-6)
-    relative, lsb = dac.steps(table["units"])
-    assert lsb == pytest.approx(0.2e-6)
+@pytest.mark.parametrize("units, lsb", SEGMENT_UNITS)
+def test_dac_every_code_keeps_the_whole_codes_of_a_ramped_sweep(units, lsb):
+    table = dac.every_code(dac_table(np.arange(units * dac.STEPS + 1) / dac.STEPS, units, lsb), 3, units)
+    assert table["time"] == pytest.approx(np.arange(units + 1))
+    assert table["units"][-1] - table["units"][0] == pytest.approx(units * lsb)
+    relative, step = dac.steps(table["units"])
+    assert step == pytest.approx(lsb)
     assert relative.min() == pytest.approx(1.0)
 
 
 def test_dac_every_code_rejects_a_ramped_sweep_that_skips_a_code_or_stops_short():
-    ramped = np.arange(127 * dac.STEPS + 1) / dac.STEPS
-    for codes in (ramped[ramped != 64], ramped[ramped < 126.9]):
+    ramped = np.arange(decks.FINE_UNITS * dac.STEPS + 1) / dac.STEPS
+    for codes in (ramped[ramped != 16], ramped[ramped < 31.9]):
         with pytest.raises(MeasureError):
-            dac.every_code(dac_table(codes), 3)
+            dac.every_code(dac_table(codes), 3, decks.FINE_UNITS)
 
 
 def test_dac_every_code_rejects_nan_between_codes():
-    table = dac_table(np.arange(127 * dac.STEPS + 1) / dac.STEPS)
+    table = dac_table(np.arange(decks.FINE_UNITS * dac.STEPS + 1) / dac.STEPS)
     table["units"][41] = np.nan
     with pytest.raises(MeasureError):
-        dac.every_code(table, 7)
+        dac.every_code(table, 7, decks.FINE_UNITS)
+
+
+def ramp_level(line, code):
+    """A swept line's level at a sweep point, from its behavioural source."""
+    expression = line.split("v = ")[1].replace("v(code)", str(code))
+    return eval(expression, {"min": min, "max": max})
+
+
+def held_levels(lines):
+    """Levels of the DAC lines that a deck holds with a source."""
+    held = [re.fullmatch(r"v([cf]\d+) \1 0 (0|\{vdd\})", line) for line in lines]
+    return {found[1]: int(found[2] == "{vdd}") for found in held if found}
+
+
+@pytest.mark.parametrize("segment, swept, held, units, coarse, fine", [("fine", "f", "c", 32, 45, None),
+                                                                        ("coarse", "c", "f", 91, None, 16)])
+def test_dac_deck_sweeps_one_segment_with_the_other_at_its_middle(segment, swept, held, units, coarse, fine):
+    corner = spice.corner("tt")
+    lines = dac.deck(corner, 3, segment).split("\n")
+    ramps = {line.split()[1]: line for line in lines if line.startswith(f"b{swept}")}
+    assert sorted(ramps) == sorted(f"{swept}{index}" for index in range(units))
+    levels = held_levels(lines)
+    assert set(levels) == {f"{held}{index}" for index in range(91 if held == "c" else 32)}
+    for code in range(units + 1):
+        swept_levels = {name: int(ramp_level(line, code) > corner.vdd / 2) for name, line in ramps.items()}
+        split = (coarse, code) if segment == "fine" else (code, fine)
+        assert {**levels, **swept_levels} == decks.sink_levels(*split)
+    assert f"dc vcode 0 {units} {1 / dac.STEPS}" in lines
+    assert f"wrdata dac_{segment}_setting3.txt i(vsense) v(ctrl) v(middle)" in lines
 
 
 def test_dac_deck_ramps_each_line_over_its_own_code():
     corner = spice.corner("tt")
-    lines = dac.deck(corner, 3).split("\n")
-    ramps = [line for line in lines if line.startswith("bt")]
-    assert len(ramps) == 127
-    level = {}
-    for line in (ramps[0], ramps[64]):
-        name, expression = line.split()[0], line.split("v = ")[1]
-        condition, _, rest = expression.partition(" ? ")
-        on, _, off = rest.rpartition(" : ")
-        python = f"({on}) if ({condition}) else ({off})"
-        level[name] = [eval(python.replace("v(code)", str(code)).replace("v(middle)", "0.4"), {"min": min, "max": max})
-                       for code in (63.75, 64.0, 64.25, 64.5, 64.75, 65.0, 65.5)]
-    assert level["bt0"] == pytest.approx([corner.vdd] * 7)
-    swing = corner.vdd - 0.4
-    assert level["bt64"] == pytest.approx([0, 0, 0.4 + 0.4 * swing, 0.4 + 0.7 * swing, 0.4 + 0.85 * swing,
-                                           corner.vdd, corner.vdd])
-    assert f"dc vcode 0 127 {1 / dac.STEPS}" in lines
+    lines = dac.deck(corner, 3, "fine").split("\n")
+    ramps = {line.split()[0]: line for line in lines if line.startswith("bf")}
+    codes = (15.75, 16.0, 16.25, 16.5, 16.75, 17.0, 17.5)
+    assert [ramp_level(ramps["bf0"], code) for code in codes] == pytest.approx([0.0] * 7)
+    # each line falls from the supply over its code, faster at first
+    assert [ramp_level(ramps["bf16"], code) for code in codes] == pytest.approx(
+        [corner.vdd, corner.vdd, 0.6 * corner.vdd, 0.3 * corner.vdd, 0.15 * corner.vdd, 0.0, 0.0])
+    assert [ramp_level(ramps["bf31"], code) for code in codes] == pytest.approx([corner.vdd] * 7)
+
+
+def test_dac_headroom_deck_holds_every_sink_on():
+    corner = spice.corner("tt")
+    lines = dac.deck(corner, 7, "coarse", headroom=True).split("\n")
+    assert set(held_levels(lines).values()) == {1}
+    ramps = [line for line in lines if line.startswith("bc")]
+    assert len(ramps) == 91 and all(ramp_level(line, 0) == pytest.approx(corner.vdd) for line in ramps)
+    assert "op" in lines and not any(line.startswith("dc ") for line in lines)
+    assert set(decks.sink_headroom_lines()) <= set(lines)
+
+
+def test_dac_headroom_takes_the_worst_sink(monkeypatch, tmp_path):
+    decks_run = fake_headroom_run(monkeypatch, headroom_print({"c45": 0.020, "f16": 0.025}))
+    assert dac.headroom(spice.corner("tt"), 7, tmp_path) == pytest.approx(0.020)
+    assert "vcoarse2 coarse2 0 {vdd}" in decks_run[0].split("\n")
+    fake_headroom_run(monkeypatch, headroom_print({"c45": 0.025, "f16": 0.020}).replace("vds_f3 ", "vds_f3x "))
+    with pytest.raises(spice.SimulationError):
+        dac.headroom(spice.corner("tt"), 7, tmp_path)
+
+
+def test_dac_headroom_from_an_ngspice_run(tmp_path):
+    margin = dac.headroom(spice.corner("tt"), decks.NOMINAL_SETTING, tmp_path)
+    assert 0.0 < margin < 0.35
+    found = spice.values((tmp_path / f"headroom_setting{decks.NOMINAL_SETTING}.log").read_text())
+    margins = [found[f"vds_{line}"] - found[f"vdsat_{line}"] for _, line in decks.sink_units()]
+    assert min(margins) == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("segment, units", [("fine", 32), ("coarse", 91)])
+def test_dac_sweep_reads_every_code_of_its_segment(monkeypatch, tmp_path, segment, units):
+    # the fake run writes a sweep of this segment's codes whichever segment it is asked for
+    runs = []
+
+    def run(deck, name, where, corner, **_):
+        codes = np.arange(units * dac.STEPS + 1) / dac.STEPS
+        table = dac_table(codes, units)
+        np.savetxt(Path(where) / f"{name}.txt", np.column_stack([codes, table["units"], codes, table["ctrl"], codes, table["middle"]]))
+        runs.append((name, next(line for line in deck.split("\n") if line.startswith("dc "))))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    table = dac.sweep(spice.corner("tt"), 3, segment, tmp_path)
+    assert table["time"] == pytest.approx(np.arange(units + 1))
+    assert table["units"][-1] - table["units"][0] == pytest.approx(units * 0.2e-6)
+    assert runs == [(f"dac_{segment}_setting3", f"dc vcode 0 {units} {1 / dac.STEPS}")]
+    with pytest.raises(MeasureError):
+        dac.sweep(spice.corner("tt"), 3, "coarse" if segment == "fine" else "fine", tmp_path)
 
 
 def test_a_deck_with_measures_runs_its_analysis_once(tmp_path):
@@ -414,18 +554,20 @@ def test_printed_values_keep_the_last_or_the_first_print():
 
 class TableCase(osc.Case):
     """A case whose ring rises 50 MHz a band and 20% over the codes, 10% a setting; ctrl reads 0.30 V at
-    code 0 and 0.36 V at full code. Band 31 spans 40% and band 30, whose span is wider in hertz, 41%."""
+    code 0 and 0.36 V at full code. Band 31 spans 40% and band 30, whose span is wider in hertz, 41%.
+    A fine unit of a (coarse, fine) pair counts fine_weight times a code's step."""
 
-    def __init__(self, where, per_setting=0.1, broken=None):
+    def __init__(self, where, per_setting=0.1, broken=None, fine_weight=1.0):
         super().__init__(spice.corner("tt"), where)
-        self.per_setting, self.broken = per_setting, broken
+        self.per_setting, self.broken, self.fine_weight = per_setting, broken, fine_weight
 
     def frequency(self, setting, band, code, guess=None):
+        units = decks.FINE_PER_COARSE * code[0] + self.fine_weight * code[1] if isinstance(code, tuple) else code
         low = (2.5e9 + 0.05e9 * band) * (1 + self.per_setting * setting)
-        value = low * (1 + {30: 0.41, 31: 0.4}.get(band, 0.2) * code / 127)
+        value = low * (1 + {30: 0.41, 31: 0.4}.get(band, 0.2) * units / decks.DAC_TOP)
         if (setting, band, code) == self.broken:
             value = float("nan")
-        self.seen[setting, band, code] = (value, 0.30 + 0.06 * code / 127)
+        self.seen[setting, band, code] = (value, 0.30 + 0.06 * units / decks.DAC_TOP)
         return value
 
 
@@ -441,13 +583,17 @@ def case_figures(monkeypatch, case, headroom=0.034):
 
 
 def test_case_figures_known_answer(monkeypatch, tmp_path):
-    figures, chosen = case_figures(monkeypatch, TableCase(tmp_path))
+    case = TableCase(tmp_path, fine_weight=1.5)
+    figures, chosen = case_figures(monkeypatch, case)
     top = 4.05e9 * 1.4 * 1.4
     assert chosen == [4] and figures["setting"] == 4 and figures["failure"] is None
     assert figures["top"] == pytest.approx(top)
     assert figures["low"] == pytest.approx(2.5e9 * 1.4)
     assert figures["high"] == pytest.approx(top)
-    assert figures["step"] == pytest.approx(0.4 * 4.05e9 * 1.4 / 127)
+    # the fine step between the fine range's ends in band 31, not the mean step over the codes
+    assert osc.FINE_ENDS == ((45, 0), (45, 32))
+    assert {(4, 31, osc.FINE_ENDS[0]), (4, 31, osc.FINE_ENDS[1])} <= set(case.seen)
+    assert figures["step"] == pytest.approx(0.4 * 4.05e9 * 1.4 * 1.5 / decks.DAC_TOP)
     assert figures["headroom"] == pytest.approx(0.034)
     assert len(figures["overlaps"]) == 31
     assert figures["overlaps"][0] == pytest.approx(100 * (2.5 * 1.2 - 2.55) / (0.2 * 2.55))
@@ -473,7 +619,7 @@ def test_case_figures_keep_the_last_setting_when_the_search_fails(monkeypatch, t
     assert figures["high"] == pytest.approx(4.05e9 * 1.4 * 1.07)
 
 
-@pytest.mark.parametrize("broken", [(4, 12, 0), (4, 31, 0), (4, 5, 127)])
+@pytest.mark.parametrize("broken", [(4, 12, 0), (4, 31, 0), (4, 5, decks.DAC_TOP), (4, 31, (45, 0)), (4, 31, (45, 32))])
 def test_case_figures_fail_on_a_garbled_band(monkeypatch, tmp_path, broken):
     with pytest.raises(MeasureError):
         case_figures(monkeypatch, TableCase(tmp_path, broken=broken))
@@ -481,7 +627,7 @@ def test_case_figures_fail_on_a_garbled_band(monkeypatch, tmp_path, broken):
 
 def test_case_figures_fail_when_the_headroom_run_fails(monkeypatch, tmp_path):
     def failed(corner, where, setting=decks.SETTINGS - 1):
-        raise spice.SimulationError("headroom: drain126 not printed")
+        raise spice.SimulationError("the headroom run printed no vdsat_f31")
 
     monkeypatch.setattr(osc, "unit_headroom", failed)
     with pytest.raises(spice.SimulationError):

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -271,21 +272,72 @@ def test_worst_count_needs_counts():
         loop.worst_count([])
 
 
-GOOD = {"dac_standing": 200e-6, "dac_zero": 1e-9, "dac_full": 25.4e-6, "up": 16e-6, "down": -15e-6}
+# the sinks draw the units' current out of the middle node, most of it at code 0 where every sink is on
+GOOD = {"dac_standing": 200e-6, "dac_zero": -25.4e-6, "dac_full": -1e-9, "up": 16e-6, "down": -15e-6}
 
 
 def test_current_signs():
     found = loop.current_figures(GOOD, 8)
-    assert found["dac_lsb"] == pytest.approx((25.4e-6 - 1e-9) / 127)
+    assert found["dac_lsb"] == pytest.approx((25.4e-6 - 1e-9) / 1488)
     assert found["standing"] == pytest.approx(200e-6)
     assert found["ip_up"] == pytest.approx(2e-6)
     assert found["ip_down"] == pytest.approx(1.875e-6)
 
 
-@pytest.mark.parametrize("swapped", [{"up": -16e-6}, {"down": 15e-6}, {"dac_full": 0.0, "dac_zero": 25.4e-6}, {"dac_standing": -200e-6, "dac_zero": 0.0}])
+@pytest.mark.parametrize("swapped", [{"up": -16e-6}, {"down": 15e-6}, {"dac_full": -25.4e-6, "dac_zero": -1e-9}, {"dac_full": -25.4e-6},
+                                     {"dac_standing": -200e-6}])
 def test_current_of_the_wrong_sign_fails(swapped):
     with pytest.raises(MeasureError):
         loop.current_figures({**GOOD, **swapped}, 8)
+
+
+def test_code_alters_move_only_the_lines_that_change():
+    assert loop.code_alters(decks.code_levels(100), decks.code_levels(101), 0.7) == ["alter vf20 dc=0"]
+    assert loop.code_alters(decks.code_levels(101), decks.code_levels(100), 0.7) == ["alter vf20 dc=0.7"]
+    # from code 23 to 24 the split moves from (0, 23) to (1, 8): c0 turns off and f8 to f22 back on
+    assert sorted(loop.code_alters(decks.code_levels(23), decks.code_levels(24), 0.7)) == sorted(
+        ["alter vc0 dc=0"] + [f"alter vf{index} dc=0.7" for index in range(8, 23)])
+    full = loop.code_alters(decks.code_levels(0), decks.code_levels(decks.DAC_TOP), 0.7)
+    assert len(full) == 123 and all(line.endswith(" dc=0") for line in full)
+
+
+def standin_print(table):
+    return "".join(f"ctrl_{code} = {ctrl}\nstanding_{code} = {standing}\nunits_{code} = {units}\n"
+                   for code, (ctrl, standing, units) in table.items())
+
+
+STANDIN = {0: (0.34, 170e-6, -20e-6), 744: (0.35, 169e-6, -10e-6), 1488: (0.36, 168e-6, -1e-11)}
+
+
+def fake_standin(monkeypatch, table):
+    decks_run = []
+
+    def run(deck, name, where, corner, want=(), **_):
+        decks_run.append(deck)
+        return standin_print(table)
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    return decks_run
+
+
+def test_standin_currents_step_the_code_up(monkeypatch, tmp_path):
+    decks_run = fake_standin(monkeypatch, STANDIN)
+    assert loop.standin_currents(CORNER, tmp_path, 3, [1488, 0, 744]) == STANDIN
+    lines = decks_run[0].split("\n")
+    # every sink on at the start, then the alters up to each code before its operating point
+    assert "vf31 f31 0 {vdd}" in lines and "vc0 c0 0 {vdd}" in lines
+    points = [index for index, line in enumerate(lines) if line == "op"]
+    assert len(points) == 3
+    assert not any(line.startswith("alter ") for line in lines[:points[0]])
+    assert len([line for line in lines[points[0]:points[1]] if line.startswith("alter ")]) == len(
+        loop.code_alters(decks.code_levels(0), decks.code_levels(744), 0.7))
+
+
+@pytest.mark.parametrize("change", [{744: (0.35, 169e-6, 10e-6)}, {0: (0.34, -170e-6, -20e-6)}, {0: (0.34, 15e-6, -20e-6)}])
+def test_standin_currents_of_the_wrong_sign_fail(monkeypatch, tmp_path, change):
+    fake_standin(monkeypatch, {**STANDIN, **change})
+    with pytest.raises(MeasureError):
+        loop.standin_currents(CORNER, tmp_path, 3, [0, 744, 1488])
 
 
 def test_filter_values_follow_the_corner():
@@ -309,18 +361,42 @@ def test_expected_correction_reaches_the_dc_gain():
 
 
 def test_half_code_lines():
-    lines = "\n".join(loop.half_code_lines(5, "fb_d", 0.7))
-    assert "vt4 t4 0 {vdd}" in lines and "vt6 t6 0 0" in lines
-    assert "vt5 " not in lines and "[t5]" in lines
-    with pytest.raises(ValueError):
-        loop.half_code_lines(decks.DAC_UNITS, "fb_d", 0.7)
+    # code 743 is coarse 45 and fine 23; f23 toggles between on (743) and off (744)
+    lines = loop.half_code_lines(743, "fb_d", 0.7)
+    assert {"vc44 c44 0 0", "vc45 c45 0 {vdd}", "vf22 f22 0 0", "vf24 f24 0 {vdd}"} <= set(lines)
+    assert len([line for line in lines if line.startswith(("vc", "vf"))]) == 122
+    assert not any(line.startswith("vf23 ") for line in lines)
+    assert "atoggle one_d fb_d NULL NULL toggle_d toggle_line_d toggle" in lines
+    assert "atolevels [toggle_line_d] [f23] tolevels" in lines
+    assert "cf23 f23 0 {cwire}" in lines
+    assert any(line.startswith(".model toggle d_tff ") and " ic=0 " in line for line in lines)
+    assert any(line.startswith(".model toggle d_tff ") and " ic=1 " in line for line in loop.half_code_lines(743, "fb_d", 0.7, toggled=1))
+    for code in (decks.DAC_TOP, decks.DAC_TOP + 1, -1):
+        with pytest.raises(ValueError):
+            loop.half_code_lines(code, "fb_d", 0.7)
+
+
+@pytest.mark.parametrize("code, line", [(0, "f0"), (743, "f23"), (744, "f8"), (decks.DAC_TOP - 1, "f31")])
+def test_half_code_levels_toggle_the_fine_line_of_the_next_step(code, line):
+    held, toggled = loop.half_code_levels(code)
+    assert toggled == line
+    assert len(held) == 122 and line not in held
+    # the line on is the code, the line off the code + 1
+    assert {**held, line: 1} == decks.code_levels(code)
+    coarse, fine = decks.segments(code)
+    assert {**held, line: 0} == decks.sink_levels(coarse, fine + 1)
+    assert decks.FINE_PER_COARSE * coarse + fine + 1 == code + 1
+
+
+def test_codes_span_the_dac_in_quarters():
+    assert loop.CODES == [0, 372, 744, 1116, 1488]
 
 
 def test_ring_fit_pairs_each_code_with_its_currents():
-    # 30 MHz/uA against the stand-in's standing plus units current
+    # 30 MHz/uA against the stand-in's standing plus units current; the sinks' current falls to zero at full code
     points = [(7.0e9, 0.35), (7.27e9, 0.351), (7.54e9, 0.352)]
-    table = {0: (0.36, 150e-6, 0.0), 64: (0.361, 149e-6, 10e-6), 127: (0.362, 148e-6, 20e-6)}
-    fit, gain = loop.ring_fit(points, table, [0, 64, 127])
+    table = {0: (0.36, 170e-6, -20e-6), 744: (0.361, 169e-6, -10e-6), 1488: (0.362, 168e-6, 0.0)}
+    fit, gain = loop.ring_fit(points, table, [0, 744, 1488])
     assert gain == pytest.approx(30e12)
     assert [amps for amps, _ in fit] == pytest.approx([150e-6, 159e-6, 168e-6])
     assert [hertz for _, hertz in fit] == pytest.approx([7.0e9, 7.27e9, 7.54e9])
@@ -328,14 +404,14 @@ def test_ring_fit_pairs_each_code_with_its_currents():
 
 def test_ring_fit_must_rise():
     points = [(7.0e9, 0.35), (6.9e9, 0.35), (7.6e9, 0.35)]
-    table = {0: (0.36, 150e-6, 0.0), 64: (0.361, 149e-6, 10e-6), 127: (0.362, 148e-6, 20e-6)}
+    table = {0: (0.36, 170e-6, -20e-6), 744: (0.361, 169e-6, -10e-6), 1488: (0.362, 168e-6, 0.0)}
     with pytest.raises(MeasureError):
-        loop.ring_fit(points, table, [0, 64, 127])
+        loop.ring_fit(points, table, [0, 744, 1488])
     with pytest.raises(MeasureError):
-        loop.ring_fit([(7.6e9, 0.35), (7.3e9, 0.35), (7.0e9, 0.35)], table, [0, 64, 127])
-    falling = {0: (0.36, 150e-6, 0.0), 64: (0.361, 140e-6, 5e-6), 127: (0.362, 148e-6, 20e-6)}
+        loop.ring_fit([(7.6e9, 0.35), (7.3e9, 0.35), (7.0e9, 0.35)], table, [0, 744, 1488])
+    falling = {0: (0.36, 170e-6, -20e-6), 744: (0.361, 160e-6, -15e-6), 1488: (0.362, 168e-6, 0.0)}
     with pytest.raises(MeasureError):
-        loop.ring_fit([(7.0e9, 0.35), (7.3e9, 0.35), (7.6e9, 0.35)], falling, [0, 64, 127])
+        loop.ring_fit([(7.0e9, 0.35), (7.3e9, 0.35), (7.6e9, 0.35)], falling, [0, 744, 1488])
 
 
 def divider_wave(interval=15, fb_delay=70e-12, mid_delay=75e-12, stop=14e-9):
@@ -393,26 +469,35 @@ def test_twin_reference_needs_usable_inputs(duty, gain):
 
 def test_twin_start_from_the_ring_and_the_units():
     points = [(7.0e9, 0.33), (7.3e9, 0.34), (7.6e9, 0.36)]
-    table = {0: (0.35, 150e-6, 0.0), 64: (0.36, 149e-6, 10e-6), 127: (0.37, 148e-6, 20e-6)}
-    state = loop.twin_start(CORNER, 95, points, table)
-    ctrl = 0.34 + 0.02 * (95.5 - 64) / 63
-    units = 10e-6 + 10e-6 * (95.5 - 64) / 63
+    table = {0: (0.35, 170e-6, -20e-6), 744: (0.36, 169e-6, -10e-6), 1488: (0.37, 168e-6, 0.0)}
+    state = loop.twin_start(CORNER, 1100, points, table)
+    ctrl = 0.34 + 0.02 * (1100.5 - 744) / 744
+    units = -10e-6 + 10e-6 * (1100.5 - 744) / 744
     assert state["ctrl"] == pytest.approx(ctrl)
+    # the sinks draw their current through Rsecond, so the middle node sits below ctrl
     assert state["middle"] == pytest.approx(ctrl + units * 750.0)
+    assert state["middle"] < state["ctrl"]
     assert state["pout"] == state["middle"]
     with pytest.raises(MeasureError):
-        loop.twin_start(CORNER, 127, points, table)
+        loop.twin_start(CORNER, 1488, points, table)
 
 
 def test_fork_state_leaves_driven_nodes_and_reads_the_toggle():
-    names = ["time", "v(xpll.ctrl)", "v(t5)", "v(vdd)", "v(band3)", "v(xpll.n1#t)", "i(vsupply)", "v(fb)"]
-    values = np.array([[0.0, 0.30, 0.0, 0.7, 0.7, 0.1, -1e-3, 0.0], [1e-9, 0.32, 0.7, 0.7, 0.7, 0.1, -1e-3, 0.7]])
-    state, toggled = loop.fork_state(CORNER, names, values, 1e-9, 5)
+    # code 743 toggles f23: high is its sink on (code 743), low its sink off (code 744)
+    names = ["time", "v(xpll.ctrl)", "v(f23)", "v(c3)", "v(f0)", "v(vdd)", "v(band3)", "v(xpll.n1#t)", "i(vsupply)", "v(fb)"]
+    values = np.array([[0.0, 0.30, 0.7, 0.0, 0.0, 0.7, 0.7, 0.1, -1e-3, 0.0], [1e-9, 0.32, 0.0, 0.0, 0.0, 0.7, 0.7, 0.1, -1e-3, 0.7]])
+    state, toggled = loop.fork_state(CORNER, names, values, 1e-9, 743)
     assert state == {"xpll.ctrl": pytest.approx(0.32), "fb": pytest.approx(0.7)}
     assert toggled == 1
-    assert loop.fork_state(CORNER, names, values, 0.0, 5)[1] == 0
+    assert loop.fork_state(CORNER, names, values, 0.0, 743)[1] == 0
     with pytest.raises(MeasureError):
-        loop.fork_state(CORNER, names, values, 1e-9, 6)
+        loop.fork_state(CORNER, names, values, 1e-9, 744)
+
+
+def test_driven_nodes_hold_every_dac_line():
+    driven = loop.driven_nodes()
+    assert set(decks.code_ports().split()) <= driven
+    assert not {"ctrl", "middle", "units", "standing"} & driven
 
 
 def test_first_pass_frequency_from_the_settle_time():
@@ -450,18 +535,87 @@ def test_mid_offsets_read_the_lateness_of_each_reference():
         loop.mid_offsets(CORNER, wave, edges_ref, range(0, 9))
 
 
+def observed(lines, levels, vdd=0.7):
+    """The coarse_code and dac_code nodes of integrator_lines with the DAC's lines at the given levels."""
+    voltages = {}
+
+    def voltage(found):
+        return repr(voltages[found[1]] if found[1] in voltages else vdd * levels[found[1]])
+
+    for name, node in (("bcoarse", "coarse_code"), ("bcode", "dac_code")):
+        expression = next(line for line in lines if line.startswith(f"{name} ")).split(" v=", 1)[1]
+        voltages[node] = eval(re.sub(r"v\((\w+)\)", voltage, expression))
+    return voltages["coarse_code"], voltages["dac_code"]
+
+
+def bridged_lines(lines):
+    """The analog lines of integrator_lines' output bridge."""
+    bridge = next(line for line in lines if line.startswith("atolevels"))
+    return re.fullmatch(r"atolevels \[.*\] \[(.*)\] tolevels", bridge)[1].split()
+
+
+def sink_switches(lines):
+    """(gate, fins) of each sink switch in a merged dac's lines."""
+    switches = [line.split() for line in lines if line.startswith(("Ncsink", "Nfsink")) and line.split()[0].endswith("switch")]
+    return sorted((words[2], int(words[-1].split("=")[1])) for words in switches)
+
+
 def test_code_lines_outside_the_window_stay_digital():
     lines = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7, window=(6, 14))
     bridge = next(line for line in lines if line.startswith("atolevels"))
-    assert bridge == ("atolevels [" + " ".join(f"code{index}" for index in range(5, 15)) + "] ["
-                      + " ".join(f"t{index}" for index in range(5, 15)) + "] tolevels")
+    digital = [*(f"dcoarse{index}" for index in range(5, 15)), *(f"dfine{index}" for index in range(32))]
+    analog = [*(f"c{index}" for index in range(5, 15)), *(f"f{index}" for index in range(32))]
+    assert bridge == f"atolevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels"
+    # d_cosim fills its vector from the top bit: f31 to f0, then c90 to c0
+    outputs = re.search(r"^aintegrator \[fine_d early_d reset_d fb_d\] \[(.*)\] integrator$",
+                        next(line for line in lines if line.startswith("aintegrator")))[1].split()
+    assert outputs == [f"dfine{index}" for index in range(31, -1, -1)] + [f"dcoarse{index}" for index in range(90, -1, -1)]
+    coarse = next(line for line in lines if line.startswith("bcoarse"))
+    assert coarse.startswith("bcoarse coarse_code 0 v=5 + (1 - v(c5)/0.7)+") and coarse.endswith("(1 - v(c14)/0.7)")
+    assert "v(c4)" not in coarse and "v(c15)" not in coarse
     code = next(line for line in lines if line.startswith("bcode"))
-    assert code.startswith("bcode dac_code 0 v=5 + (v(t5)+") and "v(t14))/0.7" in code and "v(t4)" not in code
-    # the integrator still drives all 127 of its outputs, and no source stands between a bridge and its line
-    assert "code126" in next(line for line in lines if line.startswith("aintegrator"))
-    assert not any(line.startswith(("bt", "vpreset")) or line.startswith("ct15 ") for line in lines)
-    every = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7)
-    assert next(line for line in every if line.startswith("bcode")).startswith("bcode dac_code 0 v=0 + (v(t0)+")
+    assert code.startswith("bcode dac_code 0 v=16*v(coarse_code) + (1 - v(f0)/0.7)+") and code.endswith("(1 - v(f31)/0.7)")
+    # no source stands between a bridge and its line
+    sources = [line for line in lines if line.startswith(("bc", "bf", "vc", "vf", "vpreset"))]
+    assert [line.split()[0] for line in sources] == ["bcoarse", "bcode"]
+    assert {"cc14 c14 0 {cwire}", "cf31 f31 0 {cwire}"} <= set(lines) and not any(line.startswith("cc15 ") for line in lines)
+
+
+@pytest.mark.parametrize("coarse, fine, seen", [(10, 16, (10, 176)), (6, 0, (6, 96)), (14, 32, (14, 256)),
+                                                (4, 20, (5, 100)), (20, 3, (15, 243))])
+def test_code_nodes_count_the_lines_that_are_off(coarse, fine, seen):
+    # outside the window the coarse code reads the line just past its edge
+    lines = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7, window=(6, 14))
+    assert observed(lines, decks.sink_levels(coarse, fine)) == pytest.approx(seen)
+
+
+def test_code_nodes_of_the_whole_dac():
+    lines = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7)
+    assert next(line for line in lines if line.startswith("bcoarse")).startswith("bcoarse coarse_code 0 v=0 + (1 - v(c0)/0.7)+")
+    assert bridged_lines(lines) == decks.code_ports().split()
+    for code in (0, 743, 744, decks.DAC_TOP):
+        assert observed(lines, decks.code_levels(code)) == pytest.approx((decks.segments(code)[0], code))
+
+
+def test_settling_blocks_hold_what_the_integrator_does_not_bridge():
+    preset = 40
+    window = loop.code_window(preset)
+    assert window == (40 - loop.CODE_WINDOW, 40 + loop.CODE_WINDOW)
+    bridged = bridged_lines(loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7, window=window))
+    dac = next(block for block in loop.settling_blocks(3, 12, preset) if block.startswith(".subckt dac_merged")).split("\n")
+    switches = sink_switches(dac)
+    assert sorted(gate for gate, _ in switches if gate not in ("vdd", "vss")) == sorted(bridged)
+    # the coarse sinks below the window are held off and those above it on
+    above, below = 91 - (41 + loop.CODE_WINDOW), 40 - loop.CODE_WINDOW - 1
+    assert [switch for switch in switches if switch[0] in ("vdd", "vss")] == [("vdd", 2 * above), ("vss", 2 * below)]
+
+
+def test_transistor_run_switches_only_the_toggled_line():
+    held, line = loop.half_code_levels(743)
+    lines = loop.transistor_netlist(CORNER, 3, 20, 12, [], 10e-9, held_lines=held)
+    dac = re.search(r"(?s)\.subckt dac_merged.*?\.ends dac_merged", "\n".join(lines))[0].split("\n")
+    assert sink_switches(dac) == [("f23", 1), ("vdd", 8), ("vdd", 2 * 46), ("vss", 23), ("vss", 2 * 45)]
+    assert any(line.startswith("+ early ") and line.endswith(" pll_merged") for line in lines)
 
 
 @pytest.mark.parametrize("message, tmax, shunt, retry", [
@@ -481,11 +635,23 @@ def test_settling_retry_by_cause(message, tmax, shunt, retry):
 
 def test_code_window_from_the_first_output():
     time = np.arange(0, 10e-9, 10e-12)
-    # the window of preset 103 is 95 to 111; before the first output the observer line reads 94
-    code = np.where(time < 0.11e-9, 94.0, 103.0)
-    loop.check_code_window({"time": time, "code": code}, 103)
-    for late in (94.0, 112.0):
+    # before the first output the lines still stand at 0 V and the coarse node reads one above the window
+    low, high = loop.code_window(40)
+    assert (low, high) == (40 - loop.CODE_WINDOW, 40 + loop.CODE_WINDOW)
+    coarse = np.where(time < 0.11e-9, high + 1.0, 40.0)
+    code = 16 * coarse + 16
+    loop.check_code_window({"time": time, "coarse": coarse, "code": code}, 40)
+    loop.check_code_window({"time": time, "coarse": np.where(time > 5e-9, float(low), np.where(time > 2e-9, float(high), coarse))}, 40)
+    for late in (low - 1.0, high + 1.0):
         with pytest.raises(MeasureError):
-            loop.check_code_window({"time": time, "code": np.where(time > 5e-9, late, code)}, 103)
+            loop.check_code_window({"time": time, "coarse": np.where(time > 5e-9, late, coarse), "code": code}, 40)
+    # the check reads the coarse code, not the code in fine units
+    with pytest.raises((KeyError, MeasureError)):
+        loop.check_code_window({"time": time, "code": code}, 40)
     with pytest.raises(MeasureError):
-        loop.check_code_window({"time": time[:5], "code": code[:5]}, 103)
+        loop.check_code_window({"time": time[:5], "coarse": coarse[:5]}, 40)
+
+
+def test_code_window_stops_at_the_coarse_range():
+    assert loop.code_window(1) == (0, 1 + loop.CODE_WINDOW)
+    assert loop.code_window(90) == (90 - loop.CODE_WINDOW, 91)

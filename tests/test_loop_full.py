@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -19,7 +20,7 @@ LOG = "Total analysis time (seconds) = 1\nAccepted timepoints = 12345\n"
 def test_device_count_expands_the_pll():
     oscillator = loop_full.device_count("oscillator")
     dac = loop_full.device_count("dac")
-    assert oscillator > 0 and dac >= 2 * decks.DAC_UNITS
+    assert oscillator > 0 and dac >= 2 * (decks.COARSE_UNITS + decks.FINE_UNITS)
     assert loop_full.device_count("pll") > oscillator + dac
 
 
@@ -38,6 +39,11 @@ def test_full_deck_of_a_tiny_case(fine, level):
     assert any(line.startswith(".ic ") and "v(ctrl)=0.36" in line for line in lines)
     assert any(line.startswith("wrdata full_wave.txt") for line in lines)
     assert len([line for line in lines if line.startswith("vband")]) == 5
+    # the integrator drives every sink line, and nothing else does
+    bridge = next(line for line in lines if line.startswith("atolevels "))
+    assert bridge.split("] [")[1].split("]")[0].split() == decks.code_ports().split()
+    assert not any(re.match(r"[vb][cf]\d+ ", line) for line in lines)
+    assert any(line.startswith("bcode dac_code 0 v=16*v(coarse_code) + ") for line in lines)
 
 
 def wave(cycles=30, offset=3e-12):
@@ -51,7 +57,7 @@ def wave(cycles=30, offset=3e-12):
             value += np.clip((time - edge) / 4e-12 + 0.5, 0, 1) - np.clip((time - edge - 1.5e-9) / 4e-12 + 0.5, 0, 1)
         return 0.7 * np.clip(value, 0, 1)
 
-    return {"time": time, "ref": clock(ref), "fb": clock(fb), "code": np.linspace(60, 64, time.size)}
+    return {"time": time, "ref": clock(ref), "fb": clock(fb), "code": np.linspace(736, 740, time.size)}
 
 
 def test_full_figures_of_a_known_offset():
@@ -59,7 +65,8 @@ def test_full_figures_of_a_known_offset():
     assert found["phase_error_last20_mean_ps"] == pytest.approx(3.0, abs=0.05)
     assert found["phase_error_last20_spread_ps"] == pytest.approx(0.0, abs=0.05)
     assert found["accepted_steps"] == 12345
-    assert found["code_last"] == pytest.approx(64)
+    assert found["code_first"] == pytest.approx(736)
+    assert found["code_last"] == pytest.approx(740)
 
 
 def test_full_figures_need_the_log_and_enough_cycles():

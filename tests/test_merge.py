@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from onadcclock import merge, spice
+from onadcclock import decks, merge, spice
 
 PORTS = ["vdd", "vss", "bias", "out", "a", "b"]
 
@@ -60,6 +60,58 @@ def test_units_of_other_fins_or_shared_inner_nets_stay():
     assert len(devices(merged(ported))) == 2
 
 
+def sink(index, gate, ohms="{562.5k*rfactor}"):
+    return [f"Nsink{index}switch drain{index} {gate} out vss nmos_rvt l=20n nfin=2",
+            f"Nsink{index} drain{index} bias source{index} vss nmos_lvt l=100n nfin=16",
+            f"Rsink{index} source{index} vss {ohms}",
+            f"cdrain{index} drain{index} vss {{cwire}}",
+            f"csource{index} source{index} vss {{cwire}}"]
+
+
+def parsed(lines):
+    devices = [merge.parse_device(line) for line in lines if line[0] == "N"]
+    capacitors = [merge.parse_capacitor(line) for line in lines if line[0] == "c"]
+    resistors = [merge.parse_resistor(line) for line in lines if line[0] == "R"]
+    return devices, capacitors, resistors
+
+
+def test_alike_sink_units_merge_with_their_resistors():
+    devices, capacitors, resistors = merge.merge_units(set(PORTS), *parsed([*sink(0, "a"), *sink(1, "a"), *sink(2, "a"), *sink(3, "b")]),
+                                                       others=set())
+    assert {device.name: device.fins for device in devices} == {"Nsink0switch": 6, "Nsink0": 48, "Nsink3switch": 2, "Nsink3": 16}
+    assert {resistor.name: resistor.value for resistor in resistors} == {"Rsink0": "{(562.5k*rfactor)/3}", "Rsink3": "{562.5k*rfactor}"}
+    assert {capacitor.name: capacitor.value for capacitor in capacitors} == {
+        "cdrain0": "{3*(cwire)}", "csource0": "{3*(cwire)}", "cdrain3": "{cwire}", "csource3": "{cwire}"}
+    assert [resistor.nets for resistor in resistors] == [("source0", "vss"), ("source3", "vss")]
+
+
+def test_sink_units_merge_in_the_block_text():
+    text = merged([*sink(0, "a"), *sink(1, "b")], ties={"a": "vdd", "b": "vdd"})
+    assert sorted(devices(text)) == ["Nsink0", "Nsink0switch"]
+    assert fins(devices(text)["Nsink0"]) == 32
+    assert "Rsink0 source0 vss {(562.5k*rfactor)/2}" in text and not any(line.startswith("Rsink1") for line in text)
+
+
+def test_sink_unit_of_another_resistor_stays():
+    lines = [*sink(0, "a"), *sink(1, "a", "{600k*rfactor}")]
+    devices, capacitors, resistors = merge.merge_units(set(PORTS), *parsed(lines), others=set())
+    assert sorted(device.name for device in devices) == ["Nsink0", "Nsink0switch", "Nsink1", "Nsink1switch"]
+    assert all(device.fins in (2, 16) for device in devices)
+    assert {resistor.name: resistor.value for resistor in resistors} == {"Rsink0": "{562.5k*rfactor}", "Rsink1": "{600k*rfactor}"}
+    assert {capacitor.value for capacitor in capacitors} == {"{cwire}"}
+
+
+def test_unbraced_resistor_is_kept_and_blocks_its_unit():
+    assert merge.parse_resistor("Rsink2 source2 vss 562.5k") is None
+    text = merged([*sink(0, "a"), *sink(1, "a"), *sink(2, "a", "562.5k")])
+    found = devices(text)
+    assert sorted(found) == ["Nsink0", "Nsink0switch", "Nsink2", "Nsink2switch"]
+    assert fins(found["Nsink0"]) == 32 and fins(found["Nsink2"]) == 16
+    assert "Rsink2 source2 vss 562.5k" in text
+    assert "Rsink0 source0 vss {(562.5k*rfactor)/2}" in text
+    assert "csource2 source2 vss {cwire}" in text
+
+
 def test_gate_nets_do_not_make_units():
     lines = ["N1 x bias vss vss nmos_lvt l=100n nfin=1", "N2 out x vss vss nmos_lvt l=100n nfin=1",
              "N3 y bias vss vss nmos_lvt l=100n nfin=1", "N4 out y vss vss nmos_lvt l=100n nfin=1"]
@@ -84,16 +136,28 @@ def test_unknown_tie_fails():
 
 
 def test_dac_window_keeps_its_units_and_sums_the_rest():
-    held = {index: int(index < 40) for index in range(127) if not 40 <= index < 50}
-    text = merge.merged_subcircuit("dac", {f"t{index}": "vdd" if on else "vss" for index, on in held.items()})
-    found = devices(text.split("\n"))
-    switches = {name: line for name, line in found.items() if name.startswith("Nswitch")}
-    assert len(switches) == 12
-    on = [line for line in switches.values() if line.split()[2] == "vdd"]
-    off = [line for line in switches.values() if line.split()[2] == "vss"]
-    assert [fins(line) for line in on] == [2 * 40] and [fins(line) for line in off] == [2 * 77]
-    assert sorted(line.split()[2] for line in switches.values() if line.split()[2] not in ("vdd", "vss")) == sorted(f"t{i}" for i in range(40, 50))
-    assert merge.device_count(text) < 60
+    # coarse lines 31 to 48 and every fine line switch; those below are held off and those above on
+    held = {f"c{index}": int(index > 48) for index in range(91) if not 31 <= index <= 48}
+    text = merge.merged_subcircuit("dac", merge.line_ties(3, held_lines=held)["dac"]).split("\n")
+    found = devices(text)
+    switches = {name: line for name, line in found.items() if name.startswith(("Ncsink", "Nfsink")) and name.endswith("switch")}
+    assert len(switches) == 18 + 32 + 2
+    gates = {name: line.split()[2] for name, line in switches.items()}
+    assert sorted(gate for gate in gates.values() if gate not in ("vdd", "vss")) == sorted(
+        [f"c{index}" for index in range(31, 49)] + [f"f{index}" for index in range(32)])
+    assert all(fins(switches[name]) == (2 if gate[0] == "c" else 1) for name, gate in gates.items() if gate not in ("vdd", "vss"))
+    _, original = decks.subcircuit("dac")
+    coarse_ohms = next(line.split()[3] for line in original if line.startswith("Rcsink0 "))
+    for rail, count in (("vss", 31), ("vdd", 42)):
+        switch = next(name for name, gate in gates.items() if gate == rail)
+        unit = switch[1:-len("switch")]
+        assert fins(switches[switch]) == 2 * count
+        assert fins(found[f"N{unit}"]) == 16 * count
+        assert f"R{unit} {unit}source vss {{({coarse_ohms[1:-1]})/{count}}}" in text
+        assert {f"c{unit}drain {unit}drain vss {{{count}*(cwire)}}", f"c{unit}source {unit}source vss {{{count}*(cwire)}}"} <= set(text)
+    sinks = [line for line in text if line.startswith(("Ncsink", "Nfsink", "Rcsink", "Rfsink"))]
+    assert len(sinks) == 3 * (18 + 32 + 2)
+    assert merge.device_count("\n".join(text)) < 120
 
 
 def test_merged_loop_holds_every_block():
@@ -105,7 +169,7 @@ def test_merged_loop_holds_every_block():
 
 
 def test_line_ties_hold_coarse_code_and_trim():
-    ties = merge.line_ties(5, trim=6, held_codes={0: 1, 3: 0})
-    assert ties["dac"] == {"coarse0": "vdd", "coarse1": "vss", "coarse2": "vdd", "t0": "vdd", "t3": "vss"}
+    ties = merge.line_ties(5, trim=6, held_lines={"c0": 1, "f3": 0})
+    assert ties["dac"] == {"coarse0": "vdd", "coarse1": "vss", "coarse2": "vdd", "c0": "vdd", "f3": "vss"}
     assert ties["proportional"] == {"trim0": "vss", "trim1": "vdd", "trim2": "vdd", "trim3": "vss", "trim4": "vss", "trim5": "vss"}
     assert set(merge.line_ties(0)) == {"dac"}

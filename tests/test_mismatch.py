@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -15,7 +16,8 @@ BLOCKS = {
     "sampler": ".subckt sampler vdd vss clk d db early earlyb\nNc early d vss vss nmos_lvt l=20n nfin=2\n.ends",
     "divider": (".subckt divider vdd vss clk ring m0 m1 m2 fb mid\nNcount1 x clk vss vss nmos_lvt l=20n nfin=1\n"
                 "Nretimefb_1 fb ring vss vss nmos_lvt l=20n nfin=2\nNmidoutp mid x vdd vdd pmos_lvt l=20n nfin=2\n.ends"),
-    "dac": ".subckt dac vdd vss nbias units\nNsource0 drain0 gate vdd vdd pmos_lvt l=400n nfin=1 $ long\n.ends",
+    "dac": (".subckt dac vdd vss nbias units\nNcsink0 csink0drain sinkgate csink0source vss nmos_lvt l=100n nfin=16 $ long\n"
+            "Rcsink0 csink0source vss 562.5k\n.ends"),
     "oscillator": (".subckt oscillator vdd vss ctrl\nNdiode ctrl ctrl vss vss nmos_lvt l=40n nfin=48\n"
                    "Nninv1 p1 p3 foot1 vss nmos_slvt l=20n nfin=96\nNnstarve1 foot1 ctrl vss vss nmos_lvt l=40n nfin=192\n.ends"),
 }
@@ -84,15 +86,109 @@ def test_copies_differ_between_seeds_and_repeat_within_one():
     assert first["detector"] != other["detector"].replace("seed2", "seed1")
 
 
-def test_unit_steps_in_units_of_the_mean():
-    steps = mismatch.unit_steps([1e-7, 2e-7, 3e-7])
-    assert steps == pytest.approx([0.5, 1.0, 1.5])
+COARSE, FINE, TOP = mismatch.decks.COARSE_UNITS, mismatch.decks.FINE_UNITS, mismatch.decks.DAC_TOP
 
 
-@pytest.mark.parametrize("currents", [[1e-7, math.nan], [1e-7], [-1e-7, -2e-7]])
-def test_unit_steps_refuse_garbled_currents(currents):
+def segment_currents(coarse_changes=None, fine_changes=None, coarse=2e-7, fine=1.25e-8):
+    coarse_currents, fine_currents = [coarse] * COARSE, [fine] * FINE
+    for index, value in (coarse_changes or {}).items():
+        coarse_currents[index] = value
+    for index, value in (fine_changes or {}).items():
+        fine_currents[index] = value
+    return coarse_currents, fine_currents
+
+
+def test_unit_steps_in_units_of_each_segments_mean():
+    steps = mismatch.unit_steps(*segment_currents({5: 1e-7}, {7: 2.5e-8}))
+    coarse_mean, fine_mean = (90 * 2e-7 + 1e-7) / 91, (31 * 1.25e-8 + 2.5e-8) / 32
+    assert steps["coarse"][5] == pytest.approx(1e-7 / coarse_mean)
+    assert steps["coarse"][0] == pytest.approx(2e-7 / coarse_mean)
+    assert steps["fine"][7] == pytest.approx(2.5e-8 / fine_mean)
+    assert steps["fine"][0] == pytest.approx(1.25e-8 / fine_mean)
+    assert steps["weight"] == pytest.approx(coarse_mean / fine_mean)
+    assert mismatch.unit_steps(*segment_currents())["weight"] == pytest.approx(16.0)
+    assert mismatch.unit_steps(*segment_currents(fine=2.5e-8))["weight"] == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("change", ["nan fine", "nan coarse", "one coarse short", "one fine over", "swapped coarse",
+                                    "swapped fine", "no fine current"])
+def test_unit_steps_refuse_garbled_currents(change):
+    coarse, fine = segment_currents()
+    if change == "nan fine":
+        fine[3] = math.nan
+    elif change == "nan coarse":
+        coarse[90] = math.nan
+    elif change == "one coarse short":
+        coarse = coarse[:-1]
+    elif change == "one fine over":
+        fine = fine + [1.25e-8]
+    elif change == "swapped coarse":
+        coarse = [-value for value in coarse]
+    elif change == "swapped fine":
+        fine = [-value for value in fine]
+    else:
+        fine = [0.0] * FINE
     with pytest.raises(measure.MeasureError):
-        mismatch.unit_steps(currents)
+        mismatch.unit_steps(coarse, fine)
+
+
+def test_step_extremes_name_the_unit_and_its_segment_in_either_segment():
+    # smallest a fine unit and largest a coarse one, then the other way round
+    steps = mismatch.unit_steps(*segment_currents({12: 2.6e-7, 40: 1.9e-7}, {7: 0.9e-8, 20: 1.3e-8}))
+    (low, low_segment, low_unit), (high, high_segment, high_unit) = mismatch.step_extremes(steps)
+    assert (low_segment, low_unit, high_segment, high_unit) == ("fine", 7, "coarse", 12)
+    assert low == pytest.approx(steps["fine"][7]) and high == pytest.approx(steps["coarse"][12])
+    assert low < 0.75 and high > 1.25
+    steps = mismatch.unit_steps(*segment_currents({12: 1.2e-7, 40: 2.1e-7}, {7: 1.9e-8, 20: 1.2e-8}))
+    (low, low_segment, low_unit), (high, high_segment, high_unit) = mismatch.step_extremes(steps)
+    assert (low_segment, low_unit, high_segment, high_unit) == ("coarse", 12, "fine", 7)
+    assert low == pytest.approx(steps["coarse"][12]) and high == pytest.approx(steps["fine"][7])
+
+
+def found_units(coarse, fine):
+    return {**{f"coarseunit{index}": value for index, value in enumerate(coarse)},
+            **{f"fineunit{index}": value for index, value in enumerate(fine)}}
+
+
+def test_unit_currents_keep_the_port_order():
+    coarse, fine = segment_currents({0: 1e-7, 90: 3e-7}, {0: 1e-8, 31: 2e-8})
+    assert mismatch.unit_currents(found_units(coarse, fine)) == (coarse, fine)
+
+
+@pytest.mark.parametrize("missing", ["coarseunit0", "coarseunit90", "fineunit31"])
+def test_unit_currents_refuse_a_missing_unit(missing):
+    found = found_units(*segment_currents())
+    del found[missing]
+    with pytest.raises(measure.MeasureError):
+        mismatch.unit_currents(found)
+
+
+def end_values(standing=1.3e-4, sinks=-2e-5, n_current=1e-3, p_current=1e-3, n_full=1.2e-3, p_full=1.2e-3, setting=3):
+    return {f"stagen_s{setting}": n_current, f"stagep_s{setting}": p_current, f"standing_s{setting}": standing,
+            f"sinks_s{setting}": sinks, f"stagen_full_s{setting}": n_full, f"stagep_full_s{setting}": p_full}
+
+
+def test_end_currents_read_both_ends():
+    currents = mismatch.end_currents(end_values(), 3)
+    assert set(currents) == {0, TOP}
+    assert currents[0] == pytest.approx(1e-3)
+    assert currents[TOP] == pytest.approx(1.2e-3)
+    assert mismatch.end_currents(end_values(n_current=1e-3, p_current=3e-3, n_full=2e-3, p_full=6e-3), 3)[0] == pytest.approx(1.5e-3)
+    assert mismatch.end_currents(end_values(n_full=2e-3, p_full=6e-3), 3)[TOP] == pytest.approx(3e-3)
+    assert mismatch.end_currents(end_values(n_full=6e-3, p_full=2e-3), 3)[TOP] == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("values", [end_values(sinks=2e-5), end_values(standing=-1.3e-4), end_values(sinks=-1.3e-4),
+                                    end_values(sinks=-2e-4), end_values(sinks=0.0), end_values(sinks=math.nan),
+                                    end_values(standing=math.nan), end_values(n_current=math.nan),
+                                    end_values(p_current=-1e-3), end_values(setting=4),
+                                    end_values(n_full=math.nan), end_values(p_full=0.0),
+                                    end_values(n_full=0.9e-3, p_full=0.9e-3), end_values(n_full=1e-3, p_full=1e-3),
+                                    {key: value for key, value in end_values().items() if key != "sinks_s3"},
+                                    {key: value for key, value in end_values().items() if key != "stagep_full_s3"}])
+def test_end_currents_refuse_a_wrong_sign_or_a_missing_current(values):
+    with pytest.raises(measure.MeasureError):
+        mismatch.end_currents(values, 3)
 
 
 def test_stage_current_is_the_harmonic_mean():
@@ -108,18 +204,18 @@ def test_stage_current_is_the_harmonic_mean():
 def currents_for(scale):
     """Stage currents whose estimated frequencies step 0.6 GHz a setting from 7.0 GHz at the top."""
     return {(setting, code): scale * (7.0e9 + 0.6e9 * setting if code else 3.2e9 + 0.3e9 * setting) / 1e13
-            for setting in range(8) for code in (0, 127)}
+            for setting in range(8) for code in (0, TOP)}
 
 
 def test_range_check_chooses_the_first_setting_that_reaches_the_top():
-    per_current = {(31, 127): 1e13, (0, 0): 1e13}
+    per_current = {(31, TOP): 1e13, (0, 0): 1e13}
     setting, margin = mismatch.range_check(per_current, currents_for(1.0))
     assert setting == 2
     assert margin == pytest.approx(min(8.2e9 / tuning.TOP_TARGET - 1, tuning.BOTTOM_TARGET / 3.8e9 - 1))
 
 
 def test_range_check_fails_a_seed_that_no_setting_brings_to_the_top():
-    per_current = {(31, 127): 1e13, (0, 0): 1e13}
+    per_current = {(31, TOP): 1e13, (0, 0): 1e13}
     setting, margin = mismatch.range_check(per_current, currents_for(0.5))
     assert setting is None and margin < 0
 
@@ -127,22 +223,27 @@ def test_range_check_fails_a_seed_that_no_setting_brings_to_the_top():
 PRINTED = """v(nbias) = 4.236e-01
 nbias = 4.236270e-01
 xbias.core = 4.367000e-01
+xdac.csink0return = 0.000000e+00
 n.xbias.namptail#di = 2.083982e-09
 vsupply#branch = -3.1e-03
 unitsense = 4.1e-01
-unit0 = 2.9e-07
+coarseunit0 = 2.1e-07
+fineunit31 = 1.3e-08
 stagen_s3 = 1.4e-03
+sinks_s3 = -2.0e-05
 nbias = 9.9e-01
 """
 
 
 def test_node_state_keeps_the_nodes_of_the_first_print_only():
     state = mismatch.node_state(PRINTED)
-    assert state == {"nbias": pytest.approx(0.423627), "xbias.core": pytest.approx(0.4367), "unitsense": pytest.approx(0.41)}
+    assert state == {"nbias": pytest.approx(0.423627), "xbias.core": pytest.approx(0.4367), "xdac.csink0return": 0.0,
+                     "unitsense": pytest.approx(0.41)}
 
 
 @pytest.mark.parametrize("text", ["", "Error: The operating point could not be simulated successfully.\n",
-                                  "unit0 = 2.9e-07\nstagen_s3 = 1.4e-03\n", "nbias = nan\n"])
+                                  "coarseunit0 = 2.1e-07\nfineunit0 = 1.3e-08\nstagen_s3 = 1.4e-03\nsinks_s3 = -2e-05\n",
+                                  "nbias = nan\n"])
 def test_node_state_refuses_a_log_without_node_voltages(text):
     with pytest.raises(measure.MeasureError):
         mismatch.node_state(text)
@@ -160,47 +261,172 @@ def test_nodeset_lines_carry_every_node_once():
 def test_control_deck_reads_the_units_at_the_nominal_setting_only():
     corner = mismatch.spice.corner("tt")
     nominal = mismatch.control_deck(corner, None, {}, mismatch.decks.NOMINAL_SETTING)
+    lines = nominal.splitlines()
     assert "print all" in nominal and ".nodeset" not in nominal
-    assert sum(line.startswith("print unit") for line in nominal.splitlines()) == mismatch.decks.DAC_UNITS
+    assert sum(line.startswith("print coarseunit") for line in lines) == COARSE
+    assert sum(line.startswith("print fineunit") for line in lines) == FINE
+    assert {"let coarseunit0 = i(v.xdac.vcsink0)", "let coarseunit90 = i(v.xdac.vcsink90)",
+            "let fineunit0 = i(v.xdac.vfsink0)", "let fineunit31 = i(v.xdac.vfsink31)"} <= set(lines)
+    assert "let sinks_s3 = i(vunits)" in lines and "vunits unitsense middle 0" in lines
     other = mismatch.control_deck(corner, None, {}, 6, {"nbias": 0.42, "xbias.core": 0.44})
-    assert "print unit" not in other and "print stagen_s6" in other and "print stagen_s3" not in other
+    assert not any("coarseunit" in line or "fineunit" in line for line in other.splitlines())
+    assert "print stagen_s6" in other and "print stagen_s3" not in other
     assert ".nodeset v(nbias)=0.42 v(xbias.core)=0.44" in other.splitlines()
     assert {"vcoarse0 coarse0 0 0", "vcoarse1 coarse1 0 {vdd}", "vcoarse2 coarse2 0 {vdd}"} <= set(other.splitlines())
 
 
-def dac_text(fingers):
-    lines = [".subckt dac vdd vss unitgate units"]
-    for index in range(mismatch.decks.DAC_UNITS):
-        lines.append(f"Nsource{index} drain{index} unitgate vdd vdd pmos_lvt l=200n nfin=2")
-        lines += [f"Nsource{index}_{finger} drain{index} unitgate vdd vdd pmos_lvt l=200n nfin=2" for finger in range(2, fingers + 1)]
-        lines.append(f"Nswitch{index} drain{index} t{index} units vss nmos_slvt l=20n nfin=2")
+def test_control_deck_runs_at_code_0_with_every_sink_on():
+    lines = mismatch.control_deck(mismatch.spice.corner("tt"), None, {}, mismatch.decks.NOMINAL_SETTING).splitlines()
+    held = [line for line in lines if re.fullmatch(r"b[cf]\d+ [cf]\d+ 0 .*", line)]
+    assert len(held) == COARSE + FINE
+    assert all(line.endswith(" 0 v=0.7*(1 - v(full))") for line in held)
+    assert "bc90 c90 0 v=0.7*(1 - v(full))" in held and "bf31 f31 0 v=0.7*(1 - v(full))" in held
+    # code 0 at the operating point, then a sweep to the full code whose last point is read
+    assert "vfull full 0 0" in lines
+    assert lines.index("op") < lines.index(f"dc vfull 0 1 {1 / mismatch.FULL_STEPS:g}")
+    assert f"let stagen_full_s3 = (-i(vstagen))[{mismatch.FULL_STEPS}]" in lines
+
+
+def dac_text(fingers=1, fine_fingers=1):
+    lines = [".subckt dac vdd vss nbias units"]
+    for segment, count, fins, ohms, copies in (("c", COARSE, 16, "562.5k", fingers), ("f", FINE, 1, "9000k", fine_fingers)):
+        for index in range(count):
+            unit = f"{segment}sink{index}"
+            lines.append(f"N{unit}switch {unit}drain {segment}{index} units vss nmos_slvt l=20n nfin=2 $ slvt")
+            lines.append(f"N{unit} {unit}drain sinkgate {unit}source vss nmos_lvt l=100n nfin={fins} $ unit")
+            lines += [f"N{unit}_{finger} {unit}drain sinkgate {unit}source vss nmos_lvt l=100n nfin={fins}"
+                      for finger in range(2, copies + 1)]
+            lines.append(f"R{unit} {unit}source vss {{{ohms}*rfactor}}")
+    lines += [f"c{segment}sink0source {segment}sink0source vss {{cwire}}" for segment in "cf"]
     return "\n".join([*lines, ".ends"])
 
 
 @pytest.mark.parametrize("fingers", [1, 3])
-def test_sensed_puts_one_ammeter_in_each_unit_supply_lead(fingers):
-    text, ammeters = mismatch.sensed(dac_text(fingers), "dac_sensed")
-    assert ammeters == [f"vsource{index}" for index in range(mismatch.decks.DAC_UNITS)]
+def test_sensed_puts_one_ammeter_between_each_unit_resistor_and_vss(fingers):
+    text, ammeters = mismatch.sensed(dac_text(fingers, fingers), "dac_sensed")
+    assert ammeters == {"coarse": [f"vcsink{index}" for index in range(COARSE)],
+                        "fine": [f"vfsink{index}" for index in range(FINE)]}
     lines = text.splitlines()
-    assert lines[0] == ".subckt dac_sensed vdd vss unitgate units"
-    assert "vsource4 vdd feed4 0" in lines
-    fed = [line for line in lines if line.split()[0].startswith("Nsource4") and line.split()[0][8:9] in ("", "_")]
-    assert len(fed) == fingers and all(line.split()[3] == "feed4" for line in fed)
-    assert not any(line.split()[3] == "vdd" for line in lines if line.startswith("Nsource"))
+    assert lines[0] == ".subckt dac_sensed vdd vss nbias units"
+    assert {"vcsink4 csink4return vss 0", "Rcsink4 csink4source csink4return {562.5k*rfactor}",
+            "vfsink31 fsink31return vss 0", "Rfsink31 fsink31source fsink31return {9000k*rfactor}"} <= set(lines)
+    assert sum(line.startswith("v") for line in lines) == COARSE + FINE
+    assert not any(line.split()[2] == "vss" for line in lines if line.startswith("R"))
+    assert "Ncsink4 csink4drain sinkgate csink4source vss nmos_lvt l=100n nfin=16 $ unit" in lines
+    assert "ccsink0source csink0source vss {cwire}" in lines
 
 
-def test_sensed_refuses_a_missing_unit_or_a_stray_finger():
+def test_sensed_turns_a_resistor_written_from_vss():
+    text, _ = mismatch.sensed(dac_text().replace("Rfsink3 fsink3source vss", "Rfsink3 vss fsink3source"), "dac_sensed")
+    assert "Rfsink3 fsink3return fsink3source {9000k*rfactor}" in text.splitlines()
+    assert "vfsink3 fsink3return vss 0" in text.splitlines()
+
+
+@pytest.mark.parametrize("change", [
+    ("Rcsink5 csink5source vss", "Xcsink5 csink5source vss"),
+    ("Rfsink31 fsink31source vss", "Rfsink32 fsink31source vss"),
+    ("Rcsink90 csink90source vss", "Rcsink91 csink90source vss"),
+    ("Rcsink5 csink5source vss", "Rcsink5 csink5source ground"),
+    ("Rcsink5 csink5source vss", "Rcsink5 csink6source vss"),
+    ("Rfsink2 fsink2source vss", "Rfsink1 fsink2source vss"),
+    ("Nfsink7 fsink7drain sinkgate fsink7source", "Nfsink7 fsink7drain sinkgate vss"),
+    ("Ncsink8_2 csink8drain sinkgate csink8source", "Ncsink8_2 csink8drain sinkgate vss"),
+])
+def test_sensed_refuses_a_missing_ammeter_or_a_wrong_unit_count(change):
     with pytest.raises(mismatch.spice.SimulationError):
-        mismatch.sensed(dac_text(1).replace("Nsource5 drain5", "Nextra5 drain5"), "dac_sensed")
+        mismatch.sensed(dac_text(2).replace(*change), "dac_sensed")
+
+
+def test_sensed_refuses_a_dac_without_sinks():
     with pytest.raises(mismatch.spice.SimulationError):
-        mismatch.sensed(dac_text(2).replace("Nsource5 drain5", "Nextra5 drain5").replace("Nsource6 drain6", "Nsource5 drain6"), "dac_sensed")
+        mismatch.sensed(BLOCKS["dac"].replace("Rcsink0", "Xcsink0"), "dac_sensed")
+    with pytest.raises(mismatch.spice.SimulationError):
+        mismatch.sensed(BLOCKS["dac"], "dac_sensed")
+
+
+def seed_steps(smallest, largest, weight=16.0):
+    return {"dac_min": smallest, "dac_max": largest, "dac_weight": weight}
+
+
+def dac_printed(capsys, results, nominal_weight=15.99):
+    mismatch.dac_rows(results, nominal_weight)
+    return mismatch.spice.values(capsys.readouterr().out)
+
+
+def test_dac_rows_known_answer(capsys):
+    results = {1: seed_steps((0.81, "fine", 7), (1.12, "coarse", 40), 15.9),
+               2: seed_steps((0.93, "coarse", 3), (1.31, "fine", 30), 16.2),
+               3: seed_steps((0.88, "coarse", 60), (1.05, "coarse", 2), 16.05)}
+    found = dac_printed(capsys, results)
+    assert (found["dac_min_step_lsb"], found["dac_min_step_seed"]) == (pytest.approx(0.81), 1)
+    assert (found["dac_min_step_fine"], found["dac_min_step_unit"]) == (1, 7)
+    assert (found["dac_max_step_lsb"], found["dac_max_step_seed"]) == (pytest.approx(1.31), 2)
+    assert (found["dac_max_step_fine"], found["dac_max_step_unit"]) == (1, 30)
+    assert found["dac_weight_nominal"] == pytest.approx(15.99)
+    assert (found["dac_weight_worst"], found["dac_weight_worst_seed"]) == (pytest.approx(16.2), 2)
+
+
+def test_dac_rows_pick_the_worst_in_either_order_and_segment(capsys):
+    # the smallest step a fine unit at one seed, then a coarse unit at the other, each in both seed orders
+    first = {4: seed_steps((0.70, "fine", 11), (1.10, "coarse", 5), 15.7),
+             9: seed_steps((0.80, "coarse", 50), (1.40, "fine", 19), 16.2)}
+    second = {4: seed_steps((0.80, "fine", 11), (1.40, "coarse", 5), 16.2),
+              9: seed_steps((0.70, "coarse", 50), (1.10, "fine", 19), 15.7)}
+    for results, low, high in ((first, (4, 1, 11), (9, 1, 19)), (second, (9, 0, 50), (4, 0, 5))):
+        for ordered in (results, dict(reversed(list(results.items())))):
+            found = dac_printed(capsys, ordered)
+            assert (found["dac_min_step_seed"], found["dac_min_step_fine"], found["dac_min_step_unit"]) == low
+            assert (found["dac_max_step_seed"], found["dac_max_step_fine"], found["dac_max_step_unit"]) == high
+            assert found["dac_min_step_lsb"] == pytest.approx(0.70) and found["dac_max_step_lsb"] == pytest.approx(1.40)
+            assert found["dac_weight_worst"] == pytest.approx(15.7)
+    # a weight below the design's 16 and one above it, each the farther one in turn
+    for low_weight, high_weight, worst in ((15.6, 16.3, 15.6), (15.8, 16.3, 16.3)):
+        results = {4: seed_steps((0.9, "fine", 1), (1.1, "fine", 2), low_weight),
+                   9: seed_steps((0.9, "fine", 1), (1.1, "fine", 2), high_weight)}
+        for ordered in (results, dict(reversed(list(results.items())))):
+            assert dac_printed(capsys, ordered)["dac_weight_worst"] == pytest.approx(worst)
+
+
+def test_dac_rows_from_measured_steps(capsys):
+    # seed 2's fine unit 7 at a quarter below its mean, seed 1's coarse unit 12 at 40% above
+    one = mismatch.unit_steps(*segment_currents({12: 2.8e-7}, coarse=2e-7, fine=1.2e-8))
+    two = mismatch.unit_steps(*segment_currents(fine_changes={7: 0.9375e-8}, coarse=2e-7, fine=1.25e-8))
+    results = {seed: {**seed_steps(*mismatch.step_extremes(steps)), "dac_weight": steps["weight"]}
+               for seed, steps in ((1, one), (2, two))}
+    found = dac_printed(capsys, results)
+    assert (found["dac_min_step_seed"], found["dac_min_step_fine"], found["dac_min_step_unit"]) == (2, 1, 7)
+    assert found["dac_min_step_lsb"] == pytest.approx(0.9375 / ((31 * 1.25 + 0.9375) / 32), abs=1e-4)
+    assert (found["dac_max_step_seed"], found["dac_max_step_fine"], found["dac_max_step_unit"]) == (1, 0, 12)
+    assert found["dac_max_step_lsb"] == pytest.approx(2.8 / ((90 * 2 + 2.8) / 91), abs=1e-4)
+    assert found["dac_weight_worst_seed"] == 1
+    assert found["dac_weight_worst"] == pytest.approx((90 * 2e-7 + 2.8e-7) / 91 / 1.2e-8, abs=1e-4)
+
+
+@pytest.mark.parametrize("change", ["nan step", "no step", "nan weight", "nan nominal", "no nominal", "no seeds"])
+def test_dac_rows_fail_on_a_missing_or_garbled_figure(capsys, change):
+    results = {1: seed_steps((0.9, "fine", 1), (1.1, "coarse", 2)), 2: seed_steps((0.8, "coarse", 3), (1.2, "fine", 4))}
+    nominal = 16.0
+    if change == "nan step":
+        results[2]["dac_min"] = (math.nan, "fine", 1)
+    elif change == "no step":
+        del results[1]["dac_max"]
+    elif change == "nan weight":
+        results[1]["dac_weight"] = math.nan
+    elif change == "nan nominal":
+        nominal = math.nan
+    elif change == "no nominal":
+        nominal = None
+    else:
+        results = {}
+    with pytest.raises((measure.MeasureError, KeyError)):
+        mismatch.dac_rows(results, nominal)
 
 
 # rows printed at tt: bias start-up and range over the seeds
 
-NOMINAL = {(mismatch.decks.NOMINAL_SETTING, 127): 2e-4, (mismatch.decks.NOMINAL_SETTING, 0): 1e-4}
+NOMINAL = {(mismatch.decks.NOMINAL_SETTING, TOP): 2e-4, (mismatch.decks.NOMINAL_SETTING, 0): 1e-4}
 # 1e13 Hz per ampere of stage current at both ends of the range
-RINGS = {(31, 127): 2e-4 * 1e13, (0, 0): 1e-4 * 1e13}
+RINGS = {(31, TOP): 2e-4 * 1e13, (0, 0): 1e-4 * 1e13}
 
 
 def seed_result(started, resistor_volts, scale):
@@ -268,7 +494,7 @@ def test_typical_rows_fail_on_a_missing_or_garbled_figure(capsys, change):
     elif change == "no bias":
         del results[2]["bias"]
     elif change == "nan ring":
-        rings[31, 127] = math.nan
+        rings[31, TOP] = math.nan
     elif change == "no nominal current":
         del nominal[mismatch.decks.NOMINAL_SETTING, 0]
     else:

@@ -115,34 +115,159 @@ def test_run_without_pdk_root_fails_before_ngspice(by_hand, tmp_path):
     assert not (tmp_path / "nokit.log").exists()
 
 
-# DAC unit headroom from the dac bench's print
+# DAC lines and codes
 
-def test_headroom_from_known_answer_and_sign():
-    assert decks.headroom_from({"unit_vsd": 0.30, "unit_vdssat": 0.12}) == pytest.approx(0.18)
-    assert decks.headroom_from({"unit_vsd": 0.25, "unit_vdssat": 0.2597}) == pytest.approx(-0.0097)
-
-
-def test_headroom_from_an_ngspice_print():
-    text = "unit_vsd = 3.412000e-01\nunit_vdssat = 2.001000e-01\n"
-    assert decks.headroom_from(spice.values(text)) == pytest.approx(0.1411)
+def off_count(levels, prefix):
+    return sum(1 for line, level in levels.items() if line[0] == prefix and level == 0)
 
 
-@pytest.mark.parametrize("found, missing", [({"unit_vdssat": 0.12}, "unit_vsd"), ({"unit_vsd": 0.3}, "unit_vdssat"),
-                                            ({}, "unit_vsd")])
-def test_headroom_from_names_a_missing_figure(found, missing):
+@pytest.mark.parametrize("code, split", [(0, (0, 0)), (7, (0, 7)), (8, (0, 8)), (23, (0, 23)), (24, (1, 8)), (736, (45, 16)),
+                                         (743, (45, 23)), (744, (46, 8)), (1463, (90, 23)), (1464, (91, 8)), (1487, (91, 31)),
+                                         (1488, (91, 32))])
+def test_segments_known_answers(code, split):
+    assert decks.DAC_TOP == 1488
+    assert decks.segments(code) == split
+
+
+def test_segments_split_every_code_canonically():
+    for code in range(decks.DAC_TOP + 1):
+        coarse, fine = decks.segments(code)
+        assert decks.FINE_PER_COARSE * coarse + fine == code
+        assert 0 <= coarse <= decks.COARSE_UNITS and 0 <= fine <= decks.FINE_UNITS
+        # the fine code stays in the middle of its range but where the coarse code is at an end
+        if 0 < coarse < decks.COARSE_UNITS:
+            assert 8 <= fine <= 23
+        if code:
+            before = decks.segments(code - 1)
+            assert (coarse, fine) in ((before[0], before[1] + 1), (before[0] + 1, 8))
+
+
+@pytest.mark.parametrize("code", [-1, decks.DAC_TOP + 1, 10 ** 6])
+def test_segments_outside_the_range_fail(code):
+    with pytest.raises(ValueError):
+        decks.segments(code)
+
+
+def test_sink_levels_polarity():
+    every_on = decks.sink_levels(0, 0)
+    assert len(every_on) == decks.COARSE_UNITS + decks.FINE_UNITS == 123
+    assert set(every_on.values()) == {1}
+    assert set(decks.sink_levels(decks.COARSE_UNITS, decks.FINE_UNITS).values()) == {0}
+    middle = decks.sink_levels(45, 16)
+    assert [middle[f"c{index}"] for index in (0, 44, 45, 90)] == [0, 0, 1, 1]
+    assert [middle[f"f{index}"] for index in (0, 15, 16, 31)] == [0, 0, 1, 1]
+    assert (off_count(middle, "c"), off_count(middle, "f")) == (45, 16)
+
+
+def test_sink_levels_one_step_turns_one_fine_line_off():
+    before, after = decks.sink_levels(45, 16), decks.sink_levels(45, 17)
+    assert {line: (before[line], after[line]) for line in before if before[line] != after[line]} == {"f16": (1, 0)}
+
+
+@pytest.mark.parametrize("coarse, fine", [(-1, 0), (decks.COARSE_UNITS + 1, 0), (0, -1), (0, decks.FINE_UNITS + 1)])
+def test_sink_levels_outside_the_range_fail(coarse, fine):
+    with pytest.raises(ValueError):
+        decks.sink_levels(coarse, fine)
+
+
+def test_code_levels_count_the_lines_that_are_off():
+    assert set(decks.code_levels(0).values()) == {1}
+    assert set(decks.code_levels(decks.DAC_TOP).values()) == {0}
+    for code in range(decks.DAC_TOP + 1):
+        levels = decks.code_levels(code)
+        assert decks.FINE_PER_COARSE * off_count(levels, "c") + off_count(levels, "f") == code
+    assert decks.code_levels((45, 0)) == decks.sink_levels(45, 0)
+    with pytest.raises(ValueError):
+        decks.code_levels(decks.DAC_TOP + 1)
+
+
+def test_code_levels_one_step_inside_a_coarse_code():
+    before, after = decks.code_levels(100), decks.code_levels(101)
+    assert decks.segments(100) == (5, 20)
+    assert {line: (before[line], after[line]) for line in before if before[line] != after[line]} == {"f20": (1, 0)}
+
+
+def test_code_names_and_lines():
+    assert decks.code_name(736) == "736"
+    assert decks.code_name((45, 32)) == "45_32"
+    lines = decks.code_lines(736)
+    assert len(lines) == 123
+    assert {"vc44 c44 0 0", "vc45 c45 0 {vdd}", "vf15 f15 0 0", "vf16 f16 0 {vdd}"} <= set(lines)
+    assert "vf31 f31 0 0" in decks.code_lines((45, 32))
+
+
+def test_code_ports_follow_the_dac():
+    ports, _ = decks.subcircuit("dac")
+    lines = decks.code_ports().split()
+    assert lines == [f"c{index}" for index in range(91)] + [f"f{index}" for index in range(32)]
+    assert ports[:6] == ["vdd", "vss", "nbias", "coarse0", "coarse1", "coarse2"]
+    assert ports[6:-2] == lines and ports[-2:] == ["standing", "units"]
+
+
+def test_sink_units_switch_on_their_own_lines():
+    _, lines = decks.subcircuit("dac")
+    devices = {words[0].lower(): words[1:5] for words in (line.split("$")[0].split() for line in lines) if words and words[0][0] == "N"}
+    units = decks.sink_units()
+    assert len(units) == 123 and units[0] == ("ncsink0", "c0") and units[-1] == ("nfsink31", "f31")
+    for device, line in units:
+        unit = device[1:]
+        assert devices[f"{device}switch"][:3] == [f"{unit}drain", line, "units"]
+        assert devices[device][0] == f"{unit}drain" and devices[device][2] == f"{unit}source"
+
+
+def test_sink_headroom_lines_print_what_sink_headroom_reads():
+    lines = decks.sink_headroom_lines()
+    assert len(lines) == 3 * 123
+    assert lines[:3] == ["let vds_c0 = v(xdac.csink0drain) - v(xdac.csink0source)", "let vdsat_c0 = @n.xdac.ncsink0[vdssat]",
+                         "print vds_c0 vdsat_c0"]
+    assert "let vdsat_f31 = @n.xdac.nfsink31[vdssat]" in lines
+    printed = {name for line in lines if line.startswith("print ") for name in line.split()[1:]}
+    assert printed == {f"{kind}_{line}" for _, line in decks.sink_units() for kind in ("vds", "vdsat")}
+
+
+def sink_prints(vds=0.20, vdsat=0.09, **changes):
+    found = {}
+    for _, line in decks.sink_units():
+        found[f"vds_{line}"], found[f"vdsat_{line}"] = vds, vdsat
+    found.update(changes)
+    return found
+
+
+def test_sink_headroom_known_answer_and_sign():
+    assert decks.sink_headroom(sink_prints()) == pytest.approx(0.11)
+    assert decks.sink_headroom(sink_prints(vds_c7=0.13)) == pytest.approx(0.04)
+    assert decks.sink_headroom(sink_prints(vds_f5=0.05, vdsat_f5=0.0597)) == pytest.approx(-0.0097)
+
+
+def test_sink_headroom_takes_the_worst_sink_in_either_order():
+    assert decks.sink_headroom(sink_prints(vds_c0=0.12, vds_f31=0.14)) == pytest.approx(0.03)
+    assert decks.sink_headroom(sink_prints(vds_c0=0.14, vds_f31=0.12)) == pytest.approx(0.03)
+
+
+def test_sink_headroom_from_an_ngspice_print():
+    text = "".join(f"vds_{line} = 1.840778e-01\nvdsat_{line} = 8.841010e-02\n" for _, line in decks.sink_units())
+    text = text.replace("vds_f30 = 1.840778e-01", "vds_f30 = 1.700000e-01")
+    assert decks.sink_headroom(spice.values(text)) == pytest.approx(0.1700000 - 0.0884101)
+
+
+@pytest.mark.parametrize("missing", ["vds_c0", "vdsat_c90", "vds_f0", "vdsat_f31"])
+def test_sink_headroom_names_a_missing_figure(missing):
+    found = sink_prints()
+    del found[missing]
     with pytest.raises(spice.SimulationError, match=missing):
-        decks.headroom_from(found)
-
-
-@pytest.mark.parametrize("found", [{"unit_vsd": math.nan, "unit_vdssat": 0.12}, {"unit_vsd": 0.3, "unit_vdssat": math.inf},
-                                   {"unit_vsd": 0.3, "unit_vdssat": 0.0}, {"unit_vsd": 0.3, "unit_vdssat": -0.12}])
-def test_headroom_from_rejects_unusable_values(found):
+        decks.sink_headroom(found)
     with pytest.raises(spice.SimulationError):
-        decks.headroom_from(found)
+        decks.sink_headroom({})
 
 
-def test_headroom_from_a_failed_measure_fails():
-    text = "unit_vsd = 3.4e-01\nunit_vdssat = 2.0e-01\nError: measure  unit_vdssat failed\n"
-    assert np.isfinite(spice.values(text)["unit_vsd"])
-    with pytest.raises(spice.SimulationError, match="unit_vdssat"):
-        decks.headroom_from(spice.values(text))
+@pytest.mark.parametrize("change", [{"vds_c3": math.nan}, {"vdsat_f9": math.inf}, {"vdsat_c90": 0.0}, {"vdsat_f0": -0.09}])
+def test_sink_headroom_rejects_unusable_values(change):
+    with pytest.raises(spice.SimulationError):
+        decks.sink_headroom(sink_prints(**change))
+
+
+def test_sink_headroom_of_a_failed_measure_fails():
+    text = "".join(f"vds_{line} = 2.0e-01\nvdsat_{line} = 9.0e-02\n" for _, line in decks.sink_units())
+    text += "Error: measure  vdsat_f12 failed\n"
+    with pytest.raises(spice.SimulationError, match="vdsat_f12"):
+        decks.sink_headroom(spice.values(text))

@@ -14,7 +14,7 @@ def ring(scale, ratio=3.2, span=0.18):
     def measure(setting, band, code):
         bottom = 9.0e9 / ratio
         band_zero = bottom * ratio ** (band / (decks.BANDS - 1)) / (1 + span)
-        return scale[setting] * band_zero * (1 + span * code / decks.DAC_UNITS)
+        return scale[setting] * band_zero * (1 + span * code / decks.DAC_TOP)
     return measure
 
 
@@ -40,7 +40,7 @@ def test_choose_setting_known_answer():
     # band 31 at full code is 9 GHz times the scale: 6.84 and 7.74 GHz at settings 2 and 3
     setting, seen = tuning.choose_setting(ring(SCALE))
     assert setting == 3
-    assert seen[3, 31, 127] == pytest.approx(7.74e9)
+    assert seen[3, 31, decks.DAC_TOP] == pytest.approx(7.74e9)
     assert seen[3, 0, 0] < tuning.BOTTOM_TARGET
 
 
@@ -48,6 +48,7 @@ def test_choose_setting_counts_up_and_stops_at_the_first():
     measure, calls = recording(ring(SCALE))
     tuning.choose_setting(measure)
     assert [call[0] for call in calls] == [0, 1, 2, 3, 3]
+    assert calls[:4] == [(setting, 31, decks.DAC_TOP) for setting in range(4)] and calls[4] == (3, 0, 0)
     assert not any(setting > 3 for setting, _, _ in calls)
 
 
@@ -83,6 +84,11 @@ def test_choose_setting_rejects_garbled_frequencies(bad):
         return bad if setting == 1 else ring(SCALE)(setting, band, code)
     with pytest.raises(tuning.TuningError):
         tuning.choose_setting(measure)
+
+
+def test_middle_code_is_the_middle_of_both_segments():
+    assert tuning.middle_code() == 736
+    assert decks.segments(tuning.middle_code()) == (decks.COARSE_UNITS // 2, decks.FINE_UNITS // 2)
 
 
 def test_choose_band_nearest_mid_code():

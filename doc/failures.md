@@ -31,6 +31,8 @@ Open items stay in signoff/pending.
 | dac | A pole of the units' own (20 pF through 250 ohm) slowed the ring's settling and loaded the middle node. | At the summing node it put the proportional path's lower pole near 5 MHz. | Removed. The DAC step stays above 4 MHz (listed in signoff/pending). |
 | dac | The units had -83 mV of headroom at ss and the highest setting. | One-fin 400 nm units need a large saturation voltage at the raised current. | Two-fin 200 nm units, 34 mV at ss and setting 7. |
 | dac | ngspice stopped with "device already exists". | Cunits and the wire load cunits differ only in case. | The designed capacitor was removed with the pole above. |
+| dac | Segmented sink DAC: a fine step read 11.9 nA against a fine unit of 13.2 nA at tt, and a coarse step 17.6 fine steps (dac bench by hand, 2026-12-24). | An off slvt switch leaks through its sink, about 1.3 nA at tt and a third of a fine unit at 125 C. | rvt switches (40 nm and one fin for the fine units), which leak under 1% of a fine unit at 125 C; a coarse step then reads 16.00 fine steps. |
+| dac | Sinks whose current doubled with coarse2 had -61 mV of headroom at ss and setting 7 (operating points by hand, 2026-12-24). | The degeneration's drop doubles with the unit current, on a middle node at about 0.30 V. | Three of the eight copy units leave through a switch when coarse2 is set, so the sinks rise only 1.25 times there; 46 mV at ss and setting 7 in the osc bench by hand. The DAC's span then falls below the trim's steps at settings 4 to 7 (Coarse trim, band choice and integral DAC, Trim in lock; signoff/pending). |
 | divider | At ss and 9.43 GHz, with phase2 two thirds of a period behind phase1 as in the ring, the catch setup was 1.5 ps and mid came 14 ring periods after fb. | The prescaler's data reach the catch flops about 52 ps (tt) to 64 ps (ss) after phase2's falling edge, which leaves two thirds of a period less that. The bench clocked both from one phase and reported 41.6 ps. | The catch and retime flops are clocked from phase2 through eight more gates. The worst margin over 4 to 11.5 GHz is now 30.6 ps (ss). |
 | divider | Data reached the catch flops up to 30 ps apart at tt and 11.5 GHz. | Odd-M mid came 15 to 20 ps early, and even-M fb 8 ps late because the even-mid pass gate loads phase. | Two inverters on the late path and a 2-fin phase inverter. The spread is now 12 ps. |
 | sampler | 4 of 30 mismatch seeds decided the same way whatever the detector latch held (seed 5 pulled outd low with q still low at ref = mid + 28.6 ps), and at ss one seed flipped only at -24.1 ps. | The finish pair pulled each output straight to the tail while both outputs were still high, a path with no input information that raced the input path. | The finish pair's gate is 40 nm instead of 20 nm, so it loses to the input path. By a hand run of the bench's search, 30 of 30 seeds then have a decision point at tt (3 sigma 4.33 ps) and at ss (5.90 ps). |
@@ -69,6 +71,7 @@ Open items stay in signoff/pending.
 | loop | With a 5 ps maximum step the settling run lost lock even with cshunt. | The transistor blocks' edges need smaller steps. | The settling run keeps a 3.5 ps maximum step with cshunt and no retry; 3.5 and 3.0 ps agreed within 0.15 ps over 240 cycles. |
 | loop | At ff the loop's ring runs put band 31 of setting 3 at 5.763 to 7.428 GHz, short of 7.5 GHz, where the osc bench measured up to 7.812 GHz (CI run of commit 8c320bb). | The loop's ring runs started from the forward path's operating point with the ring still, its band plates not at their running charge and the control node 26 mV above its running value. At 5 to 7 ns the ring still ran 8% fast and was slowing with Csecond's 7.6 ns time constant, which the correction from the excess current through Rsecond did not cover. | The loop bench measures its ring with the osc bench's ring runs, which start with the phases at the rails and the plates at their running charge (0.03% from 0.3 to 25 ns at tt, setting 3, band 31, full code, by hand), and pairs each code's frequency with the stand-in's currents at that code. By hand at ff, band 31 then spans 6.159 to 7.812 GHz with the preset at code 103. The transistor twins start the same way. |
 | mismatch | At tt the bench stopped at seed 16: its bias, DAC and ring-current deck failed with "timestep too small" at nbias, so no tt mismatch row printed (CI run of commit 8c320bb). | At reltol 1e-5 Newton never converged on its own in that deck, even from the nominal solution; each operating point fell back to gmin stepping, whose result turned on rounding (reltol 1e-4, no rshunt or cshunt each let seed 16 through). | One deck a coarse-trim setting, each seed started from the nominal deck's node voltages (.nodeset) at reltol 1e-4. By hand all 720 seed operating points (30 seeds, 8 settings, tt, ss and ff) then converged without gmin stepping, and at tt every mismatch row was met. |
+| mismatch | With the segmented sink DAC, seed 4 missed the range at tt by 1.9% (mismatch bench by hand, 2026-12-24). | The deck ran at code 0 (every sink on), and the full code's stage current was scaled from it by the standing current's share, which was off by -6.0 to +7.3% against operating points at the full code. | The full code is solved by a sweep of every line from on to off, starting from code 0's solution; a direct operating point there had failed at one seed and setting of 240. |
 | dac | The bench took 500 to 1200 s of CPU a corner. | Newton failed at every point of the code sweep when a switch's gate stepped by a whole supply while its unit's drain sat at a high impedance, and each point burned about 1600 iterations in itl2, itl1 and gmin stepping. | The code lines rise over their code in four sweep points, measured from the switches' source node, with itl2 = 50 and noopiter: 29 s at tt, 43 s at ss and 97 s at ff, figures within 1e-3 LSB. |
 | dac | With the ramped code lines, the gmin-stepping fallback at ff hit a singular matrix at the off diode of the standing mirror at setting 7, code 127. | The off diode's internal node has no conductance of its own. | gshunt = 1e-14 S on every node, under 1e-5 LSB in the units' current. |
 | osc | Ring runs at ff stopped with "Timestep too small" (at nbias, xdac.feeddrain1 and the divider's ring input) at maximum steps of 3 ps and above, with cshunt. | Not found. | The 2 ps cap stays. The bench saves its work instead: runs stop at the last rising edge they measure (autostop), a run whose step already matches its measured frequency is not repeated, and the window is 3 cycles after 2 skipped (pushing keeps 5); 30 to 35% fewer Newton iterations, every figure within 0.03%. |

@@ -27,7 +27,37 @@ The output conductances above and the figures with Iu from an ideal source are f
 
 ## DAC units
 
-A 22nd standing unit copies the per-unit current. A 1:1 NMOS turn (two bias units each side) sinks it from a diode of 6 devices of 8 fins, and each of the 127 thermometer units (pmos_lvt l=200n nfin=2) mirrors a 24th of it. A unit therefore carries F/D Iu/24, and full scale is 127/24 = 5.29 standing units, 25.2% of the standing current at every setting and corner. Each unit has its own NMOS switch (nmos_slvt, 2 fins) to the units port.
+The integral DAC is segmented, and its units are NMOS sinks on the ripple filter's middle node. 91 coarse units and 32 fine units each pull a share of the trimmed current out of the middle node, so a sink that is on lowers the frequency. A fine unit is a sixteenth of a coarse unit, and a code counts fine units: code = 16 coarse + fine, from 0 (every sink on) to 1488 (every sink off). The fine segment carries the delta-sigma and covers two coarse units. The coarse code moves only at the fine range's ends (Integrator).
+
+Five more standing units (26 in all) offset the sinks' span, so at full code the control current is 5 standing units above the old design's code 0, and the sinks take up to 93 coarse units (3.875 standing units) off it.
+
+| Part | Devices | Size | Reason |
+|---|---|---|---|
+| Copy | 8 | pmos_lvt l=200n nfin=2, an eighth of a standing unit each | eight averaged; three leave through a switch when coarse2 doubles the standing current |
+| Sink gate | 2 | nmos_lvt l=100n nfin=192, 46.9 kohm each | diode of 24 coarse units in two halves |
+| Coarse unit | 91 x 2 | nmos_lvt l=100n nfin=16 over 562.5 kohm, switch nmos_rvt l=20n nfin=2 | 16 fine units |
+| Fine unit | 32 x 2 | nmos_lvt l=100n nfin=1 over 9 Mohm, switch nmos_rvt l=40n nfin=1 | one fin |
+
+A coarse unit is 1/24 of a standing unit at settings 0 to 3, as the old unary unit was. Resistors scale with the passives' spread, and the units' current follows the trim, so the drop across a unit's resistor is about 120 mV at tt and setting 3.
+
+Every device carries 15 mV of threshold offset a sigma. A unit in weak inversion spreads 15 mV times its gm/Id, about 50% at gm/Id = 32 per volt, and the source resistor divides that by one plus gm R, so the spread is 15 mV over the resistor's drop plus Id/gm. The drop is set between two limits. It must be large at ff with passives -20% and at the crossings whose units run at low current, to hold the spread to 15% a sigma, and small at ss and setting 7, where the middle node (0.30 V at ss) must still hold the drop, the sink's saturation voltage and its switch. A unit that doubled with coarse2 left -61 mV of headroom at ss and setting 7, so three of the eight copy units are switched out there and the sinks rise only 1.25 times.
+
+| Corner | Setting | Fine unit (nA) | Drop (mV) | Spread a sigma | Sink headroom at code 0 (mV) |
+|---|---|---|---|---|---|
+| tt | 3 | 13.2 | 118.9 | 10.2% | 96 |
+| ss | 3 | 14.3 | 154.7 | 7.7% | 32 |
+| ss | 7 | 17.6 | 189.7 | 6.5% | 50 |
+| ff | 3 | 13.1 | 94.4 | 12.9% | 138 |
+| slow-cold | 6 | 9.3 | 100.5 | 12.3% | 173 |
+| slow-cold | 7 | 10.7 | 115.1 | 11.0% | 164 |
+| ss models, 125 C, passives -20% | 0 | 12.9 | 93.1 | 11.6% | 93 |
+| ss models, 125 C, passives -20% | 7 | 23.8 | 171.5 | 7.1% | 100 |
+| fast-hot | 0 | 13.4 | 96.3 | 11.2% | 53 |
+| ff models, -40 C, passives +20% | 7 | 9.7 | 104.5 | 11.9% | 138 |
+
+The table is from operating points of the DAC, bias, filter and the ring's control devices, with test sinks of +15, 0 and -15 mV beside the units, by hand on the working tree over commit 16ef197 (2026-12-24, /tmp/work/proto.py, not kept); the spread is half the difference of the two offset sinks over the centred one, and a coarse unit spreads the same as a fine one. The switches there were slvt, which the units no longer use; they do not change the sinks' currents at the operating point.
+
+An off switch leaks. With slvt switches a fine step read 11.9 nA against a unit of 13.2 nA at tt (the dac bench by hand), and at 125 C an off slvt switch passed a third of a fine unit. The switches are rvt, whose off current at 125 C is under 1% of a fine unit (40 nm, one fin) and of a coarse unit (20 nm, two fins), and a coarse step then reads 16.00 fine steps (dac bench by hand at tt on the same tree).
 
 ## Trim rule
 
@@ -43,7 +73,7 @@ The two targets carry the same two margins. One count of a W = 256 window at N =
 
 ## Band choice
 
-With the trim set, the band is the one whose frequency at mid code (code 64) lies nearest N times the reference. A binary search on the count's sign finds the two bands around the target, and the bands on either side of them are then counted, so the choice does not depend on which side of a band edge the search ended.
+With the trim set, the band is the one whose frequency at mid code (code 736, coarse 45 and fine 16) lies nearest N times the reference. A binary search on the count's sign finds the two bands around the target, and the bands on either side of them are then counted, so the choice does not depend on which side of a band edge the search ended.
 
 Since the target lies within half a band spacing of the chosen band's mid code, it is at least half the overlap away from either end of that band's DAC range. The overlap must therefore exceed twice the count error plus the drift, 2 x (29.3 + 75) = 209 MHz at 7.5 GHz, which is 12 to 16% of band 31's DAC span (1.35 to 1.79 GHz in the CI run of commit a7e1cb3). In that run the worst overlap of adjacent bands is 69.2% at slow-cold and 72.3% at ss (datasheet, Tuning).
 
@@ -51,22 +81,15 @@ Since the target lies within half a band spacing of the chosen band's mid code, 
 
 The integrator steps a band when the code holds a rail in lock. At band 31 holding full scale, or band 0 holding code 0, there is no band to step to, and the trim steps instead, with the same sequence as a band step. The code change is written first, and the trim one filter time constant later, both on fb edges, so the net phase hit stays near zero.
 
-Since standing current and units scale together, the code that holds the frequency across a trim step does not depend on the corner. With s = 127/0.252 = 504 (the standing current in LSBs) and a step q of the setting's current:
-
-| Move | New code |
-|---|---|
-| trim up from full scale | (127 + s)/(1 + q) - s |
-| trim down from code 0 | s q |
-
-For the steps of the table this is 12 to 43 after a step up and 78 to 112 after a step down, so each step lands inside the code range. A step is absorbed because every step (at most 22.2% of the current) is smaller than the DAC's full scale (25.2%). In frequency, the steps into the chosen settings from the hand-run ranges are compared with band 0's and band 31's DAC spans and with the overlaps in the table at the end. The CI run does not print the step into a setting.
+A trim step is absorbed only if it is smaller than the DAC's span in current. At settings 0 to 3 the sinks span 3.875 of the 26 standing units, 17.5% of the control current at code 0, against trim steps of 15.4 to 22.2%. At settings 4 to 7 the standing current doubles and the sinks only rise 1.25 times, so the span is 10.3%. The trim's steps of 18.2% and more are then larger than the span, and so is the 20% step from setting 3 to 4. The trim in lock needs finer steps, which a fourth trim bit gives, before it can be built (signoff/pending, mismatch_range_crossings).
 
 ## Integral DAC
 
-The switched units enter the ripple filter's middle node, and the standing current stays on ctrl, because through Rsecond it would drop 0.1 to 0.2 V. Rsecond is 750 ohm and Csecond 6.1 pF, so with the diode's 1/gm near 500 ohm the filter's poles are at 15.4 and 28.8 MHz at tt (21.1 MHz geometric mean, as before), 11.1 and 20.6 MHz with passives +20%, and 22.6 and 43.4 MHz with passives -20%. Cfirst (600 fF) and Rfirst (12.5 kohm) are unchanged, so the proportional path and its ripple at 250 MHz are as before. The smaller Rsecond halves the units' drop, which is what the headroom below needs.
+The sinks sit on the ripple filter's middle node, and the standing current stays on ctrl, because through Rsecond it would drop 0.1 to 0.2 V. Rsecond is 750 ohm and Csecond 6.1 pF, so with the diode's 1/gm near 500 ohm the filter's poles are at 15.4 and 28.8 MHz at tt, 11.1 and 20.6 MHz with passives +20%, and 22.6 and 43.4 MHz with passives -20%. Cfirst (600 fF) and Rfirst (12.5 kohm) set the proportional path and its ripple at 250 MHz.
 
-The step at the top band is above 4 MHz. In the CI run of commit a7e1cb3 band 31 spans 19.6 to 27.6% of its code-0 frequency in the chosen settings, so one step is 10.60 to 14.12 MHz (datasheet, Tuning). A step of 4 MHz would need a span of 6.8% at the top band, smaller than the trim's steps, and the trim could then not be absorbed by the code.
+The modulator toggles one fine step, under 1 MHz at band 31 at every corner and crossing (0.42 to 0.82 MHz in the osc bench's hand runs of 2026-12-24 on this tree, datasheet, Tuning). The first-order estimate below scales linearly with the step, so at 0.82 MHz the delta-sigma's jitter is about a sixteenth of the figures in the table, near 0.06 ps, and the first order is kept.
 
-The delta-sigma order was estimated instead. The quantisation error of an order-L modulator clocked at 250 MHz has the density (LSB^2/12)/fs |2 sin(pi f/fs)|^(2L). It is multiplied by the units' transfer from the middle node to the diode current (the two poles above and the zero of Rfirst and Cfirst near 21 MHz), converted to phase by 1/f, high-passed by the proportional loop at 4 MHz, and integrated from 1 to 125 MHz at 7.5 GHz with an LSB of 14.3 MHz. That is 24.3% of 7.5 GHz over 127 codes, the largest share of band 31's span in its mid frequency in the CI run of commit a7e1cb3 (fast-hot, 14.12 MHz steps about 7.38 GHz). The diode's 1/gm is taken as 500 ohm. The same estimate gives 0.96 ps rms for the first-order, unfiltered 7.3 MHz case, against about 1.1 ps from the transient, so it reads about 15% low.
+The estimate: the quantisation error of an order-L modulator clocked at 250 MHz has the density (LSB^2/12)/fs |2 sin(pi f/fs)|^(2L). It is multiplied by the units' transfer from the middle node to the diode current (the two poles above and the zero of Rfirst and Cfirst near 21 MHz), converted to phase by 1/f, high-passed by the proportional loop at 4 MHz, and integrated from 1 to 125 MHz at 7.5 GHz. The table is a numerical integration of that expression (2026-12-23) for a 14.3 MHz step, the old unary DAC's largest (fast-hot); the diode's 1/gm is taken as 500 ohm. The same estimate gave 0.96 ps rms for a first-order, unfiltered 7.3 MHz case, against about 1.1 ps from a transient, so it reads about 15% low.
 
 | Order | Passives nominal | Passives +20% | Passives -20% |
 |---|---|---|---|
@@ -74,27 +97,11 @@ The delta-sigma order was estimated instead. The quantisation error of an order-
 | 2 | 0.73 ps | 0.58 ps | 0.95 ps |
 | 3 | 1.01 ps | 0.77 ps | 1.36 ps |
 
-The table is a numerical integration of the expression above (2026-12-23). The estimate is linear in the LSB. A first pass at 15.2 MHz, 25.7% of the mid frequency at ff in the hand-run ranges at the end, gave 0.61 to 1.01 ps for the second order.
-
-The zero of Rfirst and Cfirst cancels one of the two poles, so the units see an effectively first-order filter, and an order above two only moves noise to where it is filtered least. The second order is the best. It stays above 0.6 ps with passives nominal and -20% (0.73 and 0.95 ps) and reaches 0.58 ps only with passives +20%. It needs an LSB near 9 MHz at 7.5 GHz (a span of 15% of the frequency) to stay within 0.6 ps with passives -20%, and the trim's steps of up to 22% could then not be absorbed. The DAC's share of the jitter budget is unmet, and since the estimate reads about 15% low, 0.58 ps with passives +20% is no real margin. A pole of the units' own was tried and removed. 20 pF through 250 ohm at a summing node also loads the middle node below 32 MHz, which would put the proportional path's lower pole near 5 MHz (26 pF with 1.25 kohm), and the ring's frequency was still settling 25 ns after its start (ff, band 18). Such a pole needs a cascode between it and the middle node, or a fourth trim bit that halves the trim's steps and with them the DAC's span.
+A coarse transfer is a frequency step of the coarse unit's error against sixteen fine units. The weight's spread over the mismatch seeds is printed by the mismatch bench, and the transfer's phase hit is held by the logic, which is not built yet.
 
 ## Headroom of the units
 
-A unit sees the supply less the middle node, which sits above ctrl by the units' drop across Rsecond (750 ohm at tt, 900 ohm at ss), and ctrl itself rises with the trim. The headroom is the unit's source-drain voltage less its saturation voltage (the model's vdssat) at full code, the smallest over the 127 units at the forward path's operating point (`unit_headroom` in benches/osc.py).
-
-| Corner | Setting | Headroom at full code |
-|---|---|---|
-| ss | 3 (chosen at ss) | 141.2 mV |
-| ss | 4 | 118.1 mV |
-| ss | 7 | 34.2 mV |
-| slow-cold | 6 (chosen at slow-cold) | 172.3 mV |
-| slow-cold | 7 | 155.7 mV |
-| ss models, 125 C, passives -20% | 0 (chosen there) | 166.5 mV |
-| ss models, 125 C, passives -20% | 7 | -9.7 mV |
-
-The table is from operating points of `unit_headroom` run by hand on commit 3019bff (2026-12-23), one a corner and setting, as `python3 -c 'import sys; sys.path.insert(0, "benches"); import osc; from onadcclock import spice; print(osc.unit_headroom(spice.corner(NAME), FOLDER, SETTING))'`. The CI run of commit a7e1cb3 gives the same figures at setting 7 (osc bench, 34.2, 155.7 and -9.7 mV) and 141 mV at ss and setting 3 (dac bench). With ss models, 125 C and passives -20% the search chooses setting 0, so setting 7 is reached there only by trim steps in lock, and its negative headroom is held by no row yet.
-
-The first sizing (one-fin units of 400 nm) left -83 mV at ss and setting 7 in a hand run before commit dbcb237. Two-fin units of 200 nm lower the saturation voltage. The dac bench prints the same figure at its own corner for the nominal and the highest setting.
+A sink sees the middle node less its resistor's drop and its switch. The middle node sits below ctrl by the sinks' drop across Rsecond (750 ohm at tt, 900 ohm at ss), which is largest at code 0, where every sink is on, and ctrl rises with the trim. The headroom is the sink's drain-source voltage less its saturation voltage (the model's vdssat) at code 0, the smallest over the 123 sinks at the forward path's operating point (`unit_headroom` in benches/osc.py, and the dac bench's own at its corner). The rows hold it at ss and slow-cold at setting 7. The osc bench's hand runs of 2026-12-24 on this tree gave 46.2 mV at ss, 155.2 mV at slow-cold, 87.9 mV with ss models, 125 C and passives -20%, 33.8 mV at fast-hot and 137.5 mV with ff models, -40 C and passives +20%, all at setting 7.
 
 ## Band switches
 
