@@ -42,9 +42,11 @@ def deck(corner, setting, segment, headroom=False):
         # switch turns off in one large step, and each such point falls back on gmin stepping
         *[f"b{swept}{index} {swept}{index} 0 v = {corner.vdd} * (1 - {rise(index)})" for index in range(units)],
         # itl2 cuts a diverging point short, and noopiter sends its fallback and the first point straight to
-        # gmin stepping, since Newton from the initial guess never converges here. gshunt (1e-14 S, under
-        # 1e-5 LSB in the units' current) keeps that gmin stepping off a singular matrix at ff.
-        ".options reltol=1e-6 abstol=1e-14 itl1=500 itl2=50 noopiter gshunt=1e-14",
+        # gmin stepping, since Newton from the initial guess never converges here. gshunt (1e-14 S) keeps that
+        # gmin stepping off a singular matrix at ff. At ff, -40 C and setting 7 a sink whose switch turns off
+        # leaves its drain to currents of femtoamperes, and both sweeps failed every fallback there; 100 Gohm on
+        # every node (about 1e-4 of a fine unit at a sink's source) and reltol 1e-5 got them through.
+        ".options reltol=1e-5 abstol=1e-13 itl1=500 itl2=50 noopiter gshunt=1e-14 rshunt=1e11",
         ".control",
         *(["op", *decks.sink_headroom_lines()] if headroom else
           [f"dc vcode 0 {units} {1 / STEPS}", f"wrdata dac_{segment}_setting{setting}.txt i(vsense) v(ctrl) v(middle)"]),

@@ -60,10 +60,11 @@ SETTLING_RETRY_STEP = 2.5e-12
 # sampler's decision (seen at ff, -40 C), where no maximum step alone was reliable.
 SHUNT = ".options cshunt=1e-17"
 # The settling run's operating point at ff once failed every fallback (gmin and source stepping, transient op)
-# after a change of which DAC units were merged, and so did the merged transistor runs' at ff; 1 Tohm on every
-# node got both through. The transistor runs always have it, and a settling run whose operating point fails
-# is repeated once with it; the bench says so.
-SHUNT_OP = ".options cshunt=1e-17 rshunt=1e12"
+# after a change of which DAC units were merged, and so did the merged transistor runs' at ff. With the sink
+# DAC at ff and -40 C, 1 Tohm on every node no longer got either through, and 10 Gohm did (under 0.1% of a
+# fine unit at a sink's source). The transistor runs always have it, and a settling run whose operating point
+# fails is repeated once with it; the bench says so.
+SHUNT_OP = ".options cshunt=1e-17 rshunt=1e10"
 
 # The current into the stand-in is sensed across 1 ohm (0.25 mV, about 0.1 LSB). A 0 V source between
 # the two capacitive nodes rang at +-1.3 A under trap integration and ran the phase away.
@@ -474,7 +475,7 @@ def check_code_window(wave, preset):
 
 def settling_retry(message, tmax, shunt):
     """The settling run's next attempt after an ngspice stop in one at (tmax, shunt): (maximum step, shunt
-    card, name), or None. An operating point that fails gets 1 Tohm on every node, once; a later stop
+    card, name), or None. An operating point that fails gets 10 Gohm on every node, once; a later stop
     gets the smaller maximum step, once."""
     if re.search(r"initial timepoint|Transient op failed|operating point could not", message) and shunt != SHUNT_OP:
         return tmax, SHUNT_OP, "settling_rshunt"
@@ -992,7 +993,7 @@ def main():
     summary = {"corner": corner.name, "setting": setting, "band": band, "preset": preset, "trim": trim, "fit": fit, "timing": timing,
                "currents": currents, "lsb_hz": lsb_hz, "gain_hz_per_amp": gain_hz_per_amp, "control_ohms": control_ohms,
                "ring_points": {f"{key}": value for key, value in ring.seen.items()},
-               "settling": {key: value for key, value in settled.items() if key not in ("at", "errors")}, "settling_step": settling_step,
+               "settling": {key: value for key, value in settled.items() if key not in ("at", "errors")}, "settling_step": settling_step, "settling_name": settling_name,
                "code_mean": code_mean, "half_code": half_code, "decision_point": decision, "start": start, "ip_unit": ip_unit,
                "end_state": end, "twin_start": twin_state, "standin": {str(code): value for code, value in table.items()},
                "twins": {key: value for key, value in run.items() if not key.endswith("wave")},
@@ -1031,7 +1032,7 @@ def main():
     print("# further figures from the same runs")
     print(f"# maximum step of the settling run that finished; {SETTLING_STEP * 1e12:g} ps first, {SETTLING_RETRY_STEP * 1e12:g} ps once after a timestep stop")
     print(f"settling_step_ps = {settling_step * 1e12:g}")
-    print(f"# the settling run that finished: {settling_name}" + (" (with 1 Tohm on every node after an operating point failed)"
+    print(f"# the settling run that finished: {settling_name}" + (" (with 10 Gohm on every node after an operating point failed)"
                                                                  if shunt == SHUNT_OP else ""))
     print(f"settling_repeated = {int(settling_name != 'settling')}")
     print(f"# phase error spread over the lock gear's window, cycles {settled['lock_window']}, after the entry at cycle {settled['entry']} "

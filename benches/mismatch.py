@@ -33,7 +33,7 @@ SEARCH_RESOLUTION = 0.2e-12
 SEARCH_REACH = 32e-12
 
 RANGE_POINTS = ((decks.BANDS - 1, decks.DAC_TOP), (0, 0))
-FULL_STEPS = 4
+FULL_STEPS = 8
 CURRENTS = (("stagen", "-i(vstagen)"), ("stagep", "i(vstagep)"), ("standing", "i(vstanding)"), ("sinks", "i(vunits)"))
 RING_GUESSES = (8e9, 3.5e9)
 
@@ -158,7 +158,7 @@ def sensed(text, name):
     return "\n".join(lines), found
 
 
-def control_deck(corner, seed, copies, setting, start=None):
+def control_deck(corner, seed, copies, setting, start=None, full=True):
     """The DAC at code 0, every sink on, into the ring's control mirrors at one coarse-trim setting: each sink
     unit's current at the nominal setting, and the stage and standing currents and the sinks' current out of
     the middle node; start gives node voltages to set the search out from."""
@@ -188,10 +188,12 @@ def control_deck(corner, seed, copies, setting, start=None):
         # to converge at one seed and setting of 240
         "vfull full 0 0",
         *[f"b{line} {line} 0 v={corner.vdd:g}*(1 - v(full))" for line in decks.code_levels(0)],
-        # a seed's operating point at ff failed to converge without a shunt on every node, which at
-        # 1 Tohm carries under a picoampere against fine units of about 13 nA. at reltol=1e-5 Newton did not
-        # converge even from the nominal's voltages, and gmin stepping then passed or failed on rounding
-        ".options reltol=1e-4 abstol=1e-13 rshunt=1e12",
+        # a seed's operating point at ff failed to converge without a shunt on every node. at reltol=1e-5
+        # Newton did not converge even from the nominal's voltages, and gmin stepping then passed or failed
+        # on rounding. 1 Tohm got the operating points through, but seed 15's sweep to the full code at ff
+        # (-40 C) failed there, where a sink's switch turns off and leaves its drain to femtoamperes; 100 Gohm
+        # got it through and carries about 1 pA at a sink's source against fine units of 9 nA or more
+        ".options reltol=1e-4 abstol=1e-13 rshunt=1e11",
         *nodeset_lines(start or {}),
         ".control",
         "op",
@@ -200,9 +202,9 @@ def control_deck(corner, seed, copies, setting, start=None):
         *[f"print {unit}" for unit in units],
         *[f"let {name}_s{setting} = {value}" for name, value in CURRENTS],
         *[f"print {name}_s{setting}" for name, _ in CURRENTS],
-        f"dc vfull 0 1 {1 / FULL_STEPS:g}",
-        *[f"let {name}_full_s{setting} = ({value})[{FULL_STEPS}]" for name, value in CURRENTS],
-        *[f"print {name}_full_s{setting}" for name, _ in CURRENTS],
+        *([f"dc vfull 0 1 {1 / FULL_STEPS:g}",
+           *[f"let {name}_full_s{setting} = ({value})[{FULL_STEPS}]" for name, value in CURRENTS],
+           *[f"print {name}_full_s{setting}" for name, _ in CURRENTS]] if full else []),
         ".endc",
     ]
     return "\n".join(lines)
@@ -242,9 +244,12 @@ def control_path(corner, where, seed, copies, settings, starts=None):
     nominal decks (seed None) their node voltages, by setting."""
     found, states = {}, {}
     for setting in dict.fromkeys([decks.NOMINAL_SETTING, *settings]):
-        want = [f"{name}{end}_s{setting}" for name, _ in CURRENTS for end in ("", "_full")]
+        # the full code is solved only where the range is judged: at ff and -40 C a seed's sweep there failed
+        # with trouble at nbias, every sink off
+        full = setting in settings
+        want = [f"{name}{end}_s{setting}" for name, _ in CURRENTS for end in (("", "_full") if full else ("",))]
         want += list(unit_names()) if setting == decks.NOMINAL_SETTING else []
-        deck = control_deck(corner, seed, copies, setting, (starts or {}).get(setting))
+        deck = control_deck(corner, seed, copies, setting, (starts or {}).get(setting), full)
         text = spice.run(deck, "control", Path(where) / f"setting{setting}", corner, want=want)
         found |= spice.values(text)
         if seed is None:

@@ -48,7 +48,8 @@ First review
        every device, so its mid-code step can turn negative.
      - serious
      - Unary DAC of 127 separate unit devices, each with its own switch,
-       thermometer coded. Proportional trim from repeated units.
+       thermometer coded, since segmented into 91 coarse and 32 fine unary
+       sink units (E3). Proportional trim from repeated units.
      - dac_min_step over 30 seeds (mismatch bench) and dac_nominal_step
        without mismatch (dac bench).
    * - R4
@@ -371,23 +372,29 @@ rows stay in signoff/pending.
        tone at 5 to 15 MHz near -27 dBc after the filter, and 1.4 to 1.9 ps
        rms in 1 to 125 MHz.
      - serious
-     - A segmented DAC whose fine segment carries the delta-sigma, so that
-       the toggled step is 1 MHz or less at band 31 with no more devices
-       than today. Not built yet; dac_top_step and dac_sideband stay in
-       signoff/pending.
-     - dac_top_step (osc bench, every corner), which will then read the
-       toggled step, and dac_sideband (loop bench).
+     - A segmented DAC of 91 coarse and 32 fine sink units, a fine unit a
+       sixteenth of a coarse one, in the same 372 transistors. The fine
+       segment carries the delta-sigma and covers two coarse units, and the
+       integrator moves the coarse code only at the fine range's ends, so
+       the modulator toggles one fine step, 0.41 to 0.82 MHz at band 31 over
+       the corners and crossings.
+     - dac_top_step (osc bench, every corner and crossing), which reads the
+       fine segment's step and is held to 1 MHz, dac_sideband (loop bench),
+       and the RTL test of the transfers (a balance held at a transfer point
+       moves the coarse code once).
    * - E4
      - At ff, -40 C and setting 3 a DAC unit carries 221 nA at a gm/Id of
        31.8 per volt, so 15 mV of offset moves its current to 1.57 or 0.60
        times. dac_min_step reads 0.0515 LSB at ff (seed 30), and the largest
        step, which no row holds, reaches about 3 LSB.
      - serious
-     - Units out of weak inversion, spreading 15% a sigma or less at every
-       corner, and a row for the largest step under mismatch (2 LSB or
-       less). Not built yet; dac_min_step stays in signoff/pending.
-     - dac_min_step at tt, ss and ff (mismatch bench). The largest-step row
-       is not written yet.
+     - NMOS sink units on the middle node, each over its own source
+       resistor of about 120 mV at tt, which holds a unit's spread to 6.5 to
+       12.9% a sigma over the corners and crossings; the sinks rise only
+       1.25 times with coarse2, so the resistor's drop leaves headroom at ss
+       and setting 7. An own row holds the largest step under mismatch.
+     - dac_min_step at tt, ss and ff and dac_largest_step (mismatch bench),
+       and the sink headroom rows at ss and slow-cold (osc bench).
    * - E5
      - With ff models, -40 C, 0.735 V and passives +20% the nominal range
        already misses (7.483 against 7.604 GHz). Nine single devices in the

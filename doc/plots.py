@@ -24,7 +24,7 @@ def tuning(table, out):
     axes.axhspan(4.0, 7.5, color="tab:green", alpha=0.12, label="4.0 to 7.5 GHz")
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("ring tuning in the chosen coarse-trim setting, DAC code 0 to 127, tt (schematic)", fontsize=9)
+    axes.set_title("ring tuning in the chosen coarse-trim setting, DAC code 0 to 1488, tt (schematic)", fontsize=9)
     axes.legend(loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -33,10 +33,9 @@ def tuning(table, out):
 
 def lock(folder, out):
     phase = np.loadtxt(Path(folder) / "phase_error.txt", ndmin=2)
-    # the bench's last attempt is the run that finished
-    attempts = [name for name in ("settling", "settling_rshunt", "settling_retry", "settling_retry_rshunt") if (Path(folder) / name).is_dir()]
-    wave = spice.read_table(Path(folder) / attempts[-1] / "settling_wave.txt", ["ref", "fb", "mid", "ctrl", "code", "early", "phase"])
     summary = json.loads((Path(folder) / "loop_summary.json").read_text())
+    wave = spice.read_table(Path(folder) / summary["settling_name"] / "settling_wave.txt",
+                            ["ref", "fb", "mid", "ctrl", "code", "early", "phase", "coarse"])
     settled = summary["settling"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.8), dpi=100, sharex=True)
     at = phase[:, 0] * 1e9

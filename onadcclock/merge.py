@@ -244,8 +244,8 @@ def merged_text(name, ports, lines, ties=None, new_name=None):
     others = {word for line in kept for word in line.split()[1:]}
     inner = set(ports) - set(ties)
     devices, capacitors, resistors = reduce(inner, devices, capacitors, others, resistors)
-    body = ([device_line(device) for device in devices] + [f"{r.name} {' '.join(r.nets)} {r.value}" for r in resistors]
-            + [f"{c.name} {' '.join(c.nets)} {c.value}" for c in capacitors] + kept)
+    body = ([device_line(device) for device in devices] + [f"{c.name} {' '.join(c.nets)} {c.value}" for c in capacitors]
+            + [f"{r.name} {' '.join(r.nets)} {r.value}" for r in resistors] + kept)
     return "\n".join([f".subckt {new_name} {' '.join(ports)}",
                       f"* {name} merged by onadcclock/merge.py: {len(devices)} devices", *body, f".ends {new_name}"])
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -99,7 +100,10 @@ def header(corner, where):
         lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
     else:
         lines += [f'.include "{path}"' for path in sorted((ROOT / "blocks").glob("*.sp")) if path.stem != "pll"]
-    (where / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + OSDI.format(pdk=pdk) + "\n")
+    # runs that share a folder start ngspice while another writes this file, so it is replaced whole
+    init = where / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    init.write_text("set num_threads=1\nset ng_nomodcheck\n" + OSDI.format(pdk=pdk) + "\n")
+    os.replace(init, where / ".spiceinit")
     return "\n".join(lines) + "\n"
 
 

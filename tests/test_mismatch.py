@@ -501,3 +501,9 @@ def test_typical_rows_fail_on_a_missing_or_garbled_figure(capsys, change):
         results = {}
     with pytest.raises((measure.MeasureError, KeyError)):
         mismatch.typical_rows(results, nominal, rings)
+
+
+def test_control_deck_leaves_the_full_code_out_where_no_range_is_judged():
+    lines = mismatch.control_deck(mismatch.spice.corner("ff"), None, {}, mismatch.decks.NOMINAL_SETTING, full=False).splitlines()
+    assert not any(line.startswith("dc vfull") or "_full_s" in line for line in lines)
+    assert "op" in lines

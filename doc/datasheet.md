@@ -12,7 +12,7 @@ onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 M
 | Coarse trim | 8 settings of the standing current, 0.321 to 1.071 times 21 bias units (ratio 3.33), chosen at start-up from the lowest setting upward (doc/trim.md) |
 | Bands | 32, band code 0 to 31, frequency rises with the code |
 | Ring range at tt in the chosen setting | 2.26 to 7.80 GHz (setting 3, osc bench, CI run) |
-| Integral DAC | 127 unary units into the filter's middle node, full scale 25.2% of the standing current at every setting |
+| Integral DAC | segmented, 91 coarse and 32 fine NMOS sink units on the filter's middle node, a fine unit 1/16 of a coarse one; code = 16 coarse + fine, 0 to 1488; the sinks span 3.875 standing units (17.3% of the control current at code 0, settings 0 to 3) |
 | Mid-period edge | M ring periods after the feedback edge, both retimed on the same rising edge of phase2 |
 
 ## Bias (hand runs outside CI, schematic)
@@ -42,7 +42,8 @@ At ss with passives -20% the feed mirror runs out of headroom at 0.665 V and the
 | m0..m2 | in | divide code, M = 8 + code |
 | enable | in | proportional path on |
 | trim0..trim5 | in | proportional current |
-| t0..t126 | in | thermometer code of the integral DAC, from the integrator |
+| c0..c90 | in | coarse sink enables of the integral DAC, from the integrator; c(i) is set when the coarse code is i or less |
+| f0..f31 | in | fine sink enables, from the integrator; f(j) is set when the fine code is j or less |
 | early, earlyb | out | sampler decision to the integrator |
 | fb, mid | out | feedback and mid-period edges |
 | ctrl | analog | ring control node |
@@ -150,18 +151,18 @@ At ff, unit 5 of seed 30 drew -70.3 mV on its source, and the units run near wea
 | Parameter | Value |
 |---|---|
 | Clock | fb, once a reference period |
-| Accumulator | 7 integer and 14 fraction bits, saturating at codes 0 and 127 |
-| Acquiring gear | 1/32 LSB a cycle |
-| Lock gear | entered at 1/32 LSB, divided by 4 after each balanced stretch of 64 cycles (16 to 48 early), down to the lock step |
-| Lock step | 1/16384 LSB a cycle, from the loop's analysis (integral zero at a quarter of the crossover or lower at 1 ps of jitter; Integrator, under Lock step) |
-| Entry to the lock gear | asked for during an acquiring limit cycle whose last swing lies within 2 LSB, at the next turning point (a change of decision), to the middle of the swing that ends there; with no turning point within 64 cycles, where the accumulator stands |
-| Output | first-order delta-sigma to the 127-line thermometer code |
+| Accumulator | 11 integer and 10 fraction bits in fine LSBs, saturating at codes 0 and 1488 |
+| Acquiring gear | 1/2 fine LSB (1/32 of a coarse unit) a cycle |
+| Lock gear | entered at the acquiring step, divided by 4 after each balanced stretch of 64 cycles (16 to 48 early), down to the lock step |
+| Lock step | 1/1024 fine LSB (1/16384 of a coarse unit) a cycle, from the loop's analysis (integral zero at a quarter of the crossover or lower at 1 ps of jitter; Integrator, under Lock step) |
+| Entry to the lock gear | asked for during an acquiring limit cycle whose last swing lies within 2 coarse units, at the next turning point (a change of decision), to the middle of the swing that ends there; with no turning point within 64 cycles, where the accumulator stands |
+| Output | first-order delta-sigma of the code in fine LSBs; the coarse code moves by one unit only when the fine code would pass 0 or 32, and the fine code moves back by 16 |
 
 ## Loop (loop bench, split form, schematic)
 
-The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. Each set of units that the run holds alike is merged into one device of their summed fins (onadcclock/merge.py): the bias's and the proportional trim's parallel units, and the DAC's units below and above the 8 units each side of the preset, which stay single; the run fails if its code leaves them. The ring is fitted from the osc bench's ring runs at codes 0, 32, 64, 96 and 127 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts from the preset, the DAC's units below the preset on from time 0 (the 8 single ones from the integrator's first output, 10 to 110 ps after time 0), the detector's and sampler's latches at a rail, 150 ps off the lock point. It steps the reference by 500 ppm at cycle 40, asks for the lock gear half a period after cycle 175, as the lock detector does when it declares lock, and ends at cycle 370, with a 0.01 fF shunt on every node and a 3 ps maximum step. From cycle 50 on, lock needs two windows of whole limit cycles in a row in the acquiring gear, which lasts until the integrator's entry at the next turn of its decision, each at least 32 cycles long and counting N within one with an early share of 25 to 75%, and then, from the lock gear's second stage (128 cycles after the entry) to the run's end, at least 32 cycles counting N within one with a phase error spread of 20 ps or less; each window holds the stepped frequency within 1e-4. The lock point is the mean phase error over the two acquiring windows. The acquiring limit cycle alone spans 33 to 38 ps, which is why the spread is held in the lock gear (Integrator, Acquiring limit cycle).
+The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. Each set of units that the run holds alike is merged into one device of their summed fins (onadcclock/merge.py): the bias's and the proportional trim's parallel units, and the DAC's coarse sinks below and above the 3 coarse units each side of the coarse preset, which stay single with every fine sink; the run fails if its coarse code leaves them. The ring is fitted from the osc bench's ring runs at codes 0, 372, 744, 1116 and 1488 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts from the coarse preset with the fine code at 16, the DAC's merged sinks at their levels from time 0 (the single ones from the integrator's first output, 10 to 110 ps after time 0), the detector's and sampler's latches at a rail, 150 ps off the lock point. It steps the reference by 500 ppm at cycle 40, asks for the lock gear half a period after cycle 175, as the lock detector does when it declares lock, and ends at cycle 370, with a 0.01 fF shunt on every node and a 3 ps maximum step. From cycle 50 on, lock needs two windows of whole limit cycles in a row in the acquiring gear, which lasts until the integrator's entry at the next turn of its decision, each at least 32 cycles long and counting N within one with an early share of 25 to 75%, and then, from the lock gear's second stage (128 cycles after the entry) to the run's end, at least 32 cycles counting N within one with a phase error spread of 20 ps or less; each window holds the stepped frequency within 1e-4. The lock point is the mean phase error over the two acquiring windows. The acquiring limit cycle alone spans 33 to 38 ps, which is why the spread is held in the lock gear (Integrator, Acquiring limit cycle).
 
-The transistor runs hold every block as transistors with the DAC at the fitted code + 1/2, one unit toggled on every fb edge, and run beside the settling run. Their alike units whose lines the run holds are merged as in the settling run, and they carry 1 Tohm on every node, without which the merged loop's operating point failed at ff. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
+The transistor runs hold every block as transistors with the DAC at the fitted code + 1/2, one fine unit toggled on every fb edge, and run beside the settling run. Their alike units whose lines the run holds are merged as in the settling run, and they carry 10 Gohm on every node, without which the merged loop's operating point failed at ff. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
 
 The figures below are from the clean-clone CI run of commit 4649eba (2026-12-24, `.ci/run` with HOME unset), which equal the hand runs of `signoff sim signoff/onadcclock.toml loop --corner C --out FOLDER` on the same tree (2026-12-23, the three corners side by side). Schematic throughout.
 

@@ -29,7 +29,7 @@ The output conductances above and the figures with Iu from an ideal source are f
 
 The integral DAC is segmented, and its units are NMOS sinks on the ripple filter's middle node. 91 coarse units and 32 fine units each pull a share of the trimmed current out of the middle node, so a sink that is on lowers the frequency. A fine unit is a sixteenth of a coarse unit, and a code counts fine units: code = 16 coarse + fine, from 0 (every sink on) to 1488 (every sink off). The fine segment carries the delta-sigma and covers two coarse units. The coarse code moves only at the fine range's ends (Integrator).
 
-Five more standing units (26 in all) offset the sinks' span, so at full code the control current is 5 standing units above the old design's code 0, and the sinks take up to 93 coarse units (3.875 standing units) off it.
+Five standing units and one of 5 fins (5 5/16 standing units) are added to the standing current to offset the sinks' span. Full code, every sink off, is then 127.5 coarse units above the standing current of 21 units, where the unary DAC's full code stood, and the sinks take up to 93 coarse units (3.875 standing units) off it.
 
 | Part | Devices | Size | Reason |
 |---|---|---|---|
@@ -81,13 +81,13 @@ Since the target lies within half a band spacing of the chosen band's mid code, 
 
 The integrator steps a band when the code holds a rail in lock. At band 31 holding full scale, or band 0 holding code 0, there is no band to step to, and the trim steps instead, with the same sequence as a band step. The code change is written first, and the trim one filter time constant later, both on fb edges, so the net phase hit stays near zero.
 
-A trim step is absorbed only if it is smaller than the DAC's span in current. At settings 0 to 3 the sinks span 3.875 of the 26 standing units, 17.5% of the control current at code 0, against trim steps of 15.4 to 22.2%. At settings 4 to 7 the standing current doubles and the sinks only rise 1.25 times, so the span is 10.3%. The trim's steps of 18.2% and more are then larger than the span, and so is the 20% step from setting 3 to 4. The trim in lock needs finer steps, which a fourth trim bit gives, before it can be built (signoff/pending, mismatch_range_crossings).
+A trim step is absorbed only if it is smaller than the DAC's span in current. At settings 0 to 3 the sinks span 3.875 of the 26 5/16 standing units, 17.3% of the control current at code 0, against trim steps of 15.4 to 22.2%. At settings 4 to 7 the standing current doubles and the sinks only rise 1.25 times, so the span is 10.3%. The trim's steps of 18.2% and more are then larger than the span, and so is the 20% step from setting 3 to 4. The trim in lock needs finer steps, which a fourth trim bit gives, before it can be built (signoff/pending, mismatch_range_crossings).
 
 ## Integral DAC
 
 The sinks sit on the ripple filter's middle node, and the standing current stays on ctrl, because through Rsecond it would drop 0.1 to 0.2 V. Rsecond is 750 ohm and Csecond 6.1 pF, so with the diode's 1/gm near 500 ohm the filter's poles are at 15.4 and 28.8 MHz at tt, 11.1 and 20.6 MHz with passives +20%, and 22.6 and 43.4 MHz with passives -20%. Cfirst (600 fF) and Rfirst (12.5 kohm) set the proportional path and its ripple at 250 MHz.
 
-The modulator toggles one fine step, under 1 MHz at band 31 at every corner and crossing (0.42 to 0.82 MHz in the osc bench's hand runs of 2026-12-24 on this tree, datasheet, Tuning). The first-order estimate below scales linearly with the step, so at 0.82 MHz the delta-sigma's jitter is about a sixteenth of the figures in the table, near 0.06 ps, and the first order is kept.
+The modulator toggles one fine step, under 1 MHz at band 31 at every corner and crossing (0.41 to 0.82 MHz in the osc bench's hand runs of 2026-12-24, datasheet, Tuning). The first-order estimate below scales linearly with the step, so at 0.82 MHz the delta-sigma's jitter is about a sixteenth of the figures in the table, near 0.06 ps, and the first order is kept.
 
 The estimate: the quantisation error of an order-L modulator clocked at 250 MHz has the density (LSB^2/12)/fs |2 sin(pi f/fs)|^(2L). It is multiplied by the units' transfer from the middle node to the diode current (the two poles above and the zero of Rfirst and Cfirst near 21 MHz), converted to phase by 1/f, high-passed by the proportional loop at 4 MHz, and integrated from 1 to 125 MHz at 7.5 GHz. The table is a numerical integration of that expression (2026-12-23) for a 14.3 MHz step, the old unary DAC's largest (fast-hot); the diode's 1/gm is taken as 500 ohm. The same estimate gave 0.96 ps rms for a first-order, unfiltered 7.3 MHz case, against about 1.1 ps from a transient, so it reads about 15% low.
 
@@ -101,7 +101,7 @@ A coarse transfer is a frequency step of the coarse unit's error against sixteen
 
 ## Headroom of the units
 
-A sink sees the middle node less its resistor's drop and its switch. The middle node sits below ctrl by the sinks' drop across Rsecond (750 ohm at tt, 900 ohm at ss), which is largest at code 0, where every sink is on, and ctrl rises with the trim. The headroom is the sink's drain-source voltage less its saturation voltage (the model's vdssat) at code 0, the smallest over the 123 sinks at the forward path's operating point (`unit_headroom` in benches/osc.py, and the dac bench's own at its corner). The rows hold it at ss and slow-cold at setting 7. The osc bench's hand runs of 2026-12-24 on this tree gave 46.2 mV at ss, 155.2 mV at slow-cold, 87.9 mV with ss models, 125 C and passives -20%, 33.8 mV at fast-hot and 137.5 mV with ff models, -40 C and passives +20%, all at setting 7.
+A sink sees the middle node less its resistor's drop and its switch. The middle node sits below ctrl by the sinks' drop across Rsecond (750 ohm at tt, 900 ohm at ss), which is largest at code 0, where every sink is on, and ctrl rises with the trim. The headroom is the sink's drain-source voltage less its saturation voltage (the model's vdssat) at code 0, the smallest over the 123 sinks at the forward path's operating point (`unit_headroom` in benches/osc.py, and the dac bench's own at its corner). The rows hold it at ss and slow-cold at setting 7. The osc bench's hand runs of 2026-12-24 gave 47.3 mV at ss, 155.7 mV at slow-cold, 88.9 mV with ss models, 125 C and passives -20%, 34.9 mV at fast-hot and 138.1 mV with ff models, -40 C and passives +20%, all at setting 7.
 
 ## Band switches
 
