@@ -8,7 +8,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
  ref -->[ detector ]--q, qb--+-->[ proportional ]-->[ filter: in -Rfirst- middle -Rsecond- out ]--> ctrl -->[ oscillator ]--phase3-->[ buffer ]--> clk_out
          RS latch            |    +/-Ip, trim                          ^                     ^         3-stage ring,                     20 fF
           ^                  |                                         | units               | standing    32 bands   | phase1    | phase2
-          |                  +-->[ sampler ]--early-->[ integrator ]-->[ dac: 127 unary units, 3-bit coarse trim ]     v           |
+          |                  +-->[ sampler ]--early-->[ integrator ]-->[ dac: 91 coarse + 32 fine sinks, 3-bit trim ]  v           |
           |                        ^ mid              (logic, on fb)                                          [ prescaler /2 ]     |
           |                        |                                                                                |              |
           +------- fb -------------+-------------------------[ divider /8..15, fb and mid retimed on phase2 ]<-------+--------------+
