@@ -11,12 +11,15 @@ from onadcclock import decks, measure, spice  # noqa: E402
 
 SETTINGS = (decks.NOMINAL_SETTING, decks.SETTINGS - 1)
 STEPS = 4
+# a sweep that fails to converge is repeated once with this many points a code
+RETRY_STEPS = 8
 # each segment is swept with the other held at a middle code
 SEGMENTS = {"fine": ("f", decks.FINE_UNITS, "c", decks.COARSE_UNITS // 2),
             "coarse": ("c", decks.COARSE_UNITS, "f", decks.FINE_UNITS // 2)}
 
 
-def deck(corner, setting, segment, headroom=False):
+def deck(corner, setting, segment, headroom=False, steps=STEPS):
+    """One segment's sweep, or with headroom every sink on."""
     # the ring's devices on ctrl load the DAC with the ring side held at mid-rail, because the ring's
     # balance point fails to converge at some codes. the swept lines follow one level, so each code
     # starts from the last code's solution.
@@ -49,7 +52,7 @@ def deck(corner, setting, segment, headroom=False):
         ".options reltol=1e-5 abstol=1e-13 itl1=500 itl2=50 noopiter gshunt=1e-14 rshunt=1e11",
         ".control",
         *(["op", *decks.sink_headroom_lines()] if headroom else
-          [f"dc vcode 0 {units} {1 / STEPS}", f"wrdata dac_{segment}_setting{setting}.txt i(vsense) v(ctrl) v(middle)"]),
+          [f"dc vcode 0 {units} {1 / steps}", f"wrdata dac_{segment}_setting{setting}.txt i(vsense) v(ctrl) v(middle)"]),
         ".endc",
     ]
     return "\n".join(lines)
@@ -74,8 +77,15 @@ def steps(currents):
 
 
 def sweep(corner, setting, segment, where):
+    """One segment's sweep; a sweep that ngspice cannot finish is repeated once at RETRY_STEPS points a
+    code in a folder of its own (the planted fault's coarse sweep at ff, -40 C and setting 7 failed at
+    4 points a code and finished at 8)."""
     name = f"dac_{segment}_setting{setting}"
-    spice.run(deck(corner, setting, segment), name, where, corner)
+    try:
+        spice.run(deck(corner, setting, segment), name, where, corner)
+    except spice.SimulationError:
+        where = Path(where) / f"retry_{segment}_setting{setting}"
+        spice.run(deck(corner, setting, segment, steps=RETRY_STEPS), name, where, corner)
     table = spice.read_table(Path(where) / f"{name}.txt", ["units", "ctrl", "middle"])
     return every_code(table, setting, SEGMENTS[segment][1])
 
@@ -124,6 +134,8 @@ def main():
         print(f"dac_middle_v_code0_setting{setting} = {tables[setting, 'coarse']['middle'][0]:.4f}")
         print(f"dac_unit_headroom_mv_setting{setting} = {margins[setting] * 1e3:.1f}")
     print(f"dac_smallest_step_lsb = {min(smallest):.4f}")
+    print(f"# sweeps repeated at {RETRY_STEPS} points a code after ngspice could not finish them at {STEPS}")
+    print(f"dac_sweeps_repeated = {len(list(where.glob('retry_*')))}")
     print(f"dac_largest_step_lsb = {max(largest):.4f}")
 
 

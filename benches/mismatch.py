@@ -33,7 +33,7 @@ SEARCH_RESOLUTION = 0.2e-12
 SEARCH_REACH = 32e-12
 
 RANGE_POINTS = ((decks.BANDS - 1, decks.DAC_TOP), (0, 0))
-FULL_STEPS = 8
+FULL_STEPS = 4
 CURRENTS = (("stagen", "-i(vstagen)"), ("stagep", "i(vstagep)"), ("standing", "i(vstanding)"), ("sinks", "i(vunits)"))
 RING_GUESSES = (8e9, 3.5e9)
 

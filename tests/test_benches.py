@@ -451,6 +451,35 @@ def held_levels(lines):
     return {found[1]: int(found[2] == "{vdd}") for found in held if found}
 
 
+def test_dac_sweep_is_repeated_once_with_more_points(monkeypatch, tmp_path):
+    runs = []
+
+    def run(deck, name, where, corner, **_):
+        step = next(line for line in deck.split("\n") if line.startswith("dc "))
+        runs.append((Path(where).name, step))
+        if len(runs) == 1:
+            raise spice.SimulationError("dac_fine_setting3: timestep too small")
+        codes = np.arange(32 * dac.RETRY_STEPS + 1) / dac.RETRY_STEPS
+        table = dac_table(codes, 32)
+        Path(where).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(where) / f"{name}.txt", np.column_stack([codes, table["units"], codes, table["ctrl"], codes, table["middle"]]))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    table = dac.sweep(spice.corner("tt"), 3, "fine", tmp_path)
+    assert table["time"] == pytest.approx(np.arange(33))
+    assert runs == [(tmp_path.name, f"dc vcode 0 32 {1 / dac.STEPS}"), ("retry_fine_setting3", f"dc vcode 0 32 {1 / dac.RETRY_STEPS}")]
+
+
+def test_dac_sweep_that_fails_twice_fails(monkeypatch, tmp_path):
+    def run(*_, **__):
+        raise spice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        dac.sweep(spice.corner("tt"), 3, "fine", tmp_path)
+
+
 @pytest.mark.parametrize("segment, swept, held, units, coarse, fine", [("fine", "f", "c", 32, 45, None),
                                                                         ("coarse", "c", "f", 91, None, 16)])
 def test_dac_deck_sweeps_one_segment_with_the_other_at_its_middle(segment, swept, held, units, coarse, fine):
