@@ -350,11 +350,13 @@ rows stay in signoff/pending.
        keeps a 3 ps maximum step (4 and 5 ps stopped at ff).
      - The six loop rows at tt, ss and ff from the loop bench in
        signoff/onadcclock.toml, all met in the clean-clone CI run of commit
-       4649eba, which took 36.0 minutes wall and 160.1 CPU minutes. The
-       bench itself took 26 to 38 CPU and 23 to 35 wall minutes a corner
-       there, over the fix's 35 and 20 at tt (signoff/pending, loop_cost).
-       The merged deck against the full one and 3 against 4 ps are compared
-       in Design failures (loop).
+       4649eba (36.0 minutes wall, 160.1 CPU minutes) and again, with the
+       segmented DAC, in that of commit aad06b2, which took 42.2 minutes
+       wall and 257.2 CPU minutes, over CI's 40 and 200; the bench took 42
+       to 45 CPU and 38 to 39 wall minutes a corner there, over the fix's 35
+       and 20 (signoff/pending, loop_cost and ci_budget). The merged deck
+       against the full one and 3 against 3.5 and 4 ps are compared in
+       Design failures (loop).
    * - E2
      - The lock gear's 1/256 LSB a cycle (47.6 kHz at tt) was chosen so that
        a 100-cycle bench window settles. At 1 ps of sampler jitter it puts
@@ -377,7 +379,7 @@ rows stay in signoff/pending.
        segment carries the delta-sigma and covers two coarse units, and the
        integrator moves the coarse code only at the fine range's ends, so
        the modulator toggles one fine step, 0.41 to 0.82 MHz at band 31 over
-       the corners and crossings.
+       the corners and crossings (CI run of commit aad06b2).
      - dac_top_step (osc bench, every corner and crossing), which reads the
        fine segment's step and is held to 1 MHz, dac_sideband (loop bench),
        and the RTL test of the transfers (a balance held at a transfer point
@@ -394,7 +396,9 @@ rows stay in signoff/pending.
        1.25 times with coarse2, so the resistor's drop leaves headroom at ss
        and setting 7. An own row holds the largest step under mismatch.
      - dac_min_step at tt, ss and ff and dac_largest_step (mismatch bench),
-       and the sink headroom rows at ss and slow-cold (osc bench).
+       and the sink headroom rows at ss and slow-cold (osc bench), met in
+       the CI run of commit aad06b2 (0.485 to 0.732 and 1.312 to 1.621 LSB;
+       47.3 and 155.7 mV).
    * - E5
      - With ff models, -40 C, 0.735 V and passives +20% the nominal range
        already misses (7.483 against 7.604 GHz). Nine single devices in the
@@ -428,11 +432,16 @@ rows stay in signoff/pending.
        and the DAC tone at a fraction of one half -45.9, -49.5 and -42.4 dBc
        against -38.7, -46.2 and -36.9.
      - minor
-     - Show that the twins toggle exactly one step of the modulator and that
-       the sidebands hold with a longer record or a start in lock. Not done
-       yet; dac_sideband stays in signoff/pending.
-     - reference_spur and dac_sideband from the loop bench, to be named in
-       the datasheet beside the hand estimate.
+     - The twins toggle exactly one fine line on every fb edge, with every
+       other line held and merged, and start in lock from a calibration
+       run. The reference spur then lies within 3.0 dB of the hand estimate
+       at every corner; the DAC's tone, scaled to the fine step, is estimated
+       at -70.4, -74.1 and -66.9 dBc, and the largest other sideband reads
+       -63.4, -60.5 and -61.6 dBc, so it is no longer the DAC's tone (its
+       source is not traced).
+     - reference_spur and dac_sideband from the loop bench (CI run of commit
+       aad06b2), named in the datasheet beside the hand estimates, and the
+       loop bench's test that the twins switch only the toggled line.
    * - E8
      - Pending rows, documents and tests that did not match the runs: the
        source of dac_min_step, the goal's and the crossings' rows, hand-run

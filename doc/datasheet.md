@@ -9,9 +9,9 @@ onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 M
 | Reference | 250 MHz, period 4 ns |
 | Divide ratio | N = 2M, M = 8 to 15 (code M - 8 on m2..m0) |
 | Output | 4.0 to 7.5 GHz in 500 MHz steps |
-| Coarse trim | 8 settings of the standing current, 0.321 to 1.071 times 21 bias units (ratio 3.33), chosen at start-up from the lowest setting upward (doc/trim.md) |
+| Coarse trim | 8 settings of the standing current, 0.321 to 1.071 times 26 5/16 bias units (ratio 3.33), chosen at start-up from the lowest setting upward (doc/trim.md) |
 | Bands | 32, band code 0 to 31, frequency rises with the code |
-| Ring range at tt in the chosen setting | 2.26 to 7.80 GHz (setting 3, osc bench, CI run) |
+| Ring range at tt in the chosen setting | 2.41 to 7.73 GHz (setting 3, osc bench, CI run of commit aad06b2) |
 | Integral DAC | segmented, 91 coarse and 32 fine NMOS sink units on the filter's middle node, a fine unit 1/16 of a coarse one; code = 16 coarse + fine, 0 to 1488; the sinks span 3.875 standing units (17.3% of the control current at code 0, settings 0 to 3) |
 | Mid-period edge | M ring periods after the feedback edge, both retimed on the same rising edge of phase2 |
 
@@ -55,55 +55,50 @@ The band, coarse-trim, trim and divide codes are set by the testbench for now. T
 
 The sequencer is not built yet. The rule it will follow is in doc/trim.md: the coarse trim is chosen first, counting band 31 at full code from setting 0 upward until it reaches 7.604 GHz, and band 0 at code 0 must then lie at or below 3.931 GHz. The band is then the one whose mid-code frequency lies nearest N times the reference. The loop bench follows the same rules with its own ring runs.
 
-## Tuning (osc bench, schematic, CI run of commit 4649eba)
+## Tuning (osc bench, schematic, CI run of commit aad06b2)
 
-Each corner's setting is the one the coarse-trim rule chooses there. The crossings are measured inside the ss and ff runs.
+Each corner's setting is the one the coarse-trim rule chooses there. The crossings are measured inside the ss and ff runs. The DAC step is the fine segment's, which the modulator toggles, from ring runs at fine codes 0 and 32 with the coarse code at 45 in band 31.
 
-| Corner | Setting | Band 0 at code 0 (GHz) | Band 31 at full code (GHz) | Worst overlap of adjacent bands | DAC step at band 31 (MHz) |
+| Corner | Setting | Band 0 at code 0 (GHz) | Band 31 at full code (GHz) | Worst overlap of adjacent bands | Fine DAC step at band 31 (MHz) |
 |---|---|---|---|---|---|
-| tt | 3 | 2.263 | 7.803 | 76.0% | 12.19 |
-| ss | 3 | 2.167 | 7.734 | 72.3% | 10.65 |
-| ff | 3 | 2.490 | 7.812 | 79.8% | 13.02 |
-| slow-cold (ss models, -40 C, 0.665 V, passives +20%), in the ss run | 6 | 2.268 | 8.227 | 69.2% | 10.60 |
-| ss models, 125 C, 0.665 V, passives -20%, in the ss run | 0 | 2.701 | 8.800 | 75.6% | 12.72 |
-| fast-hot (ff models, 125 C, 0.665 V, passives -20%), in the ff run | 0 | 2.663 | 8.280 | 80.8% | 14.12 |
-| ff models, -40 C, 0.735 V, passives +20%, in the ff run | 7 | 2.132 | 7.483 | 76.5% | 12.17 |
+| tt | 3 | 2.414 | 7.734 | 65.9% | 0.727 |
+| ss | 3 | 2.296 | 7.668 | 60.2% | 0.626 |
+| ff | 3 | 2.665 | 7.722 | 71.1% | 0.774 |
+| slow-cold (ss models, -40 C, 0.665 V, passives +20%), in the ss run | 6 | 2.539 | 8.240 | 31.8% | 0.409 |
+| ss models, 125 C, 0.665 V, passives -20%, in the ss run | 0 | 2.857 | 8.704 | 65.5% | 0.758 |
+| fast-hot (ff models, 125 C, 0.665 V, passives -20%), in the ff run | 0 | 2.834 | 8.115 | 72.4% | 0.816 |
+| ff models, -40 C, 0.735 V, passives +20%, in the ff run | 7 | 2.430 | 7.414 | 46.5% | 0.448 |
 
-At every corner and crossing but one, the chosen setting covers 4.0 to 7.5 GHz with the search's margins, and the highest frequency the search visits stays below 9.5 GHz. With ff models at -40 C and passives +20% no setting reaches 7.604 GHz, and setting 7 stops at 7.483 GHz, because the bias's unit current there is 5.4 uA (open in signoff/pending). The DAC's step at band 31 misses the 4 MHz of the plan everywhere (open, see doc/trim.md). The units' headroom at full code and setting 7 is 155.7 mV at slow-cold and -9.7 mV at ss with passives -20%, where the search chooses setting 0, so that setting is never reached there without a trim step in lock.
+At every corner and crossing but one, the chosen setting covers 4.0 to 7.5 GHz with the search's margins, and the highest frequency the search visits stays below 9.5 GHz. With ff models at -40 C and passives +20% no setting reaches 7.604 GHz, and setting 7 stops at 7.414 GHz (open in signoff/pending). The fine step is under the 1 MHz of the own row everywhere. At settings 4 to 7 the sinks rise only 1.25 times while the standing current doubles, so the DAC spans less of a band there (slow-cold's 31.8% overlap). The sinks' headroom at code 0 and setting 7 is 47.3 mV at ss, 155.7 mV at slow-cold and 88.9 mV with ss models, 125 C and passives -20%.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Drift of band 31 from 20 to 40 ns (LSB) | 0.021 | 0.022 | 0.012 | 0.1 or less |
-| Supply pushing at band 31 (MHz/mV) | -6.88 | -0.77 | -10.12 | |
-| Sideband from 1 mV of 250 MHz supply ripple (dBc) | -37.2 | -56.3 | -33.9 | -41 or less |
-| DAC unit headroom at full code, setting 7 (mV) | 154.4 | 34.2 | 248.1 | 0 or more at ss and slow-cold |
+| Drift of band 31 from 20 to 40 ns (coarse LSB) | 0.022 | 0.024 | 0.013 | 0.1 or less |
+| Supply pushing at band 31 (MHz/mV) | -7.02 | -0.84 | -10.61 | |
+| Sideband from 1 mV of 250 MHz supply ripple (dBc) | -37.1 | -55.5 | -33.5 | -41 or less |
+| DAC sink headroom at code 0, setting 7 (mV) | 111.2 | 47.3 | 150.7 | 0 or more at ss and slow-cold |
 
 ![tuning](tuning.png)
 
-The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER`) from the osc bench's table at tt in the CI run.
+The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER`) from the osc bench's table at tt in the CI run of commit aad06b2.
 
 The ring runs merge the bias's and the DAC's alike units, whose code and coarse lines a run holds, into one device a set (onadcclock/merge.py). At tt, setting 3, band 31 and code 64, a merged and an unmerged ring run read 7.04957 and 7.04943 GHz at 0.7 V, 7.01567 and 7.01556 GHz at +5 mV and 7.08444 and 7.08286 GHz at -5 mV, so the pushing read -6.877 against -6.730 MHz/mV: a difference of two frequencies, each within 2.2e-4 of the unmerged run's. The three merged runs took 16.0 s of ngspice analysis against 24.9 s (hand runs on the working tree over commit c541fb0, 2026-12-23, /tmp/work/push.py, not kept). The drain headroom is taken from an unmerged operating point, in which every unit is its own device.
 
-## DAC (dac bench, schematic, CI run)
+Since the segmented DAC the merge also joins units of devices and resistors in series (a sink, its switch and its source resistor); a merged and an unmerged forward path at tt, setting 3, band 31 and code 700 reach the same operating point to seven digits (ctrl 0.3237172 V, supply current 1.55947 mA; by hand on the working tree over commit 16ef197, 2026-12-24, /tmp/work/mergecheck.py, not kept).
 
-Every code through Rsecond into the ring's control devices, at the tt setting (3) and the highest (7).
+## DAC (dac bench, schematic, CI run of commit aad06b2)
 
-| Corner | LSB at setting 3 (nA) | Full scale at setting 3 (uA) | Smallest step (LSB) | Largest step (LSB) | Unit headroom, setting 3 / 7 (mV) |
-|---|---|---|---|---|---|
-| tt | 220 | 28.0 | 0.986 | 1.013 | 238 / 154 |
-| ss | 239 | 30.3 | 0.964 | 1.028 | 141 / 34 |
-| ff | 221 | 28.1 | 0.990 | 1.010 | 312 / 248 |
+Each segment at every code, the other at its middle (coarse 45 or fine 16), through Rsecond into the ring's control devices, at the tt setting (3) and the highest (7). Steps are in each segment's mean step.
 
-By hand at the crossings (dac bench run outside CI on commit c505171, `ONADCCLOCK_CORNER=NAME python3 benches/dac.py`, 2026-12-23):
+| Corner | Fine LSB at setting 3 (nA) | Coarse LSB at setting 3 (nA) | Coarse to fine, setting 3 / 7 | Smallest step (LSB) | Largest step (LSB) | Sink headroom at code 0, setting 3 / 7 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 13.22 | 211.3 | 15.98 / 15.99 | 0.989 | 1.009 | 96.4 / 111.2 |
+| ss | 14.23 | 228.6 | 16.06 / 16.04 | 0.992 | 1.008 | 32.6 / 47.3 |
+| ff | 13.12 | 209.7 | 15.99 / 15.99 | 0.993 | 1.005 | 138.8 / 150.7 |
 
-| Crossing | Smallest step (LSB) | Unit headroom, setting 3 / 7 (mV) |
-|---|---|---|
-| slow-cold | 0.988 | 224 / 156 |
-| ss models, 125 C, 0.665 V, passives -20% | 0.943 | 100 / -9.7 (the search chooses setting 0 there) |
-| fast-hot | 0.970 | 169 / 68 |
-| ff models, -40 C, 0.735 V, passives +20% | 0.991 | 342 / 289 |
+The design, its sizes and each unit's spread under mismatch are in Coarse trim, band choice and integral DAC. The dac bench has not been run at the crossings with the segmented DAC; the osc bench prints the sinks' headroom there.
 
-## Divider (divider bench, schematic, CI run)
+## Divider (divider bench, schematic, CI run of commit aad06b2)
 
 The prescaler is clocked from phase1 and the divider from phase2, two thirds of a ring period later, as in the ring. Every M from 8 to 15 runs at its own frequency and at 11.5 GHz, with more points for M = 14 and 15.
 
@@ -115,7 +110,7 @@ The prescaler is clocked from phase1 and the divider from phase2, two thirds of 
 
 By hand at the crossings (divider bench run outside CI from a working tree of 2026-12-22, 23:15, before commit dbcb237, with no recorded command; the divider bench and its blocks are unchanged since dbcb237, and the run was not repeated): smallest margin 30.7 ps at slow-cold and 32.9 ps at fast-hot, no failure.
 
-## Detector and sampler (detector bench, schematic, CI run)
+## Detector and sampler (detector bench, schematic, CI run of commit aad06b2)
 
 The decision point is the reference edge minus the feedback edge minus M ring periods at the detector's inputs at which the sampler's decision flips, found by bisection to 0.1 ps, with the real divider's retiming flops and the proportional path's switches as the load on q and qb.
 
@@ -134,17 +129,17 @@ By hand at the crossings (detector bench run outside CI on commit c505171, `ONAD
 | fast-hot | 0.17 | 44.6 | 44.8 | 45.0 |
 | ff models, -40 C, 0.735 V, passives +20% | 0.16 | 33.1 | 33.1 | 27.1 |
 
-## Mismatch (mismatch bench, schematic, CI run)
+## Mismatch (mismatch bench, schematic, CI run of commit aad06b2)
 
-Thirty fixed seeds with 15 mV of delvtrand on every device of the detector, the sampler and its clock path, the retiming flops, the DAC, the bias, the standing chain and the ring's mirrors. Each seed's bias and DAC decks start from the nominal deck's solution at the same setting.
+Thirty fixed seeds with 15 mV of delvtrand on every device of the detector, the sampler and its clock path, the retiming flops, the DAC, the bias, the standing chain and the ring's mirrors. Each seed's bias and DAC decks start from the nominal deck's solution at the same setting. A DAC step is a unit's current at code 0, every sink on, over the mean unit of its segment and seed; the coarse code moves only at the fine range's ends, so no step sets a coarse unit against fine ones.
 
-| Corner | 3 sigma of the decision point (ps) | Seeds with a decision point | Smallest DAC step (LSB) | Bias start failures | Range failures with the chosen trim |
-|---|---|---|---|---|---|
-| tt | 4.325 | 30 of 30 | 0.1144 (seed 30, code 5) | 0 (worst seed 27, 225 mV across the resistor) | 0 (worst seed 27 at setting 5, 0.69% margin) |
-| ss | 5.904 | 30 of 30 | 0.2405 (seed 30, code 5) | | |
-| ff | 2.970 | 30 of 30 | 0.0515 (seed 30, code 5; open) | | |
+| Corner | 3 sigma of the decision point (ps) | Seeds with a decision point | Smallest and largest DAC step (LSB) | Coarse unit in fine units, worst seed | Bias start failures | Range failures with the chosen trim |
+|---|---|---|---|---|---|---|
+| tt | 4.325 | 30 of 30 | 0.627 (seed 27, coarse 20), 1.443 (seed 2, coarse 47) | 16.74 (seed 25) | 0 (worst seed 27, 225 mV across the resistor) | 0 (worst seed 21, 0.06% margin) |
+| ss | 5.904 | 30 of 30 | 0.732 (seed 26, coarse 89), 1.312 (seed 2, coarse 47) | 16.55 (seed 25) | | |
+| ff | 2.970 | 30 of 30 | 0.485 (seed 27, coarse 20), 1.621 (seed 2, coarse 47) | 16.91 (seed 25) | | |
 
-At ff, unit 5 of seed 30 drew -70.3 mV on its source, and the units run near weak inversion, so it keeps only 5% of its current. Two fingers a unit gave 0.1757 LSB by hand (a generator that was never committed, with no recorded command, not rerun), but cost 37 to 71% more time in every deck holding the DAC, and their re-drawn offsets put 2 seeds out of range at tt through the single-device copies of the DAC and the ring (doc/failures.md), so the DAC keeps one device a unit for now.
+The unary DAC's units ran near weak inversion, and its smallest step read 0.0515 LSB at ff (seed 30, CI run of commit a7e1cb3). The sinks' source resistors hold a unit's spread near 10% a sigma, and the worst step over the seeds is now a coarse unit's at every corner. The range's worst margin at tt (0.06%, seed 21) comes from the ring's single control devices and the standing chain (signoff/pending, single_device_copies). The seeds' draws differ from those of the unary DAC, because the offsets are drawn in device order.
 
 ## Integrator
 
@@ -164,50 +159,51 @@ The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its set
 
 The transistor runs hold every block as transistors with the DAC at the fitted code + 1/2, one fine unit toggled on every fb edge, and run beside the settling run. Their alike units whose lines the run holds are merged as in the settling run, and they carry 10 Gohm on every node, without which the merged loop's operating point failed at ff. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
 
-The figures below are from the clean-clone CI run of commit 4649eba (2026-12-24, `.ci/run` with HOME unset), which equal the hand runs of `signoff sim signoff/onadcclock.toml loop --corner C --out FOLDER` on the same tree (2026-12-23, the three corners side by side). Schematic throughout.
+The figures below are from the clean-clone CI run of commit aad06b2 (2026-12-24, `.ci/run` with HOME unset). Schematic throughout.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Coarse setting, band, preset code, proportional trim | 3, 31, 101, 8 | 3, 31, 104, 11 | 3, 31, 103, 7 | |
-| Maximum step of the settling run that finished | 2.5 ps (3 ps stopped at 921.5 ns) | 3 ps | 3 ps | |
-| Acquiring windows (cycles of the settling run) | 56 to 102, 102 to 148 | 57 to 113, 113 to 167 | 53 to 99, 99 to 140 | two |
-| Early share in the two acquiring windows | 0.50, 0.50 | 0.52, 0.50 | 0.54, 0.49 | 0.25 to 0.75 |
-| Phase error spread over the acquiring windows (ps) | 30.8 | 38.4 | 33.2 | |
-| Entry to the lock gear (cycle), window from its stage 2 | 194, 324 to 369 | 195, 325 to 369 | 181, 311 to 369 | |
-| Phase error spread in the lock gear's window (ps) | 6.32 | 11.21 | 7.23 | 20 or less |
-| Early share and mean phase error in the lock gear's window | 0.73, 0.59 ps | 0.36, 5.00 ps | 0.79, -0.52 ps | |
-| Systematic phase error, over the acquiring windows (ps) | 2.59 | 3.00 | 0.16 | 15 or less |
-| Lock point against the detector bench's decision point (ps) | 2.02 | 2.50 | 0.00 | 3 or less (own row) |
+| Coarse setting, band, coarse preset (code), proportional trim | 3, 31, 71 (1152), 8 | 3, 31, 75 (1216), 11 | 3, 31, 74 (1200), 7 | |
+| Maximum step of the settling run that finished | 3 ps | 3 ps | 3 ps, repeated with 10 Gohm on every node after the operating point failed | |
+| Acquiring windows (cycles of the settling run) | 59 to 100, 100 to 144 | 60 to 116, 116 to 166 | 55 to 101, 101 to 140 | two |
+| Early share in the two acquiring windows | 0.49, 0.50 | 0.54, 0.50 | 0.54, 0.51 | 0.25 to 0.75 |
+| Phase error spread over the acquiring windows (ps) | 26.5 | 40.8 | 29.7 | |
+| Entry to the lock gear (cycle), window from its stage 2 | 188, 318 to 369 | 191, 321 to 369 | 178, 308 to 369 | |
+| Phase error spread in the lock gear's window (ps) | 4.38 | 4.91 | 6.15 | 20 or less |
+| Early share and mean phase error in the lock gear's window | 1.00, -0.06 ps | 0.98, -0.15 ps | 0.84, -0.61 ps | |
+| Code range of the settling run (fine LSB) | 21 | 18 | 15 | |
+| Systematic phase error, over the acquiring windows (ps) | 2.62 | 1.88 | 0.84 | 15 or less |
+| Lock point against the detector bench's decision point (ps) | 2.05 | 1.37 | 1.00 | 3 or less (own row) |
 | Twins: count of ring cycles a feedback period | 30 in every period | 30 in every period | 30 in every period | 30 |
-| Twins: \|duty - 0.5\| at the start | 0.0019 | 0.0011 | 0.0023 | 0.0125 or less (own row) |
-| Twins: duty step from a 100 ps nudge, against 0.025 | 1.00 | 1.01 | 0.99 | 0.8 to 1.2 (own row) |
-| Twins: correction against the filter model | 1.10 (7.68 MHz) | 1.07 (5.47 MHz) | 1.08 (9.64 MHz) | 0.7 to 1.3 (own row) |
+| Twins: \|duty - 0.5\| at the start | 0.0016 | 0.0007 | 0.0023 | 0.0125 or less (own row) |
+| Twins: duty step from a 100 ps nudge, against 0.025 | 1.00 | 1.01 | 1.00 | 0.8 to 1.2 (own row) |
+| Twins: correction against the filter model | 1.10 (7.71 MHz) | 1.08 (5.48 MHz) | 1.08 (9.68 MHz) | 0.7 to 1.3 (own row) |
 | Twins: decision late in the plain twin and early in the nudged one after the nudge | yes | yes | yes | yes (own row) |
 | Locked (all of the above) | yes | yes | yes | lock |
-| Reference spur, plain twin (dBc) | -46.34 | -53.00 | -38.54 | -35 or less |
+| Reference spur, plain twin (dBc) | -46.89 | -53.68 | -38.94 | -35 or less |
 | Reference spur, hand estimate from the netlists (dBc) | -46.7 | -50.7 | -40.6 | |
-| Largest other sideband, DAC at code + 1/2 (dBc) | -43.70 | -48.24 | -39.88 | -45 or less (own row) |
-| DAC tone at a fraction of one half, hand estimate (dBc) | -45.9 | -49.5 | -42.4 | |
-| Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.947 | 0.916 | 1.042 | 16 or less at tt |
-| CPU and wall minutes of the bench in the CI run (by hand, the three corners side by side) | 38.3 and 34.5 (38.4 and 35.2) | 25.9 and 23.3 (24.5 and 15.5) | 27.7 and 23.4 (26.7 and 15.6) | 35 and 20 (plan) |
+| Largest other sideband, DAC at code + 1/2 (dBc) | -63.43 | -60.48 | -61.60 | -45 or less (own row) |
+| DAC tone at a fraction of one half, hand estimate scaled to the fine step (dBc) | -70.4 | -74.1 | -66.9 | |
+| Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.946 | 0.916 | 1.041 | 16 or less at tt |
+| CPU and wall minutes of the bench in the CI run (by hand, the three corners side by side) | 44.8 and 39.2 (about 34 and 25) | 42.4 and 38.3 (about 33 and 25) | 45.3 and 39.0 (about 33 and 21) | 35 and 20 (plan) |
 
-The hand estimates are those of Design review of the architecture (Review of the corners work, E7), from Ip, the ring's gain and the filter's exact transfer. With the twins started in lock, the bench's spur lies within 2.1 dB of them at every corner and the sideband within 2.5 dB. The twins toggle exactly one unit, on every fb edge (the DAC's other lines are held by sources and merged), so the tone is that of one step of the modulator.
+The spur's hand estimates are those of Design review of the architecture (Review of the corners work, E7), from Ip, the ring's gain and the filter's exact transfer; with the twins started in lock, the bench's spur lies within 3.0 dB of them at every corner. The DAC tone's estimates there (-45.9, -49.5 and -42.4 dBc) were for the unary DAC's step at band 31 (12.19, 10.65 and 13.02 MHz); a tone at a fraction of one half scales with the step, so the table gives them moved by 20 log of the fine step's share (0.727, 0.626 and 0.774 MHz, osc bench). The twins toggle exactly one fine line, on every fb edge, with every other line held by a source and merged (a test checks that only that line switches), so the stimulus is one step of the modulator. The bench's largest other sideband lies 5 to 14 dB above the scaled estimate, so it is no longer the DAC's tone; its source has not been traced.
 
 ![lock](lock.png)
 
-The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the hand run at tt above, on the tree of commit 4649eba; the shaded spans are the two acquiring windows and the lock gear's window, and the dashed line the entry to the lock gear.
+The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the loop bench's tt run in the CI run of commit aad06b2; the shaded spans are the two acquiring windows and the lock gear's window, the dashed line the entry to the lock gear, and the code is in fine LSBs.
 
-Every loop row is met at every corner but the DAC's sideband at tt and ff, because the step that the modulator toggles at band 31 is 12.2 and 13.0 MHz (see Coarse trim, band choice and integral DAC); the segmented DAC that would cut it is not built yet. At tt the settling run stops at 921.5 ns at 3 ps in every run of this deck (cause not found) and finishes at 2.5 ps, which takes tt over the plan's 35 CPU and 20 wall minutes; in CI, beside the other benches, ss and ff take 23 minutes wall. Both are open in signoff/pending. The whole CI run took 36.0 minutes wall and 160.1 CPU minutes on 8 cores.
+Every loop row is met at every corner. The bench's cost in CI, 42 to 45 CPU and 38 to 39 wall minutes a corner beside the other benches, is over the plan's 35 and 20, and the whole CI run took 42.2 minutes wall and 257.2 CPU minutes on 8 cores, over the 40 and 200 of CI's budget. Both are open in signoff/pending (loop_cost, ci_budget).
 
 ## Power
 
-The plain transistor twin draws 0.947 mW at tt, 0.916 mW at ss and 1.042 mW at ff at 7.5 GHz in lock, counting N in every period, the output buffer and its 20 fF load included (loop bench, schematic, CI run of commit 4649eba above). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run).
+The plain transistor twin draws 0.946 mW at tt, 0.916 mW at ss and 1.041 mW at ff at 7.5 GHz in lock, counting N in every period, the output buffer and its 20 fF load included (loop bench, schematic, CI run of commit aad06b2 above). The divider bench prints the divider's power at each point: 44.3 uW (tt), 40.2 uW (ss) and 51.5 uW (ff) at M = 15 and 7.5 GHz (CI run of commit aad06b2).
 
 The logic's power comes from the flow, which is not built yet.
 
 ## Jitter, spur and area
 
-Jitter is a model row and is not estimated yet. The DAC's delta-sigma share is estimated by hand in Coarse trim, band choice and integral DAC (0.58 to 0.95 ps for a second-order modulator at the CI run's largest step share, above the 0.6 ps of the budget except with passives +20%). Area is not estimated yet, since nothing is drawn.
+Jitter is a model row and is not estimated yet. The DAC's delta-sigma share is estimated by hand in Coarse trim, band choice and integral DAC: the first-order estimate scales with the toggled step, and at the fine step's 0.82 MHz at worst it is near 0.06 ps, inside the 0.6 ps of the budget. Area is not estimated yet, since nothing is drawn.
 
 ## Wire load
 

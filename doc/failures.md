@@ -94,3 +94,5 @@ Open items stay in signoff/pending.
 | loop | The settling run stopped with "Timestep too small" at 921 ns at tt (3 ps, trouble with node bt100#branch) and at 657 ns at ff (3 ps with 1 Tohm on every node, bt102#branch), each where the integrator toggled a code line below the preset (loop bench by hand, 2026-12-23). | Both stops named the behavioural source that held a code line below the preset for the operating point, but with that hold removed the tt run still stopped at 921.5 ns at 3 ps, naming the reference's source instead, so the named node was not the cause; the stop time repeats exactly in every run of the tt deck. It is a corner of the reference's PWL source: decks.pwl_clock prints its times with %.6e, which rounds them to 0.1 ps near 1 us, so a corner can fall on the run's 3 ps step grid within rounding. The CI run's tt deck with only those times printed to 1e-18 s ran all 370 cycles at 3 ps without a stop in 15 minutes wall (hand run of the deck of the clean-clone CI run of 4649eba, 2026-12-24, 01:13). | The hold is gone all the same (the DAC's units below the single-unit window are merged and on from time 0, so only the window's 8 lines below the preset follow the integrator's first output, 10 to 110 ps after time 0, about 1 fC short on Csecond), and the stopped run is repeated at 2.5 ps, where tt finishes (CI run of commit 4649eba). decks.pwl_clock and the lock-gear request print their times at 1e-12 relative precision since; the tt run then finished at 3 ps (loop bench by hand, 2026-12-24, 27.0 CPU and 16.3 wall minutes). |
 | loop | With the segmented sink DAC the settling run's operating point at ff failed every fallback, with and without 1 Tohm on every node, and so did the merged transistor runs' first pass (loop bench by hand, 2026-12-24). | A sink whose switch is off at ff and -40 C leaves its drain to currents of femtoamperes (the same sweep points failed in the dac bench at ff and setting 7). Replacing the DAC by a current source let the settling deck's operating point converge. | 10 Gohm on every node (rshunt = 1e10) for the transistor runs and the settling run's retry, which got both through; in the dac bench 100 Gohm and reltol 1e-5. |
 | loop | The tt calibration run was read as stopped at 4.329e-08 s of 4.329e-08 s, and the loop bench failed at tt (clean-clone CI run of f8fede5, 2026-12-24). | The transistor decks printed the stop time with %g, six digits, which put the run's end up to 50 fs before the fork time, beyond the check's 1e-6. The run itself had finished. | The settling and transistor decks print their stop time at 1e-12 relative precision. |
+| loop | To cut the settling run's cost with the segmented DAC, its maximum step was raised: at ff it stopped with "Timestep too small" at 6.1 ns at 4 ps and at 386 ns at 3.5 ps (settling run alone by hand from the bench's own pre-stages, 2026-12-24, /tmp/work/steptest/run.py, not kept). | Not traced; the stops are not the reference's PWL corners, which are printed at full precision. | The maximum step stays 3 ps; the bench's cost is open in signoff/pending (loop_cost). |
+| loop | With the segmented DAC the clean-clone CI run took 42.2 minutes wall and 257.2 CPU minutes on 8 cores (commit aad06b2), over CI's 40 and 200, and the loop bench 42 to 45 CPU minutes a corner against about 33 by hand. | The DAC's 32 fine units and the coarse window make 101 of the settling deck's 225 transistors, the dac bench runs four sweeps, the mismatch bench solves the full code at every seed and setting at tt, and beside the other benches every run is slower. | Not fixed; open in signoff/pending (loop_cost, ci_budget). |

@@ -87,7 +87,7 @@ A trim step is absorbed only if it is smaller than the DAC's span in current. At
 
 The sinks sit on the ripple filter's middle node, and the standing current stays on ctrl, because through Rsecond it would drop 0.1 to 0.2 V. Rsecond is 750 ohm and Csecond 6.1 pF, so with the diode's 1/gm near 500 ohm the filter's poles are at 15.4 and 28.8 MHz at tt, 11.1 and 20.6 MHz with passives +20%, and 22.6 and 43.4 MHz with passives -20%. Cfirst (600 fF) and Rfirst (12.5 kohm) set the proportional path and its ripple at 250 MHz.
 
-The modulator toggles one fine step, under 1 MHz at band 31 at every corner and crossing (0.41 to 0.82 MHz in the osc bench's hand runs of 2026-12-24, datasheet, Tuning). The first-order estimate below scales linearly with the step, so at 0.82 MHz the delta-sigma's jitter is about a sixteenth of the figures in the table, near 0.06 ps, and the first order is kept.
+The modulator toggles one fine step, under 1 MHz at band 31 at every corner and crossing (0.41 to 0.82 MHz in the osc bench's CI run of commit aad06b2, datasheet, Tuning). The first-order estimate below scales linearly with the step, so at 0.82 MHz the delta-sigma's jitter is about a sixteenth of the figures in the table, near 0.06 ps, and the first order is kept.
 
 The estimate: the quantisation error of an order-L modulator clocked at 250 MHz has the density (LSB^2/12)/fs |2 sin(pi f/fs)|^(2L). It is multiplied by the units' transfer from the middle node to the diode current (the two poles above and the zero of Rfirst and Cfirst near 21 MHz), converted to phase by 1/f, high-passed by the proportional loop at 4 MHz, and integrated from 1 to 125 MHz at 7.5 GHz. The table is a numerical integration of that expression (2026-12-23) for a 14.3 MHz step, the old unary DAC's largest (fast-hot); the diode's 1/gm is taken as 500 ohm. The same estimate gave 0.96 ps rms for a first-order, unfiltered 7.3 MHz case, against about 1.1 ps from a transient, so it reads about 15% low.
 
@@ -101,7 +101,7 @@ A coarse transfer is a frequency step of the coarse unit's error against sixteen
 
 ## Headroom of the units
 
-A sink sees the middle node less its resistor's drop and its switch. The middle node sits below ctrl by the sinks' drop across Rsecond (750 ohm at tt, 900 ohm at ss), which is largest at code 0, where every sink is on, and ctrl rises with the trim. The headroom is the sink's drain-source voltage less its saturation voltage (the model's vdssat) at code 0, the smallest over the 123 sinks at the forward path's operating point (`unit_headroom` in benches/osc.py, and the dac bench's own at its corner). The rows hold it at ss and slow-cold at setting 7. The osc bench's hand runs of 2026-12-24 gave 47.3 mV at ss, 155.7 mV at slow-cold, 88.9 mV with ss models, 125 C and passives -20%, 34.9 mV at fast-hot and 138.1 mV with ff models, -40 C and passives +20%, all at setting 7.
+A sink sees the middle node less its resistor's drop and its switch. The middle node sits below ctrl by the sinks' drop across Rsecond (750 ohm at tt, 900 ohm at ss), which is largest at code 0, where every sink is on, and ctrl rises with the trim. The headroom is the sink's drain-source voltage less its saturation voltage (the model's vdssat) at code 0, the smallest over the 123 sinks at the forward path's operating point (`unit_headroom` in benches/osc.py, and the dac bench's own at its corner). The rows hold it at ss and slow-cold at setting 7. The osc bench's CI run of commit aad06b2 gave 47.3 mV at ss, 155.7 mV at slow-cold, 88.9 mV with ss models, 125 C and passives -20%, 34.9 mV at fast-hot and 138.1 mV with ff models, -40 C and passives +20%, all at setting 7.
 
 ## Band switches
 
