@@ -45,7 +45,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. The proj
 
 ## The technique
 
-One two-state RS latch, set by the reference edge and reset by the feedback edge, serves both loop paths. Its duty cycle is a sawtooth of phase that ignores the input duty cycle. The proportional path steers +Ip while the latch is set and -Ip while it is reset, through a passive second-order ripple filter into the ring's control node, so it sets the bandwidth linearly. The integral path samples the same latch once a reference period with a sense-amplifier flop clocked at a mid-period edge, taken from the divider exactly M ring periods after the feedback edge, so the lock point is the mid-period point and the reference duty cycle stays out of it. A digital accumulator with two gears turns these early/late decisions into a unary DAC current into the same node, so the integral path fixes the lock point while the proportional path alone sets the loop dynamics. The sampler is clocked through a replica of the latch's set path, so its aperture tracks the set delay at every corner.
+One two-state RS latch, set by the reference edge and reset by the feedback edge, serves both loop paths. Its duty cycle is a sawtooth of phase that ignores the input duty cycle. The proportional path steers +Ip while the latch is set and -Ip while it is reset, through a passive second-order ripple filter into the ring's control node, so it sets the bandwidth linearly. The integral path samples the same latch once a reference period with a sense-amplifier flop clocked at a mid-period edge, taken from the divider exactly M ring periods after the feedback edge, so the lock point is the mid-period point and the reference duty cycle stays out of it. A digital accumulator with two gears turns these early/late decisions into the current of a segmented DAC (coarse units that move only at the ends of a fine segment, which carries the delta-sigma) on the same node, so the integral path fixes the lock point while the proportional path alone sets the loop dynamics. The sampler is clocked through a replica of the latch's set path, so its aperture tracks the set delay at every corner.
 
 ## Set-up and use
 
@@ -53,7 +53,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures (35 minutes wall and 38 CPU minutes by hand on the tree of commit 4649eba, beside the ss and ff runs, its settling run repeated at 2.5 ps after a stop at 3 ps). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures (about 25 minutes wall and 34 CPU minutes by hand on the working tree between commits 025cb2f and f8fede5, beside the ss and ff runs; 39 and 45 in the CI run of commit aad06b2). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |
