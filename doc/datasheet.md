@@ -96,7 +96,18 @@ Each segment at every code, the other at its middle (coarse 45 or fine 16), thro
 | ss | 14.23 | 228.6 | 16.06 / 16.04 | 0.992 | 1.008 | 32.6 / 47.3 |
 | ff | 13.12 | 209.7 | 15.99 / 15.99 | 0.993 | 1.005 | 138.8 / 150.7 |
 
-The design, its sizes and each unit's spread under mismatch are in Coarse trim, band choice and integral DAC. The dac bench has not been run at the crossings with the segmented DAC; the osc bench prints the sinks' headroom there.
+The design, its sizes and each unit's spread under mismatch are in Coarse trim, band choice and integral DAC.
+
+By hand at the crossings (dac bench run outside CI on commit e6b6285, `ONADCCLOCK_CORNER=NAME python3 benches/dac.py`, 2026-12-24):
+
+| Crossing | Fine LSB at setting 3 (nA) | Coarse to fine, setting 3 | Smallest and largest step (LSB) | Sink headroom at code 0, setting 3 / 7 (mV) |
+|---|---|---|---|---|
+| slow-cold | 8.69 | 15.97 | 0.991, 1.011 | 149.9 / 155.7 |
+| ss models, 125 C, 0.665 V, passives -20% | 20.27 | 16.04 | 0.994, 1.007 | 65.2 / 88.9 |
+| fast-hot | 21.10 | 16.11 | 0.994, 1.007 | 20.2 / 34.9 |
+| ff models, -40 C, 0.735 V, passives +20% | 7.88 | 15.98 | 0.441, 1.515 (coarse, setting 7) | 130.2 / 138.1 |
+
+The last row's extremes sit at coarse codes 79 to 84 of the setting-7 sweep, where ngspice fell back on gmin and source stepping and the middle node jumps by 2.4 mV between neighbouring codes and back; its other steps lie within 0.2% of one LSB, and the same sweep at setting 3 gives 0.998 to 1.001. They are taken for a solver fault, not traced, and listed in signoff/pending (crossing_benches).
 
 ## Divider (divider bench, schematic, CI run of commit aad06b2)
 
