@@ -406,6 +406,13 @@ def fine_request(edges_ref):
     return float(edges_ref[FINE_AT] + PERIOD / 2)
 
 
+def coarse_preset(code):
+    """The integrator's coarse preset nearest a DAC code, and the code it starts from, the fine code at
+    the middle of its range."""
+    preset = min(decks.COARSE_UNITS, max(0, int(round((code - decks.FINE_UNITS // 2) / decks.FINE_PER_COARSE))))
+    return preset, preset * decks.FINE_PER_COARSE + decks.FINE_UNITS // 2
+
+
 def code_window(preset):
     """The coarse codes that the settling run keeps switched: CODE_WINDOW each side of the coarse preset."""
     return max(0, preset - CODE_WINDOW), min(decks.COARSE_UNITS, preset + CODE_WINDOW)
@@ -927,8 +934,7 @@ def main():
     if not frequencies[0] <= target <= frequencies[-1]:
         raise SystemExit(f"band {band} spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz, which misses the target")
     fitted_code = float(np.interp(target, frequencies, CODES))
-    preset = min(decks.COARSE_UNITS, max(0, int(round((fitted_code - decks.FINE_UNITS // 2) / decks.FINE_PER_COARSE))))
-    preset_code = preset * decks.FINE_PER_COARSE + decks.FINE_UNITS // 2
+    preset, preset_code = coarse_preset(fitted_code)
     lsb_hz = (frequencies[-1] - frequencies[0]) / decks.DAC_TOP
 
     with stages("divider timing"):

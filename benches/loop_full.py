@@ -96,8 +96,7 @@ def main():
     table = loop.standin_currents(corner, where, setting, loop.CODES)
     fit, gain = loop.ring_fit(points, table, loop.CODES)
     fitted_code = float(np.interp(target, [hertz for _, hertz in fit], loop.CODES))
-    preset = min(decks.COARSE_UNITS, max(0, int(round((fitted_code - decks.FINE_UNITS // 2) / decks.FINE_PER_COARSE))))
-    preset_code = preset * decks.FINE_PER_COARSE + decks.FINE_UNITS // 2
+    preset, preset_code = loop.coarse_preset(fitted_code)
     ctrl0 = float(np.interp(preset_code, loop.CODES, [volts for _, volts in points]))
     currents = loop.dc_currents(corner, where, setting, 16, ctrl0)
     ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2

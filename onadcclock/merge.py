@@ -168,7 +168,7 @@ def merge_units(ports, devices, capacitors, resistors, others):
         return tuple(shape), tuple(loads), tuple(labels)
 
     groups = defaultdict(list)
-    for name, unit in members.items():
+    for unit in members.values():
         if len(unit) < 2:
             continue
         shape, loads, nets = signature(unit)
@@ -236,8 +236,7 @@ def merged_text(name, ports, lines, ties=None, new_name=None):
         elif kind == "c":
             capacitor = parse_capacitor(line)
             capacitors.append(replace(capacitor, nets=tuple(tied(net) for net in capacitor.nets)))
-        elif kind == "r" and parse_resistor(line):
-            resistor = parse_resistor(line)
+        elif kind == "r" and (resistor := parse_resistor(line)):
             resistors.append(replace(resistor, nets=tuple(tied(net) for net in resistor.nets)))
         else:
             kept.append(" ".join(tied(word) for word in words))

@@ -655,3 +655,11 @@ def test_code_window_from_the_first_output():
 def test_code_window_stops_at_the_coarse_range():
     assert loop.code_window(1) == (0, 1 + loop.CODE_WINDOW)
     assert loop.code_window(90) == (90 - loop.CODE_WINDOW, 91)
+
+
+def test_coarse_preset_rounds_to_the_nearest_coarse_code_with_fine_at_its_middle():
+    assert loop.coarse_preset(1152) == (71, 1152)
+    assert loop.coarse_preset(1159.9) == (71, 1152)
+    assert loop.coarse_preset(1160.1) == (72, 1168)
+    assert loop.coarse_preset(0) == (0, 16)
+    assert loop.coarse_preset(decks.DAC_TOP) == (decks.COARSE_UNITS, decks.COARSE_UNITS * 16 + 16)
