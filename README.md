@@ -17,7 +17,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-24 (`.ci/run` with HOME unset on commit aad06b2, whose blocks, logic and benches are those of this version). That CI run ended SIGNOFF OPEN, with 49 of 66 specification items met and every miss in signoff/pending, and took 42.2 minutes wall and 257.2 CPU minutes on 8 cores, over the 40 and 200 of CI's budget (open in signoff/pending, ci_budget). "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-24 on commit aad06b2 (`.ci/run` with HOME unset), whose blocks, logic and benches are those of this version; the run of commit 5613b99, which only gathers two copies of the coarse preset into one helper, gave the same figures. Both ended SIGNOFF OPEN, with 49 of 66 specification items met and every miss in signoff/pending. They took 42.2 and 34.7 minutes wall and 257.2 and 210.6 CPU minutes on 8 cores, over the 200 CPU minutes of CI's budget (open in signoff/pending, ci_budget). "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures (about 25 minutes wall and 34 CPU minutes by hand on the working tree between commits 025cb2f and f8fede5, beside the ss and ff runs; 39 and 45 in the CI run of commit aad06b2). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures (about 25 minutes wall and 34 CPU minutes by hand on the working tree between commits 025cb2f and f8fede5, beside the ss and ff runs; 39 and 45 in the CI run of commit aad06b2, 32 and 35 in that of 5613b99). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |

@@ -204,7 +204,7 @@ The spur's hand estimates are those of Design review of the architecture (Review
 
 The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the loop bench's tt run in the CI run of commit aad06b2; the shaded spans are the two acquiring windows and the lock gear's window, the dashed line the entry to the lock gear, and the code is in fine LSBs.
 
-Every loop row is met at every corner. The bench's cost in CI, 42 to 45 CPU and 38 to 39 wall minutes a corner beside the other benches, is over the plan's 35 and 20, and the whole CI run took 42.2 minutes wall and 257.2 CPU minutes on 8 cores, over the 40 and 200 of CI's budget. Both are open in signoff/pending (loop_cost, ci_budget).
+Every loop row is met at every corner. The bench's cost in CI, 42 to 45 CPU and 38 to 39 wall minutes a corner beside the other benches (34 to 35 and 31 to 32 in the CI run of commit 5613b99, with the same figures), is over the plan's 35 and 20, and the whole CI run took 42.2 minutes wall and 257.2 CPU minutes on 8 cores (34.7 and 210.6 for 5613b99), over the 200 CPU minutes of CI's budget. Both are open in signoff/pending (loop_cost, ci_budget).
 
 ## Power
 
