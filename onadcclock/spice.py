@@ -1,8 +1,11 @@
 """Running ngspice from the benches, under signoff or by hand."""
 
+import atexit
 import os
 import re
+import resource
 import subprocess
+import sys
 import threading
 import tomllib
 from dataclasses import dataclass, field
@@ -55,12 +58,31 @@ def corners():
     return locked | CROSSINGS
 
 
+CPU_LINE = "# bench cpu minutes:"
+
+
+def cpu_minutes():
+    """CPU minutes of this process and the children it has waited for (ngspice, iverilog)."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))) / 60
+
+
+def report_cpu():
+    print(f"{CPU_LINE} {cpu_minutes():.2f}", file=sys.stderr, flush=True)
+
+
+_cpu_reported = []
+
+
 def under_signoff():
     return "SIGNOFF_HEADER" in os.environ and "SIGNOFF_NETLIST" in os.environ
 
 
 def corner(name=None):
     """The corner of this run: signoff's, or a named one of the locked table when run by hand."""
+    # a bench's run prints its own cpu at exit, which .ci/run adds up against the cpu table
+    if under_signoff() and not _cpu_reported:
+        _cpu_reported.append(atexit.register(report_cpu))
     if under_signoff() and name is None:
         params = {key[8:].lower(): float(value) for key, value in os.environ.items()
                   if key.startswith("SIGNOFF_") and key[8:].lower() in ("rfactor", "cfactor", "cwire")}
