@@ -1074,6 +1074,17 @@ def main():
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.4f}")
     for name, cpu, wall in stages.rows:
         print(f"# {name}: {cpu:.2f} cpu minutes, {wall:.2f} wall minutes", file=sys.stderr)
+    for name, seconds in run_cpu(where).items():
+        print(f"# ngspice runs in {name}: {seconds / 60:.2f} cpu minutes", file=sys.stderr)
+
+
+def run_cpu(where):
+    """Each ngspice run's own cpu seconds, summed by the bench's top folder that holds it."""
+    found = {}
+    for path in sorted(Path(where).rglob("*.cpu")):
+        top = path.relative_to(where).parts[0] if len(path.relative_to(where).parts) > 1 else path.stem
+        found[top] = found.get(top, 0.0) + float(path.read_text())
+    return found
 
 
 if __name__ == "__main__":

@@ -151,22 +151,37 @@ def run(deck, name, where, corner, minutes=30, want=()):
     env = dict(os.environ)
     if not under_signoff():
         env["SPICE_USERINIT_DIR"] = str(where)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=where, env=env, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
+    text, code, seconds = ngspice(path, env, minutes)
+    if code is None:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
     log.write_text(text)
+    # the run's own cpu, which the bench's total cannot split between runs side by side
+    (where / f"{name}.cpu").write_text(f"{seconds:.2f}\n")
     if found := ERROR.search(text):
         line = text[found.start():].split("\n", 1)[0]
         raise SimulationError(f"{name}: {line.strip()[:160]}; see {log}")
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {log}")
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exit code {code}; see {log}")
     for figure in want:
         if figure.lower() not in values(text):
             raise SimulationError(f"{name}: the figure {figure} is missing or failed; see {log}")
     return text
+
+
+def ngspice(path, env, minutes):
+    """Run ngspice on one deck: its output, its exit code (None after a time-out) and its own cpu seconds."""
+    with open(path.with_suffix(".out"), "w+", errors="replace") as out:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, env=env, stdout=out, stderr=subprocess.STDOUT)
+        timer = threading.Timer(minutes * 60, child.kill)
+        timer.start()
+        _, status, usage = os.wait4(child.pid, 0)
+        timed_out = not timer.is_alive()
+        timer.cancel()
+        child.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        text = out.read()
+    path.with_suffix(".out").unlink()
+    return text, None if timed_out else child.returncode, usage.ru_utime + usage.ru_stime
 
 
 def values(text):

@@ -663,3 +663,19 @@ def test_coarse_preset_rounds_to_the_nearest_coarse_code_with_fine_at_its_middle
     assert loop.coarse_preset(1160.1) == (72, 1168)
     assert loop.coarse_preset(0) == (0, 16)
     assert loop.coarse_preset(decks.DAC_TOP) == (decks.COARSE_UNITS, decks.COARSE_UNITS * 16 + 16)
+
+
+# each ngspice run's own cpu, by the bench's top folder
+
+def test_run_cpu_sums_each_top_folder_and_names_a_run_at_the_top_by_itself(tmp_path):
+    (tmp_path / "ring" / "setting3").mkdir(parents=True)
+    (tmp_path / "ring" / "setting3" / "ring.cpu").write_text("30.0\n")
+    (tmp_path / "ring" / "ring.cpu").write_text("90.0\n")
+    (tmp_path / "settling.cpu").write_text("600.0\n")
+    assert loop.run_cpu(tmp_path) == {"ring": 120.0, "settling": 600.0}
+
+
+def test_run_cpu_fails_on_a_garbled_figure(tmp_path):
+    (tmp_path / "settling.cpu").write_text("many\n")
+    with pytest.raises(ValueError):
+        loop.run_cpu(tmp_path)

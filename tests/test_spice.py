@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -113,6 +114,31 @@ def test_run_without_pdk_root_fails_before_ngspice(by_hand, tmp_path):
     with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
         spice.run("title\nr1 a 0 1k\n.op", "nokit", tmp_path, spice.corner("tt"))
     assert not (tmp_path / "nokit.log").exists()
+
+
+# one ngspice run's own cpu
+
+def test_ngspice_gives_the_output_the_exit_code_and_the_run_own_cpu(tmp_path):
+    deck = tmp_path / "busy.sp"
+    deck.write_text("busy\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.tran 1p 200n\n.control\nrun\nprint v(a)[1]\n.endc\n.end\n")
+    text, code, seconds = spice.ngspice(deck, dict(os.environ), minutes=5)
+    assert code == 0 and "v(a)[1]" in text.lower()
+    assert seconds > 0.05
+    assert not (tmp_path / "busy.out").exists()
+
+
+def test_ngspice_past_its_time_gives_no_exit_code(tmp_path):
+    deck = tmp_path / "long.sp"
+    deck.write_text("long\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.tran 0.01p 1m\n.control\nrun\n.endc\n.end\n")
+    _, code, _ = spice.ngspice(deck, dict(os.environ), minutes=0.02)
+    assert code is None
+
+
+def test_ngspice_failing_gives_its_exit_code(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad\nr1 a 0 1k\n.control\nquit 3\n.endc\n.end\n")
+    _, code, _ = spice.ngspice(deck, dict(os.environ), minutes=1)
+    assert code == 3
 
 
 # DAC lines and codes
