@@ -31,7 +31,7 @@ def deck(corner, setting, segment, headroom=False, steps=STEPS):
         f"dac {segment} segment, setting {setting}",
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 nbias pbias bias",
-        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} ctrl unitsense dac",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} ctrl unitsense sinkgate dac",
         "vsense unitsense middle 0",
         "xfilter pout middle ctrl 0 filter",
         decks.control_standin(),

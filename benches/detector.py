@@ -20,6 +20,11 @@ LAG = 2 / 3
 RAMP = 50e-12
 RAMP_SHARE = 0.25
 LOAD_PER_PERIOD = 0.045e-15 / 1e-12
+# the proportional path at about the loop's trim at tt, its sink gate from a stand-in for the dac's
+# reference diode fed the coarse unit's current at setting 3
+PROPORTIONAL_TRIM = 21
+PROPORTIONAL_UNIT = 211e-9
+PROPORTIONAL_REFERENCE_UNITS = 12
 STEP = 2e-12
 
 # first pass from the supply ramp, long enough for the divider's first whole fb to mid interval
@@ -102,6 +107,15 @@ def switch_load():
             f"xproportional vdd 0 q qb {ports} switch_load", *[f"v{net} {net} 0 {{vdd/2}}" for net in sorted(held)]]
 
 
+def sink_gate_standin():
+    """The DAC's sink gate for the proportional path, as its reference diode fed a fixed current."""
+    units = PROPORTIONAL_REFERENCE_UNITS
+    return [f"isinkgate vdd sinkgate {units * PROPORTIONAL_UNIT:.4e}",
+            f"nsinkreference sinkgate sinkgate sinkreference 0 nmos_lvt l=100n nfin={16 * units}",
+            f"rsinkreference sinkreference 0 {{{562.5 / units:.6g}k*rfactor}}",
+            "csinkgate sinkgate 0 {cwire}"]
+
+
 def netlist(corner, ref_edges, start, stop, copies=None, load="proportional"):
     """The decision path as in the loop, seen from `start` of the first pass for `stop` seconds.
 
@@ -130,11 +144,10 @@ def netlist(corner, ref_edges, start, stop, copies=None, load="proportional"):
     ]
     if load == "proportional":
         lines += [
-            "xbias vdd 0 nbias pbias bias",
-            "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional",
+            *sink_gate_standin(),
+            "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 sinkgate pout proportional",
             "vpout pout 0 {vdd/2}",
-            *decks.trim_lines(16),
-            *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias")],
+            *decks.trim_lines(PROPORTIONAL_TRIM),
         ]
     elif load == "switches":
         lines += switch_load()

@@ -182,7 +182,7 @@ def standin_currents(corner, where, setting, codes):
         "vdrain standin_drain 0 {vdd/2}",
         decks.control_standin(),
         "xbias vdd 0 nbias pbias bias",
-        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} standing units dac",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} standing units sinkgate dac",
         "vstanding standing ctrl 0",
         "vunits units ctrl 0",
         "xcontrol vdd 0 ctrl standin_drain control_standin",
@@ -217,10 +217,10 @@ def dc_currents(corner, where, setting, trim, volts):
         "dac and proportional currents",
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 nbias pbias bias",
-        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} standing units dac",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} standing units sinkgate dac",
         f"vstanding standing 0 {volts:.5f}",
         f"vunits units 0 {volts:.5f}",
-        "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional",
+        "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 sinkgate pout proportional",
         f"vpout pout 0 {volts:.5f}",
         "vq q 0 {vdd}",
         "vqb qb 0 0",
@@ -249,6 +249,20 @@ def dc_currents(corner, where, setting, trim, volts):
     ]
     text = spice.run("\n".join(lines), "currents", Path(where) / "currents", corner, want=["dac_standing", "dac_zero", "dac_full", "up", "down"])
     return current_figures(spice.values(text), trim)
+
+
+def gain_trim(lsb_hz, ratio=RATIO):
+    """Trim code for the proportional path: a code is one DAC coarse unit, FINE_PER_COARSE fine codes of the
+    band's counted lsb_hz each, so Ip Kf is the code times FINE_PER_COARSE lsb_hz and fu = Ip Kf / (pi N)."""
+    if not lsb_hz > 0:
+        raise measure.MeasureError(f"the band's counted step is {lsb_hz:.4g} Hz a DAC code, not a positive step")
+    wanted = BANDWIDTH * math.pi * ratio / (decks.FINE_PER_COARSE * lsb_hz)
+    return max(1, min(decks.TRIM_TOP, int(round(wanted))))
+
+
+def gain_trim_error(trim, ip_unit, gain_hz_per_amp, ratio=RATIO):
+    """Ip Kf / (pi N) against BANDWIDTH, from the measured current a trim code and the ring's fitted gain."""
+    return trim * ip_unit * gain_hz_per_amp / (math.pi * ratio * BANDWIDTH) - 1
 
 
 def current_figures(found, trim):
@@ -441,9 +455,9 @@ def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_
         "xbias vdd 0 nbias pbias bias_merged",
         "xdetector vdd 0 ref fb q qb detector_merged",
         "xsampler vdd 0 mid q qb early earlyb sampler_merged",
-        "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional_merged",
+        "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 sinkgate pout proportional_merged",
         "xfilter pout middle ctrl 0 filter",
-        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} ctrl middle dac_merged",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} ctrl middle sinkgate dac_merged",
         f"rsense ctrl ctrlsense {SENSE:g}",
         "xcontrol vdd 0 ctrlsense standin_drain control_standin",
         *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "q", "qb", "pout", "middle", "ctrl", "early", "earlyb", "ref", "fb", "mid")],
@@ -943,14 +957,13 @@ def main():
         raise SystemExit(f"the transistor divider puts mid {timing['interval_periods']} ring periods after fb, not {RATIO // 2}")
 
     standin_ctrl = float(np.interp(preset_code, CODES, [table[code][0] for code in CODES]))
+    trim = gain_trim(lsb_hz)
     with stages("currents"):
-        currents = dc_currents(corner, where, setting, 16, standin_ctrl)
+        currents = dc_currents(corner, where, setting, trim, standin_ctrl)
     control_ohms = (points[-1][1] - points[0][1]) / (fit[-1][0] - fit[0][0])
     ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2
     middle0 = standin_ctrl + float(np.interp(preset_code, CODES, [table[code][2] for code in CODES])) * filter_values(corner)["rsecond"]
     start = {"ctrl": standin_ctrl, "pout": middle0, "middle": middle0}
-    wanted = BANDWIDTH * math.pi * RATIO / gain_hz_per_amp
-    trim = max(1, min(63, int(round(wanted / ip_unit))))
 
     # the twins hold the DAC at the fitted code's half step below the target, and the proportional
     # path's up and down currents differ, which pulls the ring at a duty of one half
@@ -1070,6 +1083,10 @@ def main():
     print(f"proportional_pull_mhz = {pull / 1e6:.3f}")
     print("# the calibration run's balance against that estimate")
     print(f"calibration_shift_mhz = {(run['twin_hz'] - run['estimate_hz']) / 1e6:.3f}")
+    print(f"# the gain trim from the band's counted step alone: Ip Kf / (pi N) from the measured Ip ({trim} codes of "
+          f"{ip_unit * 1e9:.1f} nA) and the ring's fitted gain, against {BANDWIDTH / 1e6:g} MHz")
+    print(f"proportional_unit_lsb = {ip_unit / currents['dac_lsb']:.3f}")
+    print(f"gain_trim_error_pct = {100 * gain_trim_error(trim, ip_unit, gain_hz_per_amp):.2f}")
     print(f"mid_interval_periods = {timing['interval_periods']}")
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.4f}")
     for name, cpu, wall in stages.rows:

@@ -98,9 +98,8 @@ def main():
     fitted_code = float(np.interp(target, [hertz for _, hertz in fit], loop.CODES))
     preset, preset_code = loop.coarse_preset(fitted_code)
     ctrl0 = float(np.interp(preset_code, loop.CODES, [volts for _, volts in points]))
-    currents = loop.dc_currents(corner, where, setting, 16, ctrl0)
-    ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2
-    trim = max(1, min(63, int(round(loop.BANDWIDTH * np.pi * loop.RATIO / gain / ip_unit))))
+    frequencies = [hertz for _, hertz in fit]
+    trim = loop.gain_trim((frequencies[-1] - frequencies[0]) / decks.DAC_TOP)
 
     vvp = loop.compile_integrator(where, preset)
     middle0 = ctrl0 + float(np.interp(preset_code, loop.CODES, [table[code][2] for code in loop.CODES])) * loop.filter_values(corner)["rsecond"]

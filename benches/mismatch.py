@@ -174,7 +174,7 @@ def control_deck(corner, seed, copies, setting, start=None, full=True):
         control_load(oscillator, suffix),
         "vsupply vdd 0 {vdd}",
         f"xbias vdd 0 nbias pbias {bias.split(None, 2)[1]}",
-        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} standingsense unitsense dac_sensed{suffix}",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} standingsense unitsense sinkgate dac_sensed{suffix}",
         "vstanding standingsense ctrl 0",
         "vunits unitsense middle 0",
         "xfilter pout middle ctrl 0 filter",

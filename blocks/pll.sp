@@ -16,7 +16,7 @@ xdetector vdd vss ref fb q qb detector
 xsampler vdd vss mid q qb early earlyb sampler
 
 * proportional path
-xproportional vdd vss q qb enable trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias pout proportional
+xproportional vdd vss q qb enable trim0 trim1 trim2 trim3 trim4 trim5 sinkgate pout proportional
 xfilter pout middle ctrl vss filter
 
 * integral path
@@ -26,7 +26,7 @@ xdac vdd vss nbias coarse0 coarse1 coarse2
 + c56 c57 c58 c59 c60 c61 c62 c63 c64 c65 c66 c67 c68 c69 c70 c71 c72 c73 c74 c75 c76 c77 c78 c79 c80 c81 c82
 + c83 c84 c85 c86 c87 c88 c89 c90 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20
 + f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
-+ ctrl middle dac
++ ctrl middle sinkgate dac
 
 * oscillator and dividers
 xoscillator vdd vss ctrl band0 band1 band2 band3 band4 phase1 phase2 phase3 oscillator

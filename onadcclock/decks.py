@@ -14,6 +14,7 @@ FINE_PER_COARSE = 16
 DAC_TOP = COARSE_UNITS * FINE_PER_COARSE + FINE_UNITS
 BANDS = 32
 SETTINGS = 8
+TRIM_TOP = 63
 # the setting that the trim rule chooses at tt
 NOMINAL_SETTING = 3
 EDGE = 20e-12
@@ -136,7 +137,7 @@ def forward_netlist(band, code, ratio=30, dividers=True, setting=NOMINAL_SETTING
         *blocks,
         "vsupply vdd 0 {vdd}",
         f"xbias vdd 0 nbias pbias bias{suffix}",
-        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {code_ports()} ctrl middle dac{suffix}",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {code_ports()} ctrl middle sinkgate dac{suffix}",
         "xfilter pout middle ctrl 0 filter",
         "xoscillator vdd 0 ctrl band0 band1 band2 band3 band4 phase1 phase2 phase3 oscillator",
         "xbuffer vdd 0 phase3 clk_out buffer",

@@ -679,3 +679,31 @@ def test_run_cpu_fails_on_a_garbled_figure(tmp_path):
     (tmp_path / "settling.cpu").write_text("many\n")
     with pytest.raises(ValueError):
         loop.run_cpu(tmp_path)
+
+
+# gain trim from the band's counted step
+
+def test_gain_trim_counts_coarse_units_of_the_counted_step():
+    # 2.7 MHz pi 30 / (16 x 0.73 MHz) = 21.8 codes
+    assert loop.gain_trim(0.73e6) == 22
+    assert loop.gain_trim(1.46e6) == 11
+    assert loop.gain_trim(0.73e6, ratio=16) == 12
+
+
+def test_gain_trim_stays_within_the_trim_code():
+    assert loop.gain_trim(1e3) == decks.TRIM_TOP
+    assert loop.gain_trim(1e12) == 1
+
+
+@pytest.mark.parametrize("lsb_hz", [0.0, -0.73e6, float("nan")])
+def test_gain_trim_refuses_a_step_that_is_not_positive(lsb_hz):
+    with pytest.raises(MeasureError):
+        loop.gain_trim(lsb_hz)
+
+
+def test_gain_trim_error_is_the_relative_error_of_ip_kf_over_pi_n():
+    exact = math.pi * 30 * loop.BANDWIDTH / (22 * 212e-9)
+    assert loop.gain_trim_error(22, 212e-9, exact) == pytest.approx(0.0, abs=1e-12)
+    assert loop.gain_trim_error(22, 212e-9 * 1.05, exact) == pytest.approx(0.05)
+    assert loop.gain_trim_error(22, 212e-9, exact / 2) == pytest.approx(-0.5)
+    assert loop.gain_trim_error(22, 212e-9, exact, ratio=60) == pytest.approx(-0.5)

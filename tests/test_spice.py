@@ -227,7 +227,7 @@ def test_code_ports_follow_the_dac():
     lines = decks.code_ports().split()
     assert lines == [f"c{index}" for index in range(91)] + [f"f{index}" for index in range(32)]
     assert ports[:6] == ["vdd", "vss", "nbias", "coarse0", "coarse1", "coarse2"]
-    assert ports[6:-2] == lines and ports[-2:] == ["standing", "units"]
+    assert ports[6:-3] == lines and ports[-3:] == ["standing", "units", "sinkgate"]
 
 
 def test_sink_units_switch_on_their_own_lines():
