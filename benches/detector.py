@@ -23,7 +23,7 @@ LOAD_PER_PERIOD = 0.045e-15 / 1e-12
 # the proportional path at about the loop's trim at tt, its sink gate from a stand-in for the dac's
 # reference diode fed the coarse unit's current at setting 3
 PROPORTIONAL_TRIM = 21
-PROPORTIONAL_UNIT = 211e-9
+PROPORTIONAL_UNIT = 213e-9
 PROPORTIONAL_REFERENCE_UNITS = 12
 STEP = 2e-12
 
