@@ -35,18 +35,21 @@ DIVIDER_STEPS = 100
 DISPLACEMENT = 150e-12
 STEP_AT = 40
 STEP_PPM = 500
-CYCLES = 370
+CYCLES = 335
 # lock in the acquiring gear: two windows of whole limit cycles after the frequency step has settled
 SETTLE_AFTER_STEP = 10
 WINDOW_LEAST = 32
 # then the lock gear, asked for half a period after reference edge FINE_AT as the lock detector asks for it
 # on declaring lock; each of its stages lasts a balanced stretch of STRETCH cycles (rtl/integrator.sv), the
 # first at the acquiring step and the second at a quarter of it, whose shift from the acquiring limit cycle
-# fills that stretch (loop bench by hand, tt and ss); the spread is held from stage LOCK_STAGES (1/512 LSB)
-# to the end of the run
+# fills that stretch (loop bench by hand, tt and ss); the spread is held from half way through that second
+# stage (LOCK_FROM stretches after the entry) to the end of the run. At tt on commit 6ecfc4e the spread was
+# 18.5 ps from the second stage's start, 8.4 ps from half way and 4.4 ps from the third stage's start.
+# The entry falls within half an acquiring limit cycle (20 to 28 cycles) of FINE_AT, so CYCLES leaves a
+# window of WINDOW_LEAST or more after an entry as late as cycle 206.
 FINE_AT = 175
 STRETCH = 64
-LOCK_STAGES = 2
+LOCK_FROM = 1.5
 LOCK_SPREAD = 20e-12
 EARLY_SHARE = (0.25, 0.75)
 # Every step of the settling run sits at the maximum step, so that sets its cost. At 5 ps the run stopped
@@ -92,7 +95,9 @@ FORK_LATE_CYCLES = 4
 CYCLES_BEFORE_NUDGE = 3
 NUDGE = 100e-12
 CYCLES_AFTER_NUDGE = 6
-STEPS_A_RING_CYCLE = 100
+# 50 steps a ring cycle, as for any frequency figure; the twins' figures at 50 and 100 are compared in
+# Design failures (loop)
+STEPS_A_RING_CYCLE = 50
 # The twins sit a little late of the lock point, so their decisions are late and the nudge must flip them.
 PLACE_LATE = 10e-12
 DUTY_START_BOUND = 0.0125
@@ -559,7 +564,7 @@ def lock_figures(corner, wave, stepped, fine_at):
     from SETTLE_AFTER_STEP cycles after the reference's frequency step and in the acquiring gear, which
     lasts until the integrator's entry at the first turn of the decision after the request at `fine_at`
     seconds. The lock point is the mean phase error over both windows. Lock also needs, in the lock gear
-    from stage LOCK_STAGES on (LOCK_STAGES stretches after the entry) to the run's end, at least
+    from LOCK_FROM stretches after the entry to the run's end, at least
     WINDOW_LEAST cycles with the count within one and a phase spread of LOCK_SPREAD or less, which rules out
     a slipping loop, and in all three windows the stepped frequency. The lock gear's early share is
     reported, not held: over a short stretch of its slow swing it need not lie within the lock detector's
@@ -580,8 +585,8 @@ def lock_figures(corner, wave, stepped, fine_at):
     acquiring = limit_cycle_windows(decided[:entry + 1], STEP_AT + SETTLE_AFTER_STEP, WINDOW_LEAST)
     # with one window the lock point is still taken over whole limit cycles, and lock is not claimed
     acquiring = acquiring or limit_cycle_windows(decided[:entry + 1], STEP_AT + SETTLE_AFTER_STEP, WINDOW_LEAST, count=1) or []
-    # the lock gear's window: from stage LOCK_STAGES to the run's last reference edge
-    begin = entry + LOCK_STAGES * STRETCH + 2
+    # the lock gear's window: from LOCK_FROM stretches after the entry to the run's last reference edge
+    begin = entry + int(LOCK_FROM * STRETCH) + 2
     geared = [(begin, decided.size - 1)] if decided.size - 1 - begin >= WINDOW_LEAST else []
     result = {"at": at, "errors": errors, "entry": entry, "windows": acquiring, "lock_window": geared[0] if geared else None}
     if not acquiring:

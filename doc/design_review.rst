@@ -466,3 +466,117 @@ rows stay in signoff/pending.
      - tests/test_spice.py (read_table, PDK_ROOT, headroom_from),
        tests/test_mismatch.py (typical_rows), tests/test_divider_bench.py
        (high_times), tests/test_benches.py (case_figures), and this table.
+
+Review of the loop's return to CI
+---------------------------------
+
+The loop bench's return to CI was reviewed from the netlists, the settling and
+transistor decks of a clean-clone CI run, the lock plot and the datasheet, with
+the loop's gain, bandwidth and spur checked by hand at N = 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix or rule
+     - Covered by
+   * - G1
+     - The bandwidth over fu follows the filter's poles, 1.36 fu at ff to
+       1.69 fu at ss, and a trim code was 9 to 14% of Ip at N = 30, so the
+       rounding moved fu by up to 7% where ff has the least margin.
+     - fixed in part
+     - A trim code is one copy of a DAC coarse unit, about 4.5% of Ip at
+       N = 30, and the trim is set from the band's counted step alone
+       (Proportional path in the datasheet).
+     - gain_trim at tt, ss and ff (loop bench, N = 30). Bandwidth and phase
+       margin for every N are model rows, and the model is not built yet.
+   * - G2
+     - CI's CPU time (210.6 and 257.2 minutes in two runs of the same
+       benches) leaves no room for the model, the cold starts, the logic
+       bench and the flow.
+     - open
+     - A CPU line for every bench in the plan (Verification), printed by
+       .ci/run beside each bench's own figure.
+     - .ci/run's bench lines (onadcclock/benchcpu.py, tests/test_benchcpu.py).
+       Benches over their line are listed in signoff/pending.
+   * - G3
+     - A coarse-trim step in lock (15.4 to 22.2% of the control current) is
+       larger than the DAC's span (17.3% at settings 0 to 3, 10.3% at 4 to
+       7), so a temperature ramp after calibration loses lock.
+     - not built
+     - A wider trim with steps of at most two thirds of the DAC's span, and
+       repeated units in the ring's mirror, diode and starving devices.
+     - The control path and trim work and the logic bench's temperature
+       ramps, not built yet.
+   * - G4
+     - In the lock gear's window the early share is 1.00 at tt, 0.98 at ss
+       and 0.84 at ff, so the gears may hunt.
+     - not built
+     - The model runs 20 us after the entry and prints the share per
+       window and every return to the fast gear.
+     - The model and the logic bench, not built yet.
+   * - G5
+     - The dac bench's jump at ff models, -40 C and passives +20%
+       (steps of 0.441 and 1.515 LSB at coarse codes 79 to 84) is not
+       traced.
+     - not built
+     - A transient over those codes from a settled start.
+     - The dac bench at that crossing, by hand, in the control path and
+       trim work, not built yet (signoff/pending, crossing_benches).
+
+Review of the plan revised for G1 to G5
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix or rule
+     - Covered by
+   * - H1
+     - The integral-zero rule allows a zero at a quarter of the crossover,
+       which leaves 48.6 to 50.9 deg of phase margin at ss against 55.
+     - not built
+     - The lock step is set for 57 deg or more at every corner, band and N,
+       with the zero at or below a quarter of the crossover.
+     - phase_margin for every N and a known-answer test of the linear
+       form, in the model, not built yet.
+   * - H2
+     - Fifteen trim steps of two thirds of the DAC's span reach under 3.8
+       times, narrower than today's trim.
+     - not built
+     - Five trim bits, or four with a wider DAC span at the high settings.
+     - An own osc row on the trim's ratio and a mismatch row on the largest
+       step, in the control path and trim work, not built yet.
+   * - H3
+     - The proportional units were biased from the constant-gm current,
+       which falls to 0.61 to 0.67 times from 125 to -40 C while the ring's
+       gain hardly moves, so a loop trimmed hot ends near 1.7 MHz cold.
+     - fixed
+     - The proportional units are copies of a DAC coarse unit on the DAC's
+       trimmed sink gate, so Ip follows the ring's current, and the gain
+       trim corrects only for the band and N.
+     - gain_trim at tt (25 C), ss (125 C) and ff (-40 C), each after its own
+       coarse trim (loop bench). The logic bench's temperature ramps are not
+       built yet.
+   * - H4
+     - A coarse transfer in lock holds the early share one-sided for more
+       than two windows, so the integrator returns to the fast gear.
+     - not built
+     - Two one-sided windows in lock raise the integrator's step by one
+       stage instead, and only the count clears lock.
+     - The logic bench's ramp at ff, not built yet.
+   * - H5
+     - The CPU budget does not close: the loop bench alone took 108 CPU
+       minutes, and CI's CPU time spreads by a fifth between runs.
+     - open
+     - A CPU table of 160 minutes or less in the plan, each bench on its
+       line, the loop bench at 24 a corner.
+     - .ci/run's bench lines. Benches over their line are listed in
+       signoff/pending.

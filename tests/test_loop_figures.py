@@ -48,7 +48,7 @@ def settling_wave(offsets, cycles=72, decided=None, drift=0.0):
 
 # the lock gear is asked for half a period after reference edge 31: the entry is the decisions' turn at 37
 # (the first reference edge has no fb edge before it, so the figures count from the second), and the lock
-# gear's window runs from 37 + LOCK_STAGES * STRETCH + 2 = 43 to the last reference edge, 70
+# gear's window runs from 37 + LOCK_FROM * STRETCH + 2 = 42 to the last reference edge, 70
 FINE = 31 * 4e-9 + 2.3e-9 + 2e-9
 
 
@@ -72,7 +72,7 @@ def test_lock_figures_sign_of_offset(offset):
     assert found["early_shares"] == pytest.approx([0.5, 0.5])
     assert found["windows"] == [(7, 19), (19, 31)]
     assert found["entry"] == 37
-    assert found["lock_window"] == (43, 70)
+    assert found["lock_window"] == (42, 70)
     assert found["cycles_in_mean"] == 24
     assert found["spread"] == pytest.approx(16e-12, abs=0.1e-12)
     assert found["locked"]
@@ -108,7 +108,7 @@ def test_lock_figures_need_a_lock_gear_window():
 def test_lock_figures_drift_is_not_lock():
     found = loop.lock_figures(CORNER, settling_wave(0.0, drift=1e-12), 4e-9, FINE)
     assert not found["locked"]
-    assert found["spread"] == pytest.approx(26e-12, abs=0.1e-12)
+    assert found["spread"] == pytest.approx(27e-12, abs=0.1e-12)
 
 
 def test_lock_figures_wrong_frequency_is_not_lock():

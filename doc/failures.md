@@ -41,6 +41,8 @@ Open items stay in signoff/pending.
 | sampler | With a 60 nm finish pair, seed 8 at ss (a near tie) did not decide before the sample clock fell. | The finish pair was too weak at ss. | 40 nm. |
 | dac | Unit 5 of seed 30 gives a step of 0.0515 LSB at ff (mismatch bench, CI run of commit a7e1cb3). | A unit source that small has a large share of its current in a 15 mV offset. | Not fixed; listed in signoff/pending. |
 | dac | A two-finger unit source (each unit's offset averaged over two devices, 12 diode units and a 2-fin trim diode to hold full scale within 0.8%) raised dac_min_step at ff from 0.0515 to 0.1757 LSB (mismatch bench by hand on a generator that was never committed, first recorded in commit 2f137f9; the run's command and date were not recorded, and it was not rerun), but every deck holding the DAC ran 37 to 71% slower, and the new devices re-drew the offsets of the devices listed after them, so that 2 of 30 seeds (20 and 12) then missed the range at tt. | Unit 5 of seed 30 drew -70.3 mV on its source, a 4.7 sigma draw, and the units run near weak inversion (the log of the unit current moves 32/V with the source's offset at ff, and by 0.07/V or less with the switch's). The range misses came from single-device copies: seed 20's unit current fell to 0.22 of nominal from Ncopy at -30.7 mV and its copy diode at +33.2 mV, and seed 12 had -44.5 mV on a copy diode and -24 mV on the ring's single mirror. | Not adopted: the DAC stays at one device a unit, dac_min_step at ff stays open in signoff/pending, and the single-device copies of the DAC and the ring are listed there too. |
+| proportional | With the trim units moved onto the DAC's sink gate, the DAC's unit current rose 1.5 times from trim 1 to trim 63. | The new port was named sinkgate, which is also the name of the block's own sink mirror gate, so the two nodes were one. | The port is named dacgate. |
+| proportional | Ip ran 5 to 8% above its trim code times a DAC coarse unit at trim 21 (up 1.045, down 1.062 times the summed unit current at tt), with a 7% budget for the whole gain trim. | 40 nm PMOS mirrors and the two-fin sink mirror gain a few percent from the drain voltage difference between diode and output. | 200 nm PMOS and NMOS mirrors: 1.016 and 1.010 at tt, within 2.1% at every corner at trim 21 (operating points of the block with the DAC and bias at 0.35 V on the output and setting 3, by a hand script that was not committed, on the blocks of commit 9bf4970, 2026-12-24). |
 
 ## Benches
 
