@@ -1,5 +1,6 @@
 """DAC bench: every code of each segment into the filter's Rsecond and the oscillator's control devices, at two coarse-trim settings."""
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from onadcclock import decks, measure, spice  # noqa: E402
 
 SETTINGS = (decks.NOMINAL_SETTING, decks.SETTINGS - 1)
+WORKERS = int(os.environ.get("ONADCCLOCK_WORKERS", "4"))
 STEPS = 4
 # a sweep that fails to converge is repeated once with this many points a code
 RETRY_STEPS = 8
@@ -111,7 +113,7 @@ def every_code(table, setting, units):
 def main():
     corner, where = spice.corner(), spice.folder() / "dac"
     jobs = [(setting, segment) for setting in SETTINGS for segment in SEGMENTS]
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         tables = dict(zip(jobs, pool.map(lambda job: sweep(corner, *job, where), jobs)))
         margins = dict(zip(SETTINGS, pool.map(lambda setting: headroom(corner, setting, where), SETTINGS)))
     print(f"# schematic, DAC bench at {corner.name}: each segment at every code through Rsecond into the oscillator's "
