@@ -12,15 +12,18 @@ from onadcclock import decks, measure, spice  # noqa: E402
 
 SETTINGS = (decks.NOMINAL_SETTING, decks.SETTINGS - 1)
 WORKERS = int(os.environ.get("ONADCCLOCK_WORKERS", "4"))
-STEPS = 4
-# a sweep that fails to converge is repeated once with this many points a code
-RETRY_STEPS = 8
+# share of the supply by which a swept line has fallen at each sweep point of its code. while its switch
+# turns off, steps of 0.2 diverged in Newton at ff, setting 3 (a fallback on gmin stepping at every code);
+# once it is off, the last 0.4 converges in one point at every corner.
+FALLS = (0.15, 0.3, 0.45, 0.6, 1.0)
+# a sweep that fails to converge is repeated once in finer points
+RETRY_FALLS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0)
 # each segment is swept with the other held at a middle code
 SEGMENTS = {"fine": ("f", decks.FINE_UNITS, "c", decks.COARSE_UNITS // 2),
             "coarse": ("c", decks.COARSE_UNITS, "f", decks.FINE_UNITS // 2)}
 
 
-def deck(corner, setting, segment, headroom=False, steps=STEPS):
+def deck(corner, setting, segment, headroom=False, falls=FALLS):
     """One segment's sweep, or with headroom every sink on."""
     # the ring's devices on ctrl load the DAC with the ring side held at mid-rail, because the ring's
     # balance point fails to converge at some codes. the swept lines follow one level, so each code
@@ -43,9 +46,7 @@ def deck(corner, setting, segment, headroom=False, steps=STEPS):
         *decks.coarse_lines(setting),
         *decks.level_sources(list(levels), list(levels.values())),
         "vcode code 0 0",
-        # each line falls over its code in STEPS sweep points, faster at first: Newton diverges when a
-        # switch turns off in one large step, and each such point falls back on gmin stepping
-        *[f"b{swept}{index} {swept}{index} 0 v = {corner.vdd} * (1 - {rise(index)})" for index in range(units)],
+        *[f"b{swept}{index} {swept}{index} 0 v = {corner.vdd} * (1 - {rise(index, falls)})" for index in range(units)],
         # itl2 cuts a diverging point short, and noopiter sends its fallback and the first point straight to
         # gmin stepping, since Newton from the initial guess never converges here. gshunt (1e-14 S) keeps that
         # gmin stepping off a singular matrix at ff. At ff, -40 C and setting 7 a sink whose switch turns off
@@ -54,16 +55,18 @@ def deck(corner, setting, segment, headroom=False, steps=STEPS):
         ".options reltol=1e-5 abstol=1e-13 itl1=500 itl2=50 noopiter gshunt=1e-14 rshunt=1e11",
         ".control",
         *(["op", *decks.sink_headroom_lines()] if headroom else
-          [f"dc vcode 0 {units} {1 / steps}", f"wrdata dac_{segment}_setting{setting}.txt i(vsense) v(ctrl) v(middle)"]),
+          [f"dc vcode 0 {units * len(falls)} 1", f"wrdata dac_{segment}_setting{setting}.txt i(vsense) v(ctrl) v(middle)"]),
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def rise(index):
-    """Share of the supply by which line `index` has fallen: 0.4, 0.7, 0.85 and 1 at its code's quarters."""
-    share = f"min(max(v(code) - {index}, 0), 1)"
-    return f"min(1.6 * {share}, 0.4 + 0.6 * {share})"
+def rise(index, falls=FALLS):
+    """Share of the supply by which line `index` has fallen, in steps of `falls` over the sweep points
+    of its code (v(code) counts the points)."""
+    start = index * len(falls)
+    steps = [round(fall - last, 6) for last, fall in zip((0, *falls), falls)]
+    return "(" + " + ".join(f"{step} * min(max(v(code) - {start + point}, 0), 1)" for point, step in enumerate(steps)) + ")"
 
 
 def steps(currents):
@@ -79,17 +82,30 @@ def steps(currents):
 
 
 def sweep(corner, setting, segment, where):
-    """One segment's sweep; a sweep that ngspice cannot finish is repeated once at RETRY_STEPS points a
-    code in a folder of its own (the planted fault's coarse sweep at ff, -40 C and setting 7 failed at
-    4 points a code and finished at 8)."""
+    """One segment's sweep; a sweep that ngspice cannot finish, or whose points fall back on gmin
+    stepping, is repeated once in RETRY_FALLS in a folder of its own."""
     name = f"dac_{segment}_setting{setting}"
+    falls = FALLS
     try:
-        spice.run(deck(corner, setting, segment), name, where, corner)
+        check_fallbacks(spice.run(deck(corner, setting, segment), name, where, corner), name)
     except spice.SimulationError:
-        where = Path(where) / f"retry_{segment}_setting{setting}"
-        spice.run(deck(corner, setting, segment, steps=RETRY_STEPS), name, where, corner)
+        where, falls = Path(where) / f"retry_{segment}_setting{setting}", RETRY_FALLS
+        check_fallbacks(spice.run(deck(corner, setting, segment, falls=falls), name, where, corner), name)
     table = spice.read_table(Path(where) / f"{name}.txt", ["units", "ctrl", "middle"])
+    table["time"] = table["time"] / len(falls)
     return every_code(table, setting, SEGMENTS[segment][1])
+
+
+def check_fallbacks(text, name):
+    """Raise if a sweep point after the first fell back on gmin stepping.
+
+    Such a point can land on another solution: at ff, setting 3, the fine sweep with lines falling by 0.2
+    of the supply fell back at every code and gave a step of -1.5 LSB."""
+    count = text.count("Starting dynamic gmin stepping")
+    if count == 0:
+        raise spice.SimulationError(f"{name}: the log shows no operating point before the sweep")
+    if count > 1:
+        raise spice.SimulationError(f"{name}: {count - 1} sweep points fell back on gmin stepping")
 
 
 def headroom(corner, setting, where):
@@ -136,7 +152,8 @@ def main():
         print(f"dac_middle_v_code0_setting{setting} = {tables[setting, 'coarse']['middle'][0]:.4f}")
         print(f"dac_unit_headroom_mv_setting{setting} = {margins[setting] * 1e3:.1f}")
     print(f"dac_smallest_step_lsb = {min(smallest):.4f}")
-    print(f"# sweeps repeated at {RETRY_STEPS} points a code after ngspice could not finish them at {STEPS}")
+    print(f"# sweeps repeated in {len(RETRY_FALLS)} points a code after ngspice could not finish them in {len(FALLS)}, "
+          "or a point fell back on gmin stepping")
     print(f"dac_sweeps_repeated = {len(list(where.glob('retry_*')))}")
     print(f"dac_largest_step_lsb = {max(largest):.4f}")
 

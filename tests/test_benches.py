@@ -417,7 +417,8 @@ def test_dac_every_code_rejects_nan():
 
 @pytest.mark.parametrize("units, lsb", SEGMENT_UNITS)
 def test_dac_every_code_keeps_the_whole_codes_of_a_ramped_sweep(units, lsb):
-    table = dac.every_code(dac_table(np.arange(units * dac.STEPS + 1) / dac.STEPS, units, lsb), 3, units)
+    points = len(dac.FALLS)
+    table = dac.every_code(dac_table(np.arange(units * points + 1) / points, units, lsb), 3, units)
     assert table["time"] == pytest.approx(np.arange(units + 1))
     assert table["units"][-1] - table["units"][0] == pytest.approx(units * lsb)
     relative, step = dac.steps(table["units"])
@@ -426,14 +427,16 @@ def test_dac_every_code_keeps_the_whole_codes_of_a_ramped_sweep(units, lsb):
 
 
 def test_dac_every_code_rejects_a_ramped_sweep_that_skips_a_code_or_stops_short():
-    ramped = np.arange(decks.FINE_UNITS * dac.STEPS + 1) / dac.STEPS
+    points = len(dac.FALLS)
+    ramped = np.arange(decks.FINE_UNITS * points + 1) / points
     for codes in (ramped[ramped != 16], ramped[ramped < 31.9]):
         with pytest.raises(MeasureError):
             dac.every_code(dac_table(codes), 3, decks.FINE_UNITS)
 
 
 def test_dac_every_code_rejects_nan_between_codes():
-    table = dac_table(np.arange(decks.FINE_UNITS * dac.STEPS + 1) / dac.STEPS)
+    points = len(dac.FALLS)
+    table = dac_table(np.arange(decks.FINE_UNITS * points + 1) / points)
     table["units"][41] = np.nan
     with pytest.raises(MeasureError):
         dac.every_code(table, 7, decks.FINE_UNITS)
@@ -451,33 +454,63 @@ def held_levels(lines):
     return {found[1]: int(found[2] == "{vdd}") for found in held if found}
 
 
-def test_dac_sweep_is_repeated_once_with_more_points(monkeypatch, tmp_path):
+GMIN_NOTE = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def fake_sweep_run(units, logs):
+    """A stand-in for spice.run that writes a ramped sweep of `units` codes in FALLS or RETRY_FALLS,
+    returns the next of `logs` (raising it if it is an error) and records (folder, dc line)."""
     runs = []
 
     def run(deck, name, where, corner, **_):
         step = next(line for line in deck.split("\n") if line.startswith("dc "))
         runs.append((Path(where).name, step))
-        if len(runs) == 1:
-            raise spice.SimulationError("dac_fine_setting3: timestep too small")
-        codes = np.arange(32 * dac.RETRY_STEPS + 1) / dac.RETRY_STEPS
-        table = dac_table(codes, 32)
+        log = logs[len(runs) - 1]
+        if isinstance(log, Exception):
+            raise log
+        points = units * len(dac.RETRY_FALLS if Path(where).name.startswith("retry") else dac.FALLS)
+        codes = np.arange(points + 1) * units / points
+        table = dac_table(codes, units)
         Path(where).mkdir(parents=True, exist_ok=True)
-        np.savetxt(Path(where) / f"{name}.txt", np.column_stack([codes, table["units"], codes, table["ctrl"], codes, table["middle"]]))
-        return ""
+        np.savetxt(Path(where) / f"{name}.txt", np.column_stack([np.arange(points + 1), table["units"], codes, table["ctrl"],
+                                                                 codes, table["middle"]]))
+        return log
 
+    return run, runs
+
+
+def test_dac_sweep_is_repeated_once_with_more_points(monkeypatch, tmp_path):
+    run, runs = fake_sweep_run(32, [spice.SimulationError("dac_fine_setting3: timestep too small"), GMIN_NOTE])
     monkeypatch.setattr(spice, "run", run)
     table = dac.sweep(spice.corner("tt"), 3, "fine", tmp_path)
     assert table["time"] == pytest.approx(np.arange(33))
-    assert runs == [(tmp_path.name, f"dc vcode 0 32 {1 / dac.STEPS}"), ("retry_fine_setting3", f"dc vcode 0 32 {1 / dac.RETRY_STEPS}")]
+    assert runs == [(tmp_path.name, f"dc vcode 0 {32 * len(dac.FALLS)} 1"),
+                    ("retry_fine_setting3", f"dc vcode 0 {32 * len(dac.RETRY_FALLS)} 1")]
 
 
-def test_dac_sweep_that_fails_twice_fails(monkeypatch, tmp_path):
-    def run(*_, **__):
-        raise spice.SimulationError("timestep too small")
+def test_dac_sweep_whose_points_fall_back_on_gmin_stepping_is_repeated(monkeypatch, tmp_path):
+    run, runs = fake_sweep_run(91, [GMIN_NOTE * 3, GMIN_NOTE])
+    monkeypatch.setattr(spice, "run", run)
+    table = dac.sweep(spice.corner("tt"), 7, "coarse", tmp_path)
+    assert table["time"] == pytest.approx(np.arange(92))
+    assert [folder for folder, _ in runs] == [tmp_path.name, "retry_coarse_setting7"]
 
+
+@pytest.mark.parametrize("logs", [[spice.SimulationError("timestep too small")] * 2, [GMIN_NOTE * 2, GMIN_NOTE * 2],
+                                  [spice.SimulationError("timestep too small"), GMIN_NOTE * 33], ["", ""]])
+def test_dac_sweep_that_fails_or_falls_back_twice_fails(monkeypatch, tmp_path, logs):
+    run, runs = fake_sweep_run(32, logs)
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         dac.sweep(spice.corner("tt"), 3, "fine", tmp_path)
+    assert len(runs) == 2
+
+
+def test_dac_line_falls_by_the_given_shares_over_its_own_code():
+    # line 2 of a sweep in three points a code falls over points 6 to 9
+    expression = dac.rise(2, (0.25, 0.5, 1.0))
+    shares = [eval(expression.replace("v(code)", str(point)), {"min": min, "max": max}) for point in range(5, 12)]
+    assert shares == pytest.approx([0.0, 0.0, 0.25, 0.5, 1.0, 1.0, 1.0])
 
 
 @pytest.mark.parametrize("segment, swept, held, units, coarse, fine", [("fine", "f", "c", 32, 45, None),
@@ -490,10 +523,10 @@ def test_dac_deck_sweeps_one_segment_with_the_other_at_its_middle(segment, swept
     levels = held_levels(lines)
     assert set(levels) == {f"{held}{index}" for index in range(91 if held == "c" else 32)}
     for code in range(units + 1):
-        swept_levels = {name: int(ramp_level(line, code) > corner.vdd / 2) for name, line in ramps.items()}
+        swept_levels = {name: int(ramp_level(line, code * len(dac.FALLS)) > corner.vdd / 2) for name, line in ramps.items()}
         split = (coarse, code) if segment == "fine" else (code, fine)
         assert {**levels, **swept_levels} == decks.sink_levels(*split)
-    assert f"dc vcode 0 {units} {1 / dac.STEPS}" in lines
+    assert f"dc vcode 0 {units * len(dac.FALLS)} 1" in lines
     assert f"wrdata dac_{segment}_setting3.txt i(vsense) v(ctrl) v(middle)" in lines
 
 
@@ -501,12 +534,14 @@ def test_dac_deck_ramps_each_line_over_its_own_code():
     corner = spice.corner("tt")
     lines = dac.deck(corner, 3, "fine").split("\n")
     ramps = {line.split()[0]: line for line in lines if line.startswith("bf")}
-    codes = (15.75, 16.0, 16.25, 16.5, 16.75, 17.0, 17.5)
-    assert [ramp_level(ramps["bf0"], code) for code in codes] == pytest.approx([0.0] * 7)
-    # each line falls from the supply over its code, faster at first
-    assert [ramp_level(ramps["bf16"], code) for code in codes] == pytest.approx(
-        [corner.vdd, corner.vdd, 0.6 * corner.vdd, 0.3 * corner.vdd, 0.15 * corner.vdd, 0.0, 0.0])
-    assert [ramp_level(ramps["bf31"], code) for code in codes] == pytest.approx([corner.vdd] * 7)
+    points = len(dac.FALLS)
+    span = range(16 * points - 1, 17 * points + 2)
+    assert [ramp_level(ramps["bf0"], point) for point in span] == pytest.approx([0.0] * len(span))
+    # each line falls from the supply over its code's points, in the steps of FALLS
+    assert [ramp_level(ramps["bf16"], point) for point in span] == pytest.approx(
+        [corner.vdd, corner.vdd, *(corner.vdd * (1 - fall) for fall in dac.FALLS), 0.0])
+    assert dac.FALLS[-1] == 1.0 and all(0 < step <= 0.15 + 1e-9 for step in np.diff((0, *dac.FALLS))[:-1])
+    assert [ramp_level(ramps["bf31"], point) for point in span] == pytest.approx([corner.vdd] * len(span))
 
 
 def test_dac_headroom_deck_holds_every_sink_on():
@@ -539,20 +574,12 @@ def test_dac_headroom_from_an_ngspice_run(tmp_path):
 @pytest.mark.parametrize("segment, units", [("fine", 32), ("coarse", 91)])
 def test_dac_sweep_reads_every_code_of_its_segment(monkeypatch, tmp_path, segment, units):
     # the fake run writes a sweep of this segment's codes whichever segment it is asked for
-    runs = []
-
-    def run(deck, name, where, corner, **_):
-        codes = np.arange(units * dac.STEPS + 1) / dac.STEPS
-        table = dac_table(codes, units)
-        np.savetxt(Path(where) / f"{name}.txt", np.column_stack([codes, table["units"], codes, table["ctrl"], codes, table["middle"]]))
-        runs.append((name, next(line for line in deck.split("\n") if line.startswith("dc "))))
-        return ""
-
+    run, runs = fake_sweep_run(units, [GMIN_NOTE] * 3)
     monkeypatch.setattr(spice, "run", run)
     table = dac.sweep(spice.corner("tt"), 3, segment, tmp_path)
     assert table["time"] == pytest.approx(np.arange(units + 1))
     assert table["units"][-1] - table["units"][0] == pytest.approx(units * 0.2e-6)
-    assert runs == [(f"dac_{segment}_setting3", f"dc vcode 0 {units} {1 / dac.STEPS}")]
+    assert runs == [(tmp_path.name, f"dc vcode 0 {units * len(dac.FALLS)} 1")]
     with pytest.raises(MeasureError):
         dac.sweep(spice.corner("tt"), 3, "coarse" if segment == "fine" else "fine", tmp_path)
 
