@@ -107,7 +107,7 @@ By hand at the crossings (dac bench run outside CI on commit e6b6285, `ONADCCLOC
 | fast-hot | 21.10 | 16.11 | 0.994, 1.007 | 20.2 / 34.9 |
 | ff models, -40 C, 0.735 V, passives +20% | 7.88 | 15.98 | 0.441, 1.515 (coarse, setting 7) | 130.2 / 138.1 |
 
-The last row's extremes sit at coarse codes 79 to 84 of the setting-7 sweep, where ngspice fell back on gmin and source stepping and the middle node jumps by 2.4 mV between neighbouring codes and back; its other steps lie within 0.2% of one LSB, and the same sweep at setting 3 gives 0.998 to 1.001. They are taken for a solver fault, not traced, and listed in signoff/pending (crossing_benches).
+The last row's extremes sit at coarse codes 79 to 84 of the setting-7 sweep, where ngspice fell back on gmin and source stepping and the middle node jumps by 2.4 mV between neighbouring codes and back; its other steps lie within 0.2% of one LSB, and the same sweep at setting 3 gives 0.998 to 1.001. With every sweep point continued from the last one in Newton (commit 0e5916f, same command, 2026-12-24), no point falls back, that sweep reads 0.998 to 1.001 LSB with the middle node rising 0.19 mV a code throughout, and the whole bench at that crossing gives 0.989 to 1.014 LSB. So the jump came from the fallback, and the branch that the sweep follows up from code 0 has no fold there.
 
 ## Divider (divider bench, schematic, CI run of commit aad06b2)
 

@@ -74,6 +74,7 @@ Open items stay in signoff/pending.
 | mismatch | With the segmented sink DAC, seed 4 missed the range at tt by 1.9% (mismatch bench by hand, 2026-12-24). | The deck ran at code 0 (every sink on), and the full code's stage current was scaled from it by the standing current's share, which was off by -6.0 to +7.3% against operating points at the full code. | The full code is solved by a sweep of every line from on to off, starting from code 0's solution; a direct operating point there had failed at one seed and setting of 240. |
 | dac | The bench took 500 to 1200 s of CPU a corner. | Newton failed at every point of the code sweep when a switch's gate stepped by a whole supply while its unit's drain sat at a high impedance, and each point burned about 1600 iterations in itl2, itl1 and gmin stepping. | The code lines rise over their code in four sweep points, measured from the switches' source node, with itl2 = 50 and noopiter: 29 s at tt, 43 s at ss and 97 s at ff, figures within 1e-3 LSB. |
 | dac | With the ramped code lines, the gmin-stepping fallback at ff hit a singular matrix at the off diode of the standing mirror at setting 7, code 127. | The off diode's internal node has no conductance of its own. | gshunt = 1e-14 S on every node, under 1e-5 LSB in the units' current. |
+| dac | The bench took 2.2 to 5.8 CPU minutes a corner, and 24.7 over tt, ss and ff with the planted fault's reruns, against 10 in the CPU table (signoff sim by hand on commit 6ecfc4e, two ngspice runs at a time, 2026-12-24). | One of the four points of nearly every code still fell back on gmin stepping (92 fallbacks in each coarse sweep at tt), and the fallbacks took about six of every seven Newton iterations. A fallback can also land on another solution. With falls of 0.2 of the supply a point, the fine sweep at ff and setting 3 fell back at every code and read a step of -1.5 LSB. | Each line falls by 0.15 of the supply a point until it has fallen by 0.6, then drops to 0 V in one point, five points a code. Every point of every sweep then converges from the last one in Newton at tt, ss and ff, with and without the planted fault, and a sweep with a fallback after its first point is repeated in eight finer points. The bench then took 3.8 CPU minutes over the three corners and the fault's reruns (commit 0e5916f), with every figure within 0.005 LSB of the old runs. |
 | osc | Ring runs at ff stopped with "Timestep too small" (at nbias, xdac.feeddrain1 and the divider's ring input) at maximum steps of 3 ps and above, with cshunt. | Not found. | The 2 ps cap stays. The bench saves its work instead: runs stop at the last rising edge they measure (autostop), a run whose step already matches its measured frequency is not repeated, and the window is 3 cycles after 2 skipped (pushing keeps 5); 30 to 35% fewer Newton iterations, every figure within 0.03%. |
 | loop | The settling run at ff stopped with "Timestep too small" 36 ps after the reference edge at 74 ns, with cshunt and a 3.5 ps maximum step (loop bench by hand). | As before at ff, a rare alignment of a step with a fast edge. | The run is repeated once at 3.0 ps, and the bench prints the step that finished (settling_step_ps). |
 | loop | The transistor twins started with their control node 11 mV above the settling run's end and the ring at 12.5 GHz in the first nanosecond, so the plain twin sat 525 ps from lock (duty 0.13 off). | The twins started with uic from a partial operating point: the devices' inner nodes, the dividers and the band plates did not match the held nodes. | The twins start from an operating point with the filter, the ring's phases, its band plates and the dividers' flops held, as the osc bench does; the first pass runs with the proportional path off, and in the twins it closes at the first reference edge. The ring then holds 7.518 to 7.522 GHz over the 6 ns first pass at tt. |
