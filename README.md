@@ -12,7 +12,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
           |                        ^ mid              (logic, on fb)                                          [ prescaler /2 ]     |
           |                        |                                                                                |              |
           +------- fb -------------+-------------------------[ divider /8..15, fb and mid retimed on phase2 ]<-------+--------------+
-                                  bias: constant-gm of unit devices, feeds the DAC and the proportional path
+                                  bias: constant-gm of unit devices, feeds the DAC; the proportional trim units copy the DAC's coarse unit
 ```
 
 ## Results
