@@ -522,10 +522,18 @@ the loop's gain, bandwidth and spur checked by hand at N = 30.
      - The dac bench's jump at ff models, -40 C and passives +20%
        (steps of 0.441 and 1.515 LSB at coarse codes 79 to 84) is not
        traced.
-     - not built
-     - A transient over those codes from a settled start.
-     - The dac bench at that crossing, by hand, in the control path and
-       trim work, not built yet (signoff/pending, crossing_benches).
+     - traced in part
+     - The dac bench's sweep now steps each line so that every point
+       converges from the last, and repeats a sweep in which any point falls
+       back on gmin stepping. By hand at that crossing
+       (`ONADCCLOCK_CORNER=fast_passives_high python3 benches/dac.py` on
+       commit 0e5916f, 2026-12-24) no point fell back and the coarse sweep at
+       setting 7 read 0.998 to 1.001 LSB, so the jump came from gmin
+       stepping landing on another solution. The transient over those codes
+       from a settled start was not run.
+     - The dac bench by hand at the crossing (Design failures, dac). The
+       transient is left for the control path and trim work
+       (signoff/pending, crossing_benches).
 
 Review of the plan revised for G1 to G5
 ---------------------------------------
