@@ -1037,7 +1037,7 @@ def main():
     print("# n from both transistor runs, the count of ring cycles a feedback period farthest from N")
     print(f"n = {n}")
     print("# locked: the settling run held lock in two windows of whole limit cycles in the acquiring gear (count, early share,"
-          f" frequency) and in one of the lock gear's first stage (the same, and a spread of {LOCK_SPREAD * 1e12:g} ps or less),"
+          f" frequency) and in one of the lock gear from {LOCK_FROM:g} stretches after its entry (the same, and a spread of {LOCK_SPREAD * 1e12:g} ps or less),"
           " and the transistor twins counted N, started within the duty bound, stepped the duty and corrected within their bands,"
           " and their decision flipped")
     print(f"locked = {int(locked)}")

@@ -9,9 +9,10 @@ its fin count:
 
 - parallel: devices of one model and length on the same four nets become one device whose fins are
   the sum of theirs;
-- units: devices and resistors joined by inner nets, nets of the block that only their drains,
-  sources and resistor ends use, with nothing else on them but their own wire capacitance (a sink,
-  its switch and its source resistor). Units alike in models, lengths, fins, resistors, other nets
+- units: devices and resistors joined by inner nets, nets of the block that exactly two of their
+  drains, sources and resistor ends use, with nothing else on them but their own wire capacitance (a
+  sink, its switch and its source resistor, or a unit and its resistor on a drain net that its group
+  shares, which becomes inner once the group is one unit). Units alike in models, lengths, fins, resistors, other nets
   and capacitance become one unit with k times the fins, 1/k times the resistance and k times the
   capacitance, since every copy's inner nets sit at the same voltages.
 
@@ -124,7 +125,7 @@ def merge_units(ports, devices, capacitors, resistors, others):
 
     def inner(net):
         users = touches[net]
-        if net in ports or net in others or len(users) < 2:
+        if net in ports or net in others or len(users) != 2:
             return False
         if any(isinstance(element, Device) and index not in (0, 2) for element, index in users):
             return False

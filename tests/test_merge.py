@@ -85,6 +85,34 @@ def test_alike_sink_units_merge_with_their_resistors():
     assert [resistor.nets for resistor in resistors] == [("source0", "vss"), ("source3", "vss")]
 
 
+
+def group(size, gate, index=0):
+    """Trim units of one group on a shared drain, each over its own resistor, and the group's switch."""
+    lines = [f"Ngroup{index}switch out {gate} group{index} vss nmos_lvt l=20n nfin=1", f"cgroup{index} group{index} vss {{cwire}}"]
+    for unit in range(size):
+        lines += [f"Ngroup{index}unit{unit} group{index} bias source{index}x{unit} vss nmos_lvt l=100n nfin=16",
+                  f"Rgroup{index}unit{unit} source{index}x{unit} vss {{562.5k*rfactor}}",
+                  f"csource{index}x{unit} source{index}x{unit} vss {{cwire}}"]
+    return lines
+
+
+def test_units_on_a_shared_drain_merge_into_one_a_group():
+    text = merged([*group(4, "a"), *group(2, "b", 1)])
+    found = devices(text)
+    assert sorted(found) == ["Ngroup0switch", "Ngroup0unit0", "Ngroup1switch", "Ngroup1unit0"]
+    assert fins(found["Ngroup0unit0"]) == 64 and fins(found["Ngroup1unit0"]) == 32
+    assert fins(found["Ngroup0switch"]) == 1
+    assert "Rgroup0unit0 source0x0 vss {(562.5k*rfactor)/4}" in text
+    assert "csource0x0 source0x0 vss {4*(cwire)}" in text and "cgroup0 group0 vss {cwire}" in text
+
+
+def test_a_unit_of_another_size_on_a_shared_drain_stays():
+    lines = group(3, "a")
+    lines[-3] = lines[-3].replace("nfin=16", "nfin=8")
+    found = devices(merged(lines))
+    assert fins(found["Ngroup0unit0"]) == 32 and fins(found["Ngroup0unit2"]) == 8
+
+
 def test_sink_units_merge_in_the_block_text():
     text = merged([*sink(0, "a"), *sink(1, "b")], ties={"a": "vdd", "b": "vdd"})
     assert sorted(devices(text)) == ["Nsink0", "Nsink0switch"]
