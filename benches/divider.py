@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from onadcclock import measure, spice  # noqa: E402
+from onadcclock import decks, measure, spice  # noqa: E402
 
 REFERENCE_HZ = 250e6
 RATIOS = range(8, 16)
@@ -71,9 +71,7 @@ def window(ratio, frequency):
 
 
 def phase_source(name, lag, period):
-    edge = SOURCE_EDGE * period
-    delay = 2 * RAMP + lag * period
-    return f"""v{name}source {name}source 0 pulse(0 {{vdd}} {delay:.6e} {edge:.4e} {edge:.4e} {period / 2 - edge:.6e} {period:.6e})
+    return f"""{decks.trapezoid_clock(f"{name}source", 2 * RAMP + lag * period, period, SOURCE_EDGE, "{vdd}")}
 N{name}invp {name}n {name}source vdd vdd pmos_lvt l=20n nfin=3 $ fanout near 3 into the driver
 N{name}invn {name}n {name}source 0 0 nmos_lvt l=20n nfin=3 $ fanout near 3 into the driver
 N{name}drivep {name} {name}n vdd vdd pmos_lvt l=20n nfin=8 $ sets the edge with the load, the block's own load small beside it

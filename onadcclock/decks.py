@@ -109,6 +109,21 @@ def pwl_clock(rising, period, stop, vdd, name="refsource"):
     return f"v{name} {name} 0 pwl({text})"
 
 
+def trapezoid_clock(name, delay, period, edge, level, start=0.0):
+    """A periodic clock from a behavioural source: rising at delay + k period over `edge` (a share of
+    the period), high until half a period after the rise and falling over `edge`, low before delay.
+    Seen from `start`, so that a restarted run continues the clock.
+
+    A pulse or PWL source sets a breakpoint at every corner, and ngspice cuts its step to a tenth
+    after each one; this source sets none, and the run keeps to its maximum step."""
+    if not period > 0 or not 0 < edge < 0.5:
+        raise ValueError("the period must be positive and the edge a share of the period under one half")
+    since = f"(time{start - delay:+.12e})"
+    share = f"({since}/{period:.12e}-floor({since}/{period:.12e}))"
+    shape = f"max(0,min(1,min({share}/{edge:.6g},({0.5 + edge:.6g}-{share})/{edge:.6g})))"
+    return f"b{name} {name} 0 v={level}*u{since}*{shape}"
+
+
 def reference_edges(start, period, count, step_at=None, stepped_period=None):
     """Rising edges of the reference, with an optional change of period at a given edge."""
     times, now = [], start

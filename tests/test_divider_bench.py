@@ -10,15 +10,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import divider  # noqa: E402
 from onadcclock import measure  # noqa: E402
 from onadcclock.measure import MeasureError  # noqa: E402
+from test_decks import behavioural  # noqa: E402
 
 
 def select_levels(text):
     return {name: int(value) for name, value in re.findall(r"(?m)^v(m[012]) m[012] 0 \{(\d)\*vdd\}", text)}
 
 
-def source(text, name):
-    return [float(word) for word in re.search(rf"(?m)^v{name}source {name}source 0 pulse\(0 \{{vdd\}} ([^)]*)\)",
-                                               text).group(1).split()]
+def source_wave(text, name, time, vdd=0.7):
+    """The level of a phase's behavioural source at the given times."""
+    line = re.search(rf"(?m)^b{name}source {name}source 0 v=(.*)$", text).group(1)
+    return behavioural(line.replace("{vdd}", repr(vdd)), time)
 
 
 def square(time, period, delay, ramp=2e-12):
@@ -40,9 +42,13 @@ def test_deck_sets_the_select_bits(ratio):
 @pytest.mark.parametrize("ratio, frequency", [(8, 4.0e9), (15, 7.5e9), (15, 11.5e9)])
 def test_phase2_lags_phase1_by_two_thirds_of_the_point_period(ratio, frequency):
     text = divider.deck(ratio, frequency)
-    first, second = source(text, "phase1"), source(text, "phase2")
-    assert first[-1] == pytest.approx(1 / frequency) and second[-1] == pytest.approx(1 / frequency)
-    assert second[0] - first[0] == pytest.approx(2 / 3 / frequency, rel=1e-4)
+    period = 1 / frequency
+    time = np.arange(0, 12 * period, period / 1000)
+    first = measure.edges(time, source_wave(text, "phase1", time), 0.35, "rise")
+    second = measure.edges(time, source_wave(text, "phase2", time), 0.35, "rise")
+    assert np.diff(first) == pytest.approx(period, rel=1e-4) and np.diff(second) == pytest.approx(period, rel=1e-4)
+    assert first[0] == pytest.approx(2 * divider.RAMP + divider.SOURCE_EDGE * period / 2, rel=1e-3)
+    assert second[0] - first[0] == pytest.approx(2 / 3 * period, rel=1e-3)
 
 
 def test_the_time_step_is_a_share_of_the_ring_period():
