@@ -37,6 +37,8 @@ FB_AFTER = 0.06e-9
 WINDOW = 64e-12
 GUESS_STEP = 4e-12
 RESOLUTION = 0.1e-12
+# the bench's own search steps out from 0 ps; the point lay at 0.57, 0.50 and 0.16 ps at tt, ss and ff
+SEARCH_STEP = 1e-12
 
 PROBES = ("ref", "fb", "mid", "q", "qb", "early", "earlyb", "xsampler.outd", "xsampler.outdb", "xsampler.sample",
           "xdetector.setb", "xdetector.resetb")
@@ -67,10 +69,14 @@ def periodic(delay, period, start, stop):
     return [delay + k * period for k in range(first, last + 1)]
 
 
-def phase_source(name, delay, start, stop, vdd):
+def phase_source(name, delay, start, stop, vdd, behavioural=False):
     rise = RAMP_SHARE * PERIOD
+    if behavioural:
+        source = decks.trapezoid_clock(f"{name}source", delay, PERIOD, RAMP_SHARE, f"{vdd:g}", start)
+    else:
+        source = f"v{name}source {name}source 0 pwl({clock_pwl(periodic(delay, PERIOD, start, stop), PERIOD / 2, rise, start, stop, vdd)})"
     return [
-        f"v{name}source {name}source 0 pwl({clock_pwl(periodic(delay, PERIOD, start, stop), PERIOD / 2, rise, start, stop, vdd)})",
+        source,
         f"N{name}invp {name}n {name}source vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, light stage",
         f"N{name}invn {name}n {name}source 0 0 nmos_lvt l=20n nfin=2 $ 2 fins, light stage",
         f"N{name}drivep {name} {name}n vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins, sets the edge with the load",
@@ -102,10 +108,11 @@ def switch_load():
             f"xproportional vdd 0 q qb {ports} switch_load", *[f"v{net} {net} 0 {{vdd/2}}" for net in sorted(held)]]
 
 
-def netlist(corner, ref_edges, start, stop, copies=None, load="proportional"):
+def netlist(corner, ref_edges, start, stop, copies=None, load="proportional", behavioural=False):
     """The decision path as in the loop, seen from `start` of the first pass for `stop` seconds.
 
-    copies maps a block to a copy of its subcircuit under another name (a mismatch seed's)."""
+    copies maps a block to a copy of its subcircuit under another name (a mismatch seed's), and
+    behavioural draws the ring phases from behavioural sources instead of PWL ones."""
     copies = copies or {}
     cells = {name: copies[name].split(None, 2)[1] if name in copies else name
              for name in ("prescaler", "divider", "detector", "sampler")}
@@ -115,8 +122,8 @@ def netlist(corner, ref_edges, start, stop, copies=None, load="proportional"):
     lines = [
         *copies.values(),
         f"vsupply vdd 0 {supply}",
-        *phase_source("phase1", 2 * RAMP, start, stop, vdd),
-        *phase_source("phase2", 2 * RAMP + LAG * PERIOD, start, stop, vdd),
+        *phase_source("phase1", 2 * RAMP, start, stop, vdd, behavioural),
+        *phase_source("phase2", 2 * RAMP + LAG * PERIOD, start, stop, vdd, behavioural),
         f"xprescaler vdd 0 phase1 prescaled prescaledb {cells['prescaler']}",
         f"xdivider vdd 0 prescaled phase2 m0 m1 m2 fb mid {cells['divider']}",
         *decks.divide_lines(RATIO),
@@ -213,10 +220,10 @@ def aligned(time):
     return 2 * RAMP + math.floor((time - 2 * RAMP) / PERIOD) * PERIOD
 
 
-def first_pass(corner, where, load="proportional"):
+def first_pass(corner, where, load="proportional", behavioural=False):
     """The path from the supply ramp: the divider's first whole fb to mid interval and the states before fb and mid."""
-    names, values = transient(corner, netlist(corner, [FIRST_REFERENCE], 0.0, FIRST_STOP, load=load), FIRST_STOP,
-                              "first_pass", where)
+    names, values = transient(corner, netlist(corner, [FIRST_REFERENCE], 0.0, FIRST_STOP, load=load,
+                                              behavioural=behavioural), FIRST_STOP, "first_pass", where)
     (Path(where) / "first_pass.raw").unlink()
     wave = waves(names, values, PROBES)
     time, half = wave["time"], corner.vdd / 2
@@ -235,7 +242,7 @@ def first_pass(corner, where, load="proportional"):
     if ref.size != 1:
         raise spice.SimulationError(f"{ref.size} reference edges in the first pass, one expected")
     start, fb_start = aligned(mid_edge - PROBE_BEFORE), aligned(fb_edge - PROBE_BEFORE)
-    return {"fb": fb_edge, "mid": mid_edge, "start": start, "fb_start": fb_start, "load": load,
+    return {"fb": fb_edge, "mid": mid_edge, "start": start, "fb_start": fb_start, "load": load, "behavioural": behavioural,
             "driver": float(ref[0] - FIRST_REFERENCE), "state": state_at(names, values, start),
             "fb_state": state_at(names, values, fb_start),
             "set_pulse": pulse_width(time, wave["xdetector.setb"], half, ref[0]),
@@ -247,8 +254,8 @@ def fb_edge(corner, where, first, copies, tag=""):
     start = first["fb_start"]
     stop = first["fb"] + FB_AFTER - start
     name = f"fb{tag}"
-    names, values = transient(corner, netlist(corner, [FIRST_REFERENCE], start, stop, copies, first["load"]), stop,
-                              name, where, first["fb_state"])
+    names, values = transient(corner, netlist(corner, [FIRST_REFERENCE], start, stop, copies, first["load"],
+                                              first["behavioural"]), stop, name, where, first["fb_state"])
     (Path(where) / f"{name}.raw").unlink()
     wave = waves(names, values, ["fb"])
     edges = measure.edges(wave["time"] + start, wave["fb"], corner.vdd / 2)
@@ -310,8 +317,8 @@ def probe(corner, where, first, source_offset, copies=None, fb=None, tag=""):
     stop = first["mid"] + PROBE_AFTER - start
     edge = first["mid"] + source_offset - first["driver"]
     name = f"probe{tag}"
-    names, values = transient(corner, netlist(corner, [FIRST_REFERENCE, edge], start, stop, copies, first["load"]), stop,
-                              name, where, first["state"])
+    names, values = transient(corner, netlist(corner, [FIRST_REFERENCE, edge], start, stop, copies, first["load"],
+                                              first["behavioural"]), stop, name, where, first["state"])
     (Path(where) / f"{name}.raw").unlink()
     wave = waves(names, values, PROBES)
     time, half = wave["time"] + start, corner.vdd / 2
@@ -402,18 +409,19 @@ def decision_point(corner, where):
 
 def main():
     corner, where = spice.corner(), spice.folder() / "detector"
-    found = search(corner, where)
-    probes, first = found["probes"], found["first"]
-    far = [item["decision"] for item in probes[:2]]
+    first = first_pass(corner, where, behavioural=True)
+    found = search(corner, where, first, guess=0.0, step=SEARCH_STEP)
+    probes = found["probes"]
     print(f"# schematic, detector bench at {corner.name}: reference driver, detector, sampler with its replica clock path, "
           f"prescaler and divider on transistors at N = {RATIO}, ring phases from sources through inverters")
-    print(f"# decision point by bisection over {len(probes)} probes, each restarted from the first pass before mid")
+    print(f"# first pass: fb at {first['fb'] * 1e9:.3f} ns and mid at {first['mid'] * 1e9:.3f} ns of {FIRST_STOP * 1e9:g} ns")
+    print(f"# decision point by {len(probes)} probes stepping out from 0 ps by {SEARCH_STEP * 1e12:g} ps and then bisecting, "
+          f"each restarted from the first pass before mid")
     print(f"decision_point_ps = {found['point'] * 1e12:.2f}")
     print(f"decision_bracket_ps = {(found['bracket'][1] - found['bracket'][0]) * 1e12:.3f}")
     print(f"detector_set_pulse_ps = {first['set_pulse'] * 1e12:.1f}")
     print(f"detector_reset_pulse_ps = {first['reset_pulse'] * 1e12:.1f}")
-    print(f"# sampler decision time from the mid edge, {WINDOW * 1e12:g} ps from the decision point and at the closest probe")
-    print(f"sampler_decision_ps = {max(far) * 1e12:.1f}")
+    print("# sampler decision time from the mid edge at the probe closest to the decision point")
     print(f"sampler_decision_near_ps = {max(item['decision'] for item in probes) * 1e12:.1f}")
     print(f"mid_interval_periods = {(first['mid'] - first['fb']) / PERIOD:.4f}")
 

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import detector  # noqa: E402
 from onadcclock import measure  # noqa: E402
+from test_decks import behavioural  # noqa: E402
 
 PERIOD = 1 / 7.5e9
 
@@ -169,3 +170,23 @@ def test_switch_load_keeps_the_gates_on_q_and_qb():
     assert {"q", "qb"} <= {words[2] for words in devices}
     held = [line for line in lines if line.startswith("vheld_")]
     assert held and all(line.endswith("{vdd/2}") for line in held)
+
+
+@pytest.mark.parametrize("start", [0.0, 10 * PERIOD + 0.1e-9, 31 * PERIOD + 0.1e-9 + 0.4 * PERIOD])
+def test_behavioural_phases_follow_the_pwl_ones(start):
+    delay, stop, vdd = 0.1e-9 + 2 / 3 * PERIOD, 3 * PERIOD, 0.7
+    pwl = detector.phase_source("phase2", delay, start, stop, vdd)[0]
+    line = detector.phase_source("phase2", delay, start, stop, vdd, behavioural=True)[0]
+    assert line.startswith("bphase2source phase2source 0 v=") and pwl.startswith("vphase2source phase2source 0 pwl(")
+    times, levels = pwl_levels(pwl.split("pwl(", 1)[1].rstrip(")"))
+    moments = np.linspace(0, stop, 997)
+    assert behavioural(line.split("v=", 1)[1], moments) == pytest.approx(np.interp(moments, times, levels), abs=1e-6)
+
+
+def test_deck_phases_are_pwl_unless_asked():
+    lines = detector.netlist(detector.spice.Corner("tt", "tt", 0.7, 25), [0.5e-9], 0.0, 1e-9, load="switches")
+    assert sum(line.startswith(("vphase1source", "vphase2source")) for line in lines) == 2
+    lines = detector.netlist(detector.spice.Corner("tt", "tt", 0.7, 25), [0.5e-9], 0.0, 1e-9, load="switches",
+                             behavioural=True)
+    assert sum(line.startswith(("bphase1source", "bphase2source")) for line in lines) == 2
+    assert not any(line.startswith(("vphase1source", "vphase2source")) for line in lines)
