@@ -37,8 +37,13 @@ FB_AFTER = 0.06e-9
 WINDOW = 64e-12
 GUESS_STEP = 4e-12
 RESOLUTION = 0.1e-12
-# the bench's own search steps out from 0 ps; the point lay at 0.57, 0.50 and 0.16 ps at tt, ss and ff
-SEARCH_STEP = 1e-12
+# the bench's own search steps out from 0 ps, where the point lay within 0.7 ps at tt, ss and ff, and three
+# halvings of the step reach the resolution
+SEARCH_STEP = 0.7e-12
+# mid came at 4.41 to 4.46 ns at tt, ss and ff, so the bench's own first pass ends at 4.8 ns, and
+# its probes start a little over one ring period before mid
+BENCH_STOP = 4.8e-9
+BENCH_BEFORE = 0.15e-9
 
 PROBES = ("ref", "fb", "mid", "q", "qb", "early", "earlyb", "xsampler.outd", "xsampler.outdb", "xsampler.sample",
           "xdetector.setb", "xdetector.resetb")
@@ -220,10 +225,12 @@ def aligned(time):
     return 2 * RAMP + math.floor((time - 2 * RAMP) / PERIOD) * PERIOD
 
 
-def first_pass(corner, where, load="proportional", behavioural=False):
-    """The path from the supply ramp: the divider's first whole fb to mid interval and the states before fb and mid."""
-    names, values = transient(corner, netlist(corner, [FIRST_REFERENCE], 0.0, FIRST_STOP, load=load,
-                                              behavioural=behavioural), FIRST_STOP, "first_pass", where)
+def first_pass(corner, where, load="proportional", behavioural=False, stop=FIRST_STOP, before=PROBE_BEFORE):
+    """The path from the supply ramp: the divider's first whole fb to mid interval and the states before fb and mid.
+
+    The run lasts `stop`, and the probes restart `before` mid, a little more to align with the ring."""
+    names, values = transient(corner, netlist(corner, [FIRST_REFERENCE], 0.0, stop, load=load,
+                                              behavioural=behavioural), stop, "first_pass", where)
     (Path(where) / "first_pass.raw").unlink()
     wave = waves(names, values, PROBES)
     time, half = wave["time"], corner.vdd / 2
@@ -231,17 +238,17 @@ def first_pass(corner, where, load="proportional", behavioural=False):
     fb = fb[fb > FIRST_FB_AFTER]
     mid = measure.edges(time, wave["mid"], half)
     if fb.size == 0 or not np.any(mid > fb[0]):
-        raise spice.SimulationError(f"the divider gave no fb edge followed by mid within {FIRST_STOP * 1e9:g} ns")
+        raise spice.SimulationError(f"the divider gave no fb edge followed by mid within {stop * 1e9:g} ns")
     fb_edge, mid_edge = float(fb[0]), float(mid[mid > fb[0]][0])
     interval = (mid_edge - fb_edge) / PERIOD
     if abs(interval - MIDDLE) > INTERVAL_TOLERANCE:
         raise spice.SimulationError(f"mid follows fb by {interval:.3f} ring periods, not {MIDDLE}")
-    if mid_edge + PROBE_AFTER > FIRST_STOP:
+    if mid_edge + PROBE_AFTER > stop:
         raise spice.SimulationError("the first pass ends before the probes would")
     ref = measure.edges(time, wave["ref"], half)
     if ref.size != 1:
         raise spice.SimulationError(f"{ref.size} reference edges in the first pass, one expected")
-    start, fb_start = aligned(mid_edge - PROBE_BEFORE), aligned(fb_edge - PROBE_BEFORE)
+    start, fb_start = aligned(mid_edge - before), aligned(fb_edge - before)
     return {"fb": fb_edge, "mid": mid_edge, "start": start, "fb_start": fb_start, "load": load, "behavioural": behavioural,
             "driver": float(ref[0] - FIRST_REFERENCE), "state": state_at(names, values, start),
             "fb_state": state_at(names, values, fb_start),
@@ -409,12 +416,12 @@ def decision_point(corner, where):
 
 def main():
     corner, where = spice.corner(), spice.folder() / "detector"
-    first = first_pass(corner, where, behavioural=True)
+    first = first_pass(corner, where, behavioural=True, stop=BENCH_STOP, before=BENCH_BEFORE)
     found = search(corner, where, first, guess=0.0, step=SEARCH_STEP)
     probes = found["probes"]
     print(f"# schematic, detector bench at {corner.name}: reference driver, detector, sampler with its replica clock path, "
           f"prescaler and divider on transistors at N = {RATIO}, ring phases from sources through inverters")
-    print(f"# first pass: fb at {first['fb'] * 1e9:.3f} ns and mid at {first['mid'] * 1e9:.3f} ns of {FIRST_STOP * 1e9:g} ns")
+    print(f"# first pass: fb at {first['fb'] * 1e9:.3f} ns and mid at {first['mid'] * 1e9:.3f} ns of {BENCH_STOP * 1e9:g} ns")
     print(f"# decision point by {len(probes)} probes stepping out from 0 ps by {SEARCH_STEP * 1e12:g} ps and then bisecting, "
           f"each restarted from the first pass before mid")
     print(f"decision_point_ps = {found['point'] * 1e12:.2f}")

@@ -190,3 +190,13 @@ def test_deck_phases_are_pwl_unless_asked():
                              behavioural=True)
     assert sum(line.startswith(("bphase1source", "bphase2source")) for line in lines) == 2
     assert not any(line.startswith(("vphase1source", "vphase2source")) for line in lines)
+
+
+def test_the_shared_search_keeps_its_defaults_for_the_other_benches():
+    import inspect
+    first = inspect.signature(detector.first_pass).parameters
+    assert first["stop"].default == detector.FIRST_STOP and first["before"].default == detector.PROBE_BEFORE
+    assert first["behavioural"].default is False
+    found = inspect.signature(detector.search).parameters
+    assert found["guess"].default is None and found["window"].default == detector.WINDOW
+    assert detector.BENCH_STOP < detector.FIRST_STOP and detector.BENCH_BEFORE < detector.PROBE_BEFORE
