@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import detector  # noqa: E402
 from onadcclock import decks, measure, spice  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -23,12 +24,21 @@ STEPS = 30
 # ngspice now and then stops with a time step too small on steps over 2.5 ps, most often at
 # ff; such a point runs once more on steps of 2.5 ps at most
 FINER_STEP = 2.5e-12
+# at ff 11 of the 12 points on steps over 3 ps stopped so in one run, so at ff they start on the finer step
+FAST_LIMIT = 3e-12
 RAMP = 50e-12
 SETTLE_CYCLES = 10
 # the divider starts from its all-zero state and its first fb edge comes 15 to 18 ring
-# cycles after the supply ramp, so a run lasts 20 cycles and the fb periods after them
-FIRST_EDGE_CYCLES = 20
+# cycles after the supply ramp, so a run lasts 18 cycles, the fb periods after them and two
+# more, in which the late copy of mid for odd m falls
+FIRST_EDGE_CYCLES = 18
 FB_PERIODS = 1
+# Only the seed point runs from the supply ramp. The others restart from its node voltages
+# after the settling cycles with their own ratio and frequency: the count runs from zero to
+# its first wrap whatever the ratio, and has not reached its terminal value by then.
+SEED = (8, TOP_HZ)
+RESTART_SETTLE = 2
+HELD = ("m0", "m1", "m2")
 
 # phase2 rises two thirds of a ring period after phase1, as in the three-stage ring
 LAG = 2 / 3
@@ -64,14 +74,21 @@ def point_name(ratio, frequency):
     return f"m{ratio}_{round(frequency / 1e6)}mhz"
 
 
-def window(ratio, frequency):
+def window(ratio, frequency, restarted=False):
     """Start of the measured stretch and end of the run, in seconds."""
     period = 1 / frequency
+    if restarted:
+        return RESTART_SETTLE * period, (FIRST_EDGE_CYCLES - SETTLE_CYCLES + FB_PERIODS * 2 * ratio + 2) * period
     return 2 * RAMP + SETTLE_CYCLES * period, 2 * RAMP + (FIRST_EDGE_CYCLES + FB_PERIODS * 2 * ratio + 2) * period
 
 
-def phase_source(name, lag, period):
-    return f"""{decks.trapezoid_clock(f"{name}source", 2 * RAMP + lag * period, period, SOURCE_EDGE, "{vdd}")}
+def resumed(period):
+    """The time of a run from the supply ramp at which a restarted run begins."""
+    return 2 * RAMP + SETTLE_CYCLES * period
+
+
+def phase_source(name, lag, period, start=0.0):
+    return f"""{decks.trapezoid_clock(f"{name}source", 2 * RAMP + lag * period, period, SOURCE_EDGE, "{vdd}", start)}
 N{name}invp {name}n {name}source vdd vdd pmos_lvt l=20n nfin=3 $ fanout near 3 into the driver
 N{name}invn {name}n {name}source 0 0 nmos_lvt l=20n nfin=3 $ fanout near 3 into the driver
 N{name}drivep {name} {name}n vdd vdd pmos_lvt l=20n nfin=8 $ sets the edge with the load, the block's own load small beside it
@@ -86,21 +103,33 @@ def step(frequency, finer=False):
     return min(1 / frequency / STEPS, FINER_STEP) if finer else 1 / frequency / STEPS
 
 
-def deck(ratio, frequency, finer=False):
+def deck(ratio, frequency, finer=False, state=None, keep=None):
+    """The point's deck, from the supply ramp, or restarted from a state when one is given; with
+    keep, the run also writes every node to that raw file."""
     period = 1 / frequency
-    start, stop = window(ratio, frequency)
+    start, stop = window(ratio, frequency, state is not None)
     code = ratio - 8
     bits = [(code >> k) & 1 for k in range(3)]
+    supply = "{vdd}" if state else f"pwl(0 0 {RAMP} {{vdd}})"
+    begin = resumed(period) if state else 0.0
+    # dynamic flop nodes float at dc, so a run starts from a supply ramp or from a state, never
+    # from an operating point of its own
+    if state:
+        initial = "\n".join(spice.ic_lines({node: value for node, value in state.items() if node not in HELD}))
+        analysis = f".tran {step(frequency, finer):.4e} {stop:.6e} 0 {step(frequency, finer):.4e}"
+    else:
+        initial = ""
+        analysis = f".tran {step(frequency, finer):.4e} {stop:.6e} 0 {step(frequency, finer):.4e} uic"
     return f"""divider bench, m = {ratio}, ring at {frequency / 1e9:.3f} ghz
 * 0.1 ff on every node makes the ff runs stop less often, and moves the tt margins by under
 * 3 ps against 0.01 ff
 .options method=trap cshunt=1e-16
-vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})
-vdivider vdd_divider 0 pwl(0 0 {RAMP} {{vdd}})
+vsupply vdd 0 {supply}
+vdivider vdd_divider 0 {supply}
 
 * ring phases, each through two inverters into a ring-like load
-{phase_source("phase1", 0, period)}
-{phase_source("phase2", LAG, period)}
+{phase_source("phase1", 0, period, begin)}
+{phase_source("phase2", LAG, period, begin)}
 xprescaler vdd 0 phase1 prescaled prescaledb prescaler
 xdivider vdd_divider 0 prescaled phase2 m0 m1 m2 fb mid divider
 cprescaled prescaled 0 {{cwire}}
@@ -115,12 +144,13 @@ Nfbloadn fbload fb 0 0 nmos_lvt l=20n nfin=2
 Nmidloadp midload mid vdd vdd pmos_lvt l=20n nfin=2
 Nmidloadn midload mid 0 0 nmos_lvt l=20n nfin=2
 
-* dynamic flop nodes float at dc, so the run starts from a supply ramp, not an operating point
-.tran {step(frequency, finer):.4e} {stop:.6e} 0 {step(frequency, finer):.4e} uic
+{initial}
+{analysis}
 .meas tran supply_current avg i(vdivider) from={start:.6e} to={stop:.6e}
 .control
 run
 wrdata waveforms.txt {" ".join(f"v({node})" for node in PROBES)}
+{f"write {keep}" if keep else ""}
 .endc
 """
 
@@ -193,19 +223,26 @@ def high_times(time, wave, level, start):
     return found
 
 
-def simulate(ratio, frequency, corner, where):
+def simulate(ratio, frequency, corner, where, state=None, seed=False):
+    """One point's figures, restarted from a state when one is given; a seed's also carry its state
+    after the settling cycles."""
     name = point_name(ratio, frequency)
     where = Path(where) / name
-    start, stop = window(ratio, frequency)
-    finer = False
+    start, stop = window(ratio, frequency, state is not None)
+    keep = f"{name}.raw" if seed else None
+    finer = corner.process == "ff" and step(frequency) > FAST_LIMIT
     try:
-        text = spice.run(deck(ratio, frequency), name, where, corner, want=["supply_current"])
+        text = spice.run(deck(ratio, frequency, finer, state, keep), name, where, corner, want=["supply_current"])
     except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
+        if finer or "Timestep too small" not in str(error):
             raise
         finer = True
-        text = spice.run(deck(ratio, frequency, finer), name, where, corner, want=["supply_current"])
+        text = spice.run(deck(ratio, frequency, finer, state, keep), name, where, corner, want=["supply_current"])
     found = spice.values(text)
+    if seed:
+        names, values = detector.read_raw(where / keep)
+        (where / keep).unlink()
+        settled = detector.state_at(names, values, resumed(1 / frequency))
     table = spice.read_table(where / "waveforms.txt", list(PROBES))
     time = table["time"]
     if time[-1] < stop - 1e-12:
@@ -249,6 +286,8 @@ def simulate(ratio, frequency, corner, where):
         **margins,
         "high_ps": min(highs) * 1e12,
         "power_uw": -found["supply_current"] * corner.vdd * 1e6,
+        "restarted": state is not None,
+        **({"state": settled} if seed else {}),
     }
 
 
@@ -260,17 +299,21 @@ def main():
     corner = spice.corner()
     where = spice.folder() / "divider"
     try:
+        seed = simulate(*SEED, corner, where, seed=True)
         with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            jobs = {point_name(*point): pool.submit(simulate, *point, corner, where) for point in points()}
+            jobs = {point_name(*point): pool.submit(simulate, *point, corner, where, seed["state"])
+                    for point in points() if point != SEED}
             results = {name: job.result() for name, job in jobs.items()}
+        results = {point_name(*point): seed if point == SEED else results[point_name(*point)] for point in points()}
     except (spice.SimulationError, measure.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
 
     print(f"# schematic: prescaler and divider on transistors at {corner.name}, ring phases from two sources "
           f"through inverters, {STEPS} steps a ring cycle, {FB_PERIODS} fb period after the first fb edge")
+    print(f"# {point_name(*SEED)} runs from the supply ramp, the others restart from its state after {SETTLE_CYCLES} ring cycles")
     finer = [name for name, result in results.items() if result["finer"]]
-    print(f"# run again on steps of {FINER_STEP * 1e12:g} ps at most: {', '.join(finer) or 'none'}")
+    print(f"# on steps of {FINER_STEP * 1e12:g} ps at most, from the start at ff or after a stop: {', '.join(finer) or 'none'}")
     failures = 0
     for name, result in results.items():
         print(f"ring_lag_periods_{name} = {result['lag']:.3f}")

@@ -233,3 +233,50 @@ def test_high_times_reject_a_missing_pulse_or_a_garbled_wave(change):
         time = time[:-1]
     with pytest.raises(MeasureError):
         divider.high_times(time, wave, 0.35, start)
+
+
+# restart from the seed's state
+
+STATE = {"vdd": 0.7, "vdd_divider": 0.7, "m0": 0.0, "m1": 0.0, "m2": 0.0, "xdivider.count0n": 0.7, "phase2": 0.69}
+
+
+def test_a_restarted_deck_holds_the_state_but_not_the_select_lines():
+    text = divider.deck(13, 6.5e9, state=STATE)
+    initial = " ".join(line for line in text.split("\n") if line.startswith(".ic"))
+    assert "v(xdivider.count0n)=0.7" in initial and "v(phase2)=0.69" in initial
+    assert not re.search(r"v\(m[012]\)", initial)
+    assert select_levels(text) == {"m0": 1, "m1": 0, "m2": 1}
+    assert re.search(r"(?m)^vsupply vdd 0 \{vdd\}$", text) and re.search(r"(?m)^vdivider vdd_divider 0 \{vdd\}$", text)
+    assert "uic" not in re.search(r"(?m)^\.tran .*$", text).group(0)
+
+
+def test_a_fresh_deck_ramps_its_supply_and_starts_from_zero():
+    text = divider.deck(13, 6.5e9)
+    assert ".ic" not in text and re.search(r"(?m)^\.tran .* uic$", text)
+    assert re.search(r"(?m)^vsupply vdd 0 pwl\(0 0 ", text)
+
+
+@pytest.mark.parametrize("frequency", [4.0e9, 11.5e9])
+def test_a_restarted_deck_continues_the_phases_of_a_run_from_the_ramp(frequency):
+    period = 1 / frequency
+    fresh, restarted = divider.deck(8, frequency), divider.deck(8, frequency, state=STATE)
+    time = np.linspace(0, 4 * period, 401)
+    for name in ("phase1", "phase2"):
+        assert source_wave(restarted, name, time) == pytest.approx(
+            source_wave(fresh, name, time + divider.resumed(period)), abs=1e-9)
+    assert source_wave(restarted, "phase1", np.array([0.0]))[0] == pytest.approx(0.0, abs=1e-9)
+    assert source_wave(restarted, "phase2", np.array([0.0]))[0] == pytest.approx(0.7, abs=1e-9)
+
+
+def test_a_restarted_run_is_the_run_from_the_ramp_less_its_settling_cycles():
+    period = 1 / 7.5e9
+    start, stop = divider.window(15, 7.5e9)
+    again, end = divider.window(15, 7.5e9, restarted=True)
+    assert stop - start == pytest.approx((divider.FIRST_EDGE_CYCLES - divider.SETTLE_CYCLES + 32) * period)
+    assert end == pytest.approx(stop - divider.resumed(period))
+    assert again == pytest.approx(divider.RESTART_SETTLE * period)
+    assert divider.resumed(period) == pytest.approx(2 * divider.RAMP + divider.SETTLE_CYCLES * period)
+
+
+def test_the_seed_is_a_point_of_the_sweep():
+    assert divider.SEED in divider.points()
