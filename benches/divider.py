@@ -38,7 +38,7 @@ FB_PERIODS = 1
 # its first wrap whatever the ratio, and has not reached its terminal value by then.
 SEED = (8, TOP_HZ)
 RESTART_SETTLE = 2
-HELD = ("m0", "m1", "m2")
+SELECT_LINES = ("m0", "m1", "m2")
 
 # phase2 rises two thirds of a ring period after phase1, as in the three-stage ring
 LAG = 2 / 3
@@ -115,7 +115,7 @@ def deck(ratio, frequency, finer=False, state=None, keep=None):
     # dynamic flop nodes float at dc, so a run starts from a supply ramp or from a state, never
     # from an operating point of its own
     if state:
-        initial = "\n".join(spice.ic_lines({node: value for node, value in state.items() if node not in HELD}))
+        initial = "\n".join(spice.ic_lines({node: value for node, value in state.items() if node not in SELECT_LINES}))
         analysis = f".tran {step(frequency, finer):.4e} {stop:.6e} 0 {step(frequency, finer):.4e}"
     else:
         initial = ""
