@@ -169,18 +169,22 @@ def run(deck, name, where, corner, minutes=30, want=()):
 
 
 def ngspice(path, env, minutes):
-    """Run ngspice on one deck: its output, its exit code (None after a time-out) and its own cpu seconds."""
-    with open(path.with_suffix(".out"), "w+", errors="replace") as out:
-        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, env=env, stdout=out, stderr=subprocess.STDOUT)
+    """Run ngspice on one deck: its output, its exit code (None after a time-out) and its own cpu seconds.
+
+    stdout and stderr go to files of their own and are joined stdout first, since ngspice writes its
+    notes to stderr at once while printed values wait in a buffer, and one file would interleave them."""
+    outputs = [path.with_suffix(".stdout"), path.with_suffix(".stderr")]
+    with open(outputs[0], "w") as out, open(outputs[1], "w") as err:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, env=env, stdout=out, stderr=err)
         timer = threading.Timer(minutes * 60, child.kill)
         timer.start()
         _, status, usage = os.wait4(child.pid, 0)
         timed_out = not timer.is_alive()
         timer.cancel()
         child.returncode = os.waitstatus_to_exitcode(status)
-        out.seek(0)
-        text = out.read()
-    path.with_suffix(".out").unlink()
+    text = "".join(output.read_text(errors="replace") for output in outputs)
+    for output in outputs:
+        output.unlink()
     return text, None if timed_out else child.returncode, usage.ru_utime + usage.ru_stime
 
 

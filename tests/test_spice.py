@@ -124,7 +124,17 @@ def test_ngspice_gives_the_output_the_exit_code_and_the_run_own_cpu(tmp_path):
     text, code, seconds = spice.ngspice(deck, dict(os.environ), minutes=5)
     assert code == 0 and "v(a)[1]" in text.lower()
     assert seconds > 0.05
-    assert not (tmp_path / "busy.out").exists()
+    assert not any(tmp_path.glob("busy.std*"))
+
+
+
+def test_ngspice_keeps_printed_values_whole_beside_its_notes(tmp_path):
+    # a note on stderr between two prints must not land inside a printed line
+    deck = tmp_path / "notes.sp"
+    deck.write_text("notes\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet va = v(a)\nprint va\nop\nlet iv = i(v1)\nprint iv\n.endc\n.end\n")
+    text, code, _ = spice.ngspice(deck, dict(os.environ), minutes=1)
+    assert code == 0
+    assert spice.values(text)["va"] == pytest.approx(1.0) and spice.values(text)["iv"] == pytest.approx(-1e-3)
 
 
 def test_ngspice_past_its_time_gives_no_exit_code(tmp_path):
