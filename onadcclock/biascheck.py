@@ -14,6 +14,10 @@ RELEASED_A = 10e-9
 RUNNING_V = 0.1
 SETTLED_V = 2e-3
 SETTLE = 400e-9
+# the print step, which ngspice also takes as the largest step without this, held the run to 0.1 ns; 1 ns gave
+# the same figures to 0.1 uV and 0.01 pA at seeds 1 and 27, tt, for a twelfth of the time, and 5 ns failed
+# on a time step too small in the start-up
+MAX_STEP = 1e-9
 
 
 def device_count(text=None):
@@ -75,7 +79,7 @@ def start_deck(corner, seed=None, sigma=0.015, ramp=1e-9):
         *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "nloaddrain", "ploaddrain")],
 
         ".options cshunt=1e-17",
-        f".tran {min(max(ramp / 10, 0.1e-9), 0.5e-9):.3g} {stop:.4g} uic",
+        f".tran {min(max(ramp / 10, 0.1e-9), 0.5e-9):.3g} {stop:.4g} 0 {MAX_STEP:g} uic",
         f".meas tran unit_current avg i(vnload) {window}",
         f".meas tran pbias_current avg i(vpload) {window}",
         f".meas tran resistor_voltage avg v(xbias.tail) {window}",

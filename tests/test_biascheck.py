@@ -112,3 +112,9 @@ def test_the_limits_sit_between_running_and_stuck():
 def test_missing_or_not_finite_figures_raise(figures):
     with pytest.raises(spice.SimulationError):
         biascheck.judged(figures)
+
+
+def test_the_start_up_run_caps_its_step_at_the_maximum_step_not_the_print_step():
+    deck = biascheck.start_deck(spice.corner("tt"), seed=3)
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    assert tran == f".tran 1e-10 {1e-9 + biascheck.SETTLE:.4g} 0 {biascheck.MAX_STEP:g} uic"
