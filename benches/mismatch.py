@@ -33,7 +33,13 @@ SEARCH_RESOLUTION = 0.2e-12
 SEARCH_REACH = 32e-12
 
 RANGE_POINTS = ((decks.BANDS - 1, decks.DAC_TOP), (0, 0))
-FULL_STEPS = 4
+# a seed's control paths at tt, each stop (setting, end) with end 1 at the full code. every setting is
+# visited, since the seeds chose settings 0 to 7. a step on coarse2 fell back on gmin stepping at 12 of 25
+# seeds even in 40 steps, so each path keeps coarse2 still and starts from an operating point of its own
+TOURS = (((3, 0), (3, 1), (2, 1), (0, 1), (1, 1), (1, 0), (0, 0), (2, 0)),
+         ((4, 0), (5, 0), (7, 0), (6, 0), (6, 1), (7, 1), (5, 1), (4, 1)))
+# code lines from code 0 to the full code in this many steps; the trim lines switch at once
+RAMP_STEPS = 10
 CURRENTS = (("stagen", "-i(vstagen)"), ("stagep", "i(vstagep)"), ("standing", "i(vstanding)"), ("sinks", "i(vunits)"))
 RING_GUESSES = (8e9, 3.5e9)
 
@@ -158,17 +164,48 @@ def sensed(text, name):
     return "\n".join(lines), found
 
 
-def control_deck(corner, seed, copies, setting, start=None, full=True):
-    """The DAC at code 0, every sink on, into the ring's control mirrors at one coarse-trim setting: each sink
-    unit's current at the nominal setting, and the stage and standing currents and the sinks' current out of
-    the middle node; start gives node voltages to set the search out from."""
+def tour_points(stops):
+    """Waypoints (full, coarse0, coarse1, coarse2) of a path through the stops, each (setting, end) with end
+    0 for code 0 and 1 for the full code, and each stop's index along the path.
+
+    Between stops the code lines move in RAMP_STEPS steps and the trim lines at once, so that each point
+    starts from its neighbour's solution."""
+    setting, end = stops[0]
+    points, index = [(float(end), *map(float, decks.bits(setting, 3)))], {stops[0]: 0}
+    for setting, end in stops[1:]:
+        full, *trim = points[-1]
+        if end != full:
+            points += [(full + (end - full) * step / RAMP_STEPS, *trim) for step in range(1, RAMP_STEPS + 1)]
+        if list(map(float, decks.bits(setting, 3))) != trim:
+            points.append((float(end), *map(float, decks.bits(setting, 3))))
+        index[setting, end] = len(points) - 1
+    return points, index
+
+
+def path_source(name, values, vdd):
+    """A line driven from the swept path node, vdd times a piecewise-linear function of the point index."""
+    if len(set(values)) == 1:
+        return f"b{name} {name} 0 v={vdd * values[0]:g}"
+    pairs = ", ".join(f"{index},{value:g}" for index, value in enumerate(values))
+    return f"b{name} {name} 0 v={vdd:g}*pwl(v(path), {pairs})"
+
+
+def control_deck(corner, seed, copies, stops, start=None):
+    """The DAC at code 0, every sink on, into the ring's control mirrors at the first stop's setting, then along
+    a path through the other stops, each (setting, end) with end 1 at the full code: the stage, standing and
+    sinks' currents at every stop, and at the nominal setting each sink unit's current. start gives node
+    voltages to set the first operating point's search out from."""
     suffix = f"_seed{seed}" if seed is not None else "_nominal"
     bias = copies["bias"] if seed is not None else block_text("bias").replace(".subckt bias ", f".subckt bias{suffix} ", 1)
     dac, ammeters = sensed(copies["dac"] if seed is not None else block_text("dac"), f"dac_sensed{suffix}")
     oscillator = copies["oscillator"] if seed is not None else block_text("oscillator")
-    units = unit_names(ammeters) if setting == decks.NOMINAL_SETTING else {}
+    if stops[0][1]:
+        raise ValueError(f"a control path starts at code 0, not at {stops[0]}")
+    units = unit_names(ammeters) if stops[0][0] == decks.NOMINAL_SETTING else {}
+    points, index = tour_points(stops)
+    names = {stop: f"{'_full' if stop[1] else ''}_s{stop[0]}" for stop in stops}
     lines = [
-        f"control path, seed {seed}, setting {setting}",
+        f"control path, seed {seed}, from setting {stops[0][0]}",
         bias,
         dac,
         control_load(oscillator, suffix),
@@ -182,11 +219,12 @@ def control_deck(corner, seed, copies, setting, start=None, full=True):
         "vstagen stagen 0 {vdd/2}",
         "vstagep stagep 0 {vdd/2}",
         *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "ctrl", "middle", "pout")],
-        *decks.coarse_lines(setting),
-        # every line follows vfull from on (code 0) to off (full code), so the full code is reached by a
-        # sweep from code 0's solution: a direct operating point there, every sink's drain afloat, failed
-        # to converge at one seed and setting of 240
-        "vfull full 0 0",
+        # the code and trim lines follow the path node, one point a step: a direct operating point at the full
+        # code, every sink's drain afloat, failed to converge at one seed and setting of 240, and a sweep in
+        # steps of a quarter of the swing fell back on gmin stepping at every seed
+        "vpath path 0 0",
+        path_source("full", [point[0] for point in points], 1.0),
+        *[path_source(f"coarse{bit}", [point[1 + bit] for point in points], corner.vdd) for bit in range(3)],
         *[f"b{line} {line} 0 v={corner.vdd:g}*(1 - v(full))" for line in decks.code_levels(0)],
         # a seed's operating point at ff failed to converge without a shunt on every node. at reltol=1e-5
         # Newton did not converge even from the nominal's voltages, and gmin stepping then passed or failed
@@ -197,14 +235,19 @@ def control_deck(corner, seed, copies, setting, start=None, full=True):
         *nodeset_lines(start or {}),
         ".control",
         "op",
-        *(["print all"] if seed is None else []),
         *[f"let {unit} = i(v.xdac.{ammeter})" for unit, ammeter in units.items()],
+        *[f"let {name}{names[stops[0]]} = {value}" for name, value in CURRENTS],
+        *([f"dc vpath 0 {len(points) - 1} 1",
+           *[f"let {name}{names[stop]} = ({value})[{point}]" for stop, point in index.items() if point
+             for name, value in CURRENTS],
+           "setplot op1"] if len(points) > 1 else []),
+        # ngspice's notes go to stderr unbuffered and landed inside a buffered print, which lost a unit's
+        # current (nominal, setting 3, tt), so every analysis runs before the first print
+        *(["print all"] if seed is None else []),
         *[f"print {unit}" for unit in units],
-        *[f"let {name}_s{setting} = {value}" for name, value in CURRENTS],
-        *[f"print {name}_s{setting}" for name, _ in CURRENTS],
-        *([f"dc vfull 0 1 {1 / FULL_STEPS:g}",
-           *[f"let {name}_full_s{setting} = ({value})[{FULL_STEPS}]" for name, value in CURRENTS],
-           *[f"print {name}_full_s{setting}" for name, _ in CURRENTS]] if full else []),
+        *[f"print {name}{names[stops[0]]}" for name, _ in CURRENTS],
+        *(["setplot dc1", *[f"print {name}{names[stop]}" for stop, point in index.items() if point for name, _ in CURRENTS]]
+          if len(points) > 1 else []),
         ".endc",
     ]
     return "\n".join(lines)
@@ -239,44 +282,49 @@ def stage_current(n_current, p_current):
     return 2 / (1 / n_current + 1 / p_current)
 
 
-def control_path(corner, where, seed, copies, settings, starts=None):
-    """Each sink unit's step (unit_steps), the stage current at each setting and end code, and for the
-    nominal decks (seed None) their node voltages, by setting."""
+def control_path(corner, where, seed, copies, stops, start=None):
+    """The values that a control deck printed, checked for every stop, and for the nominal deck (seed None)
+    its node voltages at the first stop."""
+    units = list(unit_names()) if stops[0] == (decks.NOMINAL_SETTING, 0) else []
+    want = [*units, *(f"{name}{'_full' if end else ''}_s{setting}" for setting, end in stops for name, _ in CURRENTS)]
+    text = spice.run(control_deck(corner, seed, copies, stops, start), "control", where, corner, want=want)
+    return spice.values(text), node_state(text) if seed is None else None
+
+
+def control_figures(corner, where, seed, copies, tours, starts=None):
+    """Each sink unit's step (unit_steps), the stage current by (setting, code) at every stop of the tours, and
+    for the nominal (seed None) its node voltages at each tour's first stop."""
     found, states = {}, {}
-    for setting in dict.fromkeys([decks.NOMINAL_SETTING, *settings]):
-        # the full code is solved only where the range is judged: at ff and -40 C a seed's sweep there failed
-        # with trouble at nbias, every sink off
-        full = setting in settings
-        want = [f"{name}{end}_s{setting}" for name, _ in CURRENTS for end in (("", "_full") if full else ("",))]
-        want += list(unit_names()) if setting == decks.NOMINAL_SETTING else []
-        deck = control_deck(corner, seed, copies, setting, (starts or {}).get(setting), full)
-        text = spice.run(deck, "control", Path(where) / f"setting{setting}", corner, want=want)
-        found |= spice.values(text)
-        if seed is None:
-            states[setting] = node_state(text)
+    for tour in tours:
+        values, state = control_path(corner, Path(where) / f"setting{tour[0][0]}", seed, copies, tour,
+                                     (starts or {}).get(tour[0]))
+        found |= values
+        states[tour[0]] = state
+    stops = [stop for tour in tours for stop in tour]
+    return unit_steps(*unit_currents(found)), stop_currents(found, stops, seed), states
+
+
+def stop_currents(found, stops, seed=None):
+    """{(setting, code): stage current} at each stop, code 0 or the full code, with the sinks' current checked
+    to be negative out of the middle node and under the standing current at code 0, and the full code's stage
+    current checked to lie above code 0's at the same setting."""
     currents = {}
-    for setting in settings:
-        currents |= {(setting, code): value for code, value in end_currents(found, setting, seed).items()}
-    return unit_steps(*unit_currents(found)), currents, states
-
-
-def end_currents(found, setting, seed=None):
-    """{code: stage current} at code 0 and at the full code for one setting, with the sinks' current
-    checked to be negative out of the middle node and under the standing current at code 0, and the
-    full code's stage current checked to lie above code 0's."""
-    try:
-        n_current, p_current, standing, sinks, n_full, p_full = (
-            found[f"{name}_s{setting}"] for name in ("stagen", "stagep", "standing", "sinks", "stagen_full", "stagep_full"))
-    except KeyError as missing:
-        raise measure.MeasureError(f"seed {seed}, setting {setting}: no {missing.args[0]}") from None
-    bottom, top = stage_current(n_current, p_current), stage_current(n_full, p_full)
-    if not (math.isfinite(standing) and math.isfinite(sinks) and sinks < 0 < standing + sinks):
-        raise measure.MeasureError(f"seed {seed}, setting {setting}: the sinks' current {sinks!r} is not negative "
-                                   f"and under the standing current {standing!r}")
-    if not top > bottom:
-        raise measure.MeasureError(f"seed {seed}, setting {setting}: the stage current at the full code {top!r} "
-                                   f"does not exceed code 0's {bottom!r}")
-    return {0: bottom, decks.DAC_TOP: top}
+    for setting, end in stops:
+        suffix = f"{'_full' if end else ''}_s{setting}"
+        try:
+            n_current, p_current, standing, sinks = (found[f"{name}{suffix}"] for name in ("stagen", "stagep", "standing", "sinks"))
+        except KeyError as missing:
+            raise measure.MeasureError(f"seed {seed}, setting {setting}: no {missing.args[0]}") from None
+        currents[setting, decks.DAC_TOP if end else 0] = stage_current(n_current, p_current)
+        if not end and not (math.isfinite(standing) and math.isfinite(sinks) and sinks < 0 < standing + sinks):
+            raise measure.MeasureError(f"seed {seed}, setting {setting}: the sinks' current {sinks!r} is not negative "
+                                       f"and under the standing current {standing!r}")
+    for setting in {setting for setting, _ in stops}:
+        bottom, top = currents.get((setting, 0)), currents.get((setting, decks.DAC_TOP))
+        if bottom is not None and top is not None and not top > bottom:
+            raise measure.MeasureError(f"seed {seed}, setting {setting}: the stage current at the full code {top!r} "
+                                       f"does not exceed code 0's {bottom!r}")
+    return currents
 
 
 def unit_currents(found):
@@ -335,6 +383,7 @@ def range_check(per_current, currents):
 
 
 def run_seed(corner, where, first, starts, seed, typical):
+    """One seed's decision point and DAC steps, and at tt its stage currents and bias start-up."""
     where = Path(where) / f"seed{seed}"
     copies, _ = mismatch_copies(seed)
     cells = {block: copies[block] for block in ("detector", "sampler", "divider")}
@@ -345,14 +394,19 @@ def run_seed(corner, where, first, starts, seed, typical):
     except detector.SearchError as error:
         print(f"seed {seed}: {error}", file=sys.stderr)
         point, probes = None, 0
-    settings = range(decks.SETTINGS) if typical else ()
-    steps, currents, _ = control_path(corner, where / "control", seed, copies, settings, starts)
+    steps, currents, _ = control_figures(corner, where / "control", seed, copies, TOURS if typical else (TOURS[0][:1],),
+                                         starts)
     smallest, largest = step_extremes(steps)
     result = {"point": point, "probes": probes, "dac_min": smallest, "dac_max": largest, "dac_weight": steps["weight"],
               "currents": currents}
     if typical:
         result["bias"] = biascheck.bias_start(corner, where / "bias", seed, SIGMA)
     return result
+
+
+def per_stage_current(nominal_currents, rings):
+    """The nominal ring's frequency per stage current at the range's two ends."""
+    return {(band, code): rings[band, code] / nominal_currents[decks.NOMINAL_SETTING, code] for band, code in RANGE_POINTS}
 
 
 def main():
@@ -362,12 +416,13 @@ def main():
     corner, where = spice.corner(), spice.folder() / "mismatch"
     typical = corner.name == "tt"
 
-    # each seed's control path starts from the nominal's node voltages at the same setting. from zero,
-    # seed 16 at tt found no operating point at setting 6 by gmin, source or transient stepping
+    # each seed's control paths start from the nominal's node voltages. from zero, seed 16 at tt found no
+    # operating point at setting 6 by gmin, source or transient stepping
+    tours = ((TOURS[0][:2], TOURS[1][:1]) if typical else (TOURS[0][:1],))
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        nominal = pool.submit(control_path, corner, where / "nominal", None, {}, range(decks.SETTINGS) if typical else ())
+        nominal = pool.submit(control_figures, corner, where / "nominal", None, {}, tours)
         first = pool.submit(detector.first_pass, corner, where / "first_pass", load="switches").result()
-        starts = nominal.result()[2]
+        steps, nominal_currents, starts = nominal.result()
     with ThreadPoolExecutor(arguments.jobs) as pool:
         jobs = {seed: pool.submit(run_seed, corner, where, first, starts, seed, typical) for seed in SEEDS}
         if typical:
@@ -396,10 +451,10 @@ def main():
     print(f"sigma_mv = {SIGMA * 1e3:g}")
     print(f"seeds = {len(points)}")
     print(f"missing_seeds = {len(missing)}")
-    dac_rows(results, nominal.result()[0]["weight"])
+    dac_rows(results, steps["weight"])
     print(f"mismatch_probes = {sum(result['probes'] for result in results.values())}")
     if typical:
-        typical_rows(results, nominal.result()[1], frequencies.result())
+        typical_rows(results, nominal_currents, frequencies.result())
     return 1 if missing else 0
 
 
@@ -446,16 +501,15 @@ def typical_rows(results, nominal_currents, rings):
     print(f"bias_worst_seed = {bias_seed}")
     print(f"bias_worst_resistor_mv = {starts[bias_seed]['resistor_voltage'] * 1e3:.1f}")
 
-    per_current = {(band, code): rings[band, code] / nominal_currents[decks.NOMINAL_SETTING, code]
-                   for band, code in RANGE_POINTS}
+    per_current = per_stage_current(nominal_currents, rings)
     checked = {seed: range_check(per_current, result["currents"]) for seed, result in results.items()}
     range_failures = sum(setting is None for setting, _ in checked.values())
     range_seed, range_margin = worst_seed({seed: margin for seed, (_, margin) in checked.items()}, key=lambda value: -value)
     print("# range at each seed with the coarse-trim setting that the search chooses, on frequencies estimated as the "
           "seed's ring stage current from an operating point times the nominal ring's measured frequency per stage "
           f"current at band 31, full code and band 0, code 0, setting {decks.NOMINAL_SETTING}, from the osc bench's ring runs "
-          "made in this run; the stage current at full code, every sink off, is code 0's scaled by the control current's "
-          "rise to the standing current")
+          "made in this run; the stage current at the full code, every sink off, from a sweep of the code lines from "
+          "code 0")
     print(f"range_failures = {range_failures}")
     print(f"# smallest margin to the search's targets at seed {range_seed}, setting {checked[range_seed][0]}")
     print(f"range_worst_seed = {range_seed}")

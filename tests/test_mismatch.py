@@ -163,32 +163,41 @@ def test_unit_currents_refuse_a_missing_unit(missing):
         mismatch.unit_currents(found)
 
 
-def end_values(standing=1.3e-4, sinks=-2e-5, n_current=1e-3, p_current=1e-3, n_full=1.2e-3, p_full=1.2e-3, setting=3):
+def stop_values(standing=1.3e-4, sinks=-2e-5, n_current=1e-3, p_current=1e-3, n_full=1.2e-3, p_full=1.2e-3, setting=3):
     return {f"stagen_s{setting}": n_current, f"stagep_s{setting}": p_current, f"standing_s{setting}": standing,
-            f"sinks_s{setting}": sinks, f"stagen_full_s{setting}": n_full, f"stagep_full_s{setting}": p_full}
+            f"sinks_s{setting}": sinks, f"stagen_full_s{setting}": n_full, f"stagep_full_s{setting}": p_full,
+            f"standing_full_s{setting}": standing, f"sinks_full_s{setting}": -2e-9}
 
 
-def test_end_currents_read_both_ends():
-    currents = mismatch.end_currents(end_values(), 3)
-    assert set(currents) == {0, TOP}
-    assert currents[0] == pytest.approx(1e-3)
-    assert currents[TOP] == pytest.approx(1.2e-3)
-    assert mismatch.end_currents(end_values(n_current=1e-3, p_current=3e-3, n_full=2e-3, p_full=6e-3), 3)[0] == pytest.approx(1.5e-3)
-    assert mismatch.end_currents(end_values(n_full=2e-3, p_full=6e-3), 3)[TOP] == pytest.approx(3e-3)
-    assert mismatch.end_currents(end_values(n_full=6e-3, p_full=2e-3), 3)[TOP] == pytest.approx(3e-3)
+def test_stop_currents_read_both_ends():
+    currents = mismatch.stop_currents(stop_values(), [(3, 0), (3, 1)])
+    assert set(currents) == {(3, 0), (3, TOP)}
+    assert currents[3, 0] == pytest.approx(1e-3)
+    assert currents[3, TOP] == pytest.approx(1.2e-3)
+    assert mismatch.stop_currents(stop_values(n_current=1e-3, p_current=3e-3, n_full=2e-3, p_full=6e-3), [(3, 0)])[3, 0] \
+        == pytest.approx(1.5e-3)
+    assert mismatch.stop_currents(stop_values(n_full=2e-3, p_full=6e-3), [(3, 1)])[3, TOP] == pytest.approx(3e-3)
+    assert mismatch.stop_currents(stop_values(n_full=6e-3, p_full=2e-3), [(3, 1)])[3, TOP] == pytest.approx(3e-3)
 
 
-@pytest.mark.parametrize("values", [end_values(sinks=2e-5), end_values(standing=-1.3e-4), end_values(sinks=-1.3e-4),
-                                    end_values(sinks=-2e-4), end_values(sinks=0.0), end_values(sinks=math.nan),
-                                    end_values(standing=math.nan), end_values(n_current=math.nan),
-                                    end_values(p_current=-1e-3), end_values(setting=4),
-                                    end_values(n_full=math.nan), end_values(p_full=0.0),
-                                    end_values(n_full=0.9e-3, p_full=0.9e-3), end_values(n_full=1e-3, p_full=1e-3),
-                                    {key: value for key, value in end_values().items() if key != "sinks_s3"},
-                                    {key: value for key, value in end_values().items() if key != "stagep_full_s3"}])
-def test_end_currents_refuse_a_wrong_sign_or_a_missing_current(values):
+def test_stop_currents_keep_each_setting_apart():
+    found = stop_values(n_current=1e-3, p_current=1e-3, setting=2) | stop_values(n_current=2e-3, p_current=2e-3,
+                                                                                n_full=2.4e-3, p_full=2.4e-3, setting=5)
+    currents = mismatch.stop_currents(found, [(5, 1), (2, 0), (5, 0), (2, 1)])
+    assert currents == pytest.approx({(2, 0): 1e-3, (2, TOP): 1.2e-3, (5, 0): 2e-3, (5, TOP): 2.4e-3})
+
+
+@pytest.mark.parametrize("values", [stop_values(sinks=2e-5), stop_values(standing=-1.3e-4), stop_values(sinks=-1.3e-4),
+                                    stop_values(sinks=-2e-4), stop_values(sinks=0.0), stop_values(sinks=math.nan),
+                                    stop_values(standing=math.nan), stop_values(n_current=math.nan),
+                                    stop_values(p_current=-1e-3), stop_values(setting=4),
+                                    stop_values(n_full=math.nan), stop_values(p_full=0.0),
+                                    stop_values(n_full=0.9e-3, p_full=0.9e-3), stop_values(n_full=1e-3, p_full=1e-3),
+                                    {key: value for key, value in stop_values().items() if key != "sinks_s3"},
+                                    {key: value for key, value in stop_values().items() if key != "stagep_full_s3"}])
+def test_stop_currents_refuse_a_wrong_sign_or_a_missing_current(values):
     with pytest.raises(measure.MeasureError):
-        mismatch.end_currents(values, 3)
+        mismatch.stop_currents(values, [(3, 0), (3, 1)])
 
 
 def test_stage_current_is_the_harmonic_mean():
@@ -260,7 +269,7 @@ def test_nodeset_lines_carry_every_node_once():
 
 def test_control_deck_reads_the_units_at_the_nominal_setting_only():
     corner = mismatch.spice.corner("tt")
-    nominal = mismatch.control_deck(corner, None, {}, mismatch.decks.NOMINAL_SETTING)
+    nominal = mismatch.control_deck(corner, None, {}, [(3, 0)])
     lines = nominal.splitlines()
     assert "print all" in nominal and ".nodeset" not in nominal
     assert sum(line.startswith("print coarseunit") for line in lines) == COARSE
@@ -268,23 +277,56 @@ def test_control_deck_reads_the_units_at_the_nominal_setting_only():
     assert {"let coarseunit0 = i(v.xdac.vcsink0)", "let coarseunit90 = i(v.xdac.vcsink90)",
             "let fineunit0 = i(v.xdac.vfsink0)", "let fineunit31 = i(v.xdac.vfsink31)"} <= set(lines)
     assert "let sinks_s3 = i(vunits)" in lines and "vunits unitsense middle 0" in lines
-    other = mismatch.control_deck(corner, None, {}, 6, {"nbias": 0.42, "xbias.core": 0.44})
+    assert not any(line.startswith("dc ") for line in lines)
+    other = mismatch.control_deck(corner, None, {}, [(6, 0)], {"nbias": 0.42, "xbias.core": 0.44})
     assert not any("coarseunit" in line or "fineunit" in line for line in other.splitlines())
     assert "print stagen_s6" in other and "print stagen_s3" not in other
     assert ".nodeset v(nbias)=0.42 v(xbias.core)=0.44" in other.splitlines()
-    assert {"vcoarse0 coarse0 0 0", "vcoarse1 coarse1 0 {vdd}", "vcoarse2 coarse2 0 {vdd}"} <= set(other.splitlines())
+    assert {"bcoarse0 coarse0 0 v=0", "bcoarse1 coarse1 0 v=0.7", "bcoarse2 coarse2 0 v=0.7"} <= set(other.splitlines())
+    with pytest.raises(ValueError):
+        mismatch.control_deck(corner, None, {}, [(3, 1)])
 
 
-def test_control_deck_runs_at_code_0_with_every_sink_on():
-    lines = mismatch.control_deck(mismatch.spice.corner("tt"), None, {}, mismatch.decks.NOMINAL_SETTING).splitlines()
+def test_control_deck_runs_at_code_0_then_along_the_path():
+    lines = mismatch.control_deck(mismatch.spice.corner("tt"), None, {}, [(3, 0), (3, 1), (1, 1)]).splitlines()
     held = [line for line in lines if re.fullmatch(r"b[cf]\d+ [cf]\d+ 0 .*", line)]
     assert len(held) == COARSE + FINE
     assert all(line.endswith(" 0 v=0.7*(1 - v(full))") for line in held)
     assert "bc90 c90 0 v=0.7*(1 - v(full))" in held and "bf31 f31 0 v=0.7*(1 - v(full))" in held
-    # code 0 at the operating point, then a sweep to the full code whose last point is read
-    assert "vfull full 0 0" in lines
-    assert lines.index("op") < lines.index(f"dc vfull 0 1 {1 / mismatch.FULL_STEPS:g}")
-    assert f"let stagen_full_s3 = (-i(vstagen))[{mismatch.FULL_STEPS}]" in lines
+    # code 0 at the operating point, then a sweep of the path whose stops are read by index
+    steps = mismatch.RAMP_STEPS
+    assert "vpath path 0 0" in lines
+    assert lines.index("op") < lines.index(f"dc vpath 0 {steps + 1} 1")
+    assert f"let stagen_full_s3 = (-i(vstagen))[{steps}]" in lines
+    assert f"let stagen_full_s1 = (-i(vstagen))[{steps + 1}]" in lines
+    assert lines.index("setplot dc1") < lines.index("print stagen_full_s1")
+    prints = [index for index, line in enumerate(lines) if line.startswith("print")]
+    assert min(prints) > lines.index(f"dc vpath 0 {steps + 1} 1")
+
+
+def test_tour_points_step_the_code_lines_and_switch_the_trim_at_once():
+    points, index = mismatch.tour_points([(3, 0), (3, 1), (2, 1), (6, 1), (6, 0)])
+    steps = mismatch.RAMP_STEPS
+    assert points[0] == (0.0, 1.0, 1.0, 0.0)
+    assert [point[0] for point in points[:steps + 1]] == pytest.approx([step / steps for step in range(steps + 1)])
+    assert all(point[1:] == (1.0, 1.0, 0.0) for point in points[:steps + 1])
+    assert index == {(3, 0): 0, (3, 1): steps, (2, 1): steps + 1, (6, 1): steps + 2, (6, 0): 2 * steps + 2}
+    assert points[steps + 1] == (1.0, 0.0, 1.0, 0.0) and points[steps + 2] == (1.0, 0.0, 1.0, 1.0)
+    assert points[-1] == (0.0, 0.0, 1.0, 1.0) and points[-2][0] == pytest.approx(1 / steps)
+    assert len(points) == 2 * steps + 3
+
+
+def test_path_source_plays_the_points_by_index():
+    assert mismatch.path_source("full", [0.0, 0.5, 1.0], 1.0) == "bfull full 0 v=1*pwl(v(path), 0,0, 1,0.5, 2,1)"
+    assert mismatch.path_source("coarse1", [1.0, 1.0], 0.7) == "bcoarse1 coarse1 0 v=0.7"
+
+
+def test_every_setting_is_on_the_tours_at_both_ends_with_coarse2_still():
+    stops = [stop for tour in mismatch.TOURS for stop in tour]
+    assert sorted(stops) == [(setting, end) for setting in range(8) for end in (0, 1)]
+    for tour in mismatch.TOURS:
+        assert tour[0][1] == 0 and len({setting >> 2 for setting, _ in tour}) == 1
+    assert mismatch.TOURS[0][0] == (mismatch.decks.NOMINAL_SETTING, 0)
 
 
 def dac_text(fingers=1, fine_fingers=1):
@@ -504,6 +546,6 @@ def test_typical_rows_fail_on_a_missing_or_garbled_figure(capsys, change):
 
 
 def test_control_deck_leaves_the_full_code_out_where_no_range_is_judged():
-    lines = mismatch.control_deck(mismatch.spice.corner("ff"), None, {}, mismatch.decks.NOMINAL_SETTING, full=False).splitlines()
-    assert not any(line.startswith("dc vfull") or "_full_s" in line for line in lines)
-    assert "op" in lines
+    lines = mismatch.control_deck(mismatch.spice.corner("ff"), None, {}, [(3, 0)]).splitlines()
+    assert not any(line.startswith("dc ") or "_full_s" in line or "setplot" in line for line in lines)
+    assert "op" in lines and "bfull full 0 v=0" in lines
