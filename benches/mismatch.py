@@ -32,6 +32,22 @@ SEARCH_STEP = 0.5e-12
 SEARCH_RESOLUTION = 0.2e-12
 SEARCH_REACH = 32e-12
 
+# seeds restart from the nominal first pass LEAD before fb and before mid: 0.15 ns put fb within 4 fs of a
+# restart 0.33 ns before it (seeds 1 and 5, tt)
+FIRST_STOP = 4.6e-9
+LEAD = 0.15e-9
+FB_TAIL = 20e-12
+# probes restart FORK before mid from the seed's own run to RECORD after mid, with mid and fb played back
+# from it and held after that, so they carry the reference path, detector and sampler only. nothing that
+# mid or fb drive moves with the decision before it is made, and seeds 1, 5, 6, 13, 16, 21, 22 and 28 at tt
+# took the same branches as on the whole path
+FORK = 40e-12
+RECORD = 30e-12
+TAIL = 80e-12
+OUTPUTS = ("Nfbout", "Nmidout")
+PROBE_CELLS = ("xdetector.", "xsampler.", "xrefdriver.", "xproportional.", "held_")
+PROBE_NODES = ("vdd", "refsource", "ref", "fb", "mid", "q", "qb", "early", "earlyb")
+
 RANGE_POINTS = ((decks.BANDS - 1, decks.DAC_TOP), (0, 0))
 # a seed's control paths at tt, each stop (setting, end) with end 1 at the full code. every setting is
 # visited, since the seeds chose settings 0 to 7. a step on coarse2 fell back on gmin stepping at 12 of 25
@@ -382,14 +398,190 @@ def range_check(per_current, currents):
     return setting, min(high / tuning.TOP_TARGET - 1, tuning.BOTTOM_TARGET / low - 1)
 
 
+def first_pass(corner, where):
+    """The nominal decision path from the supply ramp through the divider's first whole fb to mid interval,
+    as the detector bench's first pass, with the node voltages LEAD before fb and before mid."""
+    stop = FIRST_STOP
+    names, values = detector.transient(corner, detector.netlist(corner, [detector.FIRST_REFERENCE], 0.0, stop,
+                                                                load="switches"), stop, "first_pass", where)
+    (Path(where) / "first_pass.raw").unlink()
+    wave = detector.waves(names, values, ["ref", "fb", "mid"])
+    time, half = wave["time"], corner.vdd / 2
+    fb = measure.edges(time, wave["fb"], half)
+    fb = fb[fb > detector.FIRST_FB_AFTER]
+    mid = measure.edges(time, wave["mid"], half)
+    if fb.size == 0 or not np.any(mid > fb[0]):
+        raise spice.SimulationError(f"the divider gave no fb edge followed by mid within {stop * 1e9:g} ns")
+    fb_edge, mid_edge = float(fb[0]), float(mid[mid > fb[0]][0])
+    interval = (mid_edge - fb_edge) / detector.PERIOD
+    if abs(interval - detector.MIDDLE) > detector.INTERVAL_TOLERANCE:
+        raise spice.SimulationError(f"mid follows fb by {interval:.3f} ring periods, not {detector.MIDDLE}")
+    ref = measure.edges(time, wave["ref"], half)
+    if ref.size != 1:
+        raise spice.SimulationError(f"{ref.size} reference edges in the first pass, one expected")
+    return {"fb": fb_edge, "mid": mid_edge, "driver": float(ref[0] - detector.FIRST_REFERENCE),
+            "fb_state": detector.state_at(names, values, fb_edge - LEAD),
+            "state": detector.state_at(names, values, mid_edge - LEAD)}
+
+
+def restart(corner, where, name, copies, start, stop, state, edges=()):
+    """The names and values of a run of a seed's decision path from a state at `start` for `stop` seconds,
+    with reference edges at `edges` after the first pass's own."""
+    lines = detector.netlist(corner, [detector.FIRST_REFERENCE, *edges], start, stop, copies, load="switches")
+    names, values = detector.transient(corner, lines, stop, name, where, state)
+    (Path(where) / f"{name}.raw").unlink()
+    return names, values
+
+
+def seed_fb(corner, where, first, copies):
+    """A seed's fb edge, from the nominal state LEAD before the nominal fb."""
+    start = first["fb"] - LEAD
+    names, values = restart(corner, where, "fb", copies, start, LEAD + FB_TAIL, first["fb_state"])
+    wave = detector.waves(names, values, ["fb"])
+    edges = measure.edges(wave["time"] + start, wave["fb"], corner.vdd / 2)
+    if edges.size != 1:
+        raise measure.MeasureError(f"{edges.size} fb edges in the restart before fb, one expected")
+    return float(edges[0])
+
+
+def seed_fork(corner, where, first, copies):
+    """A seed's node voltages FORK before the nominal mid, and the inputs of its fb and mid output inverters
+    from then to RECORD after mid, from the nominal state LEAD before mid."""
+    start = first["mid"] - LEAD
+    names, values = restart(corner, where, "fork", copies, start, LEAD + RECORD, first["state"])
+    fork = first["mid"] - FORK
+    inside = values[:, 0] >= fork - start
+    wave = detector.waves(names, values[inside], ["xdivider.fbq", "xdivider.midq"])
+    return {"start": fork, "state": detector.state_at(names, values, fork - start),
+            "fbq": (wave["time"] + start, wave["xdivider.fbq"]), "midq": (wave["time"] + start, wave["xdivider.midq"])}
+
+
+def playback(name, times, levels, start):
+    """A source that plays a recorded node back from `start` and holds its last level.
+
+    A behavioural source, since a pwl voltage source makes a breakpoint of every point and took the probe
+    to 416 time points against 75 (seed 5, tt)."""
+    points = [(0.0, float(np.interp(start, times, levels)))]
+    points += [(time - start, level) for time, level in zip(times, levels) if time > start]
+    return f"b{name} {name} 0 v=pwl(time, " + ", ".join(f"{time:.6e},{level:.6g}" for time, level in points) + ")"
+
+
+def output_stage(text, name):
+    """The divider's fb and mid output inverters with their wire loads, as the subcircuit `name` with ports
+    vdd vss fbq midq fb mid."""
+    kept = []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and (words[0].startswith(OUTPUTS) or (words[0][0] in "cC" and words[1] in ("fb", "mid"))):
+            kept.append(" ".join(words))
+    for output in OUTPUTS:
+        if not any(line.startswith(output) for line in kept):
+            raise spice.SimulationError(f"the divider has no {output} devices")
+    return "\n".join([f".subckt {name} vdd vss fbq midq fb mid", *kept, f".ends {name}"])
+
+
+def probe_lines(corner, copies, fork, edge, stop):
+    """The reference path, detector, sampler, the proportional path's switches and the divider's output
+    inverters, with the inverters' inputs played back from the seed's own run."""
+    start, vdd = fork["start"], corner.vdd
+    outputs = copies["divider"].split(None, 2)[1].replace("divider", "outputs", 1)
+    reference = detector.clock_pwl([edge_time - decks.EDGE / 2 for edge_time in (detector.FIRST_REFERENCE, edge)],
+                                   1 / detector.REFERENCE / 2, decks.EDGE, start, stop, vdd)
+    return [
+        copies["detector"],
+        copies["sampler"],
+        output_stage(copies["divider"], outputs),
+        f"vsupply vdd 0 {vdd:g}",
+        playback("fbq", *fork["fbq"], start),
+        playback("midq", *fork["midq"], start),
+        f"xoutputs vdd 0 fbq midq fb mid {outputs}",
+        decks.REFERENCE_DRIVER,
+        f"vrefsource refsource 0 pwl({reference})",
+        "xrefdriver vdd 0 refsource ref refdriver",
+        f"xdetector vdd 0 ref fb q qb {copies['detector'].split(None, 2)[1]}",
+        f"xsampler vdd 0 mid q qb early earlyb {copies['sampler'].split(None, 2)[1]}",
+        *[f"c{net} {net} 0 {{cwire}}" for net in ("ref", "fb", "mid", "q", "qb", "early", "earlyb")],
+        *detector.switch_load(),
+    ]
+
+
+def played(corner, lines, stop, name, where, state):
+    """The names and values of a probe with mid and fb played back, at the detector bench's step."""
+    body = [name, *lines, *spice.ic_lines(state), ".options method=trap cshunt=1e-17",
+            f".tran {detector.STEP:g} {stop:.6e} 0 {detector.STEP:g}", ".control", "run", f"write {name}.raw", ".endc"]
+    spice.run("\n".join(body), name, where, corner)
+    names, values = detector.read_raw(Path(where) / f"{name}.raw")
+    (Path(where) / f"{name}.raw").unlink()
+    if values[-1, 0] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: the transient stopped at {values[-1, 0]:.4g} s of {stop:.4g} s")
+    return names, values
+
+
+def probe(corner, where, first, copies, fb, fork, source_offset, tag):
+    """One decision with the reference source's edge set so that ref lands near mid + source_offset, as
+    detector.probe: from the seed's fork with mid and fb played back, to TAIL after mid or, where the sampler
+    or its output latch has not settled by then, to the detector bench's end; on the whole path from LEAD
+    before mid where the reference edge comes before the fork."""
+    edge = first["mid"] + source_offset - first["driver"]
+    name = f"probe{tag}"
+    if edge - decks.EDGE / 2 < fork["start"] + FORK / 4:
+        start = first["mid"] - LEAD
+        names, values = restart(corner, where, name, copies, start, first["mid"] + detector.PROBE_AFTER - start,
+                                first["state"], [edge])
+        found = decided(corner, names, values, start, fb)
+    else:
+        state = {node: value for node, value in fork["state"].items() if node in PROBE_NODES or node.startswith(PROBE_CELLS)}
+        for tail in (TAIL, detector.PROBE_AFTER):
+            stop = first["mid"] + tail - fork["start"]
+            names, values = played(corner, probe_lines(corner, copies, fork, edge, stop), stop, name, where, state)
+            if found := decided(corner, names, values, fork["start"], fb):
+                break
+    if not found:
+        raise measure.MeasureError("the sampler's output latch disagrees with its decision")
+    return found
+
+
+def decided(corner, names, values, start, fb):
+    """The probe's offset and decision, or None where the sampler or its output latch has not settled."""
+    wave = detector.waves(names, values, detector.PROBES)
+    time, half = wave["time"] + start, corner.vdd / 2
+    ref = measure.edges(time, wave["ref"], half)
+    mid = measure.edges(time, wave["mid"], half)
+    if ref.size != 1 or mid.size != 1:
+        raise measure.MeasureError(f"a probe holds {ref.size} reference and {mid.size} mid edges, one of each expected")
+    try:
+        early, took = detector.decision(time, wave, corner.vdd, float(mid[0]))
+    except measure.MeasureError:
+        return None
+    if (wave["early"][-1] > half) != early or (wave["earlyb"][-1] > half) == early:
+        return None
+    return {"offset": detector.offset(float(ref[0]), fb, detector.PERIOD), "early": early, "decision": took}
+
+
+def decision_search(corner, where, first, copies):
+    """A seed's decision point: its fb edge, its state before mid, then probes stepping out from GUESS
+    until the decision changes and a bisection to SEARCH_RESOLUTION."""
+    where = Path(where)
+    fb = seed_fb(corner, where, first, copies)
+    fork = seed_fork(corner, where, first, copies)
+    probes = []
+
+    def test(source_offset):
+        found = probe(corner, where, first, copies, fb, fork, source_offset, len(probes))
+        probes.append(found)
+        return found["early"], found["offset"]
+
+    lower, upper = detector.expanding_search(test, GUESS, SEARCH_STEP, SEARCH_RESOLUTION, SEARCH_REACH)
+    return {"point": (lower[1] + upper[1]) / 2, "probes": probes, "fb": fb}
+
+
 def run_seed(corner, where, first, starts, seed, typical):
     """One seed's decision point and DAC steps, and at tt its stage currents and bias start-up."""
     where = Path(where) / f"seed{seed}"
     copies, _ = mismatch_copies(seed)
     cells = {block: copies[block] for block in ("detector", "sampler", "divider")}
     try:
-        found = detector.search(corner, where / "decision", first, cells, guess=GUESS, step=SEARCH_STEP,
-                                window=SEARCH_REACH, resolution=SEARCH_RESOLUTION)
+        found = decision_search(corner, where / "decision", first, cells)
         point, probes = found["point"], len(found["probes"])
     except detector.SearchError as error:
         print(f"seed {seed}: {error}", file=sys.stderr)
@@ -421,7 +613,7 @@ def main():
     tours = ((TOURS[0][:2], TOURS[1][:1]) if typical else (TOURS[0][:1],))
     with ThreadPoolExecutor(arguments.jobs) as pool:
         nominal = pool.submit(control_figures, corner, where / "nominal", None, {}, tours)
-        first = pool.submit(detector.first_pass, corner, where / "first_pass", load="switches").result()
+        first = pool.submit(first_pass, corner, where / "first_pass").result()
         steps, nominal_currents, starts = nominal.result()
     with ThreadPoolExecutor(arguments.jobs) as pool:
         jobs = {seed: pool.submit(run_seed, corner, where, first, starts, seed, typical) for seed in SEEDS}
@@ -439,7 +631,8 @@ def main():
           f"{len(SEEDS)}), delvtrand of {SIGMA * 1e3:g} mV sigma on every device of the detector, the sampler with its "
           "clock path, the divider's retiming flops, the DAC, the bias and the ring's control mirrors")
     print(f"# decision point of each seed by bisection to {SEARCH_RESOLUTION * 1e12:g} ps from the first pass of the "
-          "detector bench's deck, with the proportional path's switches as the load on q and qb")
+          "detector bench's deck, with the proportional path's switches as the load on q and qb; each probe restarts "
+          f"from the seed's own state {FORK * 1e12:g} ps before mid")
     if missing:
         print(f"# no decision point within {SEARCH_REACH * 1e12:g} ps at seeds {', '.join(map(str, missing))}, "
               f"so the bench fails; the phase figures are over the other {len(points)} seeds")

@@ -545,7 +545,78 @@ def test_typical_rows_fail_on_a_missing_or_garbled_figure(capsys, change):
         mismatch.typical_rows(results, nominal, rings)
 
 
+def test_playback_starts_at_the_recorded_level_and_drops_what_came_before():
+    line = mismatch.playback("mid", [1e-9, 2e-9, 3e-9], [0.0, 0.7, 0.7], 1.5e-9)
+    assert line == "bmid mid 0 v=pwl(time, 0.000000e+00,0.35, 5.000000e-10,0.7, 1.500000e-09,0.7)"
+
+
+def test_probe_lines_carry_the_decision_path_only():
+    copies = {name: text.replace(f".subckt {name} ", f".subckt {name}_seed4 ") for name, text in BLOCKS.items()}
+    copies["divider"] = copies["divider"].replace(".ends", "Nfboutn fb fbq vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01\n"
+                                                  "cfb fb vss {cwire}\ncfbq fbq vss {cwire}\n.ends")
+    fork = {"start": 4.4e-9, "midq": ([4.4e-9, 4.45e-9], [0.7, 0.0]), "fbq": ([4.4e-9, 4.45e-9], [0.7, 0.7])}
+    lines = mismatch.probe_lines(mismatch.spice.corner("tt"), copies, fork, 4.43e-9, 1.2e-10)
+    text = "\n".join(lines)
+    assert "xdetector vdd 0 ref fb q qb detector_seed4" in lines
+    assert "xsampler vdd 0 mid q qb early earlyb sampler_seed4" in lines
+    assert "xoutputs vdd 0 fbq midq fb mid outputs_seed4" in lines
+    assert "xdivider" not in text and "xprescaler" not in text and "phase1" not in text
+    # the output inverters keep their offsets and the wire load on fb, not that on fbq
+    outputs = lines[2].splitlines()
+    assert outputs[0] == ".subckt outputs_seed4 vdd vss fbq midq fb mid"
+    assert set(outputs[1:-1]) == {"Nmidoutp mid x vdd vdd pmos_lvt l=20n nfin=2",
+                                  "Nfboutn fb fbq vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01", "cfb fb vss {cwire}"}
+    assert any(line.startswith("bmidq midq 0 v=pwl(time, ") for line in lines)
+    assert any(line.startswith("bfbq fbq 0 v=pwl(time, ") for line in lines)
+    assert "xproportional vdd 0 q qb" in text
+    # the reference rises 20 ps long, centred on its edge, 30 ps after the fork
+    reference = next(line for line in lines if line.startswith("vrefsource"))
+    assert "2.000000e-11 0" in reference and "4.000000e-11 0.7" in reference
+
+
+def test_output_stage_needs_both_output_inverters():
+    with pytest.raises(mismatch.spice.SimulationError):
+        mismatch.output_stage(BLOCKS["divider"], "outputs")
+
+
 def test_control_deck_leaves_the_full_code_out_where_no_range_is_judged():
     lines = mismatch.control_deck(mismatch.spice.corner("ff"), None, {}, [(3, 0)]).splitlines()
     assert not any(line.startswith("dc ") or "_full_s" in line or "setplot" in line for line in lines)
     assert "op" in lines and "bfull full 0 v=0" in lines
+
+
+def probe_waves(ref_edge=20e-12, mid_edge=40e-12, outd_fall=70e-12, early_end=0.7, earlyb_end=0.0, refs=1):
+    """A probe's raw columns: ref and mid rise at their edges, outd falls to ground, the latch ends as given."""
+    time = np.linspace(0.0, 150e-12, 1501)
+    ramp = lambda edge, high=0.7: np.clip((time - edge) / 10e-12 + 0.5, 0.0, 1.0) * high
+    ref = ramp(ref_edge) if refs == 1 else ramp(ref_edge) - ramp(ref_edge + 30e-12) + ramp(ref_edge + 60e-12)
+    columns = {"ref": ref, "fb": 0 * time, "mid": ramp(mid_edge), "q": 0 * time, "qb": 0 * time,
+               "early": np.where(time > 100e-12, early_end, 0.0), "earlyb": np.where(time > 100e-12, earlyb_end, 0.7),
+               "xsampler.outd": 0.7 - ramp(outd_fall), "xsampler.outdb": 0.7 + 0 * time,
+               "xsampler.sample": 0 * time, "xdetector.setb": 0 * time, "xdetector.resetb": 0 * time}
+    names = ["time", *(f"v({name})" for name in columns)]
+    return names, np.column_stack([time, *columns.values()])
+
+
+def test_decided_reads_the_offset_and_the_early_decision():
+    period = mismatch.detector.PERIOD
+    fb = 4e-9 - 15 * period
+    names, values = probe_waves()
+    found = mismatch.decided(mismatch.spice.corner("tt"), names, values, 4e-9, fb)
+    assert found["early"] is True
+    assert found["offset"] == pytest.approx(20e-12, abs=1e-15)
+    assert found["decision"] == pytest.approx(30e-12, abs=1e-15)
+    names, values = probe_waves(ref_edge=25e-12)
+    assert mismatch.decided(mismatch.spice.corner("tt"), names, values, 4e-9, fb)["offset"] == pytest.approx(25e-12, abs=1e-15)
+
+
+def test_decided_leaves_an_unsettled_probe_for_a_longer_run():
+    corner, fb = mismatch.spice.corner("tt"), 4e-9 - 15 * mismatch.detector.PERIOD
+    assert mismatch.decided(corner, *probe_waves(early_end=0.0, earlyb_end=0.7), 4e-9, fb) is None
+    assert mismatch.decided(corner, *probe_waves(outd_fall=200e-12), 4e-9, fb) is None
+
+
+def test_decided_refuses_a_probe_with_two_reference_edges():
+    corner, fb = mismatch.spice.corner("tt"), 4e-9 - 15 * mismatch.detector.PERIOD
+    with pytest.raises(measure.MeasureError):
+        mismatch.decided(corner, *probe_waves(refs=2), 4e-9, fb)
