@@ -163,32 +163,41 @@ def test_unit_currents_refuse_a_missing_unit(missing):
         mismatch.unit_currents(found)
 
 
-def end_values(standing=1.3e-4, sinks=-2e-5, n_current=1e-3, p_current=1e-3, n_full=1.2e-3, p_full=1.2e-3, setting=3):
+def stop_values(standing=1.3e-4, sinks=-2e-5, n_current=1e-3, p_current=1e-3, n_full=1.2e-3, p_full=1.2e-3, setting=3):
     return {f"stagen_s{setting}": n_current, f"stagep_s{setting}": p_current, f"standing_s{setting}": standing,
-            f"sinks_s{setting}": sinks, f"stagen_full_s{setting}": n_full, f"stagep_full_s{setting}": p_full}
+            f"sinks_s{setting}": sinks, f"stagen_full_s{setting}": n_full, f"stagep_full_s{setting}": p_full,
+            f"standing_full_s{setting}": standing, f"sinks_full_s{setting}": -2e-9}
 
 
-def test_end_currents_read_both_ends():
-    currents = mismatch.end_currents(end_values(), 3)
-    assert set(currents) == {0, TOP}
-    assert currents[0] == pytest.approx(1e-3)
-    assert currents[TOP] == pytest.approx(1.2e-3)
-    assert mismatch.end_currents(end_values(n_current=1e-3, p_current=3e-3, n_full=2e-3, p_full=6e-3), 3)[0] == pytest.approx(1.5e-3)
-    assert mismatch.end_currents(end_values(n_full=2e-3, p_full=6e-3), 3)[TOP] == pytest.approx(3e-3)
-    assert mismatch.end_currents(end_values(n_full=6e-3, p_full=2e-3), 3)[TOP] == pytest.approx(3e-3)
+def test_stop_currents_read_both_ends():
+    currents = mismatch.stop_currents(stop_values(), [(3, 0), (3, 1)])
+    assert set(currents) == {(3, 0), (3, TOP)}
+    assert currents[3, 0] == pytest.approx(1e-3)
+    assert currents[3, TOP] == pytest.approx(1.2e-3)
+    assert mismatch.stop_currents(stop_values(n_current=1e-3, p_current=3e-3, n_full=2e-3, p_full=6e-3), [(3, 0)])[3, 0] \
+        == pytest.approx(1.5e-3)
+    assert mismatch.stop_currents(stop_values(n_full=2e-3, p_full=6e-3), [(3, 1)])[3, TOP] == pytest.approx(3e-3)
+    assert mismatch.stop_currents(stop_values(n_full=6e-3, p_full=2e-3), [(3, 1)])[3, TOP] == pytest.approx(3e-3)
 
 
-@pytest.mark.parametrize("values", [end_values(sinks=2e-5), end_values(standing=-1.3e-4), end_values(sinks=-1.3e-4),
-                                    end_values(sinks=-2e-4), end_values(sinks=0.0), end_values(sinks=math.nan),
-                                    end_values(standing=math.nan), end_values(n_current=math.nan),
-                                    end_values(p_current=-1e-3), end_values(setting=4),
-                                    end_values(n_full=math.nan), end_values(p_full=0.0),
-                                    end_values(n_full=0.9e-3, p_full=0.9e-3), end_values(n_full=1e-3, p_full=1e-3),
-                                    {key: value for key, value in end_values().items() if key != "sinks_s3"},
-                                    {key: value for key, value in end_values().items() if key != "stagep_full_s3"}])
-def test_end_currents_refuse_a_wrong_sign_or_a_missing_current(values):
+def test_stop_currents_keep_each_setting_apart():
+    found = stop_values(n_current=1e-3, p_current=1e-3, setting=2) | stop_values(n_current=2e-3, p_current=2e-3,
+                                                                                n_full=2.4e-3, p_full=2.4e-3, setting=5)
+    currents = mismatch.stop_currents(found, [(5, 1), (2, 0), (5, 0), (2, 1)])
+    assert currents == pytest.approx({(2, 0): 1e-3, (2, TOP): 1.2e-3, (5, 0): 2e-3, (5, TOP): 2.4e-3})
+
+
+@pytest.mark.parametrize("values", [stop_values(sinks=2e-5), stop_values(standing=-1.3e-4), stop_values(sinks=-1.3e-4),
+                                    stop_values(sinks=-2e-4), stop_values(sinks=0.0), stop_values(sinks=math.nan),
+                                    stop_values(standing=math.nan), stop_values(n_current=math.nan),
+                                    stop_values(p_current=-1e-3), stop_values(setting=4),
+                                    stop_values(n_full=math.nan), stop_values(p_full=0.0),
+                                    stop_values(n_full=0.9e-3, p_full=0.9e-3), stop_values(n_full=1e-3, p_full=1e-3),
+                                    {key: value for key, value in stop_values().items() if key != "sinks_s3"},
+                                    {key: value for key, value in stop_values().items() if key != "stagep_full_s3"}])
+def test_stop_currents_refuse_a_wrong_sign_or_a_missing_current(values):
     with pytest.raises(measure.MeasureError):
-        mismatch.end_currents(values, 3)
+        mismatch.stop_currents(values, [(3, 0), (3, 1)])
 
 
 def test_stage_current_is_the_harmonic_mean():
@@ -260,7 +269,7 @@ def test_nodeset_lines_carry_every_node_once():
 
 def test_control_deck_reads_the_units_at_the_nominal_setting_only():
     corner = mismatch.spice.corner("tt")
-    nominal = mismatch.control_deck(corner, None, {}, mismatch.decks.NOMINAL_SETTING)
+    nominal = mismatch.control_deck(corner, None, {}, [(3, 0)])
     lines = nominal.splitlines()
     assert "print all" in nominal and ".nodeset" not in nominal
     assert sum(line.startswith("print coarseunit") for line in lines) == COARSE
@@ -268,23 +277,56 @@ def test_control_deck_reads_the_units_at_the_nominal_setting_only():
     assert {"let coarseunit0 = i(v.xdac.vcsink0)", "let coarseunit90 = i(v.xdac.vcsink90)",
             "let fineunit0 = i(v.xdac.vfsink0)", "let fineunit31 = i(v.xdac.vfsink31)"} <= set(lines)
     assert "let sinks_s3 = i(vunits)" in lines and "vunits unitsense middle 0" in lines
-    other = mismatch.control_deck(corner, None, {}, 6, {"nbias": 0.42, "xbias.core": 0.44})
+    assert not any(line.startswith("dc ") for line in lines)
+    other = mismatch.control_deck(corner, None, {}, [(6, 0)], {"nbias": 0.42, "xbias.core": 0.44})
     assert not any("coarseunit" in line or "fineunit" in line for line in other.splitlines())
     assert "print stagen_s6" in other and "print stagen_s3" not in other
     assert ".nodeset v(nbias)=0.42 v(xbias.core)=0.44" in other.splitlines()
-    assert {"vcoarse0 coarse0 0 0", "vcoarse1 coarse1 0 {vdd}", "vcoarse2 coarse2 0 {vdd}"} <= set(other.splitlines())
+    assert {"bcoarse0 coarse0 0 v=0", "bcoarse1 coarse1 0 v=0.7", "bcoarse2 coarse2 0 v=0.7"} <= set(other.splitlines())
+    with pytest.raises(ValueError):
+        mismatch.control_deck(corner, None, {}, [(3, 1)])
 
 
-def test_control_deck_runs_at_code_0_with_every_sink_on():
-    lines = mismatch.control_deck(mismatch.spice.corner("tt"), None, {}, mismatch.decks.NOMINAL_SETTING).splitlines()
+def test_control_deck_runs_at_code_0_then_along_the_path():
+    lines = mismatch.control_deck(mismatch.spice.corner("tt"), None, {}, [(3, 0), (3, 1), (1, 1)]).splitlines()
     held = [line for line in lines if re.fullmatch(r"b[cf]\d+ [cf]\d+ 0 .*", line)]
     assert len(held) == COARSE + FINE
     assert all(line.endswith(" 0 v=0.7*(1 - v(full))") for line in held)
     assert "bc90 c90 0 v=0.7*(1 - v(full))" in held and "bf31 f31 0 v=0.7*(1 - v(full))" in held
-    # code 0 at the operating point, then a sweep to the full code whose last point is read
-    assert "vfull full 0 0" in lines
-    assert lines.index("op") < lines.index(f"dc vfull 0 1 {1 / mismatch.FULL_STEPS:g}")
-    assert f"let stagen_full_s3 = (-i(vstagen))[{mismatch.FULL_STEPS}]" in lines
+    # code 0 at the operating point, then a sweep of the path whose stops are read by index
+    steps = mismatch.RAMP_STEPS
+    assert "vpath path 0 0" in lines
+    assert lines.index("op") < lines.index(f"dc vpath 0 {steps + 1} 1")
+    assert f"let stagen_full_s3 = (-i(vstagen))[{steps}]" in lines
+    assert f"let stagen_full_s1 = (-i(vstagen))[{steps + 1}]" in lines
+    assert lines.index("setplot dc1") < lines.index("print stagen_full_s1")
+    prints = [index for index, line in enumerate(lines) if line.startswith("print")]
+    assert min(prints) > lines.index(f"dc vpath 0 {steps + 1} 1")
+
+
+def test_tour_points_step_the_code_lines_and_switch_the_trim_at_once():
+    points, index = mismatch.tour_points([(3, 0), (3, 1), (2, 1), (6, 1), (6, 0)])
+    steps = mismatch.RAMP_STEPS
+    assert points[0] == (0.0, 1.0, 1.0, 0.0)
+    assert [point[0] for point in points[:steps + 1]] == pytest.approx([step / steps for step in range(steps + 1)])
+    assert all(point[1:] == (1.0, 1.0, 0.0) for point in points[:steps + 1])
+    assert index == {(3, 0): 0, (3, 1): steps, (2, 1): steps + 1, (6, 1): steps + 2, (6, 0): 2 * steps + 2}
+    assert points[steps + 1] == (1.0, 0.0, 1.0, 0.0) and points[steps + 2] == (1.0, 0.0, 1.0, 1.0)
+    assert points[-1] == (0.0, 0.0, 1.0, 1.0) and points[-2][0] == pytest.approx(1 / steps)
+    assert len(points) == 2 * steps + 3
+
+
+def test_path_source_plays_the_points_by_index():
+    assert mismatch.path_source("full", [0.0, 0.5, 1.0], 1.0) == "bfull full 0 v=1*pwl(v(path), 0,0, 1,0.5, 2,1)"
+    assert mismatch.path_source("coarse1", [1.0, 1.0], 0.7) == "bcoarse1 coarse1 0 v=0.7"
+
+
+def test_every_setting_is_on_the_tours_at_both_ends_with_coarse2_still():
+    stops = [stop for tour in mismatch.TOURS for stop in tour]
+    assert sorted(stops) == [(setting, end) for setting in range(8) for end in (0, 1)]
+    for tour in mismatch.TOURS:
+        assert tour[0][1] == 0 and len({setting >> 2 for setting, _ in tour}) == 1
+    assert mismatch.TOURS[0][0] == (mismatch.decks.NOMINAL_SETTING, 0)
 
 
 def dac_text(fingers=1, fine_fingers=1):
@@ -503,7 +545,78 @@ def test_typical_rows_fail_on_a_missing_or_garbled_figure(capsys, change):
         mismatch.typical_rows(results, nominal, rings)
 
 
+def test_playback_starts_at_the_recorded_level_and_drops_what_came_before():
+    line = mismatch.playback("mid", [1e-9, 2e-9, 3e-9], [0.0, 0.7, 0.7], 1.5e-9)
+    assert line == "bmid mid 0 v=pwl(time, 0.000000e+00,0.35, 5.000000e-10,0.7, 1.500000e-09,0.7)"
+
+
+def test_probe_lines_carry_the_decision_path_only():
+    copies = {name: text.replace(f".subckt {name} ", f".subckt {name}_seed4 ") for name, text in BLOCKS.items()}
+    copies["divider"] = copies["divider"].replace(".ends", "Nfboutn fb fbq vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01\n"
+                                                  "cfb fb vss {cwire}\ncfbq fbq vss {cwire}\n.ends")
+    fork = {"start": 4.4e-9, "midq": ([4.4e-9, 4.45e-9], [0.7, 0.0]), "fbq": ([4.4e-9, 4.45e-9], [0.7, 0.7])}
+    lines = mismatch.probe_lines(mismatch.spice.corner("tt"), copies, fork, 4.43e-9, 1.2e-10)
+    text = "\n".join(lines)
+    assert "xdetector vdd 0 ref fb q qb detector_seed4" in lines
+    assert "xsampler vdd 0 mid q qb early earlyb sampler_seed4" in lines
+    assert "xoutputs vdd 0 fbq midq fb mid outputs_seed4" in lines
+    assert "xdivider" not in text and "xprescaler" not in text and "phase1" not in text
+    # the output inverters keep their offsets and the wire load on fb, not that on fbq
+    outputs = lines[2].splitlines()
+    assert outputs[0] == ".subckt outputs_seed4 vdd vss fbq midq fb mid"
+    assert set(outputs[1:-1]) == {"Nmidoutp mid x vdd vdd pmos_lvt l=20n nfin=2",
+                                  "Nfboutn fb fbq vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01", "cfb fb vss {cwire}"}
+    assert any(line.startswith("bmidq midq 0 v=pwl(time, ") for line in lines)
+    assert any(line.startswith("bfbq fbq 0 v=pwl(time, ") for line in lines)
+    assert "xproportional vdd 0 q qb" in text
+    # the reference rises 20 ps long, centred on its edge, 30 ps after the fork
+    reference = next(line for line in lines if line.startswith("vrefsource"))
+    assert "2.000000e-11 0" in reference and "4.000000e-11 0.7" in reference
+
+
+def test_output_stage_needs_both_output_inverters():
+    with pytest.raises(mismatch.spice.SimulationError):
+        mismatch.output_stage(BLOCKS["divider"], "outputs")
+
+
 def test_control_deck_leaves_the_full_code_out_where_no_range_is_judged():
-    lines = mismatch.control_deck(mismatch.spice.corner("ff"), None, {}, mismatch.decks.NOMINAL_SETTING, full=False).splitlines()
-    assert not any(line.startswith("dc vfull") or "_full_s" in line for line in lines)
-    assert "op" in lines
+    lines = mismatch.control_deck(mismatch.spice.corner("ff"), None, {}, [(3, 0)]).splitlines()
+    assert not any(line.startswith("dc ") or "_full_s" in line or "setplot" in line for line in lines)
+    assert "op" in lines and "bfull full 0 v=0" in lines
+
+
+def probe_waves(ref_edge=20e-12, mid_edge=40e-12, outd_fall=70e-12, early_end=0.7, earlyb_end=0.0, refs=1):
+    """A probe's raw columns: ref and mid rise at their edges, outd falls to ground, the latch ends as given."""
+    time = np.linspace(0.0, 150e-12, 1501)
+    ramp = lambda edge, high=0.7: np.clip((time - edge) / 10e-12 + 0.5, 0.0, 1.0) * high
+    ref = ramp(ref_edge) if refs == 1 else ramp(ref_edge) - ramp(ref_edge + 30e-12) + ramp(ref_edge + 60e-12)
+    columns = {"ref": ref, "fb": 0 * time, "mid": ramp(mid_edge), "q": 0 * time, "qb": 0 * time,
+               "early": np.where(time > 100e-12, early_end, 0.0), "earlyb": np.where(time > 100e-12, earlyb_end, 0.7),
+               "xsampler.outd": 0.7 - ramp(outd_fall), "xsampler.outdb": 0.7 + 0 * time,
+               "xsampler.sample": 0 * time, "xdetector.setb": 0 * time, "xdetector.resetb": 0 * time}
+    names = ["time", *(f"v({name})" for name in columns)]
+    return names, np.column_stack([time, *columns.values()])
+
+
+def test_decided_reads_the_offset_and_the_early_decision():
+    period = mismatch.detector.PERIOD
+    fb = 4e-9 - 15 * period
+    names, values = probe_waves()
+    found = mismatch.decided(mismatch.spice.corner("tt"), names, values, 4e-9, fb)
+    assert found["early"] is True
+    assert found["offset"] == pytest.approx(20e-12, abs=1e-15)
+    assert found["decision"] == pytest.approx(30e-12, abs=1e-15)
+    names, values = probe_waves(ref_edge=25e-12)
+    assert mismatch.decided(mismatch.spice.corner("tt"), names, values, 4e-9, fb)["offset"] == pytest.approx(25e-12, abs=1e-15)
+
+
+def test_decided_leaves_an_unsettled_probe_for_a_longer_run():
+    corner, fb = mismatch.spice.corner("tt"), 4e-9 - 15 * mismatch.detector.PERIOD
+    assert mismatch.decided(corner, *probe_waves(early_end=0.0, earlyb_end=0.7), 4e-9, fb) is None
+    assert mismatch.decided(corner, *probe_waves(outd_fall=200e-12), 4e-9, fb) is None
+
+
+def test_decided_refuses_a_probe_with_two_reference_edges():
+    corner, fb = mismatch.spice.corner("tt"), 4e-9 - 15 * mismatch.detector.PERIOD
+    with pytest.raises(measure.MeasureError):
+        mismatch.decided(corner, *probe_waves(refs=2), 4e-9, fb)
