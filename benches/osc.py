@@ -25,6 +25,18 @@ MEASURE_CYCLES = 3
 # The pushing is a small difference of two frequencies, which moved by up to 0.8% between windows
 # of 3 and 5 cycles, so its runs keep the longer window.
 PUSHING_CYCLES = 5
+# At ss the pushing is 0.1% between its two runs, and an operating point by source stepping alone
+# left one of them 350 ppm off (-0.59 MHz/mV, where gmin stepping gave -0.84 and both gave -0.84 at
+# reltol 1e-5, by hand), so these runs keep gmin stepping. At ff reltol 1e-4 had no operating point.
+# Bands below the top feed only the range and overlap rows, so their runs skip one cycle, measure
+# one and keep three stages of the divider's ring input. On the baseline ring runs at tt and ss the
+# single period moved each frequency by 520 ppm or less and the smallest overlap by 0.05 points; the
+# cut stand-in moved band 0 by under 1 ppm and band 31 by 43 ppm at tt and 150 ppm at ff (by hand).
+SHORT_SKIP_CYCLES = 1
+SHORT_CYCLES = 1
+SHORT_STAGES = 3
+# 2.5 ps ran through in bands 0 to 30 at every corner and crossing and moved them by 550 ppm or less
+SHORT_MAX_STEP = 2.5e-12
 # a ring run stops at its window's last rising edge, so the stop time only bounds a wrong guess
 STOP_LIMIT = 2.0
 GUESS_SLACK = 0.1
@@ -33,6 +45,9 @@ LAST_EDGE = "last_edge"
 
 DRIFT_STEPS_A_CYCLE = 20
 DRIFT_FROM, DRIFT_TO = 20e-9, 40e-9
+# The drift run keeps the whole stand-in: cut to the short runs' three stages it halved the run's cost
+# but moved the drift at ff from -0.156 to -0.756 MHz (osc bench at ff), so the flops' own settling
+# is part of what the row reads.
 SUPPLY_STEP = 0.005
 # the fine segment's ends in band 31, for the step that the modulator toggles
 FINE_ENDS = ((decks.COARSE_UNITS // 2, 0), (decks.COARSE_UNITS // 2, decks.FINE_UNITS))
@@ -42,11 +57,14 @@ simulators = threading.Semaphore(WORKERS)
 
 
 class Case:
-    """One set of conditions the bench measures: its corner or a crossing, with its own folder."""
+    """One set of conditions the bench measures: its corner or a crossing, with its own folder.
 
-    def __init__(self, corner, where, suffix=""):
-        self.corner, self.where, self.suffix = corner, Path(where), suffix
-        self.seen = {}
+    With `sweep`, the bands below the top are measured over the short window, and every run
+    solves its operating point by source stepping alone."""
+
+    def __init__(self, corner, where, suffix="", sweep=False):
+        self.corner, self.where, self.suffix, self.sweep = corner, Path(where), suffix, sweep
+        self.seen, self.states = {}, {}
         self.lock = threading.Lock()
 
     def name(self, figure):
@@ -58,11 +76,28 @@ class Case:
         with self.lock:
             if key in self.seen:
                 return self.seen[key][0]
-        value = ring_frequency(self.corner, setting, band, code, self.where / f"setting{setting}_band{band}_code{decks.code_name(code)}",
-                               guess or self.guess(setting, band, code))
+        where = self.where / f"setting{setting}_band{band}_code{decks.code_name(code)}"
+        if self.sweep and band < decks.BANDS - 1:
+            value = ring_frequency(self.corner, setting, band, code, where, guess or self.guess(setting, band, code),
+                                   cycles=SHORT_CYCLES, skip=SHORT_SKIP_CYCLES, limit=SHORT_MAX_STEP, source_stepping=True,
+                                   stages=SHORT_STAGES, nodeset=self.start(setting, band, code))
+        else:
+            value = ring_frequency(self.corner, setting, band, code, where, guess or self.guess(setting, band, code),
+                                   source_stepping=self.sweep)
+        if self.sweep and band == decks.BANDS - 1:
+            # the last run of a point is the one whose window was kept
+            state = initial_state(sorted(where.glob("attempt*/step*/ring.log"))[-1].read_text(errors="replace"))
+            with self.lock:
+                self.states[setting, code] = state
         with self.lock:
             self.seen[key] = value
         return value[0]
+
+    def start(self, setting, band, code):
+        """The top band's solved operating point at the same setting and code, with this band's lines, or None."""
+        with self.lock:
+            state = self.states.get((setting, code))
+        return {**state, **band_line_levels(band, self.corner.vdd)} if state else None
 
     def guess(self, setting, band, code):
         """A period estimate from the points already measured: the period is linear in the band code."""
@@ -81,9 +116,10 @@ class Case:
         return top * (0.35 + 0.65 * band / (decks.BANDS - 1)) * (1.0 if code else 0.93)
 
 
-def ring_input_standin(name="divider", port="ring"):
+def ring_input_standin(name="divider", port="ring", stages=None):
     """The devices of a block that its ring input reaches: the gates on the port, the stages that
     share their channels, and the stages those drive. Data from the block's other inputs are held at vss.
+    With `stages`, only the first that many stages from the port are kept.
 
     The divider's own count runs on the prescaler's output and never reaches the ring but through these."""
     _, lines = decks.subcircuit(name)
@@ -109,6 +145,10 @@ def ring_input_standin(name="divider", port="ring"):
                 grown = True
     if not kept:
         raise spice.SimulationError(f"blocks/{name}.sp has no device on its {port} input")
+    if stages is not None:
+        depth = stage_numbers(kept, port)
+        kept = [words for index, words in enumerate(kept) if depth[index] <= stages]
+        domain = {port} | {net for words in kept for net in (words[1], words[3])} - set(SUPPLIES)
     held = {net for words in kept for net in words[1:4]} - domain - set(SUPPLIES)
     body = [" ".join(["vss" if net in held else net for net in words[:5]] + words[5:]) for words in kept]
     body += [" ".join(words) for words in capacitors if set(words[1:3]) <= domain | set(SUPPLIES)]
@@ -116,13 +156,63 @@ def ring_input_standin(name="divider", port="ring"):
     return f".subckt ring_input vdd vss {port}\n" + "\n".join(body) + "\n.ends ring_input", inner
 
 
+def initial_state(text):
+    """{node: volts} of the initial transient solution that an ngspice log prints."""
+    if "Initial Transient Solution" not in text:
+        raise spice.SimulationError("the ring run's log holds no initial transient solution")
+    table = text.split("Initial Transient Solution", 1)[1].split("No. of Data Rows", 1)[0]
+    state = {node: float(value) for node, value in re.findall(r"(?m)^(\S+)\s+([-+]?[0-9][0-9.eE+-]*)\s*$", table)
+             if "#" not in node}
+    if not state:
+        raise spice.SimulationError("the ring run's initial transient solution has no node")
+    return state
+
+
+def band_line_levels(band, vdd):
+    """Levels of the oscillator's nets that its band lines drive through an inverter, for a nodeset."""
+    _, lines = decks.subcircuit("oscillator")
+    bits, levels = decks.bits(band, 5), {}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if len(words) >= 6 and words[0][0].lower() == "n" and re.fullmatch(r"band\d", words[2]):
+            output = ({words[1], words[3]} - set(SUPPLIES)).pop()
+            levels[f"xoscillator.{output}"] = 0.0 if bits[int(words[2][4:])] else vdd
+    if len(levels) != 5:
+        raise spice.SimulationError(f"blocks/oscillator.sp: {len(levels)} band-line inverters, not 5")
+    return levels
+
+
+def stage_numbers(devices, port):
+    """Each device's stage from the port: 1 for a gate on the port, one more for each gate further
+    on, and the stage of any device whose channel it shares."""
+    reached, depth, changed = {port: 0}, [None] * len(devices), True
+    while changed:
+        changed = False
+        for index, words in enumerate(devices):
+            channel = {words[1], words[3]} - set(SUPPLIES)
+            found = [reached[words[2]] + 1] if words[2] in reached and words[2] not in channel else []
+            found += [reached[net] for net in channel if net in reached]
+            if found and (depth[index] is None or min(found) < depth[index]):
+                depth[index] = min(found)
+                changed = True
+            if depth[index] is not None:
+                for net in channel:
+                    if reached.get(net, depth[index] + 1) > depth[index]:
+                        reached[net] = depth[index]
+                        changed = True
+    if None in depth:
+        raise spice.SimulationError("a device of the ring input stand-in is not reached from its port")
+    return depth
+
+
 KICK = {"phase1": 0.0, "phase2": 1.0, "phase3": 0.0}
+LOAD_PREFIXES = ("xprescaler.", "xringinput.")
 
 
-def load_nodes():
+def load_nodes(stages=None):
     """The loads' inner nodes, held at 0 V for the operating point only, because their flops have
     no operating point of their own."""
-    _, ring_inner = ring_input_standin()
+    _, ring_inner = ring_input_standin(stages=stages)
     return (["prescaled", "prescaledb"] + [f"xprescaler.{net}" for net in decks.inner_nets("prescaler")]
             + [f"xringinput.{net}" for net in ring_inner])
 
@@ -157,13 +247,25 @@ def plate_levels(band, vdd):
             for plate, phase in phases.items()}
 
 
-def ring_deck(setting, band, code, step, stop, vdd, supply=0.0, edges=None):
-    """The ring run's deck; with `edges`, the run stops at that rising edge of phase1."""
+def ring_deck(setting, band, code, step, stop, vdd, supply=0.0, edges=None, *, source_stepping=False, stages=None, nodeset=None):
+    """The ring run's deck; with `edges`, the run stops at that rising edge of phase1.
+
+    gmin stepping fails on every ring deck before source stepping solves it, so `source_stepping`
+    goes to source stepping at once: 200 to 390 iterations against 800 to 3000 (by hand at tt, ff and
+    slow-cold). A `nodeset` ({node: volts}, from a run of the same code) starts Newton from there instead,
+    which took 5 to 12 iterations in every band; the loads' nodes, the held nodes and the nodes that a
+    source drives are left out of it."""
     path = decks.forward_netlist(band, code, dividers=False, setting=setting, merged=True)
     if supply:
         path = [line.replace("{vdd}", f"{{vdd+{supply:g}}}") for line in path]
-    standin, _ = ring_input_standin()
+    standin, _ = ring_input_standin(stages=stages)
     supplied = vdd + supply
+    held = {**{phase: level * supplied for phase, level in KICK.items()}, **plate_levels(band, supplied),
+            **{node: 0.0 for node in load_nodes(stages)}}
+    driven = {line.split()[1] for line in path if line[:1].lower() == "v"}
+    start = {node: value for node, value in (nodeset or {}).items()
+             if node not in held and node not in driven and not node.startswith(LOAD_PREFIXES)}
+    options = ["method=trap", "cshunt=1e-17"] + ([] if start else ["noopiter"]) + (["gminsteps=0"] if source_stepping else [])
     return "\n".join([
         f"osc ring band {band} code {decks.code_name(code)} setting {setting} supply {supply:+g}",
         *path,
@@ -173,9 +275,9 @@ def ring_deck(setting, band, code, step, stop, vdd, supply=0.0, edges=None):
         *[f"c{net} {net} 0 {{cwire}}" for net in ("prescaled", "prescaledb")],
         # the operating point holds the ring's phases at the rails, the plates at their running charge
         # and the loads' flops at 0 V; bias, DAC and filter are solved around them
-        *spice.ic_lines({**{phase: level * supplied for phase, level in KICK.items()}, **plate_levels(band, supplied),
-                         **{node: 0.0 for node in load_nodes()}}),
-        ".options method=trap cshunt=1e-17 noopiter" + (" autostop" if edges else ""),
+        *spice.ic_lines(held),
+        *spice.ic_lines(start, card=".nodeset"),
+        ".options " + " ".join(options + (["autostop"] if edges else [])),
         *([f".meas tran {LAST_EDGE} when v(phase1)={supplied / 2:g} rise={edges}"] if edges else []),
         f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         ".control",
@@ -200,10 +302,11 @@ def simulate(deck, where, corner):
     return spice.read_table(Path(where) / "ring_wave.txt", ["phase1", "ctrl"])
 
 
-def simulate_ring(setting, band, code, step, stop, where, corner, supply=0.0, edges=None):
+def simulate_ring(setting, band, code, step, stop, where, corner, supply=0.0, edges=None, **options):
+    """A ring run, repeated at a smaller step after a timestep stop; `options` go to ring_deck."""
     for index, factor in enumerate(STEP_RETRIES):
         try:
-            return simulate(ring_deck(setting, band, code, step * factor, stop, corner.vdd, supply, edges),
+            return simulate(ring_deck(setting, band, code, step * factor, stop, corner.vdd, supply, edges, **options),
                             Path(where) / f"step{index}", corner)
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or index == len(STEP_RETRIES) - 1:
@@ -217,32 +320,46 @@ def ring_edges(corner, wave, supply=0.0):
 def window_frequency(rising, skip=SKIP_CYCLES, cycles=MEASURE_CYCLES):
     """Frequency over `cycles` whole cycles after the first `skip`, which hold the start."""
     rising = np.asarray(rising, dtype=float)
+    if cycles < 1 or skip < (1 if cycles == 1 else 0):
+        raise measure.MeasureError(f"a window of {cycles} cycles after {skip} is not measured")
     if rising.size < skip + cycles + 1:
         raise measure.MeasureError(f"{rising.size} rising edges, {skip + cycles + 1} needed")
-    return measure.frequency(measure.edge_run(rising[skip:skip + cycles + 1], least=cycles + 1))
+    if cycles > 1:
+        return measure.frequency(measure.edge_run(rising[skip:skip + cycles + 1], least=cycles + 1))
+    # a single period is checked against the skipped cycle before it, which shows a missing edge
+    intervals = np.diff(measure.edge_run(rising[skip - 1:skip + 2], least=3))
+    if intervals.max() > 1.5 * intervals.min():
+        raise measure.MeasureError(f"intervals of {intervals[0]:.4g} and {intervals[1]:.4g} s: an edge is missing")
+    return float(1 / intervals[1])
 
 
-def ring_step(hz):
-    return min(1 / hz / STEPS_A_CYCLE, MAX_STEP)
+def window_control(wave, rising, skip=SKIP_CYCLES, cycles=MEASURE_CYCLES):
+    """Mean ctrl in V over the window that window_frequency reads."""
+    inside = (wave["time"] >= rising[skip]) & (wave["time"] <= rising[skip + cycles])
+    return float(wave["ctrl"][inside].mean())
 
 
-def ring_frequency(corner, setting, band, code, where, guess, supply=0.0, cycles=MEASURE_CYCLES):
-    """(Hz, mean ctrl in V) over `cycles` cycles after SKIP_CYCLES, at STEPS_A_CYCLE steps a cycle of the
-    guessed frequency up to MAX_STEP; a guess whose step is off by more than GUESS_SLACK from the measured
+def ring_step(hz, limit=MAX_STEP):
+    return min(1 / hz / STEPS_A_CYCLE, limit)
+
+
+def ring_frequency(corner, setting, band, code, where, guess, supply=0.0, cycles=MEASURE_CYCLES, skip=SKIP_CYCLES,
+                   limit=MAX_STEP, **options):
+    """(Hz, mean ctrl in V) over `cycles` cycles after `skip`, at STEPS_A_CYCLE steps a cycle of the
+    guessed frequency up to `limit`; a guess whose step is off by more than GUESS_SLACK from the measured
     frequency's is replaced by the measured one and the run repeated."""
-    edges = SKIP_CYCLES + cycles + 1
+    edges = skip + cycles + 1
     for attempt in range(4):
-        step = ring_step(guess)
+        step = ring_step(guess, limit)
         wave = simulate_ring(setting, band, code, step, STOP_LIMIT * edges / guess,
-                             Path(where) / f"attempt{attempt}", corner, supply, edges)
+                             Path(where) / f"attempt{attempt}", corner, supply, edges, **options)
         rising = ring_edges(corner, wave, supply)
         if rising.size < edges:
             guess = 1 / np.median(np.diff(rising[1:])) if rising.size >= 3 else guess / 3
             continue
-        found = window_frequency(rising, cycles=cycles)
-        if abs(ring_step(found) / step - 1) <= GUESS_SLACK:
-            inside = (wave["time"] >= rising[SKIP_CYCLES]) & (wave["time"] <= rising[SKIP_CYCLES + cycles])
-            return found, float(wave["ctrl"][inside].mean())
+        found = window_frequency(rising, skip, cycles)
+        if abs(ring_step(found, limit) / step - 1) <= GUESS_SLACK:
+            return found, window_control(wave, rising, skip, cycles)
         guess = found
     raise measure.MeasureError(f"no steady step at setting {setting}, band {band}, code {code}")
 
@@ -335,6 +452,8 @@ def case_figures(case, pool, searched=lambda setting: None):
     setting, top, failure = search(case)
     searched(setting)
     ends = [(0, 0), (decks.BANDS - 1, decks.DAC_TOP), (0, decks.DAC_TOP), (decks.BANDS - 1, 0)]
+    # the top band at code 0 goes first, because the bands below start from its operating point
+    case.frequency(setting, decks.BANDS - 1, 0)
     list(pool.map(lambda point: case.frequency(setting, *point), ends))
     jobs = [(band, code) for band in range(1, decks.BANDS - 1) for code in (0, decks.DAC_TOP)]
     jobs += [(decks.BANDS - 1, code) for code in FINE_ENDS]
@@ -355,9 +474,9 @@ def drift_figures(case, setting):
     """One long run of the top band at mid code: drift from 20 to 40 ns, and the short runs' window
     against the settled frequency, both in Hz."""
     band, code = decks.BANDS - 1, tuning.middle_code()
-    period = 1 / case.frequency(setting, band, code)
+    period = 1 / case.guess(setting, band, code)
     wave = simulate_ring(setting, band, code, min(period / DRIFT_STEPS_A_CYCLE, MAX_STEP), DRIFT_TO + 2 * period,
-                         case.where / "drift", case.corner)
+                         case.where / "drift", case.corner, source_stepping=case.sweep)
     rising = ring_edges(case.corner, wave)
     settled = measure.frequency(rising[(rising >= DRIFT_FROM) & (rising <= DRIFT_TO)])
     return drift(rising), window_frequency(rising) - settled
@@ -365,7 +484,7 @@ def drift_figures(case, setting):
 
 def pushing_figure(case, setting):
     band, code = decks.BANDS - 1, tuning.middle_code()
-    guess = case.frequency(setting, band, code)
+    guess = case.guess(setting, band, code)
     found = [ring_frequency(case.corner, setting, band, code, case.where / f"supply{sign:+d}", guess, sign * SUPPLY_STEP,
                             PUSHING_CYCLES)[0] for sign in (-1, 1)]
     return pushing(*found, SUPPLY_STEP)
@@ -402,8 +521,8 @@ def report(case, figures):
 
 def main():
     corner, where = spice.corner(), spice.folder()
-    cases = [Case(corner, where / "osc")]
-    cases += [Case(spice.CROSSINGS[name], where / f"osc_{name}", f"_{name}") for name in spice.CROSSED_AT.get(corner.name, ())]
+    cases = [Case(corner, where / "osc", sweep=True)]
+    cases += [Case(spice.CROSSINGS[name], where / f"osc_{name}", f"_{name}", sweep=True) for name in spice.CROSSED_AT.get(corner.name, ())]
     home, extra = cases[0], []
     with ThreadPoolExecutor(4 * WORKERS) as pool, ThreadPoolExecutor(len(cases) + 2) as outer:
 

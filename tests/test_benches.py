@@ -159,11 +159,30 @@ def ring_wave(hz, stop, vdd=0.7, step=0.1e-12):
     return {"time": time, "phase1": vdd / 2 * (1 - np.cos(2 * np.pi * hz * time)), "ctrl": np.full(time.size, 0.3)}
 
 
-def fake_ring(monkeypatch, hz):
+INITIAL = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+nbias                                 0.423627
+ctrl                                  0.320133
+vsupply#branch                     -0.00349951
+
+
+No. of Data Rows : 1010
+"""
+
+
+def fake_ring(monkeypatch, hz, styles=None):
     runs = []
 
-    def simulate_ring(setting, band, code, step, stop, where, corner, supply=0.0, edges=None):
+    def simulate_ring(setting, band, code, step, stop, where, corner, supply=0.0, edges=None, **options):
         runs.append((step, stop, edges))
+        if styles is not None:
+            styles.append(options)
+        (Path(where) / "step0").mkdir(parents=True, exist_ok=True)
+        (Path(where) / "step0" / "ring.log").write_text(INITIAL)
         return ring_wave(hz, stop)
 
     monkeypatch.setattr(osc, "simulate_ring", simulate_ring)
@@ -199,6 +218,150 @@ def test_ring_frequency_repeats_a_run_that_ended_early(monkeypatch):
     found, _ = osc.ring_frequency(spice.corner("tt"), 3, 0, 0, ROOT / "build" / "unused", 14e9)
     assert found == pytest.approx(5e9, rel=1e-4)
     assert len(runs) == 2 and runs[1][1] > runs[0][1]
+
+
+def test_sweep_case_measures_the_bands_below_the_top_over_the_short_window(monkeypatch, tmp_path):
+    styles = []
+    runs = fake_ring(monkeypatch, 5e9, styles)
+    case = osc.Case(spice.corner("tt"), tmp_path, sweep=True)
+    assert case.frequency(3, 30, 0, 5e9) == pytest.approx(5e9, rel=1e-4)
+    assert case.frequency(3, 31, 0, 5e9) == pytest.approx(5e9, rel=1e-4)
+    assert case.frequency(3, 29, 0, 5e9) == pytest.approx(5e9, rel=1e-4)
+    assert case.frequency(3, 29, decks.DAC_TOP, 5e9) == pytest.approx(5e9, rel=1e-4)
+    short, long = osc.SHORT_SKIP_CYCLES + osc.SHORT_CYCLES + 1, osc.SKIP_CYCLES + osc.MEASURE_CYCLES + 1
+    assert [edges for _, _, edges in runs] == [short, long, short, short]
+    assert [step for step, _, _ in runs] == [osc.SHORT_MAX_STEP, osc.MAX_STEP, osc.SHORT_MAX_STEP, osc.SHORT_MAX_STEP]
+    assert styles[1] == {"source_stepping": True}
+    for style in styles[0], styles[3]:
+        assert style == {"source_stepping": True, "stages": osc.SHORT_STAGES, "nodeset": None}
+    # band 29 at code 0 starts from band 31's operating point at code 0, with its own band lines
+    assert styles[2]["nodeset"] == {"vdd": 0.7, "nbias": 0.423627, "ctrl": 0.320133, **osc.band_line_levels(29, 0.7)}
+
+
+def test_plain_case_keeps_the_long_window_and_the_whole_deck(monkeypatch, tmp_path):
+    styles = []
+    runs = fake_ring(monkeypatch, 5e9, styles)
+    case = osc.Case(spice.corner("tt"), tmp_path)
+    case.frequency(3, 0, 0, 5e9)
+    case.frequency(3, 31, 0, 5e9)
+    assert [edges for _, _, edges in runs] == [osc.SKIP_CYCLES + osc.MEASURE_CYCLES + 1] * 2
+    assert styles == [{"source_stepping": False}] * 2
+    assert case.states == {}
+
+
+def test_initial_state_reads_the_node_voltages():
+    assert osc.initial_state(INITIAL) == {"vdd": 0.7, "nbias": 0.423627, "ctrl": 0.320133}
+
+
+@pytest.mark.parametrize("text", ["", "Node Voltage\nnbias 0.42\n", "Initial Transient Solution\n------\n\nNo. of Data Rows : 3\n"])
+def test_initial_state_fails_without_a_solution(text):
+    with pytest.raises(spice.SimulationError):
+        osc.initial_state(text)
+
+
+def test_band_lines_drive_their_inverters_to_the_other_rail():
+    levels = osc.band_line_levels(0b10110, 0.7)
+    assert levels == {"xoscillator.bandlow0": 0.7, "xoscillator.bandlow1": 0.0, "xoscillator.bandlow2": 0.0,
+                      "xoscillator.bandlow3": 0.7, "xoscillator.bandlow4": 0.0}
+
+
+def test_nodeset_leaves_out_held_driven_and_load_nodes():
+    nodeset = {"nbias": 0.42, "phase1": 0.3, "band3": 0.7, "vdd": 0.7, "xringinput.catchclock": 0.1, "xprescaler.first": 0.2,
+               "xoscillator.plate1_0": 0.35, "xoscillator.bandlow3": 0.0}
+    deck = osc.ring_deck(3, 8, 0, 2e-12, 2e-9, 0.7, edges=3, source_stepping=True, stages=3, nodeset=nodeset)
+    cards = [line for line in deck.split("\n") if line.startswith(".nodeset")]
+    assert cards == [".nodeset v(nbias)=0.42 v(xoscillator.bandlow3)=0"]
+    assert ".options method=trap cshunt=1e-17 gminsteps=0 autostop" in deck.split("\n")
+    plain = osc.ring_deck(3, 8, 0, 2e-12, 2e-9, 0.7, edges=3, source_stepping=True, stages=3)
+    assert ".nodeset" not in plain and "noopiter gminsteps=0" in plain
+
+
+def test_pushing_runs_keep_gmin_stepping(monkeypatch):
+    calls = []
+
+    def ring_frequency(corner, setting, band, code, where, guess, supply=0.0, cycles=osc.MEASURE_CYCLES, **options):
+        calls.append((supply, cycles, options))
+        return 7e9 - 1e6 * supply / 0.005, 0.3
+
+    monkeypatch.setattr(osc, "ring_frequency", ring_frequency)
+    case = osc.Case(spice.corner("tt"), ROOT / "build" / "unused", sweep=True)
+    case.seen = {(3, 31, decks.DAC_TOP): (7.5e9, 0.3)}
+    assert osc.pushing_figure(case, 3) == pytest.approx(-2e6 / 0.01)
+    assert [(supply, cycles) for supply, cycles, _ in calls] == [(-0.005, osc.PUSHING_CYCLES), (0.005, osc.PUSHING_CYCLES)]
+    assert all(options == {} for _, _, options in calls)
+
+
+def test_short_window_reads_the_period_after_the_first():
+    rising = np.array([20e-12, 146e-12, 271e-12])
+    assert osc.window_frequency(rising, 1, 1) == pytest.approx(8e9)
+    assert osc.window_frequency(np.append(rising, 300e-12), 1, 1) == pytest.approx(8e9)
+    assert osc.window_frequency([20e-12, 140e-12, 265e-12, 400e-12], 2, 1) == pytest.approx(1 / 135e-12)
+
+
+@pytest.mark.parametrize("rising", [[20e-12, 146e-12], [20e-12, 146e-12, 396e-12], [20e-12, 270e-12, 395e-12],
+                                    [20e-12, np.nan, 271e-12], [20e-12, 146e-12, 146e-12]])
+def test_short_window_rejects_short_or_broken_runs(rising):
+    with pytest.raises(MeasureError):
+        osc.window_frequency(rising, 1, 1)
+
+
+def test_single_period_needs_a_skipped_cycle_before_it():
+    with pytest.raises(MeasureError):
+        osc.window_frequency([20e-12, 146e-12, 271e-12], 0, 1)
+    with pytest.raises(MeasureError):
+        osc.window_frequency([20e-12, 146e-12, 271e-12], 1, 0)
+
+
+def test_window_control_averages_ctrl_over_the_window_only():
+    time = np.linspace(0.0, 1e-9, 1001)
+    wave = {"time": time, "ctrl": np.where(time < 0.3e-9, 0.5, 0.3)}
+    rising = np.array([0.1e-9, 0.3e-9, 0.5e-9, 0.7e-9])
+    assert osc.window_control(wave, rising, 1, 2) == pytest.approx(0.3)
+    assert osc.window_control(wave, rising, 0, 2) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_ring_deck_goes_to_source_stepping_only_when_asked():
+    stepped = osc.ring_deck(3, 31, decks.DAC_TOP, 2e-12, 2e-9, 0.7, edges=6, source_stepping=True)
+    options = [line for line in stepped.split("\n") if line.startswith(".options")]
+    assert options == [".options method=trap cshunt=1e-17 noopiter gminsteps=0 autostop"]
+    plain = osc.ring_deck(3, 31, decks.DAC_TOP, 2e-12, 2e-9, 0.7, edges=6)
+    assert "gminsteps" not in plain
+    assert plain.replace(" gminsteps=0", "") == stepped.replace(" gminsteps=0", "")
+
+
+def standin_devices(text):
+    return [line.split()[0] for line in text.split("\n") if line.startswith("N")]
+
+
+def test_standin_keeps_the_first_stages_from_the_port():
+    whole, inner = osc.ring_input_standin()
+    assert len(standin_devices(whole)) == 60 and "catchclock" in inner
+    text, inner = osc.ring_input_standin(stages=3)
+    assert standin_devices(text) == ["Nringinvp", "Nringinvn", "Ndelay1p", "Ndelay1n", "Ndelay2p", "Ndelay2n"]
+    assert inner == ["ringd1", "ringd2", "ringn"]
+    assert "cringd2 ringd2 vss {cwire}" in text and "cringd3" not in text
+    one, inner = osc.ring_input_standin(stages=1)
+    assert standin_devices(one) == ["Nringinvp", "Nringinvn"] and inner == ["ringn"]
+    assert osc.ring_input_standin(stages=100) == osc.ring_input_standin()
+
+
+def test_stage_numbers_count_gates_and_share_channels():
+    devices = [["N1", "a", "in", "vss", "vss", "nmos"], ["N2", "b", "a", "mid", "vss", "nmos"], ["N3", "mid", "x", "vss", "vss", "nmos"],
+               ["N4", "c", "b", "vss", "vss", "nmos"]]
+    assert osc.stage_numbers(devices, "in") == [1, 2, 2, 3]
+    assert osc.stage_numbers(devices[::-1], "in") == [3, 2, 2, 1]
+
+
+def test_stage_numbers_fail_on_a_device_the_port_never_reaches():
+    with pytest.raises(spice.SimulationError):
+        osc.stage_numbers([["N1", "a", "in", "vss", "vss", "nmos"], ["N2", "b", "elsewhere", "c", "vss", "nmos"]], "in")
+
+
+def test_short_deck_holds_only_the_kept_stand_in_nodes():
+    deck = osc.ring_deck(3, 0, 0, 2e-12, 2e-9, 0.7, edges=4, stages=3)
+    held = " ".join(line for line in deck.split("\n") if line.startswith(".ic"))
+    assert "v(xringinput.ringd2)=0" in held and "xringinput.catchclock" not in held
+    assert "v(xprescaler.clock)=0" in held
 
 
 def fake_spice_log(monkeypatch, log):
