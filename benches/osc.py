@@ -25,9 +25,11 @@ MEASURE_CYCLES = 3
 # The pushing is a small difference of two frequencies, which moved by up to 0.8% between windows
 # of 3 and 5 cycles, so its runs keep the longer window.
 PUSHING_CYCLES = 5
-# At ss the pushing is 0.1% between its two runs, and an operating point by source stepping alone
-# left one of them 350 ppm off (-0.59 MHz/mV, where gmin stepping gave -0.84 and both gave -0.84 at
-# reltol 1e-5, by hand), so these runs keep gmin stepping. At ff reltol 1e-4 had no operating point.
+# At ss the pushing is 0.1% between its two runs, and source stepping alone left the operating point
+# of one of them 350 ppm off (-0.59 MHz/mV against -0.840 from gmin and source stepping at reltol
+# 1e-5). Newton from the drift run's operating point gave -0.842 at ss, -7.041 at tt (-7.015 at
+# reltol 1e-5) and -10.66 at ff (-10.61 by gmin stepping; reltol 1e-4 had no operating point there),
+# in 5 iterations where gmin stepping took 4000 to 5600 (by hand).
 # Bands below the top feed only the range and overlap rows, so their runs skip one cycle, measure
 # one and keep three stages of the divider's ring input. On the baseline ring runs at tt and ss the
 # single period moved each frequency by 520 ppm or less and the smallest overlap by 0.05 points; the
@@ -85,8 +87,7 @@ class Case:
             value = ring_frequency(self.corner, setting, band, code, where, guess or self.guess(setting, band, code),
                                    source_stepping=self.sweep)
         if self.sweep and band == decks.BANDS - 1:
-            # the last run of a point is the one whose window was kept
-            state = initial_state(sorted(where.glob("attempt*/step*/ring.log"))[-1].read_text(errors="replace"))
+            state = last_state(where)
             with self.lock:
                 self.states[setting, code] = state
         with self.lock:
@@ -166,6 +167,14 @@ def initial_state(text):
     if not state:
         raise spice.SimulationError("the ring run's initial transient solution has no node")
     return state
+
+
+def last_state(where):
+    """The initial solution of the last ring run under a folder, the one whose wave was kept."""
+    logs = sorted(Path(where).glob("**/ring.log"))
+    if not logs:
+        raise spice.SimulationError(f"no ring run under {where}")
+    return initial_state(logs[-1].read_text(errors="replace"))
 
 
 def band_line_levels(band, vdd):
@@ -472,22 +481,31 @@ def case_figures(case, pool, searched=lambda setting: None):
 
 def drift_figures(case, setting):
     """One long run of the top band at mid code: drift from 20 to 40 ns, and the short runs' window
-    against the settled frequency, both in Hz."""
+    against the settled frequency, both in Hz, and the run's operating point."""
     band, code = decks.BANDS - 1, tuning.middle_code()
     period = 1 / case.guess(setting, band, code)
     wave = simulate_ring(setting, band, code, min(period / DRIFT_STEPS_A_CYCLE, MAX_STEP), DRIFT_TO + 2 * period,
                          case.where / "drift", case.corner, source_stepping=case.sweep)
     rising = ring_edges(case.corner, wave)
     settled = measure.frequency(rising[(rising >= DRIFT_FROM) & (rising <= DRIFT_TO)])
-    return drift(rising), window_frequency(rising) - settled
+    return drift(rising), window_frequency(rising) - settled, last_state(case.where / "drift")
 
 
-def pushing_figure(case, setting):
+def pushing_figure(case, setting, start=None):
+    """Supply pushing in Hz/V at the top band and mid code; `start` is an operating point at that
+    code for Newton to start from."""
     band, code = decks.BANDS - 1, tuning.middle_code()
     guess = case.guess(setting, band, code)
+    options = {"source_stepping": True, "nodeset": start} if start else {}
     found = [ring_frequency(case.corner, setting, band, code, case.where / f"supply{sign:+d}", guess, sign * SUPPLY_STEP,
-                            PUSHING_CYCLES)[0] for sign in (-1, 1)]
+                            PUSHING_CYCLES, **options)[0] for sign in (-1, 1)]
     return pushing(*found, SUPPLY_STEP)
+
+
+def drift_and_pushing(case, setting):
+    """The drift run's figures, then the pushing from its operating point."""
+    drifted, start_error, state = drift_figures(case, setting)
+    return drifted, start_error, pushing_figure(case, setting, state)
 
 
 def cost(where):
@@ -527,7 +545,7 @@ def main():
     with ThreadPoolExecutor(4 * WORKERS) as pool, ThreadPoolExecutor(len(cases) + 2) as outer:
 
         def searched(setting):
-            extra.extend([outer.submit(drift_figures, home, setting), outer.submit(pushing_figure, home, setting)])
+            extra.append(outer.submit(drift_and_pushing, home, setting))
 
         running = [outer.submit(case_figures, home, pool, searched)]
         running += [outer.submit(case_figures, case, pool) for case in cases[1:]]
@@ -535,7 +553,7 @@ def main():
             for future in as_completed(running):
                 future.result()
             found = [future.result() for future in running]
-            (drifted, start), push = extra[0].result(), extra[1].result()
+            drifted, start, push = extra[0].result()
         except Exception:
             for executor in (pool, outer):
                 executor.shutdown(wait=False, cancel_futures=True)

@@ -276,7 +276,7 @@ def test_nodeset_leaves_out_held_driven_and_load_nodes():
     assert ".nodeset" not in plain and "noopiter gminsteps=0" in plain
 
 
-def test_pushing_runs_keep_gmin_stepping(monkeypatch):
+def test_pushing_runs_start_from_the_given_operating_point(monkeypatch):
     calls = []
 
     def ring_frequency(corner, setting, band, code, where, guess, supply=0.0, cycles=osc.MEASURE_CYCLES, **options):
@@ -286,9 +286,29 @@ def test_pushing_runs_keep_gmin_stepping(monkeypatch):
     monkeypatch.setattr(osc, "ring_frequency", ring_frequency)
     case = osc.Case(spice.corner("tt"), ROOT / "build" / "unused", sweep=True)
     case.seen = {(3, 31, decks.DAC_TOP): (7.5e9, 0.3)}
-    assert osc.pushing_figure(case, 3) == pytest.approx(-2e6 / 0.01)
+    assert osc.pushing_figure(case, 3, {"nbias": 0.42}) == pytest.approx(-2e6 / 0.01)
     assert [(supply, cycles) for supply, cycles, _ in calls] == [(-0.005, osc.PUSHING_CYCLES), (0.005, osc.PUSHING_CYCLES)]
+    assert all(options == {"source_stepping": True, "nodeset": {"nbias": 0.42}} for _, _, options in calls)
+    calls.clear()
+    osc.pushing_figure(case, 3)
     assert all(options == {} for _, _, options in calls)
+
+
+def test_pushing_follows_the_drift_run_and_starts_from_its_state(monkeypatch):
+    order = []
+    monkeypatch.setattr(osc, "drift_figures", lambda case, setting: order.append("drift") or (1e5, 2e6, {"nbias": 0.4}))
+    monkeypatch.setattr(osc, "pushing_figure", lambda case, setting, start: order.append(("pushing", start)) or -7e9)
+    assert osc.drift_and_pushing(None, 3) == (1e5, 2e6, -7e9)
+    assert order == ["drift", ("pushing", {"nbias": 0.4})]
+
+
+def test_last_state_reads_the_last_run_of_a_point(tmp_path):
+    for folder, level in (("attempt0/step0", 0.1), ("attempt0/step1", 0.2), ("attempt1/step0", 0.3)):
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / "ring.log").write_text(INITIAL.replace("0.423627", str(level)))
+    assert osc.last_state(tmp_path)["nbias"] == 0.3
+    with pytest.raises(spice.SimulationError):
+        osc.last_state(tmp_path / "empty")
 
 
 def test_short_window_reads_the_period_after_the_first():
