@@ -374,17 +374,17 @@ def ring_frequency(corner, setting, band, code, where, guess, supply=0.0, cycles
 
 
 def search(case):
-    """The coarse-trim setting by the start-up rule, with the highest frequency the search visits.
+    """The coarse-trim setting by the start-up rule, with the highest frequency the rule visits on
+    its way up from setting 0, which is the top band's at that setting. The bench finds it by bisection.
 
-    A search that fails leaves the last setting it reached, so the range rows judge that setting."""
+    A search that fails leaves the last setting the rule reaches, so the range rows judge that setting."""
     try:
-        setting, visited = tuning.choose_setting(lambda setting, band, code: case.frequency(setting, band, code))
+        setting, visited = tuning.bisect_setting(lambda setting, band, code: case.frequency(setting, band, code))
         failure = None
     except tuning.TuningError as error:
-        visited = {key: value[0] for key, value in case.seen.items()}
-        if not visited or not all(np.isfinite(value) and value > 0 for value in visited.values()):
+        if error.setting is None:
             raise
-        setting, failure = max(key[0] for key in visited), str(error)
+        setting, visited, failure = error.setting, error.seen, str(error)
     return setting, max(visited.values()), failure
 
 
@@ -519,7 +519,7 @@ def cost(where):
 
 def report(case, figures):
     print(f"# schematic, osc bench at {case.corner.name} ({case.corner.process}, {case.corner.temp:g} C, {case.corner.vdd:g} V, "
-          f"rfactor {case.corner.rfactor:g}, cfactor {case.corner.cfactor:g}): coarse-trim search from setting 0 upward, "
+          f"rfactor {case.corner.rfactor:g}, cfactor {case.corner.cfactor:g}): coarse-trim setting by the start-up rule, "
           "ring with prescaler, divider ring input and buffer loads, DAC and filter as control")
     if figures["failure"]:
         print(f"# the search found no setting ({figures['failure']}); the figures below are at the last setting it reached")

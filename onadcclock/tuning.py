@@ -18,7 +18,11 @@ BOTTOM_TARGET = REFERENCE * RATIO_LOW * (1 - DRIFT) - COUNT_ERROR
 
 
 class TuningError(RuntimeError):
-    pass
+    """A search that found no setting or band; `setting` and `seen` hold where a search stopped, when it did."""
+
+    def __init__(self, message, setting=None, seen=None):
+        super().__init__(message)
+        self.setting, self.seen = setting, seen
 
 
 def _checked(value, setting, band, code):
@@ -45,6 +49,37 @@ def choose_setting(measure, settings=decks.SETTINGS, top=TOP_TARGET, bottom=BOTT
                               f"{low / 1e9:.3f} GHz, above {bottom / 1e9:.3f} GHz")
         return setting, seen
     raise TuningError(f"no setting reaches {top / 1e9:.3f} GHz; the highest gave {high / 1e9:.3f} GHz")
+
+
+def bisect_setting(measure, settings=decks.SETTINGS, top=TOP_TARGET, bottom=BOTTOM_TARGET):
+    """The setting that choose_setting finds, by bisection over the settings, with the frequencies
+    measured at that setting and below it.
+
+    It holds for a ring whose band 31 frequency at full code rises with the setting, which is checked
+    on the settings it measures. A failure carries the setting choose_setting would stop at and the
+    frequencies at or below it."""
+    seen, low, high = {}, -1, settings
+    while high - low > 1:
+        middle = (low + high) // 2
+        value = seen[middle, decks.BANDS - 1, decks.DAC_TOP] = _checked(
+            measure(middle, decks.BANDS - 1, decks.DAC_TOP), middle, decks.BANDS - 1, decks.DAC_TOP)
+        if value >= top:
+            high = middle
+        else:
+            low = middle
+    ordered = [seen[key] for key in sorted(seen)]
+    if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise TuningError(f"band {decks.BANDS - 1} at full code does not rise with the setting: "
+                          + ", ".join(f"{key[0]}: {value / 1e9:.3f} GHz" for key, value in sorted(seen.items())))
+    if high == settings:
+        raise TuningError(f"no setting reaches {top / 1e9:.3f} GHz; the highest gave {seen[low, decks.BANDS - 1, decks.DAC_TOP] / 1e9:.3f} GHz",
+                          low, seen)
+    kept = {key: value for key, value in seen.items() if key[0] <= high}
+    low_band = kept[high, 0, 0] = _checked(measure(high, 0, 0), high, 0, 0)
+    if low_band > bottom:
+        raise TuningError(f"setting {high} reaches {kept[high, decks.BANDS - 1, decks.DAC_TOP] / 1e9:.3f} GHz but its band 0 starts at "
+                          f"{low_band / 1e9:.3f} GHz, above {bottom / 1e9:.3f} GHz", high, kept)
+    return high, kept
 
 
 def middle_code():

@@ -73,6 +73,14 @@ def test_search_takes_the_first_setting_that_reaches_the_top():
     assert max(key[0] for key in case.seen) == 3
 
 
+def test_search_reports_the_top_band_at_the_setting_it_takes():
+    case = FakeCase(per_setting=0.1, bottom=0.3)
+    case.frequency = lambda setting, band, code, guess=None: (8e9 + 1e8 * setting) * (1 if band else 0.4)
+    setting, top, failure = osc.search(case)
+    assert (setting, failure) == (0, None)
+    assert top == pytest.approx(8e9)
+
+
 def test_search_that_fails_leaves_the_last_setting():
     setting, top, failure = osc.search(FakeCase(per_setting=0.01))
     assert setting == 7

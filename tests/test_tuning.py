@@ -118,3 +118,48 @@ def test_choose_band_rejects_a_garbled_frequency():
         return math.nan if band == 15 else ring(SCALE)(setting, band, code)
     with pytest.raises(tuning.TuningError):
         tuning.choose_band(measure, 7.5e9)
+
+
+@pytest.mark.parametrize("scale", [SCALE, [0.5] + [1.0 + 0.1 * index for index in range(7)], [1.0 + 0.1 * index for index in range(8)],
+                                   [0.3 + 0.1 * index for index in range(7)] + [0.9], [0.5, 0.6, (tuning.TOP_TARGET - 1e6) / 9e9,
+                                                                                      (tuning.TOP_TARGET + 1e6) / 9e9, 1.0, 1.1, 1.2, 1.3]])
+def test_bisect_setting_finds_what_the_rule_finds(scale):
+    found, seen = tuning.bisect_setting(ring(scale))
+    rule, rule_seen = tuning.choose_setting(ring(scale))
+    assert found == rule
+    assert max(seen.values()) == pytest.approx(max(rule_seen.values()))
+    assert seen[found, 0, 0] == rule_seen[rule, 0, 0]
+    assert all(key[0] <= found for key in seen)
+
+
+def test_bisect_setting_measures_fewer_settings_from_the_middle():
+    measure, calls = recording(ring(SCALE))
+    assert tuning.bisect_setting(measure)[0] == 3
+    assert calls == [(3, 31, decks.DAC_TOP), (1, 31, decks.DAC_TOP), (2, 31, decks.DAC_TOP), (3, 0, 0)]
+
+
+def test_bisect_setting_failures_carry_where_the_rule_stops():
+    with pytest.raises(tuning.TuningError, match="no setting reaches") as caught:
+        tuning.bisect_setting(ring([0.3 + 0.05 * index for index in range(8)]))
+    assert caught.value.setting == 7
+    assert caught.value.seen[7, 31, decks.DAC_TOP] == pytest.approx(9e9 * 0.65)
+    with pytest.raises(tuning.TuningError, match="band 0 starts") as caught:
+        tuning.bisect_setting(ring(SCALE, ratio=1.5))
+    assert caught.value.setting == 3
+    assert set(caught.value.seen) == {(1, 31, decks.DAC_TOP), (2, 31, decks.DAC_TOP), (3, 31, decks.DAC_TOP), (3, 0, 0)}
+
+
+@pytest.mark.parametrize("scale", [[0.55, 0.65, 0.9, 0.86, 1.0, 1.17, 1.37, 1.6], [0.55, 0.9, 0.76, 0.86, 1.0, 1.17, 1.37, 1.6]])
+def test_bisect_setting_fails_on_a_ring_that_does_not_rise_with_the_setting(scale):
+    with pytest.raises(tuning.TuningError, match="does not rise") as caught:
+        tuning.bisect_setting(ring(scale))
+    assert caught.value.setting is None
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -7e9, 0.0, None, "8e9"])
+def test_bisect_setting_rejects_garbled_frequencies(bad):
+    def measure(setting, band, code):
+        return bad if setting == 1 else ring(SCALE)(setting, band, code)
+    with pytest.raises(tuning.TuningError) as caught:
+        tuning.bisect_setting(measure)
+    assert caught.value.setting is None
