@@ -61,8 +61,9 @@ simulators = threading.Semaphore(WORKERS)
 class Case:
     """One set of conditions the bench measures: its corner or a crossing, with its own folder.
 
-    With `sweep`, the bands below the top are measured over the short window, and every run
-    solves its operating point by source stepping alone."""
+    With `sweep`, the bands below the top are measured over the short window, every run solves its
+    operating point by source stepping or from a nodeset, and the top band's runs merge the stand-in's
+    twin stages."""
 
     def __init__(self, corner, where, suffix="", sweep=False):
         self.corner, self.where, self.suffix, self.sweep = corner, Path(where), suffix, sweep
@@ -85,7 +86,7 @@ class Case:
                                    stages=SHORT_STAGES, nodeset=self.start(setting, band, code))
         else:
             value = ring_frequency(self.corner, setting, band, code, where, guess or self.guess(setting, band, code),
-                                   source_stepping=self.sweep)
+                                   **({"source_stepping": True, "twins": True} if self.sweep else {}))
         if self.sweep and band == decks.BANDS - 1:
             state = last_state(where)
             with self.lock:
@@ -117,10 +118,11 @@ class Case:
         return top * (0.35 + 0.65 * band / (decks.BANDS - 1)) * (1.0 if code else 0.93)
 
 
-def ring_input_standin(name="divider", port="ring", stages=None):
+def ring_input_standin(name="divider", port="ring", stages=None, twins=False):
     """The devices of a block that its ring input reaches: the gates on the port, the stages that
     share their channels, and the stages those drive. Data from the block's other inputs are held at vss.
-    With `stages`, only the first that many stages from the port are kept.
+    With `stages`, only the first that many stages from the port are kept; with `twins`, stages that
+    the stand-in holds alike are merged (merge_twins).
 
     The divider's own count runs on the prescaler's output and never reaches the ring but through these."""
     _, lines = decks.subcircuit(name)
@@ -151,8 +153,12 @@ def ring_input_standin(name="divider", port="ring", stages=None):
         kept = [words for index, words in enumerate(kept) if depth[index] <= stages]
         domain = {port} | {net for words in kept for net in (words[1], words[3])} - set(SUPPLIES)
     held = {net for words in kept for net in words[1:4]} - domain - set(SUPPLIES)
-    body = [" ".join(["vss" if net in held else net for net in words[:5]] + words[5:]) for words in kept]
-    body += [" ".join(words) for words in capacitors if set(words[1:3]) <= domain | set(SUPPLIES)]
+    devices = [["vss" if net in held else net for net in words[:5]] + words[5:] for words in kept]
+    capacitors = [words for words in capacitors if set(words[1:3]) <= domain | set(SUPPLIES)]
+    if twins:
+        devices, capacitors = merge_twins(devices, capacitors, {port, *SUPPLIES})
+        domain = {port} | {net for words in devices for net in (words[1], words[3])} - set(SUPPLIES)
+    body = [" ".join(words) for words in devices + capacitors]
     inner = sorted(domain - {port})
     return f".subckt ring_input vdd vss {port}\n" + "\n".join(body) + "\n.ends ring_input", inner
 
@@ -191,6 +197,62 @@ def band_line_levels(band, vdd):
     return levels
 
 
+def merge_twins(devices, capacitors, fixed):
+    """Devices and capacitors with alike stages merged into one of summed fins and capacitance.
+
+    Nets start alike unless `fixed`, and are told apart by the devices on them until nothing changes;
+    every net of a class then carries the same waveform, since the stand-in's inner nodes all start
+    at 0 V, so one net of each class and one device of each class with k times the fins stand for
+    them all (a transistor's currents and charges scale with its fin count). When a class does not
+    map one to one onto the nets it touches, nothing is merged."""
+    nets = sorted({net for words in devices for net in words[1:5]} | {net for words in capacitors for net in words[1:3]})
+    colour = {net: net if net in fixed else "" for net in nets}
+
+    def device_key(words):
+        return (words[5], *sorted(words[6:]), *(colour[net] for net in words[1:5]))
+
+    while True:
+        touching = {net: [] for net in nets}
+        for words in devices:
+            for terminal, net in enumerate(words[1:5]):
+                touching[net].append(("n", terminal, device_key(words)))
+        for words in capacitors:
+            for terminal, net in enumerate(words[1:3]):
+                touching[net].append(("c", terminal, words[3], colour[words[2 - terminal]]))
+        refined = {net: net if net in fixed else repr((colour[net], sorted(touching[net]))) for net in nets}
+        if len(set(refined.values())) == len(set(colour.values())):
+            break
+        colour = refined
+    classes = {}
+    for net in nets:
+        classes.setdefault(colour[net], []).append(net)
+    groups = {}
+    for words in devices:
+        groups.setdefault(device_key(words), []).append(words)
+    for members in groups.values():
+        for terminal in range(1, 5):
+            touched = [words[terminal] for words in members]
+            size = len(classes[colour[touched[0]]])
+            if size != 1 and (size != len(members) or len(set(touched)) != size):
+                return devices, capacitors
+    represent = {net: classes[colour[net]][0] for net in nets}
+    merged = []
+    for members in groups.values():
+        first = members[0]
+        fins = [word for word in first[6:] if word.startswith("nfin=")]
+        if len(fins) != 1 or not fins[0][5:].isdigit():
+            return devices, capacitors
+        total = int(fins[0][5:]) * len(members)
+        merged.append([first[0], *(represent[net] for net in first[1:5]), first[5],
+                       *(f"nfin={total}" if word.startswith("nfin=") else word for word in first[6:])])
+    loads = {}
+    for words in capacitors:
+        loads.setdefault((represent[words[1]], represent[words[2]], words[3]), []).append(words[0])
+    merged_capacitors = [[names[0], one, two, value if len(names) == 1 else f"{{{len(names)}*{value[1:-1]}}}"]
+                         for (one, two, value), names in loads.items()]
+    return merged, merged_capacitors
+
+
 def stage_numbers(devices, port):
     """Each device's stage from the port: 1 for a gate on the port, one more for each gate further
     on, and the stage of any device whose channel it shares."""
@@ -218,10 +280,10 @@ KICK = {"phase1": 0.0, "phase2": 1.0, "phase3": 0.0}
 LOAD_PREFIXES = ("xprescaler.", "xringinput.")
 
 
-def load_nodes(stages=None):
+def load_nodes(stages=None, twins=False):
     """The loads' inner nodes, held at 0 V for the operating point only, because their flops have
     no operating point of their own."""
-    _, ring_inner = ring_input_standin(stages=stages)
+    _, ring_inner = ring_input_standin(stages=stages, twins=twins)
     return (["prescaled", "prescaledb"] + [f"xprescaler.{net}" for net in decks.inner_nets("prescaler")]
             + [f"xringinput.{net}" for net in ring_inner])
 
@@ -256,7 +318,8 @@ def plate_levels(band, vdd):
             for plate, phase in phases.items()}
 
 
-def ring_deck(setting, band, code, step, stop, vdd, supply=0.0, edges=None, *, source_stepping=False, stages=None, nodeset=None):
+def ring_deck(setting, band, code, step, stop, vdd, supply=0.0, edges=None, *, source_stepping=False, stages=None, twins=False,
+              nodeset=None):
     """The ring run's deck; with `edges`, the run stops at that rising edge of phase1.
 
     gmin stepping fails on every ring deck before source stepping solves it, so `source_stepping`
@@ -267,10 +330,10 @@ def ring_deck(setting, band, code, step, stop, vdd, supply=0.0, edges=None, *, s
     path = decks.forward_netlist(band, code, dividers=False, setting=setting, merged=True)
     if supply:
         path = [line.replace("{vdd}", f"{{vdd+{supply:g}}}") for line in path]
-    standin, _ = ring_input_standin(stages=stages)
+    standin, _ = ring_input_standin(stages=stages, twins=twins)
     supplied = vdd + supply
     held = {**{phase: level * supplied for phase, level in KICK.items()}, **plate_levels(band, supplied),
-            **{node: 0.0 for node in load_nodes(stages)}}
+            **{node: 0.0 for node in load_nodes(stages, twins)}}
     driven = {line.split()[1] for line in path if line[:1].lower() == "v"}
     start = {node: value for node, value in (nodeset or {}).items()
              if node not in held and node not in driven and not node.startswith(LOAD_PREFIXES)}
@@ -485,7 +548,7 @@ def drift_figures(case, setting):
     band, code = decks.BANDS - 1, tuning.middle_code()
     period = 1 / case.guess(setting, band, code)
     wave = simulate_ring(setting, band, code, min(period / DRIFT_STEPS_A_CYCLE, MAX_STEP), DRIFT_TO + 2 * period,
-                         case.where / "drift", case.corner, source_stepping=case.sweep)
+                         case.where / "drift", case.corner, **({"source_stepping": True, "twins": True} if case.sweep else {}))
     rising = ring_edges(case.corner, wave)
     settled = measure.frequency(rising[(rising >= DRIFT_FROM) & (rising <= DRIFT_TO)])
     return drift(rising), window_frequency(rising) - settled, last_state(case.where / "drift")
@@ -496,7 +559,7 @@ def pushing_figure(case, setting, start=None):
     code for Newton to start from."""
     band, code = decks.BANDS - 1, tuning.middle_code()
     guess = case.guess(setting, band, code)
-    options = {"source_stepping": True, "nodeset": start} if start else {}
+    options = {"source_stepping": True, "twins": True, "nodeset": start} if start else {}
     found = [ring_frequency(case.corner, setting, band, code, case.where / f"supply{sign:+d}", guess, sign * SUPPLY_STEP,
                             PUSHING_CYCLES, **options)[0] for sign in (-1, 1)]
     return pushing(*found, SUPPLY_STEP)

@@ -239,7 +239,7 @@ def test_sweep_case_measures_the_bands_below_the_top_over_the_short_window(monke
     short, long = osc.SHORT_SKIP_CYCLES + osc.SHORT_CYCLES + 1, osc.SKIP_CYCLES + osc.MEASURE_CYCLES + 1
     assert [edges for _, _, edges in runs] == [short, long, short, short]
     assert [step for step, _, _ in runs] == [osc.SHORT_MAX_STEP, osc.MAX_STEP, osc.SHORT_MAX_STEP, osc.SHORT_MAX_STEP]
-    assert styles[1] == {"source_stepping": True}
+    assert styles[1] == {"source_stepping": True, "twins": True}
     for style in styles[0], styles[3]:
         assert style == {"source_stepping": True, "stages": osc.SHORT_STAGES, "nodeset": None}
     # band 29 at code 0 starts from band 31's operating point at code 0, with its own band lines
@@ -253,7 +253,7 @@ def test_plain_case_keeps_the_long_window_and_the_whole_deck(monkeypatch, tmp_pa
     case.frequency(3, 0, 0, 5e9)
     case.frequency(3, 31, 0, 5e9)
     assert [edges for _, _, edges in runs] == [osc.SKIP_CYCLES + osc.MEASURE_CYCLES + 1] * 2
-    assert styles == [{"source_stepping": False}] * 2
+    assert styles == [{}] * 2
     assert case.states == {}
 
 
@@ -296,7 +296,7 @@ def test_pushing_runs_start_from_the_given_operating_point(monkeypatch):
     case.seen = {(3, 31, decks.DAC_TOP): (7.5e9, 0.3)}
     assert osc.pushing_figure(case, 3, {"nbias": 0.42}) == pytest.approx(-2e6 / 0.01)
     assert [(supply, cycles) for supply, cycles, _ in calls] == [(-0.005, osc.PUSHING_CYCLES), (0.005, osc.PUSHING_CYCLES)]
-    assert all(options == {"source_stepping": True, "nodeset": {"nbias": 0.42}} for _, _, options in calls)
+    assert all(options == {"source_stepping": True, "twins": True, "nodeset": {"nbias": 0.42}} for _, _, options in calls)
     calls.clear()
     osc.pushing_figure(case, 3)
     assert all(options == {} for _, _, options in calls)
@@ -371,6 +371,47 @@ def test_standin_keeps_the_first_stages_from_the_port():
     one, inner = osc.ring_input_standin(stages=1)
     assert standin_devices(one) == ["Nringinvp", "Nringinvn"] and inner == ["ringn"]
     assert osc.ring_input_standin(stages=100) == osc.ring_input_standin()
+
+
+def test_standin_merges_its_twin_flops_and_keeps_every_gate_load():
+    whole, _ = osc.ring_input_standin()
+    merged, inner = osc.ring_input_standin(twins=True)
+    assert len(standin_devices(merged)) == 40
+    assert not any("mid" in name for name in standin_devices(merged)) and "catchmid_x" not in inner
+
+    def fins(text, net):
+        return sum(int(line.split("nfin=")[1]) for line in text.split("\n") if line.startswith("N") and line.split()[2] == net)
+
+    for net in ("catchclock", "retimeclock", "ring", "ringd7"):
+        assert fins(merged, net) == fins(whole, net)
+    assert "ccatchfb_x catchfb_x vss {2*cwire}" in merged and "cringn ringn vss {cwire}" in merged
+    assert osc.ring_input_standin(stages=3, twins=True) == osc.ring_input_standin(stages=3)
+
+
+TWIN_INVERTERS = [["Na", "x", "in", "vss", "vss", "nmos_lvt", "l=20n", "nfin=2"], ["Nb", "y", "in", "vss", "vss", "nmos_lvt", "l=20n", "nfin=2"],
+                  ["Nc", "u", "x", "vss", "vss", "nmos_lvt", "l=20n", "nfin=1"], ["Nd", "w", "y", "vss", "vss", "nmos_lvt", "l=20n", "nfin=1"]]
+TWIN_CAPACITORS = [["cx", "x", "vss", "{cwire}"], ["cy", "y", "vss", "{cwire}"]]
+
+
+def test_merge_twins_known_answer():
+    devices, capacitors = osc.merge_twins(TWIN_INVERTERS, TWIN_CAPACITORS, {"in", "vdd", "vss"})
+    assert devices == [["Na", "x", "in", "vss", "vss", "nmos_lvt", "l=20n", "nfin=4"], ["Nc", "u", "x", "vss", "vss", "nmos_lvt", "l=20n", "nfin=2"]]
+    assert capacitors == [["cx", "x", "vss", "{2*cwire}"]]
+    devices, _ = osc.merge_twins(TWIN_INVERTERS[::-1], TWIN_CAPACITORS[::-1], {"in", "vdd", "vss"})
+    assert sorted(words[-1] for words in devices) == ["nfin=2", "nfin=4"] and len(devices) == 2
+
+
+@pytest.mark.parametrize("change", [lambda d: d[3].__setitem__(7, "nfin=2"), lambda d: d[3].__setitem__(2, "in"),
+                                    lambda d: d[1].__setitem__(2, "other")])
+def test_merge_twins_leaves_stages_that_differ(change):
+    devices = [list(words) for words in TWIN_INVERTERS]
+    change(devices)
+    assert osc.merge_twins(devices, TWIN_CAPACITORS, {"in", "other", "vdd", "vss"})[0] == devices
+
+
+def test_merge_twins_leaves_a_fixed_port_apart():
+    devices = [list(words) for words in TWIN_INVERTERS]
+    assert osc.merge_twins(devices, TWIN_CAPACITORS, {"in", "x", "vdd", "vss"})[0] == devices
 
 
 def test_stage_numbers_count_gates_and_share_channels():
