@@ -25,19 +25,12 @@ MEASURE_CYCLES = 3
 # The pushing is a small difference of two frequencies, which moved by up to 0.8% between windows
 # of 3 and 5 cycles, so its runs keep the longer window.
 PUSHING_CYCLES = 5
-# At ss the pushing is 0.1% between its two runs, and source stepping alone left the operating point
-# of one of them 350 ppm off (-0.59 MHz/mV against -0.840 from gmin and source stepping at reltol
-# 1e-5). Newton from the drift run's operating point gave -0.842 at ss, -7.041 at tt (-7.015 at
-# reltol 1e-5) and -10.66 at ff (-10.61 by gmin stepping; reltol 1e-4 had no operating point there),
-# in 5 iterations where gmin stepping took 4000 to 5600 (by hand).
-# Bands below the top feed only the range and overlap rows, so their runs skip one cycle, measure
-# one and keep three stages of the divider's ring input. On the baseline ring runs at tt and ss the
-# single period moved each frequency by 520 ppm or less and the smallest overlap by 0.05 points; the
-# cut stand-in moved band 0 by under 1 ppm and band 31 by 43 ppm at tt and 150 ppm at ff (by hand).
+# bands below the top feed only the range and overlap rows, so they read one period after one
+# skipped, at up to 2.5 ps, with three stages of the ring-input stand-in; each moved a frequency by
+# 550 ppm or less, and no overlap moved by more than 0.42 points (osc bench at tt, ss and ff)
 SHORT_SKIP_CYCLES = 1
 SHORT_CYCLES = 1
 SHORT_STAGES = 3
-# 2.5 ps ran through in bands 0 to 30 at every corner and crossing and moved them by 550 ppm or less
 SHORT_MAX_STEP = 2.5e-12
 # a ring run stops at its window's last rising edge, so the stop time only bounds a wrong guess
 STOP_LIMIT = 2.0
@@ -47,9 +40,8 @@ LAST_EDGE = "last_edge"
 
 DRIFT_STEPS_A_CYCLE = 20
 DRIFT_FROM, DRIFT_TO = 20e-9, 40e-9
-# The drift run keeps the whole stand-in: cut to the short runs' three stages it halved the run's cost
-# but moved the drift at ff from -0.156 to -0.756 MHz (osc bench at ff), so the flops' own settling
-# is part of what the row reads.
+# the drift run keeps the whole stand-in, since three stages moved the drift at ff from -0.156 to
+# -0.756 MHz (osc bench at ff)
 SUPPLY_STEP = 0.005
 # the fine segment's ends in band 31, for the step that the modulator toggles
 FINE_ENDS = ((decks.COARSE_UNITS // 2, 0), (decks.COARSE_UNITS // 2, decks.FINE_UNITS))
@@ -559,6 +551,8 @@ def pushing_figure(case, setting, start=None):
     code for Newton to start from."""
     band, code = decks.BANDS - 1, tuning.middle_code()
     guess = case.guess(setting, band, code)
+    # source stepping alone left one run at ss 350 ppm off (-0.59 against -0.840 MHz/mV at reltol 1e-5),
+    # and newton from the drift run's operating point gave -0.842 in 5 iterations (by hand)
     options = {"source_stepping": True, "twins": True, "nodeset": start} if start else {}
     found = [ring_frequency(case.corner, setting, band, code, case.where / f"supply{sign:+d}", guess, sign * SUPPLY_STEP,
                             PUSHING_CYCLES, **options)[0] for sign in (-1, 1)]
