@@ -57,7 +57,7 @@ The sequencer is not built yet. The rule it will follow is in doc/trim.md: the c
 
 ## Tuning (osc bench, schematic, CI run of commit aad06b2)
 
-Each corner's setting is the one the coarse-trim rule chooses there. The crossings are measured inside the ss and ff runs. The DAC step is the fine segment's, which the modulator toggles, from ring runs at fine codes 0 and 32 with the coarse code at 45 in band 31.
+Each corner's setting is the one the coarse-trim rule chooses there. The bench finds it by bisection over the settings, which gives the rule's setting because band 31's top rises with the setting, and it fails if the settings it measures do not rise. The crossings are measured inside the ss and ff runs. The DAC step is the fine segment's, which the modulator toggles, from ring runs at fine codes 0 and 32 with the coarse code at 45 in band 31.
 
 | Corner | Setting | Band 0 at code 0 (GHz) | Band 31 at full code (GHz) | Worst overlap of adjacent bands | Fine DAC step at band 31 (MHz) |
 |---|---|---|---|---|---|
