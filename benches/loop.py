@@ -96,8 +96,10 @@ CYCLES_BEFORE_NUDGE = 3
 NUDGE = 100e-12
 CYCLES_AFTER_NUDGE = 6
 # 50 steps a ring cycle, as for any frequency figure; the twins' figures at 50 and 100 are compared in
-# Design failures (loop)
+# Design failures (loop). At ff the first pass stopped with "Timestep too small" at 50, so runs that stop
+# are all repeated once at 100, and the bench says so.
 STEPS_A_RING_CYCLE = 50
+STEPS_RETRY = 100
 # The twins sit a little late of the lock point, so their decisions are late and the nudge must flip them.
 PLACE_LATE = 10e-12
 DUTY_START_BOUND = 0.0125
@@ -812,7 +814,18 @@ def twin_reference(duty, rate, offsets, duty_gain_hz, late=PLACE_LATE, last=FORK
     return float(np.mean(rate) + duty_gain_hz * (target - np.mean(duty))), float(target)
 
 
-def transistor_run(corner, where, setting, band, trim, code, start_state, timing, pull_hz, duty_gain_hz, steps=STEPS_A_RING_CYCLE):
+def transistor_runs(corner, where, *arguments):
+    """The transistor runs at STEPS_A_RING_CYCLE, all repeated at STEPS_RETRY in a folder of their own after a timestep stop."""
+    try:
+        return {**transistor_run(corner, where, *arguments), "steps": STEPS_A_RING_CYCLE}
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    return {**transistor_run(corner, where, *arguments, steps=STEPS_RETRY, name="transistors_retry"), "steps": STEPS_RETRY}
+
+
+def transistor_run(corner, where, setting, band, trim, code, start_state, timing, pull_hz, duty_gain_hz, steps=STEPS_A_RING_CYCLE,
+                   name="transistors"):
     """The calibration run on transistors, then two twins forked from its end, one nudged early.
 
     A first pass with the proportional path open and no reference shows the ring's frequency with the
@@ -821,7 +834,7 @@ def transistor_run(corner, where, setting, band, trim, code, start_state, timing
     edge; it lasts long enough for the start to settle and keeps every node. Both twins start from its
     state at the fork, with their reference at the frequency that holds the calibrated lateness
     (twin_reference) and their first edge that much after the next mid, so they start in lock."""
-    where = Path(where) / "transistors"
+    where = Path(where) / name
     held = held_at_start(corner, band, start_state)
     tmax = 1 / (RATIO * REFERENCE) / steps
     # the first pass has no reference, so its proportional path is off and the ring keeps its frequency
@@ -979,7 +992,7 @@ def main():
 
     with stages("settling run, decision point and transistor runs, side by side"), ThreadPoolExecutor(3) as pool:
         decided = pool.submit(detector.decision_point, corner, where / "decision")
-        twins = pool.submit(transistor_run, corner, where, setting, band, trim, half_code, twin_state, timing, pull, duty_gain_hz)
+        twins = pool.submit(transistor_runs, corner, where, setting, band, trim, half_code, twin_state, timing, pull, duty_gain_hz)
         settling_step, shunt, settling_name = SETTLING_STEP, SHUNT, "settling"
         while True:
             try:
@@ -1054,6 +1067,8 @@ def main():
     print("# power_mw from the plain twin, whole supply in lock at 7.5 GHz with the 20 fF load, logic excluded")
     print(f"power_mw = {cycles['power']:.3f}")
     print("# further figures from the same runs")
+    print(f"# steps a ring cycle of the transistor runs that finished; {STEPS_A_RING_CYCLE} first, {STEPS_RETRY} once after a timestep stop")
+    print(f"transistor_steps = {run['steps']}")
     print(f"# maximum step of the settling run that finished; {SETTLING_STEP * 1e12:g} ps first, {SETTLING_RETRY_STEP * 1e12:g} ps once after a timestep stop")
     print(f"settling_step_ps = {settling_step * 1e12:g}")
     print(f"# the settling run that finished: {settling_name}" + (" (with 10 Gohm on every node after an operating point failed)"

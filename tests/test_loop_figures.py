@@ -707,3 +707,39 @@ def test_gain_trim_error_is_the_relative_error_of_ip_kf_over_pi_n():
     assert loop.gain_trim_error(22, 212e-9 * 1.05, exact) == pytest.approx(0.05)
     assert loop.gain_trim_error(22, 212e-9, exact / 2) == pytest.approx(-0.5)
     assert loop.gain_trim_error(22, 212e-9, exact, ratio=60) == pytest.approx(-0.5)
+
+
+# transistor runs repeated once at the finer step
+
+def test_transistor_runs_repeat_at_the_finer_step_after_a_timestep_stop(monkeypatch):
+    calls = []
+
+    def run(corner, where, *arguments, steps=loop.STEPS_A_RING_CYCLE, name="transistors"):
+        calls.append((steps, name))
+        if steps == loop.STEPS_A_RING_CYCLE:
+            raise loop.spice.SimulationError("first_pass: Timestep too small; time = 5.5e-09")
+        return {"twin_hz": 7.5e9}
+
+    monkeypatch.setattr(loop, "transistor_run", run)
+    found = loop.transistor_runs(CORNER, "here", 1, 2)
+    assert found == {"twin_hz": 7.5e9, "steps": loop.STEPS_RETRY}
+    assert calls == [(loop.STEPS_A_RING_CYCLE, "transistors"), (loop.STEPS_RETRY, "transistors_retry")]
+
+
+def test_transistor_runs_keep_the_first_step_when_it_finishes(monkeypatch):
+    monkeypatch.setattr(loop, "transistor_run", lambda *arguments, **options: {"twin_hz": 7.5e9})
+    assert loop.transistor_runs(CORNER, "here")["steps"] == loop.STEPS_A_RING_CYCLE
+
+
+@pytest.mark.parametrize("messages", [["ngspice exit code 1"], ["Timestep too small", "Timestep too small"]])
+def test_transistor_runs_fail_on_another_error_or_a_second_stop(monkeypatch, messages):
+    pending = list(messages)
+
+    def run(*arguments, **options):
+        if pending:
+            raise loop.spice.SimulationError(pending.pop(0))
+        return {}
+
+    monkeypatch.setattr(loop, "transistor_run", run)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.transistor_runs(CORNER, "here")
