@@ -594,7 +594,8 @@ def lock_figures(corner, wave, stepped, fine_at):
     if not acquiring:
         return {**result, "systematic": float("nan"), "source": "none", "cycles_in_mean": 0, "spread": float("nan"),
                 "locked": False, "early_shares": [], "counts_ok": False, "frequency_error": float("nan"),
-                "lock_gear_share": float("nan"), "lock_gear_mean": float("nan"), "acquiring_spread": float("nan")}
+                "lock_gear_share": float("nan"), "lock_gear_mean": float("nan"), "lock_gear_offset": float("nan"),
+                "acquiring_spread": float("nan")}
 
     def counted(edges, first, last):
         return int(np.sum((edges >= at[first]) & (edges < at[last])))
@@ -612,12 +613,15 @@ def lock_figures(corner, wave, stepped, fine_at):
     errors_geared = errors[slice(*geared[0])] if geared else np.array([np.nan])
     spread = float(errors_geared.max() - errors_geared.min())
     worst_frequency = measure.worst([frequency_error(*window) for window in every], key=abs)
+    # the lock gear's mean must stay near the lock point: the proportional path alone can hold a small spread far
+    # from it once the integral path stops moving (ff in the clean-clone CI run of 0cbdb78, -347 ps for 140 cycles)
+    offset = float(np.mean(errors_geared) - np.mean(chosen))
     locked = (len(acquiring) == 2 and len(geared) == 1 and counts_ok and balanced and spread <= LOCK_SPREAD
-              and abs(worst_frequency) < 1e-4)
+              and abs(offset) <= LOCK_SPREAD and abs(worst_frequency) < 1e-4)
     return {**result, "systematic": float(np.mean(chosen)), "source": "limit_cycles", "cycles_in_mean": int(chosen.size),
             "spread": spread, "locked": bool(locked), "early_shares": shares[:len(acquiring)], "counts_ok": bool(counts_ok),
             "frequency_error": float(worst_frequency), "lock_gear_share": shares[-1] if geared else float("nan"),
-            "lock_gear_mean": float(np.mean(errors_geared)), "acquiring_spread": float(chosen.max() - chosen.min())}
+            "lock_gear_mean": float(np.mean(errors_geared)), "lock_gear_offset": offset, "acquiring_spread": float(chosen.max() - chosen.min())}
 
 
 def filter_values(corner):
@@ -1050,7 +1054,7 @@ def main():
     print("# n from both transistor runs, the count of ring cycles a feedback period farthest from N")
     print(f"n = {n}")
     print("# locked: the settling run held lock in two windows of whole limit cycles in the acquiring gear (count, early share,"
-          f" frequency) and in one of the lock gear from {LOCK_FROM:g} stretches after its entry (the same, and a spread of {LOCK_SPREAD * 1e12:g} ps or less),"
+          f" frequency) and in one of the lock gear from {LOCK_FROM:g} stretches after its entry (the same, a spread of {LOCK_SPREAD * 1e12:g} ps or less and a mean within that of the lock point),"
           " and the transistor twins counted N, started within the duty bound, stepped the duty and corrected within their bands,"
           " and their decision flipped")
     print(f"locked = {int(locked)}")
@@ -1079,6 +1083,8 @@ def main():
     print(f"settling_spread_ps = {settled['spread'] * 1e12:.3f}")
     print(f"lock_gear_early_share = {settled['lock_gear_share']:.3f}")
     print(f"lock_gear_mean_ps = {settled['lock_gear_mean'] * 1e12:.3f}")
+    print(f"# the lock gear's mean against the lock point, held to {LOCK_SPREAD * 1e12:g} ps for lock")
+    print(f"lock_gear_offset_ps = {settled['lock_gear_offset'] * 1e12:.3f}")
     print(f"# acquiring windows: cycles {settled['windows']} of the settling run, two needed; their spread is the acquiring limit cycle's")
     print(f"lock_windows = {len(settled['windows'])}")
     for index, share in enumerate(settled["early_shares"], 1):

@@ -743,3 +743,19 @@ def test_transistor_runs_fail_on_another_error_or_a_second_stop(monkeypatch, mes
     monkeypatch.setattr(loop, "transistor_run", run)
     with pytest.raises(loop.spice.SimulationError):
         loop.transistor_runs(CORNER, "here")
+
+
+# the lock gear held away from the lock point by the proportional path alone
+
+@pytest.mark.parametrize("away", [-347e-12, 25e-12])
+def test_lock_gear_held_off_the_lock_point_is_not_lock(away):
+    found = loop.lock_figures(CORNER, settling_wave(geared(triangle(72, 2e-12, 15e-12), np.full(72, 2e-12 + away))), 4e-9, FINE)
+    assert found["spread"] < 1e-12
+    assert found["lock_gear_offset"] == pytest.approx(away, abs=0.5e-12)
+    assert not found["locked"]
+
+
+def test_lock_gear_near_the_lock_point_is_lock():
+    found = loop.lock_figures(CORNER, settling_wave(geared(triangle(72, 2e-12, 15e-12), triangle(72, 17e-12, 2e-12))), 4e-9, FINE)
+    assert found["lock_gear_offset"] == pytest.approx(15e-12, abs=1e-12)
+    assert found["locked"]

@@ -99,3 +99,6 @@ Open items stay in signoff/pending.
 | loop | The tt calibration run was read as stopped at 4.329e-08 s of 4.329e-08 s, and the loop bench failed at tt (clean-clone CI run of f8fede5, 2026-12-24). | The transistor decks printed the stop time with %g, six digits, which put the run's end up to 50 fs before the fork time, beyond the check's 1e-6. The run itself had finished. | The settling and transistor decks print their stop time at 1e-12 relative precision. |
 | loop | To cut the settling run's cost with the segmented DAC, its maximum step was raised: at ff it stopped with "Timestep too small" at 6.1 ns at 4 ps and at 386 ns at 3.5 ps (settling run alone by hand from the bench's own pre-stages, 2026-12-24, /tmp/work/steptest/run.py, not kept). | Not traced; the stops are not the reference's PWL corners, which are printed at full precision. | The maximum step stays 3 ps; the bench's cost is open in signoff/pending (loop_cost). |
 | loop | With the segmented DAC the clean-clone CI run took 42.2 minutes wall and 257.2 CPU minutes on 8 cores (commit aad06b2), over CI's 40 and 200, and the loop bench 42 to 45 CPU minutes a corner against about 33 by hand. | The DAC's 32 fine units and the coarse window make 101 of the settling deck's 225 transistors, the dac bench runs four sweeps, the mismatch bench solves the full code at every seed and setting at tt, and beside the other benches every run is slower. | Not fixed; open in signoff/pending (loop_cost, ci_budget). |
+| loop | The transistor runs' first pass stopped with "Timestep too small" at 5.5 ns at ff at 50 steps a ring cycle (signoff sim ... loop --corner ff on commit 7165c1b, 2026-12-24), while tt and ss finished. | As with the other benches' stops at steps of about 2.7 ps and over at ff. | Every transistor run is repeated once at 100 steps after a timestep stop, and the bench prints the steps that finished (transistor_steps). At tt the twins' figures at 50 and 100 steps agree (signoff/pending, loop_twin_step). |
+| loop | With the proportional trim units on the DAC's sink gate, the settling run held 79 of the path's devices where it had held 24, and ran about a fifth slower. | merge.py joined every unit of a group through the group's shared drain into one component, and merges only alike components, so no unit of a group merged. | Units are joined only through nets that exactly two of their elements use, so the units of a group merge first and the group's drain joins its switch after. Every other block's merged netlist is unchanged, and the merged path's Ip at trim 22 agrees with the whole path's within 1e-6 at tt (hand operating point, 2026-12-24). |
+| all | A printed DAC unit current was lost in the mismatch bench at tt in one working tree, depending on the folder path's length. | When each run's own CPU time was added, ngspice's stdout and stderr went to one file, and its notes on stderr, written at once, landed inside values that stdout still held in its buffer. | stdout and stderr go to files of their own and are joined stdout first, as before. A test prints values around an analysis. |
