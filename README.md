@@ -17,7 +17,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-24 on commit aad06b2 (`.ci/run` with HOME unset), whose blocks, logic and benches are those of this version; the run of commit 5613b99, which only gathers two copies of the coarse preset into one helper, gave the same figures. Both ended SIGNOFF OPEN, with 49 of 66 specification items met and every miss in signoff/pending. They took 42.2 and 34.7 minutes wall and 257.2 and 210.6 CPU minutes on 8 cores, over the 200 CPU minutes of CI's budget (open in signoff/pending, ci_budget). "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-24 on commit 0cbdb78 (`.ci/run` with HOME unset). It ended SIGNOFF OPEN, with every miss in signoff/pending, and took 49.4 minutes wall and 236.7 CPU minutes on 8 cores, over CI's 40 and 200 (signoff/pending, ci_budget). Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 185.3 (72), osc 14.7 (15), dac with its fault's reruns 5.1 (10), mismatch 12.8 (12), detector and divider 16.5 (10). The loop at ff is not locked in that run's settling run (signoff/pending, lock). "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
@@ -25,21 +25,22 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | Lowest band at DAC code 0 | 2.41 GHz | 4.0 GHz or less | osc bench | schematic |
 | Highest band at DAC full scale | 7.73 GHz | 7.5 GHz or more | osc bench | schematic |
 | Worst overlap of adjacent bands | 65.9% | 10% or more | osc bench | schematic |
-| Fine DAC step at band 31, which the modulator toggles | 0.727 MHz (0.82 MHz at worst, fast-hot) | 1 MHz or less (own row) | osc bench | schematic |
-| Sideband from 1 mV of 250 MHz supply ripple | -37.1 dBc (pushing -7.0 MHz/mV) | -41 dBc or less (own row, open) | osc bench | schematic |
+| Fine DAC step at band 31, which the modulator toggles | 0.725 MHz (0.82 MHz at worst, fast-hot) | 1 MHz or less (own row) | osc bench | schematic |
+| Sideband from 1 mV of 250 MHz supply ripple | -37.0 dBc (pushing -7.0 MHz/mV) | -41 dBc or less (own row, open) | osc bench | schematic |
 | Drift of band 31 from 20 to 40 ns | 0.022 coarse LSB | 0.1 LSB or less | osc bench | schematic |
 | Divider: count, mid interval and retiming, every M up to 11.5 GHz | 0 failures, 31.7 ps worst margin | 0 failures, 15 ps | divider bench | schematic |
-| Decision point of detector and sampler | 0.57 ps | -5 to 5 ps (own row) | detector bench | schematic |
-| Decision point, 3 sigma over 30 mismatch seeds | 4.33 ps | 15 ps or less | mismatch bench | schematic |
+| Decision point of detector and sampler | 0.46 ps | -5 to 5 ps (own row) | detector bench | schematic |
+| Decision point, 3 sigma over 30 mismatch seeds | 4.32 ps | 15 ps or less | mismatch bench | schematic |
 | DAC smallest and largest step over 30 mismatch seeds, each segment in its own LSB | 0.627 and 1.443 LSB (0.485 and 1.621 at ff) | 0.1 LSB or more, 2 LSB or less (own row) | mismatch bench | schematic |
-| DAC smallest step without mismatch | 0.989 LSB (fine unit 13.2 nA, coarse 211 nA at setting 3) | 0.1 LSB or more | dac bench | schematic |
-| Settling run: count and early share in two acquiring windows of whole limit cycles, spread from the lock gear's stage 2, systematic phase error | counted, 0.49 and 0.50, 4.4 ps, 2.62 ps | within one, 0.25 to 0.75, 20 ps, 15 ps or less | loop bench | schematic |
-| Transistor twins forked in lock: start, duty step, correction, decision flip, count | 0.0016 off one half, 1.00, 1.10, flip, 30 | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip, 30 | loop bench | schematic |
-| Locked (all of the above) | yes (yes at ss and ff too) | lock | loop bench | schematic |
-| Reference spur, DAC sideband and power of the plain twin at 7.5 GHz | -46.9 dBc, -63.4 dBc, 0.946 mW | -35 dBc, -45 dBc (own row), 16 mW | loop bench | schematic |
+| DAC smallest step without mismatch | 0.990 LSB (fine unit 13.2 nA, coarse 211 nA at setting 3) | 0.1 LSB or more | dac bench | schematic |
+| Settling run: count and early share in two acquiring windows of whole limit cycles, spread from half way through the lock gear's second stage, systematic phase error | counted, 0.52 and 0.51, 8.4 ps, 2.21 ps | within one, 0.25 to 0.75, 20 ps, 15 ps or less | loop bench | schematic |
+| Transistor twins forked in lock: start, duty step, correction, decision flip, count | 0.0011 off one half, 1.00, 1.05, flip, 30 | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip, 30 | loop bench | schematic |
+| Locked (all of the above) | yes (yes at ss, no at ff) | lock | loop bench | schematic |
+| Reference spur, DAC sideband and power of the plain twin at 7.5 GHz | -46.7 dBc, -66.0 dBc, 0.941 mW | -35 dBc, -45 dBc (own row), 16 mW | loop bench | schematic |
+| Proportional gain trim: Ip Kf / (pi N) against 2.7 MHz, trim code from the counted step alone | +2.84% (code 22; +1.33% at ss, +4.79% at ff) | within 7% (own row) | loop bench | schematic |
 | Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
 
-The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring that qualifies lock in the acquiring gear and holds its spread in the lock gear, then transistor twins forked in lock from a calibration run) is part of signoff/onadcclock.toml and runs in CI at tt, ss and ff. Its runs merge each set of units that they hold alike into one device of their summed fins (onadcclock/merge.py), which is exact and cut the settling run's CPU 3.4 times. Its results are in the datasheet, [doc/datasheet.md](doc/datasheet.md), section Loop.
+The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring that qualifies lock in the acquiring gear and holds its spread in the lock gear, then transistor twins forked in lock from a calibration run) is part of signoff/onadcclock.toml and runs in CI at tt, ss and ff. Its runs merge each set of units that they hold alike into one device of their summed fins (onadcclock/merge.py), which is exact and cut the settling run's CPU 3.4 times. Its proportional path's trim units are copies of a DAC coarse unit on the DAC's sink gate, so the gain trim needs only the band's counted step. Its results are in the datasheet, [doc/datasheet.md](doc/datasheet.md), section Loop.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. The project is not signed off yet: every row still missed or not built is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
 

@@ -152,6 +152,25 @@ Thirty fixed seeds with 15 mV of delvtrand on every device of the detector, the 
 
 The unary DAC's units ran near weak inversion, and its smallest step read 0.0515 LSB at ff (seed 30, CI run of commit a7e1cb3). The sinks' source resistors hold a unit's spread near 10% a sigma, and the worst step over the seeds is now a coarse unit's at every corner. The range's worst margin at tt (0.06%, seed 21) comes from the ring's single control devices and the standing chain (signoff/pending, single_device_copies). The seeds' draws differ from those of the unary DAC, because the offsets are drawn in device order.
 
+## Proportional path (loop bench, schematic, CI run of commit 0cbdb78)
+
+The proportional path steers +Ip into the filter while the detector's latch is set and -Ip while it is reset. Ip is the sum of the trim units that trim0 to trim5 select in binary groups (1 to 32 units, codes 1 to 63). Each trim unit is a copy of a DAC coarse unit, a 16-fin nmos_lvt of 100 nm over its own 562.5 kohm source resistor with its gate on the DAC's trimmed sink gate, so a trim code carries 16 fine DAC codes of current and follows the ring's current through the coarse trim and over temperature. The summed current is mirrored 1:1 to the up source and the down sink by 200 nm mirrors, whose gain lies within 2.1% of one at trim 21 at every corner (Design failures, proportional).
+
+Since Ip is a fixed multiple of the DAC's unit, the ring's gain Kf times Ip needs only the band's counted step, and the gain trim is
+
+trim = round(2.7 MHz x pi x N / (16 x df)),
+
+where df is the band's counted frequency step a DAC code (full code less code 0, over 1488 codes). fu = Ip Kf / (pi N) then lies within the rounding of 2.7 MHz and the mirrors' gain. At N = 30 a code is 4.0 to 4.8% of Ip. Other bands and N are not run yet; they are the model's. The bench checks the rule against Ip measured at the chosen code and Kf from the ring's fitted gain against its control current.
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Counted step df at band 31 (MHz a code) | 0.7240 | 0.6263 | 0.7680 | |
+| Trim code | 22 | 25 | 21 | |
+| Ip a code, up and down (nA) | 216.6, 212.7 | 235.0, 226.8 | 216.3, 213.7 | |
+| Ip a code over 16 fine DAC units | 1.014 | 1.006 | 1.024 | |
+| Ring gain Kf from the fit (MHz/uA) | 55.41 | 44.67 | 59.06 | |
+| Ip Kf / (pi N) against 2.7 MHz | +2.84% | +1.33% | +4.79% | within 7% (own row, gain_trim) |
+
 ## Integrator
 
 | Parameter | Value |
@@ -170,41 +189,42 @@ The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its set
 
 The transistor runs hold every block as transistors at 50 steps a ring cycle (all repeated once at 100 after a timestep stop), with the DAC at the fitted code + 1/2, one fine unit toggled on every fb edge, and run beside the settling run. Their alike units whose lines the run holds are merged as in the settling run, and they carry 10 Gohm on every node, without which the merged loop's operating point failed at ff. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
 
-The figures below are from the clean-clone CI run of commit aad06b2 (2026-12-24, `.ci/run` with HOME unset). Schematic throughout.
+The figures below are from the clean-clone CI run of commit 0cbdb78 (2026-12-24, `.ci/run` with HOME unset). Schematic throughout. That run's bench did not yet hold the lock gear's mean against the lock point, and printed lock at ff; by the rule of the next commit, lock at ff is not met there (below).
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Coarse setting, band, coarse preset (code), proportional trim | 3, 31, 71 (1152), 8 | 3, 31, 75 (1216), 11 | 3, 31, 74 (1200), 7 | |
+| Coarse setting, band, coarse preset (code), proportional trim | 3, 31, 71 (1152), 22 | 3, 31, 75 (1216), 25 | 3, 31, 74 (1200), 21 | |
 | Maximum step of the settling run that finished | 3 ps | 3 ps | 3 ps, repeated with 10 Gohm on every node after the operating point failed | |
-| Acquiring windows (cycles of the settling run) | 59 to 100, 100 to 144 | 60 to 116, 116 to 166 | 55 to 101, 101 to 140 | two |
-| Early share in the two acquiring windows | 0.49, 0.50 | 0.54, 0.50 | 0.54, 0.51 | 0.25 to 0.75 |
-| Phase error spread over the acquiring windows (ps) | 26.5 | 40.8 | 29.7 | |
-| Entry to the lock gear (cycle), window from its stage 2 | 188, 318 to 369 | 191, 321 to 369 | 178, 308 to 369 | |
-| Phase error spread in the lock gear's window (ps) | 4.38 | 4.91 | 6.15 | 20 or less |
-| Early share and mean phase error in the lock gear's window | 1.00, -0.06 ps | 0.98, -0.15 ps | 0.84, -0.61 ps | |
-| Code range of the settling run (fine LSB) | 21 | 18 | 15 | |
-| Systematic phase error, over the acquiring windows (ps) | 2.62 | 1.88 | 0.84 | 15 or less |
-| Lock point against the detector bench's decision point (ps) | 2.05 | 1.37 | 1.00 | 3 or less (own row) |
+| Acquiring windows (cycles of the settling run) | 54 to 106, 106 to 149 | 65 to 118, 118 to 169 | 56 to 103, 103 to 140 | two |
+| Early share in the two acquiring windows | 0.52, 0.51 | 0.53, 0.49 | 0.55, 0.51 | 0.25 to 0.75 |
+| Phase error spread over the acquiring windows (ps) | 33.5 | 36.9 | 32.0 | |
+| Entry to the lock gear (cycle), window from half way through its second stage | 192, 290 to 334 | 195, 293 to 334 | 194, 292 to 334 | |
+| Phase error spread in the lock gear's window (ps) | 8.39 | 16.10 | 0.11 | 20 or less |
+| Early share and mean phase error in the lock gear's window | 0.48, 2.52 ps | 0.49, 2.69 ps | 1.00, -346.6 ps | mean within 20 ps of the lock point (from the next commit) |
+| Code range of the settling run (fine LSB) | 19 | 21 | 16 | |
+| Systematic phase error, over the acquiring windows (ps) | 2.21 | 3.05 | 0.74 | 15 or less |
+| Lock point against the detector bench's decision point (ps) | 1.70 | 2.68 | 0.82 | 3 or less (own row) |
+| Twins: steps a ring cycle | 50 | 50 | 100, after the first pass stopped at 50 | |
 | Twins: count of ring cycles a feedback period | 30 in every period | 30 in every period | 30 in every period | 30 |
-| Twins: \|duty - 0.5\| at the start | 0.0016 | 0.0007 | 0.0023 | 0.0125 or less (own row) |
-| Twins: duty step from a 100 ps nudge, against 0.025 | 1.00 | 1.01 | 1.00 | 0.8 to 1.2 (own row) |
-| Twins: correction against the filter model | 1.10 (7.71 MHz) | 1.08 (5.48 MHz) | 1.08 (9.68 MHz) | 0.7 to 1.3 (own row) |
+| Twins: \|duty - 0.5\| at the start | 0.0011 | 0.0006 | 0.0020 | 0.0125 or less (own row) |
+| Twins: duty step from a 100 ps nudge, against 0.025 | 1.00 | 1.00 | 1.00 | 0.8 to 1.2 (own row) |
+| Twins: correction against the filter model | 1.05 (7.86 MHz) | 1.05 (5.53 MHz) | 1.03 (10.07 MHz) | 0.7 to 1.3 (own row) |
 | Twins: decision late in the plain twin and early in the nudged one after the nudge | yes | yes | yes | yes (own row) |
-| Locked (all of the above) | yes | yes | yes | lock |
-| Reference spur, plain twin (dBc) | -46.89 | -53.68 | -38.94 | -35 or less |
-| Reference spur, hand estimate from the netlists (dBc) | -46.7 | -50.7 | -40.6 | |
-| Largest other sideband, DAC at code + 1/2 (dBc) | -63.43 | -60.48 | -61.60 | -45 or less (own row) |
-| DAC tone at a fraction of one half, hand estimate scaled to the fine step (dBc) | -70.4 | -74.1 | -66.9 | |
-| Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.946 | 0.916 | 1.041 | 16 or less at tt |
-| CPU and wall minutes of the bench in the CI run (by hand, the three corners side by side) | 44.8 and 39.2 (about 34 and 25) | 42.4 and 38.3 (about 33 and 25) | 45.3 and 39.0 (about 33 and 21) | 35 and 20 (plan) |
+| Locked (all of the above) | yes | yes | no: after the entry the integrator's code stayed at 1200 and the proportional path alone held the phase 347 ps off the lock point | lock |
+| Reference spur, plain twin (dBc) | -46.66 | -53.54 | -38.65 | -35 or less |
+| Largest other sideband, DAC at code + 1/2 (dBc) | -66.02 | -60.40 | -60.32 | -45 or less (own row) |
+| Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.941 | 0.911 | 1.035 | 16 or less at tt |
+| CPU minutes of the bench in the CI run, beside the other benches | 58.9 | 55.7 | 70.7 | 24 (plan) |
 
-The spur's hand estimates are those of Design review of the architecture (Review of the corners work, E7), from Ip, the ring's gain and the filter's exact transfer; with the twins started in lock, the bench's spur lies within 3.0 dB of them at every corner. The DAC tone's estimates there (-45.9, -49.5 and -42.4 dBc) were for the unary DAC's step at band 31 (12.19, 10.65 and 13.02 MHz); a tone at a fraction of one half scales with the step, so the table gives them moved by 20 log of the fine step's share (0.727, 0.626 and 0.774 MHz, osc bench). The twins toggle exactly one fine line, on every fb edge, with every other line held by a source and merged (a test checks that only that line switches), so the stimulus is one step of the modulator. The bench's largest other sideband lies 5 to 14 dB above the scaled estimate, so it is no longer the DAC's tone; its source has not been traced.
+At ff the same deck with the proportional path's trim units unmerged (signoff sim ... loop --corner ff on commit 7165c1b, 2026-12-24, read by hand with the bench's own lock_figures) kept its code moving after the entry and held the lock gear's window at 7.0 ps of spread and 0.6 ps of mean, locked. The merged and unmerged paths agree within 1e-6 in Ip, so the stop of the code after the entry in the CI run is not yet explained, and lock at ff stays open in signoff/pending.
+
+The reference spur's hand estimates from the netlists (-46.7, -50.7 and -40.6 dBc at tt, ss and ff, Design review of the architecture, Review of the corners work, E7) were made for the earlier trim codes, and the twins' spur lies within 3 dB of them. The twins toggle exactly one fine line, on every fb edge, with every other line held by a source and merged (a test checks that only that line switches), so the stimulus is one step of the modulator. The largest other sideband lies well above the DAC tone's scaled estimate (-70.4, -74.1 and -66.9 dBc in the CI run of commit aad06b2), so it is not the DAC's tone; its source has not been traced.
 
 ![lock](lock.png)
 
 The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the loop bench's tt run in the CI run of commit aad06b2; the shaded spans are the two acquiring windows and the lock gear's window, the dashed line the entry to the lock gear, and the code is in fine LSBs.
 
-Every loop row is met at every corner. The bench's cost in CI, 42 to 45 CPU and 38 to 39 wall minutes a corner beside the other benches (34 to 35 and 31 to 32 in the CI run of commit 5613b99, with the same figures), is over the plan's 35 and 20, and the whole CI run took 42.2 minutes wall and 257.2 CPU minutes on 8 cores (34.7 and 210.6 for 5613b99), over the 200 CPU minutes of CI's budget. Both are open in signoff/pending (loop_cost, ci_budget).
+Every loop row is met at tt and ss. Lock at ff is open (above). The bench's cost in that CI run, 55.7 to 70.7 CPU minutes a corner beside the other benches, is over the plan's 24 a corner, and the whole CI run took 49.4 minutes wall and 236.7 CPU minutes on 8 cores, over CI's 40 and 200. Both are open in signoff/pending (loop_cost, ci_budget).
 
 ## Power
 
