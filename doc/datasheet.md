@@ -216,7 +216,7 @@ The figures below are from the clean-clone CI run of commit 0cbdb78 (2026-12-24,
 | Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.941 | 0.911 | 1.035 | 16 or less at tt |
 | CPU minutes of the bench in the CI run, beside the other benches | 58.9 | 55.7 | 70.7 | 24 (plan) |
 
-At ff the same deck with the proportional path's trim units unmerged (signoff sim ... loop --corner ff on commit 7165c1b, 2026-12-24, read by hand with the bench's own lock_figures) kept its code moving after the entry and held the lock gear's window at 7.0 ps of spread and 0.6 ps of mean, locked. The merged and unmerged paths agree within 1e-6 in Ip, so the stop of the code after the entry in the CI run is not yet explained, and lock at ff stays open in signoff/pending.
+At ff the same deck with the proportional path's trim units unmerged (signoff sim ... loop --corner ff on commit 7165c1b, 2026-12-24, read by hand with the bench's own lock_figures) kept its code moving after the entry and held the lock gear's window at 7.0 ps of spread and 0.6 ps of mean, locked. The merged and unmerged paths agree within 1e-6 in Ip. A rerun of the CI run's ff deck to 840 ns with the code lines saved showed every line from the integrator's d_cosim instance going to mid-rail, the bridge's unknown, 60 ps after the fb edge at 735.64 ns, with every input of the integrator at a rail, while the integrator alone in Icarus, replayed with the same decisions, gave code 1201 there. The co-simulation, not the integrator, lost its state, and lock at ff stays open in signoff/pending.
 
 The reference spur's hand estimates from the netlists (-46.7, -50.7 and -40.6 dBc at tt, ss and ff, Design review of the architecture, Review of the corners work, E7) were made for the earlier trim codes, and the twins' spur lies within 3 dB of them. The twins toggle exactly one fine line, on every fb edge, with every other line held by a source and merged (a test checks that only that line switches), so the stimulus is one step of the modulator. The largest other sideband lies well above the DAC tone's scaled estimate (-70.4, -74.1 and -66.9 dBc in the CI run of commit aad06b2), so it is not the DAC's tone; its source has not been traced.
 
