@@ -54,7 +54,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures (about 25 minutes wall and 34 CPU minutes by hand on the working tree between commits 025cb2f and f8fede5, beside the ss and ff runs; 39 and 45 in the CI run of commit aad06b2, 32 and 35 in that of 5613b99). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures (58.9 CPU minutes in the clean-clone CI run of commit 0cbdb78, beside the other benches, and about 46 minutes wall by its stage lines). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes, and each bench's CPU minutes over its corners beside its line of the plan's CPU table, from the line that every bench run prints at exit): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |
