@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from onadcclock import decks, measure, spice  # noqa: E402
+from onadcclock import decks, measure, merge, spice  # noqa: E402
 
 RATIO = 30
 MIDDLE = RATIO // 2
@@ -131,7 +131,9 @@ def netlist(corner, ref_edges, start, stop, copies=None, load="proportional", be
     """The decision path as in the loop, seen from `start` of the first pass for `stop` seconds.
 
     copies maps a block to a copy of its subcircuit under another name (a mismatch seed's), and
-    behavioural draws the ring phases from behavioural sources instead of PWL ones."""
+    behavioural draws the ring phases from behavioural sources instead of PWL ones. The load is
+    the proportional path, the same with its trim units merged (onadcclock/merge.py, exact for
+    the static trim), or its switches alone."""
     copies = copies or {}
     cells = {name: copies[name].split(None, 2)[1] if name in copies else name
              for name in ("prescaler", "divider", "detector", "sampler")}
@@ -154,10 +156,15 @@ def netlist(corner, ref_edges, start, stop, copies=None, load="proportional", be
         *[f"c{net} {net} 0 {{cwire}}" for net in ("prescaled", "prescaledb", "ref", "fb", "mid", "q", "qb", "early",
                                                    "earlyb")],
     ]
-    if load == "proportional":
+    if load in ("proportional", "merged"):
+        block = "proportional"
+        if load == "merged":
+            ties = merge.line_ties(decks.NOMINAL_SETTING, PROPORTIONAL_TRIM)["proportional"]
+            lines.insert(0, merge.merged_subcircuit(block, ties))
+            block = "proportional_merged"
         lines += [
             *sink_gate_standin(),
-            "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 sinkgate pout proportional",
+            f"xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 sinkgate pout {block}",
             "vpout pout 0 {vdd/2}",
             *decks.trim_lines(PROPORTIONAL_TRIM),
         ]
@@ -429,11 +436,12 @@ def decision_point(corner, where):
 
 def main():
     corner, where = spice.corner(), spice.folder() / "detector"
-    first = first_pass(corner, where, behavioural=True, stop=BENCH_STOP, before=BENCH_BEFORE)
+    first = first_pass(corner, where, load="merged", behavioural=True, stop=BENCH_STOP, before=BENCH_BEFORE)
     found = search(corner, where, first, guess=0.0, step=SEARCH_STEP)
     probes = found["probes"]
     print(f"# schematic, detector bench at {corner.name}: reference driver, detector, sampler with its replica clock path, "
           f"prescaler and divider on transistors at N = {RATIO}, ring phases from sources through inverters")
+    print(f"# proportional path at trim {PROPORTIONAL_TRIM} as its load, its trim units merged (onadcclock/merge.py)")
     print(f"# first pass: fb at {first['fb'] * 1e9:.3f} ns and mid at {first['mid'] * 1e9:.3f} ns of {BENCH_STOP * 1e9:g} ns")
     print(f"# decision point by {len(probes)} probes stepping out from 0 ps by {SEARCH_STEP * 1e12:g} ps and then bisecting, "
           f"each restarted from the first pass before mid")

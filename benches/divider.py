@@ -21,21 +21,24 @@ TOP_HZ = 11.5e9
 BETWEEN_HZ = (8.5e9, 9.5e9, 10.5e9)
 
 STEPS = 30
-# ngspice now and then stops with a time step too small on steps over 2.5 ps, most often at
-# ff; such a point runs once more on steps of 2.5 ps at most
+# ngspice stops with a time step too small once the step reaches a few gate delays, so a
+# point's step is capped by its corner: at ff 11 of 12 points on steps over 3 ps stopped in one
+# run, and at tt 5 of 6 on steps over 5 ps. A point that still stops runs once more on steps of
+# 2.5 ps at most.
+STEP_CAP = {"ff": 2.9e-12, "tt": 4.4e-12}
 FINER_STEP = 2.5e-12
-# at ff 11 of the 12 points on steps over 3 ps stopped so in one run, so at ff they start on the finer step
-FAST_LIMIT = 3e-12
 RAMP = 50e-12
-SETTLE_CYCLES = 10
-# the divider starts from its all-zero state and its first fb edge comes 15 to 18 ring
-# cycles after the supply ramp, so a run lasts 18 cycles, the fb periods after them and two
-# more, in which the late copy of mid for odd m falls
-FIRST_EDGE_CYCLES = 18
+# the divider starts from its all-zero state and its first fb edge comes 15 to 16.2 ring
+# cycles after the supply ramp for even m, and one prescaler cycle later for odd m, whose first
+# half is the long one; a run lasts until then, the fb periods after it and two more cycles, in
+# which the late copy of mid for odd m falls
+FIRST_EDGE_CYCLES = 16
 FB_PERIODS = 1
 # Only the seed point runs from the supply ramp. The others restart from its node voltages
 # after the settling cycles with their own ratio and frequency: the count runs from zero to
-# its first wrap whatever the ratio, and has not reached its terminal value by then.
+# its first wrap whatever the ratio, and its first wrap comes about 14 ring cycles after the
+# ramp, so the restarted point's own select lines set every fb period that it measures.
+SETTLE_CYCLES = 12
 SEED = (8, TOP_HZ)
 RESTART_SETTLE = 2
 SELECT_LINES = ("m0", "m1", "m2")
@@ -74,12 +77,18 @@ def point_name(ratio, frequency):
     return f"m{ratio}_{round(frequency / 1e6)}mhz"
 
 
+def first_edge_cycles(ratio):
+    """Ring cycles from the supply ramp to the latest first fb edge of a ratio."""
+    return FIRST_EDGE_CYCLES + 2 * (ratio % 2)
+
+
 def window(ratio, frequency, restarted=False):
     """Start of the measured stretch and end of the run, in seconds."""
     period = 1 / frequency
+    cycles = first_edge_cycles(ratio) + FB_PERIODS * 2 * ratio + 2
     if restarted:
-        return RESTART_SETTLE * period, (FIRST_EDGE_CYCLES - SETTLE_CYCLES + FB_PERIODS * 2 * ratio + 2) * period
-    return 2 * RAMP + SETTLE_CYCLES * period, 2 * RAMP + (FIRST_EDGE_CYCLES + FB_PERIODS * 2 * ratio + 2) * period
+        return RESTART_SETTLE * period, (cycles - SETTLE_CYCLES) * period
+    return 2 * RAMP + SETTLE_CYCLES * period, 2 * RAMP + cycles * period
 
 
 def resumed(period):
@@ -99,11 +108,13 @@ c{name}band {name} 0 {LOAD_PER_PERIOD * period:.4e}
 """
 
 
-def step(frequency, finer=False):
-    return min(1 / frequency / STEPS, FINER_STEP) if finer else 1 / frequency / STEPS
+def step(frequency, process=None, finer=False):
+    """The point's maximum step: a share of the ring period, capped by the corner's process."""
+    found = min(1 / frequency / STEPS, STEP_CAP.get(process, math.inf))
+    return min(found, FINER_STEP) if finer else found
 
 
-def deck(ratio, frequency, finer=False, state=None, keep=None):
+def deck(ratio, frequency, finer=False, state=None, keep=None, process=None):
     """The point's deck, from the supply ramp, or restarted from a state when one is given; with
     keep, the run also writes every node to that raw file."""
     period = 1 / frequency
@@ -116,10 +127,10 @@ def deck(ratio, frequency, finer=False, state=None, keep=None):
     # from an operating point of its own
     if state:
         initial = "\n".join(spice.ic_lines({node: value for node, value in state.items() if node not in SELECT_LINES}))
-        analysis = f".tran {step(frequency, finer):.4e} {stop:.6e} 0 {step(frequency, finer):.4e}"
+        analysis = f".tran {step(frequency, process, finer):.4e} {stop:.6e} 0 {step(frequency, process, finer):.4e}"
     else:
         initial = ""
-        analysis = f".tran {step(frequency, finer):.4e} {stop:.6e} 0 {step(frequency, finer):.4e} uic"
+        analysis = f".tran {step(frequency, process, finer):.4e} {stop:.6e} 0 {step(frequency, process, finer):.4e} uic"
     return f"""divider bench, m = {ratio}, ring at {frequency / 1e9:.3f} ghz
 * 0.1 ff on every node makes the ff runs stop less often, and moves the tt margins by under
 * 3 ps against 0.01 ff
@@ -230,14 +241,14 @@ def simulate(ratio, frequency, corner, where, state=None, seed=False):
     where = Path(where) / name
     start, stop = window(ratio, frequency, state is not None)
     keep = f"{name}.raw" if seed else None
-    finer = corner.process == "ff" and step(frequency) > FAST_LIMIT
-    try:
-        text = spice.run(deck(ratio, frequency, finer, state, keep), name, where, corner, want=["supply_current"])
-    except spice.SimulationError as error:
-        if finer or "Timestep too small" not in str(error):
-            raise
-        finer = True
-        text = spice.run(deck(ratio, frequency, finer, state, keep), name, where, corner, want=["supply_current"])
+    for finer in (False, True):
+        try:
+            text = spice.run(deck(ratio, frequency, finer, state, keep, corner.process), name, where, corner,
+                             want=["supply_current"])
+            break
+        except spice.SimulationError as error:
+            if finer or "Timestep too small" not in str(error):
+                raise
     found = spice.values(text)
     if seed:
         names, values = detector.read_raw(where / keep)
@@ -313,7 +324,10 @@ def main():
           f"through inverters, {STEPS} steps a ring cycle, {FB_PERIODS} fb period after the first fb edge")
     print(f"# {point_name(*SEED)} runs from the supply ramp, the others restart from its state after {SETTLE_CYCLES} ring cycles")
     finer = [name for name, result in results.items() if result["finer"]]
-    print(f"# on steps of {FINER_STEP * 1e12:g} ps at most, from the start at ff or after a stop: {', '.join(finer) or 'none'}")
+    cap = STEP_CAP.get(corner.process)
+    limit = f"at most {cap * 1e12:g} ps" if cap else "not capped"
+    print(f"# maximum step {limit} at {corner.process}, and once more on steps of {FINER_STEP * 1e12:g} ps at most "
+          f"after a stop: {', '.join(finer) or 'none'}")
     failures = 0
     for name, result in results.items():
         print(f"ring_lag_periods_{name} = {result['lag']:.3f}")

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -196,7 +197,31 @@ def test_the_shared_search_keeps_its_defaults_for_the_other_benches():
     import inspect
     first = inspect.signature(detector.first_pass).parameters
     assert first["stop"].default == detector.FIRST_STOP and first["before"].default == detector.PROBE_BEFORE
-    assert first["behavioural"].default is False
+    assert first["behavioural"].default is False and first["load"].default == "proportional"
     found = inspect.signature(detector.search).parameters
     assert found["guess"].default is None and found["window"].default == detector.WINDOW
     assert detector.BENCH_STOP < detector.FIRST_STOP and detector.BENCH_BEFORE < detector.PROBE_BEFORE
+
+
+def test_the_merged_load_is_the_proportional_path_with_its_static_trim_tied():
+    corner = detector.spice.Corner("tt", "tt", 0.7, 25)
+    plain = detector.netlist(corner, [0.5e-9], 0.0, 1e-9)
+    merged = detector.netlist(corner, [0.5e-9], 0.0, 1e-9, load="merged")
+    instance = [line for line in merged if line.startswith("xproportional ")]
+    assert len(instance) == 1 and instance[0].split()[-1] == "proportional_merged"
+    assert [line for line in plain if line.startswith("xproportional ")][0].split()[-1] == "proportional"
+    assert instance[0].split()[:-1] == [line for line in plain if line.startswith("xproportional ")][0].split()[:-1]
+    block = merged[0]
+    assert block.startswith(".subckt proportional_merged ") and block.count("\n") > 10
+    assert detector.merge.device_count(block) < detector.merge.device_count("\n".join(detector.decks.subcircuit("proportional")[1]))
+
+    # the run holds every trim line at the level that the merge ties it to
+    held = {line.split()[1]: line.split()[3] for line in merged if re.match(r"vtrim\d ", line)}
+    ties = detector.merge.line_ties(detector.decks.NOMINAL_SETTING, detector.PROPORTIONAL_TRIM)["proportional"]
+    assert {net: "vdd" if level == "{vdd}" else "vss" for net, level in held.items()} == ties
+    assert [line for line in merged[1:] if line not in instance] == [line for line in plain if not line.startswith("xproportional ")]
+
+
+def test_an_unknown_load_fails():
+    with pytest.raises(ValueError):
+        detector.netlist(detector.spice.Corner("tt", "tt", 0.7, 25), [0.5e-9], 0.0, 1e-9, load="merge")

@@ -55,10 +55,21 @@ def test_the_time_step_is_a_share_of_the_ring_period():
     for frequency in (4.0e9, 11.5e9):
         for finer in (False, True):
             step = float(re.search(r"(?m)^\.tran (\S+)", divider.deck(15, frequency, finer)).group(1))
-            assert step == pytest.approx(divider.step(frequency, finer), rel=1e-3)
+            assert step == pytest.approx(divider.step(frequency, finer=finer), rel=1e-3)
         assert divider.step(frequency) == pytest.approx(1 / frequency / divider.STEPS)
     assert divider.step(4.0e9, finer=True) == divider.FINER_STEP
     assert divider.step(11.5e9, finer=True) < divider.step(11.5e9)
+
+
+def test_the_time_step_is_capped_by_the_process():
+    assert divider.step(4.0e9, "ff") == 2.9e-12 and divider.step(4.0e9, "tt") == 4.4e-12
+    assert divider.step(4.0e9, "ss") == pytest.approx(1 / 4.0e9 / divider.STEPS)
+    assert divider.step(11.5e9, "ff") == pytest.approx(1 / 11.5e9 / divider.STEPS)
+    assert divider.step(7.5e9, "tt") == pytest.approx(1 / 7.5e9 / divider.STEPS)
+    assert divider.step(4.0e9, "tt", finer=True) == divider.FINER_STEP
+    for process in ("tt", "ff"):
+        text = divider.deck(8, 4.0e9, process=process)
+        assert float(re.search(r"(?m)^\.tran (\S+)", text).group(1)) == pytest.approx(divider.STEP_CAP[process], rel=1e-3)
 
 
 def test_points_hold_every_ratio_at_its_own_frequency_and_the_top():
@@ -268,14 +279,24 @@ def test_a_restarted_deck_continues_the_phases_of_a_run_from_the_ramp(frequency)
     assert source_wave(restarted, "phase2", np.array([0.0]))[0] == pytest.approx(0.7, abs=1e-9)
 
 
-def test_a_restarted_run_is_the_run_from_the_ramp_less_its_settling_cycles():
+@pytest.mark.parametrize("ratio", [8, 15])
+def test_a_restarted_run_is_the_run_from_the_ramp_less_its_settling_cycles(ratio):
     period = 1 / 7.5e9
-    start, stop = divider.window(15, 7.5e9)
-    again, end = divider.window(15, 7.5e9, restarted=True)
-    assert stop - start == pytest.approx((divider.FIRST_EDGE_CYCLES - divider.SETTLE_CYCLES + 32) * period)
+    start, stop = divider.window(ratio, 7.5e9)
+    again, end = divider.window(ratio, 7.5e9, restarted=True)
+    assert stop - start == pytest.approx((divider.first_edge_cycles(ratio) - divider.SETTLE_CYCLES + 2 * ratio + 2) * period)
     assert end == pytest.approx(stop - divider.resumed(period))
     assert again == pytest.approx(divider.RESTART_SETTLE * period)
     assert divider.resumed(period) == pytest.approx(2 * divider.RAMP + divider.SETTLE_CYCLES * period)
+
+
+def test_odd_ratios_wait_a_prescaler_cycle_longer_for_their_first_edge():
+    assert divider.first_edge_cycles(8) == divider.first_edge_cycles(14) == 16
+    assert divider.first_edge_cycles(9) == divider.first_edge_cycles(15) == 18
+    # the measured stretch starts before the earliest first edge, 15 ring cycles after the ramp
+    assert divider.SETTLE_CYCLES + divider.RESTART_SETTLE < 15
+    period = 1 / 11.5e9
+    assert divider.window(9, 11.5e9)[1] - divider.window(8, 11.5e9)[1] == pytest.approx(4 * period)
 
 
 def test_the_seed_is_a_point_of_the_sweep():

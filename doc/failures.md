@@ -103,3 +103,4 @@ Open items stay in signoff/pending.
 | loop | With the proportional trim units on the DAC's sink gate, the settling run held 79 of the path's devices where it had held 24, and ran about a fifth slower. | merge.py joined every unit of a group through the group's shared drain into one component, and merges only alike components, so no unit of a group merged. | Units are joined only through nets that exactly two of their elements use, so the units of a group merge first and the group's drain joins its switch after. Every other block's merged netlist is unchanged, and the merged path's Ip at trim 22 agrees with the whole path's within 1e-6 at tt (hand operating point, 2026-12-24). |
 | all | A printed DAC unit current was lost in the mismatch bench at tt in one working tree, depending on the folder path's length. | When each run's own CPU time was added, ngspice's stdout and stderr went to one file, and its notes on stderr, written at once, landed inside values that stdout still held in its buffer. | stdout and stderr go to files of their own and are joined stdout first, as before. A test prints values around an analysis. |
 | loop | In the clean-clone CI run of commit 0cbdb78 the ff settling run's DAC code stayed at 1200 from the lock gear's entry to the end, the proportional path alone held the phase 347 ps off the lock point with 0.11 ps of spread, and the bench called it locked. | Every code line from the integrator's d_cosim instance went to mid-rail (unknown) 60 ps after the fb edge at 735.64 ns with all inputs at a rail, while the integrator alone in Icarus, replayed with the same decisions, stayed known (rerun of the deck and replay by hand, 2026-12-24). The bench held only the spread in the lock gear's window. | Lock also needs the lock gear's mean within 20 ps of the lock point. The co-simulation's loss of state is not mended; lock at ff is open in signoff/pending. |
+| divider | At ff the 7.5 GHz point still stopped with "Timestep too small" on a 4.44 ps step, at the bench's driver node phase2n, with xmu = 0.3, with reltol = 1e-4 and vntol = 1e-7, with abstol = 1e-9, with itl4 = 100, and with the phase sources' rails moved 0.2 or 2 mV beyond the supply (hand runs restarted from the seed's state, 2026-12-24). | Not found. abstol and itl4 left the stop at the same time and node, so it is not a convergence tolerance; the other changes moved it to phase1n or the prescaler's clock node. The step that stops follows the corner's gate delay, not the ring period: at tt points on steps over 5 ps stopped and none at 4.4 ps, at ff over 3 ps. | The divider bench caps its step at 4.4 ps at tt and 2.9 ps at ff instead of starting the slow points at ff, and those at tt after a stop, on 2.5 ps. |
