@@ -430,8 +430,10 @@ def search(corner, where, first=None, copies=None, guess=None, step=GUESS_STEP, 
 
 
 def decision_point(corner, where):
-    """The decision point in seconds: the reference offset from the mid-period point at which the sampler flips."""
-    return search(corner, where)["point"]
+    """The decision point in seconds: the reference offset from the mid-period point at which the sampler flips,
+    with the proportional path's trim units merged as its load."""
+    Path(where).mkdir(parents=True, exist_ok=True)
+    return search(corner, where, first=first_pass(corner, where, load="merged"))["point"]
 
 
 def main():

@@ -39,8 +39,8 @@ CYCLES = 335
 # lock in the acquiring gear: two windows of whole limit cycles after the frequency step has settled
 SETTLE_AFTER_STEP = 10
 WINDOW_LEAST = 32
-# then the lock gear, asked for half a period after reference edge FINE_AT as the lock detector asks for it
-# on declaring lock; each of its stages lasts a balanced stretch of STRETCH cycles (rtl/integrator.sv), the
+# then the lock gear, asked for half a period after reference edge FINE_AT and taken on the next fb edge, as
+# the lock detector asks for it on declaring lock; each of its stages lasts a balanced stretch of STRETCH cycles (rtl/integrator.sv), the
 # first at the acquiring step and the second at a quarter of it, whose shift from the acquiring limit cycle
 # fills that stretch (loop bench by hand, tt and ss); the spread is held from half way through that second
 # stage (LOCK_FROM stretches after the entry) to the end of the run. At tt on commit 6ecfc4e the spread was
@@ -329,10 +329,15 @@ def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, v
     analog = [*(f"c{index}" for index in coarse), *(f"f{index}" for index in fine)]
     off = lambda lines: "+".join(f"(1 - v({line})/{vdd:g})" for line in lines)
     return [
-        f".model tobits adc_bridge in_low={vdd * 0.45:g} in_high={vdd * 0.55:g} rise_delay=1p fall_delay=1p",
+        # one threshold, so that no input is ever unknown
+        f".model tobits adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
         f".model tolevels dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p",
         f'.model integrator d_cosim delay=10p simulation="ivlng" sim_args=["{vvp}"]',
-        f"atobits [{early_analog} {reset_source} {fine_source}] [early_d reset_d fine_d] tobits",
+        f"atobits [{early_analog} {reset_source} {fine_source}] [early_d reset_d request_d] tobits",
+        # the lock gear's request changes just after an fb edge, as from a flop on fb; unsynchronised, its edge
+        # once met an fb edge at ff and the integrator's state went unknown
+        ".model onfb d_dff clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p",
+        f"arequest request_d {fb_digital} NULL NULL fine_d NULL onfb",
         f"aintegrator [fine_d early_d reset_d {fb_digital}] [{' '.join(msb_first)}] integrator",
         f"atolevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
         *[f"c{line} {line} 0 {{cwire}}" for line in analog],
@@ -818,32 +823,47 @@ def twin_reference(duty, rate, offsets, duty_gain_hz, late=PLACE_LATE, last=FORK
     return float(np.mean(rate) + duty_gain_hz * (target - np.mean(duty))), float(target)
 
 
-def transistor_runs(corner, where, *arguments):
-    """The transistor runs at STEPS_A_RING_CYCLE, all repeated at STEPS_RETRY in a folder of their own after a timestep stop."""
+def stepped(job, name):
+    """job(steps, name) at STEPS_A_RING_CYCLE, repeated once at STEPS_RETRY under name_retry after a timestep stop:
+    (result, steps)."""
     try:
-        return {**transistor_run(corner, where, *arguments), "steps": STEPS_A_RING_CYCLE}
+        return job(STEPS_A_RING_CYCLE, name), STEPS_A_RING_CYCLE
     except spice.SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
-    return {**transistor_run(corner, where, *arguments, steps=STEPS_RETRY, name="transistors_retry"), "steps": STEPS_RETRY}
+    return job(STEPS_RETRY, f"{name}_retry"), STEPS_RETRY
 
 
-def transistor_run(corner, where, setting, band, trim, code, start_state, timing, pull_hz, duty_gain_hz, steps=STEPS_A_RING_CYCLE,
-                   name="transistors"):
+def transistor_runs(corner, where, setting, band, trim, code, start_state, timing, pull_hz, duty_gain_hz):
+    """The first pass, then the calibration run and its twins, each part at STEPS_A_RING_CYCLE and repeated at
+    STEPS_RETRY on its own after a timestep stop."""
+    where = Path(where) / "transistors"
+    held = held_at_start(corner, band, start_state)
+    wave, first_steps = stepped(lambda steps, name: first_pass(corner, where / name, setting, band, trim, code, held, steps), "first_pass")
+    found, steps = stepped(lambda steps, name: transistor_run(corner, where, setting, band, trim, code, held, wave, timing, pull_hz,
+                                                             duty_gain_hz, steps=steps, name=name), "calibrated")
+    return {**found, "steps": steps, "first_pass_steps": first_steps}
+
+
+def first_pass(corner, where, setting, band, trim, code, held, steps):
+    """The ring with the DAC at code + 1/2, the proportional path open and no reference."""
+    tmax = 1 / (RATIO * REFERENCE) / steps
+    spice.run(transistor_deck(corner, setting, band, trim, code, held, [], WARMUP, tmax, enable=0), "first_pass", where, corner, minutes=30)
+    return spice.read_table(Path(where) / "transistor_wave.txt", TRANSISTOR_WAVES)
+
+
+def transistor_run(corner, where, setting, band, trim, code, held, wave, timing, pull_hz, duty_gain_hz, steps=STEPS_A_RING_CYCLE,
+                   name="calibrated"):
     """The calibration run on transistors, then two twins forked from its end, one nudged early.
 
-    A first pass with the proportional path open and no reference shows the ring's frequency with the
-    DAC at code + 1/2 and where mid falls. The calibration run's reference runs at that frequency plus
-    the proportional path's expected pull, placed a little late of mid, and the path closes at its first
-    edge; it lasts long enough for the start to settle and keeps every node. Both twins start from its
-    state at the fork, with their reference at the frequency that holds the calibrated lateness
-    (twin_reference) and their first edge that much after the next mid, so they start in lock."""
+    The first pass's wave shows the ring's frequency with the DAC at code + 1/2 and where mid falls.
+    The calibration run's reference runs at that frequency plus the proportional path's expected pull,
+    placed a little late of mid, and the path closes at its first edge; it lasts long enough for the
+    start to settle and keeps every node. Both twins start from its state at the fork, with their
+    reference at the frequency that holds the calibrated lateness (twin_reference) and their first edge
+    that much after the next mid, so they start in lock."""
     where = Path(where) / name
-    held = held_at_start(corner, band, start_state)
     tmax = 1 / (RATIO * REFERENCE) / steps
-    # the first pass has no reference, so its proportional path is off and the ring keeps its frequency
-    spice.run(transistor_deck(corner, setting, band, trim, code, held, [], WARMUP, tmax, enable=0), "first_pass", where / "first_pass", corner, minutes=30)
-    wave = spice.read_table(where / "first_pass" / "transistor_wave.txt", TRANSISTOR_WAVES)
     mid = measure.edges(wave["time"], wave["mid"], corner.vdd / 2)
     if mid.size < 2:
         raise measure.MeasureError("fewer than two mid edges in the first pass on transistors")
@@ -1071,7 +1091,9 @@ def main():
     print("# power_mw from the plain twin, whole supply in lock at 7.5 GHz with the 20 fF load, logic excluded")
     print(f"power_mw = {cycles['power']:.3f}")
     print("# further figures from the same runs")
-    print(f"# steps a ring cycle of the transistor runs that finished; {STEPS_A_RING_CYCLE} first, {STEPS_RETRY} once after a timestep stop")
+    print(f"# steps a ring cycle of the transistor runs that finished, the first pass and the calibration run with its twins each "
+          f"{STEPS_A_RING_CYCLE} first and {STEPS_RETRY} once after a timestep stop")
+    print(f"first_pass_steps = {run['first_pass_steps']}")
     print(f"transistor_steps = {run['steps']}")
     print(f"# maximum step of the settling run that finished; {SETTLING_STEP * 1e12:g} ps first, {SETTLING_RETRY_STEP * 1e12:g} ps once after a timestep stop")
     print(f"settling_step_ps = {settling_step * 1e12:g}")

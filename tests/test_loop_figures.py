@@ -709,40 +709,55 @@ def test_gain_trim_error_is_the_relative_error_of_ip_kf_over_pi_n():
     assert loop.gain_trim_error(22, 212e-9, exact, ratio=60) == pytest.approx(-0.5)
 
 
-# transistor runs repeated once at the finer step
+# transistor runs repeated once at the finer step, each part on its own
 
-def test_transistor_runs_repeat_at_the_finer_step_after_a_timestep_stop(monkeypatch):
+def stop(message="Timestep too small; time = 5.5e-09"):
+    raise loop.spice.SimulationError(message)
+
+
+def test_a_part_that_stops_is_repeated_at_the_finer_step_in_a_folder_of_its_own():
     calls = []
 
-    def run(corner, where, *arguments, steps=loop.STEPS_A_RING_CYCLE, name="transistors"):
+    def job(steps, name):
         calls.append((steps, name))
-        if steps == loop.STEPS_A_RING_CYCLE:
-            raise loop.spice.SimulationError("first_pass: Timestep too small; time = 5.5e-09")
-        return {"twin_hz": 7.5e9}
+        return stop() if steps == loop.STEPS_A_RING_CYCLE else "done"
 
-    monkeypatch.setattr(loop, "transistor_run", run)
-    found = loop.transistor_runs(CORNER, "here", 1, 2)
-    assert found == {"twin_hz": 7.5e9, "steps": loop.STEPS_RETRY}
-    assert calls == [(loop.STEPS_A_RING_CYCLE, "transistors"), (loop.STEPS_RETRY, "transistors_retry")]
+    assert loop.stepped(job, "first_pass") == ("done", loop.STEPS_RETRY)
+    assert calls == [(loop.STEPS_A_RING_CYCLE, "first_pass"), (loop.STEPS_RETRY, "first_pass_retry")]
 
 
-def test_transistor_runs_keep_the_first_step_when_it_finishes(monkeypatch):
-    monkeypatch.setattr(loop, "transistor_run", lambda *arguments, **options: {"twin_hz": 7.5e9})
-    assert loop.transistor_runs(CORNER, "here")["steps"] == loop.STEPS_A_RING_CYCLE
+def test_a_part_that_finishes_keeps_the_first_step():
+    assert loop.stepped(lambda steps, name: (steps, name), "calibrated") == ((loop.STEPS_A_RING_CYCLE, "calibrated"), loop.STEPS_A_RING_CYCLE)
 
 
 @pytest.mark.parametrize("messages", [["ngspice exit code 1"], ["Timestep too small", "Timestep too small"]])
-def test_transistor_runs_fail_on_another_error_or_a_second_stop(monkeypatch, messages):
+def test_a_part_fails_on_another_error_or_a_second_stop(messages):
     pending = list(messages)
 
-    def run(*arguments, **options):
-        if pending:
-            raise loop.spice.SimulationError(pending.pop(0))
-        return {}
+    def job(steps, name):
+        return stop(pending.pop(0)) if pending else "done"
 
-    monkeypatch.setattr(loop, "transistor_run", run)
     with pytest.raises(loop.spice.SimulationError):
-        loop.transistor_runs(CORNER, "here")
+        loop.stepped(job, "calibrated")
+
+
+def test_the_first_pass_stopping_leaves_the_calibrated_part_at_the_first_step(monkeypatch):
+    calls = []
+
+    def first(corner, where, *arguments):
+        calls.append(("first_pass", Path(where).name))
+        return stop() if Path(where).name == "first_pass" else {"time": []}
+
+    def calibrated(corner, where, *arguments, steps, name):
+        calls.append(("calibrated", name, steps))
+        return {"twin_hz": 7.5e9}
+
+    monkeypatch.setattr(loop, "held_at_start", lambda *arguments: {})
+    monkeypatch.setattr(loop, "first_pass", first)
+    monkeypatch.setattr(loop, "transistor_run", calibrated)
+    found = loop.transistor_runs(CORNER, "here", 1, 2, 3, 4, {}, {}, 0.0, 1.0)
+    assert found == {"twin_hz": 7.5e9, "steps": loop.STEPS_A_RING_CYCLE, "first_pass_steps": loop.STEPS_RETRY}
+    assert calls == [("first_pass", "first_pass"), ("first_pass", "first_pass_retry"), ("calibrated", "calibrated", loop.STEPS_A_RING_CYCLE)]
 
 
 # the lock gear held away from the lock point by the proportional path alone
@@ -759,3 +774,23 @@ def test_lock_gear_near_the_lock_point_is_lock():
     found = loop.lock_figures(CORNER, settling_wave(geared(triangle(72, 2e-12, 15e-12), triangle(72, 17e-12, 2e-12))), 4e-9, FINE)
     assert found["lock_gear_offset"] == pytest.approx(15e-12, abs=1e-12)
     assert found["locked"]
+
+
+# bridges into the integrator
+
+def test_the_bridges_into_the_integrator_have_one_threshold_at_half_the_supply():
+    lines = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7)
+    model = next(line for line in lines if line.startswith(".model tobits"))
+    low = float(re.search(r"in_low=(\S+)", model).group(1))
+    high = float(re.search(r"in_high=(\S+)", model).group(1))
+    assert low == high == pytest.approx(0.35)
+
+
+def test_the_lock_gear_request_reaches_the_integrator_through_a_flop_on_fb():
+    lines = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7)
+    flop = next(line for line in lines if line.startswith("arequest"))
+    assert flop.split()[1:6] == ["request_d", "fb_d", "NULL", "NULL", "fine_d"]
+    integrator = next(line for line in lines if line.startswith("aintegrator"))
+    assert integrator.startswith("aintegrator [fine_d early_d reset_d fb_d]")
+    bridge = next(line for line in lines if line.startswith("atobits"))
+    assert "[early_d reset_d request_d]" in bridge and "fine_d" not in bridge
