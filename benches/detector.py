@@ -26,6 +26,8 @@ PROPORTIONAL_TRIM = 21
 PROPORTIONAL_UNIT = 213e-9
 PROPORTIONAL_REFERENCE_UNITS = 12
 STEP = 2e-12
+# farads on every node
+SHUNT = 1e-17
 
 # first pass from the supply ramp, long enough for the divider's first whole fb to mid interval
 FIRST_STOP = 5.2e-9
@@ -221,12 +223,12 @@ def waves(names, values, wanted):
     return {"time": values[keep, 0], **{net: column[keep] for net, column in columns.items()}}
 
 
-def transient(corner, lines, stop, name, where, state=None):
+def transient(corner, lines, stop, name, where, state=None, shunt=SHUNT):
     body = [f"{name}", *lines]
     if state:
         body += spice.ic_lines(state)
     body += [
-        ".options method=trap cshunt=1e-17",
+        f".options method=trap cshunt={shunt:g}",
         f".tran {STEP:g} {stop:.6e} 0 {STEP:g}" + ("" if state else " uic"),
         ".control",
         "run",
@@ -245,12 +247,12 @@ def aligned(time):
     return 2 * RAMP + math.floor((time - 2 * RAMP) / PERIOD) * PERIOD
 
 
-def first_pass(corner, where, load="proportional", behavioural=False, stop=FIRST_STOP, before=PROBE_BEFORE):
+def first_pass(corner, where, load="proportional", behavioural=False, stop=FIRST_STOP, before=PROBE_BEFORE, shunt=SHUNT):
     """The path from the supply ramp: the divider's first whole fb to mid interval and the states before fb and mid.
 
     The run lasts `stop`, and the probes restart `before` mid, a little more to align with the ring."""
     names, values = transient(corner, netlist(corner, [FIRST_REFERENCE], 0.0, stop, load=load,
-                                              behavioural=behavioural), stop, "first_pass", where)
+                                              behavioural=behavioural), stop, "first_pass", where, shunt=shunt)
     (Path(where) / "first_pass.raw").unlink()
     wave = waves(names, values, PROBES)
     time, half = wave["time"], corner.vdd / 2
@@ -269,7 +271,7 @@ def first_pass(corner, where, load="proportional", behavioural=False, stop=FIRST
     if ref.size != 1:
         raise spice.SimulationError(f"{ref.size} reference edges in the first pass, one expected")
     start, fb_start = aligned(mid_edge - before), aligned(fb_edge - before)
-    return {"fb": fb_edge, "mid": mid_edge, "start": start, "fb_start": fb_start, "load": load, "behavioural": behavioural,
+    return {"fb": fb_edge, "mid": mid_edge, "start": start, "fb_start": fb_start, "load": load, "behavioural": behavioural, "shunt": shunt,
             "driver": float(ref[0] - FIRST_REFERENCE), "state": state_at(names, values, start),
             "fb_state": state_at(names, values, fb_start),
             "set_pulse": pulse_width(time, wave["xdetector.setb"], half, ref[0]),
@@ -282,7 +284,7 @@ def fb_edge(corner, where, first, copies, tag=""):
     stop = first["fb"] + FB_AFTER - start
     name = f"fb{tag}"
     names, values = transient(corner, netlist(corner, [FIRST_REFERENCE], start, stop, copies, first["load"],
-                                              first["behavioural"]), stop, name, where, first["fb_state"])
+                                              first["behavioural"]), stop, name, where, first["fb_state"], first.get("shunt", SHUNT))
     (Path(where) / f"{name}.raw").unlink()
     wave = waves(names, values, ["fb"])
     edges = measure.edges(wave["time"] + start, wave["fb"], corner.vdd / 2)
@@ -345,7 +347,7 @@ def probe(corner, where, first, source_offset, copies=None, fb=None, tag=""):
     edge = first["mid"] + source_offset - first["driver"]
     name = f"probe{tag}"
     names, values = transient(corner, netlist(corner, [FIRST_REFERENCE, edge], start, stop, copies, first["load"],
-                                              first["behavioural"]), stop, name, where, first["state"])
+                                              first["behavioural"]), stop, name, where, first["state"], first.get("shunt", SHUNT))
     (Path(where) / f"{name}.raw").unlink()
     wave = waves(names, values, PROBES)
     time, half = wave["time"] + start, corner.vdd / 2
@@ -429,11 +431,11 @@ def search(corner, where, first=None, copies=None, guess=None, step=GUESS_STEP, 
             "fb": first["fb"] if fb is None else fb}
 
 
-def decision_point(corner, where):
+def decision_point(corner, where, shunt=SHUNT):
     """The decision point in seconds: the reference offset from the mid-period point at which the sampler flips,
-    with the proportional path's trim units merged as its load."""
+    with the proportional path's trim units merged as its load and `shunt` farads on every node."""
     Path(where).mkdir(parents=True, exist_ok=True)
-    return search(corner, where, first=first_pass(corner, where, load="merged"))["point"]
+    return search(corner, where, first=first_pass(corner, where, load="merged", shunt=shunt))["point"]
 
 
 def main():

@@ -52,12 +52,14 @@ STRETCH = 64
 LOCK_FROM = 1.5
 LOCK_SPREAD = 20e-12
 EARLY_SHARE = (0.25, 0.75)
-# Every step of the settling run sits at the maximum step, so that sets its cost. At 5 ps the run stopped
-# with "Timestep too small" at every corner (ff at the sampler's first decision, ss at 164 ns, tt at
-# 442 ns), and at 3.5 ps at tt at 166 ns, even with cshunt; 3 ps finished at every corner. A run that
-# stops is repeated once at 2.5 ps, and the bench says so.
-SETTLING_STEP = 3e-12
-SETTLING_RETRY_STEP = 2.5e-12
+# Every step of the settling run sits at the maximum step, so that sets its cost. With 0.01 fF on every node
+# a step over 3 ps stopped with "Timestep too small" in most runs (the sampler's nodes at tt, the reference
+# driver's at ff); with 0.1 fF a 6 ps step finished at tt, and its phase errors matched 3 ps with the same
+# shunt (systematic error 3.296 ps at both), while the shunt itself moved the lock point by +1.09 ps against
+# 0.01 fF (settling decks by hand, 2026-12-24). At ff 6 ps stopped even with 0.1 and 0.2 fF. So the run
+# starts at 6 ps with 0.1 fF, a stop repeats it at 3 ps with 0.01 fF and then at 2.5 ps, and the decision
+# point it is held against is found with the shunt of the run that finished.
+SETTLING_ATTEMPTS = [(6e-12, 1e-16), (3e-12, 1e-17), (2.5e-12, 1e-17)]
 
 # A 0.01 fF shunt on every node gets the ASAP7 decks through "Timestep too small" at the
 # sampler's decision (seen at ff, -40 C), where no maximum step alone was reliable.
@@ -506,18 +508,29 @@ def check_code_window(wave, preset):
                                    + (f": {coarse.min():.2f} to {coarse.max():.2f}" if coarse.size else ""))
 
 
-def settling_retry(message, tmax, shunt):
-    """The settling run's next attempt after an ngspice stop in one at (tmax, shunt): (maximum step, shunt
-    card, name), or None. An operating point that fails gets 10 Gohm on every node, once; a later stop
-    gets the smaller maximum step, once."""
-    if re.search(r"initial timepoint|Transient op failed|operating point could not", message) and shunt != SHUNT_OP:
-        return tmax, SHUNT_OP, "settling_rshunt"
-    if "Timestep too small" in message and "initial timepoint" not in message and tmax > SETTLING_RETRY_STEP:
-        return SETTLING_RETRY_STEP, shunt, "settling_retry" + ("_rshunt" if shunt == SHUNT_OP else "")
+def settling_retry(message, level, rshunt):
+    """The settling run's next attempt after an ngspice stop in one at SETTLING_ATTEMPTS[level]: (level, rshunt),
+    or None. An operating point that fails gets 10 Gohm on every node, once; a later stop goes to the next
+    attempt's step and shunt."""
+    if re.search(r"initial timepoint|Transient op failed|operating point could not", message) and not rshunt:
+        return level, True
+    if "Timestep too small" in message and "initial timepoint" not in message and level + 1 < len(SETTLING_ATTEMPTS):
+        return level + 1, rshunt
     return None
 
 
-def settling_run(corner, where, setting, fit, preset, trim, start, timing, tmax=SETTLING_STEP, name="settling", shunt=SHUNT):
+def settling_name(level, rshunt):
+    """The settling attempt's folder."""
+    tmax, _ = SETTLING_ATTEMPTS[level]
+    return "settling" + (f"_{tmax * 1e12:g}ps" if level else "") + ("_rshunt" if rshunt else "")
+
+
+def shunt_card(cshunt, rshunt=False):
+    return f".options cshunt={cshunt:g}" + (" rshunt=1e10" if rshunt else "")
+
+
+def settling_run(corner, where, setting, fit, preset, trim, start, timing, tmax=SETTLING_ATTEMPTS[0][0], name="settling",
+                 shunt=shunt_card(SETTLING_ATTEMPTS[0][1])):
     """The settling run from the preset, with the filter's nodes at their values for the preset's currents."""
     where = Path(where) / name
     where.mkdir(parents=True, exist_ok=True)
@@ -1015,20 +1028,26 @@ def main():
     duty_gain_hz = 2 * trim * ip_unit * gain_hz_per_amp
 
     with stages("settling run, decision point and transistor runs, side by side"), ThreadPoolExecutor(3) as pool:
-        decided = pool.submit(detector.decision_point, corner, where / "decision")
+        # the decision point with each shunt that a settling attempt uses, started with that attempt
+        decided = {SETTLING_ATTEMPTS[0][1]: pool.submit(detector.decision_point, corner, where / "decision", SETTLING_ATTEMPTS[0][1])}
         twins = pool.submit(transistor_runs, corner, where, setting, band, trim, half_code, twin_state, timing, pull, duty_gain_hz)
-        settling_step, shunt, settling_name = SETTLING_STEP, SHUNT, "settling"
+        level, rshunt = 0, False
         while True:
+            settling_step, cshunt = SETTLING_ATTEMPTS[level]
             try:
                 wave, end, edges_ref, stepped = settling_run(corner, where, setting, fit, preset, trim, start, timing,
-                                                             tmax=settling_step, name=settling_name, shunt=shunt)
+                                                             tmax=settling_step, name=settling_name(level, rshunt),
+                                                             shunt=shunt_card(cshunt, rshunt))
                 break
             except spice.SimulationError as error:
-                retry = settling_retry(str(error), settling_step, shunt)
+                retry = settling_retry(str(error), level, rshunt)
                 if retry is None:
                     raise
-                settling_step, shunt, settling_name = retry
-        decision = decided.result()
+                level, rshunt = retry
+                shunt = SETTLING_ATTEMPTS[level][1]
+                if shunt not in decided:
+                    decided[shunt] = pool.submit(detector.decision_point, corner, where / f"decision_{shunt * 1e15:g}ff", shunt)
+        decision = decided[cshunt].result()
         run = twins.result()
     settled = lock_figures(corner, wave, stepped, fine_request(edges_ref))
     if settled["source"] == "none":
@@ -1054,7 +1073,7 @@ def main():
     summary = {"corner": corner.name, "setting": setting, "band": band, "preset": preset, "trim": trim, "fit": fit, "timing": timing,
                "currents": currents, "lsb_hz": lsb_hz, "gain_hz_per_amp": gain_hz_per_amp, "control_ohms": control_ohms,
                "ring_points": {f"{key}": value for key, value in ring.seen.items()},
-               "settling": {key: value for key, value in settled.items() if key not in ("at", "errors")}, "settling_step": settling_step, "settling_name": settling_name,
+               "settling": {key: value for key, value in settled.items() if key not in ("at", "errors")}, "settling_step": settling_step, "settling_shunt": cshunt, "settling_name": settling_name(level, rshunt),
                "code_mean": code_mean, "half_code": half_code, "decision_point": decision, "start": start, "ip_unit": ip_unit,
                "end_state": end, "twin_start": twin_state, "standin": {str(code): value for code, value in table.items()},
                "twins": {key: value for key, value in run.items() if not key.endswith("wave")},
@@ -1095,11 +1114,14 @@ def main():
           f"{STEPS_A_RING_CYCLE} first and {STEPS_RETRY} once after a timestep stop")
     print(f"first_pass_steps = {run['first_pass_steps']}")
     print(f"transistor_steps = {run['steps']}")
-    print(f"# maximum step of the settling run that finished; {SETTLING_STEP * 1e12:g} ps first, {SETTLING_RETRY_STEP * 1e12:g} ps once after a timestep stop")
+    attempts = ", ".join(f"{tmax * 1e12:g} ps with {shunt * 1e15:g} fF" for tmax, shunt in SETTLING_ATTEMPTS)
+    print(f"# maximum step and shunt on every node of the settling run that finished, of {attempts} in turn after timestep stops; "
+          "the decision point above is found with the same shunt")
     print(f"settling_step_ps = {settling_step * 1e12:g}")
-    print(f"# the settling run that finished: {settling_name}" + (" (with 10 Gohm on every node after an operating point failed)"
-                                                                 if shunt == SHUNT_OP else ""))
-    print(f"settling_repeated = {int(settling_name != 'settling')}")
+    print(f"settling_shunt_ff = {cshunt * 1e15:g}")
+    print(f"# the settling run that finished: {settling_name(level, rshunt)}" + (" (with 10 Gohm on every node after an operating point failed)"
+                                                                               if rshunt else ""))
+    print(f"settling_repeated = {int(level > 0 or rshunt)}")
     print(f"# phase error spread over the lock gear's window, cycles {settled['lock_window']}, after the entry at cycle {settled['entry']} "
           f"(lock gear asked for after cycle {FINE_AT})")
     print(f"settling_spread_ps = {settled['spread'] * 1e12:.3f}")

@@ -618,19 +618,29 @@ def test_transistor_run_switches_only_the_toggled_line():
     assert any(line.startswith("+ early ") and line.endswith(" pll_merged") for line in lines)
 
 
-@pytest.mark.parametrize("message, tmax, shunt, retry", [
-    ("settling: Error: Transient op failed, timestep too small; see x.log", 3e-12, loop.SHUNT, (3e-12, loop.SHUNT_OP, "settling_rshunt")),
-    ("settling: doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.", 3e-12, loop.SHUNT,
-     (3e-12, loop.SHUNT_OP, "settling_rshunt")),
-    ("settling: Error: Transient op failed, timestep too small", 3e-12, loop.SHUNT_OP, None),
-    ("settling: doAnalyses: TRAN:  Timestep too small; time = 3.3e-07, timestep = 6e-24", 3e-12, loop.SHUNT, (2.5e-12, loop.SHUNT, "settling_retry")),
-    ("settling: doAnalyses: TRAN:  Timestep too small; time = 3.3e-07, timestep = 6e-24", 3e-12, loop.SHUNT_OP,
-     (2.5e-12, loop.SHUNT_OP, "settling_retry_rshunt")),
-    ("settling: doAnalyses: TRAN:  Timestep too small; time = 3.3e-07, timestep = 6e-24", 2.5e-12, loop.SHUNT, None),
-    ("settling: ngspice ran past 100 minutes", 3e-12, loop.SHUNT, None),
+STOP = "settling: doAnalyses: TRAN:  Timestep too small; time = 3.3e-07, timestep = 6e-24"
+
+
+@pytest.mark.parametrize("message, level, rshunt, retry", [
+    ("settling: Error: Transient op failed, timestep too small; see x.log", 0, False, (0, True)),
+    ("settling: doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.", 1, False, (1, True)),
+    ("settling: Error: Transient op failed, timestep too small", 0, True, None),
+    (STOP, 0, False, (1, False)),
+    (STOP, 1, True, (2, True)),
+    (STOP, 2, False, None),
+    ("settling: ngspice ran past 100 minutes", 0, False, None),
 ])
-def test_settling_retry_by_cause(message, tmax, shunt, retry):
-    assert loop.settling_retry(message, tmax, shunt) == retry
+def test_settling_retry_by_cause(message, level, rshunt, retry):
+    assert loop.settling_retry(message, level, rshunt) == retry
+
+
+def test_settling_attempts_go_to_smaller_steps_and_name_their_folders():
+    steps = [tmax for tmax, _ in loop.SETTLING_ATTEMPTS]
+    assert steps == sorted(steps, reverse=True) and len(set(steps)) == len(steps)
+    assert loop.settling_name(0, False) == "settling"
+    assert loop.settling_name(1, True) == "settling_3ps_rshunt"
+    assert loop.shunt_card(1e-16) == ".options cshunt=1e-16"
+    assert loop.shunt_card(1e-17, True) == ".options cshunt=1e-17 rshunt=1e10"
 
 
 def test_code_window_from_the_first_output():
