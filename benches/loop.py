@@ -56,10 +56,11 @@ EARLY_SHARE = (0.25, 0.75)
 # a step over 3 ps stopped with "Timestep too small" in most runs (the sampler's nodes at tt, the reference
 # driver's at ff); with 0.1 fF a 6 ps step finished at tt, and its phase errors matched 3 ps with the same
 # shunt (systematic error 3.296 ps at both), while the shunt itself moved the lock point by +1.09 ps against
-# 0.01 fF (settling decks by hand, 2026-12-24). At ff 6 ps stopped even with 0.1 and 0.2 fF. So the run
-# starts at 6 ps with 0.1 fF, a stop repeats it at 3 ps with 0.01 fF and then at 2.5 ps, and the decision
-# point it is held against is found with the shunt of the run that finished.
-SETTLING_ATTEMPTS = [(6e-12, 1e-16), (3e-12, 1e-17), (2.5e-12, 1e-17)]
+# 0.01 fF (settling decks by hand, 2026-12-24). At ff 6 ps stopped even with 0.1 and 0.2 fF, within 7 ns,
+# while 4 ps with 0.1 fF ran 100 ns. So the run starts at 6 ps with 0.1 fF, a stop repeats it at 4 ps with
+# the same shunt, then at 3 ps with 0.01 fF and at 2.5 ps, and the decision point it is held against is
+# found with the shunt of the run that finished.
+SETTLING_ATTEMPTS = [(6e-12, 1e-16), (4e-12, 1e-16), (3e-12, 1e-17), (2.5e-12, 1e-17)]
 
 # A 0.01 fF shunt on every node gets the ASAP7 decks through "Timestep too small" at the
 # sampler's decision (seen at ff, -40 C), where no maximum step alone was reliable.
@@ -98,10 +99,10 @@ CYCLES_BEFORE_NUDGE = 3
 NUDGE = 100e-12
 CYCLES_AFTER_NUDGE = 6
 # 50 steps a ring cycle, as for any frequency figure; the twins' figures at 50 and 100 are compared in
-# Design failures (loop). At ff the first pass stopped with "Timestep too small" at 50, so runs that stop
-# are all repeated once at 100, and the bench says so.
-STEPS_A_RING_CYCLE = 50
-STEPS_RETRY = 100
+# Design failures (loop). At ff the first pass and the calibration run stopped with "Timestep too small" at
+# 50 (at 5.8 and 4.4 ns), and the calibration run finished at 70, so a part that stops is repeated at 70 and
+# then at 100, and the bench says so.
+TRANSISTOR_STEPS = (50, 70, 100)
 # The twins sit a little late of the lock point, so their decisions are late and the nudge must flip them.
 PLACE_LATE = 10e-12
 DUTY_START_BOUND = 0.0125
@@ -837,19 +838,18 @@ def twin_reference(duty, rate, offsets, duty_gain_hz, late=PLACE_LATE, last=FORK
 
 
 def stepped(job, name):
-    """job(steps, name) at STEPS_A_RING_CYCLE, repeated once at STEPS_RETRY under name_retry after a timestep stop:
-    (result, steps)."""
-    try:
-        return job(STEPS_A_RING_CYCLE, name), STEPS_A_RING_CYCLE
-    except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-    return job(STEPS_RETRY, f"{name}_retry"), STEPS_RETRY
+    """job(steps, name) at each of TRANSISTOR_STEPS in turn until one finishes without a timestep stop, the later
+    ones under name_STEPS: (result, steps)."""
+    for steps in TRANSISTOR_STEPS:
+        try:
+            return job(steps, name if steps == TRANSISTOR_STEPS[0] else f"{name}_{steps}"), steps
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or steps == TRANSISTOR_STEPS[-1]:
+                raise
 
 
 def transistor_runs(corner, where, setting, band, trim, code, start_state, timing, pull_hz, duty_gain_hz):
-    """The first pass, then the calibration run and its twins, each part at STEPS_A_RING_CYCLE and repeated at
-    STEPS_RETRY on its own after a timestep stop."""
+    """The first pass, then the calibration run and its twins, each part stepped on its own (stepped)."""
     where = Path(where) / "transistors"
     held = held_at_start(corner, band, start_state)
     wave, first_steps = stepped(lambda steps, name: first_pass(corner, where / name, setting, band, trim, code, held, steps), "first_pass")
@@ -865,7 +865,7 @@ def first_pass(corner, where, setting, band, trim, code, held, steps):
     return spice.read_table(Path(where) / "transistor_wave.txt", TRANSISTOR_WAVES)
 
 
-def transistor_run(corner, where, setting, band, trim, code, held, wave, timing, pull_hz, duty_gain_hz, steps=STEPS_A_RING_CYCLE,
+def transistor_run(corner, where, setting, band, trim, code, held, wave, timing, pull_hz, duty_gain_hz, steps=TRANSISTOR_STEPS[0],
                    name="calibrated"):
     """The calibration run on transistors, then two twins forked from its end, one nudged early.
 
@@ -1111,7 +1111,7 @@ def main():
     print(f"power_mw = {cycles['power']:.3f}")
     print("# further figures from the same runs")
     print(f"# steps a ring cycle of the transistor runs that finished, the first pass and the calibration run with its twins each "
-          f"{STEPS_A_RING_CYCLE} first and {STEPS_RETRY} once after a timestep stop")
+          f"{', '.join(map(str, TRANSISTOR_STEPS))} in turn after timestep stops")
     print(f"first_pass_steps = {run['first_pass_steps']}")
     print(f"transistor_steps = {run['steps']}")
     attempts = ", ".join(f"{tmax * 1e12:g} ps with {shunt * 1e15:g} fF" for tmax, shunt in SETTLING_ATTEMPTS)

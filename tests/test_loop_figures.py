@@ -627,7 +627,7 @@ STOP = "settling: doAnalyses: TRAN:  Timestep too small; time = 3.3e-07, timeste
     ("settling: Error: Transient op failed, timestep too small", 0, True, None),
     (STOP, 0, False, (1, False)),
     (STOP, 1, True, (2, True)),
-    (STOP, 2, False, None),
+    (STOP, 3, False, None),
     ("settling: ngspice ran past 100 minutes", 0, False, None),
 ])
 def test_settling_retry_by_cause(message, level, rshunt, retry):
@@ -638,7 +638,8 @@ def test_settling_attempts_go_to_smaller_steps_and_name_their_folders():
     steps = [tmax for tmax, _ in loop.SETTLING_ATTEMPTS]
     assert steps == sorted(steps, reverse=True) and len(set(steps)) == len(steps)
     assert loop.settling_name(0, False) == "settling"
-    assert loop.settling_name(1, True) == "settling_3ps_rshunt"
+    assert loop.settling_name(1, True) == "settling_4ps_rshunt"
+    assert loop.settling_name(2, False) == "settling_3ps"
     assert loop.shunt_card(1e-16) == ".options cshunt=1e-16"
     assert loop.shunt_card(1e-17, True) == ".options cshunt=1e-17 rshunt=1e10"
 
@@ -725,23 +726,25 @@ def stop(message="Timestep too small; time = 5.5e-09"):
     raise loop.spice.SimulationError(message)
 
 
-def test_a_part_that_stops_is_repeated_at_the_finer_step_in_a_folder_of_its_own():
+def test_a_part_that_stops_goes_through_the_finer_steps_in_folders_of_their_own():
     calls = []
 
     def job(steps, name):
         calls.append((steps, name))
-        return stop() if steps == loop.STEPS_A_RING_CYCLE else "done"
+        return stop() if steps < loop.TRANSISTOR_STEPS[-1] else "done"
 
-    assert loop.stepped(job, "first_pass") == ("done", loop.STEPS_RETRY)
-    assert calls == [(loop.STEPS_A_RING_CYCLE, "first_pass"), (loop.STEPS_RETRY, "first_pass_retry")]
+    assert loop.stepped(job, "first_pass") == ("done", loop.TRANSISTOR_STEPS[-1])
+    assert calls == [(steps, "first_pass" if k == 0 else f"first_pass_{steps}") for k, steps in enumerate(loop.TRANSISTOR_STEPS)]
+    assert list(loop.TRANSISTOR_STEPS) == sorted(loop.TRANSISTOR_STEPS) and loop.TRANSISTOR_STEPS[0] == 50
 
 
 def test_a_part_that_finishes_keeps_the_first_step():
-    assert loop.stepped(lambda steps, name: (steps, name), "calibrated") == ((loop.STEPS_A_RING_CYCLE, "calibrated"), loop.STEPS_A_RING_CYCLE)
+    first = loop.TRANSISTOR_STEPS[0]
+    assert loop.stepped(lambda steps, name: (steps, name), "calibrated") == ((first, "calibrated"), first)
 
 
-@pytest.mark.parametrize("messages", [["ngspice exit code 1"], ["Timestep too small", "Timestep too small"]])
-def test_a_part_fails_on_another_error_or_a_second_stop(messages):
+@pytest.mark.parametrize("messages", [["ngspice exit code 1"], ["Timestep too small"] * 3])
+def test_a_part_fails_on_another_error_or_a_stop_at_every_step(messages):
     pending = list(messages)
 
     def job(steps, name):
@@ -756,7 +759,7 @@ def test_the_first_pass_stopping_leaves_the_calibrated_part_at_the_first_step(mo
 
     def first(corner, where, *arguments):
         calls.append(("first_pass", Path(where).name))
-        return stop() if Path(where).name == "first_pass" else {"time": []}
+        return stop() if Path(where).name != "first_pass_70" else {"time": []}
 
     def calibrated(corner, where, *arguments, steps, name):
         calls.append(("calibrated", name, steps))
@@ -766,8 +769,8 @@ def test_the_first_pass_stopping_leaves_the_calibrated_part_at_the_first_step(mo
     monkeypatch.setattr(loop, "first_pass", first)
     monkeypatch.setattr(loop, "transistor_run", calibrated)
     found = loop.transistor_runs(CORNER, "here", 1, 2, 3, 4, {}, {}, 0.0, 1.0)
-    assert found == {"twin_hz": 7.5e9, "steps": loop.STEPS_A_RING_CYCLE, "first_pass_steps": loop.STEPS_RETRY}
-    assert calls == [("first_pass", "first_pass"), ("first_pass", "first_pass_retry"), ("calibrated", "calibrated", loop.STEPS_A_RING_CYCLE)]
+    assert found == {"twin_hz": 7.5e9, "steps": 50, "first_pass_steps": 70}
+    assert calls == [("first_pass", "first_pass"), ("first_pass", "first_pass_70"), ("calibrated", "calibrated", 50)]
 
 
 # the lock gear held away from the lock point by the proportional path alone
