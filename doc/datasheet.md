@@ -185,7 +185,7 @@ where df is the band's counted frequency step a DAC code (full code less code 0,
 
 ## Loop (loop bench, split form, schematic)
 
-The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. Each set of units that the run holds alike is merged into one device of their summed fins (onadcclock/merge.py): the bias's parallel units, the proportional trim's units of each group, and the DAC's coarse sinks below and above the 3 coarse units each side of the coarse preset, which stay single with every fine sink; the run fails if its coarse code leaves them. The ring is fitted from the osc bench's ring runs at codes 0, 372, 744, 1116 and 1488 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts from the coarse preset with the fine code at 16, the DAC's merged sinks at their levels from time 0 (the single ones from the integrator's first output, 10 to 110 ps after time 0), the detector's and sampler's latches at a rail, 150 ps off the lock point. It steps the reference by 500 ppm at cycle 40, asks for the lock gear half a period after cycle 175 through a flop on fb, as the lock detector does when it declares lock, and ends at cycle 335. It runs at a 6 ps maximum step with a 0.1 fF shunt on every node, and after a timestep stop at 3 ps with 0.01 fF, then at 2.5 ps. The loop bench prints the step and shunt that finished, and its decision point is found with the same shunt. The 0.1 fF shunt moves the lock point by +1.09 ps at tt and ss against 0.01 fF, while 3 and 6 ps agree with the same shunt (Design failures, loop). From cycle 50 on, lock needs two windows of whole limit cycles in a row in the acquiring gear, which lasts until the integrator's entry at the next turn of its decision, each at least 32 cycles long and counting N within one with an early share of 25 to 75%, and then, from half way through the lock gear's second stage (96 cycles after the entry) to the run's end, at least 32 cycles counting N within one with a phase error spread of 20 ps or less; each window holds the stepped frequency within 1e-4. The lock point is the mean phase error over the two acquiring windows. The acquiring limit cycle alone spans 33 to 38 ps, which is why the spread is held in the lock gear (Integrator, Acquiring limit cycle).
+The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. Each set of units that the run holds alike is merged into one device of their summed fins (onadcclock/merge.py): the bias's parallel units, the proportional trim's units of each group, and the DAC's coarse sinks below and above the 3 coarse units each side of the coarse preset, which stay single with every fine sink; the run fails if its coarse code leaves them. The ring is fitted from the osc bench's ring runs at codes 0, 372, 744, 1116 and 1488 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts from the coarse preset with the fine code at 16, the DAC's merged sinks at their levels from time 0 (the single ones from the integrator's first output, 10 to 110 ps after time 0), the detector's and sampler's latches at a rail, 150 ps off the lock point. It steps the reference by 500 ppm at cycle 40, asks for the lock gear half a period after cycle 175 through a flop on fb, as the lock detector does when it declares lock, and ends at cycle 335. It runs at a 6 ps maximum step with a 0.1 fF shunt on every node, and after timestep stops at 4 ps with the same shunt, at 3 ps with 0.01 fF and at 2.5 ps. The loop bench prints the step and shunt that finished, and its decision point is found with the same shunt. The 0.1 fF shunt moves the lock point by +1.09 ps at tt and ss and by 0.16 ps at ff against 0.01 fF, while 3 and 6 ps agree with the same shunt (Design failures, loop). From cycle 50 on, lock needs two windows of whole limit cycles in a row in the acquiring gear, which lasts until the integrator's entry at the next turn of its decision, each at least 32 cycles long and counting N within one with an early share of 25 to 75%, and then, from half way through the lock gear's second stage (96 cycles after the entry) to the run's end, at least 32 cycles counting N within one with a phase error spread of 20 ps or less; each window holds the stepped frequency within 1e-4. The lock point is the mean phase error over the two acquiring windows. The acquiring limit cycle alone spans 33 to 38 ps, which is why the spread is held in the lock gear (Integrator, Acquiring limit cycle).
 
 The transistor runs hold every block as transistors at 50 steps a ring cycle (all repeated once at 100 after a timestep stop), with the DAC at the fitted code + 1/2, one fine unit toggled on every fb edge, and run beside the settling run. Their alike units whose lines the run holds are merged as in the settling run, and they carry 10 Gohm on every node, without which the merged loop's operating point failed at ff. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
 
