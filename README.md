@@ -17,7 +17,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-24 on commit 0cbdb78 (`.ci/run` with HOME unset). It ended SIGNOFF OPEN, with every miss in signoff/pending, and took 49.4 minutes wall and 236.7 CPU minutes on 8 cores, over CI's 40 and 200 (signoff/pending, ci_budget). Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 185.3 (72), osc 14.7 (15), dac with its fault's reruns 5.1 (10), mismatch 12.8 (12), detector and divider 16.5 (10). The loop at ff is not locked in that run's settling run (signoff/pending, lock). "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit 1a3473f (`.ci/run` with HOME unset). It ended SIGNOFF OPEN, with every miss in signoff/pending, and took 23.5 minutes wall and 99.6 CPU minutes on 8 cores, within CI's 40 and 200. Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 73.5 (72, over, with ff at 31.9), osc 7.3 (15), dac with its fault's reruns 3.4 (10), mismatch 6.7 (12), detector and divider 7.0 (10). The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
@@ -33,9 +33,9 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | Decision point, 3 sigma over 30 mismatch seeds | 4.32 ps | 15 ps or less | mismatch bench | schematic |
 | DAC smallest and largest step over 30 mismatch seeds, each segment in its own LSB | 0.627 and 1.443 LSB (0.485 and 1.621 at ff) | 0.1 LSB or more, 2 LSB or less (own row) | mismatch bench | schematic |
 | DAC smallest step without mismatch | 0.990 LSB (fine unit 13.2 nA, coarse 211 nA at setting 3) | 0.1 LSB or more | dac bench | schematic |
-| Settling run: count and early share in two acquiring windows of whole limit cycles, spread from half way through the lock gear's second stage, systematic phase error | counted, 0.52 and 0.51, 8.4 ps, 2.21 ps | within one, 0.25 to 0.75, 20 ps, 15 ps or less | loop bench | schematic |
+| Settling run (6 ps step, 0.1 fF on every node): count and early share in two acquiring windows of whole limit cycles, spread from half way through the lock gear's second stage, systematic phase error | counted, 0.51 and 0.52, 6.1 ps, 3.30 ps | within one, 0.25 to 0.75, 20 ps, 15 ps or less | loop bench | schematic |
 | Transistor twins forked in lock: start, duty step, correction, decision flip, count | 0.0011 off one half, 1.00, 1.05, flip, 30 | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip, 30 | loop bench | schematic |
-| Locked (all of the above) | yes (yes at ss, no at ff) | lock | loop bench | schematic |
+| Locked (all of the above) | yes (yes at ss and ff) | lock | loop bench | schematic |
 | Reference spur, DAC sideband and power of the plain twin at 7.5 GHz | -46.7 dBc, -66.0 dBc, 0.941 mW | -35 dBc, -45 dBc (own row), 16 mW | loop bench | schematic |
 | Proportional gain trim: Ip Kf / (pi N) against 2.7 MHz, trim code from the counted step alone | +2.84% (code 22; +1.33% at ss, +4.79% at ff) | within 7% (own row) | loop bench | schematic |
 | Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
@@ -54,7 +54,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures (58.9 CPU minutes in the clean-clone CI run of commit 0cbdb78, beside the other benches, and about 46 minutes wall by its stage lines). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures (21.5 CPU minutes in the clean-clone CI run of commit 1a3473f, beside the other benches, and 13.1 minutes wall by its stage lines when run alone, signoff sim ... loop --corner tt on commit 62ac188). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes, and each bench's CPU minutes over its corners beside its line of the plan's CPU table, from the line that every bench run prints at exit): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |
