@@ -433,9 +433,10 @@ def search(corner, where, first=None, copies=None, guess=None, step=GUESS_STEP, 
 
 def decision_point(corner, where, shunt=SHUNT):
     """The decision point in seconds: the reference offset from the mid-period point at which the sampler flips,
-    with the proportional path's trim units merged as its load and `shunt` farads on every node."""
+    with the proportional path's trim units merged as its load and `shunt` farads on every node, stepping out
+    from 0 ps as the bench does."""
     Path(where).mkdir(parents=True, exist_ok=True)
-    return search(corner, where, first=first_pass(corner, where, load="merged", shunt=shunt))["point"]
+    return search(corner, where, first=first_pass(corner, where, load="merged", shunt=shunt), guess=0.0, step=SEARCH_STEP)["point"]
 
 
 def main():

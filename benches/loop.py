@@ -103,6 +103,9 @@ CYCLES_AFTER_NUDGE = 6
 # 50 (at 5.8 and 4.4 ns), and the calibration run finished at 70, so a part that stops is repeated at 70 and
 # then at 100, and the bench says so.
 TRANSISTOR_STEPS = (50, 70, 100)
+# at ff both parts stopped at 50 in every run (the clean-clone CI runs of 0cbdb78, 9e79881 and 1a3473f and
+# two by hand), so there they start at 70
+TRANSISTOR_FIRST_STEPS = {"ff": 70}
 # The twins sit a little late of the lock point, so their decisions are late and the nudge must flip them.
 PLACE_LATE = 10e-12
 DUTY_START_BOUND = 0.0125
@@ -837,14 +840,17 @@ def twin_reference(duty, rate, offsets, duty_gain_hz, late=PLACE_LATE, last=FORK
     return float(np.mean(rate) + duty_gain_hz * (target - np.mean(duty))), float(target)
 
 
-def stepped(job, name):
-    """job(steps, name) at each of TRANSISTOR_STEPS in turn until one finishes without a timestep stop, the later
-    ones under name_STEPS: (result, steps)."""
-    for steps in TRANSISTOR_STEPS:
+def stepped(job, name, first=TRANSISTOR_STEPS[0]):
+    """job(steps, name) at each of TRANSISTOR_STEPS from `first` on in turn until one finishes without a timestep
+    stop, the later ones under name_STEPS: (result, steps)."""
+    ladder = [steps for steps in TRANSISTOR_STEPS if steps >= first]
+    if not ladder:
+        raise ValueError(f"no transistor step from {first} a ring cycle on")
+    for steps in ladder:
         try:
-            return job(steps, name if steps == TRANSISTOR_STEPS[0] else f"{name}_{steps}"), steps
+            return job(steps, name if steps == ladder[0] else f"{name}_{steps}"), steps
         except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or steps == TRANSISTOR_STEPS[-1]:
+            if "Timestep too small" not in str(error) or steps == ladder[-1]:
                 raise
 
 
@@ -852,9 +858,10 @@ def transistor_runs(corner, where, setting, band, trim, code, start_state, timin
     """The first pass, then the calibration run and its twins, each part stepped on its own (stepped)."""
     where = Path(where) / "transistors"
     held = held_at_start(corner, band, start_state)
-    wave, first_steps = stepped(lambda steps, name: first_pass(corner, where / name, setting, band, trim, code, held, steps), "first_pass")
+    start = TRANSISTOR_FIRST_STEPS.get(corner.process, TRANSISTOR_STEPS[0])
+    wave, first_steps = stepped(lambda steps, name: first_pass(corner, where / name, setting, band, trim, code, held, steps), "first_pass", start)
     found, steps = stepped(lambda steps, name: transistor_run(corner, where, setting, band, trim, code, held, wave, timing, pull_hz,
-                                                             duty_gain_hz, steps=steps, name=name), "calibrated")
+                                                             duty_gain_hz, steps=steps, name=name), "calibrated", start)
     return {**found, "steps": steps, "first_pass_steps": first_steps}
 
 
@@ -1111,7 +1118,7 @@ def main():
     print(f"power_mw = {cycles['power']:.3f}")
     print("# further figures from the same runs")
     print(f"# steps a ring cycle of the transistor runs that finished, the first pass and the calibration run with its twins each "
-          f"{', '.join(map(str, TRANSISTOR_STEPS))} in turn after timestep stops")
+          f"{', '.join(map(str, TRANSISTOR_STEPS))} in turn after timestep stops, from {TRANSISTOR_FIRST_STEPS.get(corner.process, TRANSISTOR_STEPS[0])} at {corner.name}")
     print(f"first_pass_steps = {run['first_pass_steps']}")
     print(f"transistor_steps = {run['steps']}")
     attempts = ", ".join(f"{tmax * 1e12:g} ps with {shunt * 1e15:g} fF" for tmax, shunt in SETTLING_ATTEMPTS)

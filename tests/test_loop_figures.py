@@ -738,6 +738,24 @@ def test_a_part_that_stops_goes_through_the_finer_steps_in_folders_of_their_own(
     assert list(loop.TRANSISTOR_STEPS) == sorted(loop.TRANSISTOR_STEPS) and loop.TRANSISTOR_STEPS[0] == 50
 
 
+def test_a_part_started_later_in_the_ladder_names_its_first_folder_plainly():
+    calls = []
+
+    def job(steps, name):
+        calls.append((steps, name))
+        return stop() if steps == 70 else "done"
+
+    assert loop.stepped(job, "calibrated", 70) == ("done", 100)
+    assert calls == [(70, "calibrated"), (100, "calibrated_100")]
+    with pytest.raises(ValueError):
+        loop.stepped(job, "calibrated", 200)
+
+
+def test_ff_starts_its_transistor_parts_at_70_and_the_other_corners_at_50():
+    assert loop.TRANSISTOR_FIRST_STEPS.get("ff") == 70
+    assert loop.TRANSISTOR_FIRST_STEPS.get("tt", loop.TRANSISTOR_STEPS[0]) == 50
+
+
 def test_a_part_that_finishes_keeps_the_first_step():
     first = loop.TRANSISTOR_STEPS[0]
     assert loop.stepped(lambda steps, name: (steps, name), "calibrated") == ((first, "calibrated"), first)
