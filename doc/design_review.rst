@@ -497,13 +497,13 @@ the loop's gain, bandwidth and spur checked by hand at N = 30.
      - CI's CPU time (210.6 and 257.2 minutes in two runs of the same
        benches) leaves no room for the model, the cold starts, the logic
        bench and the flow.
-     - fixed in part
+     - fixed
      - A CPU line for every bench in the plan (Verification), printed by
        .ci/run beside each bench's own figure. The clean-clone CI run of
-       commit 1a3473f took 23.5 minutes wall and 99.6 CPU minutes, with the
-       settling run at 6 ps and 0.1 fF (4 ps at ff), the transistor parts
-       repeated on their own, and the divider's step capped by corner. The
-       loop bench took 73.5 against its line of 72 (ff 31.9).
+       commit e38dabd took 21.9 minutes wall and 96.6 CPU minutes, every
+       bench within its line (loop 69.2 against 72), with the settling run
+       at 6 ps and 0.1 fF (4 ps at ff), the transistor parts stepped on
+       their own, and the divider's step capped by corner.
      - .ci/run's bench lines (onadcclock/benchcpu.py, tests/test_benchcpu.py).
        Benches over their line are listed in signoff/pending.
    * - G3
@@ -587,8 +587,8 @@ Review of the plan revised for G1 to G5
    * - H5
      - The CPU budget does not close: the loop bench alone took 108 CPU
        minutes, and CI's CPU time spreads by a fifth between runs.
-     - fixed in part (loop bench 73.5 against 72 in the CI run of commit
-       1a3473f; a run on two cores was not made)
+     - fixed in part (every bench within its line in the CI run of commit
+       e38dabd; the run on two cores is in signoff/pending, ci_budget)
      - A CPU table of 160 minutes or less in the plan, each bench on its
        line, the loop bench at 24 a corner.
      - .ci/run's bench lines. Benches over their line are listed in

@@ -17,7 +17,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit 1a3473f (`.ci/run` with HOME unset). It ended SIGNOFF OPEN, with every miss in signoff/pending, and took 23.5 minutes wall and 99.6 CPU minutes on 8 cores, within CI's 40 and 200. Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 73.5 (72, over, with ff at 31.9), osc 7.3 (15), dac with its fault's reruns 3.4 (10), mismatch 6.7 (12), detector and divider 7.0 (10). The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit e38dabd (`.ci/run` with HOME unset). It ended SIGNOFF OPEN, with every miss in signoff/pending, and took 21.9 minutes wall and 96.6 CPU minutes on 8 cores, within CI's 40 and 200. Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 69.2 (72; tt 21.3, ss 19.4, ff 28.5), osc 8.0 (15), dac with its fault's reruns 3.2 (10), mismatch 7.7 (12), detector and divider 7.2 (10). The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures (21.5 CPU minutes in the clean-clone CI run of commit 1a3473f, beside the other benches, and 13.1 minutes wall by its stage lines when run alone, signoff sim ... loop --corner tt on commit 62ac188). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures (21.3 CPU minutes in the clean-clone CI run of commit e38dabd, beside the other benches, and 13.1 minutes wall by its stage lines when run alone, signoff sim ... loop --corner tt on commit 62ac188). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes, and each bench's CPU minutes over its corners beside its line of the plan's CPU table, from the line that every bench run prints at exit): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |

@@ -152,7 +152,7 @@ Thirty fixed seeds with 15 mV of delvtrand on every device of the detector, the 
 
 The unary DAC's units ran near weak inversion, and its smallest step read 0.0515 LSB at ff (seed 30, CI run of commit a7e1cb3). The sinks' source resistors hold a unit's spread near 10% a sigma, and the worst step over the seeds is now a coarse unit's at every corner. The range's worst margin at tt (0.06%, seed 21) comes from the ring's single control devices and the standing chain (signoff/pending, single_device_copies). The seeds' draws differ from those of the unary DAC, because the offsets are drawn in device order.
 
-## Proportional path (loop bench, schematic, CI run of commit 1a3473f)
+## Proportional path (loop bench, schematic, CI run of commit e38dabd)
 
 The proportional path steers +Ip into the filter while the detector's latch is set and -Ip while it is reset. Ip is the sum of the trim units that trim0 to trim5 select in binary groups (1 to 32 units, codes 1 to 63). Each trim unit is a copy of a DAC coarse unit, a 16-fin nmos_lvt of 100 nm over its own 562.5 kohm source resistor with its gate on the DAC's trimmed sink gate, so a trim code carries 16 fine DAC codes of current and follows the ring's current through the coarse trim and over temperature. The summed current is mirrored 1:1 to the up source and the down sink by 200 nm mirrors, whose gain lies within 2.1% of one at trim 21 at every corner (Design failures, proportional).
 
@@ -187,9 +187,9 @@ where df is the band's counted frequency step a DAC code (full code less code 0,
 
 The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. Each set of units that the run holds alike is merged into one device of their summed fins (onadcclock/merge.py): the bias's parallel units, the proportional trim's units of each group, and the DAC's coarse sinks below and above the 3 coarse units each side of the coarse preset, which stay single with every fine sink; the run fails if its coarse code leaves them. The ring is fitted from the osc bench's ring runs at codes 0, 372, 744, 1116 and 1488 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts from the coarse preset with the fine code at 16, the DAC's merged sinks at their levels from time 0 (the single ones from the integrator's first output, 10 to 110 ps after time 0), the detector's and sampler's latches at a rail, 150 ps off the lock point. It steps the reference by 500 ppm at cycle 40, asks for the lock gear half a period after cycle 175 through a flop on fb, as the lock detector does when it declares lock, and ends at cycle 335. It runs at a 6 ps maximum step with a 0.1 fF shunt on every node, and after timestep stops at 4 ps with the same shunt, at 3 ps with 0.01 fF and at 2.5 ps. The loop bench prints the step and shunt that finished, and its decision point is found with the same shunt. The 0.1 fF shunt moves the lock point by +1.09 ps at tt and ss and by 0.16 ps at ff against 0.01 fF, while 3 and 6 ps agree with the same shunt (Design failures, loop). From cycle 50 on, lock needs two windows of whole limit cycles in a row in the acquiring gear, which lasts until the integrator's entry at the next turn of its decision, each at least 32 cycles long and counting N within one with an early share of 25 to 75%, and then, from half way through the lock gear's second stage (96 cycles after the entry) to the run's end, at least 32 cycles counting N within one with a phase error spread of 20 ps or less; each window holds the stepped frequency within 1e-4. The lock point is the mean phase error over the two acquiring windows. The acquiring limit cycle alone spans 33 to 38 ps, which is why the spread is held in the lock gear (Integrator, Acquiring limit cycle).
 
-The transistor runs hold every block as transistors at 50 steps a ring cycle (the first pass, and the calibration run with its twins, each repeated at 70 and then 100 after a timestep stop), with the DAC at the fitted code + 1/2, one fine unit toggled on every fb edge, and run beside the settling run. Their alike units whose lines the run holds are merged as in the settling run, and they carry 10 Gohm on every node, without which the merged loop's operating point failed at ff. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
+The transistor runs hold every block as transistors at 50 steps a ring cycle (the first pass, and the calibration run with its twins, each repeated at 70 and then 100 after a timestep stop, and at ff started at 70, where every run had stopped at 50), with the DAC at the fitted code + 1/2, one fine unit toggled on every fb edge, and run beside the settling run. Their alike units whose lines the run holds are merged as in the settling run, and they carry 10 Gohm on every node, without which the merged loop's operating point failed at ff. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
 
-The figures below are from the clean-clone CI run of commit 1a3473f (2026-12-25, `.ci/run` with HOME unset). Schematic throughout.
+The figures below are from the clean-clone CI run of commit e38dabd (2026-12-25, `.ci/run` with HOME unset). Schematic throughout.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -203,9 +203,9 @@ The figures below are from the clean-clone CI run of commit 1a3473f (2026-12-25,
 | Early share and mean phase error in the lock gear's window | 0.53, 2.78 ps | 0.57, 5.38 ps | 0.70, -0.79 ps | mean within 20 ps of the lock point |
 | Code range of the settling run (fine LSB) | 20 | 21 | 16 | |
 | Systematic phase error, over the acquiring windows (ps) | 3.30 | 4.14 | 0.58 | 15 or less |
-| Decision point with the settling run's shunt (ps) | 1.40 | 1.78 | 0.91 | |
-| Lock point against that decision point (ps) | 1.89 | 2.35 | 1.49 | 3 or less (own row) |
-| Transistor runs: steps a ring cycle, first pass and twins | 50, 50 | 50, 50 | 70, 70, each after a stop at 50 | |
+| Decision point with the settling run's shunt (ps) | 1.40 | 1.82 | 0.90 | |
+| Lock point against that decision point (ps) | 1.89 | 2.32 | 1.47 | 3 or less (own row) |
+| Transistor runs: steps a ring cycle, first pass and twins | 50, 50 | 50, 50 | 70, 70, where ff starts | |
 | Twins: count of ring cycles a feedback period | 30 in every period | 30 in every period | 30 in every period | 30 |
 | Twins: \|duty - 0.5\| at the start | 0.0011 | 0.0006 | 0.0020 | 0.0125 or less (own row) |
 | Twins: duty step from a 100 ps nudge, against 0.025 | 1.00 | 1.00 | 0.99 | 0.8 to 1.2 (own row) |
@@ -215,7 +215,7 @@ The figures below are from the clean-clone CI run of commit 1a3473f (2026-12-25,
 | Reference spur, plain twin (dBc) | -46.66 | -53.54 | -38.66 | -35 or less |
 | Largest other sideband, DAC at code + 1/2 (dBc) | -66.02 | -60.40 | -60.09 | -45 or less (own row) |
 | Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.941 | 0.911 | 1.035 | 16 or less at tt |
-| CPU minutes of the bench in the CI run, beside the other benches | 21.5 | 20.1 | 31.9 | 24 (plan) |
+| CPU minutes of the bench in the CI run, beside the other benches | 21.3 | 19.4 | 28.5 | 72 over the three corners (plan) |
 
 The 0.1 fF shunt of the settling run moves its lock point against a run with 0.01 fF (Design failures, loop), so the lock point is held against a decision point found with the same shunt, and the systematic phase error carries the shift: +1.09 ps at tt and ss. In the CI run of commit 0cbdb78, with 0.01 fF and 3 ps, the systematic phase error was 2.21, 3.05 and 0.74 ps and the lock gear's spread 8.39, 16.10 and 0.11 ps. The ff settling run of that run stayed unlocked: the bench's lock gear request met an fb edge while the bridge called it unknown, and the integrator's state went unknown (Design failures, loop). The request now reaches the integrator through a flop on fb.
 
@@ -225,7 +225,7 @@ The reference spur's hand estimates from the netlists (-46.7, -50.7 and -40.6 dB
 
 The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the loop bench's tt run in the CI run of commit aad06b2; the shaded spans are the two acquiring windows and the lock gear's window, the dashed line the entry to the lock gear, and the code is in fine LSBs.
 
-Every loop row is met at tt, ss and ff. The bench's cost in the CI run of commit 1a3473f, 73.5 CPU minutes over the three corners, is over the plan's 72, because ff took 31.9 against 24 (signoff/pending, loop_cost). The whole CI run took 23.5 minutes wall and 99.6 CPU minutes on 8 cores, within CI's 40 and 200.
+Every loop row is met at tt, ss and ff. The bench took 69.2 CPU minutes over the three corners in the CI run of commit e38dabd, within the plan's 72, with ff at 28.5, and the whole CI run took 21.9 minutes wall and 96.6 CPU minutes on 8 cores, within CI's 40 and 200.
 
 ## Power
 
