@@ -284,7 +284,7 @@ def fb_edge(corner, where, first, copies, tag=""):
     stop = first["fb"] + FB_AFTER - start
     name = f"fb{tag}"
     names, values = transient(corner, netlist(corner, [FIRST_REFERENCE], start, stop, copies, first["load"],
-                                              first["behavioural"]), stop, name, where, first["fb_state"], first.get("shunt", SHUNT))
+                                              first["behavioural"]), stop, name, where, first["fb_state"], first["shunt"])
     (Path(where) / f"{name}.raw").unlink()
     wave = waves(names, values, ["fb"])
     edges = measure.edges(wave["time"] + start, wave["fb"], corner.vdd / 2)
@@ -347,7 +347,7 @@ def probe(corner, where, first, source_offset, copies=None, fb=None, tag=""):
     edge = first["mid"] + source_offset - first["driver"]
     name = f"probe{tag}"
     names, values = transient(corner, netlist(corner, [FIRST_REFERENCE, edge], start, stop, copies, first["load"],
-                                              first["behavioural"]), stop, name, where, first["state"], first.get("shunt", SHUNT))
+                                              first["behavioural"]), stop, name, where, first["state"], first["shunt"])
     (Path(where) / f"{name}.raw").unlink()
     wave = waves(names, values, PROBES)
     time, half = wave["time"] + start, corner.vdd / 2

@@ -62,15 +62,20 @@ EARLY_SHARE = (0.25, 0.75)
 # found with the shunt of the run that finished.
 SETTLING_ATTEMPTS = [(6e-12, 1e-16), (4e-12, 1e-16), (3e-12, 1e-17), (2.5e-12, 1e-17)]
 
+
+def shunt_card(cshunt, rshunt=False):
+    return f".options cshunt={cshunt:g}" + (" rshunt=1e10" if rshunt else "")
+
+
 # A 0.01 fF shunt on every node gets the ASAP7 decks through "Timestep too small" at the
 # sampler's decision (seen at ff, -40 C), where no maximum step alone was reliable.
-SHUNT = ".options cshunt=1e-17"
+SHUNT = shunt_card(1e-17)
 # The settling run's operating point at ff once failed every fallback (gmin and source stepping, transient op)
 # after a change of which DAC units were merged, and so did the merged transistor runs' at ff. With the sink
 # DAC at ff and -40 C, 1 Tohm on every node no longer got either through, and 10 Gohm did (under 0.1% of a
 # fine unit at a sink's source). The transistor runs always have it, and a settling run whose operating point
 # fails is repeated once with it; the bench says so.
-SHUNT_OP = ".options cshunt=1e-17 rshunt=1e10"
+SHUNT_OP = shunt_card(1e-17, rshunt=True)
 
 # The current into the stand-in is sensed across 1 ohm (0.25 mV, about 0.1 LSB). A 0 V source between
 # the two capacitive nodes rang at +-1.3 A under trap integration and ran the phase away.
@@ -529,10 +534,6 @@ def settling_name(level, rshunt):
     return "settling" + (f"_{tmax * 1e12:g}ps" if level else "") + ("_rshunt" if rshunt else "")
 
 
-def shunt_card(cshunt, rshunt=False):
-    return f".options cshunt={cshunt:g}" + (" rshunt=1e10" if rshunt else "")
-
-
 def settling_run(corner, where, setting, fit, preset, trim, start, timing, tmax=SETTLING_ATTEMPTS[0][0], name="settling",
                  shunt=shunt_card(SETTLING_ATTEMPTS[0][1])):
     """The settling run from the preset, with the filter's nodes at their values for the preset's currents."""
@@ -854,11 +855,16 @@ def stepped(job, name, first=TRANSISTOR_STEPS[0]):
                 raise
 
 
+def transistor_start(corner):
+    """The steps a ring cycle at which the transistor parts start at this corner."""
+    return TRANSISTOR_FIRST_STEPS.get(corner.process, TRANSISTOR_STEPS[0])
+
+
 def transistor_runs(corner, where, setting, band, trim, code, start_state, timing, pull_hz, duty_gain_hz):
     """The first pass, then the calibration run and its twins, each part stepped on its own (stepped)."""
     where = Path(where) / "transistors"
     held = held_at_start(corner, band, start_state)
-    start = TRANSISTOR_FIRST_STEPS.get(corner.process, TRANSISTOR_STEPS[0])
+    start = transistor_start(corner)
     wave, first_steps = stepped(lambda steps, name: first_pass(corner, where / name, setting, band, trim, code, held, steps), "first_pass", start)
     found, steps = stepped(lambda steps, name: transistor_run(corner, where, setting, band, trim, code, held, wave, timing, pull_hz,
                                                              duty_gain_hz, steps=steps, name=name), "calibrated", start)
@@ -1118,7 +1124,7 @@ def main():
     print(f"power_mw = {cycles['power']:.3f}")
     print("# further figures from the same runs")
     print(f"# steps a ring cycle of the transistor runs that finished, the first pass and the calibration run with its twins each "
-          f"{', '.join(map(str, TRANSISTOR_STEPS))} in turn after timestep stops, from {TRANSISTOR_FIRST_STEPS.get(corner.process, TRANSISTOR_STEPS[0])} at {corner.name}")
+          f"{', '.join(map(str, TRANSISTOR_STEPS))} in turn after timestep stops, from {transistor_start(corner)} at {corner.name}")
     print(f"first_pass_steps = {run['first_pass_steps']}")
     print(f"transistor_steps = {run['steps']}")
     attempts = ", ".join(f"{tmax * 1e12:g} ps with {shunt * 1e15:g} fF" for tmax, shunt in SETTLING_ATTEMPTS)
