@@ -17,7 +17,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit e38dabd (`.ci/run` with HOME unset). It ended SIGNOFF OPEN, with every miss in signoff/pending, and took 21.9 minutes wall and 96.6 CPU minutes on 8 cores, within CI's 40 and 200 (on two cores, `taskset -c 0,1`, the same commit took 58.2 minutes wall and 106.7 CPU minutes, with the loop bench at 80.4, signoff/pending, ci_budget). Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 69.2 (72; tt 21.3, ss 19.4, ff 28.5), osc 8.0 (15), dac with its fault's reruns 3.2 (10), mismatch 7.7 (12), detector and divider 7.2 (10). The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit e38dabd (`.ci/run` with HOME unset). It ended SIGNOFF OPEN, with every miss in signoff/pending, and took 21.9 minutes wall and 96.6 CPU minutes on 8 cores, within CI's 40 and 200 (on two cores, `taskset -c 0,1`, the same commit took 58.2 minutes wall and 106.7 CPU minutes, with the loop bench at 80.4, signoff/pending, ci_budget; the last clean-clone run, of commit 8c5b32b with the same decks and figures, took 25.6 minutes wall and 114.5 CPU minutes on 8 cores, with the loop bench at 83.1, over its line). Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 69.2 (72; tt 21.3, ss 19.4, ff 28.5), osc 8.0 (15), dac with its fault's reruns 3.2 (10), mismatch 7.7 (12), detector and divider 7.2 (10). The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
