@@ -497,11 +497,12 @@ the loop's gain, bandwidth and spur checked by hand at N = 30.
      - CI's CPU time (210.6 and 257.2 minutes in two runs of the same
        benches) leaves no room for the model, the cold starts, the logic
        bench and the flow.
-     - fixed
+     - fixed in part
      - A CPU line for every bench in the plan (Verification), printed by
        .ci/run beside each bench's own figure. The clean-clone CI run of
        commit e38dabd took 21.9 minutes wall and 96.6 CPU minutes, every
-       bench within its line (loop 69.2 against 72), with the settling run
+       bench within its line (loop 69.2 against 72), and that of 8c5b32b,
+       with the same decks, 25.6 and 114.5 (loop 83.1), with the settling run
        at 6 ps and 0.1 fF (4 ps at ff), the transistor parts stepped on
        their own, and the divider's step capped by corner.
      - .ci/run's bench lines (onadcclock/benchcpu.py, tests/test_benchcpu.py).

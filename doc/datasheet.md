@@ -225,7 +225,7 @@ The reference spur's hand estimates from the netlists (-46.7, -50.7 and -40.6 dB
 
 The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the loop bench's tt run in the CI run of commit aad06b2; the shaded spans are the two acquiring windows and the lock gear's window, the dashed line the entry to the lock gear, and the code is in fine LSBs.
 
-Every loop row is met at tt, ss and ff. The bench took 69.2 CPU minutes over the three corners in the CI run of commit e38dabd, within the plan's 72, with ff at 28.5, and the whole CI run took 21.9 minutes wall and 96.6 CPU minutes on 8 cores, within CI's 40 and 200.
+Every loop row is met at tt, ss and ff. The bench took 69.2 CPU minutes over the three corners in the CI run of commit e38dabd, within the plan's 72, with ff at 28.5, and the whole CI run took 21.9 minutes wall and 96.6 CPU minutes on 8 cores, within CI's 40 and 200. The next clean-clone run, of commit 8c5b32b with the same decks and figures, took 83.1 CPU minutes for the bench (signoff/pending, loop_cost).
 
 ## Power
 
