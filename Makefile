@@ -1,7 +1,13 @@
-PYTHON ?= python3
 CONFIG := signoff/onadcclock.toml
 BUILD := build
+VENV := $(BUILD)/venv
 CORNER ?= tt
+
+# python3 from build/venv, for the recipes and for the benches that signoff starts
+SYSTEM_PATH := $(subst $(abspath $(VENV))/bin:,,$(PATH))
+export PATH := $(abspath $(VENV))/bin:$(SYSTEM_PATH)
+export MPLCONFIGDIR ?= $(abspath $(BUILD))/matplotlib
+PYTHON := $(VENV)/bin/python3
 
 .PHONY: all setup loop osc divider loop-full rtl unit rtl-test cosim-test dac-check signoff test plots clean
 
@@ -10,9 +16,15 @@ all: setup loop
 setup:
 	@for tool in ngspice iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
-	@if ! $(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null; then \
-	  if command -v apt-get >/dev/null && ! $(PYTHON) -m pip --version >/dev/null 2>&1; then apt-get update && apt-get install -y python3-pip; fi; \
-	  $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt; fi
+	@if ! $(PYTHON) -c "" 2>/dev/null; then \
+	  rm -rf $(VENV); export PATH='$(SYSTEM_PATH)'; \
+	  if ! python3 -c "import venv, ensurepip" 2>/dev/null; then \
+	    command -v apt-get >/dev/null || { echo "$$(command -v python3) has no venv module with ensurepip"; exit 1; }; \
+	    apt-get update && apt-get install -y python3-venv || exit 1; fi; \
+	  echo "python3 -m venv --system-site-packages $(VENV)"; \
+	  python3 -m venv --system-site-packages $(VENV) || exit 1; fi
+	@if ! cmp -s requirements.txt $(VENV)/requirements.txt; then \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt && cp requirements.txt $(VENV)/requirements.txt; fi
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -43,7 +55,7 @@ rtl-test: $(BUILD)/rtl/test_integrator.vvp
 cosim-test: rtl
 	sh tests/rtl/cosim_smoke.sh $(BUILD)/cosim
 
-dac-check:
+dac-check: setup
 	$(PYTHON) blocks/gen_dac.py --check
 
 unit: setup

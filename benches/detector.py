@@ -431,12 +431,14 @@ def search(corner, where, first=None, copies=None, guess=None, step=GUESS_STEP, 
             "fb": first["fb"] if fb is None else fb}
 
 
-def decision_point(corner, where, shunt=SHUNT):
+def decision_point(corner, where, shunt=SHUNT, behavioural=False):
     """The decision point in seconds: the reference offset from the mid-period point at which the sampler flips,
     with the proportional path's trim units merged as its load and `shunt` farads on every node, stepping out
-    from 0 ps as the bench does."""
+    from 0 ps as the bench does; with `behavioural`, the first pass has the bench's own ring phases from sources."""
     Path(where).mkdir(parents=True, exist_ok=True)
-    return search(corner, where, first=first_pass(corner, where, load="merged", shunt=shunt), guess=0.0, step=SEARCH_STEP)["point"]
+    options = {"behavioural": True, "stop": BENCH_STOP, "before": BENCH_BEFORE} if behavioural else {}
+    first = first_pass(corner, where, load="merged", shunt=shunt, **options)
+    return search(corner, where, first=first, guess=0.0, step=SEARCH_STEP)["point"]
 
 
 def main():

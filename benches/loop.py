@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import detector  # noqa: E402
 import osc  # noqa: E402
-from onadcclock import decks, measure, merge, spice, tuning  # noqa: E402
+from onadcclock import decks, measure, merge, model, spice, tuning  # noqa: E402
 
 ROOT = spice.ROOT
 RATIO = 30
@@ -120,7 +120,16 @@ CORRECTION_BAND = (0.7, 1.3)
 SIDEBAND_GRID = REFERENCE / 4
 SIDEBAND_LIMIT = -45.0
 
-BANDWIDTH = 2.7e6
+BANDWIDTH = model.TRIM_CROSSOVER
+
+# the model's agreement with the settling run: responses averaged over AVERAGE cycles, the frequency step's
+# over FREQUENCY_STEP_CYCLES after it, against its 8 cycles before
+AVERAGE = 8
+FREQUENCY_STEP_CYCLES = 40
+# The model's sampler threshold is the settling run's own: with the run's behavioural mid edge its sampler
+# decides 1.9 ps from the detector bench's decision point, found with transistor dividers (loop bench at tt,
+# 2026-12-25: early up to 3.206 ps, late from 3.309 ps, against 1.404 ps).
+SAMPLER_BRACKET = 0.5e-12
 
 
 class Stages:
@@ -269,13 +278,91 @@ def dc_currents(corner, where, setting, trim, volts):
     return current_figures(spice.values(text), trim)
 
 
+# the proportional path under switching: duty steps of SWITCHING_DUTY about one half, SWITCHING_CYCLES
+# reference cycles each after SWITCHING_SETTLE at one half, the mean current over the last SWITCHING_MEAN of each
+SWITCHING_DUTY = 0.05
+SWITCHING_SETTLE = 3
+SWITCHING_CYCLES = 4
+SWITCHING_MEAN = 3
+SWITCHING_STEP = 5e-12
+
+
+def switching_lines(vdd, duties, period=PERIOD, edge=decks.EDGE):
+    """Complementary q and qb from PWL sources, one reference period at each duty in turn, q rising at each
+    period's start with `edge` ramps."""
+    points, start = [(0.0, 0.0)], period / 4
+    for index, duty in enumerate(duties):
+        rise = start + index * period
+        fall = rise + duty * period
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, 1.0), (fall - edge / 2, 1.0), (fall + edge / 2, 0.0)]
+    q = " ".join(f"{time:.12e} {vdd * level:g}" for time, level in points)
+    qb = " ".join(f"{time:.12e} {vdd * (1 - level):g}" for time, level in points)
+    return [f"vq q 0 pwl({q})", f"vqb qb 0 pwl({qb})"], start
+
+
+def switching_currents(corner, where, setting, trim, code, volts):
+    """The proportional current into the filter's input averaged over reference cycles of the latch's duty at
+    one half less and more SWITCHING_DUTY, at `volts`: its gain per unit duty and its mean at one half, as the
+    up and down currents a model of the latch's duty would use (up + down the gain, (up - down) / 2 the mean).
+
+    At DC the up and down currents differ by 86 nA at tt (trim 22), which the model turned into a 2.4 MHz
+    pull at one half; switched at 250 MHz the mean at one half is 22 nA (by hand, 2026-12-25), and the
+    settling run's lock code and phase recovery follow the switched figure."""
+    levels = decks.code_levels(code)
+    ties = merge.line_ties(setting, trim, levels)
+    blocks = [merge.merged_subcircuit(block, ties.get(block)) for block in ("bias", "dac", "proportional")]
+    duties = [0.5] * SWITCHING_SETTLE + [0.5 - SWITCHING_DUTY] * SWITCHING_CYCLES + [0.5 + SWITCHING_DUTY] * SWITCHING_CYCLES
+    sources, start = switching_lines(corner.vdd, duties)
+    windows = []
+    for index in (SWITCHING_SETTLE + SWITCHING_CYCLES, SWITCHING_SETTLE + 2 * SWITCHING_CYCLES):
+        windows.append((start + (index - SWITCHING_MEAN) * PERIOD, start + index * PERIOD))
+    lines = [
+        "proportional path under switching",
+        "vsupply vdd 0 {vdd}",
+        *blocks,
+        "xbias vdd 0 nbias pbias bias_merged",
+        f"xdac vdd 0 nbias coarse0 coarse1 coarse2 {decks.code_ports()} standing units sinkgate dac_merged",
+        f"vstanding standing 0 {volts:.5f}",
+        f"vunits units 0 {volts:.5f}",
+        "xproportional vdd 0 q qb enable trim0 trim1 trim2 trim3 trim4 trim5 sinkgate pout proportional_merged",
+        f"vpout pout 0 {volts:.5f}",
+        *sources,
+        "venable enable 0 {vdd}",
+        *[f"v{line} {line} 0 0" for line in decks.code_ports().split()],
+        *[f"vcoarse{index} coarse{index} 0 0" for index in range(3)],
+        *[f"vtrim{index} trim{index} 0 0" for index in range(6)],
+        *[f"c{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "q", "qb")],
+        ".options method=trap",
+        f".tran {SWITCHING_STEP:g} {windows[-1][1]:.12e} 0 {SWITCHING_STEP:g}",
+        ".control",
+        "run",
+        f"meas tran low avg i(vpout) from={windows[0][0]:.12e} to={windows[0][1]:.12e}",
+        f"meas tran high avg i(vpout) from={windows[1][0]:.12e} to={windows[1][1]:.12e}",
+        "print low high",
+        ".endc",
+    ]
+    found = spice.values(spice.run("\n".join(lines), "switching", Path(where) / "switching", corner, want=["low", "high"]))
+    return switching_figures(found["low"], found["high"])
+
+
+def switching_figures(low, high, duty=SWITCHING_DUTY):
+    """Up and down currents from the mean currents at duties one half less and more `duty`."""
+    gain = (high - low) / (2 * duty)
+    middle = (high + low) / 2
+    if not gain > 0:
+        raise measure.MeasureError(f"the proportional current falls with the duty: {low:.4g} A at {0.5 - duty:g}, {high:.4g} A at {0.5 + duty:g}")
+    up, down = gain / 2 + middle, gain / 2 - middle
+    if not (up > 0 and down > 0):
+        raise measure.MeasureError(f"the switched proportional currents are not both positive: up {up:.4g} A, down {down:.4g} A")
+    return {"up": up, "down": down}
+
+
 def gain_trim(lsb_hz, ratio=RATIO):
-    """Trim code for the proportional path: a code is one DAC coarse unit, FINE_PER_COARSE fine codes of the
-    band's counted lsb_hz each, so Ip Kf is the code times FINE_PER_COARSE lsb_hz and fu = Ip Kf / (pi N)."""
-    if not lsb_hz > 0:
-        raise measure.MeasureError(f"the band's counted step is {lsb_hz:.4g} Hz a DAC code, not a positive step")
-    wanted = BANDWIDTH * math.pi * ratio / (decks.FINE_PER_COARSE * lsb_hz)
-    return max(1, min(decks.TRIM_TOP, int(round(wanted))))
+    """Trim code for the proportional path by the logic's rule (onadcclock/model.py)."""
+    try:
+        return model.gain_trim(lsb_hz, ratio)
+    except model.ModelError as error:
+        raise measure.MeasureError(str(error)) from error
 
 
 def gain_trim_error(trim, ip_unit, gain_hz_per_amp, ratio=RATIO):
@@ -322,7 +409,7 @@ def compile_integrator(where, preset):
     return vvp.name
 
 
-def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, vdd, window=None):
+def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, vdd, window=None, preset=None):
     """The integrator in Icarus through d_cosim, with explicit bridge delays.
 
     d_cosim fills a Verilog vector from its most significant bit, so the output list runs f31 to f0, then
@@ -331,7 +418,9 @@ def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, v
     and those above it on, and the two lines just outside it show whether the coarse code left it. The
     nodes coarse_code and dac_code count the bridged lines that are off. d_cosim's outputs first change
     one model delay after time 0, so the bridged lines stand at 0 V, their sinks off, until then, and the
-    lines that the preset turns on rise 10 ps after time 0, over 100 ps."""
+    lines that the preset turns on rise 10 ps after time 0, over 100 ps. With `preset` (a coarse code, the fine
+    code at the middle of its range), each bridged line is held at the preset's level until FIRST_OUTPUT and
+    follows its bridge from then on, so the operating point already has the preset's sinks on."""
     low, high = window or (0, decks.COARSE_UNITS)
     coarse = list(range(max(low - 1, 0), min(high + 1, decks.COARSE_UNITS)))
     fine = list(range(decks.FINE_UNITS))
@@ -350,11 +439,30 @@ def integrator_lines(vvp, fb_digital, early_analog, reset_source, fine_source, v
         ".model onfb d_dff clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p",
         f"arequest request_d {fb_digital} NULL NULL fine_d NULL onfb",
         f"aintegrator [fine_d early_d reset_d {fb_digital}] [{' '.join(msb_first)}] integrator",
-        f"atolevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
+        f"atolevels [{' '.join(digital)}] [{' '.join(held_bridges(analog, preset))}] tolevels",
+        *preset_holds(analog, preset, vdd),
         *[f"c{line} {line} 0 {{cwire}}" for line in analog],
         f"bcoarse coarse_code 0 v={coarse[0]} + {off(f'c{index}' for index in coarse)}",
         f"bcode dac_code 0 v={decks.FINE_PER_COARSE}*v(coarse_code) + {off(f'f{index}' for index in fine)}",
     ]
+
+
+def held_bridges(analog, preset):
+    """The nodes the line bridges drive: the lines themselves, or with a preset the nodes its holds follow."""
+    return analog if preset is None else [f"{line}_bridge" for line in analog]
+
+
+def preset_holds(analog, preset, vdd):
+    """Sources that hold each bridged line at the preset's level through the operating point and until
+    FIRST_OUTPUT, when the bridge already drives that level, and then follow the bridge.
+
+    The bridges stand at 0 V in the operating point, and a sink unit turned on 10 ps later draws its
+    source node's charge from the middle node: 0.42 mV there and a ring 19 ps behind at 16 ns at tt
+    (settling deck by hand, 2026-12-25)."""
+    if preset is None:
+        return []
+    levels = decks.sink_levels(preset, decks.FINE_UNITS // 2)
+    return [f"b{line}hold {line} 0 v=(time < {FIRST_OUTPUT:g} ? {vdd * levels[line]:g} : v({line}_bridge))" for line in analog]
 
 
 def half_code_lines(code, fb_digital, vdd, toggled=0):
@@ -489,7 +597,7 @@ def settling_deck(corner, setting, fit, preset, trim, start, timing, vvp, edges_
         *phase_lines(fit, timing, edges_ref, vdd),
         f"vreset reset 0 pwl(0 0 {PERIOD * 1.5:.4e} 0 {PERIOD * 1.5 + 20e-12:.4e} {vdd:g})",
         f"vfine fine 0 pwl(0 0 {fine_request(edges_ref):.12e} 0 {fine_request(edges_ref) + 20e-12:.12e} {vdd:g})",
-        *integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd, window=code_window(preset)),
+        *integrator_lines(vvp, "fb_d", "early", "reset", "fine", vdd, window=code_window(preset), preset=preset),
         *spice.ic_lines({**latches_at_rest(vdd), "phase": 0.0, "ctrlsense": start["ctrl"], **{net: start[net] for net in STATE_NODES}}),
         ".options method=trap",
         shunt,
@@ -690,6 +798,97 @@ def expected_correction(corner, duty_steps, cycle_starts, drive, gain_hz_per_amp
             total += state[1] / rout
         means.append(gain_hz_per_amp * total / 400)
     return float(np.mean([means[index] for index in chosen]))
+
+
+def model_loop(corner, fit, timing, switched, table, preset_code, control_ohms, decision):
+    """The loop model from this bench's own fitted parameters: the fitted ring, the stand-in's DAC currents
+    about the preset, the proportional currents measured under switching at the trim, the filter at this
+    corner and the divider's and the decision point's delays."""
+    values = filter_values(corner)
+    codes = sorted(table)
+    amps = [table[code][1] + table[code][2] for code in codes]
+    segment = max(0, min(len(codes) - 2, int(np.searchsorted(codes, preset_code, side="right")) - 1))
+    lsb = (amps[segment + 1] - amps[segment]) / (codes[segment + 1] - codes[segment])
+    at_preset = float(np.interp(preset_code, codes, amps))
+    dac = model.Dac(at_preset + (decks.DAC_TOP - preset_code) * lsb, decks.FINE_PER_COARSE * lsb, lsb)
+    return model.Loop(RATIO, model.Filter(values["rfirst"], values["cfirst"], values["rsecond"], values["csecond"], control_ohms),
+                      model.Ring(fit), dac, switched["up"], switched["down"],
+                      timing["fb_delay"], timing["mid_delay"], decision)
+
+
+def sampler_threshold(time, early, ref, mid, fb, level, bound=SAMPLER_BRACKET):
+    """The settling run's own sampler threshold: the midpoint between the largest offset of a reference edge
+    from its mid edge that the sampler took as early and the smallest it took as late, with the bracket's
+    width. Each mid edge pairs with the reference edge within a quarter period of it, and its decision is the
+    one in force at the next fb edge. Decisions that overlap by more than `bound` fail."""
+    ref, mid, fb = (np.asarray(edges, float) for edges in (ref, mid, fb))
+    offsets, decided = [], []
+    for edge in mid:
+        k = int(np.argmin(np.abs(ref - edge)))
+        after = fb[fb > edge]
+        if abs(ref[k] - edge) < PERIOD / 4 and after.size:
+            offsets.append(ref[k] - edge)
+            decided.append(float(np.interp(after[0] - 1e-12, time, early)) > level)
+    offsets, decided = np.asarray(offsets), np.asarray(decided)
+    if not (decided.any() and (~decided).any()):
+        raise measure.MeasureError("the settling run's sampler decided only one way, so its threshold is not bracketed")
+    low, high = float(offsets[decided].max()), float(offsets[~decided].min())
+    if low - high > bound:
+        raise measure.MeasureError(f"the settling run's sampler took {low * 1e12:.3f} ps as early and {high * 1e12:.3f} ps as late")
+    return (low + high) / 2, high - low
+
+
+def sliding_mean(values, count=AVERAGE):
+    values = np.asarray(values, float)
+    if values.size < count:
+        raise measure.MeasureError(f"{values.size} phase errors cannot be averaged over {count} cycles")
+    return np.convolve(values, np.ones(count) / count, mode="valid")
+
+
+def agreement(bench_at, bench_errors, model_at, model_errors, edges_ref, displacement=DISPLACEMENT, step_at=STEP_AT,
+              after=FREQUENCY_STEP_CYCLES, count=AVERAGE):
+    """The model's phase-error responses against the bench's, one value a reference edge, each averaged over
+    `count` cycles: the phase step's from the first edge to the frequency step, in share of the displacement,
+    and the frequency step's over `after` cycles from it, each against its own mean over the `count` cycles
+    before the step, in share of the bench's peak. Edges are paired by reference edge; both runs must hold
+    every edge of both windows."""
+
+    edges_ref = np.asarray(edges_ref, float)
+
+    def by_edge(at, errors):
+        found = {}
+        for time, value in zip(at, errors):
+            k = int(np.argmin(np.abs(edges_ref - time)))
+            if abs(time - edges_ref[k]) < PERIOD / 4:
+                found[k] = float(value)
+        return found
+
+    bench, fitted = by_edge(bench_at, bench_errors), by_edge(model_at, model_errors)
+    first = min(bench)
+    needed = range(first, step_at + after)
+    missing = [k for k in needed if k not in bench or k not in fitted]
+    if missing:
+        raise measure.MeasureError(f"the bench or the model has no phase error at reference edges {missing[:5]}")
+    phase_bench = sliding_mean([bench[k] for k in range(first, step_at)], count)
+    phase_model = sliding_mean([fitted[k] for k in range(first, step_at)], count)
+    phase_pct = 100 * float(np.max(np.abs(phase_bench - phase_model))) / displacement
+    before = range(step_at - count, step_at)
+    base_bench, base_model = np.mean([bench[k] for k in before]), np.mean([fitted[k] for k in before])
+    step_bench = sliding_mean([bench[k] - base_bench for k in range(step_at, step_at + after)], count)
+    step_model = sliding_mean([fitted[k] - base_model for k in range(step_at, step_at + after)], count)
+    peak = float(np.max(np.abs(step_bench)))
+    if not peak > 0:
+        raise measure.MeasureError("the bench's frequency-step response has no peak")
+    frequency_pct = 100 * float(np.max(np.abs(step_bench - step_model))) / peak
+    return {"phase_step_error_pct": phase_pct, "frequency_step_error_pct": frequency_pct, "frequency_step_peak": peak,
+            "first_edge": first}
+
+
+def model_response(loop, preset, edges_ref, stop):
+    """The model through the settling run's start, displacement and frequency step, on the reference edges at
+    the detector's input: its phase errors."""
+    run = model.simulate(loop, edges_ref, preset, stop, fine_at=fine_request(edges_ref), reset_until=1.5 * PERIOD + 10e-12)
+    return measure.phase_errors(run.ref, run.fb)
 
 
 def transistor_netlist(corner, setting, band, trim, ref_edges, stop, enable=1, enable_at=None, held_lines=None):
@@ -1032,6 +1231,8 @@ def main():
     ip_unit = (currents["ip_up"] + currents["ip_down"]) / 2
     middle0 = standin_ctrl + float(np.interp(preset_code, CODES, [table[code][2] for code in CODES])) * filter_values(corner)["rsecond"]
     start = {"ctrl": standin_ctrl, "pout": middle0, "middle": middle0}
+    with stages("proportional path under switching"):
+        switched = switching_currents(corner, where, setting, trim, preset_code, middle0)
 
     # the twins hold the DAC at the fitted code's half step below the target, and the proportional
     # path's up and down currents differ, which pulls the ring at a duty of one half
@@ -1070,6 +1271,17 @@ def main():
     inside = (wave["time"] >= settled["at"][first]) & (wave["time"] < settled["at"][last])
     code_mean = float(np.mean(wave["code"][inside]))
 
+    with stages("model through the settling run's steps"):
+        # the model's reference is the detector's input, after the reference driver
+        half = corner.vdd / 2
+        ref_in = measure.edges(wave["time"], wave["ref"], half)
+        threshold, bracket = sampler_threshold(wave["time"], wave["early"], ref_in, measure.edges(wave["time"], wave["mid"], half),
+                                               measure.edges(wave["time"], wave["fb"], half), half)
+        fitted = model_loop(corner, fit, timing, switched, table, preset_code, control_ohms, threshold)
+        model_at, model_errors = model_response(fitted, preset, ref_in, float(wave["time"][-1]))
+        agreed = agreement(settled["at"], settled["errors"], model_at, model_errors, ref_in)
+    np.savetxt(where / "model_phase_error.txt", np.column_stack([model_at, model_errors]))
+
     cycles = transistor_figures(corner, run["nudged_wave"], run["nudged"], run["plain_wave"], run["plain"])
     expected = expected_correction(corner, cycles["duty_steps"], [run["plain"][k] for k in cycles["cycles"]], trim * ip_unit,
                                    gain_hz_per_amp, control_ohms, cycles["settle"])
@@ -1091,7 +1303,9 @@ def main():
                "end_state": end, "twin_start": twin_state, "standin": {str(code): value for code, value in table.items()},
                "twins": {key: value for key, value in run.items() if not key.endswith("wave")},
                "cycles": {key: value for key, value in cycles.items() if key != "duty_steps"}, "duty_steps": cycles["duty_steps"].tolist(),
-               "expected_correction": expected, "fitted_hz": fitted_hz, "pull_hz": pull, "stages": stages.rows}
+               "expected_correction": expected, "fitted_hz": fitted_hz, "pull_hz": pull, "stages": stages.rows,
+               "agreement": agreed, "edges_ref": list(map(float, edges_ref)), "switched": switched,
+               "sampler_threshold": threshold}
     (where / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=plain_value))
     np.savetxt(where / "phase_error.txt", np.column_stack([settled["at"], settled["errors"]]))
 
@@ -1115,6 +1329,18 @@ def main():
     print(f"# lock point against the detector bench's decision point (detector, sampler and dividers on transistors), bound {LOCK_POINT_BOUND * 1e12:g} ps")
     print(f"decision_point_ps = {decision * 1e12:.3f}")
     print(f"lock_point_vs_decision_ps = {abs(settled['systematic'] - decision) * 1e12:.3f}")
+    print(f"# model against the settling run: the loop model (onadcclock/model.py) from this bench's fitted ring, DAC, currents, filter, "
+          f"divider delays and decision point, through the same preset start, {DISPLACEMENT * 1e12:g} ps displacement and "
+          f"{STEP_PPM:g} ppm reference step at cycle {STEP_AT}; phase errors averaged over {AVERAGE} cycles, the phase step's from the first "
+          f"edge to the step against the displacement, the frequency step's over {FREQUENCY_STEP_CYCLES} cycles against the bench's peak "
+          f"of {agreed['frequency_step_peak'] * 1e12:.2f} ps")
+    print(f"# the model's proportional currents, measured under switching at 250 MHz: up {switched['up'] * 1e6:.4f} uA, "
+          f"down {switched['down'] * 1e6:.4f} uA (at DC {currents['ip_up'] * trim * 1e6:.4f} and {currents['ip_down'] * trim * 1e6:.4f} uA)")
+    print(f"# the model's sampler threshold, the settling run's own from its decisions (reference less mid), bracket "
+          f"{bracket * 1e12:.3f} ps wide")
+    print(f"sampler_threshold_ps = {threshold * 1e12:.3f}")
+    print(f"phase_step_error_pct = {agreed['phase_step_error_pct']:.2f}")
+    print(f"frequency_step_error_pct = {agreed['frequency_step_error_pct']:.2f}")
     print("# spur_dbc from the plain twin, reference sideband of the buffer output")
     print(f"spur_dbc = {cycles['spur']:.2f}")
     print(f"# largest other sideband from the same run, DAC at a code fraction of one half through the real filter, "

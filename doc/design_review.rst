@@ -487,12 +487,15 @@ the loop's gain, bandwidth and spur checked by hand at N = 30.
      - The bandwidth over fu follows the filter's poles, 1.36 fu at ff to
        1.69 fu at ss, and a trim code was 9 to 14% of Ip at N = 30, so the
        rounding moved fu by up to 7% where ff has the least margin.
-     - fixed in part
+     - fixed
      - A trim code is one copy of a DAC coarse unit, about 4.5% of Ip at
-       N = 30, and the trim is set from the band's counted step alone
-       (Proportional path in the datasheet).
-     - gain_trim at tt, ss and ff (loop bench, N = 30). Bandwidth and phase
-       margin for every N are model rows, and the model is not built yet.
+       N = 30, and the trim is set from the band's counted step alone,
+       aimed at fu = 2.7 MHz (Loop model, Gain trim).
+     - gain_trim at tt, ss and ff (loop bench, N = 30), and bandwidth and
+       phase_margin for every N at the lock code and both ends of the
+       band's DAC range at tt, ss and ff (model bench). The bandwidth over
+       fu came out at 1.51 to 1.55 at tt, 1.70 to 1.74 at ss and 1.37 to
+       1.39 at ff, as the hand figures said.
    * - G2
      - CI's CPU time (210.6 and 257.2 minutes in two runs of the same
        benches) leaves no room for the model, the cold starts, the logic
@@ -519,10 +522,15 @@ the loop's gain, bandwidth and spur checked by hand at N = 30.
    * - G4
      - In the lock gear's window the early share is 1.00 at tt, 0.98 at ss
        and 0.84 at ff, so the gears may hunt.
-     - not built
+     - checked in the model
      - The model runs 20 us after the entry and prints the share per
        window and every return to the fast gear.
-     - The model and the logic bench, not built yet.
+     - gear_returns and lock_before_entry for every N at tt, ss and ff
+       (model bench): no return, every window's share between 0.37 and
+       0.62. The settling run's window was a residue of its entry 130 to
+       190 cycles earlier, which the model's longer run shows settling
+       within two windows. The logic bench's case at every N is not built
+       yet.
    * - G5
      - The dac bench's jump at ff models, -40 C and passives +20%
        (steps of 0.441 and 1.515 LSB at coarse codes 79 to 84) is not
@@ -555,11 +563,13 @@ Review of the plan revised for G1 to G5
    * - H1
      - The integral-zero rule allows a zero at a quarter of the crossover,
        which leaves 48.6 to 50.9 deg of phase margin at ss against 55.
-     - not built
+     - fixed
      - The lock step is set for 57 deg or more at every corner, band and N,
        with the zero at or below a quarter of the crossover.
-     - phase_margin for every N and a known-answer test of the linear
-       form, in the model, not built yet.
+     - phase_margin and integral_zero for every N at tt, ss and ff (model
+       bench): the least margin is 62.2 deg at ss and the zero lies at 0.06
+       to 0.07 of fu. The linear form gives 48.9 deg for the failing case
+       (tests/test_model.py, test_h1_case_phase_margin).
    * - H2
      - Fifteen trim steps of two thirds of the DAC's span reach under 3.8
        times, narrower than today's trim.
@@ -594,3 +604,71 @@ Review of the plan revised for G1 to G5
        line, the loop bench at 24 a corner.
      - .ci/run's bench lines. Benches over their line are listed in
        signoff/pending.
+
+Review of the proportional bias and CI's cost
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix or rule
+     - Covered by
+   * - J1
+     - On a machine whose python3 is the distribution's own, `pip install`
+       is refused (externally managed), so .ci/run stopped within a second.
+     - fixed
+     - .ci/run and `make` put the Python packages into a virtual
+       environment under build/venv, with the system's packages visible,
+       and run every bench, test and plot with its python, which signoff's
+       commands reach through PATH.
+     - A clean-clone .ci/run with PATH limited to the system's folders and
+       an empty HOME (README, Set-up and use).
+   * - J2
+     - The loop bench's CPU line (72) lay inside the spread of its own
+       runs (61.5 to 83.1).
+     - fixed
+     - The lines are loop 80, osc 10, dac 5, mismatch 10, detector and
+       divider 10 and model 10 (onadcclock/benchcpu.py).
+     - .ci/run's bench lines in each clean-clone run; benches over their
+       line are listed in signoff/pending.
+
+Review of the plan after the proportional bias
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix or rule
+     - Covered by
+   * - K1
+     - The DAC's coarse unit does not follow the standing current over the
+       coarse-trim settings (211.6 nA at setting 3 and 160.5 nA at setting
+       4 at tt in the model bench), so Ip over the ring's current, and fu,
+       step when the setting steps; within one band fu also moves along
+       the band's curve, while the trim reads the secant step.
+     - fixed in part
+     - The model prints bandwidth and phase margin at the lock code and at
+       both ends of the band's DAC range. A trim that scales the standing,
+       DAC and proportional units by the same ratio is not built yet.
+     - bandwidth and phase_margin at the three codes for every N (model
+       bench); the same-ratio trim and its own row belong to the control
+       path and trim work (signoff/pending, same_ratio_trim).
+   * - K4
+     - The model would know only the chosen coarse-trim setting, while the
+       search visits every setting from the lowest upward.
+     - fixed
+     - The model bench measures the standing current, the DAC's units and
+       the proportional unit at every setting at DC, and the ring in every
+       band at the lowest, chosen and highest settings.
+     - The model bench's parameter print for every setting, and
+       tests/test_model_bench.py, where a parameter set missing a setting
+       fails.
+

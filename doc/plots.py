@@ -61,14 +61,39 @@ def lock(folder, out):
     figure.savefig(out)
 
 
+def agreement(folder, out, count=8, cycles=80):
+    """The settling run's and the model's phase-error responses to the phase and the frequency step, each
+    averaged over `count` reference cycles."""
+    bench = np.loadtxt(Path(folder) / "phase_error.txt", ndmin=2)
+    fitted = np.loadtxt(Path(folder) / "model_phase_error.txt", ndmin=2)
+    summary = json.loads((Path(folder) / "loop_summary.json").read_text())
+    found = summary["agreement"]
+    kernel = np.ones(count) / count
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for data, label, style in ((bench, "settling run (schematic, fitted ring)", "-"), (fitted, "loop model", "--")):
+        shown = data[:cycles]
+        axes.plot(shown[count - 1:, 0] * 1e9, np.convolve(shown[:, 1], kernel, mode="valid") * 1e12, style, label=label)
+    step = summary["edges_ref"][40] * 1e9
+    axes.axvline(step, color="black", linewidth=0.8, linestyle=":", label="500 ppm reference step")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel(f"phase error, {count}-cycle mean (ps)")
+    axes.set_title(f"{summary['corner']}, N = 30: phase step {found['phase_step_error_pct']:.1f}%, "
+                   f"frequency step {found['frequency_step_error_pct']:.1f}% apart", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default=str(ROOT / "build" / "runs" / "tt"), help="run folder of the osc bench at tt")
-    parser.add_argument("--loop", help="run folder of the loop bench at tt, for the lock plot")
+    parser.add_argument("--loop", help="run folder of the loop bench at tt, for the lock and agreement plots")
     arguments = parser.parse_args()
     tuning(Path(arguments.runs) / "osc_table.csv", ROOT / "doc" / "tuning.png")
     if arguments.loop:
         lock(Path(arguments.loop), ROOT / "doc" / "lock.png")
+        agreement(Path(arguments.loop), ROOT / "doc" / "agreement.png")
 
 
 if __name__ == "__main__":

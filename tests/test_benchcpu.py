@@ -19,11 +19,14 @@ def test_minutes_add_over_corners_and_benches(tmp_path):
 
 
 def test_table_marks_a_line_over_and_joins_detector_and_divider():
-    totals = {"loop": 80.0, "osc": 10.0, "dac": 9.0, "mismatch": 12.0, "detector": 3.0, "divider": 8.0}
-    rows = {name: (minutes, within) for name, minutes, _, within in benchcpu.table(totals)}
-    assert rows["loop (three corners)"] == (80.0, False)
-    assert rows["osc"] == (10.0, True)
-    assert rows["detector and divider"] == (pytest.approx(11.0), False)
+    totals = {"loop": 85.0, "osc": 10.0, "dac": 6.0, "mismatch": 9.0, "detector": 3.0, "divider": 8.0, "model": 4.0}
+    rows = {name: (minutes, budget, within) for name, minutes, budget, within in benchcpu.table(totals)}
+    assert rows["loop (three corners)"] == (85.0, 80, False)
+    assert rows["osc"] == (10.0, 10, True)
+    assert rows["dac, with its planted fault's reruns"] == (6.0, 5, False)
+    assert rows["mismatch"] == (9.0, 10, True)
+    assert rows["detector and divider"] == (pytest.approx(11.0), 10, False)
+    assert rows["model"] == (4.0, 10, True)
 
 
 def test_missing_line_or_bench_fails(tmp_path):
@@ -33,6 +36,27 @@ def test_missing_line_or_bench_fails(tmp_path):
         benchcpu.table({"loop": 1.0})
     with pytest.raises(benchcpu.CpuError):
         benchcpu.main(tmp_path / "empty")
+
+
+def write_run(root, benches):
+    for bench in benches:
+        for corner in benchcpu.CORNERS:
+            write(root / "onadcclock" / "spec", bench, corner, "# bench cpu minutes: 2.00\n")
+
+
+def test_a_run_with_every_bench_prints_every_line(tmp_path, capsys):
+    write_run(tmp_path, ("loop", "osc", "dac", "mismatch", "detector", "divider", "model"))
+    benchcpu.main(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == len(benchcpu.TABLE)
+    assert "bench cpu minutes: model: 6.0 (line 10)" in lines
+    assert "bench cpu minutes: detector and divider: 12.0 (line 10, over)" in lines
+
+
+def test_a_run_without_the_model_bench_fails(tmp_path):
+    write_run(tmp_path, ("loop", "osc", "dac", "mismatch", "detector", "divider"))
+    with pytest.raises(benchcpu.CpuError, match="model"):
+        benchcpu.main(tmp_path)
 
 
 def test_logs_of_other_benches_and_hand_runs_are_left_out(tmp_path):

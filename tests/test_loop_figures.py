@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
-from onadcclock import decks  # noqa: E402
+from onadcclock import decks, measure  # noqa: E402
 from onadcclock.measure import MeasureError  # noqa: E402
 from onadcclock.spice import Corner  # noqa: E402
 
@@ -575,7 +575,7 @@ def test_code_lines_outside_the_window_stay_digital():
     assert "v(c4)" not in coarse and "v(c15)" not in coarse
     code = next(line for line in lines if line.startswith("bcode"))
     assert code.startswith("bcode dac_code 0 v=16*v(coarse_code) + (1 - v(f0)/0.7)+") and code.endswith("(1 - v(f31)/0.7)")
-    # no source stands between a bridge and its line
+    # without a preset no source stands between a bridge and its line
     sources = [line for line in lines if line.startswith(("bc", "bf", "vc", "vf", "vpreset"))]
     assert [line.split()[0] for line in sources] == ["bcoarse", "bcode"]
     assert {"cc14 c14 0 {cwire}", "cf31 f31 0 {cwire}"} <= set(lines) and not any(line.startswith("cc15 ") for line in lines)
@@ -825,3 +825,40 @@ def test_the_lock_gear_request_reaches_the_integrator_through_a_flop_on_fb():
     assert integrator.startswith("aintegrator [fine_d early_d reset_d fb_d]")
     bridge = next(line for line in lines if line.startswith("atobits"))
     assert "[early_d reset_d request_d]" in bridge and "fine_d" not in bridge
+
+
+def test_a_preset_holds_each_bridged_line_at_its_level_through_the_operating_point():
+    lines = loop.integrator_lines("integrator.vvp", "fb_d", "early", "reset", "fine", 0.7, window=(6, 14), preset=10)
+    bridge = next(line for line in lines if line.startswith("atolevels"))
+    assert "[c5_bridge c6_bridge" in bridge and bridge.endswith("f31_bridge] tolevels")
+    holds = {line.split()[1]: line for line in lines if line.startswith("b") and line.split()[0].endswith("hold")}
+    assert sorted(holds) == sorted([*(f"c{index}" for index in range(5, 15)), *(f"f{index}" for index in range(32))])
+    # coarse 10 turns on sinks 10 and up, fine 16 sinks 16 and up
+    assert holds["c9"] == f"bc9hold c9 0 v=(time < {loop.FIRST_OUTPUT:g} ? 0 : v(c9_bridge))"
+    assert holds["c10"] == f"bc10hold c10 0 v=(time < {loop.FIRST_OUTPUT:g} ? 0.7 : v(c10_bridge))"
+    assert "? 0 :" in holds["f15"] and "? 0.7 :" in holds["f16"]
+    assert observed([line for line in lines if not line.startswith("atolevels")], decks.sink_levels(10, 16)) == pytest.approx((10, 176))
+
+
+def test_switched_currents_from_the_two_duties():
+    found = loop.switching_figures(-0.45e-6, 0.50e-6)
+    assert found["up"] + found["down"] == pytest.approx(9.5e-6)
+    assert (found["up"] - found["down"]) / 2 == pytest.approx(0.025e-6)
+    swapped = loop.switching_figures(-0.50e-6, 0.45e-6)
+    assert swapped["up"] < swapped["down"]
+    with pytest.raises(measure.MeasureError):
+        loop.switching_figures(0.5e-6, -0.45e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.switching_figures(-10e-6, -9e-6)
+
+
+def test_switching_sources_give_the_duties_in_turn():
+    sources, start = loop.switching_lines(0.7, [0.5, 0.45], period=4e-9, edge=20e-12)
+    q = [float(word) for word in re.search(r"pwl\((.*)\)", sources[0])[1].split()]
+    times, levels = q[0::2], q[1::2]
+    rises = [times[k] for k in range(1, len(levels)) if levels[k] > levels[k - 1]]
+    falls = [times[k] for k in range(1, len(levels)) if levels[k] < levels[k - 1]]
+    high = [fall - rise for rise, fall in zip(rises, falls)]
+    assert high == pytest.approx([2e-9, 1.8e-9])
+    qb = [float(word) for word in re.search(r"pwl\((.*)\)", sources[1])[1].split()]
+    assert [a + b for a, b in zip(q[1::2], qb[1::2])] == pytest.approx([0.7] * len(levels))

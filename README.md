@@ -50,7 +50,7 @@ One two-state RS latch, set by the reference edge and reset by the feedback edge
 
 ## Set-up and use
 
-The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilog 13 (ngspice's d_cosim needs its runtime), Python 3 with NumPy, and the sign-off command `signoff`, which the project needs and does not ship. Yosys is used only for the integrator's synthesis check by hand (doc/integrator.md). The kit is ASAP7 under `$PDK_ROOT`. Python packages are installed from `requirements.txt` by the make targets.
+The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilog 13 (ngspice's d_cosim needs its runtime), Python 3, and the sign-off command `signoff`, which the project needs and does not ship. Yosys is used only for the integrator's synthesis check by hand (doc/integrator.md). The kit is ASAP7 under `$PDK_ROOT`. The set-up (`make setup`, run first by every target that runs Python) makes a virtual environment under build/venv from the machine's python3 with its system packages visible, and installs `requirements.txt` into it. On Debian it installs python3-venv from apt where python3 cannot make one. The make targets and `.ci/run` put build/venv/bin first on PATH, so the benches that `signoff` starts as `python3 benches/...` run in the same environment.
 
 | Command | What it does |
 |---|---|

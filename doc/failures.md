@@ -105,3 +105,6 @@ Open items stay in signoff/pending.
 | loop | In the clean-clone CI run of commit 0cbdb78 the ff settling run's DAC code stayed at 1200 from the lock gear's entry to the end, the proportional path alone held the phase 347 ps off the lock point with 0.11 ps of spread, and the bench called it locked. | The lock gear's request, a 20 ps ramp half a period after a reference edge, falls on an fb edge in lock. At ff it crossed the bridge's unknown band (0.45 to 0.55 of the supply) at the fb edge at 703.65 ns, the integrator took fine as unknown, its pending and locking flags went unknown, and at the next turning point (779.60 ns) so did its accumulator, which froze the code lines. Found by rerunning the deck to 830 ns with the integrator printing its state at every fb edge (2026-12-24). An earlier reading of the same deck, which put the loss at 735.64 ns with every input at a rail and blamed the co-simulation, was wrong: it read the bridged lines, not the integrator's state. The bench held only the spread in the lock gear's window. | Lock also needs the lock gear's mean within 20 ps of the lock point. The request reaches the integrator through a flop on fb, 10 ps after its edge, as from the lock detector's flop, and the bridges into the integrator have one threshold at half the supply, so no input is ever unknown. With the single threshold alone the same ff deck locked (spread 5.5 ps, lock gear 1.3 ps from the lock point). |
 | loop | To cut the settling run's cost its maximum step was raised again. With 0.01 fF on every node, 6 ps stopped with "Timestep too small" at tt at 14.13 ns, with trap, gear, bridge delays of 5 ps and with the integrator's clock held; 0.1 fF on the sampler's nodes alone got it past 30 ns, on any other block's did not. At ff 6 ps stopped at 2.07 ns at the reference driver's middle node with no XSPICE element in the deck, and with 0.1 and 0.2 fF on every node at 5.96 and 6.11 ns; 4.5 ps with 0.1 fF stopped at 187.9 ns at the behavioural fb source, 4.5 ps with 0.03 fF at 14.16 ns, and 4 ps with 0.1 fF finished (settling decks of the bench's ff and tt runs by hand, 2026-12-24). | The sampler's regenerating nodes and the fast inverters at ff carry no junction capacitance in the kit's cards, so they are stiff against a step of a few gate delays. | With 0.1 fF on every node a 6 ps step finished at tt in 12.7 CPU minutes against 24.5 at 3 ps with 0.01 fF, with the same figures as 3 ps and 0.1 fF (systematic error 3.296 ps at both, spread 6.1 ps), while the shunt itself moved the lock point by +1.09 ps. At ss 6 ps with 0.1 fF gave a systematic error of 4.136 ps in 11.4 CPU minutes, against 3.050 ps in 24.3 at 3 ps with 0.01 fF (signoff sim ... loop --corner ss on commit 3e75e9f and its settling deck by hand). At ff 4 ps with 0.1 fF locked with a systematic error of 0.577 against 0.736 ps at 3 ps with 0.01 fF, a spread of 13.1 against 5.5 ps, in 18.2 against 23.6 CPU minutes (signoff sim ... loop --corner ff on commits 5cbce3f and 3e75e9f). The settling run starts at 6 ps with 0.1 fF, goes to 4 ps with the same shunt, then 3 ps with 0.01 fF and 2.5 ps after timestep stops, and is held against a decision point found with the shunt of the run that finished. |
 | divider | At ff the 7.5 GHz point still stopped with "Timestep too small" on a 4.44 ps step, at the bench's driver node phase2n, with xmu = 0.3, with reltol = 1e-4 and vntol = 1e-7, with abstol = 1e-9, with itl4 = 100, and with the phase sources' rails moved 0.2 or 2 mV beyond the supply (hand runs restarted from the seed's state, 2026-12-24). | Not found. abstol and itl4 left the stop at the same time and node, so it is not a convergence tolerance; the other changes moved it to phase1n or the prescaler's clock node. The step that stops follows the corner's gate delay, not the ring period: at tt points on steps over 5 ps stopped and none at 4.4 ps, at ff over 3 ps. | The divider bench caps its step at 4.4 ps at tt and 2.9 ps at ff instead of starting the slow points at ff, and those at tt after a stop, on 2.5 ps. |
+| loop, model | The loop model ran 15 to 19 ps ahead of the settling run through the phase step at tt (phase_step_error_pct 12.2, frequency_step_error_pct 58.6 in `signoff sim ... loop --corner tt` on the working tree of 2026-12-25). | The settling run's code lines stood at 0 V through the operating point, because d_cosim's outputs first change 10 ps after time 0. The sinks that the preset turns on then drew their source nodes' charge from the middle node, 0.42 mV there, and the ring fell 19 ps behind within 16 ns (settling deck by hand to 16 ns, with and without the hold). | Each bridged line is held at the preset's level until 0.2 ns and then follows its bridge (preset_holds in benches/loop.py). The same deck to 340 ns then agreed with the model within 5.6% on the phase step. |
+| loop, model | With the start mended, the model still sat 2 DAC codes below the settling run in lock, and its frequency-step response was 51% off. | The model took Ip up and down from operating points: 4.766 and 4.680 uA at trim 22, a pull of 2.4 MHz at a duty of one half. Switched at 250 MHz the mean current at one half is 22 to 25 nA, not 43 nA, so the settling run's ring ran about 1.4 MHz slower than the model at the same code and duty (proportional block with the DAC and bias, duties 0.45, 0.5 and 0.55, by hand). | The loop bench measures the proportional path under switching (duty steps of 0.05 about one half at 250 MHz, merged blocks, 5 CPU seconds) and gives the model those up and down currents. The 340 ns deck then agreed within 3.5% on the phase step and 22% on the frequency step. |
+| model | The model bench's divider run at 50 steps a ring cycle stopped with "Timestep too small" at nbias at ff, 1.28 ns into the run (`signoff sim ... model --corner ff`, 2026-12-25). | At ff a step above about 2 ps stops there, as in the osc bench's ring runs; 50 steps of a 7.5 GHz cycle are 2.7 ps. | The bench times the divider at 100 steps a ring cycle, as the loop bench does. |
