@@ -494,8 +494,9 @@ the loop's gain, bandwidth and spur checked by hand at N = 30.
      - gain_trim at tt, ss and ff (loop bench, N = 30), and bandwidth and
        phase_margin for every N at the lock code and both ends of the
        band's DAC range at tt, ss and ff (model bench). The bandwidth over
-       fu came out at 1.51 to 1.55 at tt, 1.70 to 1.74 at ss and 1.37 to
-       1.39 at ff, as the hand figures said.
+       fu came out at 1.53 to 1.55 at tt, 1.67 to 1.70 at ss and 1.37 to
+       1.38 at ff in the clean-clone CI run of commit 5d706cb, as the hand
+       figures said.
    * - G2
      - CI's CPU time (210.6 and 257.2 minutes in two runs of the same
        benches) leaves no room for the model, the cold starts, the logic
@@ -526,8 +527,8 @@ the loop's gain, bandwidth and spur checked by hand at N = 30.
      - The model runs 20 us after the entry and prints the share per
        window and every return to the fast gear.
      - gear_returns and lock_before_entry for every N at tt, ss and ff
-       (model bench): no return, every window's share between 0.37 and
-       0.62. The settling run's window was a residue of its entry 130 to
+       (model bench, CI run of commit 5d706cb): no return, every window's
+       share between 0.35 and 0.59. The settling run's window was a residue of its entry 130 to
        190 cycles earlier, which the model's longer run shows settling
        within two windows. The logic bench's case at every N is not built
        yet.
@@ -567,8 +568,8 @@ Review of the plan revised for G1 to G5
      - The lock step is set for 57 deg or more at every corner, band and N,
        with the zero at or below a quarter of the crossover.
      - phase_margin and integral_zero for every N at tt, ss and ff (model
-       bench): the least margin is 62.2 deg at ss and the zero lies at 0.06
-       to 0.07 of fu. The linear form gives 48.9 deg for the failing case
+       bench, CI run of commit 5d706cb): the least margin is 62.2 deg at ss
+       and the zero lies at 0.058 to 0.073 of fu. The linear form gives 48.9 deg for the failing case
        (tests/test_model.py, test_h1_case_phase_margin).
    * - H2
      - Fifteen trim steps of two thirds of the DAC's span reach under 3.8
@@ -625,16 +626,20 @@ Review of the proportional bias and CI's cost
        environment under build/venv, with the system's packages visible,
        and run every bench, test and plot with its python, which signoff's
        commands reach through PATH.
-     - A clean-clone .ci/run with PATH limited to the system's folders and
-       an empty HOME (README, Set-up and use).
+     - The clean-clone CI run of commit 5d706cb, `env -i
+       PATH=/usr/local/bin:/usr/bin:/bin HOME= PDK_ROOT=/opt/pdk CI=true
+       bash .ci/run`, which made build/venv from Debian's python3 and exited
+       0 (README, Results).
    * - J2
      - The loop bench's CPU line (72) lay inside the spread of its own
        runs (61.5 to 83.1).
      - fixed
      - The lines are loop 80, osc 10, dac 5, mismatch 10, detector and
        divider 10 and model 10 (onadcclock/benchcpu.py).
-     - .ci/run's bench lines in each clean-clone run; benches over their
-       line are listed in signoff/pending.
+     - .ci/run's bench lines in each clean-clone run: in that of commit
+       5d706cb the loop bench took 60.4 against 80, and the model bench
+       22.6 with its planted fault's reruns against 10 (signoff/pending,
+       model_cost).
 
 Review of the plan after the proportional bias
 ----------------------------------------------

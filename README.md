@@ -17,7 +17,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit e38dabd (`.ci/run` with HOME unset). It ended SIGNOFF OPEN, with every miss in signoff/pending, and took 21.9 minutes wall and 96.6 CPU minutes on 8 cores, within CI's 40 and 200 (on two cores, `taskset -c 0,1`, the same commit took 58.2 minutes wall and 106.7 CPU minutes, with the loop bench at 80.4, signoff/pending, ci_budget; the last clean-clone run, of commit 8c5b32b with the same decks and figures, took 25.6 minutes wall and 114.5 CPU minutes on 8 cores, with the loop bench at 83.1, over its line). Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 69.2 (72; tt 21.3, ss 19.4, ff 28.5), osc 8.0 (15), dac with its fault's reruns 3.2 (10), mismatch 7.7 (12), detector and divider 7.2 (10). The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model, which is not built yet. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit 5d706cb, run as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= PDK_ROOT=/opt/pdk CI=true bash .ci/run`, so with Debian's own python3 and an empty HOME. It exited 0 with SIGNOFF OPEN, 57 of 71 specification items passed, both planted faults caught and every miss in signoff/pending, and took 23.1 minutes wall and 105.9 CPU minutes on 8 cores, within CI's 40 and 200 (no two-core run was made of this commit). Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 60.4 (80; tt 18.4, ss 16.7, ff 25.3), osc 6.5 (10), dac with its fault's reruns 2.7 (5), mismatch 6.0 (10), detector and divider 6.2 (10), model 22.6 with its fault's reruns (10, over; 11.2 without them, signoff/pending, model_cost). The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model (onadcclock/model.py, [doc/model.md](doc/model.md)) on parameters that its bench measures on the schematic at the same corner. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
@@ -33,14 +33,20 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | Decision point, 3 sigma over 30 mismatch seeds | 4.32 ps | 15 ps or less | mismatch bench | schematic |
 | DAC smallest and largest step over 30 mismatch seeds, each segment in its own LSB | 0.627 and 1.443 LSB (0.485 and 1.621 at ff) | 0.1 LSB or more, 2 LSB or less (own row) | mismatch bench | schematic |
 | DAC smallest step without mismatch | 0.990 LSB (fine unit 13.2 nA, coarse 211 nA at setting 3) | 0.1 LSB or more | dac bench | schematic |
-| Settling run (6 ps step, 0.1 fF on every node): count and early share in two acquiring windows of whole limit cycles, spread from half way through the lock gear's second stage, systematic phase error | counted, 0.51 and 0.52, 6.1 ps, 3.30 ps | within one, 0.25 to 0.75, 20 ps, 15 ps or less | loop bench | schematic |
+| Settling run (6 ps step, 0.1 fF on every node): count and early share in two acquiring windows of whole limit cycles, spread from half way through the lock gear's second stage, systematic phase error | counted, 0.51 and 0.52, 6.1 ps, 3.33 ps | within one, 0.25 to 0.75, 20 ps, 15 ps or less | loop bench | schematic |
 | Transistor twins forked in lock: start, duty step, correction, decision flip, count | 0.0011 off one half, 1.00, 1.05, flip, 30 | 0.0125, 0.8 to 1.2, 0.7 to 1.3, flip, 30 | loop bench | schematic |
 | Locked (all of the above) | yes (yes at ss and ff) | lock | loop bench | schematic |
 | Reference spur, DAC sideband and power of the plain twin at 7.5 GHz | -46.7 dBc, -66.0 dBc, 0.941 mW | -35 dBc, -45 dBc (own row), 16 mW | loop bench | schematic |
 | Proportional gain trim: Ip Kf / (pi N) against 2.7 MHz, trim code from the counted step alone | +2.84% (code 22; +1.33% at ss, +4.79% at ff) | within 7% (own row) | loop bench | schematic |
-| Jitter, bandwidth, phase margin, cold starts | not estimated | 5 ps, 3 to 6 MHz, 55 deg, no false lock | model | not built |
+| Bandwidth after the gain trim, every N from 16 to 30 at the lock code and both ends of its band | 4.15 to 4.45 MHz (4.47 to 4.93 at ss, 3.74 to 3.94 at ff) | 3 to 6 MHz | model bench | model |
+| Phase margin after the gain trim, every N, with the integral path at 1 ps of sampler jitter and 2 ns of delay | 68.5 deg or more (62.2 at ss, 74.0 at ff) | 55 deg or more | model bench | model |
+| Integral zero over the proportional crossover, every N | 0.063 to 0.070 | 0.25 or less (own row) | model bench | model |
+| Largest delta-sigma sideband over code fractions 1/256 to 1/2, band 31 | -49.3 dBc at 3/128 | -45 dBc or less (own row) | model bench | model |
+| Lock gear over 20 us after its entry, every N: returns to the fast gear | 0 (window shares 0.37 to 0.58) | 0 (own row) | model bench | model |
+| Model against the settling run: phase-step and frequency-step responses, largest difference | 3.49% and 20.22% (3.44% and 4.02% at ss, 3.26% and 11.47% at ff) | 20% or less (the frequency step missed at tt, signoff/pending) | loop bench | model against schematic |
+| Jitter, cold starts | not estimated | 5 ps, no false lock in 200 cold starts | model | not built |
 
-The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring that qualifies lock in the acquiring gear and holds its spread in the lock gear, then transistor twins forked in lock from a calibration run) is part of signoff/onadcclock.toml and runs in CI at tt, ss and ff. Its runs merge each set of units that they hold alike into one device of their summed fins (onadcclock/merge.py), which is exact and cut the settling run's CPU 3.4 times. Its proportional path's trim units are copies of a DAC coarse unit on the DAC's sink gate, so the gain trim needs only the band's counted step. Its results are in the datasheet, [doc/datasheet.md](doc/datasheet.md), section Loop.
+The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring that qualifies lock in the acquiring gear and holds its spread in the lock gear, then transistor twins forked in lock from a calibration run) is part of signoff/onadcclock.toml and runs in CI at tt, ss and ff. Its runs merge each set of units that they hold alike into one device of their summed fins (onadcclock/merge.py), which is exact and cut the settling run's CPU 3.4 times. Its proportional path's trim units are copies of a DAC coarse unit on the DAC's sink gate, so the gain trim needs only the band's counted step. Its results are in the datasheet, [doc/datasheet.md](doc/datasheet.md), section Loop. The model bench measures every block at its corner, every coarse-trim setting at DC and the ring at the lowest, chosen and highest settings, and runs the loop model for every N; the loop bench runs the same model from its own fitted parameters through the settling run's steps and prints their agreement (datasheet, section Loop model).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. The project is not signed off yet: every row still missed or not built is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -54,7 +60,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures (21.3 CPU minutes in the clean-clone CI run of commit e38dabd, beside the other benches, and 13.1 minutes wall by its stage lines when run alone, signoff sim ... loop --corner tt on commit 62ac188). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures, with locked = 1 (18.4 CPU minutes in the clean-clone CI run of commit 5d706cb, beside the other benches). It exits 1 today, because `signoff sim` fails the bench on its one missed row, frequency_step_agreement at 20.22% against 20 (signoff/pending). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes, and each bench's CPU minutes over its corners beside its line of the plan's CPU table, from the line that every bench run prints at exit): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |
@@ -65,8 +71,8 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 |---|---|
 | `blocks/` | One SPICE subcircuit a block, and `pll.sp`, the level above them. `dac.sp` is generated by `gen_dac.py`. |
 | `rtl/` | The integrator and its co-simulation wrapper. |
-| `benches/` | The oscillator, DAC, divider, detector, mismatch and loop benches, run by `signoff` as command benches. |
-| `onadcclock/` | Measurement and simulation code used by the benches, the coarse-trim and band rules (`tuning.py`) and the bias start check (`biascheck.py`). |
-| `tests/` | Unit tests of the measurement code, the RTL testbench, the co-simulation smoke deck (`cases/`) and the planted circuit fault (`faults/`). |
+| `benches/` | The oscillator, DAC, divider, detector, mismatch, model and loop benches, run by `signoff` as command benches. |
+| `onadcclock/` | Measurement and simulation code used by the benches, the loop model (`model.py`), the integrator's bit-exact mirror (`integrator.py`), the coarse-trim and band rules (`tuning.py`) and the bias start check (`biascheck.py`). |
+| `tests/` | Unit tests of the measurement code and the model, the RTL testbenches (the integrator's own, and its trace against the mirror), the co-simulation smoke deck (`cases/`) and the planted circuit faults (`faults/`). |
 | `signoff/` | The configuration, the locked limits and the pending list. |
-| `doc/` | Datasheet, coarse trim and DAC (`trim.md`), design review, design failures, plots and their generator. |
+| `doc/` | Datasheet, loop model (`model.md`), coarse trim and DAC (`trim.md`), design review, design failures, plots and their generator. |

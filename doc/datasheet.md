@@ -80,7 +80,7 @@ At every corner and crossing but one, the chosen setting covers 4.0 to 7.5 GHz w
 
 ![tuning](tuning.png)
 
-The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER`) from the osc bench's table at tt in the CI run of commit aad06b2.
+The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER`) from the osc bench's table at tt in the CI run of commit 5d706cb.
 
 The ring runs merge the bias's and the DAC's alike units, whose code and coarse lines a run holds, into one device a set (onadcclock/merge.py). At tt, setting 3, band 31 and code 64, a merged and an unmerged ring run read 7.04957 and 7.04943 GHz at 0.7 V, 7.01567 and 7.01556 GHz at +5 mV and 7.08444 and 7.08286 GHz at -5 mV, so the pushing read -6.877 against -6.730 MHz/mV: a difference of two frequencies, each within 2.2e-4 of the unmerged run's. The three merged runs took 16.0 s of ngspice analysis against 24.9 s (hand runs on the working tree over commit c541fb0, 2026-12-23, /tmp/work/push.py, not kept). The drain headroom is taken from an unmerged operating point, in which every unit is its own device.
 
@@ -160,7 +160,7 @@ Since Ip is a fixed multiple of the DAC's unit, the ring's gain Kf times Ip need
 
 trim = round(2.7 MHz x pi x N / (16 x df)),
 
-where df is the band's counted frequency step a DAC code (full code less code 0, over 1488 codes). fu = Ip Kf / (pi N) then lies within the rounding of 2.7 MHz and the mirrors' gain. At N = 30 a code is 4.0 to 4.8% of Ip. Other bands and N are not run yet; they are the model's. The bench checks the rule against Ip measured at the chosen code and Kf from the ring's fitted gain against its control current.
+where df is the band's counted frequency step a DAC code (full code less code 0, over 1488 codes). fu = Ip Kf / (pi N) then lies within the rounding of 2.7 MHz and the mirrors' gain. At N = 30 a code is 4.0 to 4.8% of Ip. Other bands and N are the model bench's (section Loop model). The bench checks the rule against Ip measured at the chosen code and Kf from the ring's fitted gain against its control current.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -185,26 +185,26 @@ where df is the band's counted frequency step a DAC code (full code less code 0,
 
 ## Loop (loop bench, split form, schematic)
 
-The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. Each set of units that the run holds alike is merged into one device of their summed fins (onadcclock/merge.py): the bias's parallel units, the proportional trim's units of each group, and the DAC's coarse sinks below and above the 3 coarse units each side of the coarse preset, which stay single with every fine sink; the run fails if its coarse code leaves them. The ring is fitted from the osc bench's ring runs at codes 0, 372, 744, 1116 and 1488 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts from the coarse preset with the fine code at 16, the DAC's merged sinks at their levels from time 0 (the single ones from the integrator's first output, 10 to 110 ps after time 0), the detector's and sampler's latches at a rail, 150 ps off the lock point. It steps the reference by 500 ppm at cycle 40, asks for the lock gear half a period after cycle 175 through a flop on fb, as the lock detector does when it declares lock, and ends at cycle 335. It runs at a 6 ps maximum step with a 0.1 fF shunt on every node, and after timestep stops at 4 ps with the same shunt, at 3 ps with 0.01 fF and at 2.5 ps. The loop bench prints the step and shunt that finished, and its decision point is found with the same shunt. The 0.1 fF shunt moves the lock point by +1.09 ps at tt and ss and by 0.16 ps at ff against 0.01 fF, while 3 and 6 ps agree with the same shunt (Design failures, loop). From cycle 50 on, lock needs two windows of whole limit cycles in a row in the acquiring gear, which lasts until the integrator's entry at the next turn of its decision, each at least 32 cycles long and counting N within one with an early share of 25 to 75%, and then, from half way through the lock gear's second stage (96 cycles after the entry) to the run's end, at least 32 cycles counting N within one with a phase error spread of 20 ps or less; each window holds the stepped frequency within 1e-4. The lock point is the mean phase error over the two acquiring windows. The acquiring limit cycle alone spans 33 to 38 ps, which is why the spread is held in the lock gear (Integrator, Acquiring limit cycle).
+The loop bench runs in CI at tt, ss and ff from signoff/onadcclock.toml. Its settling run uses a behavioural ring and dividers fitted at the corner, with the detector, sampler, proportional path, filter, DAC and bias as transistors and the integrator in Icarus through d_cosim. Each set of units that the run holds alike is merged into one device of their summed fins (onadcclock/merge.py): the bias's parallel units, the proportional trim's units of each group, and the DAC's coarse sinks below and above the 3 coarse units each side of the coarse preset, which stay single with every fine sink; the run fails if its coarse code leaves them. The ring is fitted from the osc bench's ring runs at codes 0, 372, 744, 1116 and 1488 of the chosen setting and band, each against the current the DAC gives at that code into a stand-in of the ring's control devices. The run starts from the coarse preset with the fine code at 16, every DAC line at the preset's level from the operating point on (the single ones held there until 0.2 ns, when the integrator's bridges already drive the same level), the detector's and sampler's latches at a rail, 150 ps off the lock point. It steps the reference by 500 ppm at cycle 40, asks for the lock gear half a period after cycle 175 through a flop on fb, as the lock detector does when it declares lock, and ends at cycle 335. It runs at a 6 ps maximum step with a 0.1 fF shunt on every node, and after timestep stops at 4 ps with the same shunt, at 3 ps with 0.01 fF and at 2.5 ps. The loop bench prints the step and shunt that finished, and its decision point is found with the same shunt. The 0.1 fF shunt moves the lock point by +1.09 ps at tt and ss and by 0.16 ps at ff against 0.01 fF, while 3 and 6 ps agree with the same shunt (Design failures, loop). From cycle 50 on, lock needs two windows of whole limit cycles in a row in the acquiring gear, which lasts until the integrator's entry at the next turn of its decision, each at least 32 cycles long and counting N within one with an early share of 25 to 75%, and then, from half way through the lock gear's second stage (96 cycles after the entry) to the run's end, at least 32 cycles counting N within one with a phase error spread of 20 ps or less; each window holds the stepped frequency within 1e-4. The lock point is the mean phase error over the two acquiring windows. The acquiring limit cycle alone spans 33 to 38 ps, which is why the spread is held in the lock gear (Integrator, Acquiring limit cycle).
 
 The transistor runs hold every block as transistors at 50 steps a ring cycle (the first pass, and the calibration run with its twins, each repeated at 70 and then 100 after a timestep stop, and at ff started at 70, where every run had stopped at 50), with the DAC at the fitted code + 1/2, one fine unit toggled on every fb edge, and run beside the settling run. Their alike units whose lines the run holds are merged as in the settling run, and they carry 10 Gohm on every node, without which the merged loop's operating point failed at ff. A first pass without a reference gives the ring's frequency and where mid falls. A calibration run of 10 cycles, its reference at that frequency plus the proportional path's pull from its up and down currents and placed 10 ps late of mid, closes the proportional path at its first edge and keeps every node. A plain twin and a twin nudged 100 ps early at their fourth edge both start from its state 0.75 of a period after its last edge. Their reference runs at the frequency that holds it 10 ps after mid (the calibration run's last four cycles moved by the proportional gain), so they start in lock and the start transient stays in the calibration run.
 
-The figures below are from the clean-clone CI run of commit e38dabd (2026-12-25, `.ci/run` with HOME unset). Schematic throughout.
+The figures below are from the clean-clone CI run of commit 5d706cb (2026-12-25, `.ci/run` with PATH limited to the system's folders and HOME empty). Schematic throughout.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | Coarse setting, band, coarse preset (code), proportional trim | 3, 31, 71 (1152), 22 | 3, 31, 75 (1216), 25 | 3, 31, 74 (1200), 21 | |
 | Maximum step and shunt of the settling run that finished | 6 ps, 0.1 fF | 6 ps, 0.1 fF | 4 ps, 0.1 fF, after a stop at 6 ps, with 10 Gohm on every node after the operating point failed | |
-| Acquiring windows (cycles of the settling run) | 53 to 108, 108 to 150 | 64 to 117, 117 to 165 | 56 to 103, 103 to 142 | two |
-| Early share in the two acquiring windows | 0.51, 0.52 | 0.53, 0.50 | 0.55, 0.51 | 0.25 to 0.75 |
-| Phase error spread over the acquiring windows (ps) | 34.4 | 37.0 | 32.7 | |
-| Entry to the lock gear (cycle), window from half way through its second stage | 191, 289 to 334 | 189, 287 to 334 | 177, 275 to 334 | |
-| Phase error spread in the lock gear's window (ps) | 6.14 | 10.60 | 13.15 | 20 or less |
-| Early share and mean phase error in the lock gear's window | 0.53, 2.78 ps | 0.57, 5.38 ps | 0.70, -0.79 ps | mean within 20 ps of the lock point |
+| Acquiring windows (cycles of the settling run) | 53 to 108, 108 to 150 | 62 to 115, 115 to 163 | 54 to 100, 100 to 136 | two |
+| Early share in the two acquiring windows | 0.51, 0.52 | 0.53, 0.50 | 0.57, 0.50 | 0.25 to 0.75 |
+| Phase error spread over the acquiring windows (ps) | 34.3 | 36.7 | 32.1 | |
+| Entry to the lock gear (cycle), window from half way through its second stage | 191, 289 to 334 | 187, 285 to 334 | 190, 288 to 334 | |
+| Phase error spread in the lock gear's window (ps) | 6.14 | 10.39 | 7.02 | 20 or less |
+| Early share and mean phase error in the lock gear's window | 0.53, 2.79 ps | 0.59, 5.35 ps | 0.54, 1.33 ps | mean within 20 ps of the lock point |
 | Code range of the settling run (fine LSB) | 20 | 21 | 16 | |
-| Systematic phase error, over the acquiring windows (ps) | 3.30 | 4.14 | 0.58 | 15 or less |
+| Systematic phase error, over the acquiring windows (ps) | 3.33 | 4.12 | 0.42 | 15 or less |
 | Decision point with the settling run's shunt (ps) | 1.40 | 1.82 | 0.90 | |
-| Lock point against that decision point (ps) | 1.89 | 2.32 | 1.47 | 3 or less (own row) |
+| Lock point against that decision point (ps) | 1.93 | 2.30 | 1.32 | 3 or less (own row) |
 | Transistor runs: steps a ring cycle, first pass and twins | 50, 50 | 50, 50 | 70, 70, where ff starts | |
 | Twins: count of ring cycles a feedback period | 30 in every period | 30 in every period | 30 in every period | 30 |
 | Twins: \|duty - 0.5\| at the start | 0.0011 | 0.0006 | 0.0020 | 0.0125 or less (own row) |
@@ -215,7 +215,7 @@ The figures below are from the clean-clone CI run of commit e38dabd (2026-12-25,
 | Reference spur, plain twin (dBc) | -46.66 | -53.54 | -38.66 | -35 or less |
 | Largest other sideband, DAC at code + 1/2 (dBc) | -66.02 | -60.40 | -60.09 | -45 or less (own row) |
 | Power in lock at 7.5 GHz, buffer and 20 fF load included, logic excluded (mW) | 0.941 | 0.911 | 1.035 | 16 or less at tt |
-| CPU minutes of the bench in the CI run, beside the other benches | 21.3 | 19.4 | 28.5 | 72 over the three corners (plan) |
+| CPU minutes of the bench in the CI run, beside the other benches | 18.4 | 16.7 | 25.3 | 80 over the three corners (plan) |
 
 The 0.1 fF shunt of the settling run moves its lock point against a run with 0.01 fF (Design failures, loop), so the lock point is held against a decision point found with the same shunt, and the systematic phase error carries the shift: +1.09 ps at tt and ss. In the CI run of commit 0cbdb78, with 0.01 fF and 3 ps, the systematic phase error was 2.21, 3.05 and 0.74 ps and the lock gear's spread 8.39, 16.10 and 0.11 ps. The ff settling run of that run stayed unlocked: the bench's lock gear request met an fb edge while the bridge called it unknown, and the integrator's state went unknown (Design failures, loop). The request now reaches the integrator through a flop on fb.
 
@@ -223,9 +223,54 @@ The reference spur's hand estimates from the netlists (-46.7, -50.7 and -40.6 dB
 
 ![lock](lock.png)
 
-The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the loop bench's tt run in the CI run of commit aad06b2; the shaded spans are the two acquiring windows and the lock gear's window, the dashed line the entry to the lock gear, and the code is in fine LSBs.
+The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOLDER`) from the loop bench's tt run in the CI run of commit 5d706cb; the shaded spans are the two acquiring windows and the lock gear's window, the dashed line the entry to the lock gear, and the code is in fine LSBs.
 
-Every loop row is met at tt, ss and ff. The bench took 69.2 CPU minutes over the three corners in the CI run of commit e38dabd, within the plan's 72, with ff at 28.5, and the whole CI run took 21.9 minutes wall and 96.6 CPU minutes on 8 cores, within CI's 40 and 200. The next clean-clone run, of commit 8c5b32b with the same decks and figures, took 83.1 CPU minutes for the bench (signoff/pending, loop_cost).
+Every loop row is met at tt, ss and ff but frequency_step_agreement at tt (section Loop model). The bench took 60.4 CPU minutes over the three corners in the CI run of commit 5d706cb, within the plan's 80, with ff at 25.3, and the whole CI run took 23.1 minutes wall and 105.9 CPU minutes on 8 cores, within CI's 40 and 200. Holding the code lines at the preset through the operating point moved the systematic phase error by +0.03, -0.02 and -0.16 ps at tt, ss and ff against the CI run of commit e38dabd, and the ff lock gear's spread from 13.15 to 7.02 ps.
+
+## Loop model (model bench, CI run of commit 5d706cb)
+
+The loop model (Loop model, doc/model.md) takes its parameters from the model bench, which measures every block at its corner: the coarse-trim search, the DC currents of the standing chain, the DAC's units and the proportional unit at every coarse-trim setting, the ring in every band at codes 0, 744 and 1488 of the chosen setting and at codes 0 and 1488 of settings 0 and 7, the proportional current at each trim code that the gain trim picks, the divider's delays at N = 30 and the decision point. The gain trim is the logic's rule, trim = round(2.7 MHz pi N / (16 df)), from the band's counted step df alone. Bandwidth and phase margin come from the linear form, with the bang-bang path linearised at 1 ps of sampler jitter and 2 ns of detector delay, at the lock code and at both ends of the band's DAC range. The figures below are from the clean-clone CI run of commit 5d706cb (2026-12-25, `.ci/run` with PATH limited to the system's folders and HOME empty). Model throughout, on schematic measurements.
+
+| N | Band (tt, ss, ff) | Trim code (tt, ss, ff) | Bandwidth at tt (MHz) | Bandwidth at ss (MHz) | Bandwidth at ff (MHz) | Least phase margin, tt, ss, ff (deg) | Integral zero over fu, tt, ss, ff |
+|---|---|---|---|---|---|---|---|
+| 16 | 16, 17, 14 | 20, 23, 19 | 4.16 to 4.23 | 4.69 to 4.89 | 3.77 to 3.78 | 68.9, 62.2, 74.1 | 0.070, 0.060, 0.072 |
+| 18 | 20, 20, 18 | 20, 23, 19 | 4.22 to 4.29 | 4.62 to 4.83 | 3.75 to 3.77 | 68.7, 62.4, 74.1 | 0.069, 0.061, 0.072 |
+| 20 | 23, 23, 22 | 20, 23, 19 | 4.19 to 4.27 | 4.62 to 4.83 | 3.82 to 3.84 | 68.8, 62.4, 74.0 | 0.070, 0.061, 0.071 |
+| 22 | 25, 25, 24 | 21, 23, 20 | 4.36 to 4.45 | 4.55 to 4.77 | 3.92 to 3.94 | 68.5, 62.6, 74.0 | 0.064, 0.062, 0.066 |
+| 24 | 27, 27, 27 | 21, 24, 19 | 4.30 to 4.39 | 4.70 to 4.93 | 3.76 to 3.79 | 68.7, 62.2, 74.0 | 0.065, 0.058, 0.072 |
+| 26 | 29, 29, 29 | 21, 24, 19 | 4.32 to 4.42 | 4.68 to 4.93 | 3.74 to 3.77 | 68.6, 62.2, 74.1 | 0.065, 0.058, 0.073 |
+| 28 | 30, 30, 30 | 21, 24, 20 | 4.15 to 4.24 | 4.48 to 4.73 | 3.81 to 3.83 | 69.0, 62.9, 74.2 | 0.067, 0.060, 0.068 |
+| 30 | 31, 31, 31 | 22, 25, 21 | 4.21 to 4.32 | 4.47 to 4.74 | 3.86 to 3.89 | 69.0, 63.0, 74.2 | 0.063, 0.058, 0.064 |
+
+Every N meets 3 to 6 MHz and 55 deg at every corner (bandwidth and phase_margin), and the integral zero lies at or below 0.073 fu (integral_zero, 0.25 or less). The bandwidth over fu is 1.53 to 1.55 at tt, 1.67 to 1.70 at ss and 1.37 to 1.38 at ff, as the design review's hand figures said (G1). The least margin is at ss, where the filter's poles fall, and the lowest bandwidth at ff. Within a band the bandwidth moves by up to 6% (ss, N = 30) between the lock code and the band's ends, which the trim, reading the secant step, does not see.
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Coarse-trim setting chosen | 3 | 3 | 3 | |
+| Largest delta-sigma sideband, code fractions 1/256 to 1/2, band 31, N = 30 (dBc) | -49.3 at 3/128 | -50.2 at 5/256 | -49.2 at 1/32 | -45 or less (own row, ds_sideband) |
+| Lock gear after its entry, 20 us at every N: returns to the fast gear | 0 | 0 | 0 | 0 (own row, gear_returns) |
+| Early share of the 256-cycle windows after the entry, over every N | 0.37 to 0.58 | 0.39 to 0.58 | 0.35 to 0.59 | 0.1 to 0.9 for two windows in a row returns the gear |
+| Both windows before the lock gear is asked for count N within one with a share of 25 to 75%, every N | yes | yes | yes | own row, lock_before_entry |
+| CPU minutes of the bench | 3.78 | 3.29 | 4.10 | 10 over the three corners (plan) |
+
+The delta-sigma's worst tones fall near 5 to 8 MHz, where the loop's rejection is least. The gear's window shares show the lock gear settling within two windows of its entry at every N, so the residue of the settling run's window (design review, G4) does not reach the lock detector's rule.
+
+### Model against the transistor loop (loop bench, CI run of commit 5d706cb)
+
+The loop bench builds the model from its own fitted parameters and runs it through the settling run's start and steps (Loop model, Agreement with the transistor loop). The phase errors are averaged over 8 reference cycles; the phase step's difference is a share of the 150 ps displacement, the frequency step's a share of the settling run's peak.
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Proportional currents under switching at 250 MHz, up and down (uA) | 4.756, 4.707 | 5.848, 5.703 | 4.550, 4.510 | |
+| The same at DC (uA) | 4.766, 4.680 | 5.876, 5.669 | 4.542, 4.487 | |
+| Sampler threshold of the settling run, from its decisions (ps) | 3.26 | 5.12 | 2.04 | |
+| Decision point of the detector bench's deck with the settling run's shunt (ps) | 1.40 | 1.82 | 0.90 | |
+| Phase-step response, largest difference | 3.49% | 3.44% | 3.26% | 20% or less (phase_step_agreement) |
+| Frequency-step response, largest difference | 20.22% (missed, signoff/pending) | 4.02% | 11.47% | 20% or less (frequency_step_agreement) |
+
+![agreement](agreement.png)
+
+The plot is made by doc/plots.py from the loop bench's tt run in the same CI run. At tt the two runs take the same decision and the same code at every cycle up to 12 cycles after the frequency step. There the model's phase lies 1.7 ps above the settling run's at a turning point of the acquiring limit cycle, one decision differs, and the codes then stay half a fine LSB apart, which gives the 20.2%. The 1.7 ps builds up from about 0.25 MHz of ring frequency, under the solver's own operating-point spread (signoff/pending, frequency_step_agreement).
 
 ## Power
 

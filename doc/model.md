@@ -54,7 +54,7 @@ The delta-sigma's pattern at a code fraction k/1024 is the first-order modulator
 
 ## Agreement with the transistor loop
 
-The loop bench builds the model from its own fitted ring, the stand-in's DAC currents about the preset, the filter at its corner and the divider's delays, and runs it through the settling run's preset start, 150 ps displacement and 500 ppm reference step at cycle 40, on the reference edges at the detector's input. Two of the model's parameters are measured as the settling run sees them. The proportional currents come from the proportional path switched at 250 MHz with duties of 0.45 and 0.55, because at a duty of one half the switched path's mean current is about half of what the DC up and down currents give (25 against 43 nA at tt), which moves the lock code by two fine codes. The sampler's threshold is the settling run's own, bracketed by its decisions (the largest offset of reference from mid that it took as early and the smallest it took as late, 0.1 to 0.2 ps apart), because with the run's behavioural mid edge its sampler decides 1.9 to 3.3 ps from the detector bench's decision point, found with transistor dividers. The settling run holds its code lines at the preset through the operating point, so that it starts from the state the model starts from (Design failures, loop). Both phase-error responses are averaged over 8 reference cycles. phase_step_error_pct is their largest difference from the first edge to the step, as a share of the displacement. frequency_step_error_pct is their largest difference over the 40 cycles from the step, each taken against its own mean over the 8 cycles before it, as a share of the bench's peak.
+The loop bench builds the model from its own fitted ring, the stand-in's DAC currents about the preset, the filter at its corner and the divider's delays, and runs it through the settling run's preset start, 150 ps displacement and 500 ppm reference step at cycle 40, on the reference edges at the detector's input. Two of the model's parameters are measured as the settling run sees them. The proportional currents come from the proportional path switched at 250 MHz with duties of 0.45 and 0.55, because at a duty of one half the switched path's mean current is about half of what the DC up and down currents give (25 against 43 nA at tt), which moves the lock code by two fine codes. The sampler's threshold is the settling run's own, bracketed by its decisions (the largest offset of reference from mid that it took as early and the smallest it took as late, 0.1 to 0.2 ps apart), because with the run's behavioural mid edge its sampler decides 1.1 to 3.3 ps from the detector bench's decision point, found with transistor dividers. The settling run holds its code lines at the preset through the operating point, so that it starts from the state the model starts from (Design failures, loop). Both phase-error responses are averaged over 8 reference cycles. phase_step_error_pct is their largest difference from the first edge to the step, as a share of the displacement. frequency_step_error_pct is their largest difference over the 40 cycles from the step, each taken against its own mean over the 8 cycles before it, as a share of the bench's peak.
 
 ## Closed forms
 
