@@ -184,7 +184,7 @@ def corner_parameters():
         "decision_point_s": 0.5e-12,
     }
     for ratio in range(16, 31, 2):
-        band = ratio
+        band = decks.BANDS - 1 if ratio == 30 else ratio
         centre = ratio * 250e6
         for code, amps, volts in ((0, 4.0e-6, 0.40), (middle, 14e-6, 0.41), (top, 20e-6, 0.42)):
             parameters["ring"].append({"setting": 3, "band": band, "code": code, "amps": amps, "ctrl_v": volts,
@@ -197,7 +197,7 @@ def corner_parameters():
 
 def test_corner_loop_builds_the_trimmed_loop():
     loop, trim, points = model.corner_loop(corner_parameters(), 30)
-    assert trim == 22 and loop.ratio == 30 and loop.notes["band"] == 30
+    assert trim == 22 and loop.ratio == 30 and loop.notes["band"] == 31
     assert loop.ip == pytest.approx(22 * 211e-9)
     assert loop.gain_at_lock() == pytest.approx(0.725e6 * decks.DAC_TOP / 16e-6)
     assert loop.filter.rout == pytest.approx(750 + 0.02 / 16e-6)
@@ -216,12 +216,12 @@ def test_garbled_parameters_fail(garble):
         parameters["trim_ip"]["22"] = [-1e-6, 4e-6]
     elif garble == "falling_ring":
         for entry in parameters["ring"]:
-            if entry["band"] == 30 and entry["code"] == decks.DAC_TOP:
+            if entry["band"] == 31 and entry["code"] == decks.DAC_TOP:
                 entry["hz"] = 7.0e9
     elif garble == "no_setting":
         del parameters["settings"]["3"]
     elif garble == "no_top":
-        parameters["ring"] = [entry for entry in parameters["ring"] if not (entry["band"] == 30 and entry["code"] == decks.DAC_TOP)]
+        parameters["ring"] = [entry for entry in parameters["ring"] if not (entry["band"] == 31 and entry["code"] == decks.DAC_TOP)]
     with pytest.raises((model.ModelError, KeyError)):
         model.corner_loop(parameters, 30)
 
@@ -283,3 +283,26 @@ def test_integrator_in_the_event_form_pulls_a_frequency_error_in():
     assert balance["locked_before"]
     assert balance["returns"] == 0
     assert all(0.25 <= share <= 0.75 for share in balance["shares"])
+
+
+def test_corner_report_prints_every_row_for_every_ratio():
+    rows = model.corner_report(corner_parameters())
+    named = [name for name, _, _ in rows if name]
+    assert named.count("bandwidth_mhz") == 8 * 3 and named.count("phase_margin_deg") == 8 * 3
+    assert named.count("integral_zero_ratio") == 8 and named.count("gear_returns") == 8
+    assert named.count("ds_sideband_dbc") == 1
+    values = {name: value for name, value, _ in rows if name}
+    assert 3 < values["bandwidth_mhz"] < 6 and values["phase_margin_deg"] > 55
+    assert values["ds_sideband_dbc"] < -45 and 1 / 256 <= values["ds_sideband_fraction"] <= 0.5
+    # the fourfold proportional current of a mirror slip takes the bandwidth out of its row
+    slipped = copy.deepcopy(corner_parameters())
+    slipped["trim_ip"] = {code: [4 * up, 4 * down] for code, (up, down) in slipped["trim_ip"].items()}
+    bandwidths = [value for name, value, _ in model.corner_report(slipped) if name == "bandwidth_mhz"]
+    assert min(bandwidths) > 6
+
+
+def test_corner_report_needs_every_ratio():
+    parameters = copy.deepcopy(corner_parameters())
+    del parameters["bands"]["24"]
+    with pytest.raises(model.ModelError):
+        model.corner_report(parameters)

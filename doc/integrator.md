@@ -134,6 +134,8 @@ The loop model is not built yet, so no ratio here comes from it. The loop bench'
 
 `make rtl-test` runs the RTL testbench in Icarus. It checks both gears' step sizes with known ramps (32 acquiring steps and 16384 lock steps each make exactly one coarse unit, 16 fine LSBs) and exact code sums, the delta-sigma's code pattern and mean at parked fractions, next to both rails among them, and the code's tracking of the accumulator over random decisions. It holds both rails in both gears, with every sink line set at code 0 and clear at code 1488, and clamps a partial step at each. It checks the entry at a turning point in each of its cases and at the widest swing, where the code jumps by 17 fine LSBs, the first shift exactly 64 cycles after each entry, every stage's step over a stretch, the balance limits (15 and 49 early keep the step, 16 and 48 shift it), the restart at stage 0 after a dropped request and after reset, and the preset's clamp at reset. A balance held at either end of the fine range must move the coarse code once and then not again, and a ramp of 17 fine LSBs a cycle must move it by two units where one is not enough. On every cycle of every test a checker requires T = 16 C + F, sink lines that match C and F, and coarse moves no larger than the fine range needs.
 
+onadcclock/integrator.py is the module's bit-exact mirror in Python, which the loop model clocks once a reference cycle. tests/test_integrator_mirror.py runs tests/rtl/integrator_trace.sv in Icarus on the same decisions and compares every register on every cycle: 20,000 cycles of random decisions and about 34,000 cycles of set cases (limit cycles at the swing and quiet limits, a request dropped during a wait, both rails, every stage down to the lock step, coarse transfers both ways) for five presets and step pairs, and a garbled trace must fail the comparison.
+
 `make cosim-test` runs the integrator in ngspice through d_cosim with the preset at 40, acquiring for 200 cycles, and reads the code back from the sink lines in fine LSBs.
 
 | Check | Result on the working tree over commit b8773f0 (2026-12-24) |
