@@ -109,3 +109,4 @@ Open items stay in signoff/pending.
 | loop, model | With the start mended, the model still sat 2 DAC codes below the settling run in lock, and its frequency-step response was 51% off. | The model took Ip up and down from operating points: 4.766 and 4.680 uA at trim 22, a pull of 2.4 MHz at a duty of one half. Switched at 250 MHz the mean current at one half is 22 to 25 nA, not 43 nA, so the settling run's ring ran about 1.4 MHz slower than the model at the same code and duty (proportional block with the DAC and bias, duties 0.45, 0.5 and 0.55, by hand). | The loop bench measures the proportional path under switching (duty steps of 0.05 about one half at 250 MHz, merged blocks, 5 CPU seconds) and gives the model those up and down currents. The 340 ns deck then agreed within 3.5% on the phase step and 22% on the frequency step. |
 | model | The model bench's divider run at 50 steps a ring cycle stopped with "Timestep too small" at nbias at ff, 1.28 ns into the run (`signoff sim ... model --corner ff`, 2026-12-25). | At ff a step above about 2 ps stops there, as in the osc bench's ring runs; 50 steps of a 7.5 GHz cycle are 2.7 ps. | The bench times the divider at 100 steps a ring cycle, as the loop bench does. |
 | loop, model | With the switched currents, the model and the settling run took different decisions at the limit cycle's turning points, and the lock point differed by 3.3 ps (frequency_step_error_pct 22.0 at tt). | The model sampled with the detector bench's decision point, 1.40 ps at tt, found with transistor dividers. With the settling run's behavioural mid edge its sampler took offsets up to 3.206 ps as early and from 3.309 ps as late. | The loop bench gives the model the settling run's own sampler threshold, bracketed by its decisions (3.26, 5.12 and 2.04 ps at tt, ss and ff in the CI run of commit 5d706cb). The decisions then agree at every cycle up to 12 cycles after the frequency step, and frequency_step_error_pct reads 20.22, 4.02 and 11.47%. The miss at tt is left open (signoff/pending, frequency_step_agreement): there one decision at a turning point differs, from 1.7 ps of phase built up by about 0.25 MHz of ring frequency. |
+| model | With every parameter taken as the settling run sees it, the model's fb period was still 0.23 ps longer than the run's while the code rose and 0.1 to 0.4 ps shorter while it fell (loop bench at tt, CI run of commit 5d706cb), which leaves frequency_step_error_pct at 20.22% at tt. | Not found. The DAC's sink switches inject -0.055 fC into the middle node for each fine line turned off (a step of 8 fine codes into the filter and the control stand-in, by hand at tt, 2026-12-25), about 0.4 ps of phase a line, which the model leaves out, but that would slow the run while the code rises, against the sign seen. No coarse transfer falls in those cycles. | Open (signoff/pending, frequency_step_agreement). |
