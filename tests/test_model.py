@@ -10,6 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from onadcclock import decks, measure, model  # noqa: E402
 
+# closed forms of the Loop model document, section Closed forms
+
 # the ripple filter at tt (blocks/filter.sp) with a diode of 460 ohm
 TT = dict(rfirst=12.5e3, cfirst=600e-15, rsecond=750.0, csecond=6.1e-12, control_ohms=460.0)
 
