@@ -20,8 +20,8 @@ from onadcclock import decks, measure, model, spice, tuning  # noqa: E402
 WORKERS = 4
 RATIOS = tuple(range(tuning.RATIO_LOW, tuning.RATIO_HIGH + 1, 2))
 TIMING_RATIO = tuning.RATIO_HIGH
-# every setting's proportional current a code is read at this trim code, which the gain trim picks for
-# the middle ratios at tt, so that the chosen setting's run there also serves trim_ip
+# every setting's proportional current a code is read at DC at this trim code, which the gain trim picks
+# for the middle ratios at tt
 REFERENCE_TRIM = 21
 PARAMETERS = "model_parameters.json"
 KEYS = ("corner", "reference_hz", "filter", "chosen_setting", "search", "settings", "ring", "bands", "trim_ip", "divider",
@@ -80,6 +80,17 @@ def middle_control(table):
     return float(table[tuning.middle_code()][0])
 
 
+def middle_node(table, rsecond):
+    """The filter's middle node at the middle code: the control node less the units' drop across Rsecond."""
+    ctrl, _, units = table[tuning.middle_code()]
+    return float(ctrl + units * rsecond)
+
+
+def switched_entry(found):
+    """[up, down] total proportional current at a trim code, from loop.switching_currents."""
+    return [float(found["up"]), float(found["down"])]
+
+
 def setting_currents(corner, where, setting):
     """The DAC into the control stand-in at the dc table's codes, then the DAC's and the proportional
     path's currents at the stand-in's middle-code voltage."""
@@ -120,11 +131,6 @@ def band_lsb(ring, setting, band):
 def trim_codes(ring, bands, setting):
     """{N: trim code} by the gain trim rule, from each N's band at the chosen setting."""
     return {ratio: loop.gain_trim(band_lsb(ring, setting, bands[str(ratio)]), ratio=ratio) for ratio in RATIOS}
-
-
-def trim_entry(currents, trim):
-    """[up, down] total proportional current at a trim code, from dc_currents' currents a code."""
-    return [float(currents["ip_up"] * trim), float(currents["ip_down"] * trim)]
 
 
 def fitted_code(ring, setting, band, target):
@@ -177,11 +183,12 @@ def measure_blocks(corner, where, pool):
         band, _ = tuning.choose_band(case.frequency, ratio * tuning.REFERENCE, chosen, mapper=pool.map)
         bands[str(ratio)] = band
 
-    # the trim units see the control node near its middle-code voltage whichever band locks
-    volts = middle_control(tables[chosen])
+    # the proportional path switched at the reference rate, as the loop runs it, with its output on the
+    # filter's middle node at the middle code whichever band locks
+    volts = middle_node(tables[chosen], loop.filter_values(corner)["rsecond"])
     picked = sorted(set(trim_codes(ring, bands, chosen).values()))
-    trims = {trim: pool.submit(loop.dc_currents, corner, where / "trim" / f"trim{trim}", chosen, trim, volts)
-             for trim in picked if trim != REFERENCE_TRIM}
+    trims = {trim: pool.submit(loop.switching_currents, corner, where / "trim" / f"trim{trim}", chosen, trim, tuning.middle_code(), volts)
+             for trim in picked}
     band = bands[str(TIMING_RATIO)]
     target = TIMING_RATIO * tuning.REFERENCE
     _, code = loop.coarse_preset(fitted_code(ring, chosen, band, target))
@@ -196,8 +203,7 @@ def measure_blocks(corner, where, pool):
         "settings": settings,
         "ring": ring,
         "bands": bands,
-        "trim_ip": {str(trim): trim_entry(trims[trim].result() if trim in trims else dc_runs[chosen].result()[1], trim)
-                    for trim in picked},
+        "trim_ip": {str(trim): switched_entry(trims[trim].result()) for trim in picked},
         "divider": divider_entry(timing.result(), TIMING_RATIO),
         "decision_point_s": float(decision.result()),
     }
@@ -390,6 +396,11 @@ def report_parameters(parameters):
         print(f"band_n{ratio} = {band}")
         print(f"lsb_mhz_n{ratio} = {lsb / 1e6:.4f}")
         print(f"trim_n{ratio} = {loop.gain_trim(lsb, ratio=ratio)}")
+    print(f"# proportional current at each trim code the gain trim picks, switched at 250 MHz with duties of one half "
+          f"less and more {loop.SWITCHING_DUTY:g} (up and down), setting {chosen}")
+    for trim, (up, down) in sorted(parameters["trim_ip"].items(), key=lambda item: int(item[0])):
+        print(f"ip_up_ua_trim{trim} = {up * 1e6:.4f}")
+        print(f"ip_down_ua_trim{trim} = {down * 1e6:.4f}")
     divider = parameters["divider"]
     print(f"# transistor divider at N = {divider['ratio']} in its band, delays from the retiming ring edge")
     print(f"fb_delay_ps = {divider['fb_delay_s'] * 1e12:.2f}")

@@ -41,6 +41,13 @@ def dc_currents(setting, trim):
             "ip_down": 200e-9 + 1e-9 * setting}
 
 
+def switched(setting, trim):
+    """The switched path's up and down currents: the dc figures a code, times the code, less 1% of their gap."""
+    found = dc_currents(setting, trim)
+    up, down = found["ip_up"] * trim, found["ip_down"] * trim
+    return {"up": up - 0.01 * (up - down), "down": down + 0.01 * (up - down)}
+
+
 TIMING = {"count": [30, 30, 30], "fb_delay": 72e-12, "mid_delay": 74e-12, "interval_periods": 15, "edge": 33e-12}
 
 
@@ -66,7 +73,7 @@ def valid_parameters():
         "settings": settings,
         "ring": ring,
         "bands": bands,
-        "trim_ip": {str(trim): model.trim_entry(dc_currents(chosen, trim), trim) for trim in trims},
+        "trim_ip": {str(trim): model.switched_entry(switched(chosen, trim)) for trim in trims},
         "divider": model.divider_entry(TIMING, 30),
         "decision_point_s": 0.5e-12,
     }
@@ -143,8 +150,14 @@ def test_trim_codes_follow_each_ratio_and_its_own_band():
     assert set(codes) == set(model.RATIOS)
 
 
-def test_trim_entry_is_the_total_current_up_then_down():
-    assert model.trim_entry({"ip_up": 215e-9, "ip_down": 208e-9}, 20) == pytest.approx([4.30e-6, 4.16e-6])
+def test_switched_entry_is_the_total_current_up_then_down():
+    assert model.switched_entry({"up": 4.30e-6, "down": 4.16e-6}) == pytest.approx([4.30e-6, 4.16e-6])
+    assert model.switched_entry({"down": 4.16e-6, "up": 4.30e-6}) == pytest.approx([4.30e-6, 4.16e-6])
+
+
+def test_middle_node_lies_below_the_control_node_by_the_units_drop():
+    table = {tuning.middle_code(): (0.327, 132e-6, -9.8e-6)}
+    assert model.middle_node(table, 750.0) == pytest.approx(0.327 - 9.8e-6 * 750.0)
 
 
 def test_fitted_code_interpolates_the_band_and_fails_outside_it():
@@ -291,7 +304,7 @@ class FakeCase:
 
 
 def test_measure_blocks_runs_the_ring_list_and_the_search_once_and_writes_what_it_returns(monkeypatch, tmp_path):
-    cases, trims = [], []
+    cases, trims, switched_trims = [], [], []
 
     def case(*args, **options):
         cases.append(FakeCase(*args, **options))
@@ -306,9 +319,16 @@ def test_measure_blocks_runs_the_ring_list_and_the_search_once_and_writes_what_i
         assert (setting, ring_hz) == (3, 7.5e9)
         return TIMING
 
+    def switching(corner, where, setting, trim, code, volts):
+        table = standin_table(setting, model.dc_codes())
+        assert code == MIDDLE and volts == pytest.approx(table[MIDDLE][0] + table[MIDDLE][2] * 750.0)
+        switched_trims.append((setting, trim))
+        return switched(setting, trim)
+
     monkeypatch.setattr(model.osc, "Case", case)
     monkeypatch.setattr(model.loop, "standin_currents", lambda corner, where, setting, codes: standin_table(setting, codes))
     monkeypatch.setattr(model.loop, "dc_currents", currents)
+    monkeypatch.setattr(model.loop, "switching_currents", switching)
     monkeypatch.setattr(model.loop, "divider_timing", timing)
     monkeypatch.setattr(model.detector, "decision_point", lambda corner, where, behavioural=False: 0.5e-12 if behavioural else math.nan)
     with ThreadPoolExecutor(model.WORKERS) as pool:
@@ -326,10 +346,8 @@ def test_measure_blocks_runs_the_ring_list_and_the_search_once_and_writes_what_i
     assert len(cases[0].runs) == len(set(cases[0].runs)) == len(listed | search)
     assert set(cases[0].runs) == listed | search
     picked = {int(trim) for trim in parameters["trim_ip"]}
-    if model.REFERENCE_TRIM not in picked:
-        pytest.fail("the made-up ring must pick the reference trim code, so that its run is shared")
-    assert sorted(trims) == sorted([(setting, model.REFERENCE_TRIM) for setting in range(decks.SETTINGS)]
-                                   + [(3, trim) for trim in picked - {model.REFERENCE_TRIM}])
+    assert sorted(trims) == sorted((setting, model.REFERENCE_TRIM) for setting in range(decks.SETTINGS))
+    assert sorted(switched_trims) == sorted((3, trim) for trim in picked)
     assert json.loads((tmp_path / model.PARAMETERS).read_text()) == json.loads(json.dumps(parameters))
 
 
@@ -337,6 +355,7 @@ def test_measure_blocks_keeps_a_rejected_set_apart(monkeypatch, tmp_path):
     monkeypatch.setattr(model.osc, "Case", FakeCase)
     monkeypatch.setattr(model.loop, "standin_currents", lambda corner, where, setting, codes: standin_table(setting, codes))
     monkeypatch.setattr(model.loop, "dc_currents", lambda corner, where, setting, trim, volts: dc_currents(setting, trim))
+    monkeypatch.setattr(model.loop, "switching_currents", lambda corner, where, setting, trim, code, volts: switched(setting, trim))
     monkeypatch.setattr(model.loop, "divider_timing", lambda *args, **options: TIMING)
     monkeypatch.setattr(model.detector, "decision_point", lambda corner, where, behavioural=False: math.nan)
     with ThreadPoolExecutor(model.WORKERS) as pool, pytest.raises(ValueError, match="decision_point_s"):

@@ -7,7 +7,7 @@ The loop model (onadcclock/model.py) is a sampled model of the PLL built from th
 | Part | Model | Parameters |
 |---|---|---|
 | Detector | RS latch, set at each reference edge and reset at each fb edge, so its duty is a sawtooth of phase over 2 pi and a wrong multiple of the reference gives a non-zero mean | none |
-| Proportional path | +Ip up while the latch is set, -Ip down while it is reset, into the filter's input | Ip up and down at the trim code, at DC (model bench) or switched at 250 MHz (loop bench) |
+| Proportional path | +Ip up while the latch is set, -Ip down while it is reset, into the filter's input | Ip up and down at the trim code, switched at 250 MHz with duties of 0.45 and 0.55 |
 | Filter | Cfirst at in, Rfirst to middle, Csecond at middle, Rsecond and the control diode's 1/gm to the control node | netlist values with the corner's factors; 1/gm from the ring runs' control voltage against current |
 | DAC | the current into the control diode at full code, less the coarse and fine sink units that the code leaves on, entering at the middle node | DC table at each coarse-trim setting |
 | Ring | frequency against the diode current, straight lines through the measured points of the band, carried on along the end slopes | ring runs at codes 0, middle and full (model bench) or the loop bench's five fitted codes |
@@ -43,7 +43,7 @@ The model bench measures at its corner, through the netlists that signoff suppli
 | Standing current, DAC units and proportional units | DC at every coarse-trim setting |
 | Ring against control current | every band at codes 0, middle and full at the chosen setting, and at codes 0 and full at the lowest and highest settings |
 | Band for each N | the band whose mid-code frequency lies nearest N times the reference |
-| Proportional current | DC at each trim code that the gain trim picks over N |
+| Proportional current | switched at 250 MHz, duties of 0.45 and 0.55, at each trim code that the gain trim picks over N |
 | Divider delays | a transistor run of the prescaler and divider at N = 30 |
 | Decision point | the detector and sampler, by bisection |
 | Filter | netlist values with the corner's factors |
