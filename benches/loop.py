@@ -306,7 +306,7 @@ def switching_currents(corner, where, setting, trim, code, volts):
     up and down currents a model of the latch's duty would use (up + down the gain, (up - down) / 2 the mean).
 
     At DC the up and down currents differ by 86 nA at tt (trim 22), which the model turned into a 2.4 MHz
-    pull at one half; switched at 250 MHz the mean at one half is 22 nA (by hand, 2026-12-25), and the
+    pull at one half; switched at 250 MHz the mean at one half is 22 to 25 nA (by hand, 2026-12-25), and the
     settling run's lock code and phase recovery follow the switched figure."""
     levels = decks.code_levels(code)
     ties = merge.line_ties(setting, trim, levels)
@@ -1329,8 +1329,8 @@ def main():
     print(f"# lock point against the detector bench's decision point (detector, sampler and dividers on transistors), bound {LOCK_POINT_BOUND * 1e12:g} ps")
     print(f"decision_point_ps = {decision * 1e12:.3f}")
     print(f"lock_point_vs_decision_ps = {abs(settled['systematic'] - decision) * 1e12:.3f}")
-    print(f"# model against the settling run: the loop model (onadcclock/model.py) from this bench's fitted ring, DAC, currents, filter, "
-          f"divider delays and decision point, through the same preset start, {DISPLACEMENT * 1e12:g} ps displacement and "
+    print(f"# model against the settling run: the loop model (onadcclock/model.py) from this bench's fitted ring, DAC, currents, filter "
+          f"and divider delays and the settling run's own sampler threshold, through the same preset start, {DISPLACEMENT * 1e12:g} ps displacement and "
           f"{STEP_PPM:g} ppm reference step at cycle {STEP_AT}; phase errors averaged over {AVERAGE} cycles, the phase step's from the first "
           f"edge to the step against the displacement, the frequency step's over {FREQUENCY_STEP_CYCLES} cycles against the bench's peak "
           f"of {agreed['frequency_step_peak'] * 1e12:.2f} ps")
