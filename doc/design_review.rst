@@ -599,8 +599,10 @@ Review of the plan revised for G1 to G5
    * - H5
      - The CPU budget does not close: the loop bench alone took 108 CPU
        minutes, and CI's CPU time spreads by a fifth between runs.
-     - fixed in part (every bench within its line in the CI run of commit
-       e38dabd; the run on two cores is in signoff/pending, ci_budget)
+     - fixed in part (the clean-clone CI run of commit aed8486 on two cores
+       took 55.4 minutes wall and 101.8 CPU minutes; the model bench, with
+       its planted fault's reruns, is over its line, signoff/pending,
+       model_cost)
      - A CPU table of 160 minutes or less in the plan, each bench on its
        line, the loop bench at 24 a corner.
      - .ci/run's bench lines. Benches over their line are listed in
@@ -639,7 +641,7 @@ Review of the proportional bias and CI's cost
      - .ci/run's bench lines in each clean-clone run: in that of commit
        5d706cb the loop bench took 60.4 against 80, and the model bench
        22.6 with its planted fault's reruns against 10 (signoff/pending,
-       model_cost).
+       model_cost); in the two-core run of commit aed8486, 59.0 and 22.3.
 
 Review of the plan after the proportional bias
 ----------------------------------------------

@@ -17,7 +17,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit 5d706cb, run as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= PDK_ROOT=/opt/pdk CI=true bash .ci/run`, so with Debian's own python3 and an empty HOME. It exited 0 with SIGNOFF OPEN, 57 of 71 specification items passed, both planted faults caught and every miss in signoff/pending, and took 23.1 minutes wall and 105.9 CPU minutes on 8 cores, within CI's 40 and 200 (no two-core run was made of this commit). Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 60.4 (80; tt 18.4, ss 16.7, ff 25.3), osc 6.5 (10), dac with its fault's reruns 2.7 (5), mismatch 6.0 (10), detector and divider 6.2 (10), model 22.6 with its fault's reruns (10, over; 11.2 without them, signoff/pending, model_cost). The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model (onadcclock/model.py, [doc/model.md](doc/model.md)) on parameters that its bench measures on the schematic at the same corner. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit aed8486, run on two cores as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`, so with Debian's own python3 and an empty HOME. It exited 0 with SIGNOFF OPEN, 57 of 71 specification items passed, both planted faults caught and every miss in signoff/pending, and took 55.4 minutes wall and 101.8 CPU minutes, within the 120 minutes that CI allows on a two-core machine. The same run on 8 cores, of commit 5d706cb (the model bench then took its trim codes' currents at DC), took 23.1 minutes wall and 105.9 CPU minutes, within CI's 40 and 200, with the same loop figures. Each bench's CPU minutes over its three corners in the two-core run, against its line of the plan's CPU table: loop 59.0 (80; tt 18.4, ss 16.8, ff 23.7), osc 5.8 (10), dac with its fault's reruns 2.5 (5), mismatch 5.6 (10), detector and divider 5.3 (10), model 22.3 with its fault's reruns (10, over; 10.6 without them, signoff/pending, model_cost). The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model (onadcclock/model.py, [doc/model.md](doc/model.md)) on parameters that its bench measures on the schematic at the same corner. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
@@ -38,11 +38,11 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | Locked (all of the above) | yes (yes at ss and ff) | lock | loop bench | schematic |
 | Reference spur, DAC sideband and power of the plain twin at 7.5 GHz | -46.7 dBc, -66.0 dBc, 0.941 mW | -35 dBc, -45 dBc (own row), 16 mW | loop bench | schematic |
 | Proportional gain trim: Ip Kf / (pi N) against 2.7 MHz, trim code from the counted step alone | +2.84% (code 22; +1.33% at ss, +4.79% at ff) | within 7% (own row) | loop bench | schematic |
-| Bandwidth after the gain trim, every N from 16 to 30 at the lock code and both ends of its band | 4.15 to 4.45 MHz (4.47 to 4.93 at ss, 3.74 to 3.94 at ff) | 3 to 6 MHz | model bench | model |
-| Phase margin after the gain trim, every N, with the integral path at 1 ps of sampler jitter and 2 ns of delay | 68.5 deg or more (62.2 at ss, 74.0 at ff) | 55 deg or more | model bench | model |
+| Bandwidth after the gain trim, every N from 16 to 30 at the lock code and both ends of its band | 4.16 to 4.46 MHz (4.47 to 4.94 at ss, 3.75 to 3.96 at ff) | 3 to 6 MHz | model bench | model |
+| Phase margin after the gain trim, every N, with the integral path at 1 ps of sampler jitter and 2 ns of delay | 68.5 deg or more (62.2 at ss, 73.9 at ff) | 55 deg or more | model bench | model |
 | Integral zero over the proportional crossover, every N | 0.063 to 0.070 | 0.25 or less (own row) | model bench | model |
 | Largest delta-sigma sideband over code fractions 1/256 to 1/2, band 31 | -49.3 dBc at 3/128 | -45 dBc or less (own row) | model bench | model |
-| Lock gear over 20 us after its entry, every N: returns to the fast gear | 0 (window shares 0.37 to 0.58) | 0 (own row) | model bench | model |
+| Lock gear over 20 us after its entry, every N: returns to the fast gear | 0 (window shares 0.36 to 0.60) | 0 (own row) | model bench | model |
 | Model against the settling run: phase-step and frequency-step responses, largest difference | 3.49% and 20.22% (3.44% and 4.02% at ss, 3.26% and 11.47% at ff) | 20% or less (the frequency step missed at tt, signoff/pending) | loop bench | model against schematic |
 | Jitter, cold starts | not estimated | 5 ps, no false lock in 200 cold starts | model | not built |
 
@@ -60,7 +60,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures, with locked = 1 (18.4 CPU minutes in the clean-clone CI run of commit 5d706cb, beside the other benches). It exits 1 today, because `signoff sim` fails the bench on its one missed row, frequency_step_agreement at 20.22% against 20 (signoff/pending). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures, with locked = 1 (18.4 CPU minutes in the clean-clone CI runs of commits 5d706cb and aed8486). It exits 1 today, because `signoff sim` fails the bench on its one missed row, frequency_step_agreement at 20.22% against 20 (signoff/pending). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes, and each bench's CPU minutes over its corners beside its line of the plan's CPU table, from the line that every bench run prints at exit): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |

@@ -227,37 +227,37 @@ The plot is made by doc/plots.py (`python3 doc/plots.py --runs FOLDER --loop FOL
 
 Every loop row is met at tt, ss and ff but frequency_step_agreement at tt (section Loop model). The bench took 60.4 CPU minutes over the three corners in the CI run of commit 5d706cb, within the plan's 80, with ff at 25.3, and the whole CI run took 23.1 minutes wall and 105.9 CPU minutes on 8 cores, within CI's 40 and 200. Holding the code lines at the preset through the operating point moved the systematic phase error by +0.03, -0.02 and -0.16 ps at tt, ss and ff against the CI run of commit e38dabd, and the ff lock gear's spread from 13.15 to 7.02 ps.
 
-## Loop model (model bench, CI run of commit 5d706cb)
+## Loop model (model bench, CI run of commit aed8486)
 
-The loop model (Loop model, doc/model.md) takes its parameters from the model bench, which measures every block at its corner: the coarse-trim search, the DC currents of the standing chain, the DAC's units and the proportional unit at every coarse-trim setting, the ring in every band at codes 0, 744 and 1488 of the chosen setting and at codes 0 and 1488 of settings 0 and 7, the proportional current at each trim code that the gain trim picks, the divider's delays at N = 30 and the decision point. The gain trim is the logic's rule, trim = round(2.7 MHz pi N / (16 df)), from the band's counted step df alone. Bandwidth and phase margin come from the linear form, with the bang-bang path linearised at 1 ps of sampler jitter and 2 ns of detector delay, at the lock code and at both ends of the band's DAC range. The figures below are from the clean-clone CI run of commit 5d706cb (2026-12-25, `.ci/run` with PATH limited to the system's folders and HOME empty). Model throughout, on schematic measurements.
+The loop model (Loop model, doc/model.md) takes its parameters from the model bench, which measures every block at its corner: the coarse-trim search, the DC currents of the standing chain, the DAC's units and the proportional unit at every coarse-trim setting, the ring in every band at codes 0, 744 and 1488 of the chosen setting and at codes 0 and 1488 of settings 0 and 7, the proportional current switched at 250 MHz at each trim code that the gain trim picks, the divider's delays at N = 30 and the decision point. The gain trim is the logic's rule, trim = round(2.7 MHz pi N / (16 df)), from the band's counted step df alone. Bandwidth and phase margin come from the linear form, with the bang-bang path linearised at 1 ps of sampler jitter and 2 ns of detector delay, at the lock code and at both ends of the band's DAC range. The figures below are from the clean-clone CI run of commit aed8486 on two cores (2026-12-25, `taskset -c 0,1 .ci/run` with PATH limited to the system's folders and HOME empty). Model throughout, on schematic measurements.
 
 | N | Band (tt, ss, ff) | Trim code (tt, ss, ff) | Bandwidth at tt (MHz) | Bandwidth at ss (MHz) | Bandwidth at ff (MHz) | Least phase margin, tt, ss, ff (deg) | Integral zero over fu, tt, ss, ff |
 |---|---|---|---|---|---|---|---|
-| 16 | 16, 17, 14 | 20, 23, 19 | 4.16 to 4.23 | 4.69 to 4.89 | 3.77 to 3.78 | 68.9, 62.2, 74.1 | 0.070, 0.060, 0.072 |
-| 18 | 20, 20, 18 | 20, 23, 19 | 4.22 to 4.29 | 4.62 to 4.83 | 3.75 to 3.77 | 68.7, 62.4, 74.1 | 0.069, 0.061, 0.072 |
-| 20 | 23, 23, 22 | 20, 23, 19 | 4.19 to 4.27 | 4.62 to 4.83 | 3.82 to 3.84 | 68.8, 62.4, 74.0 | 0.070, 0.061, 0.071 |
-| 22 | 25, 25, 24 | 21, 23, 20 | 4.36 to 4.45 | 4.55 to 4.77 | 3.92 to 3.94 | 68.5, 62.6, 74.0 | 0.064, 0.062, 0.066 |
-| 24 | 27, 27, 27 | 21, 24, 19 | 4.30 to 4.39 | 4.70 to 4.93 | 3.76 to 3.79 | 68.7, 62.2, 74.0 | 0.065, 0.058, 0.072 |
-| 26 | 29, 29, 29 | 21, 24, 19 | 4.32 to 4.42 | 4.68 to 4.93 | 3.74 to 3.77 | 68.6, 62.2, 74.1 | 0.065, 0.058, 0.073 |
-| 28 | 30, 30, 30 | 21, 24, 20 | 4.15 to 4.24 | 4.48 to 4.73 | 3.81 to 3.83 | 69.0, 62.9, 74.2 | 0.067, 0.060, 0.068 |
-| 30 | 31, 31, 31 | 22, 25, 21 | 4.21 to 4.32 | 4.47 to 4.74 | 3.86 to 3.89 | 69.0, 63.0, 74.2 | 0.063, 0.058, 0.064 |
+| 16 | 16, 17, 14 | 20, 23, 19 | 4.17 to 4.24 | 4.69 to 4.90 | 3.78 to 3.80 | 68.8, 62.2, 74.0 | 0.070, 0.060, 0.072 |
+| 18 | 20, 20, 18 | 20, 23, 19 | 4.23 to 4.31 | 4.63 to 4.83 | 3.77 to 3.78 | 68.7, 62.4, 74.1 | 0.069, 0.061, 0.072 |
+| 20 | 23, 23, 22 | 20, 23, 19 | 4.20 to 4.29 | 4.63 to 4.84 | 3.83 to 3.85 | 68.8, 62.4, 74.0 | 0.070, 0.061, 0.071 |
+| 22 | 25, 25, 24 | 21, 23, 20 | 4.37 to 4.46 | 4.56 to 4.77 | 3.94 to 3.96 | 68.5, 62.6, 73.9 | 0.064, 0.061, 0.066 |
+| 24 | 27, 27, 27 | 21, 24, 19 | 4.31 to 4.40 | 4.70 to 4.94 | 3.78 to 3.81 | 68.6, 62.2, 74.0 | 0.065, 0.057, 0.072 |
+| 26 | 29, 29, 29 | 21, 24, 19 | 4.33 to 4.43 | 4.68 to 4.93 | 3.75 to 3.79 | 68.6, 62.2, 74.1 | 0.065, 0.058, 0.072 |
+| 28 | 30, 30, 30 | 21, 24, 20 | 4.16 to 4.25 | 4.48 to 4.73 | 3.82 to 3.84 | 69.0, 62.9, 74.1 | 0.067, 0.060, 0.067 |
+| 30 | 31, 31, 31 | 22, 25, 21 | 4.22 to 4.33 | 4.47 to 4.74 | 3.88 to 3.90 | 69.0, 63.0, 74.2 | 0.063, 0.058, 0.063 |
 
-Every N meets 3 to 6 MHz and 55 deg at every corner (bandwidth and phase_margin), and the integral zero lies at or below 0.073 fu (integral_zero, 0.25 or less). The bandwidth over fu is 1.53 to 1.55 at tt, 1.67 to 1.70 at ss and 1.37 to 1.38 at ff, as the design review's hand figures said (G1). The least margin is at ss, where the filter's poles fall, and the lowest bandwidth at ff. Within a band the bandwidth moves by up to 6% (ss, N = 30) between the lock code and the band's ends, which the trim, reading the secant step, does not see.
+Every N meets 3 to 6 MHz and 55 deg at every corner (bandwidth and phase_margin), and the integral zero lies at or below 0.072 fu (integral_zero, 0.25 or less). The bandwidth over fu is 1.53 to 1.56 at tt, 1.67 to 1.70 at ss and 1.37 to 1.38 at ff, as the design review's hand figures said (G1). The least margin is at ss, where the filter's poles fall, and the lowest bandwidth at ff. Within a band the bandwidth moves by up to 6% (ss, N = 30) between the lock code and the band's ends, which the trim, reading the secant step, does not see.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | Coarse-trim setting chosen | 3 | 3 | 3 | |
 | Largest delta-sigma sideband, code fractions 1/256 to 1/2, band 31, N = 30 (dBc) | -49.3 at 3/128 | -50.2 at 5/256 | -49.2 at 1/32 | -45 or less (own row, ds_sideband) |
 | Lock gear after its entry, 20 us at every N: returns to the fast gear | 0 | 0 | 0 | 0 (own row, gear_returns) |
-| Early share of the 256-cycle windows after the entry, over every N | 0.37 to 0.58 | 0.39 to 0.58 | 0.35 to 0.59 | 0.1 to 0.9 for two windows in a row returns the gear |
+| Early share of the 256-cycle windows after the entry, over every N | 0.36 to 0.60 | 0.39 to 0.61 | 0.38 to 0.59 | 0.1 to 0.9 for two windows in a row returns the gear |
 | Both windows before the lock gear is asked for count N within one with a share of 25 to 75%, every N | yes | yes | yes | own row, lock_before_entry |
-| CPU minutes of the bench | 3.78 | 3.29 | 4.10 | 10 over the three corners (plan) |
+| CPU minutes of the bench | 3.53 | 3.26 | 3.84 | 10 over the three corners (plan) |
 
 The delta-sigma's worst tones fall near 5 to 8 MHz, where the loop's rejection is least. The gear's window shares show the lock gear settling within two windows of its entry at every N, so the residue of the settling run's window (design review, G4) does not reach the lock detector's rule.
 
-### Model against the transistor loop (loop bench, CI run of commit 5d706cb)
+### Model against the transistor loop (loop bench, CI runs of commits 5d706cb and aed8486)
 
-The loop bench builds the model from its own fitted parameters and runs it through the settling run's start and steps (Loop model, Agreement with the transistor loop). The phase errors are averaged over 8 reference cycles; the phase step's difference is a share of the 150 ps displacement, the frequency step's a share of the settling run's peak.
+The loop bench builds the model from its own fitted parameters and runs it through the settling run's start and steps (Loop model, Agreement with the transistor loop). Both runs gave the figures below, to the digits shown. The phase errors are averaged over 8 reference cycles; the phase step's difference is a share of the 150 ps displacement, the frequency step's a share of the settling run's peak.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -270,7 +270,7 @@ The loop bench builds the model from its own fitted parameters and runs it throu
 
 ![agreement](agreement.png)
 
-The plot is made by doc/plots.py from the loop bench's tt run in the same CI run. At tt the two runs take the same decision and the same code at every cycle up to 12 cycles after the frequency step. There the model's phase lies 1.7 ps above the settling run's at a turning point of the acquiring limit cycle, one decision differs, and the codes then stay half a fine LSB apart, which gives the 20.2%. The 1.7 ps builds up from about 0.25 MHz of ring frequency, under the solver's own operating-point spread (signoff/pending, frequency_step_agreement).
+The plot is made by doc/plots.py from the loop bench's tt run in the CI run of commit 5d706cb. At tt the two runs take the same decision and the same code at every cycle up to 12 cycles after the frequency step. There the model's phase lies 1.7 ps above the settling run's at a turning point of the acquiring limit cycle, one decision differs, and the codes then stay half a fine LSB apart, which gives the 20.2%. The 1.7 ps builds up from about 0.25 MHz of ring frequency, under the solver's own operating-point spread (signoff/pending, frequency_step_agreement).
 
 ## Power
 
