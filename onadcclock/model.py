@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from onadcclock import decks
+from onadcclock.integrator import Integrator
 
 REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
@@ -156,7 +157,6 @@ class Loop:
     code_delay: float = 60e-12
     acquire_step: int = ACQUIRE_STEP
     lock_step: int = LOCK_STEP
-    name: str = ""
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -187,7 +187,6 @@ class Run:
     locking: np.ndarray
     code: np.ndarray
     diode: np.ndarray
-    duty: float
 
 
 def simulate(loop, ref_edges, preset, stop, fine_at=math.inf, reset_until=1.5 * PERIOD, start_code=None):
@@ -198,8 +197,6 @@ def simulate(loop, ref_edges, preset, stop, fine_at=math.inf, reset_until=1.5 * 
     over 2 pi. The integrator is clocked on fb with the decision the sampler took at the mid edge before,
     and the lock gear's request reaches it one fb edge after it is made, as through a flop on fb.
     Returns the reference and fb edges and, at each fb edge, the decision, the gear and the code."""
-    from onadcclock.integrator import Integrator
-
     ref_edges = [float(edge) for edge in ref_edges if edge < stop]
     integrator = Integrator(preset, loop.acquire_step, loop.lock_step)
     code = (integrator.coarse_code, integrator.fine_code) if start_code is None else start_code
@@ -207,7 +204,7 @@ def simulate(loop, ref_edges, preset, stop, fine_at=math.inf, reset_until=1.5 * 
     state = loop.filter.settled(0.0, middle)
     m = loop.ratio // 2
 
-    now, phase, latch, early, request, high = 0.0, 0.0, False, 0, 0, 0.0
+    now, phase, latch, early, request = 0.0, 0.0, False, 0, 0
     ref_index, fb_count, mid_count = 0, 0, 0
     # thresholds of ring phase at which the divider's retiming edges fall, and the edges they schedule
     next_fb, next_mid = 0.0, float(m)
@@ -242,7 +239,6 @@ def simulate(loop, ref_edges, preset, stop, fine_at=math.inf, reset_until=1.5 * 
                     break
             guess = min(max(guess, 0.0), span)
             state, _ = loop.filter.advance(state, current_in, middle, guess)
-            high += guess if latch else 0.0
             now, phase = now + guess, threshold
             if next_fb <= next_mid:
                 scheduled.append((now + loop.fb_delay, "fb"))
@@ -254,7 +250,6 @@ def simulate(loop, ref_edges, preset, stop, fine_at=math.inf, reset_until=1.5 * 
                 next_mid = mid_count * loop.ratio + m
             scheduled.sort()
             continue
-        high += span if latch else 0.0
         state, phase, now = after, phase + gained, upcoming
         if now >= stop:
             break
@@ -280,7 +275,7 @@ def simulate(loop, ref_edges, preset, stop, fine_at=math.inf, reset_until=1.5 * 
             latch = True
             ref_index += 1
     return Run(np.asarray(ref_edges[:ref_index]), np.asarray(fb_edges), np.asarray(decisions), np.asarray(gears),
-               np.asarray(codes), np.asarray(diodes), high / stop)
+               np.asarray(codes), np.asarray(diodes))
 
 
 def latch_duty(ref_edges, fb_edges, start, stop):
@@ -473,7 +468,7 @@ def corner_loop(parameters, ratio, band=None):
     loop = Loop(ratio, Filter(values["rfirst"], values["cfirst"], values["rsecond"], values["csecond"], _positive(control_ohms, "the diode's 1/gm")),
                 Ring([(amps, hertz) for _, amps, hertz, _ in points]), setting_dac(parameters, setting), up, down,
                 divider["fb_delay_s"], divider["mid_delay_s"], parameters["decision_point_s"],
-                name=f"N{ratio}", notes={"band": band, "trim": trim, "lsb_hz": lsb_hz, "setting": setting})
+                notes={"band": band, "trim": trim, "lsb_hz": lsb_hz, "setting": setting})
     return loop, trim, points
 
 
@@ -545,8 +540,9 @@ def corner_report(parameters):
     ratios = sorted(int(ratio) for ratio in parameters["bands"])
     if ratios != list(range(16, 31, 2)):
         raise ModelError(f"the parameters hold bands for N = {ratios}, not every even N from 16 to 30")
+    loops = {ratio: corner_loop(parameters, ratio) for ratio in ratios}
     for ratio in ratios:
-        loop, trim, points = corner_loop(parameters, ratio)
+        loop, trim, points = loops[ratio]
         notes = loop.notes
         rows.append((None, None, f"N = {ratio}: band {notes['band']}, setting {notes['setting']}, counted step "
                      f"{notes['lsb_hz'] / 1e6:.4f} MHz a code, trim {trim}, Ip {loop.ip * 1e6:.3f} uA, "
@@ -568,8 +564,7 @@ def corner_report(parameters):
     rows.append(("ds_sideband_dbc", swept["dbc"], None))
     rows.append(("ds_sideband_fraction", swept["fraction"], None))
     for ratio in ratios:
-        loop, _, _ = corner_loop(parameters, ratio)
-        balance = gear_balance(loop)
+        balance = gear_balance(loops[ratio][0])
         shares = " ".join(f"{share:.2f}" for share in balance["shares"])
         rows.append((None, None, f"N = {ratio}: lock gear entered at cycle {balance['entry_cycle']}, early share of each "
                      f"{WINDOW}-cycle window over {AFTER_ENTRY * 1e6:g} us after it: {shares}"))
