@@ -70,14 +70,21 @@ First review
        The osc bench drives the control from the DAC at codes 0 and full
        scale.
      - range and band_overlap with the DAC as control (osc bench). The band
-       search is logic not built yet.
+       search (rtl/band_search.sv) keeps the band whose middle code lies
+       nearest the target (C3), tested against counted tables with targets
+       just below and just above a band boundary and a tie
+       (tests/rtl/test_band_search.sv). The logic bench's case is not built
+       yet.
    * - R6
      - The restart rule cannot tell pull-in from a wrong multiple, and a
        start that never locks was not counted.
      - serious
      - Restart only on a count miss of more than W/8 or after 8192 cycles.
        A cold start fails unless locked at N times the reference.
-     - cold_start_failures (model, not built yet) and the logic bench cases.
+     - The lock detector's restart rule (rtl/lock_detector.sv), tested with
+       windows of W + 32 and W + 33 and the timeout after exactly 32
+       windows (tests/rtl/test_lock_detector.sv). cold_start_failures
+       (model) and the logic bench cases are not built yet.
    * - R7
      - A negative systematic error can cancel mismatch, and a lost mismatch
        seed shrinks the 3 sigma figure.
@@ -120,14 +127,16 @@ Second review
      - A band step in lock leaves the DAC at its rail, so the output jumps by
        a band spacing, and the proportional path holds it with a phase offset
        of over 1 ns for most of a millisecond while lock stays asserted.
-     - not built yet
+     - fixed, rule changed by K2
      - The case holds. Band steps at tt are 1.9 to 5.2% of the frequency,
        and 240 to 330 MHz near 7.5 GHz (osc bench), at or past the proportional
-       path's reach. With each band step the DAC code moves by the measured band spacing,
-       lock is cleared and the fast gear runs until lock qualifies again.
-       Loss of lock also tests the early share.
-     - The integrator's band step and the lock detector are logic not built
-       yet. Listed in signoff/pending.
+       path's reach. With each band step the DAC code moves by the measured
+       band spacing. Lock was first to be cleared at every step; K2 keeps
+       it, and a one-sided share raises the integrator's step instead (H4).
+     - rtl/band_step.sv, tested for the rail's length, the code and band
+       order and the trim step at band 0 and 31 (tests/rtl/test_band_step.sv),
+       and a band step in lock that keeps lock in the behavioural closed test
+       (tests/rtl/test_pll_control.sv).
    * - C2
      - The three corners cancel the bias current's spread, so the range can
        fail at slow and cold with R +20% and at fast and hot with R -20%.
@@ -143,12 +152,15 @@ Second review
    * - C3
      - A band search that tests the DAC near both ends leaves a gap between
        neighbouring bands, so a target there is rejected by both.
-     - not built yet
+     - fixed
      - Keep the band whose mid-code frequency is nearest N times the
        reference, and report failure only when the target lies outside the
        whole range by more than the count error.
-     - The loop bench already chooses its band this way. The band search is
-       logic not built yet.
+     - rtl/band_search.sv, tested against counted tables with known answers,
+       targets beyond the range above and below (failed), and a setting that
+       misses the trim rule's margins but holds the target (kept)
+       (tests/rtl/test_band_search.sv). The loop and model benches choose
+       their band the same way.
    * - C4
      - The transistor divider and its retiming are held to no row at any N
        but 30, while the ring period changes with N.
@@ -276,8 +288,11 @@ Review of the robustness change
      - Loss of lock from the count alone. A one-sided share over two
        windows returns the integrator to the fast gear without clearing
        lock.
-     - Logic bench cases (ordinary acquisition at every N, a small
-       reference step in lock), part of the logic not built yet.
+     - The lock detector clears lock on the count alone
+       (rtl/lock_detector.sv): one off window keeps lock, two clear it, and
+       windows of W + 2 keep it (tests/rtl/test_lock_detector.sv). The
+       logic bench cases (ordinary acquisition at every N, a small
+       reference step in lock) are not built yet.
    * - A2
      - The DAC's units lose headroom on the middle node at ss: the drop
        across Rsecond and a raised trim leave 0.22 V against a Vdsat near
@@ -297,16 +312,23 @@ Review of the robustness change
      - rule
      - The coarse trim steps in lock when band 0 or 31 holds a rail, with
        the same sequence as a band step (doc/trim.md).
-     - Logic bench cases trimmed cold and swept hot and the reverse, part
-       of the logic not built yet.
+     - rtl/band_step.sv steps the trim at band 0 or 31 (tests/rtl/test_band_step.sv),
+       and a drift in lock at band 31 steps the trim and keeps lock in the
+       behavioural closed test (tests/rtl/test_pll_control.sv). With today's
+       3-bit trim a step is larger than the DAC's span (G3). The logic
+       bench's ramps are not built yet.
    * - A5
      - A band step in lock is a phase hit of 0.3 to 0.6 ns, because the
        band acts at once and the code through Csecond.
      - rule
      - The code change is written first and the band one filter time
        constant later, both on fb edges.
-     - The logic bench's band-step case with the phase hit printed, part
-       of the logic not built yet.
+     - rtl/band_step.sv writes the code FILTER_CYCLES = 2 fb edges (8 ns)
+       before the band. In the behavioural closed test, whose ring takes the
+       code through an 8 ns pole, the peak phase hit was 104 ps for a band
+       step at N = 16 and 358 ps for a 12.5% trim step at N = 30
+       (tests/rtl/test_pll_control.sv, `make rtl-test`). The logic bench's
+       band-step case on the model is not built yet.
 
 Review of the corners work
 --------------------------
@@ -467,6 +489,62 @@ rows stay in signoff/pending.
        tests/test_mismatch.py (typical_rows), tests/test_divider_bench.py
        (high_times), tests/test_benches.py (case_figures), and this table.
 
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix or rule
+     - Covered by
+   * - F1
+     - A lock step of 1/2048 of a coarse unit puts the integral zero at
+       0.47 of the crossover at tt and 0.95 at ff.
+     - fixed
+     - A lock step of 1/16384 of a coarse unit, with the rule that the zero
+       lies at a quarter of the crossover or lower.
+     - integral_zero for every N at tt, ss and ff (model bench).
+   * - F2
+     - A hand-off from the acquiring gear straight to the lock step leaves
+       up to 3.4 MHz, held as up to 27 ps for thousands of cycles.
+     - fixed
+     - Entry at the middle of the last swing, then the step divided by 4
+       after each balanced stretch of 64 cycles.
+     - tests/rtl/test_integrator.sv (the entry and every stage's step) and
+       gear_returns (model bench). The logic bench's case is not built yet.
+   * - F3
+     - Every coarse transfer is a frequency step of the unit's error, about
+       5.7 MHz at 3 sigma, and a loop balanced at a boundary would toggle it.
+     - fixed in part
+     - The coarse code moves only at the ends of the fine range, so a
+       balance at a boundary moves one unit and no more. The weight that
+       would hold each transfer's phase hit within 15 ps at 3 sigma is not
+       built (signoff/pending, transfer_weight).
+     - The balance held at either end of the fine range in
+       tests/rtl/test_integrator.sv. The logic bench's ramp with its printed
+       transfer hits is not built yet.
+   * - F4
+     - Degeneration does not fit the DAC units' headroom, and stacking does
+       not fit the device count.
+     - fixed
+     - NMOS sink units on the middle node, with the standing current raised
+       by the DAC's span.
+     - dac_headroom and dac_headroom_slow_cold (osc bench), dac_unit_headroom
+       (dac bench).
+   * - F5
+     - A window of 32 cycles counts a loop that slips a cycle every 24 to
+       35 cycles as locked.
+     - fixed
+     - W = 256, not programmable.
+     - rtl/lock_detector.sv has no window input, and a slipping pattern
+       (W + 1 and W - 2 in turn) declares no lock in
+       tests/rtl/test_lock_detector.sv. The logic bench's case with the
+       integrator railed at 1.3 times the hold range is not built yet.
+
 Review of the loop's return to CI
 ---------------------------------
 
@@ -519,7 +597,9 @@ the loop's gain, bandwidth and spur checked by hand at N = 30.
      - A wider trim with steps of at most two thirds of the DAC's span, and
        repeated units in the ring's mirror, diode and starving devices.
      - The control path and trim work and the logic bench's temperature
-       ramps, not built yet.
+       ramps, not built yet. The logic takes the trim's width as a
+       parameter (TRIM_BITS of pll_control and band_search, tested at 3
+       bits and synthesised at 5).
    * - G4
      - In the lock gear's window the early share is 1.00 at tt, 0.98 at ss
        and 0.84 at ff, so the gears may hunt.
@@ -530,8 +610,9 @@ the loop's gain, bandwidth and spur checked by hand at N = 30.
        (model bench, CI run of commit 5d706cb): no return, every window's
        share between 0.35 and 0.59. The settling run's window was a residue of its entry 130 to
        190 cycles earlier, which the model's longer run shows settling
-       within two windows. The logic bench's case at every N is not built
-       yet.
+       within two windows. In lock the logic raises the step by one stage
+       instead of returning to the fast gear (H4). The logic bench's case at
+       every N is not built yet.
    * - G5
      - The dac bench's jump at ff models, -40 C and passives +20%
        (steps of 0.441 and 1.515 LSB at coarse codes 79 to 84) is not
@@ -592,10 +673,13 @@ Review of the plan revised for G1 to G5
    * - H4
      - A coarse transfer in lock holds the early share one-sided for more
        than two windows, so the integrator returns to the fast gear.
-     - not built
+     - fixed in the logic
      - Two one-sided windows in lock raise the integrator's step by one
        stage instead, and only the count clears lock.
-     - The logic bench's ramp at ff, not built yet.
+     - The lock detector's raise (one for two one-sided windows, two for
+       four, lock kept) in tests/rtl/test_lock_detector.sv, and the
+       integrator's raise by one stage in tests/rtl/test_integrator.sv. The
+       logic bench's ramp at ff is not built yet.
    * - H5
      - The CPU budget does not close: the loop bench alone took 108 CPU
        minutes, and CI's CPU time spreads by a fifth between runs.
@@ -668,6 +752,23 @@ Review of the plan after the proportional bias
      - bandwidth and phase_margin at the three codes for every N (model
        bench); the same-ratio trim and its own row belong to the control
        path and trim work (signoff/pending, same_ratio_trim).
+   * - K2
+     - A band or trim step in lock cleared lock under one rule, and the
+       temperature ramp must hold lock through 9 to 11 steps at N = 30.
+     - fixed in the logic
+     - A band or trim step keeps lock. The code change is written first
+       and the band or setting two fb edges later, a one-sided share raises
+       the step one stage, and only the count clears lock.
+     - tests/rtl/test_band_step.sv, and in tests/rtl/test_pll_control.sv a
+       band step at N = 16 and a trim step at N = 30 in lock with no lock
+       drop, their phase hits printed (104 and 358 ps on the behavioural
+       ring). The ramps are not built yet.
+   * - K3
+     - Full temperature ramps do not fit the cocotb bench.
+     - not built
+     - Ramps on the bit-exact Python mirror of the logic in the model bench
+       at ss and ff, one span repeated in cocotb.
+     - The logic bench and the ramps, not built yet.
    * - K4
      - The model would know only the chosen coarse-trim setting, while the
        search visits every setting from the lowest upward.

@@ -25,14 +25,14 @@ FINE_SINKS = tuple(((1 << FINE_SPAN) - 1) >> code << code for code in range(64))
 class Integrator:
     """The integrator with its parameters, in the state rst_n leaves it in.
 
-    Every register of the module is an attribute of the same name and holds a plain int. `early` and
-    `fine` hold the inputs of the last clock() (both low after a reset), so that `pending` and
-    `locking` read as the module's nets do between two edges with those inputs still applied."""
+    Every register of the module is an attribute of the same name and holds a plain int. `early`,
+    `fine` and `hold` hold the inputs of the last clock() (all low after a reset), so that `pending`
+    and `locking` read as the module's nets do between two edges with those inputs still applied."""
 
     __slots__ = ("preset", "acquire_step", "lock_step", "_acquire", "_steps", "_last",
                  "accumulator", "residue", "rising", "have_peak", "have_trough", "was_fine", "waiting",
                  "quiet", "peak", "trough", "stage", "stretch", "early_count", "dac_code", "coarse_code",
-                 "fine_code", "early", "fine")
+                 "fine_code", "early", "fine", "hold")
 
     def __init__(self, preset, acquire_step=512, lock_step=1):
         if not isinstance(preset, int) or not 0 <= preset < 128:
@@ -75,9 +75,11 @@ class Integrator:
         self.fine_code = FINE_MIDDLE
         self.early = 0
         self.fine = 0
+        self.hold = 0
 
-    def clock(self, early, fine):
-        """Apply one posedge of fb with rst_n high."""
+    def clock(self, early, fine, hold=0, load=0, load_code=0, raise_=0):
+        """Apply one posedge of fb with rst_n high. `raise_` is the module's input raise, and
+        `load_code` is cut to its 11 bits."""
         early = 1 if early else 0
         fine = 1 if fine else 0
         accumulator = self.accumulator
@@ -86,16 +88,22 @@ class Integrator:
         turn_peak = self.rising and not early
         turn_trough = early and not self.rising
 
-        # lock gear entry
-        pending = fine and (self.waiting or (not self.was_fine and self.have_peak and self.have_trough
-                                             and 0 <= self.peak - self.trough <= SWING_LIMIT))
-        centre = pending and ((turn_peak and self.have_trough and 0 <= accumulator - self.trough <= SWING_LIMIT)
-                              or (turn_trough and self.have_peak and 0 <= self.peak - accumulator <= SWING_LIMIT))
-        locking = fine and not pending
+        # lock gear entry, none while held
+        if hold:
+            hold = 1
+            pending = centre = locking = 0
+        else:
+            pending = fine and (self.waiting or (not self.was_fine and self.have_peak and self.have_trough
+                                                 and 0 <= self.peak - self.trough <= SWING_LIMIT))
+            centre = pending and ((turn_peak and self.have_trough and 0 <= accumulator - self.trough <= SWING_LIMIT)
+                                  or (turn_trough and self.have_peak and 0 <= self.peak - accumulator <= SWING_LIMIT))
+            locking = fine and not pending
 
         # accumulator step with saturation
         if centre:
             entry = (accumulator + self.trough if turn_peak else self.peak + accumulator) >> 1
+        elif hold:
+            entry = accumulator
         else:
             step = self._steps[stage] if locking else self._acquire
             if early:
@@ -106,10 +114,10 @@ class Integrator:
                 entry = (accumulator - step) & _WIDE
                 if entry >> WIDTH:
                     entry = 0
-        self.waiting = 1 if pending and not centre and quiet != QUIET_LIMIT else 0
+        self.waiting = 1 if pending and not centre and not load and quiet != QUIET_LIMIT else 0
 
         # turning points
-        if locking or centre or quiet == QUIET_LIMIT:
+        if locking or hold or load or centre or quiet == QUIET_LIMIT:
             self.have_peak = 0
             self.have_trough = 0
             self.quiet = 0
@@ -124,11 +132,17 @@ class Integrator:
         else:
             self.quiet = quiet + 1 & 0x7F
 
-        # lock gear stages
+        # lock gear stages, kept at a load
         if not locking:
             self.stage = 0
             self.stretch = 0
             self.early_count = 0
+        elif raise_ and stage:
+            self.stage = stage - 1
+            self.stretch = 0
+            self.early_count = 0
+        elif load:
+            pass
         elif self.stretch == STRETCH - 1:
             if BALANCE_LOW <= self.early_count + early <= BALANCE_HIGH and not self._last[stage]:
                 self.stage = stage + 1 & 0xF
@@ -145,6 +159,12 @@ class Integrator:
             code = CODE_TOP
         self.residue = total & _FRACTION_MASK
 
+        # a load replaces the step, the entry's move and the modulated code
+        if load:
+            code = min(load_code & 0x7FF, CODE_TOP)
+            entry = code << FRACTION
+            self.residue = 0
+
         # segments with hysteresis
         coarse = self.coarse_code
         if code > COARSE_WEIGHT * coarse + FINE_SPAN:
@@ -160,17 +180,19 @@ class Integrator:
         self.was_fine = fine
         self.early = early
         self.fine = fine
+        self.hold = hold or 0
 
     @property
     def pending(self):
         """Lock gear asked for and its entry not yet made."""
-        return bool(self.fine and (self.waiting or (not self.was_fine and self.have_peak and self.have_trough
-                                                    and 0 <= self.peak - self.trough <= SWING_LIMIT)))
+        return bool(self.fine and not self.hold
+                    and (self.waiting or (not self.was_fine and self.have_peak and self.have_trough
+                                          and 0 <= self.peak - self.trough <= SWING_LIMIT)))
 
     @property
     def locking(self):
         """Lock gear steps in use."""
-        return bool(self.fine) and not self.pending
+        return bool(self.fine) and not self.hold and not self.pending
 
     @property
     def coarse_sink(self):

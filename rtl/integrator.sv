@@ -6,6 +6,10 @@ module integrator #(
   input  logic        rst_n,
   input  logic        early,
   input  logic        fine,
+  input  logic        hold,
+  input  logic        load,
+  input  logic [10:0] load_code,
+  input  logic        raise,
   input  logic [6:0]  preset,
   output logic [10:0] dac_code,
   output logic [6:0]  coarse_code,
@@ -57,6 +61,7 @@ module integrator #(
   logic [WIDTH:0] raised;
   logic [WIDTH:0] lowered;
   logic [WIDTH-1:0] accumulator_next;
+  logic [WIDTH-1:0] accumulator_held;
 
   assign step = !locking ? (WIDTH + 1)'(ACQUIRE_STEP)
               : last_stage ? (WIDTH + 1)'(LOCK_STEP) : stage_step;
@@ -65,6 +70,12 @@ module integrator #(
 
   assign accumulator_next = early ? (raised > TOP ? TOP[WIDTH-1:0] : raised[WIDTH-1:0])
                                  : (lowered[WIDTH] ? '0 : lowered[WIDTH-1:0]);
+  assign accumulator_held = hold ? accumulator : accumulator_next;
+
+  // code load
+  logic [10:0] code_loaded;
+
+  assign code_loaded = load_code > 11'(CODE_TOP) ? 11'(CODE_TOP) : load_code;
 
   // Asked for the lock gear during an acquiring limit cycle, the integrator
   // keeps its acquiring steps until the next turning point, where the phase
@@ -86,12 +97,13 @@ module integrator #(
     return !swing[WIDTH] && swing <= SWING_LIMIT;
   endfunction
 
-  assign pending = fine && (waiting || (!was_fine && have_peak && have_trough && narrow(peak, trough)));
+  assign pending = !hold && fine && (waiting || (!was_fine && have_peak && have_trough && narrow(peak, trough)));
   assign centre = pending && ((turn_peak && have_trough && narrow(accumulator, trough))
                               || (turn_trough && have_peak && narrow(peak, accumulator)));
   assign middle = turn_peak ? ({1'b0, accumulator} + {1'b0, trough}) >> 1
                             : ({1'b0, peak} + {1'b0, accumulator}) >> 1;
-  assign accumulator_entry = centre ? middle[WIDTH-1:0] : accumulator_next;
+  assign accumulator_entry = load ? {code_loaded, {FRACTION{1'b0}}}
+                           : centre ? middle[WIDTH-1:0] : accumulator_held;
 
   // The lock gear starts with the acquiring step and divides it by 4 after
   // every balanced stretch (16 to 48 early decisions in 64 cycles), stopping at
@@ -101,7 +113,7 @@ module integrator #(
   localparam int BALANCE_LOW = 16;
   localparam int BALANCE_HIGH = 48;
 
-  assign locking = fine && !pending;
+  assign locking = fine && !pending && !hold;
   assign stage_step = (WIDTH + 1)'(ACQUIRE_STEP) >> (2 * stage);
   assign last_stage = stage_step <= (WIDTH + 1)'(LOCK_STEP);
   assign early_total = early_count + 7'(early);
@@ -110,11 +122,16 @@ module integrator #(
   // first-order delta-sigma
   logic [FRACTION:0] sum;
   logic [11:0] code_wide;
+  logic [10:0] code_modulated;
   logic [10:0] code_next;
 
   assign sum = {1'b0, residue} + {1'b0, accumulator[FRACTION-1:0]};
   assign code_wide = {1'b0, accumulator[WIDTH-1:FRACTION]} + 12'(sum[FRACTION]);
-  assign code_next = code_wide > 12'(CODE_TOP) ? 11'(CODE_TOP) : code_wide[10:0];
+  assign code_modulated = code_wide > 12'(CODE_TOP) ? 11'(CODE_TOP) : code_wide[10:0];
+
+  // A load reaches dac_code and the segments at its own edge, so a band step
+  // can time the band change from the edge that moves the code.
+  assign code_next = load ? code_loaded : code_modulated;
 
   // segments with hysteresis
   logic [11:0] coarse_base;
@@ -127,7 +144,7 @@ module integrator #(
 
   // The coarse code moves only when the fine code would leave its range, and
   // then by as many units as that needs, because the lock gear's entry can move
-  // the code by up to 17 fine LSBs in one cycle.
+  // the code by up to 17 fine LSBs in one cycle and a load by any amount.
   assign coarse_base = 12'(COARSE_WEIGHT) * 12'(coarse_code);
   assign above = 12'(code_next) > coarse_base + 12'(FINE_SPAN);
   assign below = 12'(code_next) < coarse_base;
@@ -177,10 +194,10 @@ module integrator #(
       was_fine <= fine;
       rising <= early;
       // a wait with no turning point ends after QUIET_LIMIT cycles, without a move
-      waiting <= pending && !centre && quiet != 7'(QUIET_LIMIT);
+      waiting <= pending && !centre && !load && quiet != 7'(QUIET_LIMIT);
 
       // turning points while acquiring, forgotten after a long run one way
-      if ((fine && !pending) || centre || quiet == 7'(QUIET_LIMIT)) begin
+      if (locking || hold || load || centre || quiet == 7'(QUIET_LIMIT)) begin
         have_peak <= 1'b0;
         have_trough <= 1'b0;
         quiet <= '0;
@@ -196,21 +213,28 @@ module integrator #(
         quiet <= quiet + 7'd1;
       end
 
+      // a load keeps the stage and the stretch, so a band step leaves the gear as it was
       if (!locking) begin
         stage <= '0;
         stretch <= '0;
         early_count <= '0;
-      end else if (stretch == 6'(STRETCH - 1)) begin
+      end else if (raise && stage != '0) begin
+        stage <= stage - 4'd1;
         stretch <= '0;
         early_count <= '0;
-        if (balanced && !last_stage)
-          stage <= stage + 4'd1;
-      end else begin
-        stretch <= stretch + 6'd1;
-        early_count <= early_total;
+      end else if (!load) begin
+        if (stretch == 6'(STRETCH - 1)) begin
+          stretch <= '0;
+          early_count <= '0;
+          if (balanced && !last_stage)
+            stage <= stage + 4'd1;
+        end else begin
+          stretch <= stretch + 6'd1;
+          early_count <= early_total;
+        end
       end
 
-      residue <= sum[FRACTION-1:0];
+      residue <= load ? '0 : sum[FRACTION-1:0];
       dac_code <= code_next;
       coarse_code <= coarse_next;
       fine_code <= fine_next;

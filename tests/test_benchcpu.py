@@ -19,7 +19,8 @@ def test_minutes_add_over_corners_and_benches(tmp_path):
 
 
 def test_table_marks_a_line_over_and_joins_detector_and_divider():
-    totals = {"loop": 85.0, "osc": 10.0, "dac": 6.0, "mismatch": 9.0, "detector": 3.0, "divider": 8.0, "model": 4.0}
+    totals = {"loop": 85.0, "osc": 10.0, "dac": 6.0, "mismatch": 9.0, "detector": 3.0, "divider": 8.0, "model": 4.0,
+              "logic": 7.5}
     rows = {name: (minutes, budget, within) for name, minutes, budget, within in benchcpu.table(totals)}
     assert rows["loop (three corners)"] == (85.0, 80, False)
     assert rows["osc"] == (10.0, 10, True)
@@ -27,6 +28,7 @@ def test_table_marks_a_line_over_and_joins_detector_and_divider():
     assert rows["mismatch"] == (9.0, 10, True)
     assert rows["detector and divider"] == (pytest.approx(11.0), 10, False)
     assert rows["model"] == (4.0, 10, True)
+    assert rows["logic (reset test, cocotb cases) and its fault"] == (7.5, 6, False)
 
 
 def test_missing_line_or_bench_fails(tmp_path):
@@ -45,7 +47,7 @@ def write_run(root, benches):
 
 
 def test_a_run_with_every_bench_prints_every_line(tmp_path, capsys):
-    write_run(tmp_path, ("loop", "osc", "dac", "mismatch", "detector", "divider", "model"))
+    write_run(tmp_path, ("loop", "osc", "dac", "mismatch", "detector", "divider", "model", "logic"))
     benchcpu.main(tmp_path)
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == len(benchcpu.TABLE)
@@ -61,7 +63,7 @@ def test_a_run_without_the_model_bench_fails(tmp_path):
 
 def test_logs_of_other_benches_and_hand_runs_are_left_out(tmp_path):
     kept = write(tmp_path / "onadcclock" / "spec", "osc", "ss", "# bench cpu minutes: 1\n")
-    write(tmp_path / "onadcclock" / "spec", "logic", "tt", "no line\n")
+    write(tmp_path / "onadcclock" / "spec", "flow", "tt", "no line\n")
     write(tmp_path / "onadcclock.sim.loop" / "spec", "loop", "tt", "# bench cpu minutes: 9\n")
     write(tmp_path / "onadcclock" / "spec" / "osc", "fast_hot", "x", "no line\n")
     assert benchcpu.bench_logs(tmp_path) == [kept]

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from onadcclock.integrator import SWING_LIMIT, TOP, Integrator  # noqa: E402
+from onadcclock.integrator import CODE_TOP, SWING_LIMIT, TOP, Integrator  # noqa: E402
 
 BENCH = ROOT / "tests" / "rtl" / "integrator_trace.sv"
 RTL = ROOT / "rtl" / "integrator.sv"
@@ -50,7 +50,8 @@ def bench(tmp_path_factory):
             images[key] = image
         stimulus_file = folder / f"{name}.txt"
         trace_file = folder / f"{name}.trace"
-        stimulus_file.write_text(text if text is not None else "".join(f"{e} {f}\n" for e, f in stimulus))
+        stimulus_file.write_text(text if text is not None
+                                 else "".join(" ".join(map(str, row)) + "\n" for row in stimulus))
         trace_file.unlink(missing_ok=True)
         result = subprocess.run([tool("vvp"), "-n", str(images[key]), f"+stimulus={stimulus_file}",
                                  f"+trace={trace_file}"], capture_output=True, text=True, cwd=folder)
@@ -60,7 +61,8 @@ def bench(tmp_path_factory):
 
 
 def compare(lines, stimulus, preset, acquire_step=512, lock_step=1):
-    """Check every row of an RTL trace against the mirror; returns the rows as tuples of ints."""
+    """Check every row of an RTL trace against the mirror; returns the rows as tuples of ints. A stimulus
+    row is (early, fine) or (early, fine, hold, load, load_code, raise)."""
     if not lines or lines[0].split() != ["cycle", *FIELDS]:
         raise AssertionError("trace header missing or not the expected fields")
     if lines[-1] != f"end {len(stimulus)}":
@@ -224,6 +226,178 @@ def scenario(seed, preset=48, acquire_step=512, lock_step=1, rails=(1, 0)):
     return stimulus
 
 
+def entry_due(state, early, fine):
+    """Whether the lock gear entry's move falls on this edge, from the state before it and with hold low."""
+    pending = fine and (state["waiting"] or (not state["was_fine"] and state["have_peak"] and state["have_trough"]
+                                             and 0 <= state["peak"] - state["trough"] <= SWING_LIMIT))
+    turn_peak = state["rising"] and not early
+    turn_trough = early and not state["rising"]
+    return bool(pending and ((turn_peak and state["have_trough"]
+                              and 0 <= state["accumulator"] - state["trough"] <= SWING_LIMIT)
+                             or (turn_trough and state["have_peak"]
+                                 and 0 <= state["peak"] - state["accumulator"] <= SWING_LIMIT)))
+
+
+def control_events(rows, stimulus):
+    """Names of the hold, load and raise cases that a traced run went through."""
+    seen = set()
+    held = 0
+    for cycle in range(1, len(rows)):
+        before, after = dict(zip(FIELDS, rows[cycle - 1])), dict(zip(FIELDS, rows[cycle]))
+        early, fine, hold, load, code, raise_ = (*stimulus[cycle - 1], 0, 0, 0, 0)[:6]
+        waiting = before["waiting"] and fine
+        entry = entry_due(before, early, fine)
+        locking = fine and not hold and not entry and not waiting and (
+            before["was_fine"] or not (before["have_peak"] and before["have_trough"]
+                                       and 0 <= before["peak"] - before["trough"] <= SWING_LIMIT))
+        if hold and not load:
+            seen.add("hold")
+            if before["stage"] or before["stretch"]:
+                seen.add("hold in the lock gear")
+            if waiting:
+                seen.add("hold in a wait")
+            if entry:
+                seen.add("hold over an entry")
+        if held and not hold and fine:
+            seen.add("hold released with the lock gear asked for")
+        if load:
+            seen.add("load while held" if hold else "load")
+            if code > CODE_TOP:
+                seen.add("load clamped")
+            if code in (0, CODE_TOP):
+                seen.add(f"load at {code}")
+            if abs(after["coarse_code"] - before["coarse_code"]) > 1:
+                seen.add("load moves the coarse code by more than one unit")
+            if locking and before["stage"] and not raise_:
+                seen.add("load in the lock gear")
+            if locking and before["stretch"] == 63:
+                seen.add("load at a stretch's end")
+            if entry and not hold:
+                seen.add("load over an entry")
+            if waiting and not entry and not hold:
+                seen.add("load in a wait")
+        if raise_:
+            if not fine:
+                seen.add("raise while acquiring")
+            elif hold:
+                seen.add("raise while held")
+            elif not locking:
+                seen.add("raise in a wait")
+            elif not before["stage"]:
+                seen.add("raise at stage 0")
+            else:
+                seen.add(f"raise from stage {before['stage']}")
+                if load:
+                    seen.add("raise with a load")
+        held = hold
+    return seen
+
+
+class Drive:
+    """Stimulus rows of six fields, clocked into a mirror as they are made so that cases can be placed on
+    the states they need."""
+
+    def __init__(self, preset, acquire_step, lock_step):
+        self.model = Integrator(preset, acquire_step, lock_step)
+        self.stimulus = []
+
+    def __call__(self, early, fine, hold=0, load=0, load_code=0, raise_=0):
+        row = (int(early), int(fine), int(hold), int(load), load_code, int(raise_))
+        self.model.clock(*row)
+        self.stimulus.append(row)
+
+    def state(self):
+        return dict(zip(FIELDS, STATE(self.model)))
+
+
+def control_scenario(seed, preset, acquire_step, lock_step, random_cycles):
+    """Hold, load and raise in set cases on both gears, followed by random ones over `random_cycles`."""
+    rng = random.Random(seed)
+    drive = Drive(preset, acquire_step, lock_step)
+    last_stage = next(stage for stage in range(16) if acquire_step >> 2 * stage <= lock_step)
+    short = min(3, SWING_LIMIT // acquire_step)
+
+    # loads at set codes in the acquiring gear, some with the hold at the same edge, each then held
+    for index, code in enumerate((1488, 0, 1489, 2047, 736, 1000, 353, 352, 336, 335, 17, 1472, 0, 1488)):
+        drive(rng.randint(0, 1), 0, hold=index % 3 == 2, load=1, load_code=code)
+        for _ in range(20):
+            drive(rng.randint(0, 1), 0, hold=1, load_code=rng.randint(0, 2047))
+        for early in limit_cycle(rng, 30, 1, short):
+            drive(early, 0)
+
+    # the lock gear down to its last stage, loaded 20 cycles into every stretch and at one stretch's end
+    for early in limit_cycle(rng, 40, 1, short):
+        drive(early, 0)
+    loaded = set()
+    for cycle in range(64 * (last_stage + 4)):
+        if drive.model.stage == last_stage:
+            break
+        place = drive.model.stage, drive.model.stretch
+        load = place[1] == 20 or place == (1, 63)
+        drive(cycle % 2, 1, load=load and place not in loaded, load_code=rng.randint(0, 2047))
+        loaded.add(place)
+
+    # raises back to stage 0 and one more there, then a raise with a load, a raise while held and a hold
+    for _ in range(last_stage + 1):
+        for cycle in range(10):
+            drive(cycle % 2, 1)
+        drive(1, 1, raise_=1)
+    for cycle in range(130):
+        drive(cycle % 2, 1)
+    drive(0, 1, load=1, load_code=rng.randint(0, 1488), raise_=1)
+    for cycle in range(20):
+        drive(cycle % 2, 1, hold=1, raise_=cycle == 10)
+    for cycle in range(70):
+        drive(cycle % 2, 1)
+    for early in limit_cycle(rng, 30, 1, short):
+        drive(early, 0, raise_=1)
+
+    # a request in a limit cycle, at a turning point with a load or a hold, or on a run one way and
+    # then a load, a hold or a raise in the wait
+    for action in ("load over an entry", "hold over an entry", "load", "hold", "raise"):
+        for _ in range(20):
+            for early in limit_cycle(rng, 60, 1, short):
+                drive(early, 0)
+            way = drive.model.rising
+            state = drive.state()
+            if action.endswith("entry"):
+                if entry_due(state, 1 - way, 1):
+                    drive(1 - way, 1, hold=action.startswith("hold"), load=action.startswith("load"),
+                          load_code=rng.randint(0, 1488))
+                    break
+            else:
+                drive(way, 1)
+                if drive.model.waiting:
+                    drive(way, 1, hold=action == "hold", load=action == "load", load_code=rng.randint(0, 1488),
+                          raise_=action == "raise")
+                    break
+            for early in limit_cycle(rng, 20, 1, short):
+                drive(early, 0)
+        for early in limit_cycle(rng, 100, 1, short):
+            drive(early, 1)
+
+    # random runs in both gears with random rates of holds, loads and raises, and a random load code always
+    fine = hold = 0
+    end = len(drive.stimulus) + random_cycles
+    while len(drive.stimulus) < end:
+        fine = 1 - fine if rng.random() < 0.6 else fine
+        hold_rate, load_rate, raise_rate = (rng.choice((0, 0.005, 0.03)) for _ in range(3))
+        for early in limit_cycle(rng, rng.randint(100, 1500), 1, rng.randint(1, 8), rng.randint(0, 1)):
+            hold = rng.random() > 0.15 if hold else rng.random() < hold_rate
+            code = rng.choice((rng.randint(0, 2047), rng.randint(0, CODE_TOP), rng.randint(1400, 2047), 0, 1488))
+            drive(early, fine, hold=hold, load=rng.random() < load_rate, load_code=code,
+                  raise_=rng.random() < raise_rate)
+    return drive.stimulus
+
+
+CONTROL_EVENTS = {
+    "hold", "hold in the lock gear", "hold in a wait", "hold over an entry",
+    "hold released with the lock gear asked for", "load", "load while held", "load clamped", "load at 0",
+    "load at 1488", "load moves the coarse code by more than one unit", "load in the lock gear",
+    "load at a stretch's end", "load over an entry", "load in a wait", "raise while acquiring", "raise while held",
+    "raise in a wait", "raise at stage 0", "raise with a load"}
+
+
 def test_mirror_known_answer_ramp():
     model = Integrator(48)
     codes = []
@@ -335,6 +509,94 @@ def test_scenarios_match_the_rtl(bench, preset, acquire_step, lock_step, seed, r
         assert [row[INDEX["dac_code"]] for row in rows[1:11]] == RAMP_CODES
 
 
+def test_mirror_known_answer_controls():
+    # a hold keeps the accumulator at 785.5 and the code alternates on it
+    model = Integrator(48)
+    for _ in range(3):
+        model.clock(1, 0)
+    held = model.accumulator
+    codes = []
+    for early in (1, 0, 1, 1, 0, 0, 1, 0):
+        model.clock(early, 1, hold=1)
+        codes.append(model.dac_code)
+        assert model.accumulator == held and not model.locking and model.stage == 0
+    assert held == 785 * 1024 + 512 and sorted(codes) == [785] * 4 + [786] * 4
+
+    # loads clamp to 1488 and move the coarse code as far as the fine range needs
+    for code, coarse, fine in ((2047, 91, 32), (0, 0, 0), (1000, 61, 24), (353, 22, 1), (335, 20, 15)):
+        model.clock(1, 0, load=1, load_code=code)
+        assert model.accumulator == min(code, 1488) << 10 and model.residue == 0
+        assert (model.dac_code, model.coarse_code, model.fine_code) == (min(code, 1488), coarse, fine)
+
+    # from stage 2 a raise brings back stage 1's step, and a load keeps the stage and the stretch
+    model = Integrator(48)
+    for _ in range(2 * 64):
+        model.clock(model.stretch % 2, 1)
+    assert model.stage == 2
+    model.clock(1, 1, raise_=1)
+    assert (model.stage, model.stretch, model.early_count) == (1, 0, 0)
+    start = model.accumulator
+    model.clock(1, 1)
+    assert model.accumulator - start == 128
+    model.clock(1, 1, load=1, load_code=700)
+    assert (model.stage, model.stretch, model.early_count, model.accumulator) == (1, 1, 1, 700 << 10)
+    model.clock(1, 1)
+    assert model.accumulator == (700 << 10) + 128 and model.stretch == 2
+
+    # a raise at stage 0 or while acquiring does nothing
+    model = Integrator(48)
+    model.clock(1, 1, raise_=1)
+    assert (model.stage, model.stretch, model.accumulator) == (0, 1, 784 * 1024 + 512)
+    model.clock(1, 0, raise_=1)
+    assert (model.stage, model.stretch, model.accumulator) == (0, 0, 785 * 1024)
+
+
+# The second pair's large step makes every load and entry a jump of many coarse units, and its
+# last stage is 7.
+@pytest.mark.parametrize("preset, acquire_step, lock_step, seed, random_cycles", [
+    (48, 512, 1, 7, 24000),
+    (100, 17409, 3, 8, 6000)])
+def test_hold_load_and_raise_match_the_rtl(bench, preset, acquire_step, lock_step, seed, random_cycles):
+    stimulus = control_scenario(seed, preset, acquire_step, lock_step, random_cycles)
+    rows = check(bench, f"controls_{preset}_{acquire_step}_{lock_step}", stimulus, preset, acquire_step, lock_step)
+    last_stage = next(stage for stage in range(16) if acquire_step >> 2 * stage <= lock_step)
+    seen = control_events(rows, stimulus)
+    expected = CONTROL_EVENTS | {f"raise from stage {stage}" for stage in range(1, last_stage + 1)}
+    assert expected - seen == set()
+    seen = events(rows, [row[:2] for row in stimulus], acquire_step, lock_step)
+    assert {"entry at a peak", "entry at a trough"} & seen
+    assert {"top rail", "bottom rail", "stage shift", "lock step"} <= seen
+
+
+def test_garbled_control_trace_fails(bench):
+    stimulus = control_scenario(9, 48, 512, 1, 0)[:3000]
+    result, lines = bench("garbled_controls", stimulus, 48)
+    assert result.returncode == 0
+    compare(lines, stimulus, 48)
+
+    # a hold, a load or a raise left out of the stimulus must fail at the edge that it changed
+    for column in (2, 3, 5):
+        model = Integrator(48)
+        for index, row in enumerate(stimulus):
+            if row[column]:
+                changed = Integrator(48)
+                for before in stimulus[:index]:
+                    changed.clock(*before)
+                model_state = STATE(model)
+                assert STATE(changed) == model_state
+                model.clock(*row)
+                changed.clock(*row[:column], 0, *row[column + 1:])
+                if STATE(changed) != STATE(model):
+                    break
+            else:
+                model.clock(*row)
+        else:
+            raise AssertionError(f"no row of column {column} changes the state")
+        garbled = stimulus[:index] + [row[:column] + (0,) + row[column + 1:]] + stimulus[index + 1:]
+        with pytest.raises(AssertionError, match=f"cycle {index + 1}: "):
+            compare(lines, garbled, 48)
+
+
 def test_garbled_trace_fails(bench):
     stimulus = scenario(6)[:400]
     result, lines = bench("garbled", stimulus, 48)
@@ -363,9 +625,14 @@ def test_garbled_trace_fails(bench):
 @pytest.mark.parametrize("text, message", [
     ("1 0\n0 1\nx 1\n1 1\n", "cycle 3: unknown bits"),
     ("1 0\nz 0\n", "cycle 2: unknown bits"),
-    ("1 0\n0 1 1\n", "line 2 is not two fields"),
+    ("1 0\n0 1 1\n", "line 2 is not two or six fields"),
     ("1 0\n2 1\n", "field '2'"),
-    ("1 0\n\n1 1\n", "line 2 is not two fields")])
+    ("1 0\n\n1 1\n", "line 2 is not two or six fields"),
+    ("1 0\n1 1 0 0 0 0 0\n", "line 2 is not two or six fields"),
+    ("1 0 0 0 0 0\n1 1 x 0 0 0\n", "cycle 2: unknown bits"),
+    ("1 0 0 z 0 0\n", "cycle 1: unknown bits"),
+    ("1 0 0 1 2048 0\n", "field '2048' is not a code"),
+    ("1 0 0 1 12a 0\n", "field '12a' is not a code")])
 def test_testbench_fails_on_unknowns_and_bad_stimulus(bench, text, message):
     result, lines = bench("bad_stimulus", [], 48, text=text)
     assert result.returncode != 0 and message in result.stdout + result.stderr

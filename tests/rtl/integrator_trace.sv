@@ -11,6 +11,10 @@ module integrator_trace #(
   logic rst_n = 1'b1;
   logic early = 1'b0;
   logic fine = 1'b0;
+  logic hold = 1'b0;
+  logic load = 1'b0;
+  logic [10:0] load_code = '0;
+  logic raise = 1'b0;
   logic [10:0] dac_code;
   logic [6:0] coarse_code;
   logic [5:0] fine_code;
@@ -22,7 +26,12 @@ module integrator_trace #(
   string line;
   string early_field;
   string fine_field;
+  string hold_field;
+  string load_field;
+  string code_field;
+  string raise_field;
   string extra_field;
+  int fields;
   int stimulus;
   int trace;
   int cycle;
@@ -35,6 +44,10 @@ module integrator_trace #(
     .rst_n(rst_n),
     .early(early),
     .fine(fine),
+    .hold(hold),
+    .load(load),
+    .load_code(load_code),
+    .raise(raise),
     .preset(7'(PRESET)),
     .dac_code(dac_code),
     .coarse_code(coarse_code),
@@ -54,6 +67,23 @@ module integrator_trace #(
     if (field == "z")
       return 1'bz;
     $fatal(1, "stimulus line %0d: field '%s' is not 0, 1, x or z", cycle + 1, field);
+  endfunction
+
+  // a load code in decimal, 0 to 2047
+  function automatic logic [10:0] field_code(string field);
+    int value;
+
+    value = 0;
+    if (field.len() == 0 || field.len() > 4)
+      $fatal(1, "stimulus line %0d: field '%s' is not a code of 0 to 2047", cycle + 1, field);
+    for (int k = 0; k < field.len(); k++) begin
+      if (field[k] < "0" || field[k] > "9")
+        $fatal(1, "stimulus line %0d: field '%s' is not a code of 0 to 2047", cycle + 1, field);
+      value = 10 * value + (field[k] - "0");
+    end
+    if (value > 2047)
+      $fatal(1, "stimulus line %0d: field '%s' is not a code of 0 to 2047", cycle + 1, field);
+    return 11'(value);
   endfunction
 
   // Each signal is tested for unknown bits apart, because Icarus 13 can find
@@ -101,12 +131,26 @@ module integrator_trace #(
     end
     #2 rst_n = 1'b1;
 
-    // one edge a stimulus line: inputs at the low phase, state 1 ns after the edge
+    // One edge a stimulus line: inputs at the low phase, state 1 ns after the
+    // edge. A line of two fields leaves hold, load and raise low.
     while ($fgets(line, stimulus) != 0) begin
-      if ($sscanf(line, "%s %s %s", early_field, fine_field, extra_field) != 2)
-        $fatal(1, "stimulus line %0d is not two fields", cycle + 1);
+      fields = $sscanf(line, "%s %s %s %s %s %s %s", early_field, fine_field, hold_field, load_field,
+                       code_field, raise_field, extra_field);
+      if (fields != 2 && fields != 6)
+        $fatal(1, "stimulus line %0d is not two or six fields", cycle + 1);
       early = field_bit(early_field);
       fine = field_bit(fine_field);
+      if (fields == 6) begin
+        hold = field_bit(hold_field);
+        load = field_bit(load_field);
+        load_code = field_code(code_field);
+        raise = field_bit(raise_field);
+      end else begin
+        hold = 1'b0;
+        load = 1'b0;
+        load_code = '0;
+        raise = 1'b0;
+      end
       cycle++;
       #2 fb = 1'b1;
       #1 write_state();

@@ -79,6 +79,10 @@ module test_integrator;
   logic rst_n;
   logic early = 1'b0;
   logic fine = 1'b0;
+  logic held = 1'b0;
+  logic load = 1'b0;
+  logic [10:0] load_code = '0;
+  logic raise = 1'b0;
   logic [6:0] preset = 7'd37;
   logic [10:0] dac_code;
   logic [6:0] coarse_code;
@@ -126,6 +130,10 @@ module test_integrator;
     .rst_n(rst_n),
     .early(early),
     .fine(fine),
+    .hold(held),
+    .load(load),
+    .load_code(load_code),
+    .raise(raise),
     .preset(preset),
     .dac_code(dac_code),
     .coarse_code(coarse_code),
@@ -143,6 +151,10 @@ module test_integrator;
     .rst_n(hold_rst_n),
     .early(hold_early),
     .fine(hold_fine),
+    .hold(1'b0),
+    .load(1'b0),
+    .load_code(11'd0),
+    .raise(1'b0),
     .preset(hold_preset),
     .dac_code(hold_code),
     .coarse_code(hold_coarse),
@@ -159,6 +171,10 @@ module test_integrator;
     .rst_n(toggle_rst_n),
     .early(toggle_early),
     .fine(1'b0),
+    .hold(1'b0),
+    .load(1'b0),
+    .load_code(11'd0),
+    .raise(1'b0),
     .preset(toggle_preset),
     .dac_code(toggle_code),
     .coarse_code(toggle_coarse),
@@ -175,6 +191,10 @@ module test_integrator;
     .rst_n(leap_rst_n),
     .early(leap_early),
     .fine(1'b0),
+    .hold(1'b0),
+    .load(1'b0),
+    .load_code(11'd0),
+    .raise(1'b0),
     .preset(leap_preset),
     .dac_code(leap_code),
     .coarse_code(leap_coarse),
@@ -699,6 +719,331 @@ module test_integrator;
                     wide_up, wide_down, largest, leap_code, leap_coarse, leap_fine_code));
   endtask
 
+  // one cycle with the control inputs, all low again after the edge
+  task automatic control_cycle(bit up, bit hold_in, bit load_in, logic [10:0] code, bit raise_in);
+    @(negedge fb);
+    early = up;
+    held = hold_in;
+    load = load_in;
+    load_code = code;
+    raise = raise_in;
+    @(posedge fb);
+    #0.1;
+    held = 1'b0;
+    load = 1'b0;
+    raise = 1'b0;
+  endtask
+
+  function automatic bit random_bit();
+    lfsr = {lfsr[30:0], lfsr[31] ^ lfsr[21] ^ lfsr[1] ^ lfsr[0]};
+    return lfsr[0];
+  endfunction
+
+  function automatic int coarse_after(int last, int code);
+    if (code > 16 * last + 32)
+      return (code - 17) / 16;
+    if (code < 16 * last)
+      return code / 16;
+    return last;
+  endfunction
+
+  function automatic bit turning_points_clear();
+    return !dut.have_peak && !dut.have_trough && !dut.waiting && dut.quiet == 0;
+  endfunction
+
+  // Held, the accumulator takes no step whatever the decisions, and the
+  // delta-sigma keeps running on it, so the code sum is exact.
+  task automatic hold_test();
+    int start;
+    int moved;
+    int off_code;
+    int bad;
+    bit waited;
+    longint total;
+
+    fine = 1'b0;
+    reset_main(7'd40);
+    cycles(3, 1'b1);
+    start = dut.accumulator;
+    total = 0;
+    off_code = 0;
+    bad = 0;
+    repeat (256) begin
+      control_cycle(random_bit(), 1'b1, 1'b0, 11'd1000, random_bit());
+      total += dac_code;
+      if (dac_code != 657 && dac_code != 658)
+        off_code++;
+      if (!turning_points_clear())
+        bad++;
+    end
+    moved = int'(dut.accumulator) - start;
+    check("hold freezes the code", start == code_at_reset(40) * FINE + 3 * ACQUIRE && moved == 0
+          && total == 256 * 657 + 128 && off_code == 0 && bad == 0,
+          $sformatf("accumulator %0d/1024 moved by %0d over 256 held cycles, code sum %0d, expected %0d, %0d codes off 657 and 658, %0d cycles with turning points kept",
+                    start, moved, total, 256 * 657 + 128, off_code, bad));
+    cycle(1'b1);
+    check("hold released", dut.accumulator == start + ACQUIRE && dut.stretch == 0,
+          $sformatf("accumulator moved by %0d/1024 on the first cycle after the hold", int'(dut.accumulator) - start));
+
+    // in the lock gear at stage 3 the hold resets the gear, and releasing it restarts at stage 0
+    fine = 1'b1;
+    reset_main(7'd64);
+    stretch_check("hold in the lock gear: stage 0", 40, 0);
+    stretch_check("hold in the lock gear: stage 1", 40, 1);
+    stretch_check("hold in the lock gear: stage 2", 40, 2);
+    alternate(20, 1'b1);
+    start = dut.accumulator;
+    bad = 0;
+    repeat (100) begin
+      control_cycle(random_bit(), 1'b1, 1'b0, '0, 1'b0);
+      if (dut.accumulator != start || dut.stage != 0 || dut.stretch != 0 || dut.early_count != 0
+          || !turning_points_clear())
+        bad++;
+    end
+    cycle(1'b1);
+    moved = int'(dut.accumulator) - start;
+    alternate(63, 1'b0);
+    check("hold in the lock gear", bad == 0 && moved == ACQUIRE && dut.stage == 1,
+          $sformatf("%0d of 100 held cycles off the held state, first step %0d/1024 after the release, stage %0d one balanced stretch later",
+                    bad, moved, dut.stage));
+
+    // a hold during the wait for a turning point ends the wait without a move
+    fine = 1'b0;
+    reset_main(7'd40);
+    repeat (3) begin
+      cycles(6, 1'b1);
+      cycles(6, 1'b0);
+    end
+    cycles(3, 1'b1);
+    @(negedge fb);
+    fine = 1'b1;
+    early = 1'b1;
+    @(posedge fb);
+    #0.1;
+    waited = dut.waiting;
+    start = dut.accumulator;
+    control_cycle(1'b0, 1'b1, 1'b0, '0, 1'b0);
+    bad = dut.accumulator != start || !turning_points_clear();
+    cycle(1'b1);
+    check("hold in a wait", waited && bad == 0 && dut.accumulator == start + ACQUIRE && dut.locking
+          && dut.stretch == 1,
+          $sformatf("waiting %0d before the hold, accumulator %0d/1024 from %0d/1024 one cycle after it, stretch %0d",
+                    waited, dut.accumulator, start, dut.stretch));
+    fine = 1'b0;
+  endtask
+
+  // Each load lands its code exactly, clamped to 1488, with the residue
+  // cleared and the coarse code moved by the segment rule, whatever the
+  // decision and the hold at that edge. Two half steps after it the code must
+  // not yet carry, which a residue left over would make it do. Those steps
+  // leave a residue of 1/2 for the next load to clear.
+  task automatic load_test();
+    logic [10:0] codes[12] = '{11'd1488, 11'd0, 11'd1489, 11'd2047, 11'd736, 11'd1000, 11'd353, 11'd352,
+                               11'd336, 11'd335, 11'd17, 11'd1472};
+    int expected;
+    int coarse_expected;
+    int coarse_before;
+    int residue_before;
+    int off_code;
+    int landed_code;
+    int landed_coarse;
+    int landed_fine;
+    int stepped;
+    bit up;
+    bit landed;
+
+    fine = 1'b0;
+    reset_main(7'd40);
+    cycle(1'b1);
+    foreach (codes[k]) begin
+      expected = codes[k] > CODE_TOP ? CODE_TOP : codes[k];
+      coarse_before = coarse_code;
+      coarse_expected = coarse_after(coarse_before, expected);
+      residue_before = dut.residue;
+      control_cycle(random_bit(), k % 3 == 2, 1'b1, codes[k], 1'b0);
+      landed_code = dac_code;
+      landed_coarse = coarse_code;
+      landed_fine = fine_code;
+      landed = dac_code == expected && dut.accumulator == expected * FINE && dut.residue == 0
+               && coarse_code == coarse_expected && fine_code == expected - 16 * coarse_expected
+               && watch_dut.consistent && turning_points_clear();
+      off_code = 0;
+      repeat (16) begin
+        control_cycle(random_bit(), 1'b1, 1'b0, 11'd2047 - codes[k], 1'b0);
+        if (dac_code != expected || coarse_code != coarse_expected)
+          off_code++;
+      end
+      up = expected < CODE_TOP;
+      cycles(2, up);
+      stepped = dac_code;
+      check($sformatf("load %0d", codes[k]), landed && off_code == 0 && stepped == (up ? expected : expected - 1),
+            $sformatf("code %0d (coarse %0d, fine %0d) from coarse %0d and residue %0d, expected %0d (coarse %0d), %0d of 16 held cycles off it, %0d after two half steps",
+                      landed_code, landed_coarse, landed_fine, coarse_before, residue_before, expected, coarse_expected,
+                      off_code, stepped));
+    end
+  endtask
+
+  // A load at the turning point that would enter the lock gear wins over the
+  // entry's move, and the lock gear then starts at once with no move.
+  task automatic entry_load_test();
+    bit entering;
+
+    fine = 1'b0;
+    reset_main(7'd40);
+    repeat (3) begin
+      cycles(6, 1'b1);
+      cycles(6, 1'b0);
+    end
+    cycles(6, 1'b1);
+    @(negedge fb);
+    fine = 1'b1;
+    early = 1'b1;
+    @(posedge fb);
+    #0.1;
+    cycles(2, 1'b1);
+    @(negedge fb);
+    early = 1'b0;
+    load = 1'b1;
+    load_code = 11'd900;
+    #0.1 entering = dut.centre;
+    @(posedge fb);
+    #0.1;
+    load = 1'b0;
+    check("load over the lock gear entry", entering && dut.accumulator == 900 * FINE && turning_points_clear(),
+          $sformatf("entry due %0d, accumulator %0d/1024 after the load", entering, dut.accumulator));
+    cycle(1'b1);
+    check("load over the lock gear entry then the lock gear", dut.locking && dut.stretch == 1
+          && dut.accumulator == 900 * FINE + ACQUIRE,
+          $sformatf("locking %0d, stretch %0d, accumulator %0d/1024", dut.locking, dut.stretch, dut.accumulator));
+
+    // a load in the wait, away from a turning point, ends the wait too
+    fine = 1'b0;
+    reset_main(7'd40);
+    repeat (3) begin
+      cycles(6, 1'b1);
+      cycles(6, 1'b0);
+    end
+    cycles(3, 1'b1);
+    @(negedge fb);
+    fine = 1'b1;
+    early = 1'b1;
+    @(posedge fb);
+    #0.1;
+    entering = dut.waiting;
+    control_cycle(1'b1, 1'b0, 1'b1, 11'd500, 1'b0);
+    cycle(1'b1);
+    check("load in a wait", entering && dut.locking && dut.stretch == 1 && dut.accumulator == 500 * FINE + ACQUIRE,
+          $sformatf("waiting %0d before the load, then locking %0d, stretch %0d, accumulator %0d/1024", entering,
+                    dut.locking, dut.stretch, dut.accumulator));
+    fine = 1'b0;
+  endtask
+
+  // A load 20 cycles into a stretch of stage 3 keeps the stage, the stretch
+  // and its early count: the step stays 8, and the stretch ends 44 counted
+  // cycles after the load.
+  task automatic load_stage_test();
+    int stretch_before;
+    int early_before;
+    int start;
+    int moved;
+    int stage_before_end;
+    bit kept;
+
+    fine = 1'b1;
+    reset_main(7'd64);
+    stretch_check("load in the lock gear: stage 0", 40, 0);
+    stretch_check("load in the lock gear: stage 1", 40, 1);
+    stretch_check("load in the lock gear: stage 2", 40, 2);
+    alternate(20, 1'b1);
+    stretch_before = dut.stretch;
+    early_before = dut.early_count;
+    control_cycle(1'b1, 1'b0, 1'b1, 11'd700, 1'b0);
+    kept = dut.stage == 3 && dut.stretch == stretch_before && dut.early_count == early_before && dut.locking
+           && dut.accumulator == 700 * FINE && dac_code == 700;
+    start = dut.accumulator;
+    cycles(10, 1'b1);
+    moved = int'(dut.accumulator) - start;
+    alternate(33, 1'b0);
+    stage_before_end = dut.stage;
+    cycle(1'b0);
+    check("load keeps the stage", kept && moved == 10 * stage_step(3) && stage_before_end == 3 && dut.stage == 4,
+          $sformatf("stretch %0d and %0d early kept %0d, 10 early steps moved %0d/1024, stage %0d then %0d at the stretch's end",
+                    stretch_before, early_before, kept, moved, stage_before_end, dut.stage));
+    fine = 1'b0;
+  endtask
+
+  // A raise at stage 3 takes the step back to stage 2's from the next cycle
+  // and starts a new stretch. At stage 0, and while acquiring, it does nothing.
+  task automatic raise_test();
+    int start;
+    int stretch_before;
+    int early_before;
+    bit lowered;
+    bit unchanged;
+
+    fine = 1'b1;
+    reset_main(7'd64);
+    stretch_check("raise: stage 0", 40, 0);
+    stretch_check("raise: stage 1", 40, 1);
+    stretch_check("raise: stage 2", 40, 2);
+    alternate(20, 1'b1);
+    start = dut.accumulator;
+    control_cycle(1'b1, 1'b0, 1'b0, '0, 1'b1);
+    lowered = dut.stage == 2 && dut.stretch == 0 && dut.early_count == 0 && dut.accumulator == start + stage_step(3);
+    check("raise from stage 3", lowered,
+          $sformatf("stage %0d, stretch %0d, %0d early, step %0d/1024 at the raise", dut.stage, dut.stretch,
+                    dut.early_count, int'(dut.accumulator) - start));
+    stretch_check("raise from stage 3: stage 2's step over the next stretch", 40, 2);
+    stretch_check("raise from stage 3: then stage 3", 40, 3);
+
+    reset_main(7'd64);
+    alternate(10, 1'b1);
+    start = dut.accumulator;
+    stretch_before = dut.stretch;
+    early_before = dut.early_count;
+    control_cycle(1'b1, 1'b0, 1'b0, '0, 1'b1);
+    unchanged = dut.stage == 0 && dut.stretch == stretch_before + 1 && dut.early_count == early_before + 1
+                && dut.accumulator == start + ACQUIRE;
+    alternate(53, 1'b0);
+    check("raise at stage 0", unchanged && dut.stage == 1,
+          $sformatf("stretch %0d to %0d, stage %0d after the stretch", stretch_before, stretch_before + 1, dut.stage));
+
+    fine = 1'b0;
+    cycle(1'b0);
+    start = dut.accumulator;
+    control_cycle(1'b1, 1'b0, 1'b0, '0, 1'b1);
+    check("raise while acquiring", dut.stage == 0 && dut.stretch == 0 && dut.accumulator == start + ACQUIRE
+          && !dut.locking,
+          $sformatf("stage %0d, stretch %0d, step %0d/1024", dut.stage, dut.stretch, int'(dut.accumulator) - start));
+  endtask
+
+  // reset with every control input high
+  task automatic control_reset_test();
+    bit ok;
+
+    @(negedge fb);
+    fine = 1'b1;
+    held = 1'b1;
+    load = 1'b1;
+    load_code = 11'd1000;
+    raise = 1'b1;
+    preset = 7'd50;
+    #0.5 rst_n = 1'b0;
+    @(posedge fb);
+    #0.5;
+    ok = dut.accumulator == code_at_reset(50) * FINE && dac_code == code_at_reset(50) && dut.residue == 0
+         && dut.stage == 0 && dut.stretch == 0 && dut.early_count == 0 && turning_points_clear();
+    fine = 1'b0;
+    held = 1'b0;
+    load = 1'b0;
+    raise = 1'b0;
+    rst_n = 1'b1;
+    cycle(1'b1);
+    check("reset with hold, load and raise high", ok && dut.accumulator == code_at_reset(50) * FINE + ACQUIRE,
+          $sformatf("code %0d during the reset, accumulator %0d/1024 one early cycle after it", dac_code,
+                    dut.accumulator));
+  endtask
+
   initial begin
     rst_n = 1'b0;
     hold_rst_n = 1'b0;
@@ -771,6 +1116,14 @@ module test_integrator;
     transfer_test("transfer point at the fine top", 1'b1, 1'b1, 352, 21);
     transfer_test("transfer point at the fine bottom", 1'b0, 1'b0, 335, 20);
     leap_test();
+
+    hold_test();
+    load_test();
+    entry_load_test();
+    load_stage_test();
+    raise_test();
+    reset_test(7'd50);
+    control_reset_test();
 
     watching = 1'b0;
     check("segments on every cycle", watch_dut.bad == 0 && watch_hold.bad == 0 && watch_toggle.bad == 0

@@ -49,11 +49,60 @@ At ss with passives -20% the feed mirror runs out of headroom at 0.665 V and the
 | ctrl | analog | ring control node |
 | clk_out | out | sampling clock into 20 fF |
 
-The band, coarse-trim, trim and divide codes are set by the testbench for now. The register block that will hold them is not built yet, so there is no register map.
+In the product the band, coarse-trim, proportional trim, divide and sink lines come from the logic (Start-up, Registers). The loop bench's settling run presets them instead, with the integrator co-simulated alone.
 
 ## Start-up
 
-The sequencer is not built yet. The rule it will follow is in doc/trim.md: the coarse trim is chosen first, counting band 31 at full code from setting 0 upward until it reaches 7.604 GHz, and band 0 at code 0 must then lie at or below 3.931 GHz. The band is then the one whose mid-code frequency lies nearest N times the reference. The loop bench follows the same rules with its own ring runs.
+After reset the logic (pll_control, doc/logic.md) calibrates the loop by itself and then locks. The table gives each state of the sequencer, with its code in the status register, and the condition that ends it. The times are at 250 MHz.
+
+| Code | State | Action | Exit |
+|---|---|---|---|
+| 0 | idle | every output at its reset value, the integrator held at code 736, the proportional path disabled | reset released with run set (one cycle) |
+| 1 | bias | waits for the bias to settle | 256 cycles (1.02 us) |
+| 2 | search | coarse trim, band, gain and step codes counted, integrator held at each commanded code, proportional path disabled | the search has finished or failed |
+| 3 | trim | proportional trim computed from the counted gain | 15 cycles |
+| 4 | acquire | integrator released in the acquiring gear at code 736, proportional path enabled, lock detector watching | lock declared, or a restart (a window off by more than 32, or 8192 cycles without lock) |
+| 5 | locked | lock gear asked for, band and trim steps enabled | loss of lock (two windows off by more than 2), back to acquire |
+| 6 | failed | search failed flag set, integrator held, proportional path disabled | 8192 cycles (32.8 us), then search again |
+
+A write of N or of the restart bit starts the search again from any state after bias, and clearing run returns to idle. The overrides are read when the search starts.
+
+A short count takes 323 reference cycles (64 to settle and a window of 256) and a long count 1091 (a window of 1024), with about 90 cycles of multiplication and division after each step count. A search in setting s counts s + 2 short windows for the trim, 9 for the band (5 of the binary search and 4 around it, fewer at band 0 or 31), and 3 long windows for the gain and the middle code, with one more for each neighbour that exists. At s = 3 with every neighbour that is about 12,530 cycles (50.1 us).
+
+| Case (behavioural ring, tests/rtl/test_pll_control.sv) | Reset to lock |
+|---|---|
+| N = 30, setting 3, band 31 | 47.4 us |
+| N = 16 after N = 30, setting 3, band 7 | 51.5 us |
+
+The lock times are from `make rtl-test` on the working tree of this version, with a behavioural ring whose frequency is a product of a setting, a band and a code factor and whose proportional path removes a twentieth of the phase error a cycle, not from transistors or the loop model.
+
+## Registers
+
+The register bus is synchronous to the reference clock. A write takes effect on the reference edge that samples bus_write. bus_data_out is the value at bus_address, registered on each reference edge.
+
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x0 | control | read, write | 0x01 | 0 run (0 holds the sequencer in reset), 1 restart (reads 0) |
+| 0x1 | ratio | read, write | 30 | N, even, 16 to 30 |
+| 0x2 | override | read, write | 0x00 | 0 trim, 1 band, 2 proportional trim, 3 DAC code, 4 gear |
+| 0x3 | trim value | read, write | 0 | coarse-trim setting, 0 to 2^TRIM_BITS - 1 |
+| 0x4 | band value | read, write | 0 | band, 0 to 31 |
+| 0x5 | ip value | read, write | 16 | proportional trim, 1 to 63 |
+| 0x6 | code low | read, write | 0xE0 | DAC code bits 7 to 0 |
+| 0x7 | code high | read, write | 0x02 | DAC code bits 10 to 8, the pair at most 1488 |
+| 0x8 | gear value | read, write | 0 | 0 acquiring gear, 1 lock gear |
+| 0x9 | status | read | 0 | 0 locked, 1 search failed, 2 a write was refused, 6 to 4 sequencer state |
+| 0xA | trim | read | | coarse-trim setting in use |
+| 0xB | band | read | | band in use |
+| 0xC | ip | read | | proportional trim in use |
+| 0xD | code low | read | | DAC code bits 7 to 0 |
+| 0xE | code high | read | | DAC code bits 10 to 8 |
+| 0xF | refused | write | | a write of 1 to bit 0 clears the refused flag |
+| 0x10 to 0x1F | reserved | | | |
+
+A write is refused, changes nothing and sets the refused flag when N is odd or outside 16 to 30, a value lies outside its range, the code pair would exceed 1488, or the address is read-only or reserved. A read of a reserved address returns 0. Writing code high checks the pair formed with code low, and code low is taken as written.
+
+With an override bit set, the search, the gain trim or the integrator takes the register's value: a trim or band override skips that part of the search, a proportional trim override skips the gain trim, a code override holds the integrator at the code, and a gear override holds the gear at the gear value once the loop is closed.
 
 ## Tuning (osc bench, schematic, CI run of commit aad06b2)
 

@@ -44,6 +44,15 @@ Open items stay in signoff/pending.
 | proportional | With the trim units moved onto the DAC's sink gate, the DAC's unit current rose 1.5 times from trim 1 to trim 63. | The new port was named sinkgate, which is also the name of the block's own sink mirror gate, so the two nodes were one. | The port is named dacgate. |
 | proportional | Ip ran 5 to 8% above its trim code times a DAC coarse unit at trim 21 (up 1.045, down 1.062 times the summed unit current at tt), with a 7% budget for the whole gain trim. | 40 nm PMOS mirrors and the two-fin sink mirror gain a few percent from the drain voltage difference between diode and output. | 200 nm PMOS and NMOS mirrors: 1.016 and 1.010 at tt, within 2.1% at every corner at trim 21 (operating points of the block with the DAC and bias at 0.35 V on the output and setting 3, by a hand script that was not committed, on the blocks of commit 9bf4970, 2026-12-24). |
 
+## Logic
+
+| Module | Symptom | Cause | Fix |
+|---|---|---|---|
+| pll_control | Icarus and read_slang refused the first top level and its reset test at the clock's port. | ref is a SystemVerilog keyword (a task argument's direction), and before is another. | The reference clock's port is named reference. |
+| band_search | Worked by hand on the closed test's ring table at N = 16, a band step from 7 to 8 at the top rail lowered the code by 257, where 273 holds the frequency. | The step was the neighbour's difference at the middle code over the band's gain, but a band or trim step scales the ring's frequency, so at a rail the change is larger by the rail's count over the neighbour's. | The step is D x R x 1488 / (G x C) (Logic, Coarse trim and band search). The band step's phase hit in the closed test fell from 112 to 104 ps. |
+| band_search | The search alone synthesised to 4942 generic cells, more than half of the logic. | The step codes' products (difference times rail times 1488, and G times the neighbour's count, 42 bits) were combinational. | One shift-and-add multiplier (product) used three times in turn: 2833 cells. |
+| test_pll_control | Over a drift in lock with a trim step at N = 30, the closed test's largest phase error was 1.04 ns. | The testbench's ring took the DAC code at once, so the code written two fb edges before the trim moved the ring by 12.5% for 8 ns. In the circuit the code reaches the ring through Csecond. | The testbench's ring takes the code through an 8 ns pole. The largest error then reads 495 ps, most of it the drift's own lag, and the step's hit 358 ps, near the 0.37 A tau of the step's peak (Logic, Band and trim steps in lock). |
+
 ## Benches
 
 | Bench | Symptom | Cause | Fix |

@@ -10,6 +10,10 @@ The integrator is the loop's bang-bang integral path. It is clocked by fb once a
 | rst_n | in | asynchronous reset, active low |
 | early | in | sampler decision, high raises the code |
 | fine | in | request for the lock gear |
+| hold | in | holds the accumulator and keeps the lock gear off, a level |
+| load | in | loads load_code at this edge, one fb cycle |
+| load_code[10:0] | in | code taken at a load, clamped to 1488 |
+| raise | in | one stage back in the lock gear, one fb cycle |
 | preset[6:0] | in | coarse code loaded at reset, 91 for any value above, held steady while rst_n is low |
 | dac_code[10:0] | out | total code T after the delta-sigma, 0 to 1488 fine LSBs |
 | coarse_code[6:0] | out | coarse code C, 0 to 91 |
@@ -22,7 +26,7 @@ The integrator is the loop's bang-bang integral path. It is clocked by fb once a
 | ACQUIRE_STEP | 512 | acquiring step in units of 2^-10 fine LSB (1/2 fine LSB, 1/32 coarse unit) |
 | LOCK_STEP | 1 | lock step in the same units (1/1024 fine LSB, 1/16384 coarse unit) |
 
-The co-simulation wrapper integrator_cosim carries the integrator into ngspice through d_cosim. Its Icarus shim carries at most 32 bits a port, so the sink lines leave in four words. The instance lists the words highest first, so its output list reads f31 down to f0 and then c90 down to c0.
+The co-simulation wrapper integrator_cosim carries the integrator into ngspice through d_cosim. Its Icarus shim carries at most 32 bits a port, so the sink lines leave in four words. The wrapper ties hold, load and raise low. The instance lists the words highest first, so its output list reads f31 down to f0 and then c90 down to c0.
 
 | Wrapper port | Direction | Function |
 |---|---|---|
@@ -130,6 +134,16 @@ A step of 1/8192 coarse unit meets the rule at N = 30 at every corner and crossi
 
 The loop model is not built yet, so no ratio here comes from it. The loop bench's settling run enters the lock gear and runs its stages 0 to 2 on transistors (CI run of commit 4649eba, Loop in the onadcclock datasheet); the lock step itself (stage 5) is reached only after about 320 cycles of the lock gear, beyond the run.
 
+## Hold, load and raise
+
+The logic's top level drives three more inputs on fb. With all three low the integrator behaves as the sections above describe.
+
+While hold is high the accumulator takes no step and the lock gear's entry makes no move. The turning-point state is cleared (have_peak, have_trough, waiting and quiet), and locking is low, so the stage, the stretch and its early count reset as they do when fine is low. The delta-sigma keeps running, so over whole modulator periods the mean code equals the held accumulator. A hold released with fine high starts the lock gear at stage 0 at once and without an entry, because the request is then not new.
+
+A load is one fb cycle long. At its edge the accumulator takes load_code, clamped to 1488, with a zero fraction, and the residue and the turning-point state are cleared, which also ends a wait for a turning point. The load wins over the step, the hold and the entry's move. Unlike a step, it reaches dac_code and the segments on its own edge, with the coarse code moved by as many units as the fine range needs, so the band stepper can time a band change from the edge that moves the code. The stage, the stretch and its early count keep their values at that edge, so the lock gear is where it was after a band step, and the decision of the load cycle is not counted.
+
+A raise is one fb cycle long. In the lock gear above stage 0 it lowers the stage by one, which multiplies the step by 4 from the next cycle, and starts a new stretch with an empty early count. At stage 0, while acquiring, during a wait and while held it has no effect. A raise at the edge of a load still lowers the stage.
+
 ## Verification
 
 `make rtl-test` runs the RTL testbench in Icarus. It checks both gears' step sizes with known ramps (32 acquiring steps and 16384 lock steps each make exactly one coarse unit, 16 fine LSBs) and exact code sums, the delta-sigma's code pattern and mean at parked fractions, next to both rails among them, and the code's tracking of the accumulator over random decisions. It holds both rails in both gears, with every sink line set at code 0 and clear at code 1488, and clamps a partial step at each. It checks the entry at a turning point in each of its cases and at the widest swing, where the code jumps by 17 fine LSBs, the first shift exactly 64 cycles after each entry, every stage's step over a stretch, the balance limits (15 and 49 early keep the step, 16 and 48 shift it), the restart at stage 0 after a dropped request and after reset, and the preset's clamp at reset. A balance held at either end of the fine range must move the coarse code once and then not again, and a ramp of 17 fine LSBs a cycle must move it by two units where one is not enough. On every cycle of every test a checker requires T = 16 C + F, sink lines that match C and F, and coarse moves no larger than the fine range needs.
@@ -138,8 +152,12 @@ onadcclock/integrator.py is the module's bit-exact mirror in Python, which the l
 
 `make cosim-test` runs the integrator in ngspice through d_cosim with the preset at 40, acquiring for 200 cycles, and reads the code back from the sink lines in fine LSBs.
 
-| Check | Result on the working tree over commit b8773f0 (2026-12-24) |
+The RTL testbench also holds the code exactly through a hold of random decisions, in both gears and in a wait, lands loads at 0, 1488, 1489, 2047 and mid codes next to the transfer points with the residue cleared, and loads over an entry, in a wait and at stage 3, where the step stays 8 and the stretch ends 44 counted cycles later. It raises from stage 3 to stage 2's step over the next stretch, raises at stage 0 and while acquiring with no effect, and resets with all three inputs high. The mirror test adds 36,504 cycles with hold, load (random codes up to 2047) and raise in both gears for two presets and step pairs, and a trace with one hold, load or raise left out must fail.
+
+| Check | Result on the working tree over commit 2f84dc0 (2026-12-25) |
 |---|---|
-| `make rtl-test` | 76 passed, 0 failed |
+| tests/rtl/test_integrator.sv in Icarus 13 | 112 passed, 0 failed |
+| tests/test_integrator_mirror.py | 26 passed |
 | `make cosim-test` | pass, code 656 at reset and 756 after 200 cycles, mean of the last 64 cycles 739.7491 against 739.75 |
-| Yosys (`read_slang`, `synth -top integrator`) | 1818 generic cells |
+| Yosys 0.69 (`read_slang`, `synth -top integrator`) | 1895 generic cells, no latch (1769 for commit 2f84dc0's module on the same Yosys) |
+| Yosys 0.69 equivalence (`equiv_make`, `equiv_induct`) against commit 2f84dc0's module, hold, load and raise tied low | 573 of 573 equivalence cells proven, by hand, script not kept |

@@ -64,10 +64,12 @@ An off switch leaks. With slvt switches a fine step read 11.9 nA against a unit 
 At start-up the trim is chosen before the band, with the proportional path disabled:
 
 1. Start at setting 0.
-2. Count band 31 at full code. If it is below 7.604 GHz, move to the next setting and repeat. If setting 7 is below it, the search fails.
-3. Count band 0 at code 0 in the setting that reached 7.604 GHz. Keep the setting if it is at or below 3.931 GHz, otherwise the search fails.
+2. Count band 31 at full code. If it is below 7.604 GHz, move to the next setting and repeat. If setting 7 is below it, no setting meets the rule.
+3. Count band 0 at code 0 in the setting that reached 7.604 GHz. The setting meets the rule if it is at or below 3.931 GHz.
 
-The search stops at the first setting that reaches the top, because every higher setting raises band 0 as well, and the chosen setting's band 31 at full code is then the highest frequency that the search ever runs. Above setting 0 it is at most 7.604 GHz times the step into the chosen setting (17.2% or less in frequency in the hand-run ranges at the end), 8.9 GHz, and at setting 0 it is whatever the fastest corner reaches there. In the CI run of commit a7e1cb3 (2026-12-23) it is 8.227 GHz above setting 0 (slow-cold, setting 6) and 8.800 GHz at setting 0 (ss models, 125 C, passives -20%).
+The benches hold the range rows to this rule. The logic follows it at start-up, but where no setting meets it, it keeps the highest setting, or the one that reached the top, and reports a failure only when N times the reference lies outside that setting's range by more than one count (Logic, Coarse trim and band search), so that a part whose margins fall short still locks.
+
+The search stops at the first setting that reaches the top, because every higher setting raises band 0 as well, and the chosen setting's band 31 at full code is then the highest frequency that the trim search runs. The logic's later counts of the chosen band in the next setting up, at the middle code, for the trim step's code change, can lie up to one step higher. Above setting 0 it is at most 7.604 GHz times the step into the chosen setting (17.2% or less in frequency in the hand-run ranges at the end), 8.9 GHz, and at setting 0 it is whatever the fastest corner reaches there. In the CI run of commit a7e1cb3 (2026-12-23) it is 8.227 GHz above setting 0 (slow-cold, setting 6) and 8.800 GHz at setting 0 (ss models, 125 C, passives -20%).
 
 The two targets carry the same two margins. One count of a W = 256 window at N = 30 is 250 MHz x 30 / 256 = 29.3 MHz, and the drift allowed between calibration and a band step is 1% of the frequency (75 MHz at 7.5 GHz, 40 MHz at 4.0 GHz). Hence 7.5 GHz x 1.01 + 29.3 MHz = 7.604 GHz and 4.0 GHz x 0.99 - 29.3 MHz = 3.931 GHz. A drift beyond 1% is taken up in lock by band and trim steps, not by the search.
 
