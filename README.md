@@ -1,6 +1,6 @@
 # onadcclock
 
-onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It multiplies a 250 MHz reference by N = 16 to 30 (even), giving 4.0 to 7.5 GHz in 500 MHz steps from a 0.7 V supply, and drives the ADC's sampler (20 fF) through an inverter buffer. It is a pre-layout design on the kit's predictive models: every analog block is a transistor-level SPICE subcircuit, and the loop's integrator is synthesisable SystemVerilog.
+onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It multiplies a 250 MHz reference by N = 16 to 30 (even), giving 4.0 to 7.5 GHz in 500 MHz steps from a 0.7 V supply, and drives the ADC's sampler (20 fF) through an inverter buffer. It is a pre-layout design on the kit's predictive models: every analog block is a transistor-level SPICE subcircuit, and the logic that calibrates and watches the loop (pll_control) is synthesisable SystemVerilog.
 
 ## Block diagram
 
@@ -13,6 +13,8 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
           |                        |                                                                                |              |
           +------- fb -------------+-------------------------[ divider /8..15, fb and mid retimed on phase2 ]<-------+--------------+
                                   bias: constant-gm of unit devices, feeds the DAC; the proportional trim units copy the DAC's coarse unit
+ logic (pll_control, on ref and fb): sequencer, coarse-trim and band search, gain trim, lock detector, registers, integrator, band steps
+                                     drives band, coarse trim, m, the proportional trim and enable, and the DAC's sink lines
 ```
 
 ## Results
@@ -56,12 +58,12 @@ One two-state RS latch, set by the reference edge and reset by the feedback edge
 
 ## Set-up and use
 
-The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilog 13 (ngspice's d_cosim needs its runtime), Python 3, and the sign-off command `signoff`, which the project needs and does not ship. Yosys is used only for the integrator's synthesis check by hand (doc/integrator.md). The kit is ASAP7 under `$PDK_ROOT`. The set-up (`make setup`, run first by every target that runs Python) makes a virtual environment under build/venv from the machine's python3 with its system packages visible, and installs `requirements.txt` into it. On Debian it installs python3-venv from apt where python3 cannot make one. The make targets and `.ci/run` put build/venv/bin first on PATH, so the benches that `signoff` starts as `python3 benches/...` run in the same environment.
+The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilog 13 (ngspice's d_cosim needs its runtime), Python 3, and the sign-off command `signoff`, which the project needs and does not ship. Yosys (read_slang built in) checks that the whole logic synthesises with no latch (`make synth-check`). The kit is ASAP7 under `$PDK_ROOT`. The set-up (`make setup`, run first by every target that runs Python) makes a virtual environment under build/venv from the machine's python3 with its system packages visible, and installs `requirements.txt` into it. On Debian it installs python3-venv from apt where python3 cannot make one. The make targets and `.ci/run` put build/venv/bin first on PATH, so the benches that `signoff` starts as `python3 benches/...` run in the same environment.
 
 | Command | What it does |
 |---|---|
 | `make` | Sets up, then runs the loop bench at tt and prints its figures, with locked = 1 (18.4 CPU minutes in the clean-clone CI runs of commits 5d706cb and aed8486). It exits 1 today, because `signoff sim` fails the bench on its one missed row, frequency_step_agreement at 20.22% against 20 (signoff/pending). |
-| `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes, and each bench's CPU minutes over its corners beside its line of the plan's CPU table, from the line that every bench run prints at exit): unit tests, the DAC generator check, the RTL test, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
+| `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes, and each bench's CPU minutes over its corners beside its line of the plan's CPU table, from the line that every bench run prints at exit): unit tests, the DAC generator check, every RTL testbench (`make rtl-test`), the logic's synthesis check (`make synth-check`), the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |
 
@@ -70,9 +72,9 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 | Folder | Contents |
 |---|---|
 | `blocks/` | One SPICE subcircuit a block, and `pll.sp`, the level above them. `dac.sp` is generated by `gen_dac.py`. |
-| `rtl/` | The integrator and its co-simulation wrapper. |
-| `benches/` | The oscillator, DAC, divider, detector, mismatch, model and loop benches, run by `signoff` as command benches. |
+| `rtl/` | The logic, one module a file under its top pll_control ([doc/logic.md](doc/logic.md)), and the integrator's co-simulation wrapper for the loop bench. |
+| `benches/` | The oscillator, DAC, divider, detector, mismatch, model, loop and logic benches, run by `signoff` as command benches. |
 | `onadcclock/` | Measurement and simulation code used by the benches, the loop model (`model.py`), the integrator's bit-exact mirror (`integrator.py`), the coarse-trim and band rules (`tuning.py`) and the bias start check (`biascheck.py`). |
-| `tests/` | Unit tests of the measurement code and the model, the RTL testbenches (the integrator's own, and its trace against the mirror), the co-simulation smoke deck (`cases/`) and the planted circuit faults (`faults/`). |
+| `tests/` | Unit tests of the measurement code and the model, the RTL testbenches (`rtl/`: one for each module, the whole logic around a behavioural ring, the reset test, and the integrator's trace against its mirror), the co-simulation smoke deck and a stand-in top level for the reset test's own check (`cases/`), and the planted circuit faults (`faults/`). |
 | `signoff/` | The configuration, the locked limits and the pending list. |
-| `doc/` | Datasheet, loop model (`model.md`), coarse trim and DAC (`trim.md`), design review, design failures, plots and their generator. |
+| `doc/` | Datasheet, logic (`logic.md`), integrator (`integrator.md`), loop model (`model.md`), coarse trim and DAC (`trim.md`), design review, design failures, plots and their generator. |

@@ -231,6 +231,8 @@ where df is the band's counted frequency step a DAC code (full code less code 0,
 | Lock step | 1/1024 fine LSB (1/16384 of a coarse unit) a cycle, from the loop's analysis (integral zero at a quarter of the crossover or lower at 1 ps of jitter; Integrator, under Lock step) |
 | Entry to the lock gear | asked for during an acquiring limit cycle whose last swing lies within 2 coarse units, at the next turning point (a change of decision), to the middle of the swing that ends there; with no turning point within 64 cycles, where the accumulator stands |
 | Output | first-order delta-sigma of the code in fine LSBs; the coarse code moves by one unit only when the fine code would pass 0 or 32, and the fine code moves back by 16 |
+| In lock | two one-sided windows of the lock detector raise the step by one stage (four times), up to the acquiring step, and balanced stretches shift it down again |
+| Search and steps | held at each code that the search commands, and loaded with the code change of a band or trim step two fb edges before the band or trim moves (Logic, Band and trim steps in lock) |
 
 ## Loop (loop bench, split form, schematic)
 

@@ -146,4 +146,5 @@ band_step holds the band and trim lines. It takes them from the command word whi
 | test_registers | reset values, every field's good and bad writes (odd N, N outside 16 to 30, values out of range, the code pair above 1488, read-only and reserved addresses), which change nothing and set the refused flag |
 | test_sequencer | every state's exit, the bias and retry times, restarts, run, and both overrides of the integrator |
 | test_pll_control | the whole logic around a behavioural ring: start-up and lock at N = 30 and 16 with the setting and band by the rule, a write of N, a search beyond the range that fails and claims no lock, the retry, a band step and a trim step in lock that keep lock, with their phase hits |
+| test_primitives | the multiplier against random and extreme products and its 15-cycle timing, the synchroniser's two-edge latency, the reset synchroniser's assertion at once and release on the second edge |
 | reset_test | every output of pll_control known after reset, over 2000 reference cycles |
