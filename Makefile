@@ -64,7 +64,7 @@ synth-check:
 	@mkdir -p $(BUILD)/synth
 	yosys -q -l $(BUILD)/synth/pll_control.log -p "read_slang $(LOGIC) --top pll_control; synth -top pll_control; \
 	  check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$_DLATCH_* t:\$$_DLATCHSR_*; stat" \
-	  && grep -A40 'Number of cells' $(BUILD)/synth/pll_control.log | head -40
+	  && grep -A30 '=== pll_control ===' $(BUILD)/synth/pll_control.log | grep -E ' cells$$|_DFF'
 
 cosim-test: rtl
 	sh tests/rtl/cosim_smoke.sh $(BUILD)/cosim
