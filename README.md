@@ -19,7 +19,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit aed8486, run on two cores as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`, so with Debian's own python3 and an empty HOME. It exited 0 with SIGNOFF OPEN, 57 of 71 specification items passed, both planted faults caught and every miss in signoff/pending, and took 55.4 minutes wall and 101.8 CPU minutes, within the 120 minutes that CI allows on a two-core machine. The same run on 8 cores, of commit 5d706cb (the model bench then took its trim codes' currents at DC), took 23.1 minutes wall and 105.9 CPU minutes, within CI's 40 and 200, with the same loop figures. Each bench's CPU minutes over its three corners in the two-core run, against its line of the plan's CPU table: loop 59.0 (80; tt 18.4, ss 16.8, ff 23.7), osc 5.8 (10), dac with its fault's reruns 2.5 (5), mismatch 5.6 (10), detector and divider 5.3 (10), model 22.3 with its fault's reruns (10, over; 10.6 without them, signoff/pending, model_cost). The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model (onadcclock/model.py, [doc/model.md](doc/model.md)) on parameters that its bench measures on the schematic at the same corner. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit a9b1db5 on 8 cores, run as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= PDK_ROOT=/opt/pdk CI=true bash .ci/run`, so with Debian's own python3 and an empty HOME. It exited 0 with SIGNOFF OPEN, 58 of 71 specification items passed, both planted faults caught and every miss in signoff/pending, and took 33.0 minutes wall and 149.7 CPU minutes, within CI's 40 and 200. Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 82.0 (80, over; signoff/pending, loop_cost), osc 9.0 (10), dac with its fault's reruns 4.6 (5), mismatch 8.2 (10), detector and divider 8.6 (10), model 34.1 with its fault's reruns (10, over; signoff/pending, model_cost), logic 0.01 (6). On this machine the benches whose decks did not change took about 1.5 times the CPU of the two-core run of commit aed8486 (55.4 minutes wall and 101.8 CPU minutes on two cores), and the osc bench alone at tt took the same 1.97 CPU minutes as inside CI, so the rise is the machine's, not the load's. The analog figures are those of the earlier runs. The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model (onadcclock/model.py, [doc/model.md](doc/model.md)) on parameters that its bench measures on the schematic at the same corner; "RTL" means the logic in Icarus. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
@@ -46,6 +46,9 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | Largest delta-sigma sideband over code fractions 1/256 to 1/2, band 31 | -49.3 dBc at 3/128 | -45 dBc or less (own row) | model bench | model |
 | Lock gear over 20 us after its entry, every N: returns to the fast gear | 0 (window shares 0.36 to 0.60) | 0 (own row) | model bench | model |
 | Model against the settling run: phase-step and frequency-step responses, largest difference | 3.49% and 20.22% (3.44% and 4.02% at ss, 3.26% and 11.47% at ff) | 20% or less (the frequency step missed at tt, signoff/pending) | loop bench | model against schematic |
+| Logic: output bits unknown after reset, over 2000 reference cycles | 0 | 0 | logic bench (reset test) | RTL |
+| Logic: reset to lock around a behavioural ring at N = 30 (search, trim, acquisition) | 47.4 us | 3 us (stretch row, for the model's cold starts) | `make rtl-test` (tests/rtl/test_pll_control.sv) | RTL with a behavioural ring |
+| Logic: synthesis | 7033 generic cells, 1386 flops, no latch | | `make synth-check` (Yosys) | RTL |
 | Jitter, cold starts | not estimated | 5 ps, no false lock in 200 cold starts | model | not built |
 
 The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring that qualifies lock in the acquiring gear and holds its spread in the lock gear, then transistor twins forked in lock from a calibration run) is part of signoff/onadcclock.toml and runs in CI at tt, ss and ff. Its runs merge each set of units that they hold alike into one device of their summed fins (onadcclock/merge.py), which is exact and cut the settling run's CPU 3.4 times. Its proportional path's trim units are copies of a DAC coarse unit on the DAC's sink gate, so the gain trim needs only the band's counted step. Its results are in the datasheet, [doc/datasheet.md](doc/datasheet.md), section Loop. The model bench measures every block at its corner, every coarse-trim setting at DC and the ring at the lowest, chosen and highest settings, and runs the loop model for every N; the loop bench runs the same model from its own fitted parameters through the settling run's steps and prints their agreement (datasheet, section Loop model).
@@ -62,7 +65,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures, with locked = 1 (18.4 CPU minutes in the clean-clone CI runs of commits 5d706cb and aed8486). It exits 1 today, because `signoff sim` fails the bench on its one missed row, frequency_step_agreement at 20.22% against 20 (signoff/pending). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures, with locked = 1 (24.6 CPU minutes at tt in the clean-clone CI run of commit a9b1db5, 18.4 in those of commits 5d706cb and aed8486 on the machine before). It exits 1 today, because `signoff sim` fails the bench on its one missed row, frequency_step_agreement at 20.22% against 20 (signoff/pending). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes, and each bench's CPU minutes over its corners beside its line of the plan's CPU table, from the line that every bench run prints at exit): unit tests, the DAC generator check, every RTL testbench (`make rtl-test`), the logic's synthesis check (`make synth-check`), the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |
