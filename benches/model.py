@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import detector  # noqa: E402
 import loop  # noqa: E402
 import osc  # noqa: E402
-from onadcclock import decks, measure, model, spice, tuning  # noqa: E402
+from onadcclock import decks, devicenoise, isf, jitter, measure, model, spice, tuning  # noqa: E402
 
 WORKERS = 4
 RATIOS = tuple(range(tuning.RATIO_LOW, tuning.RATIO_HIGH + 1, 2))
@@ -32,6 +32,14 @@ FILTER_KEYS = ("rfirst", "cfirst", "rsecond", "csecond")
 DIVIDER_KEYS = ("fb_delay_s", "mid_delay_s", "edge_s", "interval_periods", "ratio")
 # ring amps are copied from the dc table, so they must agree to rounding
 AMPS_TOLERANCE = 1e-9
+# the jitter estimate runs at the top ratio, in its band at the lock code
+NOISE_RATIO = tuning.RATIO_HIGH
+SOURCE_NAMES = {"ring_thermal": "ring devices, white", "ring_flicker": "ring devices, flicker",
+                "control_mirror": "control diode, mirror and PMOS reference", "standing": "standing chain",
+                "bias": "bias (nbias)", "dac": "DAC units", "proportional": "proportional path", "filter": "filter resistors",
+                "other": "DAC sink-gate reference", "delta_sigma": "delta-sigma of the fine segment",
+                "limit_cycle": "bang-bang limit cycle (deterministic)"}
+SPECTRA = "jitter_spectra.txt"
 
 
 def dc_codes():
@@ -420,14 +428,66 @@ def report_cost(where):
     print(f"# model bench python: {(own.ru_utime + own.ru_stime) / 60:.2f} cpu minutes", file=sys.stderr)
 
 
-def report_model(parameters):
+def noise_point(parameters, ratio=NOISE_RATIO):
+    """(loop, setting, band, lock code, trim) where the jitter is estimated."""
+    loop, trim, _ = model.corner_loop(parameters, ratio)
+    code = int(round(loop.dac.code(loop.ring.current(ratio * tuning.REFERENCE))))
+    return loop, loop.notes["setting"], loop.notes["band"], min(decks.DAC_TOP, max(0, code)), trim
+
+
+def measure_noise(corner, where, parameters, pool):
+    """The ring's impulse sensitivity, its devices' noise at bias points over a cycle, its sensitivity to
+    the control voltages and the control path's noise, at the jitter estimate's point."""
+    where = Path(where) / "noise"
+    _, setting, band, code, trim = noise_point(parameters)
+    kicks = pool.submit(isf.ring_isf, corner, setting, band, code, where / "isf")
+    points = pool.submit(devicenoise.ring_bias_points, corner, setting, band, code, where / "bias")
+    sensitivities = devicenoise.ring_sensitivities(corner, setting, band, code, where / "sensitivity")
+    devices = devicenoise.ring_device_noise(corner, points.result(), where / "devices", jitter.FREQUENCIES)
+    control = devicenoise.control_noise(corner, setting, band, code, trim, where / "control", jitter.FREQUENCIES,
+                                        sensitivities["ctrl_hz_per_volt"], sensitivities["pgate_hz_per_volt"])
+    return {"isf": kicks.result(), "devices": devices, "control": control, "sensitivities": sensitivities,
+            "setting": setting, "band": band, "code": code, "trim": trim}
+
+
+def report_jitter(parameters, noise, balance, where):
+    """Jitter by source at the noise point, through the model's linear form at N = NOISE_RATIO."""
+    loop, setting, band, code, trim = noise_point(parameters)
+    kicks = noise["isf"]
+    found = jitter.sources(loop, kicks, noise["devices"], noise["control"],
+                           limit_cycle=jitter.limit_cycle_rms(balance["errors"]))
+    sensitivities = noise["sensitivities"]
+    print(f"# jitter: an estimate from simulated sensitivities and device noise (the kit's BSIM-CMG default noise "
+          f"coefficients, flicker included), N = {NOISE_RATIO}, setting {setting}, band {band}, code {code}, trim {trim}, "
+          f"ring at {kicks['frequency'] / 1e9:.4f} GHz; ring sensitivities {sensitivities['ctrl_hz_per_volt'] / 1e9:.2f} GHz/V "
+          f"to ctrl and {sensitivities['pgate_hz_per_volt'] / 1e9:.2f} GHz/V to pgate; reference ideal; divider, detector "
+          f"and sampler not counted; phase noise at the output through 1 / (1 + L), rms over 1 to 125 MHz")
+    for node, entry in kicks["nodes"].items():
+        values = np.asarray(entry["seconds_per_coulomb"], float)
+        print(f"# isf {node}: rms {np.sqrt(np.mean(values ** 2)):.4g} s/C, mean {values.mean():.4g} s/C")
+    print(f"isf_linearity_error = {isf.linearity_error(kicks):.4g}")
+    total = found["total"]
+    for name, rms in sorted(found["rms"].items(), key=lambda item: -item[1]):
+        spectrum = found["spectra"].get(name)
+        levels = ", ".join(f"{jitter.level_dbc(float(np.interp(f, found['frequencies'], spectrum))):.1f}"
+                           for f in jitter.REPORTED) if spectrum is not None else "deterministic"
+        print(f"# {SOURCE_NAMES.get(name, name)}: L(100 kHz, 1 MHz, 10 MHz) {levels} dBc/Hz, "
+              f"{rms * 1e12:.3f} ps rms, {100 * rms ** 2 / total ** 2:.1f}% of the power")
+        print(f"jitter_{name}_ps = {rms * 1e12:.4g}")
+    print(f"jitter_rms_ps = {total * 1e12:.4g}")
+    columns = ["frequency", *found["spectra"]]
+    table = np.column_stack([found["frequencies"], *found["spectra"].values()])
+    np.savetxt(Path(where) / SPECTRA, table, header=" ".join(columns))
+
+
+def report_model(parameters, balances=None):
     """The loop model on the measured parameters: bandwidth and phase margin for each N, the integral zero,
     the delta-sigma's sidebands and the lock gear's balance after its entry."""
     print(f"# model: onadcclock/model.py on the parameters above, gain trim by the logic's rule (aimed at "
           f"{model.TRIM_CROSSOVER / 1e6:g} MHz), linear form with the bang-bang path at {model.SAMPLER_JITTER * 1e12:g} ps "
           f"of sampler jitter and {model.DETECTOR_DELAY * 1e9:g} ns of detector delay; for every N the bandwidth and the "
           "phase margin at the lock code, at code 0 and at full code of the band")
-    for name, value, comment in model.corner_report(parameters):
+    for name, value, comment in model.corner_report(parameters, balances):
         if name is None:
             print(f"# {comment}")
         else:
@@ -440,13 +500,16 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         try:
             parameters = measure_blocks(corner, where, pool)
+            noise = measure_noise(corner, where, parameters, pool)
         except BaseException:
             pool.shutdown(wait=False, cancel_futures=True)
             raise
     report_parameters(parameters)
     report_cost(where)
     print(f"# model bench measurements: {(os.times().elapsed - start) / 60:.2f} wall minutes", file=sys.stderr)
-    report_model(parameters)
+    balances = {}
+    report_model(parameters, balances)
+    report_jitter(parameters, noise, balances[NOISE_RATIO], where)
 
 
 if __name__ == "__main__":

@@ -482,12 +482,26 @@ rows stay in signoff/pending.
        supply_spur and dac_sideband. .ci/run sets no HOME, installs what
        Debian serves and checks the image's ngspice, Icarus 13, signoff and
        kit; the benches take the kit from PDK_ROOT and fail naming it;
-       yosys is no longer required. divider.high_times now fails on a wave
+       yosys was dropped then, and is checked again as an image tool since
+       the logic's synthesis check (make synth-check) needs it. divider.high_times now fails on a wave
        with no whole pulse, which the high-time check had passed over when
        one of fb and mid had none.
      - tests/test_spice.py (read_table, PDK_ROOT, headroom_from),
        tests/test_mismatch.py (typical_rows), tests/test_divider_bench.py
        (high_times), tests/test_benches.py (case_figures), and this table.
+   * - E9
+     - The control mirror's current noise, the standing current and nbias
+       reach every stage at once, so the control path may set the jitter.
+     - holds, not mended
+     - The model's jitter counts the control mirror, the standing chain,
+       the bias, the DAC and the proportional path as sources of their own,
+       beside the ring's devices through their impulse sensitivity. The
+       estimate misses the 5 ps row by about four times, and the bias
+       through nbias and the standing chain's mirror ratio is the largest
+       source (77.5% of the power at tt), so the mend belongs to the
+       control path's work.
+     - jitter_rms_ps and every source's share at tt, ss and ff (model
+       bench, doc/jitter.md), listed in signoff/pending.
 
 Review of the revised plan
 --------------------------

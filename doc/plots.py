@@ -1,4 +1,4 @@
-"""Writes the datasheet's plots (doc/*.png) from the oscillator and loop benches' run folders."""
+"""Writes the datasheet's plots (doc/*.png) from the oscillator, loop and model benches' run folders."""
 
 import argparse
 import json
@@ -85,15 +85,45 @@ def agreement(folder, out, count=8, cycles=80):
     figure.savefig(out)
 
 
+LABELS = {"ring_thermal": "ring devices, white", "ring_flicker": "ring devices, flicker",
+          "control_mirror": "control diode, mirror, PMOS reference", "standing": "standing chain", "bias": "bias (nbias)",
+          "dac": "DAC units", "proportional": "proportional path", "filter": "filter resistors",
+          "other": "DAC sink-gate reference", "delta_sigma": "delta-sigma"}
+
+
+def phase_noise(folder, corner, out):
+    """Each source's single-sideband phase noise at the output, from the model bench's jitter spectra."""
+    path = Path(folder) / "jitter_spectra.txt"
+    names = path.read_text().split("\n", 1)[0].lstrip("# ").split()
+    data = np.loadtxt(path, ndmin=2)
+    figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    total = data[:, 1:].sum(axis=1)
+    for column, name in enumerate(names[1:], start=1):
+        axes.semilogx(data[:, 0], 10 * np.log10(np.maximum(data[:, column], 1e-30) / 2), label=LABELS.get(name, name))
+    axes.semilogx(data[:, 0], 10 * np.log10(total / 2), color="black", linewidth=2, label="sum")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(max(-170, 10 * np.log10(total.min() / 2) - 60), 10 * np.log10(total.max() / 2) + 10)
+    axes.set_title(f"phase noise by source at the output, {corner}, N = 30 (model estimate)", fontsize=9)
+    axes.legend(fontsize=6, loc="lower left", ncol=2)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default=str(ROOT / "build" / "runs" / "tt"), help="run folder of the osc bench at tt")
     parser.add_argument("--loop", help="run folder of the loop bench at tt, for the lock and agreement plots")
+    parser.add_argument("--model", help="run folder of the model bench at the worst corner, for the phase noise plot")
+    parser.add_argument("--model-corner", default="tt", help="that folder's corner")
     arguments = parser.parse_args()
     tuning(Path(arguments.runs) / "osc_table.csv", ROOT / "doc" / "tuning.png")
     if arguments.loop:
         lock(Path(arguments.loop), ROOT / "doc" / "lock.png")
         agreement(Path(arguments.loop), ROOT / "doc" / "agreement.png")
+    if arguments.model:
+        phase_noise(Path(arguments.model), arguments.model_corner, ROOT / "doc" / "phase_noise.png")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from onadcclock.spice import CPU_LINE
 
 # the plan's cpu table (Verification), nominal minutes over all corners
 TABLE = [("loop (three corners)", ("loop",), 80), ("osc", ("osc",), 10), ("dac, with its planted fault's reruns", ("dac",), 5),
-         ("mismatch", ("mismatch",), 10), ("detector and divider", ("detector", "divider"), 10), ("model", ("model",), 10),
+         ("mismatch", ("mismatch",), 10), ("detector and divider", ("detector", "divider"), 10), ("model, with the jitter runs", ("model",), 18),
          ("logic (reset test, cocotb cases) and its fault", ("logic",), 6)]
 CORNERS = ("tt", "ss", "ff")
 LINE = re.compile(rf"^{re.escape(CPU_LINE)} ([0-9.]+)\s*$", re.M)

@@ -482,6 +482,7 @@ WINDOW = 256
 SHARE_BOUNDS = (0.1, 0.9)
 LOCK_SHARE = (0.25, 0.75)
 AFTER_ENTRY = 20e-6
+LIMIT_WINDOWS = 8
 DISPLACEMENT = 150e-12
 
 
@@ -518,8 +519,12 @@ def gear_balance(loop, windows_before=2, after=AFTER_ENTRY):
         outside = outside + 1 if not SHARE_BOUNDS[0] <= share <= SHARE_BOUNDS[1] else 0
         if outside == 2:
             returns, outside = returns + 1, 0
+    # fb's phase against the reference over the run's last LIMIT_WINDOWS windows, for the limit cycle, taken
+    # about its median so that a lock point half a period from the reference edges does not wrap
+    phase = np.mod(run.fb[-LIMIT_WINDOWS * WINDOW:] - run.ref[0], PERIOD)
+    errors = np.mod(phase - np.median(phase) + PERIOD / 2, PERIOD) - PERIOD / 2
     return {"locked_before": all(counted), "entry_cycle": entry, "shares": shares, "returns": returns,
-            "entry_time": float(run.fb[entry])}
+            "entry_time": float(run.fb[entry]), "errors": errors}
 
 
 def sideband_sweep(loop, gain=None):
@@ -532,7 +537,7 @@ def sideband_sweep(loop, gain=None):
     return {"dbc": worst[0], "fraction": worst[1] / 256, "offset": worst[2]}
 
 
-def corner_report(parameters):
+def corner_report(parameters, balances=None):
     """The model bench's figures at its corner, as (name, value, comment) rows in print order: bandwidth and
     phase margin for every N at the lock code and at both ends of the band's DAC range, the integral zero over
     the crossover, the delta-sigma sideband at the top band, and the lock gear's balance after its entry."""
@@ -565,6 +570,8 @@ def corner_report(parameters):
     rows.append(("ds_sideband_fraction", swept["fraction"], None))
     for ratio in ratios:
         balance = gear_balance(loops[ratio][0])
+        if balances is not None:
+            balances[ratio] = balance
         shares = " ".join(f"{share:.2f}" for share in balance["shares"])
         rows.append((None, None, f"N = {ratio}: lock gear entered at cycle {balance['entry_cycle']}, early share of each "
                      f"{WINDOW}-cycle window over {AFTER_ENTRY * 1e6:g} us after it: {shares}"))

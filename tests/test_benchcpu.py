@@ -27,7 +27,7 @@ def test_table_marks_a_line_over_and_joins_detector_and_divider():
     assert rows["dac, with its planted fault's reruns"] == (6.0, 5, False)
     assert rows["mismatch"] == (9.0, 10, True)
     assert rows["detector and divider"] == (pytest.approx(11.0), 10, False)
-    assert rows["model"] == (4.0, 10, True)
+    assert rows["model, with the jitter runs"] == (4.0, 18, True)
     assert rows["logic (reset test, cocotb cases) and its fault"] == (7.5, 6, False)
 
 
@@ -51,7 +51,7 @@ def test_a_run_with_every_bench_prints_every_line(tmp_path, capsys):
     benchcpu.main(tmp_path)
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == len(benchcpu.TABLE)
-    assert "bench cpu minutes: model: 6.0 (line 10)" in lines
+    assert "bench cpu minutes: model, with the jitter runs: 6.0 (line 18)" in lines
     assert "bench cpu minutes: detector and divider: 12.0 (line 10, over)" in lines
 
 

@@ -285,6 +285,10 @@ def test_integrator_in_the_event_form_pulls_a_frequency_error_in():
     assert balance["locked_before"]
     assert balance["returns"] == 0
     assert all(0.25 <= share <= 0.75 for share in balance["shares"])
+    # the lock point lies half a period from the reference edges, and the phase errors must not wrap there
+    errors = balance["errors"]
+    assert errors.size > 1000
+    assert np.abs(errors).max() < model.PERIOD / 4 and np.abs(np.diff(errors)).max() < 50e-12
 
 
 def test_corner_report_prints_every_row_for_every_ratio():
