@@ -117,8 +117,10 @@ def main():
     parser.add_argument("--loop", help="run folder of the loop bench at tt, for the lock and agreement plots")
     parser.add_argument("--model", help="run folder of the model bench at the worst corner, for the phase noise plot")
     parser.add_argument("--model-corner", default="tt", help="that folder's corner")
+    parser.add_argument("--skip-tuning", action="store_true", help="leave the tuning plot as it is")
     arguments = parser.parse_args()
-    tuning(Path(arguments.runs) / "osc_table.csv", ROOT / "doc" / "tuning.png")
+    if not arguments.skip_tuning:
+        tuning(Path(arguments.runs) / "osc_table.csv", ROOT / "doc" / "tuning.png")
     if arguments.loop:
         lock(Path(arguments.loop), ROOT / "doc" / "lock.png")
         agreement(Path(arguments.loop), ROOT / "doc" / "agreement.png")

@@ -19,7 +19,7 @@ onadcclock is the sampling-clock PLL of a time-interleaved ADC on ASAP7. It mult
 
 ## Results
 
-Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit a9b1db5 on 8 cores, run as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= PDK_ROOT=/opt/pdk CI=true bash .ci/run`, so with Debian's own python3 and an empty HOME. It exited 0 with SIGNOFF OPEN, 58 of 71 specification items passed, both planted faults caught and every miss in signoff/pending, and took 33.0 minutes wall and 149.7 CPU minutes, within CI's 40 and 200. Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 82.0 (80, over; signoff/pending, loop_cost), osc 9.0 (10), dac with its fault's reruns 4.6 (5), mismatch 8.2 (10), detector and divider 8.6 (10), model 34.1 with its fault's reruns (10, over; signoff/pending, model_cost), logic 0.01 (6). On this machine the benches whose decks did not change took about 1.5 times the CPU of the two-core run of commit aed8486 (55.4 minutes wall and 101.8 CPU minutes on two cores), and the osc bench alone at tt took the same 1.97 CPU minutes as inside CI, so the rise is the machine's, not the load's. The analog figures are those of the earlier runs. The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model (onadcclock/model.py, [doc/model.md](doc/model.md)) on parameters that its bench measures on the schematic at the same corner; "RTL" means the logic in Icarus. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clone CI run of 2026-12-25 on commit f98b634 on 8 cores, run as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= PDK_ROOT=/opt/pdk CI=true bash .ci/run`, so with Debian's own python3 and an empty HOME. It exited 0 with SIGNOFF OPEN, 58 of 71 specification items passed, both planted faults caught and every miss in signoff/pending, and took 29.5 minutes wall and 145.9 CPU minutes, within CI's 40 and 200. Each bench's CPU minutes over its three corners, against its line of the plan's CPU table: loop 67.4 (80), osc 7.8 (10), dac with its fault's reruns 2.6 (5), mismatch 6.5 (10), detector and divider 6.0 (10), model with the jitter runs and its fault's reruns 53.0 (18 for the model and the jitter runs, over; signoff/pending, model_cost), logic 0.01 (6). The same benches spread by up to a third in CPU between runs on this machine (loop 82.0 in the run of commit a9b1db5; signoff/pending, loop_cost). The analog figures are those of the earlier runs. The loop is locked at tt, ss and ff. "Schematic" means transistor-level netlists with wire loads and no layout; "model" means the Python loop model (onadcclock/model.py, [doc/model.md](doc/model.md)) on parameters that its bench measures on the schematic at the same corner; "RTL" means the logic in Icarus. The other corners and the crossings are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | tt | Specification or own row | Run | Source |
 |---|---|---|---|---|
@@ -49,7 +49,8 @@ Figures at the typical corner (tt: 0.70 V, 25 C) and N = 30, from the clean-clon
 | Logic: output bits unknown after reset, over 2000 reference cycles | 0 | 0 | logic bench (reset test) | RTL |
 | Logic: reset to lock around a behavioural ring at N = 30 (search, trim, acquisition) | 47.4 us | 3 us (stretch row, for the model's cold starts) | `make rtl-test` (tests/rtl/test_pll_control.sv) | RTL with a behavioural ring |
 | Logic: synthesis | 7033 generic cells, 1386 flops, no latch | | `make synth-check` (Yosys) | RTL |
-| Jitter, cold starts | not estimated | 5 ps, no false lock in 200 cold starts | model | not built |
+| Integrated jitter, 1 to 125 MHz, an estimate from device noise on the kit's default coefficients through the ring's sensitivities and the loop | 20.18 ps (17.12 at ss, 21.09 at ff), three quarters of it the bias through the standing chain | 5 ps or less (missed, signoff/pending) | model bench | model |
+| Cold starts | not built | no false lock in 200 cold starts | model | not built |
 
 The loop bench (coarse trim and band by the start-up rules, a settling run with a fitted ring that qualifies lock in the acquiring gear and holds its spread in the lock gear, then transistor twins forked in lock from a calibration run) is part of signoff/onadcclock.toml and runs in CI at tt, ss and ff. Its runs merge each set of units that they hold alike into one device of their summed fins (onadcclock/merge.py), which is exact and cut the settling run's CPU 3.4 times. Its proportional path's trim units are copies of a DAC coarse unit on the DAC's sink gate, so the gain trim needs only the band's counted step. Its results are in the datasheet, [doc/datasheet.md](doc/datasheet.md), section Loop. The model bench measures every block at its corner, every coarse-trim setting at DC and the ring at the lowest, chosen and highest settings, and runs the loop model for every N; the loop bench runs the same model from its own fitted parameters through the settling run's steps and prints their agreement (datasheet, section Loop model).
 
@@ -65,7 +66,7 @@ The tools are those of this machine's image: ngspice 45 with OSDI, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up, then runs the loop bench at tt and prints its figures, with locked = 1 (24.6 CPU minutes at tt in the clean-clone CI run of commit a9b1db5, 18.4 in those of commits 5d706cb and aed8486 on the machine before). It exits 1 today, because `signoff sim` fails the bench on its one missed row, frequency_step_agreement at 20.22% against 20 (signoff/pending). |
+| `make` | Sets up, then runs the loop bench at tt and prints its figures, with locked = 1 (20.7 CPU minutes at tt in the clean-clone CI run of commit f98b634, 24.6 in that of a9b1db5). It exits 1 today, because `signoff sim` fails the bench on its one missed row, frequency_step_agreement at 20.22% against 20 (signoff/pending). |
 | `make test` | What CI runs (`.ci/run`, which also prints CI's wall and CPU minutes, and each bench's CPU minutes over its corners beside its line of the plan's CPU table, from the line that every bench run prints at exit): unit tests, the DAC generator check, every RTL testbench (`make rtl-test`), the logic's synthesis check (`make synth-check`), the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make osc`, `make divider`, `make loop` | One bench at one corner (`CORNER=ss` and so on). Any bench: `signoff sim signoff/onadcclock.toml BENCH --corner tt`. |
 | `make loop-full` | The whole loop on transistors at tt, with its cost. |

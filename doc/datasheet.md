@@ -331,7 +331,32 @@ The logic's power comes from the flow, which is not built yet.
 
 ## Jitter, spur and area
 
-Jitter is a model row and is not estimated yet. The DAC's delta-sigma share is estimated by hand in Coarse trim, band choice and integral DAC: the first-order estimate scales with the toggled step, and at the fine step's 0.82 MHz at worst it is near 0.06 ps, inside the 0.6 ps of the budget. Area is not estimated yet, since nothing is drawn.
+Jitter is an estimate from simulated sensitivities and device noise, not a noise simulation: ngspice's devices are silent in transient. Each source's density comes from .noise at frozen bias points on the kit's default BSIM-CMG noise coefficients, flicker included, and reaches the output through the ring's impulse sensitivity or its measured sensitivity to the control voltages and then the loop's linear form (Jitter by source, doc/jitter.md). The reference is taken as ideal, and the divider, detector and sampler are not counted. The table is from the model bench in the clean-clone CI run of commit f98b634 (2026-12-25), at N = 30 in band 31 at the lock code, model on schematic measurements; the spur is the loop bench's plain transistor twin in the same run, schematic.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| Integrated jitter, 1 to 125 MHz | 20.18 ps | 17.12 ps | 21.09 ps | 5 ps or less (missed, signoff/pending) |
+| Bias, through nbias and the standing chain | 17.77 ps (77.5%) | 14.90 ps (75.8%) | 18.69 ps (78.6%) | |
+| Standing chain | 6.90 ps | 5.83 ps | 7.16 ps | |
+| Control diode, mirror and PMOS reference | 5.77 ps | 5.06 ps | 5.83 ps | |
+| Ring devices, white | 2.63 ps | 2.90 ps | 2.53 ps | |
+| Ring devices, flicker | 0.27 ps | 0.30 ps | 0.23 ps | |
+| Proportional path | 1.43 ps | 1.18 ps | 1.51 ps | |
+| DAC units and their sink-gate reference | 0.57 and 0.69 ps | 0.46 and 0.54 ps | 0.55 and 0.66 ps | |
+| Filter resistors | 0.95 ps | 0.97 ps | 0.78 ps | |
+| Delta-sigma of the fine segment | 0.053 ps | 0.040 ps | 0.065 ps | |
+| Bang-bang limit cycle (deterministic, noiseless event form) | 0.035 ps | 0.028 ps | 0.087 ps | |
+| Phase noise, sum, at 1 MHz | -69.8 dBc/Hz | -71.2 dBc/Hz | -69.4 dBc/Hz | |
+| Ring sensitivity to ctrl and pgate | 69.6 and -41.4 GHz/V | 46.1 and -23.9 GHz/V | 93.8 and -59.9 GHz/V | |
+| Reference spur | -46.66 dBc | -53.54 dBc | -38.66 dBc | -35 dBc or less |
+
+The control path sets the jitter at every corner: the bias's current noise reaches the ring multiplied by the standing chain's mirror ratio and unfiltered, as Design review, E9 warned. The ring's own devices give under 3 ps. The mend belongs to the control path's work (signoff/pending, jitter).
+
+![Phase noise by source at ff](phase_noise.png)
+
+Phase noise by source at the output at ff, the worst corner, N = 30 (model bench, CI run of commit f98b634, `python3 doc/plots.py --skip-tuning --model <run folder>/model/ff --model-corner ff`), model estimate on schematic measurements.
+
+Area is not estimated yet, since nothing is drawn.
 
 ## Wire load
 

@@ -119,6 +119,6 @@ Open items stay in signoff/pending.
 | model | The model bench's divider run at 50 steps a ring cycle stopped with "Timestep too small" at nbias at ff, 1.28 ns into the run (`signoff sim ... model --corner ff`, 2026-12-25). | At ff a step above about 2 ps stops there, as in the osc bench's ring runs; 50 steps of a 7.5 GHz cycle are 2.7 ps. | The bench times the divider at 100 steps a ring cycle, as the loop bench does. |
 | loop, model | With the switched currents, the model and the settling run took different decisions at the limit cycle's turning points, and the lock point differed by 3.3 ps (frequency_step_error_pct 22.0 at tt). | The model sampled with the detector bench's decision point, 1.40 ps at tt, found with transistor dividers. With the settling run's behavioural mid edge its sampler took offsets up to 3.206 ps as early and from 3.309 ps as late. | The loop bench gives the model the settling run's own sampler threshold, bracketed by its decisions (3.26, 5.12 and 2.04 ps at tt, ss and ff in the CI run of commit 5d706cb). The decisions then agree at every cycle up to 12 cycles after the frequency step, and frequency_step_error_pct reads 20.22, 4.02 and 11.47%. The miss at tt is left open (signoff/pending, frequency_step_agreement): there one decision at a turning point differs, from 1.7 ps of phase built up by about 0.25 MHz of ring frequency. |
 | model | With every parameter taken as the settling run sees it, the model's fb period was still 0.23 ps longer than the run's while the code rose and 0.1 to 0.4 ps shorter while it fell (loop bench at tt, CI run of commit 5d706cb), which leaves frequency_step_error_pct at 20.22% at tt. | Not found. The DAC's sink switches inject -0.055 fC into the middle node for each fine line turned off (a step of 8 fine codes into the filter and the control stand-in, by hand at tt, 2026-12-25), about 0.4 ps of phase a line, which the model leaves out, but that would slow the run while the code rises, against the sign seen. No coarse transfer falls in those cycles. | Open (signoff/pending, frequency_step_agreement). |
-| model, jitter | The integrated jitter at N = 30 and tt came out 20.18 ps against the 5 ps of the specification (model bench, `signoff sim ... model --corner tt` on the working tree of 2026-12-25, an estimate on the kit's default noise coefficients). | The control path sets it. The bias's devices, through nbias and the standing chain's mirror ratio, give 17.8 ps (77.5% of the power), the standing chain 6.9 ps (11.7%) and the control diode, mirror and PMOS reference 5.8 ps (8.2%); the ring's own devices give 2.7 ps white and 0.3 ps flicker. The standing current is 21 F/D times the bias unit, so the bias's current noise reaches the ring multiplied, and it enters ctrl unfiltered (Design review, E9). | Open (signoff/pending, jitter). The mend of the control path (a filter on nbias and on the standing units' gate, longer and lower-gm devices) is the control path's work, with the jitter rerun after it. |
+| model, jitter | The integrated jitter at N = 30 came out 20.18, 17.12 and 21.09 ps at tt, ss and ff against the 5 ps of the specification (model bench, clean-clone CI run of commit f98b634, an estimate on the kit's default noise coefficients). | The control path sets it. At tt the bias's devices, through nbias and the standing chain's mirror ratio, give 17.8 ps (77.5% of the power), the standing chain 6.9 ps (11.7%) and the control diode, mirror and PMOS reference 5.8 ps (8.2%); the ring's own devices give 2.6 ps white and 0.3 ps flicker. The standing current is 21 F/D times the bias unit, so the bias's current noise reaches the ring multiplied, and it enters ctrl unfiltered (Design review, E9). | Open (signoff/pending, jitter). The mend of the control path (a filter on nbias and on the standing units' gate, longer and lower-gm devices) is the control path's work, with the jitter rerun after it. |
 | model, jitter | The ring's sensitivity from charge kicks was 10% off linear at twice the kick's charge at phase1 just after its falling edge, while a kick of zero charge still moved the edges by up to 14 fs just after the rising edge (6% of the response at 0.1 fC), so no charge met both checks. | The zero-charge error comes from the kick's PWL corners breaking up the step at 200 steps a cycle, and depends on the kick's phase alone. The first comparison of double and half charge set kicks apart in the cycle by the ring's slow drift over the run. | Zero-charge kicks beside the others are taken off every response, and the double and half kicks follow the nominal one at the same fraction. The largest departure from linear is then 6.3% at tt, band 31 (hand run of onadcclock/isf.py, 2026-12-25). |
 | model, jitter | Kicking the nine ring nodes of a band took 900 to 980 CPU seconds at tt (24 kicks a node, a linearity run beside it), against the jitter runs' line of 8 CPU minutes over three corners. | Each kick needs four cycles to settle and be fitted, at 0.55 CPU seconds a cycle at 200 steps a cycle. | The first stage's three nodes are kicked, 12 kicks each, and the other stages' functions are the same a third of a cycle on, which a nine-node run at band 31 and tt showed within 2.5% for the phases and 5% for top and foot. The kicked run takes about 145 CPU seconds a corner. |

@@ -24,6 +24,22 @@ S_tau(f) = <h^2 S_white> / (2 pi f)^2 + <h sqrt(K)>^2 / (f (2 pi f)^2),
 
 where S_white(x) is the white density and K(x) the flicker coefficient (S = K / f) at each bias point and < > is the mean over the cycle. A slow noise sees only the sensitivity's mean, which is why flicker enters through <h sqrt(K)>. The phase is S_phi = (2 pi f0)^2 S_tau.
 
+The kicks are 4 ps triangles of 0.75 uA times the period (0.1 fC at band 31), one every four cycles, pushed into phase1, top1 and foot1 at 12 fractions of the cycle, in one transient at 200 steps a cycle (trap) after 20 settling cycles. The other stages' functions are the first stage's a third of a cycle on: phase2 lags phase1 by two thirds of a cycle and phase3 by one third. A kick of zero charge still moves the edges by up to 6% of the largest response, where the kick's corners break up the step, so zero-charge kicks at the same fractions are taken off every response. Half and double charge at six fractions check the linearity.
+
+| Node | Band 31, 7.41 GHz: rms (s/C) | mean (s/C) | Band 7, 3.07 GHz: rms (s/C) | mean (s/C) |
+|---|---|---|---|---|
+| phase1 | 1301 | +134 | 1283 | +114 |
+| phase2 | 1297 | +75 | 1282 | +76 |
+| phase3 | 1321 | +114 | 1294 | +97 |
+| top1 | 770 | -167 | 821 | -229 |
+| top2 | 827 | -215 | 832 | -246 |
+| top3 | 830 | -207 | 832 | -241 |
+| foot1 | 913 | +347 | 922 | +341 |
+| foot2 | 916 | +316 | 919 | +335 |
+| foot3 | 857 | +251 | 921 | +330 |
+
+The table is from the first version of onadcclock/isf.py, which kicked all nine nodes with 24 kicks each and no zero-charge correction, by hand at tt, setting 3, band 31 at code 1030 and band 7 at code 736 (2026-12-25), schematic. Its two bands agree within 10%, and every stage agrees with the first a third of a cycle on within 2.5% for the phases and 5% for top and foot, which is why the model bench kicks the first stage only. The phase nodes' function is bipolar, about +2150 s/C just before the node's falling crossing and -2130 s/C just before its rising one; top is mostly negative and foot mostly positive. The mean, which sets the flicker's upconversion, is a small difference of large lobes and moved from 98 to 179 s/C at phase1 with the way the zero-charge error is taken off.
+
 ## Control path
 
 A source in the control path moves the ring's frequency through the control voltages. The ring's sensitivities to ctrl and pgate (Hz/V) are measured by moving each with an ideal source, and .noise of the control path at its lock point, with the frequency as its output, gives each device's frequency density S_f in Hz^2/Hz, through the filter, the diode and the mirror as built. The phase is S_phi = S_f / f^2.
@@ -39,3 +55,9 @@ A source in the control path moves the ring's frequency through the control volt
 | The charge kicks' sensitivity | an LC tank of amplitude A: h = sin(theta) / (w C A) | tests/test_isf.py |
 | Current noise through a frequency sensitivity | S_f = K^2 S_i, S_phi = S_f / f^2 | tests/test_devicenoise.py |
 | The .noise sensing chain | a resistor's 4kT/R | tests/test_devicenoise.py |
+
+## Results
+
+The model bench prints jitter_rms_ps at N = 30 in band 31 at the lock code, at tt, ss and ff, with each source's phase noise at 100 kHz, 1 MHz and 10 MHz and its rms share. The figures, with the reference spur beside them, are in the onadcclock datasheet (Jitter, spur and area), from the clean-clone CI run of commit f98b634. At every corner the estimate is about four times the 5 ps of the specification, and the bias's noise, through nbias and the standing chain's mirror ratio, is three quarters of its power. The ring's own devices give 2.5 to 2.9 ps white and under 0.3 ps flicker. Kicked with half and double charge, the ring's sensitivity stays within 6.3% of linear (isf_linearity_error, 5.1 to 6.3% over the corners).
+
+A model bench run costs 3.9 to 4.4 CPU minutes of noise runs a corner in that CI run: the kicked transients with their probes 2.9 at tt, the ring's bias points 0.4, the sensitivity runs 1.0 and the .noise decks 0.1.
