@@ -1,6 +1,6 @@
 # onadcclock datasheet
 
-onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 MHz reference. Every figure here names the run that made it and says whether it comes from the schematic (transistor netlists with 0.15 fF wire load on every net, no layout), the loop model (Python, on parameters measured on the schematic at the same corner) or the logic's RTL in Icarus. Each section's heading or first lines name its run, a clean-clone `signoff run` (.ci/run) of a named commit or a hand run with its command and date. Sections from runs of earlier commits have not been rerun on this version.
+onadcclock synthesises the sampling clock of a time-interleaved ADC from a 250 MHz reference. Every figure here names the run that made it and says whether it comes from the schematic (transistor netlists with 0.15 fF wire load on every net, no layout), the loop model (Python, on parameters measured on the schematic at the same corner) or the logic's RTL in Icarus. Each section's heading or first lines name its run, a clean-clone `signoff run` (.ci/run) of a named commit or a hand run with its command and date. Sections that name an earlier commit's run have not been updated from this version's runs.
 
 ## Frequency plan
 
