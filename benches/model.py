@@ -34,11 +34,6 @@ DIVIDER_KEYS = ("fb_delay_s", "mid_delay_s", "edge_s", "interval_periods", "rati
 AMPS_TOLERANCE = 1e-9
 # the jitter estimate runs at the top ratio, in its band at the lock code
 NOISE_RATIO = tuning.RATIO_HIGH
-SOURCE_NAMES = {"ring_thermal": "ring devices, white", "ring_flicker": "ring devices, flicker",
-                "control_mirror": "control diode, mirror and PMOS reference", "standing": "standing chain",
-                "bias": "bias (nbias)", "dac": "DAC units", "proportional": "proportional path", "filter": "filter resistors",
-                "other": "DAC sink-gate reference", "delta_sigma": "delta-sigma of the fine segment",
-                "limit_cycle": "bang-bang limit cycle (deterministic)"}
 SPECTRA = "jitter_spectra.txt"
 
 
@@ -431,7 +426,7 @@ def report_cost(where):
 def noise_point(parameters, ratio=NOISE_RATIO):
     """(loop, setting, band, lock code, trim) where the jitter is estimated."""
     loop, trim, _ = model.corner_loop(parameters, ratio)
-    code = int(round(loop.dac.code(loop.ring.current(ratio * tuning.REFERENCE))))
+    code = int(round(model.lock_code(loop)))
     return loop, loop.notes["setting"], loop.notes["band"], min(decks.DAC_TOP, max(0, code)), trim
 
 
@@ -446,8 +441,7 @@ def measure_noise(corner, where, parameters, pool):
     devices = devicenoise.ring_device_noise(corner, points.result(), where / "devices", jitter.FREQUENCIES)
     control = devicenoise.control_noise(corner, setting, band, code, trim, where / "control", jitter.FREQUENCIES,
                                         sensitivities["ctrl_hz_per_volt"], sensitivities["pgate_hz_per_volt"])
-    return {"isf": kicks.result(), "devices": devices, "control": control, "sensitivities": sensitivities,
-            "setting": setting, "band": band, "code": code, "trim": trim}
+    return {"isf": kicks.result(), "devices": devices, "control": control, "sensitivities": sensitivities}
 
 
 def report_jitter(parameters, noise, balance, where):
@@ -471,7 +465,7 @@ def report_jitter(parameters, noise, balance, where):
         spectrum = found["spectra"].get(name)
         levels = ", ".join(f"{jitter.level_dbc(float(np.interp(f, found['frequencies'], spectrum))):.1f}"
                            for f in jitter.REPORTED) if spectrum is not None else "deterministic"
-        print(f"# {SOURCE_NAMES.get(name, name)}: L(100 kHz, 1 MHz, 10 MHz) {levels} dBc/Hz, "
+        print(f"# {jitter.LABELS.get(name, name)}: L(100 kHz, 1 MHz, 10 MHz) {levels} dBc/Hz, "
               f"{rms * 1e12:.3f} ps rms, {100 * rms ** 2 / total ** 2:.1f}% of the power")
         print(f"jitter_{name}_ps = {rms * 1e12:.4g}")
     print(f"jitter_rms_ps = {total * 1e12:.4g}")

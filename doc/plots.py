@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from onadcclock import spice  # noqa: E402
+from onadcclock import jitter, spice  # noqa: E402
 
 
 def tuning(table, out):
@@ -85,12 +85,6 @@ def agreement(folder, out, count=8, cycles=80):
     figure.savefig(out)
 
 
-LABELS = {"ring_thermal": "ring devices, white", "ring_flicker": "ring devices, flicker",
-          "control_mirror": "control diode, mirror, PMOS reference", "standing": "standing chain", "bias": "bias (nbias)",
-          "dac": "DAC units", "proportional": "proportional path", "filter": "filter resistors",
-          "other": "DAC sink-gate reference", "delta_sigma": "delta-sigma"}
-
-
 def phase_noise(folder, corner, out):
     """Each source's single-sideband phase noise at the output, from the model bench's jitter spectra."""
     path = Path(folder) / "jitter_spectra.txt"
@@ -99,7 +93,7 @@ def phase_noise(folder, corner, out):
     figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
     total = data[:, 1:].sum(axis=1)
     for column, name in enumerate(names[1:], start=1):
-        axes.semilogx(data[:, 0], 10 * np.log10(np.maximum(data[:, column], 1e-30) / 2), label=LABELS.get(name, name))
+        axes.semilogx(data[:, 0], 10 * np.log10(np.maximum(data[:, column], 1e-30) / 2), label=jitter.LABELS.get(name, name))
     axes.semilogx(data[:, 0], 10 * np.log10(total / 2), color="black", linewidth=2, label="sum")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")

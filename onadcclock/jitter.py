@@ -9,11 +9,16 @@ import math
 
 import numpy as np
 
-from onadcclock import model
+from onadcclock import devicenoise, model
 
 BAND = (1e6, 125e6)
 FREQUENCIES = np.logspace(5, math.log10(125e6), 161)
 REPORTED = (1e5, 1e6, 1e7)
+LABELS = {"ring_thermal": "ring devices, white", "ring_flicker": "ring devices, flicker",
+          "control_mirror": "control diode, mirror and PMOS reference", "standing": "standing chain",
+          "bias": "bias (nbias)", "dac": "DAC units", "proportional": "proportional path", "filter": "filter resistors",
+          "other": "DAC sink-gate reference", "delta_sigma": "delta-sigma of the fine segment",
+          "limit_cycle": "bang-bang limit cycle (deterministic)"}
 
 
 class JitterError(ValueError):
@@ -25,13 +30,6 @@ def _finite(values, what):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise JitterError(f"{what} is empty or not finite")
     return values
-
-
-def phase_from_frequency(frequency_psd, frequencies):
-    """A frequency spectrum into phase: phi = 2 pi times the integral of the frequency, so
-    S_phi(f) = S_f(f) / f^2."""
-    frequencies = _finite(frequencies, "the offsets")
-    return _finite(frequency_psd, "the frequency spectrum") / frequencies ** 2
 
 
 def phase_from_timing(timing_psd, carrier):
@@ -66,9 +64,10 @@ def device_timing(isf_nodes, device, frequencies):
     flicker = _finite(device["flicker"], "a flicker coefficient")
     if np.any(white < 0) or np.any(flicker < 0):
         raise JitterError("a noise density is negative")
-    omega = 2 * math.pi * _finite(frequencies, "the offsets")
+    frequencies = _finite(frequencies, "the offsets")
+    omega = 2 * math.pi * frequencies
     white_part = np.mean(sensitivity ** 2 * white) / omega ** 2
-    flicker_part = np.mean(sensitivity * np.sqrt(flicker)) ** 2 / _finite(frequencies, "the offsets") / omega ** 2
+    flicker_part = np.mean(sensitivity * np.sqrt(flicker)) ** 2 / frequencies / omega ** 2
     return white_part, flicker_part
 
 
@@ -129,10 +128,10 @@ def sources(loop, isf, device_noise, control, frequencies=FREQUENCIES, limit_cyc
     spectra["ring_thermal"] = phase_from_timing(thermal, carrier) * passed
     spectra["ring_flicker"] = phase_from_timing(flicker, carrier) * passed
     for group, psd in control.items():
-        spectra[group] = phase_from_frequency(psd, frequencies) * passed
+        spectra[group] = devicenoise.phase_noise(psd, frequencies) * passed
     _, into_middle = zip(*(loop.filter.transfer(f) for f in frequencies))
     current = quantisation_current(loop.dac.fine, frequencies) * np.abs(np.asarray(into_middle)) ** 2
-    spectra["delta_sigma"] = phase_from_frequency(loop.gain_at_lock() ** 2 * current, frequencies) * passed
+    spectra["delta_sigma"] = devicenoise.phase_noise(loop.gain_at_lock() ** 2 * current, frequencies) * passed
     shares = {name: rms_jitter(frequencies, psd, carrier) for name, psd in spectra.items()}
     shares["limit_cycle"] = float(limit_cycle)
     total = math.sqrt(sum(value ** 2 for value in shares.values()))

@@ -486,9 +486,14 @@ LIMIT_WINDOWS = 8
 DISPLACEMENT = 150e-12
 
 
+def lock_code(loop):
+    """The DAC code, in fine LSBs and not rounded, at which the ring runs at N times the reference."""
+    return loop.dac.code(loop.ring.current(loop.ratio * REFERENCE))
+
+
 def preset_for(loop):
     """The integrator's coarse preset nearest the lock code, as the search leaves it."""
-    code = loop.dac.code(loop.ring.current(loop.ratio * REFERENCE))
+    code = lock_code(loop)
     return min(decks.COARSE_UNITS, max(0, int(round((code - decks.FINE_UNITS // 2) / decks.FINE_PER_COARSE))))
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from onadcclock import jitter  # noqa: E402
+from onadcclock import devicenoise, jitter  # noqa: E402
 
 GRID = np.logspace(5, math.log10(125e6), 400)
 
@@ -32,7 +32,7 @@ def test_single_sideband_level_is_half_the_density():
 
 
 def test_frequency_and_timing_into_phase():
-    assert jitter.phase_from_frequency([4e6], [2e3]) == pytest.approx([1.0])
+    assert devicenoise.phase_noise([4e6], [2e3]) == pytest.approx([1.0])
     assert jitter.phase_from_timing([1e-24], 1 / (2 * math.pi)) == pytest.approx([1e-24])
 
 
