@@ -36,7 +36,8 @@ module test_pll_control;
 
   always #(PERIOD / 2) reference = !reference;
 
-  // ring table
+  // ring table; its DAC spans 22% of the code-0 frequency at every setting, more than every trim step
+  // (20% down to 9.1%), which the transistor ring's DAC does not
   real base = 1.7e9;
   real trim_step = 0.2;
   real band_step = 0.045;

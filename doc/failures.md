@@ -52,6 +52,7 @@ Open items stay in signoff/pending.
 | band_search | Worked by hand on the closed test's ring table at N = 16, a band step from 7 to 8 at the top rail lowered the code by 257, where 273 holds the frequency. | The step was the neighbour's difference at the middle code over the band's gain, but a band or trim step scales the ring's frequency, so at a rail the change is larger by the rail's count over the neighbour's. | The step is D x R x 1488 / (G x C) (Logic, Coarse trim and band search). The band step's phase hit in the closed test fell from 112 to 104 ps. |
 | band_search | The search alone synthesised to 4942 generic cells, more than half of the logic. | The step codes' products (difference times rail times 1488, and G times the neighbour's count, 42 bits) were combinational. | One shift-and-add multiplier (product) used three times in turn: 2833 cells. |
 | test_pll_control | Over a drift in lock with a trim step at N = 30, the closed test's largest phase error was 1.04 ns. | The testbench's ring took the DAC code at once, so the code written two fb edges before the trim moved the ring by 12.5% for 8 ns. In the circuit the code reaches the ring through Csecond. | The testbench's ring takes the code through an 8 ns pole. The largest error then reads 495 ps, most of it the drift's own lag, and the step's hit 358 ps, near the 0.37 A tau of the step's peak (Logic, Band and trim steps in lock). |
+| band_step, test_pll_control | The documents said that lock is kept through a coarse-trim step in lock, which holds only on the closed test's behavioural ring. | That ring's DAC spans 22% of its code-0 frequency at every setting, more than its trim steps of 20% down to 9.1%. The transistor ring's sinks span 17.3% of the control current at settings 0 to 3 and 10.3% at 4 to 7, against steps of 15.4 to 22.2%, so only the step between settings 2 and 3 is absorbed, and the step's code change, limited to the DAC's 1488 codes, cannot hold the frequency at the others. | Not fixed. The documents say that such a step loses lock and that the sequencer relocks through a new search (Logic, Band and trim steps in lock; Coarse trim, band choice and integral DAC, Trim in lock). The finer trim is open (signoff/pending, mismatch_range_crossings). |
 
 ## Benches
 

@@ -1,6 +1,6 @@
 # Logic
 
-The logic, top module pll_control, calibrates the loop at start-up and then watches it. After reset it lets the bias settle, chooses the coarse-trim setting and the band by counting the ring against the reference with the proportional path disabled, sets the proportional trim from the band's counted gain, closes the loop in the integrator's acquiring gear and asks for the lock gear once the lock detector declares lock. In lock the integrator steps a band, or at band 0 or 31 a coarse-trim setting, when its code holds a rail, and lock is kept through the step. It is synthesisable SystemVerilog in rtl/, one module a file.
+The logic, top module pll_control, calibrates the loop at start-up and then watches it. After reset it lets the bias settle, chooses the coarse-trim setting and the band by counting the ring against the reference with the proportional path disabled, sets the proportional trim from the band's counted gain, closes the loop in the integrator's acquiring gear and asks for the lock gear once the lock detector declares lock. In lock the integrator steps a band, or at band 0 or 31 a coarse-trim setting, when its code holds a rail. Lock is kept through a band step. A coarse-trim step is larger than the DAC's span (Coarse trim, band choice and integral DAC, Trim in lock), so it loses lock, and the sequencer relocks through a new search. It is synthesisable SystemVerilog in rtl/, one module a file.
 
 ## Clocks and crossings
 
@@ -129,7 +129,7 @@ Only the count clears lock. A window under 10% followed by one over 90% counts a
 
 ## Band and trim steps in lock
 
-band_step holds the band and trim lines. It takes them from the command word while the integrator is held, and steps them itself in lock. A rail is the DAC code at 0 or 1488 for 64 fb cycles in a row. At the top rail the band rises by one with the code lowered by band_up, or at band 31 the trim rises with the code lowered by trim_up. At code 0 the band falls with the code raised by band_down, or at band 0 the trim falls with trim_down. The code is written first and the band or trim FILTER_CYCLES fb edges later, so the ring's frequency change waits for the code's change through Csecond. For a step of A hertz the phase left after both have settled is A times the difference between the code's time constant (7.8 ns at tt to 11.4 ns at ss) and the delay, which FILTER_CYCLES = 2 (8 ns) holds near zero at tt and to 3.4 ns at ss, and the peak on the way is near A times 0.37 of the time constant. A step whose code is 0, or at the band's or the trim's last value, is not taken. The rail count restarts after every step. Lock is kept through the step; the lock detector's one-sided rule raises the integrator's step if the share stays one-sided.
+band_step holds the band and trim lines. It takes them from the command word while the integrator is held, and steps them itself in lock. A rail is the DAC code at 0 or 1488 for 64 fb cycles in a row. At the top rail the band rises by one with the code lowered by band_up, or at band 31 the trim rises with the code lowered by trim_up. At code 0 the band falls with the code raised by band_down, or at band 0 the trim falls with trim_down. The code is written first and the band or trim FILTER_CYCLES fb edges later, so the ring's frequency change waits for the code's change through Csecond. For a step of A hertz the phase left after both have settled is A times the difference between the code's time constant (7.8 ns at tt to 11.4 ns at ss) and the delay, which FILTER_CYCLES = 2 (8 ns) holds near zero at tt and to 3.4 ns at ss, and the peak on the way is near A times 0.37 of the time constant. A step whose code is 0, or at the band's or the trim's last value, is not taken. The rail count restarts after every step. Lock is kept through a band step, and the lock detector's one-sided rule raises the integrator's step if the share stays one-sided. Lock is not kept through a trim step that the DAC's span cannot absorb, which is every step but the one between settings 2 and 3 (Coarse trim, band choice and integral DAC, Trim in lock). The loop then stays off lock in the acquiring gear, where no band or trim step is taken, until the lock detector restarts the search (a far window, or 32 windows without lock).
 
 ## Verification
 
@@ -145,6 +145,6 @@ band_step holds the band and trim lines. It takes them from the command word whi
 | test_band_step | the rail's length, the load and the band change FILTER_CYCLES apart, both rails, the trim at band 0 and 31, the last trim, a zero step code, enable low, an apply during a step, and a step next to the real integrator |
 | test_registers | reset values, every field's good and bad writes (odd N, N outside 16 to 30, values out of range, the code pair above 1488, read-only and reserved addresses), which change nothing and set the refused flag |
 | test_sequencer | every state's exit, the bias and retry times, restarts, run, and both overrides of the integrator |
-| test_pll_control | the whole logic around a behavioural ring: start-up and lock at N = 30 and 16 with the setting and band by the rule, a write of N, a search beyond the range that fails and claims no lock, the retry, a band step and a trim step in lock that keep lock, with their phase hits |
+| test_pll_control | the whole logic around a behavioural ring: start-up and lock at N = 30 and 16 with the setting and band by the rule, a write of N, a search beyond the range that fails and claims no lock, the retry, a band step and a trim step in lock that keep lock, with their phase hits. Its ring's DAC spans 22% of its code-0 frequency at every setting, more than its trim steps (20% down to 9.1%), unlike the transistor ring's (Coarse trim, band choice and integral DAC, Trim in lock) |
 | test_primitives | the multiplier against random and extreme products and its 15-cycle timing, the synchroniser's two-edge latency, the reset synchroniser's assertion at once and release on the second edge |
 | reset_test | every output of pll_control known after reset, over 2000 reference cycles |

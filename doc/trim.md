@@ -71,7 +71,7 @@ The benches hold the range rows to this rule. The logic follows it at start-up, 
 
 The search stops at the first setting that reaches the top, because every higher setting raises band 0 as well, and the chosen setting's band 31 at full code is then the highest frequency that the trim search runs. The logic's later counts of the chosen band in the next setting up, at the middle code, for the trim step's code change, can lie up to one step higher. Above setting 0 it is at most 7.604 GHz times the step into the chosen setting (17.2% or less in frequency in the hand-run ranges at the end), 8.9 GHz, and at setting 0 it is whatever the fastest corner reaches there. In the CI run of commit a7e1cb3 (2026-12-23) it is 8.227 GHz above setting 0 (slow-cold, setting 6) and 8.800 GHz at setting 0 (ss models, 125 C, passives -20%).
 
-The two targets carry the same two margins. One count of a W = 256 window at N = 30 is 250 MHz x 30 / 256 = 29.3 MHz, and the drift allowed between calibration and a band step is 1% of the frequency (75 MHz at 7.5 GHz, 40 MHz at 4.0 GHz). Hence 7.5 GHz x 1.01 + 29.3 MHz = 7.604 GHz and 4.0 GHz x 0.99 - 29.3 MHz = 3.931 GHz. A drift beyond 1% is taken up in lock by band and trim steps, not by the search.
+The two targets carry the same two margins. One count of a W = 256 window at N = 30 is 250 MHz x 30 / 256 = 29.3 MHz, and the drift allowed between calibration and a band step is 1% of the frequency (75 MHz at 7.5 GHz, 40 MHz at 4.0 GHz). Hence 7.5 GHz x 1.01 + 29.3 MHz = 7.604 GHz and 4.0 GHz x 0.99 - 29.3 MHz = 3.931 GHz. A drift beyond 1% is taken up in lock by band steps. At band 31 or band 0 it needs a trim step, which loses lock until the trim in lock is built (Trim in lock).
 
 ## Band choice
 
@@ -83,7 +83,7 @@ Since the target lies within half a band spacing of the chosen band's mid code, 
 
 The integrator steps a band when the code holds a rail in lock. At band 31 holding full scale, or band 0 holding code 0, there is no band to step to, and the trim steps instead, with the same sequence as a band step. The code change is written first, and the trim one filter time constant later, both on fb edges, so the net phase hit stays near zero.
 
-A trim step is absorbed only if it is smaller than the DAC's span in current. At settings 0 to 3 the sinks span 3.875 of the 26 5/16 standing units, 17.3% of the control current at code 0, against trim steps of 15.4 to 22.2%. At settings 4 to 7 the standing current doubles and the sinks only rise 1.25 times, so the span is 10.3%. The trim's steps of 18.2% and more are then larger than the span, and so is the 20% step from setting 3 to 4. The trim in lock needs finer steps, which a fourth trim bit gives, before it can be built (signoff/pending, mismatch_range_crossings).
+A trim step is absorbed only if it is smaller than the DAC's span in current. At settings 0 to 3 the sinks span 3.875 of the 26 5/16 standing units, 17.3% of the control current at code 0, against trim steps of 22.2, 18.2 and 15.4% there. At settings 4 to 7 the standing current doubles and the sinks only rise 1.25 times, so the span is 10.3%. Only the 15.4% step between settings 2 and 3 is smaller than the span; the 20% step from setting 3 to 4 and every step among settings 4 to 7 are larger. The trim in lock needs finer steps, which a fourth trim bit gives, before it can be built (signoff/pending, mismatch_range_crossings). Until then the logic still takes the step, and at every step but that one the loop loses lock and the sequencer relocks through a new search (Logic, Band and trim steps in lock), so a drift that takes band 31 past its full code, or band 0 past code 0, loses lock.
 
 ## Integral DAC
 
