@@ -770,8 +770,8 @@ Review of the plan after the proportional bias
      - A band or trim step in lock cleared lock under one rule, and the
        temperature ramp must hold lock through 9 to 11 steps at N = 30.
      - fixed in the logic
-     - A band or trim step does not clear lock (a trim step still loses
-       it, K5). The code change is written first
+     - A band or trim step does not clear lock (a trim step that the DAC
+       cannot absorb still loses it, K5). The code change is written first
        and the band or setting two fb edges later, a one-sided share raises
        the step one stage, and only the count clears lock.
      - tests/rtl/test_band_step.sv, and in tests/rtl/test_pll_control.sv a

@@ -129,7 +129,7 @@ Only the count clears lock. A window under 10% followed by one over 90% counts a
 
 ## Band and trim steps in lock
 
-band_step holds the band and trim lines. It takes them from the command word while the integrator is held, and steps them itself in lock. A rail is the DAC code at 0 or 1488 for 64 fb cycles in a row. At the top rail the band rises by one with the code lowered by band_up, or at band 31 the trim rises with the code lowered by trim_up. At code 0 the band falls with the code raised by band_down, or at band 0 the trim falls with trim_down. The code is written first and the band or trim FILTER_CYCLES fb edges later, so the ring's frequency change waits for the code's change through Csecond. For a step of A hertz the phase left after both have settled is A times the difference between the code's time constant (7.8 ns at tt to 11.4 ns at ss) and the delay, which FILTER_CYCLES = 2 (8 ns) holds near zero at tt and to 3.4 ns at ss, and the peak on the way is near A times 0.37 of the time constant. A step whose code is 0, or at the band's or the trim's last value, is not taken. The rail count restarts after every step. Lock is kept through a band step, and the lock detector's one-sided rule raises the integrator's step if the share stays one-sided. Lock is not kept through a trim step that the DAC's span cannot absorb, which is every step but the one between settings 2 and 3 (Coarse trim, band choice and integral DAC, Trim in lock). The loop then stays off lock in the acquiring gear, where no band or trim step is taken, until the lock detector restarts the search (a far window, or 32 windows without lock).
+band_step holds the band and trim lines. It takes them from the command word while the integrator is held, and steps them itself in lock. A rail is the DAC code at 0 or 1488 for 64 fb cycles in a row. At the top rail the band rises by one with the code lowered by band_up, or at band 31 the trim rises with the code lowered by trim_up. At code 0 the band falls with the code raised by band_down, or at band 0 the trim falls with trim_down. The code is written first and the band or trim FILTER_CYCLES fb edges later, so the ring's frequency change waits for the code's change through Csecond. For a step of A hertz the phase left after both have settled is A times the difference between the code's time constant (7.8 ns at tt to 11.4 ns at ss) and the delay, which FILTER_CYCLES = 2 (8 ns) holds near zero at tt and to 3.4 ns at ss, and the peak on the way is near A times 0.37 of the time constant. A step whose code is 0, or at the band's or the trim's last value, is not taken. The rail count restarts after every step. Lock is kept through a band step, and the lock detector's one-sided rule raises the integrator's step if the share stays one-sided. Lock is not kept through a trim step that the DAC's span cannot absorb (Coarse trim, band choice and integral DAC, Trim in lock). The loop then stays off lock in the acquiring gear, where no band or trim step is taken, until the lock detector restarts the search (a far window, or 32 windows without lock).
 
 ## Verification
 
